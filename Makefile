@@ -1,0 +1,29 @@
+# ============================================================================
+# Makefile   Bantra receiver lane build and benches
+# ============================================================================
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+XSCHEM  ?= xschem
+
+LEAVES  := rx_term rx_bias ctle summer tap_dac slicer trim_dac sr_latch \
+           sel_mux demux4 clk_div clk_buf
+NETDIR  := build/netlists
+
+# ----------------------------------------------------------------------------
+# Netlists of the leaf cells
+# ----------------------------------------------------------------------------
+
+.PHONY: netlists
+netlists: $(LEAVES:%=$(NETDIR)/%.spice)
+
+# xschem writes the top level as a comment, so the subcircuit lines are restored
+$(NETDIR)/%.spice: cells/%.sch xschemrc $(wildcard cells/symbols/*.sym)
+	@mkdir -p $(NETDIR) $$HOME/.xschem
+	$(XSCHEM) --rcfile xschemrc -n -s -q -x -o $(NETDIR) $<
+	@test -s $@ || { echo "no netlist for $*"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+.PHONY: clean
+clean:
+	rm -rf build

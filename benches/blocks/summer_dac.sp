@@ -1,0 +1,235 @@
+* summer_dac.sp   summer with its h2 and offset DACs
+.include "../../build/netlists/rx_bias.spice"
+.include "../../build/netlists/rx_term.spice"
+.include "../../build/netlists/ctle.spice"
+.include "../../build/netlists/summer.spice"
+.include "../../build/netlists/tap_dac.spice"
+.param vdd=0.70
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+Vdd   vdd  0    {vdd}
+Iref  vdd  iref 25u
+Xbias iref nb_ctle nb_sum nb_dac nb_err vdd 0 rx_bias
+
+* ----------------------------------------------------------------------------
+* Pads and CTLE set the summer's input common mode
+* ----------------------------------------------------------------------------
+Xterm rxp  rxn  vcm  vdd 0 rx_term
+Ip    0    rxp  dc 0 ac 0.5m
+In    0    rxn  dc 0 ac 0.5m 180
+Xctle rxp  rxn  inp  inn nb_ctle vdd 0 ctle
+Xsumo inp  inn  sop  son nb_sum vdd 0 summer
+Csop  sop  0 3.5f
+Cson  son  0 3.5f
+
+* ----------------------------------------------------------------------------
+* Summer, DACs and slicer load
+* ----------------------------------------------------------------------------
+* Each block returns its current through its own 0 V source.
+Xsum  inp  inn  outp outn nb_sum vdd vss_sum summer
+Vsum  vss_sum 0 0
+Xh2   outp outn d db h5 h4 h3 h2 h1 h0 nb_dac vdd vss_h2 tap_dac
+Vh2   vss_h2 0 0
+Xos1  outp outn vdd 0 o5 o4 o3 o2 o1 o0 nb_dac vdd vss_os tap_dac
+Xos2  outp outn vdd 0 o5 o4 o3 o2 o1 o0 nb_dac vdd vss_os tap_dac
+Vos   vss_os 0 0
+Cslp  outp 0 3.5f
+Csln  outn 0 3.5f
+
+* h2 and offset codes, set from the control block
+Vh5 h5 0 0
+Vh4 h4 0 0
+Vh3 h3 0 0
+Vh2b h2 0 0
+Vh1 h1 0 0
+Vh0 h0 0 0
+Vo5 o5 0 0
+Vo4 o4 0 0
+Vo3 o3 0 0
+Vo2 o2 0 0
+Vo1 o1 0 0
+Vo0 o0 0 0
+
+* ----------------------------------------------------------------------------
+* Decision drive, a CMOS stage as at the mux output
+* ----------------------------------------------------------------------------
+Vdin  din1  0 pwl(0 0 100p 0 115p {vdd} 300p {vdd} 315p 0)
+Vdinb dinb1 0 pwl(0 {vdd} 100p {vdd} 115p 0 300p 0 315p {vdd})
+Vdo   din   din1  0
+Vdob  dinb  dinb1 0
+Nd1   d    din  0   0   nmos_lvt nfin=3 l=20n
+Nd2   d    din  vdd vdd pmos_lvt nfin=3 l=20n
+Nd3   db   dinb 0   0   nmos_lvt nfin=3 l=20n
+Nd4   db   dinb vdd vdd pmos_lvt nfin=3 l=20n
+Cd    d    0 0.5f
+Cdb   db   0 0.5f
+
+.control
+* Operating point, every code at zero
+op
+let vh     = v(vdd)
+let sum_cm = (v(outp) + v(outn)) / 2
+let i_sum  = i(vsum) * 1000
+let i_h2   = i(vh2) * 1e6
+let i_os   = i(vos) * 1e6
+set vh = "$&vh"
+set cm0 = "$&sum_cm"
+echo "ctle_cm_v = $&v(inp)"
+echo "sum_cm_v = $&sum_cm"
+echo "sum_tail_ma = $&i_sum"
+echo "h2_dac_ua = $&i_h2"
+echo "os_dac_ua = $&i_os"
+
+* h2 DAC at magnitudes 0, 1 and 31 for each sign and decision
+set cmworst = $cm0
+foreach s 0 1
+  foreach dd 1 0
+    let xs  = $s * $vh
+    let xd  = (1 - $dd) * $vh
+    let xdb = -xd
+    alter vh5  dc = $&xs
+    alter vdo  dc = $&xd
+    alter vdob dc = $&xdb
+    alter vh4  dc = 0
+    alter vh3  dc = 0
+    alter vh2b dc = 0
+    alter vh1  dc = 0
+    alter vh0  dc = 0
+    op
+    let x = v(outp) - v(outn)
+    set vd0 = "$&x"
+    alter vh0 dc = $vh
+    op
+    let x = v(outp) - v(outn)
+    set vd1 = "$&x"
+    alter vh4  dc = $vh
+    alter vh3  dc = $vh
+    alter vh2b dc = $vh
+    alter vh1  dc = $vh
+    op
+    let x = v(outp) - v(outn)
+    let cm = (v(outp) + v(outn)) / 2
+    let lsb  = (x - $vd0) / 31 * 1000
+    let step = ($vd1 - $vd0) * 1000
+    echo "lsb_s{$s}_d{$dd}_mv = $&lsb"
+    echo "step1_s{$s}_d{$dd}_mv = $&step"
+    let shift = (cm - $cm0) * 1000
+    echo "cm_shift_s{$s}_d{$dd}_mv = $&shift"
+  end
+end
+
+* offset DAC pair, D tied high
+alter vh5  dc = 0
+alter vdo  dc = 0
+alter vdob dc = 0
+alter vh4  dc = 0
+alter vh3  dc = 0
+alter vh2b dc = 0
+alter vh1  dc = 0
+alter vh0  dc = 0
+op
+let x = v(outp) - v(outn)
+set vd0 = "$&x"
+foreach bit vo4 vo3 vo2 vo1 vo0
+  alter $bit dc = $vh
+end
+op
+let lsb = (v(outp) - v(outn) - $vd0) / 31 * 1000
+echo "os_lsb_s0_mv = $&lsb"
+alter vo5 dc = $vh
+op
+let lsb = (v(outp) - v(outn) - $vd0) / 31 * 1000
+echo "os_lsb_s1_mv = $&lsb"
+foreach bit vo5 vo4 vo3 vo2 vo1 vo0
+  alter $bit dc = 0
+end
+
+* h2 DAC transfer, every magnitude, S5 = 0 and D = 1
+set steps = ""
+set dnlworst = 0
+set prev = $vd0
+foreach b4 0 1
+  foreach b3 0 1
+    foreach b2 0 1
+      foreach b1 0 1
+        foreach b0 0 1
+          let x4 = $b4 * $vh
+          let x3 = $b3 * $vh
+          let x2 = $b2 * $vh
+          let x1 = $b1 * $vh
+          let x0 = $b0 * $vh
+          alter vh4  dc = $&x4
+          alter vh3  dc = $&x3
+          alter vh2b dc = $&x2
+          alter vh1  dc = $&x1
+          alter vh0  dc = $&x0
+          op
+          let x = (v(outp) - v(outn)) * 1000
+          let step = ($prev * 1000) - x
+          set steps = ( $steps $&step )
+          let prevv = x / 1000
+          set prev = "$&prevv"
+        end
+      end
+    end
+  end
+end
+echo "h2 steps mV: $steps"
+
+* summer gain and pole, every code at zero
+foreach bit vh5 vh4 vh3 vh2b vh1 vh0
+  alter $bit dc = 0
+end
+ac dec 40 1e6 200e9
+let sg   = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let sgdb = db(sg)
+meas ac sum_gain_db find sgdb at=10e6
+let sgrel = sgdb - sum_gain_db + 3
+meas ac f3db when sgrel=0 fall=1
+let gain = 10^(sum_gain_db / 20)
+let pole = f3db / 1e9
+echo "sum_gain = $&gain"
+echo "sum_pole_ghz = $&pole"
+
+* h2 settling, D falls near 108 ps and rises near 308 ps
+let half = $vh / 2
+set half = "$&half"
+foreach code 31 10
+  if $code = 31
+    foreach bit vh4 vh3 vh2b vh1 vh0
+      alter $bit dc = $vh
+    end
+  else
+    foreach bit vh4 vh2b vh0
+      alter $bit dc = 0
+    end
+  end
+  tran 0.25p 500p
+  let vd = v(outp) - v(outn)
+  meas tran v_low  find vd at=95p
+  meas tran v_high find vd at=295p
+  meas tran td_fall when v(d)=$half fall=1
+  meas tran td_rise when v(d)=$half rise=1
+  let lev = v_low + 0.95 * (v_high - v_low)
+  set lev = "$&lev"
+  meas tran tup when vd=$lev rise=1
+  let lev = v_high - 0.95 * (v_high - v_low)
+  set lev = "$&lev"
+  meas tran tdown when vd=$lev fall=1 td=300p
+  meas tran vmax max vd from=110p to=295p
+  meas tran vmin min vd from=310p to=495p
+  let settle_up   = (tup - td_fall) * 1e12
+  let settle_down = (tdown - td_rise) * 1e12
+  let over_up   = (vmax - v_high) / (v_high - v_low) * 100
+  let over_down = (v_low - vmin) / (v_high - v_low) * 100
+  let step_mv = (v_high - v_low) * 1000
+  echo "h2_step_code{$code}_mv = $&step_mv"
+  echo "h2_settle_up_code{$code}_ps = $&settle_up"
+  echo "h2_settle_down_code{$code}_ps = $&settle_down"
+  echo "h2_overshoot_up_code{$code}_pct = $&over_up"
+  echo "h2_overshoot_down_code{$code}_pct = $&over_down"
+end
+.endc
+.end

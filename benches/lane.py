@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+# ============================================================================
+# lane.py   transistor lane: PRBS-7 through pads and channel
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from lanelib import (ROOT, UI, BIT_RATE, SimulationError, bench_body, code_bits, corner_from_environment,
+                     deck, printed, run_ngspice)
+from measure import eye, power, prbs, stimulus, wave
+
+# ----------------------------------------------------------------------------
+# Run sizing
+# ----------------------------------------------------------------------------
+
+START        = 0.3e-9     # differential zero before the first bit
+SETTLE_BITS  = 32         # bits after the first arrival that are not compared
+COMPARED     = 288        # bits compared after settling
+WORD_BITS    = 16
+IREF         = 25e-6
+CLOCK_SWING  = 0.35       # volts per leg of the bench clock, about mid-rail
+CLOCK_EDGE   = 20e-12
+STEP         = 0.5e-12
+MAX_STEP     = 1e-12
+
+INCLUDES = ["spice/rx_phase.spice", "spice/rx_lane.spice", "spice/channel.spice",
+            "spice/driver.spice", "spice/package.spice"]
+
+
+def includes(*names):
+    return "\n".join(f'.include "{ROOT / name}"' for name in names)
+
+
+# ----------------------------------------------------------------------------
+# Channel flight delay
+# ----------------------------------------------------------------------------
+
+def channel_delay(corner):
+    text = run_ngspice(corner, deck(corner, "channel flight delay", bench_body(ROOT / "benches/channel.sp")), "channel")
+    return printed(text, "flight_delay_ns") * 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Clock buffer insertion delay at this corner
+# ----------------------------------------------------------------------------
+
+def clock_delay(corner):
+    text = run_ngspice(corner, deck(corner, "clk_buf insertion delay", bench_body(ROOT / "benches/clk_buf.sp")), "clk_buf")
+    return printed(text, "delay_ps") * 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Codes as static levels
+# ----------------------------------------------------------------------------
+
+def levels(code, bits, high="VDDD", low="VSSD"):
+    return " ".join(high if bit else low for bit in code_bits(code, bits))
+
+
+def phase_codes(codes, phase):
+    """Pin levels of one rx_phase: trims A, B, E, then h2 and offset."""
+    return " ".join([levels(codes["trim_a"], 7), levels(codes["trim_b"], 7), levels(codes["trim_e"], 7),
+                     levels(codes["h2"], 6), levels(codes["offset"], 6)])
+
+
+ZERO_CODES = {"trim_a": 0, "trim_b": 0, "trim_e": 0, "h2": 0, "offset": 0}
+
+
+# ----------------------------------------------------------------------------
+# Front end and DAC steps
+# ----------------------------------------------------------------------------
+
+def front_end(codes, clock_even="VSSD", clock_odd="VSSD"):
+    """Termination, bias, CTLE and both phases; with the clocks held low the slicers stay in reset."""
+    lines = [
+        "Xterm RXP RXN VCM VDDD VSSD rx_term",
+        "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias",
+        "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle",
+        f"Iref VDDD IREF {IREF}",
+    ]
+    for phase, clock in (("even", clock_even), ("odd", clock_odd)):
+        lines.append(f"X{phase} CP CN {clock} VSSD Y_{phase} YB_{phase} VSSD VSSD "
+                     f"D0_{phase} D1_{phase} D2_{phase} D3_{phase} E0_{phase} E1_{phase} E2_{phase} E3_{phase} "
+                     f"{phase_codes(codes, phase)} VSSD VSSD NB_SUM NB_DAC NB_ERR VDDD VSSD rx_phase")
+    return "\n".join(lines)
+
+
+def pulse_response(corner):
+    """Summer output of the even phase for one 1 UI bit on differential zero."""
+    launch = 1.0e-9
+    end = launch + corner.flight + 24 * UI
+    card = stimulus.pwl_card(stimulus.pattern_points([1.0, 0.0], BIT_RATE, launch), name="vbits", node="BITS")
+    body = "\n".join([
+        includes("spice/rx_phase.spice", "spice/channel.spice", "spice/driver.spice"),
+        "Vdd VDDD 0 {vdd}",
+        "Vss VSSD 0 0",
+        card,
+        "Xdrv BITS TXP TXN 0 driver cm={0.72*vdd}",
+        "Xch TXP TXN RXP RXN 0 channel",
+        front_end(ZERO_CODES),
+        f".tran {STEP} {end} 0 {MAX_STEP}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata pulse.txt v(xeven.sp) v(xeven.sn)",
+        "let sim_end = time[length(time)-1]",
+        "print sim_end",
+        ".endc",
+    ])
+    run_ngspice(corner, deck(corner, "pulse response through the front end", body), "pulse", expect_end=end)
+    data = wave.read_wrdata(corner.folder / "pulse.txt", ["v(xeven.sp)", "v(xeven.sn)"], layout="single")
+    t, v = data["t"], data["v(xeven.sp)"] - data["v(xeven.sn)"]
+    baseline = float(np.mean(v[(t > launch - 0.3e-9) & (t < launch)]))
+    return launch, t, v - baseline
+
+
+def dac_steps(corner):
+    """Tap DAC LSB at the summer output and trim steps referred to the slicer input."""
+    # tap DAC: summer outputs at codes +31 and -31 with D high, inputs at the CTLE's rest level
+    lines = [includes("spice/rx_phase.spice"), "Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
+             "Xterm RXP RXN VCM VDDD VSSD rx_term",
+             "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias",
+             f"Iref VDDD IREF {IREF}",
+             "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle"]
+    for name, code in (("up", 31), ("down", -31), ("zero", 0)):
+        lines += [f"Xsum_{name} CP CN SP_{name} SN_{name} NB_SUM VDDD VSSD summer",
+                  f"Xh2_{name} SP_{name} SN_{name} VDDD VSSD {levels(code, 6)} NB_DAC VDDD VSSD tap_dac",
+                  f"Xos1_{name} SP_{name} SN_{name} VDDD VSSD {levels(0, 6)} NB_DAC VDDD VSSD tap_dac",
+                  f"Xos2_{name} SP_{name} SN_{name} VDDD VSSD {levels(0, 6)} NB_DAC VDDD VSSD tap_dac"]
+    lines += [".control", "op",
+              "let tap_up = v(sp_up)-v(sn_up)", "let tap_down = v(sp_down)-v(sn_down)",
+              "let tap_zero = v(sp_zero)-v(sn_zero)", "let summer_cm = (v(sp_zero)+v(sn_zero))/2",
+              "print tap_up tap_down tap_zero summer_cm", ".endc"]
+    text = run_ngspice(corner, deck(corner, "tap DAC step", "\n".join(lines)), "tap_step")
+    up, down = printed(text, "tap_up"), printed(text, "tap_down")
+    tap_lsb = (down - up) / 62.0
+    if not 0.3e-3 < tap_lsb < 6e-3:
+        raise SimulationError(f"tap DAC step {tap_lsb * 1e3:.3f} mV is not a DAC step (check its sign convention)")
+
+    # trims: five slicers on one slow ramp, decisions read at each clock's end
+    trims = (("data_up", 40, "NB_DAC"), ("data_zero", 0, "NB_DAC"), ("data_down", -40, "NB_DAC"),
+             ("err_up", 25, "NB_ERR"), ("err_down", -25, "NB_ERR"))
+    cycles, span = 240, 0.24
+    period = 2 * UI
+    end = (cycles + 2) * period
+    lines = [includes("spice/rx_phase.spice"), "Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
+             "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias", f"Iref VDDD IREF {IREF}",
+             "Vcm cm 0 {0.5*vdd+0.1}",
+             f"Vramp ramp 0 pwl(0 {-span / 2} {end} {span / 2 + span / cycles * 2})",
+             "Ep inp_s cm ramp 0 0.5", "En inn_s cm ramp 0 -0.5",
+             "Rp inp_s INP 250", "Rn inn_s INN 250",
+             f"Vck ck_s 0 pulse(0 {{vdd}} {period / 2} 15p 15p {period / 2 - 15e-12} {period})",
+             "Xck1 ck_s CKB VDDD VSSD clock_inverter", "Xck2 CKB CK VDDD VSSD clock_inverter",
+             ".subckt clock_inverter A Y VDD VSS", "NP Y A VDD VDD pmos_lvt nfin=8 l=20n",
+             "NN Y A VSS VSS nmos_lvt nfin=6 l=20n", ".ends clock_inverter"]
+    for name, code, bias in trims:
+        lines += [f"Xs_{name} INP INN TP_{name} TN_{name} CK QP_{name} QN_{name} VDDD VSSD slicer",
+                  f"Xt_{name} TP_{name} TN_{name} {levels(code, 7)} {bias} VDDD VSSD trim_dac",
+                  f"Xl_{name} QN_{name} QP_{name} Q_{name} QB_{name} VDDD VSSD sr_latch"]
+    names = " ".join(f"v(q_{name})" for name, _, _ in trims)
+    lines += [f".tran {STEP * 2} {end} 0 {MAX_STEP * 2}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata trims.txt v(ramp) v(ck) {names}",
+              "let sim_end = time[length(time)-1]", "print sim_end", ".endc"]
+    run_ngspice(corner, deck(corner, "trim DAC steps", "\n".join(lines)), "trim_step", expect_end=end)
+    data = wave.read_wrdata(corner.folder / "trims.txt", ["v(ramp)", "v(ck)"] + names.split(), layout="single")
+    falls = wave.crossings(data["t"], data["v(ck)"], corner.vdd / 2, "fall")
+    ramp = wave.sample(data["t"], data["v(ramp)"], falls)
+    trips = {}
+    for name, _, _ in trims:
+        decision = wave.sample(data["t"], data[f"v(q_{name})"], falls) > corner.vdd / 2
+        flips = np.flatnonzero(decision[1:] != decision[:-1])
+        if len(flips) == 0 or decision[0] or not decision[-1]:
+            raise SimulationError(f"slicer {name} never tripped within the ramp of +-{span / 2 * 1e3:.0f} mV")
+        trips[name] = float(np.mean(ramp[flips[-1]:flips[-1] + 2]))
+    data_step = (trips["data_up"] - trips["data_down"]) / 80.0
+    error_step = (trips["err_up"] - trips["err_down"]) / 50.0
+    for what, step, low, high in (("data", data_step, 0.7e-3, 3e-3), ("error", error_step, 1.5e-3, 7e-3)):
+        if not low < step < high:
+            raise SimulationError(f"{what} trim step {step * 1e3:.3f} mV lies outside {low * 1e3}..{high * 1e3} mV")
+    return {"tap_lsb": tap_lsb, "data_step": data_step, "error_step": error_step,
+            "data_zero": trips["data_zero"], "summer_cm": printed(text, "summer_cm")}
+
+
+# ----------------------------------------------------------------------------
+# Codes and sampling instant from the pulse response
+# ----------------------------------------------------------------------------
+
+def cursors_at(t, pulse, instant, before=3, after=40):
+    times = instant + UI * np.arange(-before, after + 1)
+    keep = (times >= t[0]) & (times <= t[-1])
+    return dict(zip(np.arange(-before, after + 1)[keep], wave.sample(t, pulse, times[keep])))
+
+
+def choose_codes(launch, t, pulse, steps):
+    """Sampling instant with the widest inner eye on the pulse, then the codes that serve it."""
+    peak = t[int(np.argmax(pulse))]
+    best = None
+    for instant in np.arange(peak - 0.5 * UI, peak + 0.5 * UI, 1e-12):
+        cursor = cursors_at(t, pulse, instant)
+        h2 = round(cursor[2] / steps["tap_lsb"])
+        residual = cursor[2] - h2 * steps["tap_lsb"]
+        rest = sum(abs(value) for k, value in cursor.items() if k not in (0, 1, 2)) + abs(residual)
+        opening = cursor[0] - rest
+        if best is None or opening > best[0]:
+            best = (opening, instant, cursor, h2)
+    opening, instant, cursor, h2 = best
+    if cursor[0] <= 0 or opening <= 0:
+        raise SimulationError(f"the pulse response leaves no inner eye (main cursor {cursor[0] * 1e3:.1f} mV)")
+    trim_h1 = round((cursor[1] - steps["data_zero"]) / steps["data_step"])
+    trim_minus = round((-cursor[1] - steps["data_zero"]) / steps["data_step"])
+    trim_level = round(cursor[0] / steps["error_step"])
+    codes = {"trim_a": trim_h1, "trim_b": trim_minus, "trim_e": trim_level, "h2": h2, "offset": 0}
+    for name, value in codes.items():
+        limit = 63 if name.startswith("trim") else 31
+        if abs(value) > limit:
+            raise SimulationError(f"code {name} = {value} is out of range")
+    thresholds = (trim_h1 * steps["data_step"] + steps["data_zero"], trim_minus * steps["data_step"] + steps["data_zero"])
+    return codes, instant - launch, cursor, opening, thresholds
+
+
+# ----------------------------------------------------------------------------
+# Lane run
+# ----------------------------------------------------------------------------
+
+def lane_deck(corner, codes, latency, clock_delay, bits, start, end, neighbour=0):
+    """Whole lane: package, driver, channel, lane, clocks and the 1:2 stage."""
+    period = 2 * UI
+    # CK0 must rise at the slicers when a bit's pulse peaks there, so the bench
+    # clock leads by the buffer's insertion delay.
+    target = start + latency - clock_delay - CLOCK_EDGE / 2
+    delay = target - period * math.floor(target / period)
+    pins = []
+    for phase in ("even", "odd"):
+        pins.append(f"{levels(codes['trim_a'], 7)} {levels(codes['trim_b'], 7)} {levels(codes['trim_e'], 7)}")
+    lane = ["Xlane RXP RXN CKP CKN IREF VDDD VSSD",
+            f"+ {pins[0]}", f"+ {pins[1]}",
+            f"+ {levels(codes['h2'], 6)} {levels(codes['h2'], 6)}",
+            f"+ {levels(codes['offset'], 6)} {levels(codes['offset'], 6)}",
+            "+ VSSD VSSD",
+            "+ " + " ".join(f"DOUT[{k}]" for k in range(7, -1, -1)),
+            "+ " + " ".join(f"EOUT[{k}]" for k in range(7, -1, -1)),
+            "+ CK1G75 rx_lane"]
+    low, high = 0.5 * corner.vdd - CLOCK_SWING / 2, 0.5 * corner.vdd + CLOCK_SWING / 2
+    card = stimulus.pwl_card(stimulus.pattern_points(stimulus.nrz_levels(bits), BIT_RATE, start),
+                             name="vbits", node="BITS")
+    return "\n".join([
+        includes(*INCLUDES),
+        "* supplies through the package",
+        "Vboard VDDB 0 {vdd}",
+        f"Xpkg VDDB 0 VDDD VSSD package neighbour={neighbour}",
+        f"Iref VDDD IREF {IREF}",
+        "* bench clock, 7 GHz from 50 ohm with 20 ps edges",
+        f"Vckp CKP_S 0 pulse({low} {high} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE:.6e} {period:.6e})",
+        f"Vckn CKN_S 0 pulse({high} {low} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE:.6e} {period:.6e})",
+        "Rckp CKP_S CKP 50", "Rckn CKN_S CKN 50",
+        "* driver and channel",
+        card,
+        "Xdrv BITS TXP TXN 0 driver cm={0.72*vdd}",
+        "Xch TXP TXN RXP RXN 0 channel",
+        "* lane",
+        *lane,
+        "* 1:2 stage",
+        deser_lines(),
+        f".tran {STEP} {end} 0 {MAX_STEP}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(SAVED),
+        "run",
+        "wrdata lane.txt " + " ".join(SAVED),
+        "let sim_end = time[length(time)-1]",
+        "print sim_end",
+        ".endc",
+    ])
+
+
+SAVED = ["v(xlane.xeven.sp)", "v(xlane.xeven.sn)", "v(xlane.xodd.sp)", "v(xlane.xodd.sn)",
+         "v(xlane.ck0)", "v(xlane.ck180)", "v(rxp)", "v(rxn)", "v(vddd)", "v(vssd)", "i(vboard)"]
+
+
+def deser_lines():
+    raise NotImplementedError
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = corner_from_environment()
+    corner.flight = channel_delay(corner)
+    print(f"channel_delay_ns = {corner.flight * 1e9:.4f}")
+
+    buffer_delay = clock_delay(corner)
+    print(f"clk_buf_delay_ps = {buffer_delay * 1e12:.3f}")
+
+    steps = dac_steps(corner)
+    print(f"tap_lsb_mv = {steps['tap_lsb'] * 1e3:.4f}")
+    print(f"trim_step_mv = {steps['data_step'] * 1e3:.4f}")
+    print(f"error_trim_step_mv = {steps['error_step'] * 1e3:.4f}")
+
+    launch, t, pulse = pulse_response(corner)
+    codes, latency, cursor, opening, thresholds = choose_codes(launch, t, pulse, steps)
+    for k in (-1, 0, 1, 2, 3):
+        print(f"cursor_{k if k >= 0 else 'm1'}_mv = {cursor[k] * 1e3:.3f}")
+    print(f"cursor_sum_mv = {sum(cursor.values()) * 1e3:.3f}")
+    print(f"pulse_inner_eye_mv = {2 * opening * 1e3:.3f}")
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
+
+    raise SystemExit("lane run not wired yet")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,155 @@
+# ============================================================================
+# lanelib.py   corner, deck assembly and ngspice runs for lane benches
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+BIT_RATE = 14e9
+UI = 1.0 / BIT_RATE
+LEAVES = ["rx_term", "rx_bias", "ctle", "summer", "tap_dac", "slicer", "trim_dac",
+          "sr_latch", "sel_mux", "demux4", "clk_div", "clk_buf"]
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+# Used only when the bench runs outside the sign-off tool (make lane).
+DEFAULT_CORNERS = {
+    "tt": dict(process="tt", vdd=0.70,  temp=25,  rfac=1.00, cfac=1.00),
+    "ss": dict(process="ss", vdd=0.665, temp=105, rfac=1.15, cfac=1.10),
+    "ff": dict(process="ff", vdd=0.735, temp=0,   rfac=0.85, cfac=0.90),
+}
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+    header: str = ""
+    netlist: Path = None
+    folder: Path = None
+
+
+def corner_from_environment():
+    """The corner that the sign-off tool hands over, or tt for a run by hand."""
+    if "SIGNOFF_HEADER" in os.environ:
+        params = {}
+        for key in ("rfac", "cfac", "cwire", "wload"):
+            value = os.environ.get(f"SIGNOFF_{key.upper()}")
+            if value is None:
+                raise SystemExit(f"SIGNOFF_{key.upper()} is not set")
+            params[key] = float(value)
+        return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), params,
+                      Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]),
+                      Path(os.environ["SIGNOFF_DIR"]))
+
+    name = os.environ.get("LANE_CORNER", "tt")
+    values = DEFAULT_CORNERS[name]
+    params = {"rfac": values["rfac"], "cfac": values["cfac"], "cwire": 0.15e-15,
+              "wload": float(os.environ.get("LANE_WLOAD", 1))}
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = "\n".join([
+        f".include {pdk}/asap7/models/ngspice/7nm_{values['process'].upper()}.pm",
+        ".option seed=1",
+        f".temp {values['temp']}",
+        f".param vdd={values['vdd']}",
+        *(f".param {key}={value}" for key, value in params.items()),
+    ]) + "\n"
+    folder = ROOT / "build" / "lane" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "build/netlists" / f"{cell}.spice").read_text() for cell in LEAVES))
+    return Corner(name, values["process"], values["vdd"], values["temp"], params, header, netlist, folder)
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit(folder):
+    """A start-up file with one thread and the BSIM-CMG model, for runs by hand."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return dict(os.environ)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Undefined parameter|Unable to open", re.M)
+
+
+def run_ngspice(corner, deck, name, expect_end=None):
+    """Run a deck in the corner's folder; raise on any error, a failed measure or a short run."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(deck)
+    log = corner.folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, env=spiceinit(corner.folder),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {log}")
+    bad = [line for line in done.stdout.split("\n") if ERROR.search(line)]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()}; see {log}")
+    failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", done.stdout) + re.findall(r"(?i)meas\w*\s+\w+\s+(\w+).*failed", done.stdout)
+    if failed:
+        raise SimulationError(f"{name}: measure {failed[0]} failed; see {log}")
+    if expect_end is not None:
+        ends = [float(value) for value in re.findall(r"(?m)^\s*sim_end\s*=\s*(\S+)", done.stdout)]
+        if not ends or ends[-1] < expect_end * 0.999:
+            raise SimulationError(f"{name}: the transient stopped short of {expect_end:.4g} s; see {log}")
+    return done.stdout
+
+
+def printed(text, name):
+    """The last value printed as 'name = number'; a missing one raises."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise SimulationError(f"no value printed for {name}")
+    return float(found[-1])
+
+
+def bench_body(path):
+    """A bench deck without its title, its .end and its own cell includes, other includes made absolute."""
+    path = Path(path)
+    kept = []
+    for line in path.read_text().split("\n")[1:]:
+        include = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if include and "build/netlists/" in include[1] or line.strip().lower() == ".end":
+            continue
+        if include and not Path(include[1]).is_absolute():
+            line = f'.include "{(path.parent / include[1]).resolve()}"'
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def deck(corner, title, *parts):
+    """Title, the corner's models and parameters, the cells, then the parts."""
+    return "\n".join([f"* {title}", corner.header, f'.include "{corner.netlist}"', *parts, ".end", ""])
+
+
+def code_bits(value, bits):
+    """Sign-magnitude code as pin levels, most significant (the sign) first."""
+    magnitude = abs(int(value))
+    if magnitude >= 2 ** (bits - 1):
+        raise ValueError(f"code {value} does not fit {bits} bits")
+    sign = 1 if value < 0 else 0
+    return [sign] + [(magnitude >> k) & 1 for k in range(bits - 2, -1, -1)]

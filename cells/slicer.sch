@@ -1,0 +1,133 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {slicer   StrongARM slicer with a trim pair} -200 -160 0 0 0.4 0.4 {}
+C {ipin.sym} -300 0 0 0 {name=p0 lab=INP}
+C {ipin.sym} -300 30 0 0 {name=p1 lab=INN}
+C {ipin.sym} -300 60 0 0 {name=p2 lab=TRP}
+C {ipin.sym} -300 90 0 0 {name=p3 lab=TRN}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=CK}
+C {opin.sym} -300 150 0 0 {name=p5 lab=QP}
+C {opin.sym} -300 180 0 0 {name=p6 lab=QN}
+C {iopin.sym} -300 210 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -300 240 0 0 {name=p8 lab=VSS}
+C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=6 l=20n}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {input tail: 6 fins, 1.5x the pair for a fast common-mode fall} -20 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 0 0 0 {name=N2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=XN}
+C {lab_pin.sym} 240 0 0 0 {name=l8 lab=INP}
+C {lab_pin.sym} 280 30 0 1 {name=l9 lab=TAIL}
+C {lab_pin.sym} 280 0 0 1 {name=l10 lab=VSS}
+T {input pair: 4 fins, 16 ps at 10 mV (ss) against 30 ps} 240 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 520 0 0 0 {name=N3 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 540 -30 0 1 {name=l13 lab=XP}
+C {lab_pin.sym} 500 0 0 0 {name=l14 lab=INN}
+C {lab_pin.sym} 540 30 0 1 {name=l15 lab=TAIL}
+C {lab_pin.sym} 540 0 0 1 {name=l16 lab=VSS}
+T {input pair: 4 fins, matched to N2} 500 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 0 0 0 {name=N4 model=nmos_lvt nfin=6 l=20n}
+C {lab_pin.sym} 800 -30 0 1 {name=l19 lab=TRIM_TAIL}
+C {lab_pin.sym} 760 0 0 0 {name=l20 lab=CK}
+C {lab_pin.sym} 800 30 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 800 0 0 1 {name=l22 lab=VSS}
+T {trim tail: own 6 fins, so the trim gain does not follow the input CM} 760 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1040 0 0 0 {name=N5 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1060 -30 0 1 {name=l25 lab=XN}
+C {lab_pin.sym} 1020 0 0 0 {name=l26 lab=TRP}
+C {lab_pin.sym} 1060 30 0 1 {name=l27 lab=TRIM_TAIL}
+C {lab_pin.sym} 1060 0 0 1 {name=l28 lab=VSS}
+T {trim pair: 4 fins, about 0.9 mV/mV for the 220 mV error range} 1020 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1300 0 0 0 {name=N6 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1320 -30 0 1 {name=l31 lab=XP}
+C {lab_pin.sym} 1280 0 0 0 {name=l32 lab=TRN}
+C {lab_pin.sym} 1320 30 0 1 {name=l33 lab=TRIM_TAIL}
+C {lab_pin.sym} 1320 0 0 1 {name=l34 lab=VSS}
+T {trim pair: 4 fins, matched to N5} 1280 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 0 200 0 0 {name=N7 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 20 170 0 1 {name=l37 lab=QN}
+C {lab_pin.sym} -20 200 0 0 {name=l38 lab=QP}
+C {lab_pin.sym} 20 230 0 1 {name=l39 lab=XN}
+C {lab_pin.sym} 20 200 0 1 {name=l40 lab=VSS}
+T {latch n: 2 fins, regeneration against the output load} -20 240 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 200 0 0 {name=N8 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 280 170 0 1 {name=l43 lab=QP}
+C {lab_pin.sym} 240 200 0 0 {name=l44 lab=QN}
+C {lab_pin.sym} 280 230 0 1 {name=l45 lab=XP}
+C {lab_pin.sym} 280 200 0 1 {name=l46 lab=VSS}
+T {latch n: 2 fins, matched to N7} 240 240 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 520 200 0 0 {name=NP1 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 540 230 0 1 {name=l49 lab=QN}
+C {lab_pin.sym} 500 200 0 0 {name=l50 lab=QP}
+C {lab_pin.sym} 540 170 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 540 200 0 1 {name=l52 lab=VDD}
+T {latch p: 2 fins, holds the losing output near VDD} 500 240 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 780 200 0 0 {name=NP2 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 800 230 0 1 {name=l55 lab=QP}
+C {lab_pin.sym} 760 200 0 0 {name=l56 lab=QN}
+C {lab_pin.sym} 800 170 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 800 200 0 1 {name=l58 lab=VDD}
+T {latch p: 2 fins, matched to NP1} 760 240 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 200 0 0 {name=NP3 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1060 230 0 1 {name=l61 lab=QN}
+C {lab_pin.sym} 1020 200 0 0 {name=l62 lab=CK}
+C {lab_pin.sym} 1060 170 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 1060 200 0 1 {name=l64 lab=VDD}
+T {output precharge: 1 fin, 71 ps of reset is ample} 1020 240 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1300 200 0 0 {name=NP4 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1320 230 0 1 {name=l67 lab=QP}
+C {lab_pin.sym} 1280 200 0 0 {name=l68 lab=CK}
+C {lab_pin.sym} 1320 170 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 1320 200 0 1 {name=l70 lab=VDD}
+T {output precharge: 1 fin, matched to NP3} 1280 240 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 400 0 0 {name=NP5 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 430 0 1 {name=l73 lab=XN}
+C {lab_pin.sym} -20 400 0 0 {name=l74 lab=CK}
+C {lab_pin.sym} 20 370 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 20 400 0 1 {name=l76 lab=VDD}
+T {X-node precharge: 1 fin, clears the last decision} -20 440 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 260 400 0 0 {name=NP6 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 280 430 0 1 {name=l79 lab=XP}
+C {lab_pin.sym} 240 400 0 0 {name=l80 lab=CK}
+C {lab_pin.sym} 280 370 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 280 400 0 1 {name=l82 lab=VDD}
+T {X-node precharge: 1 fin, matched to NP5} 240 440 0 0 0.18 0.18 {}
+C {capa.sym} 520 400 0 0 {name=Cw_TAIL value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 520 370 0 0 {name=l85 lab=TAIL}
+C {lab_pin.sym} 520 430 0 0 {name=l86 lab=VSS}
+C {capa.sym} 780 400 0 0 {name=Cw_CK value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 780 370 0 0 {name=l88 lab=CK}
+C {lab_pin.sym} 780 430 0 0 {name=l89 lab=VSS}
+C {capa.sym} 1040 400 0 0 {name=Cw_XN value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 1040 370 0 0 {name=l91 lab=XN}
+C {lab_pin.sym} 1040 430 0 0 {name=l92 lab=VSS}
+C {capa.sym} 1300 400 0 0 {name=Cw_INP value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 1300 370 0 0 {name=l94 lab=INP}
+C {lab_pin.sym} 1300 430 0 0 {name=l95 lab=VSS}
+C {capa.sym} 0 600 0 0 {name=Cw_XP value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l97 lab=XP}
+C {lab_pin.sym} 0 630 0 0 {name=l98 lab=VSS}
+C {capa.sym} 260 600 0 0 {name=Cw_INN value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 260 570 0 0 {name=l100 lab=INN}
+C {lab_pin.sym} 260 630 0 0 {name=l101 lab=VSS}
+C {capa.sym} 520 600 0 0 {name=Cw_TRIM_TAIL value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 520 570 0 0 {name=l103 lab=TRIM_TAIL}
+C {lab_pin.sym} 520 630 0 0 {name=l104 lab=VSS}
+C {capa.sym} 780 600 0 0 {name=Cw_TRP value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 780 570 0 0 {name=l106 lab=TRP}
+C {lab_pin.sym} 780 630 0 0 {name=l107 lab=VSS}
+C {capa.sym} 1040 600 0 0 {name=Cw_TRN value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 1040 570 0 0 {name=l109 lab=TRN}
+C {lab_pin.sym} 1040 630 0 0 {name=l110 lab=VSS}
+C {capa.sym} 1300 600 0 0 {name=Cw_QN value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 1300 570 0 0 {name=l112 lab=QN}
+C {lab_pin.sym} 1300 630 0 0 {name=l113 lab=VSS}
+C {capa.sym} 0 800 0 0 {name=Cw_QP value='cwire*cfac*wload' m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l115 lab=QP}
+C {lab_pin.sym} 0 830 0 0 {name=l116 lab=VSS}

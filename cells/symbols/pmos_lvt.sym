@@ -1,0 +1,26 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=pmos
+format="@name @pinlist @model nfin=@nfin l=@l"
+template="name=N1 model=pmos_lvt nfin=1 l=20n"
+}
+V {}
+S {}
+E {}
+L 4 -20 0 -6 0 {}
+L 4 -6 -16 -6 16 {}
+L 4 4 -20 4 20 {}
+L 4 4 -20 20 -20 {}
+L 4 4 20 20 20 {}
+L 4 20 -30 20 -20 {}
+L 4 20 20 20 30 {}
+L 4 4 0 20 0 {}
+L 4 10 -20 20 -20 {}
+L 4 10 -20 16 -24 {}
+L 4 10 -20 16 -16 {}
+B 5 17.5 27.5 22.5 32.5 {name=d dir=inout}
+B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
+B 5 17.5 -32.5 22.5 -27.5 {name=s dir=inout}
+B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
+T {@name} 24 6 0 0 0.2 0.2 {}
+T {@model nfin=@nfin} 24 -16 0 0 0.2 0.2 {}

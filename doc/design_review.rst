@@ -1,0 +1,156 @@
+.. ===========================================================================
+.. design_review.rst   review findings against the Bantra plan
+.. ===========================================================================
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below has its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A later review of the plan added cases R2-1 to R2-3. Where a test is marked
+pending, its item stands in ``signoff/pending``.
+
+1. Findings
+-----------
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 5-bit summer offset DAC of 1.5 mV covers 3.7 sigma of nothing: with
+       25 mV sigma at the summer output about one lane in eight saturates.
+     - Serious
+     - Offset DAC of 3 mV LSB (two ``tap_dac`` cells in parallel, 93 mV),
+       steered about a constant common-mode current. The summer code is set
+       to the mean trip of the two data slicers, and a summer code at its end
+       stop passes the remainder to the slicer DACs.
+     - Offset bench, 30 seeds at every corner and at ``wload = 2``, and a
+       logic case with 60 mV of summer offset. Pending (``offset_bench``,
+       ``logic_offset_cal``).
+   * - 2
+     - At ss the odd decision reaches the even mux select at 123 ps and
+       re-selects bit n's candidates before the next even sample, so the h2 DAC
+       and the demux see the wrong bit.
+     - Serious
+     - ``sel_mux`` holds its select in a latch transparent while its own
+       clock is high, and its output passes a hold latch transparent while its
+       own clock is low, so the decision is held until the next clock fall.
+     - ``benches/blocks/mux_hold.sp`` at ss and ff (both phases' slicers, SR
+       latches and muxes on transistors), then the lane at ss with the
+       neighbour on (pending, ``neighbour_run``).
+   * - 3
+     - A 320 UI lane run is shorter than the channel's flight time plus the
+       latency, so fewer than 250 bits can be compared.
+     - Serious
+     - The lane run is sized from the channel bench's flight delay: flight,
+       one word of latency, 32 bits of settling and 288 compared bits.
+     - ``benches/channel.sp`` prints ``flight_delay_ns``. The lane bench
+       prints ``channel_delay_ns``, ``first_compared_bit_ns`` and
+       ``bits_compared``.
+   * - 4
+     - The slicer aperture is referred to the slicer clock pin while the lane's
+       clock passes ``clk_buf`` first, 40 ps late at ss and 27 ps at ff.
+     - Serious
+     - ``clk_buf`` insertion delay measured at each corner with its real load,
+       and the bench clock phase refers to CKP/CKN.
+     - ``benches/clk_buf.sp`` at each corner. The lane bench prints
+       ``clock_to_sample_ui``, the distance between the CK0 crossing at a
+       slicer and the sampling instant. The phase sweep at ss is pending
+       (``phase_sweep``).
+   * - 5
+     - Calibration on a live PRBS line converges to arbitrary codes with no
+       error reported.
+     - Serious
+     - After each search, 64 decisions at code plus and minus 4 LSB must give
+       at most 2 and at least 62 ones, or the cause is "line busy".
+     - Logic bench cases with PRBS-7 on the line and with the line idle.
+       Pending (``logic_offset_cal``).
+   * - 6
+     - With the far end AC coupled through 100 nF the pads settle in 0.4 ms,
+       and a pattern starting on ones charges the caps off balance.
+     - Serious
+     - The bench driver is DC coupled at the lane's common mode and holds
+       differential zero for the operating point.
+     - The lane bench prints ``pad_cm_error_mv``, the pad common mode at the
+       first compared bit against its operating point (within 5 mV).
+   * - 7
+     - A sampled pulse response sums to 250 mV times H(0), so about 52 mV of
+       other cursors remain at the summer output and the inner eye is about
+       75 mVpp, not 150.
+     - Moderate
+     - Budgets are checked against the cursor sum. CTLE DC gain and peaking
+       are chosen on the fitted model for the widest inner eye.
+     - The lane bench prints the cursors and their sum at each corner. The
+       model's cursor report is pending (``model``).
+   * - 8
+     - The CTLE zero moves from 1.98 GHz at ss to 3.27 GHz at ff, so a CTLE
+       sized for 6 dB at ss gives 4.0 to 5.6 dB at ff.
+     - Moderate
+     - Peaking is sized at ff with 1 + gm Rs/2 of at least 3.4.
+     - ``benches/ctle.sp`` at tt, ss and ff (row ``ctle_peaking``).
+   * - 9
+     - A self-synchronising PRBS-7 checker predicts 0 from an all-zero stream
+       and locks with no errors on a dead lane.
+     - Moderate
+     - Lock only from a non-zero history, with a no-data flag after seven
+       zeros in a row.
+     - The lane's comparison refuses all-zero and all-one words
+       (``tests/test_prbs.py``). The logic-bench case is pending
+       (``logic_prbs7_check``).
+
+2. Second review
+----------------
+
+The second review read the plan and the specification again. Its cases are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - The busy test after the summer search moves the summer code by 4 LSB
+       (12 mV) about the mean of the two data slicers. When the two slicers
+       trip more than 24 mV apart, one of them never flips, so an idle line is
+       reported busy until the time-out. A summer code at its end stop fails
+       the same way.
+     - Serious
+     - The busy test runs only after each slicer search, about that slicer's
+       own trip point. The summer search is not followed by a busy test.
+     - Logic cases with data slicer trips 40 mV apart and with the summer code
+       at its end stop. Pending (``case_busy_after_summer``).
+   * - R2-2
+     - A 1010 pattern or a constant level on the line looks idle to the busy
+       test, because each phase sees the same level every time. Calibration
+       then stores the signal as offset, with opposite signs in the two
+       phases.
+     - Serious
+     - Calibration starts only after the host sets a register bit that
+       confirms differential zero on the line. The busy test cannot detect a
+       constant or 1010 line, and the register description says so.
+     - Logic case with a 1010 line and the bit clear. Pending
+       (``case_line_idle_bit``).
+   * - R2-3
+     - DOUT and EOUT are launched by the demux on CK4 and captured by the 1:2
+       logic on the same edge, so at some corner the two race and a word mixes
+       old and new bits.
+     - Serious
+     - The transistor demux launches DOUT and EOUT on the rising edge of
+       CK1G75, and ``rx_deser2`` captures them on the falling edge.
+     - The lane run at each corner compares words through ``rx_deser2``. The
+       flow's output delays from the lane's measured minimum and maximum are
+       pending (``flow_script``).
