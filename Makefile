@@ -24,6 +24,29 @@ $(NETDIR)/%.spice: cells/%.sch xschemrc $(wildcard cells/symbols/*.sym)
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
+# ----------------------------------------------------------------------------
+# Logic, tests and the lane
+# ----------------------------------------------------------------------------
+
+-include mk/logic.mk
+
+.PHONY: test
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The whole transistor lane at the typical corner, with its figures
+.PHONY: lane
+lane: netlists synth
+	LANE_CORNER=tt $(PYTHON) benches/lane.py
+
+.PHONY: plots
+plots:
+	$(PYTHON) tools/plot_channel.py
+
+.PHONY: signoff
+signoff: netlists synth
+	signoff run signoff/bantra.toml
+
 .PHONY: clean
 clean:
 	rm -rf build

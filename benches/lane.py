@@ -4,6 +4,7 @@
 # ============================================================================
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -27,8 +28,9 @@ IREF         = 25e-6
 CLOCK_SWING  = 0.35       # volts per leg of the bench clock, about mid-rail
 CLOCK_EDGE   = 20e-12
 STEP         = 0.5e-12
-MAX_STEP     = 1e-12
+MAX_STEP     = 2e-12
 
+DESER_SOURCES = [ROOT / "rtl/rx_deser2.sv"]
 INCLUDES = ["spice/rx_phase.spice", "spice/rx_lane.spice", "spice/channel.spice",
             "spice/driver.spice", "spice/package.spice"]
 
@@ -229,7 +231,7 @@ def choose_codes(launch, t, pulse, steps):
 # Lane run
 # ----------------------------------------------------------------------------
 
-def lane_deck(corner, codes, latency, clock_delay, bits, start, end, neighbour=0):
+def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neighbour=0):
     """Whole lane: package, driver, channel, lane, clocks and the 1:2 stage."""
     period = 2 * UI
     # CK0 must rise at the slicers when a bit's pulse peaks there, so the bench
@@ -244,8 +246,8 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, neighbour=0
             f"+ {levels(codes['h2'], 6)} {levels(codes['h2'], 6)}",
             f"+ {levels(codes['offset'], 6)} {levels(codes['offset'], 6)}",
             "+ VSSD VSSD",
-            "+ " + " ".join(f"DOUT[{k}]" for k in range(7, -1, -1)),
-            "+ " + " ".join(f"EOUT[{k}]" for k in range(7, -1, -1)),
+            "+ " + " ".join(f"DOUT{k}" for k in range(7, -1, -1)),
+            "+ " + " ".join(f"EOUT{k}" for k in range(7, -1, -1)),
             "+ CK1G75 rx_lane"]
     low, high = 0.5 * corner.vdd - CLOCK_SWING / 2, 0.5 * corner.vdd + CLOCK_SWING / 2
     card = stimulus.pwl_card(stimulus.pattern_points(stimulus.nrz_levels(bits), BIT_RATE, start),
@@ -267,14 +269,14 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, neighbour=0
         "* lane",
         *lane,
         "* 1:2 stage",
-        deser_lines(),
+        deser_lines(model),
         f".tran {STEP} {end} 0 {MAX_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(SAVED),
+        "save " + " ".join(SAVED + DESER_SAVED),
         "run",
-        "wrdata lane.txt " + " ".join(SAVED),
+        "wrdata lane.txt " + " ".join(SAVED + DESER_SAVED),
         "let sim_end = time[length(time)-1]",
         "print sim_end",
         ".endc",
@@ -285,8 +287,114 @@ SAVED = ["v(xlane.xeven.sp)", "v(xlane.xeven.sn)", "v(xlane.xodd.sp)", "v(xlane.
          "v(xlane.ck0)", "v(xlane.ck180)", "v(rxp)", "v(rxn)", "v(vddd)", "v(vssd)", "i(vboard)"]
 
 
-def deser_lines():
-    raise NotImplementedError
+DESER_SAVED = [f"v(data{k})" for k in range(WORD_BITS)] + ["v(wck)"]
+
+
+def deser_model(corner):
+    """The 1:2 stage for d_cosim: the synthesised netlist on the flow's cell models, compiled here."""
+    sources = [str(path) for path in DESER_SOURCES]
+    target = corner.folder / "rx_deser2.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "rx_deser2", *sources],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise SimulationError(f"iverilog could not build the 1:2 stage: {done.stdout.strip()[:400]}")
+    return target
+
+
+def deser_lines(model):
+    """d_cosim of rx_deser2 behind threshold bridges, its words back as levels."""
+    # d_cosim maps a vector port's nodes from its most significant bit down
+    inputs = ["CK1G75", "RSTN"] + [f"DOUT{k}" for k in range(7, -1, -1)] + [f"EOUT{k}" for k in range(7, -1, -1)]
+    digital = [f"d_{name.lower()}" for name in inputs]
+    high_first = range(WORD_BITS - 1, -1, -1)
+    words = [f"q_data{k}" for k in high_first] + [f"q_err{k}" for k in high_first] + ["q_wck"]
+    levels = [f"DATA{k}" for k in high_first] + [f"ERR{k}" for k in high_first] + ["WCK"]
+    return "\n".join([
+        ".model deser_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-13 fall_delay=1e-13)",
+        ".model deser_out dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
+        "* d_cosim delays its outputs by 1 ns unless told otherwise",
+        f'.model deser_logic d_cosim (simulation="ivlng" sim_args=["{model}"] delay=1e-12)',
+        "* the reset falls after time zero, so that the logic sees its edge",
+        "Vrstn RSTN 0 pwl(0 {vdd} 50p {vdd} 60p 0 0.2n 0 0.22n {vdd})",
+        f"Adeser_in [{' '.join(inputs)}] [{' '.join(digital)}] deser_in",
+        f"Adeser [{' '.join(digital)}] [{' '.join(words)}] deser_logic",
+        f"Adeser_out [{' '.join(words)}] [{' '.join(levels)}] deser_out",
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Figures of a lane run
+# ----------------------------------------------------------------------------
+
+def received_words(data, vdd, name="DATA"):
+    """Words read at each rising edge of the word clock, a quarter period later."""
+    clock = data["v(wck)"]
+    edges = wave.crossings(data["t"], clock, vdd / 2, "rise")
+    if len(edges) < 4:
+        raise SimulationError("the 1:2 stage gave fewer than four word clock edges")
+    period = float(np.median(np.diff(edges)))
+    if abs(period - WORD_BITS * UI) > 0.05 * WORD_BITS * UI:
+        raise SimulationError(f"word clock period {period * 1e12:.1f} ps is not {WORD_BITS} UI")
+    instants = edges + period / 4
+    instants = instants[instants < data["t"][-1]]
+    words = np.zeros(len(instants), dtype=np.int64)
+    for bit in range(WORD_BITS):
+        level = wave.sample(data["t"], data[f"v({name.lower()}{bit})"], instants)
+        if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
+            raise SimulationError(f"{name}{bit} is between levels when read")
+        words |= (level > vdd / 2).astype(np.int64) << bit
+    return instants, words
+
+
+def lane_figures(corner, data, sent, start, latency, thresholds):
+    vdd = corner.vdd
+    arrival = start + latency
+    instants, words = received_words(data, vdd)
+
+    # Words that can hold sent bits: read after the first bit reached the slicers
+    usable = instants > arrival + WORD_BITS * UI
+    received = prbs.words_to_bits(words[usable], WORD_BITS)
+    result = prbs.compare(sent, received, SETTLE_BITS, min_bits=250)
+    first_word = instants[usable][0]
+    first_compared = result.first_sent_index
+    first_time = start + first_compared * UI
+    figures = {"bit_errors": result.bit_errors, "bits_compared": result.bits_compared,
+               "first_compared_launch_ns": first_time * 1e9,
+               "first_compared_bit_ns": (first_time + latency) * 1e9, "first_word_ns": first_word * 1e9}
+
+    # Sampling instants at the slicers and the distance from the pulse's best instant
+    ck0 = wave.crossings(data["t"], data["v(xlane.ck0)"], vdd / 2, "rise")
+    ck180 = wave.crossings(data["t"], data["v(xlane.ck180)"], vdd / 2, "rise")
+    phase = ((ck0 - arrival) / UI) % 2.0
+    phase = np.where(phase > 1.0, phase - 2.0, phase)
+    figures["clock_to_sample_ui"] = float(np.max(np.abs(phase[ck0 > arrival])))
+
+    # Inner eye at the data slicer inputs, about the selected first-tap thresholds
+    end = start + (len(sent) - 1) * UI
+    samples, bits, previous = [], [], []
+    for clock, plus, minus in ((ck0, "v(xlane.xeven.sp)", "v(xlane.xeven.sn)"),
+                               (ck180, "v(xlane.xodd.sp)", "v(xlane.xodd.sn)")):
+        index = np.rint((clock - arrival) / UI).astype(int)
+        keep = (index >= max(first_compared, 1) + SETTLE_BITS) & (clock < min(end + latency, data["t"][-1]))
+        samples.append(wave.sample(data["t"], data[plus] - data[minus], clock[keep]))
+        bits.append(sent[index[keep]])
+        previous.append(sent[index[keep] - 1])
+    inner = eye.inner_eye(np.concatenate(samples), np.concatenate(bits), np.concatenate(previous), *thresholds)
+    figures["eye_height_mv"] = inner.height_mv
+
+    # Energy over the compared bits, and the die rail
+    t0, t1 = first_time + latency, first_time + latency + result.bits_compared * UI
+    t1 = min(t1, data["t"][-1])
+    figures["energy_pj"] = power.energy_per_bit(data["t"], data["i(vboard)"], vdd, t0, t1, int(round((t1 - t0) / UI)))
+    rail = data["v(vddd)"] - data["v(vssd)"]
+    figures["rail_ripple_mvpp"] = power.ripple_mvpp(data["t"], rail, t0, t1)
+
+    # Pad common mode at the first compared bit against the operating point
+    pad = (data["v(rxp)"] + data["v(rxn)"]) / 2
+    at_start = wave.sample(data["t"], pad, [start])[0]
+    at_first = wave.sample(data["t"], pad, [first_time + latency])[0]
+    figures["pad_cm_error_mv"] = abs(at_first - at_start) * 1e3
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -312,10 +420,20 @@ def main():
         print(f"cursor_{k if k >= 0 else 'm1'}_mv = {cursor[k] * 1e3:.3f}")
     print(f"cursor_sum_mv = {sum(cursor.values()) * 1e3:.3f}")
     print(f"pulse_inner_eye_mv = {2 * opening * 1e3:.3f}")
+    print(f"latency_ns = {latency * 1e9:.4f}")
     for name, value in codes.items():
         print(f"code_{name} = {value}")
 
-    raise SystemExit("lane run not wired yet")
+    # Flight, one word of latency, settling and the compared bits, with spare
+    count = int(math.ceil(latency / UI)) + 3 * WORD_BITS + SETTLE_BITS + COMPARED
+    sent = prbs.prbs7(count)
+    end = START + latency + (count - int(math.ceil(latency / UI)) + 8) * UI
+    text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, deser_model(corner))
+    run_ngspice(corner, deck(corner, "Bantra lane, PRBS-7", text), "lane", expect_end=end)
+    data = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
+    figures = lane_figures(corner, data, sent, START, latency, thresholds)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -19,41 +19,41 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input: 240 fins, gm/Id about 14 at 1 mA} -20 40 0 0 0.18 0.18 {}
+T {input: 240 fins at 4.2 uA per fin, gm 15.6 mS} -20 40 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 0 0 0 {name=N2 model=nmos_lvt nfin=240 l=20n}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=OUTP}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=INN}
 C {lab_pin.sym} 280 30 0 1 {name=l9 lab=SN}
 C {lab_pin.sym} 280 0 0 1 {name=l10 lab=VSS}
-T {input: 240 fins, gm/Id about 14 at 1 mA} 240 40 0 0 0.18 0.18 {}
+T {input: 240 fins at 4.2 uA per fin, gm 15.6 mS} 240 40 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 520 0 0 0 {name=N3 model=nmos_lvt nfin=217 l=20n}
 C {lab_pin.sym} 540 -30 0 1 {name=l13 lab=SP}
 C {lab_pin.sym} 500 0 0 0 {name=l14 lab=NB}
 C {lab_pin.sym} 540 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l16 lab=VSS}
-T {split tail: 217 fins for 1.0 mA at its 0.17 V drain} 500 40 0 0 0.18 0.18 {}
+T {split tail: 217 fins for 1.0 mA at its 0.18 V drain} 500 40 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 780 0 0 0 {name=N4 model=nmos_lvt nfin=217 l=20n}
 C {lab_pin.sym} 800 -30 0 1 {name=l19 lab=SN}
 C {lab_pin.sym} 760 0 0 0 {name=l20 lab=NB}
 C {lab_pin.sym} 800 30 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 800 0 0 1 {name=l22 lab=VSS}
-T {split tail: 217 fins for 1.0 mA at its 0.17 V drain} 760 40 0 0 0.18 0.18 {}
+T {split tail: 217 fins for 1.0 mA at its 0.18 V drain} 760 40 0 0 0.18 0.18 {}
 C {res.sym} 1040 0 0 0 {name=R1 value='135*rfac' m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1040 30 0 0 {name=l26 lab=OUTP}
-T {load: CM 0.51 V at ss} 1050 40 0 0 0.18 0.18 {}
+T {load: CM 0.52 V at ss} 1050 40 0 0 0.18 0.18 {}
 C {res.sym} 1300 0 0 0 {name=R2 value='135*rfac' m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1300 30 0 0 {name=l30 lab=OUTN}
-T {load: CM 0.51 V at ss} 1310 40 0 0 0.18 0.18 {}
-C {res.sym} 0 200 0 0 {name=R3 value='400*rfac' m=1}
+T {load: CM 0.52 V at ss} 1310 40 0 0 0.18 0.18 {}
+C {res.sym} 0 200 0 0 {name=R3 value='470*rfac' m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l33 lab=SP}
 C {lab_pin.sym} 0 230 0 0 {name=l34 lab=SN}
-T {degeneration: 1 + gm Rs/2 about 3.8} 10 240 0 0 0.18 0.18 {}
-C {capa.sym} 260 200 0 0 {name=C1 value='200f*cfac' m=1}
+T {degeneration: 1 + gm Rs/2 = 4.7} 10 240 0 0 0.18 0.18 {}
+C {capa.sym} 260 200 0 0 {name=C1 value='220f*cfac' m=1}
 C {lab_pin.sym} 260 170 0 0 {name=l37 lab=SP}
 C {lab_pin.sym} 260 230 0 0 {name=l38 lab=SN}
-T {zero at 1/(Rs Cs)} 270 240 0 0 0.18 0.18 {}
+T {zero: 1.5 GHz with Rs, 8 dB peaking at 7 GHz} 270 240 0 0 0.18 0.18 {}
 C {capa.sym} 520 200 0 0 {name=Cw_OUTN value='cwire*cfac' m=1}
 C {lab_pin.sym} 520 170 0 0 {name=l41 lab=OUTN}
 C {lab_pin.sym} 520 230 0 0 {name=l42 lab=VSS}

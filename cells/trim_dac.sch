@@ -58,7 +58,7 @@ C {lab_pin.sym} 280 170 0 1 {name=l37 lab=SIDE}
 C {lab_pin.sym} 240 200 0 0 {name=l38 lab=MIRROR}
 C {lab_pin.sym} 280 230 0 1 {name=l39 lab=UA0}
 C {lab_pin.sym} 280 200 0 1 {name=l40 lab=VSS}
-T {bit 0 half: 1 fin, 1/128 of the full scale} 240 240 0 0 0.18 0.18 {}
+T {bit 0 half: 1 fin, 1 half LSB of 78 nA on NB_DAC} 240 240 0 0 0.18 0.18 {}
 C {res.sym} 520 200 0 0 {name=R10 value='1.28meg*rfac' m=1}
 C {lab_pin.sym} 520 170 0 0 {name=l43 lab=UA0}
 C {lab_pin.sym} 520 230 0 0 {name=l44 lab=VSS}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 800 370 0 1 {name=l81 lab=SIDE}
 C {lab_pin.sym} 760 400 0 0 {name=l82 lab=MIRROR}
 C {lab_pin.sym} 800 430 0 1 {name=l83 lab=UA1}
 C {lab_pin.sym} 800 400 0 1 {name=l84 lab=VSS}
-T {bit 1 half: 2 fins, 2/128 of the full scale} 760 440 0 0 0.18 0.18 {}
+T {bit 1 half: 2 fins, 2 half LSBs of 78 nA on NB_DAC} 760 440 0 0 0.18 0.18 {}
 C {res.sym} 1040 400 0 0 {name=R12 value='640k*rfac' m=1}
 C {lab_pin.sym} 1040 370 0 0 {name=l87 lab=UA1}
 C {lab_pin.sym} 1040 430 0 0 {name=l88 lab=VSS}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1320 570 0 1 {name=l125 lab=SIDE}
 C {lab_pin.sym} 1280 600 0 0 {name=l126 lab=MIRROR}
 C {lab_pin.sym} 1320 630 0 1 {name=l127 lab=UA2}
 C {lab_pin.sym} 1320 600 0 1 {name=l128 lab=VSS}
-T {bit 2 half: 4 fins, 4/128 of the full scale} 1280 640 0 0 0.18 0.18 {}
+T {bit 2 half: 4 fins, 4 half LSBs of 78 nA on NB_DAC} 1280 640 0 0 0.18 0.18 {}
 C {res.sym} 0 800 0 0 {name=R14 value='320k*rfac' m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l131 lab=UA2}
 C {lab_pin.sym} 0 830 0 0 {name=l132 lab=VSS}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 280 970 0 1 {name=l169 lab=SIDE}
 C {lab_pin.sym} 240 1000 0 0 {name=l170 lab=MIRROR}
 C {lab_pin.sym} 280 1030 0 1 {name=l171 lab=UA3}
 C {lab_pin.sym} 280 1000 0 1 {name=l172 lab=VSS}
-T {bit 3 half: 8 fins, 8/128 of the full scale} 240 1040 0 0 0.18 0.18 {}
+T {bit 3 half: 8 fins, 8 half LSBs of 78 nA on NB_DAC} 240 1040 0 0 0.18 0.18 {}
 C {res.sym} 520 1000 0 0 {name=R16 value='160k*rfac' m=1}
 C {lab_pin.sym} 520 970 0 0 {name=l175 lab=UA3}
 C {lab_pin.sym} 520 1030 0 0 {name=l176 lab=VSS}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 800 1170 0 1 {name=l213 lab=SIDE}
 C {lab_pin.sym} 760 1200 0 0 {name=l214 lab=MIRROR}
 C {lab_pin.sym} 800 1230 0 1 {name=l215 lab=UA4}
 C {lab_pin.sym} 800 1200 0 1 {name=l216 lab=VSS}
-T {bit 4 half: 16 fins, 16/128 of the full scale} 760 1240 0 0 0.18 0.18 {}
+T {bit 4 half: 16 fins, 16 half LSBs of 78 nA on NB_DAC} 760 1240 0 0 0.18 0.18 {}
 C {res.sym} 1040 1200 0 0 {name=R18 value='80k*rfac' m=1}
 C {lab_pin.sym} 1040 1170 0 0 {name=l219 lab=UA4}
 C {lab_pin.sym} 1040 1230 0 0 {name=l220 lab=VSS}
@@ -249,13 +249,13 @@ C {res.sym} 0 1400 0 0 {name=R19 value='80k*rfac' m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l229 lab=UB4}
 C {lab_pin.sym} 0 1430 0 0 {name=l230 lab=VSS}
 T {bit 4 degeneration: matched to R18} 10 1440 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 260 1400 0 0 {name=NP18 model=pmos_lvt nfin=1 l=20n}
+C {pmos_lvt.sym} 260 1400 0 0 {name=NP18 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 280 1430 0 1 {name=l233 lab=B4}
 C {lab_pin.sym} 240 1400 0 0 {name=l234 lab=C4B}
 C {lab_pin.sym} 280 1370 0 1 {name=l235 lab=SIDE}
 C {lab_pin.sym} 280 1400 0 1 {name=l236 lab=VDD}
-T {bit 4 switch: 1 fin, low drop at the error step} 240 1440 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 1400 0 0 {name=NP19 model=pmos_lvt nfin=1 l=20n}
+T {bit 4 switch: 2 fins, low drop at the error step} 240 1440 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 520 1400 0 0 {name=NP19 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 540 1430 0 1 {name=l239 lab=B4}
 C {lab_pin.sym} 500 1400 0 0 {name=l240 lab=C4}
 C {lab_pin.sym} 540 1370 0 1 {name=l241 lab=OPPOSITE}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 1320 1370 0 1 {name=l257 lab=SIDE}
 C {lab_pin.sym} 1280 1400 0 0 {name=l258 lab=MIRROR}
 C {lab_pin.sym} 1320 1430 0 1 {name=l259 lab=UA5}
 C {lab_pin.sym} 1320 1400 0 1 {name=l260 lab=VSS}
-T {bit 5 half: 32 fins, 32/128 of the full scale} 1280 1440 0 0 0.18 0.18 {}
+T {bit 5 half: 32 fins, 32 half LSBs of 78 nA on NB_DAC} 1280 1440 0 0 0.18 0.18 {}
 C {res.sym} 0 1600 0 0 {name=R20 value='40k*rfac' m=1}
 C {lab_pin.sym} 0 1570 0 0 {name=l263 lab=UA5}
 C {lab_pin.sym} 0 1630 0 0 {name=l264 lab=VSS}
@@ -329,35 +329,35 @@ C {lab_pin.sym} 500 1800 0 0 {name=l308 lab=C6}
 C {lab_pin.sym} 540 1830 0 1 {name=l309 lab=VSS}
 C {lab_pin.sym} 540 1800 0 1 {name=l310 lab=VSS}
 T {static inverter: 1 fin} 500 1840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 780 1800 0 0 {name=NP2 model=pmos_lvt nfin=2 l=20n}
+C {pmos_lvt.sym} 780 1800 0 0 {name=NP2 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 800 1830 0 1 {name=l313 lab=SIDE}
 C {lab_pin.sym} 760 1800 0 0 {name=l314 lab=C6}
 C {lab_pin.sym} 800 1770 0 1 {name=l315 lab=TRP}
 C {lab_pin.sym} 800 1800 0 1 {name=l316 lab=VDD}
-T {sign swap: 2 fins, up to 23 uA on NB_ERR with a small drop} 760 1840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 1800 0 0 {name=NP3 model=pmos_lvt nfin=2 l=20n}
+T {sign swap: 4 fins, small drop at the full NB_ERR current} 760 1840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 1800 0 0 {name=NP3 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 1060 1830 0 1 {name=l319 lab=OPPOSITE}
 C {lab_pin.sym} 1020 1800 0 0 {name=l320 lab=C6}
 C {lab_pin.sym} 1060 1770 0 1 {name=l321 lab=TRN}
 C {lab_pin.sym} 1060 1800 0 1 {name=l322 lab=VDD}
 T {sign swap: matched to NP2} 1020 1840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1300 1800 0 0 {name=NP4 model=pmos_lvt nfin=2 l=20n}
+C {pmos_lvt.sym} 1300 1800 0 0 {name=NP4 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 1320 1830 0 1 {name=l325 lab=SIDE}
 C {lab_pin.sym} 1280 1800 0 0 {name=l326 lab=C6B}
 C {lab_pin.sym} 1320 1770 0 1 {name=l327 lab=TRN}
 C {lab_pin.sym} 1320 1800 0 1 {name=l328 lab=VDD}
 T {sign swap: matched to NP2} 1280 1840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 2000 0 0 {name=NP5 model=pmos_lvt nfin=2 l=20n}
+C {pmos_lvt.sym} 0 2000 0 0 {name=NP5 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 20 2030 0 1 {name=l331 lab=OPPOSITE}
 C {lab_pin.sym} -20 2000 0 0 {name=l332 lab=C6B}
 C {lab_pin.sym} 20 1970 0 1 {name=l333 lab=TRP}
 C {lab_pin.sym} 20 2000 0 1 {name=l334 lab=VDD}
 T {sign swap: matched to NP2} -20 2040 0 0 0.18 0.18 {}
-C {res.sym} 260 2000 0 0 {name=R2 value='11.2k*rfac' m=1}
+C {res.sym} 260 2000 0 0 {name=R2 value='5k*rfac' m=1}
 C {lab_pin.sym} 260 1970 0 0 {name=l337 lab=VDD}
 C {lab_pin.sym} 260 2030 0 0 {name=l338 lab=TRP}
-T {load: LSB current x load = 1.5 mV / trim gain} 270 2040 0 0 0.18 0.18 {}
-C {res.sym} 520 2000 0 0 {name=R3 value='11.2k*rfac' m=1}
+T {load: 0.9 mV per LSB at tt, 1.5 mV at the slicer input} 270 2040 0 0 0.18 0.18 {}
+C {res.sym} 520 2000 0 0 {name=R3 value='5k*rfac' m=1}
 C {lab_pin.sym} 520 1970 0 0 {name=l341 lab=VDD}
 C {lab_pin.sym} 520 2030 0 0 {name=l342 lab=TRN}
 T {load: matched to R2} 530 2040 0 0 0.18 0.18 {}

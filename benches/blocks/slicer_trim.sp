@@ -10,7 +10,9 @@
 .param incm    = 0.50
 .param rsource = 250
 .param density_dac = 5u
-.param density_err = 13.5u
+.param density_err = 8u
+.param ckfins      = 8
+.param ckload      = 2f
 
 * ----------------------------------------------------------------------------
 * Supplies and bias lines
@@ -29,22 +31,28 @@ Inbe    vdd     nbe     {2*density_err}
 Nerr    nbe     nbe     0       0       nmos_lvt nfin=2 l=20n
 
 * ----------------------------------------------------------------------------
-* Clock: 7 GHz through two inverters, about 15 ps edges
+* Clock: 7 GHz through two inverters, about 15 ps edges (10 to 90%)
 * ----------------------------------------------------------------------------
 Vck     cks     0       PULSE(0 {vdd} 50p 20p 20p {period/2-20p} {period})
 Nck1    ckb     cks     vdd     vdd     pmos_lvt nfin=4 l=20n
 Nck2    ckb     cks     0       0       nmos_lvt nfin=4 l=20n
-Nck3    ck      ckb     vdd     vdd     pmos_lvt nfin=6 l=20n
-Nck4    ck      ckb     0       0       nmos_lvt nfin=6 l=20n
-Nck5    cke     ckb     vdd     vdd     pmos_lvt nfin=6 l=20n
-Nck6    cke     ckb     0       0       nmos_lvt nfin=6 l=20n
+Nck3    ck      ckb     vdd     vdd     pmos_lvt nfin={ckfins} l=20n
+Nck4    ck      ckb     0       0       nmos_lvt nfin={ckfins} l=20n
+Cck     ck      0       {ckload}
+Nck5    cke     ckb     vdd     vdd     pmos_lvt nfin={ckfins} l=20n
+Nck6    cke     ckb     0       0       nmos_lvt nfin={ckfins} l=20n
+Ccke    cke     0       {ckload}
 
 * ----------------------------------------------------------------------------
 * Inputs: summer output as a differential source with 250 ohm per leg
 * ----------------------------------------------------------------------------
-* vd is the static level of a search, Vstep adds a square wave for delay and power.
+* vdl is the static level of a search, Bstep adds a square wave of amplitude v(amp)
+* for delay and power.
 Vdl     dlev    0       0
-Vstep   d       dlev    PULSE(0 0 0 1p 1p {period-1p} {2*period})
+Vamp    amp     0       0
+Vsquare square  0       PULSE(-1 1 0 1p 1p {period-1p} {2*period})
+Bstep   d       dlev    V='v(amp)*v(square)'
+
 Eip     sip     0       VOL='incm+0.5*v(d)'
 Ein     sin     0       VOL='incm-0.5*v(d)'
 Rip     sip     inp     {rsource*rfac}
@@ -78,6 +86,7 @@ Nlq2    lq      q       0       0       nmos_lvt nfin=2 l=20n
 Nlq3    lqe     qe      vdd     vdd     pmos_lvt nfin=2 l=20n
 Nlq4    lqe     qe      0       0       nmos_lvt nfin=2 l=20n
 Bfirst  qfirst  0       V='min(v(qn),v(qp))'
+Bkick   kickd   0       V='v(inp)-v(inn)'
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -91,17 +100,18 @@ setplot const
 let vddv = $vddtxt
 let half = vddv/2
 
-* trip points: bisection on a static input, decision read after the third edge
+* trip points: bisection on a static input, decision read from the SR latch
+* after the third edge
 foreach code 0 1 -1 2 -2 32 -32 63 -63
   setplot const
   let c = $code
   let m = abs(c)
   let b6 = 0
-  if c < 0
+  if c lt 0
     let b6 = 1
   end
   let k = 0
-  while k < 6
+  while k lt 6
     let bit = floor(m/2^k) - 2*floor(m/2^(k+1))
     let lvl = bit*vddv
     alter vc$&k dc = $&lvl
@@ -114,34 +124,32 @@ foreach code 0 1 -1 2 -2 32 -32 63 -63
   let loe = -0.36
   let hie = 0.36
   let n = 0
-  while n < 15
+  while n lt 15
     setplot const
     let mid = (lo+hi)/2
     let mide = (loe+hie)/2
     alter vdl dc = $&mid
     alter vdle dc = $&mide
-    tran 1p 460p
+    tran 1p 540p
     meas tran tedge when v(ck)=$&half rise=3
-    let tread = tedge + 60p
-    meas tran qnv find v(qn) at=$&tread
-    meas tran qpv find v(qp) at=$&tread
+    let tread = tedge + 130p
+    meas tran qv find v(q) at=$&tread
     meas tran tedgee when v(cke)=$&half rise=3
-    let treade = tedgee + 60p
-    meas tran qnve find v(qne) at=$&treade
-    meas tran qpve find v(qpe) at=$&treade
-    let one = qnv < qpv
-    let onee = qnve < qpve
+    let treade = tedgee + 130p
+    meas tran qve find v(qe) at=$&treade
+    let one = qv gt half
+    let onee = qve gt half
     set onetxt = "$&one"
     set oneetxt = "$&onee"
     set tp = $curplot
     setplot const
     destroy $tp
-    if $onetxt > 0.5
+    if $onetxt gt 0.5
       let hi = mid
     else
       let lo = mid
     end
-    if $oneetxt > 0.5
+    if $oneetxt gt 0.5
       let hie = mide
     else
       let loe = mide
@@ -150,12 +158,12 @@ foreach code 0 1 -1 2 -2 32 -32 63 -63
   end
   let trip = 500*(lo+hi)
   let tripe = 500*(loe+hie)
-  if c < 0
-    echo "trip_dac_m$&m""_mv = $&trip"
-    echo "trip_err_m$&m""_mv = $&tripe"
+  if c lt 0
+    echo "trip_dac_mv_m$&m = $&trip"
+    echo "trip_err_mv_m$&m = $&tripe"
   else
-    echo "trip_dac_p$&m""_mv = $&trip"
-    echo "trip_err_p$&m""_mv = $&tripe"
+    echo "trip_dac_mv_p$&m = $&trip"
+    echo "trip_err_mv_p$&m = $&tripe"
   end
   if c = 0
     let trip0 = trip
@@ -195,32 +203,45 @@ alter vdl dc = $&base
 foreach amp 10 1
   setplot const
   let a = $amp/1000
-  let lowv = -a
-  alter @vstep[pulse] = [ $&lowv $&a 0 1p 1p 142.857p 285.714p ]
+  alter vamp dc = $&a
   tran 0.5p 1.6n
   let worst = 0
   let worstq = 0
   let e = 5
-  while e < 11
-    meas tran dly trig v(ck) val=$&half rise=$&e targ v(qfirst) val=$&half fall=$&e
-    meas tran dlyq trig v(ck) val=$&half rise=$&e targ v(q) val=$&half cross=$&e
-    if dly > worst
+  while e lt 11
+    meas tran tck when v(ck)=$&half rise=$&e
+    meas tran tout when v(qfirst)=$&half fall=1 td=$&tck
+    meas tran tlr when v(q)=$&half rise=1 td=$&tck
+    meas tran tlf when v(q)=$&half fall=1 td=$&tck
+    let tlat = tlr
+    if tlf lt tlr
+      let tlat = tlf
+    end
+    let dly = tout - tck
+    let dlyq = tlat - tck
+    if dly gt worst
       let worst = dly
     end
-    if dlyq > worstq
+    if dlyq gt worstq
       let worstq = dlyq
     end
     let e = e + 1
   end
   let dps = worst*1e12
   let dpsq = worstq*1e12
-  echo "clock_to_output_$amp""mv_ps = $&dps"
+  if $amp = 1
+    echo "clock_to_output_1mv_ps = $&dps"
+    echo "clock_to_latch_1mv_ps = $&dpsq"
+  end
   if $amp = 10
+    echo "clock_to_output_10mv_ps = $&dps"
     echo "clock_to_latch_10mv_ps = $&dpsq"
     meas tran isl avg i(vsl) from=428.6p to=1.5714n
     meas tran idac avg i(vdac) from=428.6p to=1.5714n
-    meas tran kick pp v(inp,inn) from=428.6p to=1.5714n
-    meas tran ckr trig v(ck) val=0.14 rise=5 targ v(ck) val=0.56 rise=5
+    meas tran kick pp v(kickd) from=428.6p to=1.5714n
+    let v10 = 0.1*vddv
+    let v90 = 0.9*vddv
+    meas tran ckr trig v(ck) val=$&v10 rise=5 targ v(ck) val=$&v90 rise=5
     let psl = isl*vddv*1e6
     let pdac = idac*vddv*1e6
     let kmv = kick*1000

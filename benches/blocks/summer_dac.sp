@@ -147,9 +147,9 @@ foreach bit vo5 vo4 vo3 vo2 vo1 vo0
 end
 
 * h2 DAC transfer, every magnitude, S5 = 0 and D = 1
-set steps = ""
-set dnlworst = 0
 set prev = $vd0
+set stepmin = 1e3
+set stepmax = -1e3
 foreach b4 0 1
   foreach b3 0 1
     foreach b2 0 1
@@ -166,17 +166,27 @@ foreach b4 0 1
           alter vh1  dc = $&x1
           alter vh0  dc = $&x0
           op
-          let x = (v(outp) - v(outn)) * 1000
-          let step = ($prev * 1000) - x
-          set steps = ( $steps $&step )
-          let prevv = x / 1000
-          set prev = "$&prevv"
+          let x = v(outp) - v(outn)
+          let step = ($prev - x) * 1000
+          if step > 0.1
+            if step < $stepmin
+              set stepmin = "$&step"
+            end
+            if step > $stepmax
+              set stepmax = "$&step"
+            end
+          end
+          set prev = "$&x"
         end
       end
     end
   end
 end
-echo "h2 steps mV: $steps"
+let lsb_fit = ($vd0 - x) / 31 * 1000
+let dnl = max(abs($stepmax / lsb_fit - 1), abs($stepmin / lsb_fit - 1))
+echo "h2_step_min_mv = $stepmin"
+echo "h2_step_max_mv = $stepmax"
+echo "h2_dnl_lsb = $&dnl"
 
 * summer gain and pole, every code at zero
 foreach bit vh5 vh4 vh3 vh2b vh1 vh0
@@ -212,16 +222,27 @@ foreach code 31 10
   meas tran v_high find vd at=295p
   meas tran td_fall when v(d)=$half fall=1
   meas tran td_rise when v(d)=$half rise=1
-  let lev = v_low + 0.95 * (v_high - v_low)
-  set lev = "$&lev"
-  meas tran tup when vd=$lev rise=1
-  let lev = v_high - 0.95 * (v_high - v_low)
-  set lev = "$&lev"
-  meas tran tdown when vd=$lev fall=1 td=300p
+  let band = 0.05 * (v_high - v_low)
+  let lev_a = v_high - band
+  let lev_b = v_high + band
+  let lev_c = v_low + band
+  let lev_d = v_low - band
+  set lev_a = "$&lev_a"
+  set lev_b = "$&lev_b"
+  set lev_c = "$&lev_c"
+  set lev_d = "$&lev_d"
+  let ta = 0
+  let tb = 0
+  let tc = 0
+  let tdd = 0
+  meas tran ta  when vd=$lev_a cross=last from=100p to=295p
+  meas tran tb  when vd=$lev_b cross=last from=100p to=295p
+  meas tran tc  when vd=$lev_c cross=last from=300p to=495p
+  meas tran tdd when vd=$lev_d cross=last from=300p to=495p
   meas tran vmax max vd from=110p to=295p
   meas tran vmin min vd from=310p to=495p
-  let settle_up   = (tup - td_fall) * 1e12
-  let settle_down = (tdown - td_rise) * 1e12
+  let settle_up   = (max(ta, tb) - td_fall) * 1e12
+  let settle_down = (max(tc, tdd) - td_rise) * 1e12
   let over_up   = (vmax - v_high) / (v_high - v_low) * 100
   let over_down = (v_low - vmin) / (v_high - v_low) * 100
   let step_mv = (v_high - v_low) * 1000

@@ -34,7 +34,7 @@ Bs     NB_SUM VSS I=-0.33/10k
 Rd     NB_DAC VSS 10k
 Bd     NB_DAC VSS I=-0.33/10k
 Re     NB_ERR VSS 10k
-Be     NB_ERR VSS I=-0.33/10k
+Be     NB_ERR VSS I=-0.40/10k
 .ends rx_bias
 
 * zero 2.5 GHz, poles 8 and 20 GHz, DC gain -6 dB
@@ -43,8 +43,8 @@ Ein    a VSS INP INN 1
 R1     a b 1k
 C1     a b {1/(6.2832*2.5e9*1k)}
 R2     b VSS 1k
-Gp     VSS OUTP b VSS {2/200}
-Gn     VSS OUTN b VSS {-2/200}
+Gp     VSS OUTP b VSS {1/200}
+Gn     VSS OUTN b VSS {-1/200}
 Rlp    OUTP xp 200
 Rln    OUTN xp 200
 Vcm    xp VSS 0.55
@@ -74,8 +74,9 @@ Gn     OUTN VSS cur='100u - V(sgn)*V(mag)*3u'
 
 .subckt trim_dac TRP TRN C6 C5 C4 C3 C2 C1 C0 NB VDD VSS
 Bmag   mag VSS V='(V(C0)>vdd/2) + 2*(V(C1)>vdd/2) + 4*(V(C2)>vdd/2) + 8*(V(C3)>vdd/2) + 16*(V(C4)>vdd/2) + 32*(V(C5)>vdd/2)'
-Bp     TRP VSS V='0.35 + 0.5*1.5m*V(mag)*((V(C6)>vdd/2) ? -1 : 1)'
-Bn     TRN VSS V='0.35 - 0.5*1.5m*V(mag)*((V(C6)>vdd/2) ? -1 : 1)'
+Bstep  step VSS V='(V(NB) > 0.36) ? 3.5m : 1.5m'
+Bp     TRP VSS V='0.35 + 0.5*V(step)*V(mag)*((V(C6)>vdd/2) ? -1 : 1)'
+Bn     TRN VSS V='0.35 - 0.5*V(step)*V(mag)*((V(C6)>vdd/2) ? -1 : 1)'
 .ends trim_dac
 
 .subckt slicer INP INN TRP TRN CK QP QN VDD VSS

@@ -1,0 +1,70 @@
+# Bantra 14 Gb/s NRZ receiver lane
+
+Bantra is a 14 Gb/s NRZ receiver slice for accelerator chips that talk over
+board traces and a short twinax cable. It is designed at transistor level on
+the predictive ASAP7 low-threshold FinFET models (`nmos_lvt`, `pmos_lvt`) at
+0.70 V, simulated in ngspice. A source-degenerated CTLE drives a half-rate
+decision-feedback equaliser whose first tap is loop-unrolled and whose second
+tap is fed back directly through a current DAC in the summer. StrongARM
+slicers with trim DACs, SR latches and a transistor 1:4 demux bring each
+phase to 1.75 GHz, and a synthesised 1:2 stage forms 16-bit words at
+875 MHz.
+
+## 1. Block diagram
+
+The diagram shows one phase. The odd phase is the same on CK180, and each
+phase's mux is selected by the other phase's held decision.
+
+```
+ RXP/RXN -> rx_term -> ctle -+-> summer(E) --+-> slicer +h1 -> sr_latch -+
+  (pads,     (50 R/leg,      |   ^ tap_dac h2 |-> slicer -h1 -> sr_latch -+-> sel_mux -> d[n] -> demux4 -> DOUT(E)
+   200 fF)    VCM)           |   ^ 2x tap_dac |-> slicer err -> sr_latch -> sel_mux (forced) -> demux4 -> EOUT(E)
+                             |     offset     ^ trim_dac on each slicer
+                             +-> summer(O) ...
+ CKP/CKN -> clk_buf -> CK0, CK180 -> clk_div (/2, /4) -> CK1G75 -> rx_deser2 -> DATA[15:0], ERR[15:0] @ 875 MHz
+ IREF -> rx_bias -> tails of ctle, summers and DACs
+```
+
+## 2. Results
+
+RESULTS
+
+## 3. Tools
+
+The project needs the following tools on the PATH: ngspice 45 with its
+code models and `d_cosim`, xschem, Yosys with `read_slang`, Icarus Verilog,
+GNU make, Python 3.11 with the packages in `requirements.txt`, the ASAP7 kit
+under `PDK_ROOT`, the OpenROAD flow under `FLOW_HOME`, and `signoff`, the
+machine's sign-off command. The last line of `signoff run` is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`, which lists every open item with its
+reason.
+
+## 4. Use
+
+Two commands do all the set-up. The first runs the whole transistor lane at
+the typical corner and prints its figures, and the second runs the tests.
+
+```
+make lane
+make test
+```
+
+`.ci/run` builds everything from source, runs `make test`, runs
+`signoff run` on each configuration in `signoff/` and prints
+`signoff/pending`.
+
+## 5. Layout of the project
+
+The project's folders are listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells and the project's ASAP7 device symbols |
+| `spice/` | hand-written levels above the leaves (`rx_phase`, `rx_lane`), channel, driver and package |
+| `rtl/` | SystemVerilog logic |
+| `benches/` | ngspice decks and the lane bench |
+| `measure/` | measurement code of the benches (PRBS comparison, eye, delay, energy, ripple) |
+| `tests/` | tests of the measurement code and the channel, with their inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes and plots |
