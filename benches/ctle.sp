@@ -1,4 +1,7 @@
+Bantra bench ctle: CTLE gain and peaking at 7 GHz
+* ============================================================================
 * ctle.sp   CTLE gain and peaking with its summer load
+* ============================================================================
 .include "../build/netlists/rx_bias.spice"
 .include "../build/netlists/rx_term.spice"
 .include "../build/netlists/ctle.spice"
@@ -22,13 +25,13 @@ Ip    0    rxp  dc 0 ac 0.5m
 In    0    rxn  dc 0 ac 0.5m 180
 Xctle rxp  rxn  outp outn nb_ctle vdd 0 ctle
 
-* even and odd summers, slicer inputs as 4 fF each
+* even and odd summers, three slicer inputs as 3.5 fF on each output
 Xsume outp outn sep sen nb_sum vdd 0 summer
 Xsumo outp outn sop son nb_sum vdd 0 summer
-Csep  sep  0 4f
-Csen  sen  0 4f
-Csop  sop  0 4f
-Cson  son  0 4f
+Csep  sep  0 3.5f
+Csen  sen  0 3.5f
+Csop  sop  0 3.5f
+Cson  son  0 3.5f
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -38,15 +41,16 @@ op
 let out_cm = (v(outp) + v(outn)) / 2
 echo "out_cm_v = $&out_cm"
 
-ac dec 40 1e6 40e9
+ac dec 40 1e6 100e9
 let gain  = (v(outp) - v(outn)) / (v(rxp) - v(rxn))
 let gdb   = db(gain)
-let slope = deriv(gdb)
-meas ac gain_dc   find gdb at=10e6
-meas ac gain_7g   find gdb at=7e9
-meas ac freq_peak when slope=0 fall=1
+meas ac gain_dc find gdb at=10e6
+meas ac gain_7g find gdb at=7e9
+
+* frequency of the largest gain, found without a zero crossing
+let top       = gdb ge (maximum(gdb) - 1e-6)
+let peak_freq = mean(top * real(frequency)) / mean(top) / 1e9
 let peaking   = gain_7g - gain_dc
-let peak_freq = freq_peak / 1e9
 echo "peaking_db = $&peaking"
 echo "dc_gain_db = $&gain_dc"
 echo "peak_freq_ghz = $&peak_freq"

@@ -167,7 +167,7 @@ def dac_steps(corner):
                   f"Xt_{name} TP_{name} TN_{name} {levels(code, 7)} {bias} VDDD VSSD trim_dac",
                   f"Xl_{name} QN_{name} QP_{name} Q_{name} QB_{name} VDDD VSSD sr_latch"]
     names = " ".join(f"v(q_{name})" for name, _, _ in trims)
-    lines += [f".tran {STEP * 2} {end} 0 {MAX_STEP * 2}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran {STEP} {end} 0 {MAX_STEP}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata trims.txt v(ramp) v(ck) {names}",
               "let sim_end = time[length(time)-1]", "print sim_end", ".endc"]
     run_ngspice(corner, deck(corner, "trim DAC steps", "\n".join(lines)), "trim_step", expect_end=end)
@@ -218,6 +218,10 @@ def choose_codes(launch, t, pulse, steps):
     trim_h1 = round((cursor[1] - steps["data_zero"]) / steps["data_step"])
     trim_minus = round((-cursor[1] - steps["data_zero"]) / steps["data_step"])
     trim_level = round(cursor[0] / steps["error_step"])
+    # The error slicer is not in the data path, so its code saturates rather than failing the run.
+    if abs(trim_level) > 63:
+        print(f"error_code_wanted = {trim_level}")
+        trim_level = 63 if trim_level > 0 else -63
     codes = {"trim_a": trim_h1, "trim_b": trim_minus, "trim_e": trim_level, "h2": h2, "offset": 0}
     for name, value in codes.items():
         limit = 63 if name.startswith("trim") else 31

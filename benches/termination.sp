@@ -1,4 +1,7 @@
-* termination.sp   differential return loss at the pads, CTLE attached
+Bantra bench termination: differential return loss to 7 GHz
+* ============================================================================
+* termination.sp   Differential return loss at the pads, CTLE attached
+* ============================================================================
 .include "../build/netlists/rx_bias.spice"
 .include "../build/netlists/rx_term.spice"
 .include "../build/netlists/ctle.spice"
@@ -19,10 +22,10 @@ Xterm rxp  rxn  vcm  vdd 0 rx_term
 Xctle rxp  rxn  outp outn nb_ctle vdd 0 ctle
 Xsume outp outn sep sen nb_sum vdd 0 summer
 Xsumo outp outn sop son nb_sum vdd 0 summer
-Csep  sep  0 4f
-Csen  sen  0 4f
-Csop  sop  0 4f
-Cson  son  0 4f
+Csep  sep  0 3.5f
+Csen  sen  0 3.5f
+Csop  sop  0 3.5f
+Cson  son  0 3.5f
 
 * ----------------------------------------------------------------------------
 * 100 ohm differential port

@@ -1,4 +1,7 @@
-* summer_dac.sp   summer with its h2 and offset DACs
+Bantra block bench summer_dac: summer gain, DAC steps and h2 settling
+* ============================================================================
+* summer_dac.sp   Summer with its h2 and offset DACs
+* ============================================================================
 .include "../../build/netlists/rx_bias.spice"
 .include "../../build/netlists/rx_term.spice"
 .include "../../build/netlists/ctle.spice"
@@ -39,24 +42,26 @@ Cslp  outp 0 3.5f
 Csln  outn 0 3.5f
 
 * h2 and offset codes, set from the control block
-Vh5 h5 0 0
-Vh4 h4 0 0
-Vh3 h3 0 0
-Vh2b h2 0 0
-Vh1 h1 0 0
-Vh0 h0 0 0
-Vo5 o5 0 0
-Vo4 o4 0 0
-Vo3 o3 0 0
-Vo2 o2 0 0
-Vo1 o1 0 0
-Vo0 o0 0 0
+Vh5   h5 0 0
+Vh4   h4 0 0
+Vh3   h3 0 0
+Vh2b  h2 0 0
+Vh1   h1 0 0
+Vh0   h0 0 0
+Vo5   o5 0 0
+Vo4   o4 0 0
+Vo3   o3 0 0
+Vo2   o2 0 0
+Vo1   o1 0 0
+Vo0   o0 0 0
 
 * ----------------------------------------------------------------------------
 * Decision drive, a CMOS stage as at the mux output
 * ----------------------------------------------------------------------------
 Vdin  din1  0 pwl(0 0 100p 0 115p {vdd} 300p {vdd} 315p 0)
 Vdinb dinb1 0 pwl(0 {vdd} 100p {vdd} 115p 0 300p 0 315p {vdd})
+* Vdo and Vdob flip D and DB for the operating points and stay at zero in the
+* transient.
 Vdo   din   din1  0
 Vdob  dinb  dinb1 0
 Nd1   d    din  0   0   nmos_lvt nfin=3 l=20n
@@ -83,7 +88,6 @@ echo "h2_dac_ua = $&i_h2"
 echo "os_dac_ua = $&i_os"
 
 * h2 DAC at magnitudes 0, 1 and 31 for each sign and decision
-set cmworst = $cm0
 foreach s 0 1
   foreach dd 1 0
     let xs  = $s * $vh
@@ -231,6 +235,8 @@ foreach code 31 10
   set lev_b = "$&lev_b"
   set lev_c = "$&lev_c"
   set lev_d = "$&lev_d"
+  * The band edges past the final level are crossed only on overshoot, so those
+  * measures may fail and leave the preset zero.
   let ta = 0
   let tb = 0
   let tc = 0
