@@ -28,7 +28,7 @@ $(NETDIR)/%.spice: cells/%.sch xschemrc $(wildcard cells/symbols/*.sym)
 # Logic, tests and the lane
 # ----------------------------------------------------------------------------
 
--include mk/logic.mk
+include mk/logic.mk
 
 .PHONY: test
 test:

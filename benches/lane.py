@@ -4,8 +4,10 @@
 # ============================================================================
 
 import math
+import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +32,11 @@ CLOCK_EDGE   = 20e-12
 STEP         = 0.5e-12
 MAX_STEP     = 2e-12
 
-DESER_SOURCES = [ROOT / "rtl/rx_deser2.sv"]
+CELL_MODELS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/verilog/stdcell"
+DESER_SOURCES = [ROOT / "build/logic/rx_deser2.synth.v",
+                 *(CELL_MODELS / f"asap7sc7p5t_{group}.v" for group in
+                   ("AO_RVT_TT_201020", "INVBUF_RVT_TT_201020", "OA_RVT_TT_201020", "SEQ_RVT_TT_220101",
+                    "SIMPLE_RVT_TT_201020"))]
 INCLUDES = ["spice/rx_phase.spice", "spice/rx_lane.spice", "spice/channel.spice",
             "spice/driver.spice", "spice/package.spice"]
 
@@ -84,7 +90,7 @@ def front_end(codes, clock_even="VSSD", clock_odd="VSSD"):
         "Xterm RXP RXN VCM VDDD VSSD rx_term",
         "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias",
         "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle",
-        f"Iref VDDD IREF {IREF}",
+        f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
     ]
     for phase, clock in (("even", clock_even), ("odd", clock_odd)):
         lines.append(f"X{phase} CP CN {clock} VSSD Y_{phase} YB_{phase} VSSD VSSD "
@@ -129,7 +135,7 @@ def dac_steps(corner):
     lines = [includes("spice/rx_phase.spice"), "Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
              "Xterm RXP RXN VCM VDDD VSSD rx_term",
              "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias",
-             f"Iref VDDD IREF {IREF}",
+             f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
              "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle"]
     for name, code in (("up", 31), ("down", -31), ("zero", 0)):
         lines += [f"Xsum_{name} CP CN SP_{name} SN_{name} NB_SUM VDDD VSSD summer",
@@ -153,7 +159,7 @@ def dac_steps(corner):
     period = 2 * UI
     end = (cycles + 2) * period
     lines = [includes("spice/rx_phase.spice"), "Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
-             "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias", f"Iref VDDD IREF {IREF}",
+             "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias", f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
              "Vcm cm 0 {0.5*vdd+0.1}",
              f"Vramp ramp 0 pwl(0 {-span / 2} {end} {span / 2 + span / cycles * 2})",
              "Ep inp_s cm ramp 0 0.5", "En inn_s cm ramp 0 -0.5",
@@ -235,7 +241,7 @@ def choose_codes(launch, t, pulse, steps):
 # Lane run
 # ----------------------------------------------------------------------------
 
-def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neighbour=0):
+def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neighbour=0, name="lane"):
     """Whole lane: package, driver, channel, lane, clocks and the 1:2 stage."""
     period = 2 * UI
     # CK0 must rise at the slicers when a bit's pulse peaks there, so the bench
@@ -261,7 +267,7 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         "* supplies through the package",
         "Vboard VDDB 0 {vdd}",
         f"Xpkg VDDB 0 VDDD VSSD package neighbour={neighbour}",
-        f"Iref VDDD IREF {IREF}",
+        f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
         "* bench clock, 7 GHz from 50 ohm with 20 ps edges",
         f"Vckp CKP_S 0 pulse({low} {high} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE:.6e} {period:.6e})",
         f"Vckn CKN_S 0 pulse({high} {low} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE:.6e} {period:.6e})",
@@ -280,7 +286,7 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         "set wr_vecnames",
         "save " + " ".join(SAVED + DESER_SAVED),
         "run",
-        "wrdata lane.txt " + " ".join(SAVED + DESER_SAVED),
+        f"wrdata {name}.txt " + " ".join(SAVED + DESER_SAVED),
         "let sim_end = time[length(time)-1]",
         "print sim_end",
         ".endc",
@@ -296,6 +302,9 @@ DESER_SAVED = [f"v(data{k})" for k in range(WORD_BITS)] + ["v(wck)"]
 
 def deser_model(corner):
     """The 1:2 stage for d_cosim: the synthesised netlist on the flow's cell models, compiled here."""
+    missing = [str(path) for path in DESER_SOURCES if not path.exists()]
+    if missing:
+        raise SimulationError(f"the 1:2 stage needs {missing[0]} (make synth)")
     sources = [str(path) for path in DESER_SOURCES]
     target = corner.folder / "rx_deser2.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "rx_deser2", *sources],
@@ -350,6 +359,15 @@ def received_words(data, vdd, name="DATA"):
     return instants, words
 
 
+def sampling_distance(edges, instant):
+    """Worst distance in UI between clock edges and the sampling instants instant + 2k UI."""
+    if len(edges) == 0:
+        raise SimulationError("no clock edge to compare with the sampling instant")
+    phase = ((np.asarray(edges) - instant) / UI) % 2.0
+    phase = np.where(phase > 1.0, phase - 2.0, phase)
+    return float(np.max(np.abs(phase)))
+
+
 def lane_figures(corner, data, sent, start, latency, thresholds):
     vdd = corner.vdd
     arrival = start + latency
@@ -369,17 +387,15 @@ def lane_figures(corner, data, sent, start, latency, thresholds):
     # Sampling instants at the slicers and the distance from the pulse's best instant
     ck0 = wave.crossings(data["t"], data["v(xlane.ck0)"], vdd / 2, "rise")
     ck180 = wave.crossings(data["t"], data["v(xlane.ck180)"], vdd / 2, "rise")
-    phase = ((ck0 - arrival) / UI) % 2.0
-    phase = np.where(phase > 1.0, phase - 2.0, phase)
-    figures["clock_to_sample_ui"] = float(np.max(np.abs(phase[ck0 > arrival])))
+    figures["clock_to_sample_ui"] = sampling_distance(ck0[ck0 > arrival], arrival)
 
     # Inner eye at the data slicer inputs, about the selected first-tap thresholds
-    end = start + (len(sent) - 1) * UI
+    last = first_compared + result.bits_compared
     samples, bits, previous = [], [], []
     for clock, plus, minus in ((ck0, "v(xlane.xeven.sp)", "v(xlane.xeven.sn)"),
                                (ck180, "v(xlane.xodd.sp)", "v(xlane.xodd.sn)")):
         index = np.rint((clock - arrival) / UI).astype(int)
-        keep = (index >= max(first_compared, 1) + SETTLE_BITS) & (clock < min(end + latency, data["t"][-1]))
+        keep = (index >= max(first_compared, 1)) & (index < min(last, len(sent))) & (clock < data["t"][-1])
         samples.append(wave.sample(data["t"], data[plus] - data[minus], clock[keep]))
         bits.append(sent[index[keep]])
         previous.append(sent[index[keep] - 1])
@@ -391,7 +407,7 @@ def lane_figures(corner, data, sent, start, latency, thresholds):
     t1 = min(t1, data["t"][-1])
     figures["energy_pj"] = power.energy_per_bit(data["t"], data["i(vboard)"], vdd, t0, t1, int(round((t1 - t0) / UI)))
     rail = data["v(vddd)"] - data["v(vssd)"]
-    figures["rail_ripple_mvpp"] = power.ripple_mvpp(data["t"], rail, t0, t1)
+    figures["rail_mvpp"] = power.ripple_mvpp(data["t"], rail, t0, t1)
 
     # Pad common mode at the first compared bit against the operating point
     pad = (data["v(rxp)"] + data["v(rxn)"]) / 2
@@ -432,12 +448,28 @@ def main():
     count = int(math.ceil(latency / UI)) + 3 * WORD_BITS + SETTLE_BITS + COMPARED
     sent = prbs.prbs7(count)
     end = START + latency + (count - int(math.ceil(latency / UI)) + 8) * UI
-    text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, deser_model(corner))
-    run_ngspice(corner, deck(corner, "Bantra lane, PRBS-7", text), "lane", expect_end=end)
-    data = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
-    figures = lane_figures(corner, data, sent, START, latency, thresholds)
+    model = deser_model(corner)
+    runs = {}
+    for name, neighbour in (("lane", 0), ("lane_neighbour", 1)):
+        text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, model, neighbour, name)
+        runs[name] = deck(corner, f"Bantra lane, PRBS-7, neighbour {'on' if neighbour else 'off'}", text)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = {name: pool.submit(run_ngspice, corner, text, name, end) for name, text in runs.items()}
+        for job in done.values():
+            job.result()
+
+    quiet = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
+    figures = lane_figures(corner, quiet, sent, START, latency, thresholds)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{'quiet_rail_ripple_mvpp' if name == 'rail_mvpp' else name} = {value:.6g}")
+
+    # Same pattern with the neighbour's current on the die rail
+    noisy = wave.read_wrdata(corner.folder / "lane_neighbour.txt", SAVED + DESER_SAVED, layout="single")
+    loud = lane_figures(corner, noisy, sent, START, latency, thresholds)
+    print(f"neighbour_bit_errors = {loud['bit_errors']}")
+    print(f"neighbour_eye_height_mv = {loud['eye_height_mv']:.6g}")
+    print(f"rail_ripple_mvpp = {loud['rail_mvpp']:.6g}")
+    print(f"eye_loss_pct = {100.0 * (figures['eye_height_mv'] - loud['eye_height_mv']) / figures['eye_height_mv']:.6g}")
 
 
 if __name__ == "__main__":

@@ -143,7 +143,10 @@ def bench_body(path):
 
 def deck(corner, title, *parts):
     """Title, the corner's models and parameters, the cells, then the parts."""
-    return "\n".join([f"* {title}", corner.header, f'.include "{corner.netlist}"', *parts, ".end", ""])
+    # Without a shunt on every node, the operating point of the whole lane fails
+    # in gmin and source stepping; 1 Tohm draws under a picoampere.
+    return "\n".join([f"* {title}", corner.header, ".option rshunt=1e12", f'.include "{corner.netlist}"',
+                      *parts, ".end", ""])
 
 
 def code_bits(value, bits):

@@ -1,0 +1,158 @@
+# ============================================================================
+# test_lane.py   word reading and cursors of the lane bench
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import lane
+from lanelib import UI, SimulationError, code_bits
+
+VDD = 0.7
+PERIOD = lane.WORD_BITS * UI
+
+
+def word_record(words, skew=0.0, level_high=VDD):
+    """Levels of DATA0..15 and WCK as the 1:2 stage gives them: words change on WCK falling edges."""
+    t = np.arange(0.0, (len(words) + 1) * PERIOD, 1e-12)
+    clock = np.where((t % PERIOD) < PERIOD / 2, VDD, 0.0)
+    data = {"t": t, "v(wck)": clock}
+    index = np.clip(np.floor((t - PERIOD / 2 - skew) / PERIOD).astype(int), 0, len(words) - 1)
+    for bit in range(lane.WORD_BITS):
+        data[f"v(data{bit})"] = np.where((np.asarray(words)[index] >> bit) & 1, level_high, 0.0)
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Words
+# ----------------------------------------------------------------------------
+
+def test_words_known_answer():
+    words = [0x0001, 0x8000, 0xA5C3, 0x3C5A, 0xFFFF, 0x0000]
+    instants, read = lane.received_words(word_record(words), VDD)
+    # the first rising edge comes one period in, and each word is read after it was set
+    assert list(read[:len(words) - 1]) == words[:len(words) - 1]
+    assert np.allclose(np.diff(instants), PERIOD, rtol=1e-3)
+
+
+def test_words_bit_order_not_swapped():
+    _, read = lane.received_words(word_record([0x0001] * 6), VDD)
+    assert read[1] == 0x0001 and read[1] != 0x8000
+
+
+def test_words_level_between_rails_fails():
+    data = word_record([0x1234, 0x4321, 0x1111] * 2, level_high=0.5 * VDD)
+    with pytest.raises(SimulationError):
+        lane.received_words(data, VDD)
+
+
+def test_words_without_clock_fails():
+    data = word_record([1, 2, 3, 4])
+    data["v(wck)"] = np.zeros_like(data["t"])
+    with pytest.raises(SimulationError):
+        lane.received_words(data, VDD)
+
+
+def test_words_wrong_clock_period_fails():
+    data = word_record([1, 2, 3, 4, 5])
+    t = data["t"]
+    data["v(wck)"] = np.where((t % (PERIOD / 2)) < PERIOD / 4, VDD, 0.0)
+    with pytest.raises(SimulationError):
+        lane.received_words(data, VDD)
+
+
+def test_words_missing_bit_fails():
+    data = word_record([1, 2, 3, 4, 5, 6])
+    del data["v(data7)"]
+    with pytest.raises(KeyError):
+        lane.received_words(data, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Cursors and codes
+# ----------------------------------------------------------------------------
+
+def pulse_record(cursors, peak=2e-9):
+    """Triangle pulses of 1 UI half-width placed so that cursor k sits at peak + k UI."""
+    t = np.arange(0.0, 6e-9, 0.25e-12)
+    v = np.zeros_like(t)
+    for k, height in cursors.items():
+        v += height * np.clip(1.0 - np.abs(t - (peak + k * UI)) / UI, 0.0, None)
+    return t, v
+
+
+def test_cursors_known_answer():
+    t, v = pulse_record({-1: 0.004, 0: 0.100, 1: 0.030, 2: 0.012, 3: 0.005})
+    cursor = lane.cursors_at(t, v, 2e-9)
+    assert cursor[0] == pytest.approx(0.100, abs=1e-4)
+    assert cursor[1] == pytest.approx(0.030, abs=1e-4)
+    assert cursor[-1] == pytest.approx(0.004, abs=1e-4)
+    assert cursor[2] == pytest.approx(0.012, abs=1e-4)
+
+
+def test_codes_follow_cursors_and_signs():
+    t, v = pulse_record({0: 0.100, 1: 0.030, 2: 0.012})
+    steps = {"tap_lsb": 1.5e-3, "data_step": 1.5e-3, "error_step": 3.5e-3, "data_zero": 0.0}
+    codes, latency, cursor, opening, thresholds = lane.choose_codes(0.0, t, v, steps)
+    assert codes["trim_a"] == 20 and codes["trim_b"] == -20
+    assert codes["h2"] == 8
+    assert abs(codes["trim_e"] - round(0.100 / 3.5e-3)) <= 1
+    assert latency == pytest.approx(2e-9, abs=1e-12)
+    assert thresholds[0] == pytest.approx(0.030) and thresholds[1] == pytest.approx(-0.030)
+
+
+def test_codes_negative_h2():
+    t, v = pulse_record({0: 0.100, 1: 0.030, 2: -0.012})
+    steps = {"tap_lsb": 1.5e-3, "data_step": 1.5e-3, "error_step": 3.5e-3, "data_zero": 0.0}
+    codes, *_ = lane.choose_codes(0.0, t, v, steps)
+    assert codes["h2"] == -8
+
+
+def test_codes_no_eye_fails():
+    t, v = pulse_record({0: 0.020, 1: 0.030, 3: 0.030, 4: 0.030})
+    steps = {"tap_lsb": 1.5e-3, "data_step": 1.5e-3, "error_step": 3.5e-3, "data_zero": 0.0}
+    with pytest.raises(SimulationError):
+        lane.choose_codes(0.0, t, v, steps)
+
+
+def test_code_bits_sign_magnitude():
+    assert code_bits(5, 7) == [0, 0, 0, 0, 1, 0, 1]
+    assert code_bits(-5, 7) == [1, 0, 0, 0, 1, 0, 1]
+    with pytest.raises(ValueError):
+        code_bits(64, 7)
+
+
+# ----------------------------------------------------------------------------
+# Clock edge against the sampling instant
+# ----------------------------------------------------------------------------
+
+def test_sampling_distance_known_answer():
+    instant = 1e-9
+    edges = instant + 2 * UI * np.arange(5) + 0.03 * UI
+    assert lane.sampling_distance(edges, instant) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_sampling_distance_sign_and_wrap():
+    instant = 1e-9
+    early = instant + 2 * UI * np.arange(4) - 0.04 * UI
+    assert lane.sampling_distance(early, instant) == pytest.approx(0.04, abs=1e-9)
+    # an edge on the other phase is a full UI away, not zero
+    assert lane.sampling_distance(early + UI, instant) == pytest.approx(0.96, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sampling_distance_takes_the_worst(order):
+    instant = 0.5e-9
+    offsets = np.array([0.01, -0.07, 0.02])[::order]
+    edges = instant + 2 * UI * np.arange(3) + offsets * UI
+    assert lane.sampling_distance(edges, instant) == pytest.approx(0.07, abs=1e-9)
+
+
+def test_sampling_distance_without_edges_fails():
+    with pytest.raises(SimulationError):
+        lane.sampling_distance([], 1e-9)

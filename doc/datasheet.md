@@ -1,0 +1,140 @@
+# Bantra receiver lane datasheet
+
+## 1. Design
+
+Bantra is a 14 Gb/s NRZ receiver lane on the ASAP7 low-threshold FinFET
+models at 0.70 V ±5% and 0 to 105 °C. The pads are terminated in 50 Ω per leg
+to a common mode of 0.72 VDD. A single source-degenerated CTLE stage drives
+two resistively loaded summers, one for each half-rate phase. Each summer
+carries a current DAC for the second DFE tap, fed directly from its own
+phase's decision two bits earlier, and a pair of the same DACs for the offset
+of CTLE and summer.
+
+The first tap is loop-unrolled. Each phase has two StrongARM data slicers
+whose trim DACs hold them at +h1 and −h1, and a selection mux that picks one
+of them with the other phase's held decision. An error slicer at the data
+level feeds the adaptation logic. SR latches hold each decision, and a 1:4
+demux of transistors brings each phase's data and error streams to 1.75 GHz.
+The synthesised 1:2 stage `rx_deser2` forms 16-bit data and error words at
+875 MHz.
+
+Every figure in this datasheet names the run that made it and comes from the
+schematic netlists (no layout exists, and nothing analog is drawn on this
+kit). No figure comes from the model, which is not built yet.
+
+## 2. Ports
+
+The ports of `rx_lane` are listed in the following table. Codes are static
+levels from the register block, in sign-magnitude form with the sign bit
+first.
+
+| Port | Direction | Function |
+|---|---|---|
+| RXP, RXN | in | line input, 50 Ω per leg to the internal common mode |
+| CKP, CKN | in | differential 7 GHz clock, AC coupled inside `clk_buf` |
+| IREF | in | 25 µA reference current, sunk by the lane |
+| VDD, VSS | supply | 0.70 V core supply |
+| TRIM_EA, TRIM_EB, TRIM_EE [6:0] | in | even phase trim codes: +h1 slicer, −h1 slicer, error slicer |
+| TRIM_OA, TRIM_OB, TRIM_OE [6:0] | in | odd phase trim codes |
+| H2_E, H2_O [5:0] | in | second-tap codes of the even and odd summers |
+| OS_E, OS_O [5:0] | in | summer offset codes |
+| FP, FM | in | force the muxes to the +h1 (FP) or −h1 (FM) slicer for calibration |
+| DOUT[7:0] | out | data at 1.75 GHz, DOUT[0] earliest; even bits on even indices |
+| EOUT[7:0] | out | error decisions at 1.75 GHz, same order |
+| CK1G75 | out | 1.75 GHz clock; DOUT and EOUT change after its rising edge |
+
+## 3. Operation
+
+### 3.1 Clocks and timing
+
+The even phase samples on the rising edge of CK0 and the odd phase on the
+rising edge of CK180, one UI (71.4 ps) later. The mux of each phase holds its
+select in a latch that is transparent while its own clock is high, so it
+takes the other phase's decision of the previous bit and keeps it while that
+phase resolves the next one. The mux output then passes a hold latch that is
+transparent while its own clock is low. The decision of bit n is therefore
+held from about one clock fall to the next, well past the next same-phase
+sample, and both the second-tap DAC and the demux see it through that window.
+
+The demux of both phases captures on CK2 edges that come one divider delay
+after a rising edge of CK0, inside the window where both phases' held
+decisions are valid. DOUT and EOUT leave the demux after the rising edge of
+CK1G75, and `rx_deser2` captures them on its falling edge, half a period
+later, so that no corner can race the two.
+
+### 3.2 Calibration rules
+
+The following rules bind the offset calibration logic, which is not built
+yet.
+
+1. The summer offset search sets the summer code to the mean trip point of
+   the two data slicers. No busy test follows it, because the two slicers
+   may trip far apart and one of them would then never flip.
+2. After each slicer search, 64 decisions at the slicer's own code ±4 LSB
+   must give at most 2 and at least 62 ones, or the cause is "line busy".
+3. A summer code at its end stop passes the remainder on to the slicer
+   DACs. Calibration fails only on a saturated slicer code or a busy line.
+4. Calibration starts only after the host has set the register bit that
+   confirms differential zero on the line. The busy test cannot detect a
+   constant level or a 1010 pattern, because each phase then sees the same
+   level every time.
+
+## 4. Blocks
+
+BLOCKS
+
+## 5. Lane results
+
+LANE
+
+## 6. Bench conditions
+
+The channel is the project's own odd-mode model: two 15 cm FR4 traces of
+5.0 dB at 7 GHz and 1 m of twinax of 4.0 dB, 14.0 dB at 7 GHz in all, as
+RLGC ladders with skin and dielectric branches and the delay in a lossless
+T line behind each section. Its pulse response matches an FFT of its S21
+within 1% of the peak (`tests/test_channel.py`). `doc/channel_loss.png`
+shows the loss of each section, made by `tools/plot_channel.py` from the
+same subcircuits.
+
+The bench conditions are listed in the following table.
+
+| Item | Value |
+|---|---|
+| Driver | 500 mVppd into a matched load from 50 Ω per leg, 20 ps edges, 200 fF pads, DC coupled at 0.72 VDD, differential zero before the first bit |
+| Pattern | PRBS-7, x^7 + x^6 + 1 |
+| Clock | 7 GHz from two 50 Ω sources, 20 ps edges, 0.35 V per leg about VDD/2 |
+| Package | 0.2 nH and 50 mΩ in each of VDD and VSS, 50 pF on-die decap |
+| Neighbour | PRBS-7 current of 0 to 3 mA at 1 GHz between die VDD and VSS, 50 ps edges |
+| Reference | 25 µA into IREF, 50 fF on the pin |
+
+## 7. Changes from the published design
+
+The published arrangement ("Why equalization now matters more than ever",
+section "Different approaches", Figure 4) is a two-tap FFE before a one-tap
+DFE, with analog delay elements. Bantra changes it as follows.
+
+1. The FFE became a CTLE. An analog delay line is set by component values
+   that track neither process nor the data rate ("Synchronous versus
+   asynchronous delays"), so its taps drift off the bit period. The CTLE has
+   no delay to align, and its zero and poles are characterised at each
+   corner.
+2. The first DFE tap is loop-unrolled. At 0.70 V a direct first tap can't
+   subtract its decision within the 71.4 ps bit at the slow corner, so both
+   candidates are sliced and the other phase's decision picks one.
+3. The DFE is half-rate with a second, direct tap, which has two UI to
+   settle.
+4. Adaptation is sign-sign LMS on chip, as the article asks of adaptation
+   that must be stable and built in. It is not built yet.
+
+The model that runs the published arrangement on the same channel is not
+built yet.
+
+## 8. Not yet built
+
+Every open item stands in `signoff/pending` with its reason. The control
+logic but for `rx_deser2`, the Python model, the offset bench with mismatch,
+the wire-load study, the lane at 16 Gb/s and the flow script are not built.
+The lane's codes and sampling phase come from the channel's pulse response
+through the front end at each corner (section 5), not from the logic on the
+model.
