@@ -8,6 +8,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +31,7 @@ IREF         = 25e-6
 CLOCK_SWING  = 0.35       # volts per leg of the bench clock, about mid-rail
 CLOCK_EDGE   = 20e-12
 STEP         = 0.5e-12
-MAX_STEP     = 2e-12
+MAX_STEP     = 1e-12
 
 CELL_MODELS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/verilog/stdcell"
 DESER_SOURCES = [ROOT / "build/logic/rx_deser2.synth.v",
@@ -153,14 +154,14 @@ def dac_steps(corner):
         raise SimulationError(f"tap DAC step {tap_lsb * 1e3:.3f} mV is not a DAC step (check its sign convention)")
 
     # trims: five slicers on one slow ramp, decisions read at each clock's end
-    trims = (("data_up", 40, "NB_DAC"), ("data_zero", 0, "NB_DAC"), ("data_down", -40, "NB_DAC"),
-             ("err_up", 25, "NB_ERR"), ("err_down", -25, "NB_ERR"))
-    cycles, span = 240, 0.24
+    trims = (("data_up", 30, "NB_DAC"), ("data_zero", 0, "NB_DAC"), ("data_down", -30, "NB_DAC"),
+             ("err_up", 15, "NB_ERR"), ("err_down", -15, "NB_ERR"))
+    cycles, span = 240, 0.36
     period = 2 * UI
     end = (cycles + 2) * period
     lines = [includes("spice/rx_phase.spice"), "Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
              "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias", f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
-             "Vcm cm 0 {0.5*vdd+0.1}",
+             f"Vcm cm 0 {printed(text, 'summer_cm'):.4f}",
              f"Vramp ramp 0 pwl(0 {-span / 2} {end} {span / 2 + span / cycles * 2})",
              "Ep inp_s cm ramp 0 0.5", "En inn_s cm ramp 0 -0.5",
              "Rp inp_s INP 250", "Rn inn_s INN 250",
@@ -187,8 +188,8 @@ def dac_steps(corner):
         if len(flips) == 0 or decision[0] or not decision[-1]:
             raise SimulationError(f"slicer {name} never tripped within the ramp of +-{span / 2 * 1e3:.0f} mV")
         trips[name] = float(np.mean(ramp[flips[-1]:flips[-1] + 2]))
-    data_step = (trips["data_up"] - trips["data_down"]) / 80.0
-    error_step = (trips["err_up"] - trips["err_down"]) / 50.0
+    data_step = (trips["data_up"] - trips["data_down"]) / 60.0
+    error_step = (trips["err_up"] - trips["err_down"]) / 30.0
     for what, step, low, high in (("data", data_step, 0.7e-3, 3e-3), ("error", error_step, 1.5e-3, 7e-3)):
         if not low < step < high:
             raise SimulationError(f"{what} trim step {step * 1e3:.3f} mV lies outside {low * 1e3}..{high * 1e3} mV")
@@ -280,6 +281,11 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         *lane,
         "* 1:2 stage",
         deser_lines(model),
+        "* The clock buffer is AC coupled and self-biased, so at the operating point",
+        "* its outputs sit at mid-rail and the divider has no stable state. Its input",
+        "* nodes and outputs are held at the rails for the operating point alone, so",
+        "* that the chain starts consistent when they are released.",
+        f".ic v(xlane.ck0)=0 v(xlane.ck180)={corner.vdd} v(xlane.xclk.p_bias)=0 v(xlane.xclk.n_bias)={corner.vdd}",
         f".tran {STEP} {end} 0 {MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -376,11 +382,18 @@ def lane_figures(corner, data, sent, start, latency, thresholds):
     # Words that can hold sent bits: read after the first bit reached the slicers
     usable = instants > arrival + WORD_BITS * UI
     received = prbs.words_to_bits(words[usable], WORD_BITS)
-    result = prbs.compare(sent, received, SETTLE_BITS, min_bits=250)
+    try:
+        result = prbs.compare(sent, received, SETTLE_BITS, min_bits=250)
+        locked = 1
+    except prbs.NoLockError as miss:
+        # Every bit still counts as compared, at the best alignment found.
+        result = SimpleNamespace(bits_compared=miss.bits_compared, bit_errors=miss.bit_errors,
+                                 first_sent_index=SETTLE_BITS - miss.offset)
+        locked = 0
     first_word = instants[usable][0]
     first_compared = result.first_sent_index
     first_time = start + first_compared * UI
-    figures = {"bit_errors": result.bit_errors, "bits_compared": result.bits_compared,
+    figures = {"bit_errors": result.bit_errors, "bits_compared": result.bits_compared, "locked": locked,
                "first_compared_launch_ns": first_time * 1e9,
                "first_compared_bit_ns": (first_time + latency) * 1e9, "first_word_ns": first_word * 1e9}
 

@@ -6,12 +6,12 @@
 
 module rx_deser2 (
     input  logic        CK1G75,
-    input  logic        RESET,
+    input  logic        RSTN,
     input  logic [7:0]  DOUT,
     input  logic [7:0]  EOUT,
-    output logic        CK875,
     output logic [15:0] DATA,
-    output logic [15:0] ERR
+    output logic [15:0] ERR,
+    output logic        CK875
 );
 
     logic [7:0] dout_last;
@@ -20,8 +20,8 @@ module rx_deser2 (
 
     // The transistor demux launches DOUT and EOUT on CK1G75 rising, so they
     // are taken on the falling edge, half a period from either transition.
-    always_ff @(negedge CK1G75 or posedge RESET) begin
-        if (RESET) begin
+    always_ff @(negedge CK1G75 or negedge RSTN) begin
+        if (!RSTN) begin
             dout_last <= '0;
             eout_last <= '0;
             phase     <= 1'b0;

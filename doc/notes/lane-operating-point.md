@@ -20,3 +20,20 @@ at time zero with nearly equal inputs.
 Every lane deck sets `.option rshunt=1e12`, a 1 Tohm shunt on every node,
 which draws under 1 pA at the rail. The operating point then converges in
 dynamic gmin stepping (`benches/lane.py`, tt).
+
+## Second failure: the clock buffer
+
+With the transistor `clk_buf` and `clk_div` in place, the operating point
+failed again. The clock buffer is AC coupled and self-biased, so at DC every
+inverter of its chain sits at mid-rail, and the divider's flip-flops, clocked
+by a mid-rail CK0, have no stable state.
+
+## Fix
+
+The lane deck holds CK0 and CK180 at the rails with `.ic`, which ngspice
+applies to the operating point only. Holding the outputs alone left the
+chain inside the buffer at mid-rail, and at ff the transient stopped with
+"timestep too small" 2.6 ps after the release. The input nodes of both
+chains (`p_bias`, `n_bias`) are now held at the matching rails too, so the
+whole chain starts consistent and its input drifts to the self-bias point
+through the 50 kohm feedback resistor (`benches/lane.py`, ff).
