@@ -282,10 +282,12 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         "* 1:2 stage",
         deser_lines(model),
         "* The clock buffer is AC coupled and self-biased, so at the operating point",
-        "* its outputs sit at mid-rail and the divider has no stable state. Its input",
-        "* nodes and outputs are held at the rails for the operating point alone, so",
-        "* that the chain starts consistent when they are released.",
+        "* its outputs sit at mid-rail and the divider, which has no reset, has no",
+        "* stable state. The buffer's inputs and outputs and the divider's outputs are",
+        "* held at the rails for the operating point alone, so that every chain starts",
+        "* consistent when they are released.",
         f".ic v(xlane.ck0)=0 v(xlane.ck180)={corner.vdd} v(xlane.xclk.p_bias)=0 v(xlane.xclk.n_bias)={corner.vdd}",
+        f".ic v(xlane.ck2)=0 v(xlane.ck2b)={corner.vdd} v(ck1g75)=0",
         f".tran {STEP} {end} 0 {MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -435,6 +437,7 @@ def lane_figures(corner, data, sent, start, latency, thresholds):
 # ----------------------------------------------------------------------------
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     corner = corner_from_environment()
     corner.flight = channel_delay(corner)
     print(f"channel_delay_ns = {corner.flight * 1e9:.4f}")

@@ -160,13 +160,13 @@ C {lab_pin.sym} 20 830 0 1 {name=l145 lab=CK2_DELAY00}
 C {lab_pin.sym} -20 800 0 0 {name=l146 lab=CK2_DELAY0}
 C {lab_pin.sym} 20 770 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 20 800 0 1 {name=l148 lab=VDD}
-T {CK2 delay: 1 fin, minimum} -20 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fins, a fan-out of 1 on the first delay stage} -20 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 800 0 0 {name=N13 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 280 770 0 1 {name=l151 lab=CK2_DELAY00}
 C {lab_pin.sym} 240 800 0 0 {name=l152 lab=CK2_DELAY0}
 C {lab_pin.sym} 280 830 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 280 800 0 1 {name=l154 lab=VSS}
-T {CK2 delay: 1 fin, minimum} 240 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fins, a fan-out of 1 on the first delay stage} 240 840 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 800 0 0 {name=NP14 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 540 830 0 1 {name=l157 lab=CK2_DELAY1}
 C {lab_pin.sym} 500 800 0 0 {name=l158 lab=CK2_DELAY00}
@@ -191,18 +191,18 @@ C {lab_pin.sym} 1280 800 0 0 {name=l176 lab=CK2_DELAY1}
 C {lab_pin.sym} 1320 830 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 1320 800 0 1 {name=l178 lab=VSS}
 T {CK2 delay: 2/1 fins, slow fall for the same reason} 1280 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=4 l=20n}
+C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 20 1030 0 1 {name=l181 lab=CK2}
 C {lab_pin.sym} -20 1000 0 0 {name=l182 lab=CK2_DELAY2}
 C {lab_pin.sym} 20 970 0 1 {name=l183 lab=VDD}
 C {lab_pin.sym} 20 1000 0 1 {name=l184 lab=VDD}
-T {CK2 driver: 4/5 fins for four demux4 and the divide-by-4 flop} -20 1040 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 1000 0 0 {name=N16 model=nmos_lvt nfin=5 l=20n}
+T {CK2 driver: 2/3 fins for four demux4 and the divide-by-4 flop} -20 1040 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 1000 0 0 {name=N16 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 280 970 0 1 {name=l187 lab=CK2}
 C {lab_pin.sym} 240 1000 0 0 {name=l188 lab=CK2_DELAY2}
 C {lab_pin.sym} 280 1030 0 1 {name=l189 lab=VSS}
 C {lab_pin.sym} 280 1000 0 1 {name=l190 lab=VSS}
-T {CK2 driver: 4/5 fins for four demux4 and the divide-by-4 flop} 240 1040 0 0 0.18 0.18 {}
+T {CK2 driver: 2/3 fins for four demux4 and the divide-by-4 flop} 240 1040 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 1000 0 0 {name=NP17 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 540 1030 0 1 {name=l193 lab=CK2B}
 C {lab_pin.sym} 500 1000 0 0 {name=l194 lab=DIV2_SB}

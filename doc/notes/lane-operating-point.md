@@ -37,3 +37,12 @@ chain inside the buffer at mid-rail, and at ff the transient stopped with
 chains (`p_bias`, `n_bias`) are now held at the matching rails too, so the
 whole chain starts consistent and its input drifts to the self-bias point
 through the 50 kohm feedback resistor (`benches/lane.py`, ff).
+
+## Third failure: the divider at ff
+
+At ff the operating point of the lane with the neighbour's current off still
+failed in every stepping method, while the same deck with the neighbour on
+converged. The divider has no reset, so its state at the operating point is
+whatever Newton's path finds, and at ff no path found one. Holding CK2, CK2B
+and CK1G75 at the rails as well, again for the operating point alone, gives a
+converged operating point without any stepping (`benches/lane.py`, ff).
