@@ -14,7 +14,7 @@ C {iopin.sym} -300 150 0 0 {name=p5 lab=VSS}
 C {capa.sym} 0 0 0 0 {name=C1 value='20f*cfac' m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=CKP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=P_BIAS}
-T {coupling: 20f against 0.4 fF of gate, 2% loss} 10 40 0 0 0.18 0.18 {}
+T {coupling: 20f against 0.5 fF of gate and wire, 2% loss} 10 40 0 0 0.18 0.18 {}
 C {res.sym} 260 0 0 0 {name=R1 value='50k*rfac' m=1}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=P_FIRST}
 C {lab_pin.sym} 260 30 0 0 {name=l6 lab=P_BIAS}
@@ -48,13 +48,13 @@ C {lab_pin.sym} 20 230 0 1 {name=l33 lab=P_THIRD}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=P_SECOND}
 C {lab_pin.sym} 20 170 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l36 lab=VDD}
-T {third stage: 15/9 fins, same ratio as the second so that rise and fall delays match} -20 240 0 0 0.18 0.18 {}
+T {third stage: 15/9 fins, p-channel heavy like the second, so rise and fall delays match} -20 240 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 200 0 0 {name=N3 model=nmos_lvt nfin=9 l=20n}
 C {lab_pin.sym} 280 170 0 1 {name=l39 lab=P_THIRD}
 C {lab_pin.sym} 240 200 0 0 {name=l40 lab=P_SECOND}
 C {lab_pin.sym} 280 230 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 280 200 0 1 {name=l42 lab=VSS}
-T {third stage: 15/9 fins, same ratio as the second so that rise and fall delays match} 240 240 0 0 0.18 0.18 {}
+T {third stage: 15/9 fins, p-channel heavy like the second, so rise and fall delays match} 240 240 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 200 0 0 {name=NP4 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 540 230 0 1 {name=l45 lab=CK0}
 C {lab_pin.sym} 500 200 0 0 {name=l46 lab=P_THIRD}
@@ -70,7 +70,7 @@ T {output: 24 fins for 7 fF of slicer, mux and divider clocks} 760 240 0 0 0.18 
 C {capa.sym} 1040 200 0 0 {name=C2 value='20f*cfac' m=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l57 lab=CKN}
 C {lab_pin.sym} 1040 230 0 0 {name=l58 lab=N_BIAS}
-T {coupling: 20f against 0.4 fF of gate, 2% loss} 1050 240 0 0 0.18 0.18 {}
+T {coupling: 20f against 0.5 fF of gate and wire, 2% loss} 1050 240 0 0 0.18 0.18 {}
 C {res.sym} 1300 200 0 0 {name=R2 value='50k*rfac' m=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l61 lab=N_FIRST}
 C {lab_pin.sym} 1300 230 0 0 {name=l62 lab=N_BIAS}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 1060 430 0 1 {name=l89 lab=N_THIRD}
 C {lab_pin.sym} 1020 400 0 0 {name=l90 lab=N_SECOND}
 C {lab_pin.sym} 1060 370 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1060 400 0 1 {name=l92 lab=VDD}
-T {third stage: 15/9 fins, same ratio as the second so that rise and fall delays match} 1020 440 0 0 0.18 0.18 {}
+T {third stage: 15/9 fins, p-channel heavy like the second, so rise and fall delays match} 1020 440 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 400 0 0 {name=N7 model=nmos_lvt nfin=9 l=20n}
 C {lab_pin.sym} 1320 370 0 1 {name=l95 lab=N_THIRD}
 C {lab_pin.sym} 1280 400 0 0 {name=l96 lab=N_SECOND}
 C {lab_pin.sym} 1320 430 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1320 400 0 1 {name=l98 lab=VSS}
-T {third stage: 15/9 fins, same ratio as the second so that rise and fall delays match} 1280 440 0 0 0.18 0.18 {}
+T {third stage: 15/9 fins, p-channel heavy like the second, so rise and fall delays match} 1280 440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 0 600 0 0 {name=NP8 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 20 630 0 1 {name=l101 lab=CK180}
 C {lab_pin.sym} -20 600 0 0 {name=l102 lab=N_THIRD}

@@ -52,13 +52,13 @@ C {lab_pin.sym} 20 230 0 1 {name=l37 lab=DIV2_MB}
 C {lab_pin.sym} -20 200 0 0 {name=l38 lab=DIV2_M}
 C {lab_pin.sym} 20 170 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l40 lab=VDD}
-T {master keeper inverter: minimum} -20 240 0 0 0.18 0.18 {}
+T {master inverter: minimum, drives only the master feedback} -20 240 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 200 0 0 {name=N4 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 280 170 0 1 {name=l43 lab=DIV2_MB}
 C {lab_pin.sym} 240 200 0 0 {name=l44 lab=DIV2_M}
 C {lab_pin.sym} 280 230 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 280 200 0 1 {name=l46 lab=VSS}
-T {master keeper inverter: minimum} 240 240 0 0 0.18 0.18 {}
+T {master inverter: minimum, drives only the master feedback} 240 240 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 200 0 0 {name=NP5 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 540 230 0 1 {name=l49 lab=DIV2_M}
 C {lab_pin.sym} 500 200 0 0 {name=l50 lab=CKB}
@@ -88,37 +88,37 @@ C {lab_pin.sym} 20 430 0 1 {name=l73 lab=DIV2_S}
 C {lab_pin.sym} -20 400 0 0 {name=l74 lab=CKB}
 C {lab_pin.sym} 20 370 0 1 {name=l75 lab=DIV2_SIN_PU}
 C {lab_pin.sym} 20 400 0 1 {name=l76 lab=VDD}
-T {slave input: 2 fin, sets clock to output} -20 440 0 0 0.18 0.18 {}
+T {slave input: 2 fins, sets the clock-to-output delay} -20 440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 260 400 0 0 {name=NP8 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 280 430 0 1 {name=l79 lab=DIV2_SIN_PU}
 C {lab_pin.sym} 240 400 0 0 {name=l80 lab=DIV2_M}
 C {lab_pin.sym} 280 370 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 280 400 0 1 {name=l82 lab=VDD}
-T {slave input: 2 fin, sets clock to output} 240 440 0 0 0.18 0.18 {}
+T {slave input: 2 fins, sets the clock-to-output delay} 240 440 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 520 400 0 0 {name=N7 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 540 370 0 1 {name=l85 lab=DIV2_S}
 C {lab_pin.sym} 500 400 0 0 {name=l86 lab=CK}
 C {lab_pin.sym} 540 430 0 1 {name=l87 lab=DIV2_SIN_PD}
 C {lab_pin.sym} 540 400 0 1 {name=l88 lab=VSS}
-T {slave input: 2 fin, sets clock to output} 500 440 0 0 0.18 0.18 {}
+T {slave input: 2 fins, sets the clock-to-output delay} 500 440 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 780 400 0 0 {name=N8 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 800 370 0 1 {name=l91 lab=DIV2_SIN_PD}
 C {lab_pin.sym} 760 400 0 0 {name=l92 lab=DIV2_M}
 C {lab_pin.sym} 800 430 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 800 400 0 1 {name=l94 lab=VSS}
-T {slave input: 2 fin, sets clock to output} 760 440 0 0 0.18 0.18 {}
+T {slave input: 2 fins, sets the clock-to-output delay} 760 440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 1040 400 0 0 {name=NP9 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1060 430 0 1 {name=l97 lab=DIV2_SB}
 C {lab_pin.sym} 1020 400 0 0 {name=l98 lab=DIV2_S}
 C {lab_pin.sym} 1060 370 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1060 400 0 1 {name=l100 lab=VDD}
-T {slave inverter: 2 fin, drives the feedback and QB load} 1020 440 0 0 0.18 0.18 {}
+T {slave inverter: 2 fins, drives the slave feedback} 1020 440 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 400 0 0 {name=N9 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1320 370 0 1 {name=l103 lab=DIV2_SB}
 C {lab_pin.sym} 1280 400 0 0 {name=l104 lab=DIV2_S}
 C {lab_pin.sym} 1320 430 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1320 400 0 1 {name=l106 lab=VSS}
-T {slave inverter: 2 fin, drives the feedback and QB load} 1280 440 0 0 0.18 0.18 {}
+T {slave inverter: 2 fins, drives the slave feedback} 1280 440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 0 600 0 0 {name=NP10 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 630 0 1 {name=l109 lab=DIV2_S}
 C {lab_pin.sym} -20 600 0 0 {name=l110 lab=CK}
@@ -148,73 +148,73 @@ C {lab_pin.sym} 1060 630 0 1 {name=l133 lab=CK2_DELAY0}
 C {lab_pin.sym} 1020 600 0 0 {name=l134 lab=DIV2_S}
 C {lab_pin.sym} 1060 570 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 1060 600 0 1 {name=l136 lab=VDD}
-T {CK2 delay: 1 fin, minimum} 1020 640 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, puts the demux capture mid-window} 1020 640 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 600 0 0 {name=N12 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1320 570 0 1 {name=l139 lab=CK2_DELAY0}
 C {lab_pin.sym} 1280 600 0 0 {name=l140 lab=DIV2_S}
 C {lab_pin.sym} 1320 630 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 1320 600 0 1 {name=l142 lab=VSS}
-T {CK2 delay: 1 fin, minimum} 1280 640 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, puts the demux capture mid-window} 1280 640 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 0 800 0 0 {name=NP13 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 830 0 1 {name=l145 lab=CK2_DELAY00}
 C {lab_pin.sym} -20 800 0 0 {name=l146 lab=CK2_DELAY0}
 C {lab_pin.sym} 20 770 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 20 800 0 1 {name=l148 lab=VDD}
-T {CK2 delay: 1 fins, a fan-out of 1 on the first delay stage} -20 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, second stage of the delay} -20 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 800 0 0 {name=N13 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 280 770 0 1 {name=l151 lab=CK2_DELAY00}
 C {lab_pin.sym} 240 800 0 0 {name=l152 lab=CK2_DELAY0}
 C {lab_pin.sym} 280 830 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 280 800 0 1 {name=l154 lab=VSS}
-T {CK2 delay: 1 fins, a fan-out of 1 on the first delay stage} 240 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, second stage of the delay} 240 840 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 800 0 0 {name=NP14 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 540 830 0 1 {name=l157 lab=CK2_DELAY1}
 C {lab_pin.sym} 500 800 0 0 {name=l158 lab=CK2_DELAY00}
 C {lab_pin.sym} 540 770 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} 540 800 0 1 {name=l160 lab=VDD}
-T {CK2 delay: 1/2 fins, slow rise so that the CK2 rise lands 40 ps after CK} 500 840 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 780 800 0 0 {name=N14 model=nmos_lvt nfin=2 l=20n}
+T {CK2 delay: 1/1 fins, weak p-channel delays the CK2 rise to match the demux's inverted fall} 500 840 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 800 0 0 {name=N14 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 800 770 0 1 {name=l163 lab=CK2_DELAY1}
 C {lab_pin.sym} 760 800 0 0 {name=l164 lab=CK2_DELAY00}
 C {lab_pin.sym} 800 830 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 800 800 0 1 {name=l166 lab=VSS}
-T {CK2 delay: 1/2 fins, slow rise so that the CK2 rise lands 40 ps after CK} 760 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 800 0 0 {name=NP15 model=pmos_lvt nfin=2 l=20n}
+T {CK2 delay: 1/1 fins, weak p-channel delays the CK2 rise to match the demux's inverted fall} 760 840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 800 0 0 {name=NP15 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1060 830 0 1 {name=l169 lab=CK2_DELAY2}
 C {lab_pin.sym} 1020 800 0 0 {name=l170 lab=CK2_DELAY1}
 C {lab_pin.sym} 1060 770 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 1060 800 0 1 {name=l172 lab=VDD}
-T {CK2 delay: 2/1 fins, slow fall for the same reason} 1020 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1/1 fins, weak n-channel for the same reason} 1020 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 800 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1320 770 0 1 {name=l175 lab=CK2_DELAY2}
 C {lab_pin.sym} 1280 800 0 0 {name=l176 lab=CK2_DELAY1}
 C {lab_pin.sym} 1320 830 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 1320 800 0 1 {name=l178 lab=VSS}
-T {CK2 delay: 2/1 fins, slow fall for the same reason} 1280 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=2 l=20n}
+T {CK2 delay: 1/1 fins, weak n-channel for the same reason} 1280 840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 20 1030 0 1 {name=l181 lab=CK2}
 C {lab_pin.sym} -20 1000 0 0 {name=l182 lab=CK2_DELAY2}
 C {lab_pin.sym} 20 970 0 1 {name=l183 lab=VDD}
 C {lab_pin.sym} 20 1000 0 1 {name=l184 lab=VDD}
-T {CK2 driver: 2/3 fins for four demux4 and the divide-by-4 flop} -20 1040 0 0 0.18 0.18 {}
+T {CK2 driver: 3/3 fins for four demux4 and the divide-by-4 flop, rise held back} -20 1040 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 1000 0 0 {name=N16 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 280 970 0 1 {name=l187 lab=CK2}
 C {lab_pin.sym} 240 1000 0 0 {name=l188 lab=CK2_DELAY2}
 C {lab_pin.sym} 280 1030 0 1 {name=l189 lab=VSS}
 C {lab_pin.sym} 280 1000 0 1 {name=l190 lab=VSS}
-T {CK2 driver: 2/3 fins for four demux4 and the divide-by-4 flop} 240 1040 0 0 0.18 0.18 {}
+T {CK2 driver: 3/3 fins for four demux4 and the divide-by-4 flop, rise held back} 240 1040 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 1000 0 0 {name=NP17 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 540 1030 0 1 {name=l193 lab=CK2B}
-C {lab_pin.sym} 500 1000 0 0 {name=l194 lab=DIV2_SB}
+C {lab_pin.sym} 500 1000 0 0 {name=l194 lab=CK2}
 C {lab_pin.sym} 540 970 0 1 {name=l195 lab=VDD}
 C {lab_pin.sym} 540 1000 0 1 {name=l196 lab=VDD}
-T {CK2B driver: 2 fins, complement clock of the divide-by-4 flop} 500 1040 0 0 0.18 0.18 {}
+T {CK2B driver: 2 fins, complement of CK2 one stage later for the divide-by-4 flop} 500 1040 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 780 1000 0 0 {name=N17 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 800 970 0 1 {name=l199 lab=CK2B}
-C {lab_pin.sym} 760 1000 0 0 {name=l200 lab=DIV2_SB}
+C {lab_pin.sym} 760 1000 0 0 {name=l200 lab=CK2}
 C {lab_pin.sym} 800 1030 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 800 1000 0 1 {name=l202 lab=VSS}
-T {CK2B driver: 2 fins, complement clock of the divide-by-4 flop} 760 1040 0 0 0.18 0.18 {}
+T {CK2B driver: 2 fins, complement of CK2 one stage later for the divide-by-4 flop} 760 1040 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 1040 1000 0 0 {name=NP18 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1060 1030 0 1 {name=l205 lab=DIV4_M}
 C {lab_pin.sym} 1020 1000 0 0 {name=l206 lab=CK2}
@@ -244,13 +244,13 @@ C {lab_pin.sym} 540 1230 0 1 {name=l229 lab=DIV4_MB}
 C {lab_pin.sym} 500 1200 0 0 {name=l230 lab=DIV4_M}
 C {lab_pin.sym} 540 1170 0 1 {name=l231 lab=VDD}
 C {lab_pin.sym} 540 1200 0 1 {name=l232 lab=VDD}
-T {master keeper inverter: minimum} 500 1240 0 0 0.18 0.18 {}
+T {master inverter: minimum, drives only the master feedback} 500 1240 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 780 1200 0 0 {name=N20 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 800 1170 0 1 {name=l235 lab=DIV4_MB}
 C {lab_pin.sym} 760 1200 0 0 {name=l236 lab=DIV4_M}
 C {lab_pin.sym} 800 1230 0 1 {name=l237 lab=VSS}
 C {lab_pin.sym} 800 1200 0 1 {name=l238 lab=VSS}
-T {master keeper inverter: minimum} 760 1240 0 0 0.18 0.18 {}
+T {master inverter: minimum, drives only the master feedback} 760 1240 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 1040 1200 0 0 {name=NP21 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1060 1230 0 1 {name=l241 lab=DIV4_M}
 C {lab_pin.sym} 1020 1200 0 0 {name=l242 lab=CK2B}
@@ -280,37 +280,37 @@ C {lab_pin.sym} 540 1430 0 1 {name=l265 lab=DIV4_S}
 C {lab_pin.sym} 500 1400 0 0 {name=l266 lab=CK2B}
 C {lab_pin.sym} 540 1370 0 1 {name=l267 lab=DIV4_SIN_PU}
 C {lab_pin.sym} 540 1400 0 1 {name=l268 lab=VDD}
-T {slave input: 2 fin, sets clock to output} 500 1440 0 0 0.18 0.18 {}
+T {slave input: 2 fins, sets the clock-to-output delay} 500 1440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 780 1400 0 0 {name=NP24 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 800 1430 0 1 {name=l271 lab=DIV4_SIN_PU}
 C {lab_pin.sym} 760 1400 0 0 {name=l272 lab=DIV4_M}
 C {lab_pin.sym} 800 1370 0 1 {name=l273 lab=VDD}
 C {lab_pin.sym} 800 1400 0 1 {name=l274 lab=VDD}
-T {slave input: 2 fin, sets clock to output} 760 1440 0 0 0.18 0.18 {}
+T {slave input: 2 fins, sets the clock-to-output delay} 760 1440 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1040 1400 0 0 {name=N23 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1060 1370 0 1 {name=l277 lab=DIV4_S}
 C {lab_pin.sym} 1020 1400 0 0 {name=l278 lab=CK2}
 C {lab_pin.sym} 1060 1430 0 1 {name=l279 lab=DIV4_SIN_PD}
 C {lab_pin.sym} 1060 1400 0 1 {name=l280 lab=VSS}
-T {slave input: 2 fin, sets clock to output} 1020 1440 0 0 0.18 0.18 {}
+T {slave input: 2 fins, sets the clock-to-output delay} 1020 1440 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 1400 0 0 {name=N24 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1320 1370 0 1 {name=l283 lab=DIV4_SIN_PD}
 C {lab_pin.sym} 1280 1400 0 0 {name=l284 lab=DIV4_M}
 C {lab_pin.sym} 1320 1430 0 1 {name=l285 lab=VSS}
 C {lab_pin.sym} 1320 1400 0 1 {name=l286 lab=VSS}
-T {slave input: 2 fin, sets clock to output} 1280 1440 0 0 0.18 0.18 {}
+T {slave input: 2 fins, sets the clock-to-output delay} 1280 1440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 0 1600 0 0 {name=NP25 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 20 1630 0 1 {name=l289 lab=DIV4_SB}
 C {lab_pin.sym} -20 1600 0 0 {name=l290 lab=DIV4_S}
 C {lab_pin.sym} 20 1570 0 1 {name=l291 lab=VDD}
 C {lab_pin.sym} 20 1600 0 1 {name=l292 lab=VDD}
-T {slave inverter: 2 fin, drives the feedback and QB load} -20 1640 0 0 0.18 0.18 {}
+T {slave inverter: 2 fins, drives the slave feedback} -20 1640 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 1600 0 0 {name=N25 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 280 1570 0 1 {name=l295 lab=DIV4_SB}
 C {lab_pin.sym} 240 1600 0 0 {name=l296 lab=DIV4_S}
 C {lab_pin.sym} 280 1630 0 1 {name=l297 lab=VSS}
 C {lab_pin.sym} 280 1600 0 1 {name=l298 lab=VSS}
-T {slave inverter: 2 fin, drives the feedback and QB load} 240 1640 0 0 0.18 0.18 {}
+T {slave inverter: 2 fins, drives the slave feedback} 240 1640 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 1600 0 0 {name=NP26 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 540 1630 0 1 {name=l301 lab=DIV4_S}
 C {lab_pin.sym} 500 1600 0 0 {name=l302 lab=CK2}

@@ -27,7 +27,23 @@ phase's mux is selected by the other phase's held decision.
 
 ## 2. Results
 
-RESULTS
+The figures below come from `signoff run signoff/bantra.toml` as `.ci/run`
+calls it, on the schematic netlists of every leaf cell (no layout exists).
+The lane figures are from the bench `lane` (`benches/lane.py`), which runs
+the whole transistor lane from the bench driver through the channel, pads
+and termination to 16-bit words of the synthesised 1:2 stage. A short run
+proves no low error rate, so each error count is given with its number of
+compared bits. Rows not met stand in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+RESULTS_ROWS
+
+The lane's codes and sampling phase come from the channel's pulse response
+through the transistor front end at the same corner, not yet from the
+logic on the model. The 1:2 stage runs in ngspice's `d_cosim` as its
+synthesised gate netlist on the flow's ASAP7 cell models in Icarus, so its
+power is not in the lane energy.
 
 ## 3. Tools
 

@@ -196,7 +196,21 @@ output in the pattern 0, 1, 1).
 The mux delay from A to Y is about 29 ps at ss against its 12 ps budget,
 because Y drives about 2 fF. Y still settles before the hold latch opens.
 
-CLOCKING
+### 4.6 Clocks and demux
+
+`clk_buf` couples each leg of the bench clock through 20 fF into an inverter
+self-biased by 50 kΩ, followed by three inverters of rising strength (24
+fins at the output for about 7 fF of slicer, mux and divider clocks). The
+second stage has a strong p-channel device so that the chain rests high at
+the operating point. `clk_div` is a pair of static transmission-gate
+flip-flops in toggle connection, /2 for CK2 and CK2B and /4 for CK4 (CK1G75),
+with no reset. `demux4` captures its input on both edges of CK2 in static
+flip-flops, passes the pairs to CK4, and retimes all four outputs on the
+rising edge of CK4, with Q0 the earliest bit.
+
+The insertion delay of `clk_buf` is measured by `benches/clk_buf.sp` with its
+real load (slicers, a mux and the divider) at each corner, and the lane bench
+runs the same deck at its own corner. Its figures are listed in section 5.
 
 ## 5. Lane results
 

@@ -46,3 +46,12 @@ converged. The divider has no reset, so its state at the operating point is
 whatever Newton's path finds, and at ff no path found one. Holding CK2, CK2B
 and CK1G75 at the rails as well, again for the operating point alone, gives a
 converged operating point without any stepping (`benches/lane.py`, ff).
+
+## Fourth failure: one phase evaluating at the operating point
+
+With CK180 held high, the odd slicers sat in evaluation at the operating
+point with nearly equal inputs, and at ff the operating point of one deck
+failed again once the codes changed. Both clocks and both buffer inputs are
+now held low, so every StrongARM is in reset at the operating point, and the
+operating points at tt, ss, ss with doubled wire loads and ff converged in
+dynamic gmin stepping.
