@@ -148,13 +148,13 @@ C {lab_pin.sym} 1060 630 0 1 {name=l133 lab=CK2_DELAY0}
 C {lab_pin.sym} 1020 600 0 0 {name=l134 lab=DIV2_S}
 C {lab_pin.sym} 1060 570 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 1060 600 0 1 {name=l136 lab=VDD}
-T {CK2 delay: 1 fin, puts the demux capture mid-window} 1020 640 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, centres the demux capture in the decision window} 1020 640 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 600 0 0 {name=N12 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1320 570 0 1 {name=l139 lab=CK2_DELAY0}
 C {lab_pin.sym} 1280 600 0 0 {name=l140 lab=DIV2_S}
 C {lab_pin.sym} 1320 630 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 1320 600 0 1 {name=l142 lab=VSS}
-T {CK2 delay: 1 fin, puts the demux capture mid-window} 1280 640 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, centres the demux capture in the decision window} 1280 640 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 0 800 0 0 {name=NP13 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 830 0 1 {name=l145 lab=CK2_DELAY00}
 C {lab_pin.sym} -20 800 0 0 {name=l146 lab=CK2_DELAY0}
@@ -172,37 +172,37 @@ C {lab_pin.sym} 540 830 0 1 {name=l157 lab=CK2_DELAY1}
 C {lab_pin.sym} 500 800 0 0 {name=l158 lab=CK2_DELAY00}
 C {lab_pin.sym} 540 770 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} 540 800 0 1 {name=l160 lab=VDD}
-T {CK2 delay: 1/1 fins, weak p-channel delays the CK2 rise to match the demux's inverted fall} 500 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, third stage of the delay} 500 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 780 800 0 0 {name=N14 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 800 770 0 1 {name=l163 lab=CK2_DELAY1}
 C {lab_pin.sym} 760 800 0 0 {name=l164 lab=CK2_DELAY00}
 C {lab_pin.sym} 800 830 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 800 800 0 1 {name=l166 lab=VSS}
-T {CK2 delay: 1/1 fins, weak p-channel delays the CK2 rise to match the demux's inverted fall} 760 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 800 0 0 {name=NP15 model=pmos_lvt nfin=1 l=20n}
+T {CK2 delay: 1 fin, third stage of the delay} 760 840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 800 0 0 {name=NP15 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1060 830 0 1 {name=l169 lab=CK2_DELAY2}
 C {lab_pin.sym} 1020 800 0 0 {name=l170 lab=CK2_DELAY1}
 C {lab_pin.sym} 1060 770 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 1060 800 0 1 {name=l172 lab=VDD}
-T {CK2 delay: 1/1 fins, weak n-channel for the same reason} 1020 840 0 0 0.18 0.18 {}
+T {CK2 delay: 2/1 fins, p-channel heavy so that CK2 rises and falls at the same lag} 1020 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 800 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1320 770 0 1 {name=l175 lab=CK2_DELAY2}
 C {lab_pin.sym} 1280 800 0 0 {name=l176 lab=CK2_DELAY1}
 C {lab_pin.sym} 1320 830 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 1320 800 0 1 {name=l178 lab=VSS}
-T {CK2 delay: 1/1 fins, weak n-channel for the same reason} 1280 840 0 0 0.18 0.18 {}
+T {CK2 delay: 2/1 fins, p-channel heavy so that CK2 rises and falls at the same lag} 1280 840 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 20 1030 0 1 {name=l181 lab=CK2}
 C {lab_pin.sym} -20 1000 0 0 {name=l182 lab=CK2_DELAY2}
 C {lab_pin.sym} 20 970 0 1 {name=l183 lab=VDD}
 C {lab_pin.sym} 20 1000 0 1 {name=l184 lab=VDD}
-T {CK2 driver: 3/3 fins for four demux4 and the divide-by-4 flop, rise held back} -20 1040 0 0 0.18 0.18 {}
+T {CK2 driver: 3 fins for four demux4 and the divide-by-4 flop} -20 1040 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 1000 0 0 {name=N16 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 280 970 0 1 {name=l187 lab=CK2}
 C {lab_pin.sym} 240 1000 0 0 {name=l188 lab=CK2_DELAY2}
 C {lab_pin.sym} 280 1030 0 1 {name=l189 lab=VSS}
 C {lab_pin.sym} 280 1000 0 1 {name=l190 lab=VSS}
-T {CK2 driver: 3/3 fins for four demux4 and the divide-by-4 flop, rise held back} 240 1040 0 0 0.18 0.18 {}
+T {CK2 driver: 3 fins for four demux4 and the divide-by-4 flop} 240 1040 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 1000 0 0 {name=NP17 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 540 1030 0 1 {name=l193 lab=CK2B}
 C {lab_pin.sym} 500 1000 0 0 {name=l194 lab=CK2}

@@ -214,7 +214,35 @@ runs the same deck at its own corner. Its figures are listed in section 5.
 
 ## 5. Lane results
 
-LANE
+The lane bench `lane` (`benches/lane.py`) runs the whole transistor lane at
+each corner: every leaf cell from its schematic netlist, with the bench
+driver, the channel, the package and the bench clock around it, and the
+synthesised 1:2 stage in `d_cosim`. At each corner it first measures the
+channel's flight delay, the insertion delay of `clk_buf`, the steps of the
+tap and trim DACs, and the pulse response of one bit through the channel,
+termination, CTLE and summer. From the pulse it picks the sampling instant
+with the widest inner eye and sets the codes: trims at +h1 and −h1, the
+error slicer at the main cursor, and the second tap at h2. The bench clock
+is placed so that CK0 rises at the slicers at that instant, so it leads by
+the measured `clk_buf` delay.
+
+It then runs a PRBS-7 through the lane twice, side by side, with the
+neighbour's current off and on. The run is sized from the flight delay:
+flight, three words of latency, 32 settling bits and 288 compared bits, about
+460 UI. The words of `rx_deser2` are read at every word clock and compared
+with the bits sent at the best alignment. The inner eye is taken from the
+summer output of each phase at its own CK0 or CK180 crossing, about the
+threshold that the previous bit selects.
+
+The figures are listed in the following table. They come from the signoff
+run of `.ci/run` (tt, ss and ss with doubled wire loads) and from
+`LANE_CORNER=ff python3 benches/lane.py` (ff), all on the schematic
+netlists.
+
+LANE_TABLE
+
+The error slicer code saturates at 63 where the wanted code is larger. It is
+not in the data path.
 
 ## 6. Bench conditions
 
