@@ -144,305 +144,320 @@ C {lab_pin.sym} 800 630 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 800 600 0 1 {name=l130 lab=VSS}
 T {slave feedback, on while ck low: minimum} 760 640 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 1040 600 0 0 {name=NP12 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1060 630 0 1 {name=l133 lab=CK2_DELAY0}
+C {lab_pin.sym} 1060 630 0 1 {name=l133 lab=CK2_DELAY1}
 C {lab_pin.sym} 1020 600 0 0 {name=l134 lab=DIV2_S}
 C {lab_pin.sym} 1060 570 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 1060 600 0 1 {name=l136 lab=VDD}
 T {CK2 delay: 1 fin, centres the demux capture in the decision window} 1020 640 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 600 0 0 {name=N12 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1320 570 0 1 {name=l139 lab=CK2_DELAY0}
+C {lab_pin.sym} 1320 570 0 1 {name=l139 lab=CK2_DELAY1}
 C {lab_pin.sym} 1280 600 0 0 {name=l140 lab=DIV2_S}
 C {lab_pin.sym} 1320 630 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 1320 600 0 1 {name=l142 lab=VSS}
 T {CK2 delay: 1 fin, centres the demux capture in the decision window} 1280 640 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 0 800 0 0 {name=NP13 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 20 830 0 1 {name=l145 lab=CK2_DELAY00}
-C {lab_pin.sym} -20 800 0 0 {name=l146 lab=CK2_DELAY0}
+C {lab_pin.sym} 20 830 0 1 {name=l145 lab=CK2_DELAY2}
+C {lab_pin.sym} -20 800 0 0 {name=l146 lab=CK2_DELAY1}
 C {lab_pin.sym} 20 770 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 20 800 0 1 {name=l148 lab=VDD}
-T {CK2 delay: 1 fin, second stage of the delay} -20 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, minimum} -20 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 800 0 0 {name=N13 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 280 770 0 1 {name=l151 lab=CK2_DELAY00}
-C {lab_pin.sym} 240 800 0 0 {name=l152 lab=CK2_DELAY0}
+C {lab_pin.sym} 280 770 0 1 {name=l151 lab=CK2_DELAY2}
+C {lab_pin.sym} 240 800 0 0 {name=l152 lab=CK2_DELAY1}
 C {lab_pin.sym} 280 830 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 280 800 0 1 {name=l154 lab=VSS}
-T {CK2 delay: 1 fin, second stage of the delay} 240 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, minimum} 240 840 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 800 0 0 {name=NP14 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 540 830 0 1 {name=l157 lab=CK2_DELAY1}
-C {lab_pin.sym} 500 800 0 0 {name=l158 lab=CK2_DELAY00}
+C {lab_pin.sym} 540 830 0 1 {name=l157 lab=CK2_DELAY3}
+C {lab_pin.sym} 500 800 0 0 {name=l158 lab=CK2_DELAY2}
 C {lab_pin.sym} 540 770 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} 540 800 0 1 {name=l160 lab=VDD}
-T {CK2 delay: 1 fin, third stage of the delay} 500 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, minimum} 500 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 780 800 0 0 {name=N14 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 800 770 0 1 {name=l163 lab=CK2_DELAY1}
-C {lab_pin.sym} 760 800 0 0 {name=l164 lab=CK2_DELAY00}
+C {lab_pin.sym} 800 770 0 1 {name=l163 lab=CK2_DELAY3}
+C {lab_pin.sym} 760 800 0 0 {name=l164 lab=CK2_DELAY2}
 C {lab_pin.sym} 800 830 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 800 800 0 1 {name=l166 lab=VSS}
-T {CK2 delay: 1 fin, third stage of the delay} 760 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 800 0 0 {name=NP15 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1060 830 0 1 {name=l169 lab=CK2_DELAY2}
-C {lab_pin.sym} 1020 800 0 0 {name=l170 lab=CK2_DELAY1}
+T {CK2 delay: 1 fin, minimum} 760 840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 800 0 0 {name=NP15 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1060 830 0 1 {name=l169 lab=CK2_DELAY4}
+C {lab_pin.sym} 1020 800 0 0 {name=l170 lab=CK2_DELAY3}
 C {lab_pin.sym} 1060 770 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 1060 800 0 1 {name=l172 lab=VDD}
-T {CK2 delay: 2/1 fins, p-channel heavy so that CK2 rises and falls at the same lag} 1020 840 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, minimum} 1020 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 1300 800 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1320 770 0 1 {name=l175 lab=CK2_DELAY2}
-C {lab_pin.sym} 1280 800 0 0 {name=l176 lab=CK2_DELAY1}
+C {lab_pin.sym} 1320 770 0 1 {name=l175 lab=CK2_DELAY4}
+C {lab_pin.sym} 1280 800 0 0 {name=l176 lab=CK2_DELAY3}
 C {lab_pin.sym} 1320 830 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 1320 800 0 1 {name=l178 lab=VSS}
-T {CK2 delay: 2/1 fins, p-channel heavy so that CK2 rises and falls at the same lag} 1280 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 20 1030 0 1 {name=l181 lab=CK2}
-C {lab_pin.sym} -20 1000 0 0 {name=l182 lab=CK2_DELAY2}
+T {CK2 delay: 1 fin, minimum} 1280 840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 20 1030 0 1 {name=l181 lab=CK2_DELAY5}
+C {lab_pin.sym} -20 1000 0 0 {name=l182 lab=CK2_DELAY4}
 C {lab_pin.sym} 20 970 0 1 {name=l183 lab=VDD}
 C {lab_pin.sym} 20 1000 0 1 {name=l184 lab=VDD}
-T {CK2 driver: 3 fins for four demux4 and the divide-by-4 flop} -20 1040 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 1000 0 0 {name=N16 model=nmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 280 970 0 1 {name=l187 lab=CK2}
-C {lab_pin.sym} 240 1000 0 0 {name=l188 lab=CK2_DELAY2}
+T {CK2 delay: 2/1 fins, p-channel heavy so that CK2 rises and falls at the same lag} -20 1040 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 1000 0 0 {name=N16 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 280 970 0 1 {name=l187 lab=CK2_DELAY5}
+C {lab_pin.sym} 240 1000 0 0 {name=l188 lab=CK2_DELAY4}
 C {lab_pin.sym} 280 1030 0 1 {name=l189 lab=VSS}
 C {lab_pin.sym} 280 1000 0 1 {name=l190 lab=VSS}
-T {CK2 driver: 3 fins for four demux4 and the divide-by-4 flop} 240 1040 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 1000 0 0 {name=NP17 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 540 1030 0 1 {name=l193 lab=CK2B}
-C {lab_pin.sym} 500 1000 0 0 {name=l194 lab=CK2}
+T {CK2 delay: 2/1 fins, p-channel heavy so that CK2 rises and falls at the same lag} 240 1040 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 520 1000 0 0 {name=NP17 model=pmos_lvt nfin=3 l=20n}
+C {lab_pin.sym} 540 1030 0 1 {name=l193 lab=CK2}
+C {lab_pin.sym} 500 1000 0 0 {name=l194 lab=CK2_DELAY5}
 C {lab_pin.sym} 540 970 0 1 {name=l195 lab=VDD}
 C {lab_pin.sym} 540 1000 0 1 {name=l196 lab=VDD}
-T {CK2B driver: 2 fins, complement of CK2 one stage later for the divide-by-4 flop} 500 1040 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 780 1000 0 0 {name=N17 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 800 970 0 1 {name=l199 lab=CK2B}
-C {lab_pin.sym} 760 1000 0 0 {name=l200 lab=CK2}
+T {CK2 driver: 3 fins for four demux4 and the divide-by-4 flop} 500 1040 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 1000 0 0 {name=N17 model=nmos_lvt nfin=3 l=20n}
+C {lab_pin.sym} 800 970 0 1 {name=l199 lab=CK2}
+C {lab_pin.sym} 760 1000 0 0 {name=l200 lab=CK2_DELAY5}
 C {lab_pin.sym} 800 1030 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 800 1000 0 1 {name=l202 lab=VSS}
-T {CK2B driver: 2 fins, complement of CK2 one stage later for the divide-by-4 flop} 760 1040 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 1000 0 0 {name=NP18 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1060 1030 0 1 {name=l205 lab=DIV4_M}
+T {CK2 driver: 3 fins for four demux4 and the divide-by-4 flop} 760 1040 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 1000 0 0 {name=NP18 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1060 1030 0 1 {name=l205 lab=CK2B}
 C {lab_pin.sym} 1020 1000 0 0 {name=l206 lab=CK2}
-C {lab_pin.sym} 1060 970 0 1 {name=l207 lab=DIV4_MIN_PU}
+C {lab_pin.sym} 1060 970 0 1 {name=l207 lab=VDD}
 C {lab_pin.sym} 1060 1000 0 1 {name=l208 lab=VDD}
-T {divide-by-4 master input: 1 fin} 1020 1040 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1300 1000 0 0 {name=NP19 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1320 1030 0 1 {name=l211 lab=DIV4_MIN_PU}
-C {lab_pin.sym} 1280 1000 0 0 {name=l212 lab=DIV4_SB}
-C {lab_pin.sym} 1320 970 0 1 {name=l213 lab=VDD}
-C {lab_pin.sym} 1320 1000 0 1 {name=l214 lab=VDD}
-T {divide-by-4 master input: 1 fin} 1280 1040 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 0 1200 0 0 {name=N18 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 20 1170 0 1 {name=l217 lab=DIV4_M}
-C {lab_pin.sym} -20 1200 0 0 {name=l218 lab=CK2B}
-C {lab_pin.sym} 20 1230 0 1 {name=l219 lab=DIV4_MIN_PD}
-C {lab_pin.sym} 20 1200 0 1 {name=l220 lab=VSS}
+T {CK2B driver: 2 fins, complement of CK2 one stage later for the divide-by-4 flop} 1020 1040 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1300 1000 0 0 {name=N18 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1320 970 0 1 {name=l211 lab=CK2B}
+C {lab_pin.sym} 1280 1000 0 0 {name=l212 lab=CK2}
+C {lab_pin.sym} 1320 1030 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 1320 1000 0 1 {name=l214 lab=VSS}
+T {CK2B driver: 2 fins, complement of CK2 one stage later for the divide-by-4 flop} 1280 1040 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 1200 0 0 {name=NP19 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 1230 0 1 {name=l217 lab=DIV4_M}
+C {lab_pin.sym} -20 1200 0 0 {name=l218 lab=CK2}
+C {lab_pin.sym} 20 1170 0 1 {name=l219 lab=DIV4_MIN_PU}
+C {lab_pin.sym} 20 1200 0 1 {name=l220 lab=VDD}
 T {divide-by-4 master input: 1 fin} -20 1240 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 1200 0 0 {name=N19 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 280 1170 0 1 {name=l223 lab=DIV4_MIN_PD}
+C {pmos_lvt.sym} 260 1200 0 0 {name=NP20 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 280 1230 0 1 {name=l223 lab=DIV4_MIN_PU}
 C {lab_pin.sym} 240 1200 0 0 {name=l224 lab=DIV4_SB}
-C {lab_pin.sym} 280 1230 0 1 {name=l225 lab=VSS}
-C {lab_pin.sym} 280 1200 0 1 {name=l226 lab=VSS}
+C {lab_pin.sym} 280 1170 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 280 1200 0 1 {name=l226 lab=VDD}
 T {divide-by-4 master input: 1 fin} 240 1240 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 1200 0 0 {name=NP20 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 540 1230 0 1 {name=l229 lab=DIV4_MB}
-C {lab_pin.sym} 500 1200 0 0 {name=l230 lab=DIV4_M}
-C {lab_pin.sym} 540 1170 0 1 {name=l231 lab=VDD}
-C {lab_pin.sym} 540 1200 0 1 {name=l232 lab=VDD}
-T {master inverter: minimum, drives only the master feedback} 500 1240 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 520 1200 0 0 {name=N19 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 540 1170 0 1 {name=l229 lab=DIV4_M}
+C {lab_pin.sym} 500 1200 0 0 {name=l230 lab=CK2B}
+C {lab_pin.sym} 540 1230 0 1 {name=l231 lab=DIV4_MIN_PD}
+C {lab_pin.sym} 540 1200 0 1 {name=l232 lab=VSS}
+T {divide-by-4 master input: 1 fin} 500 1240 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 780 1200 0 0 {name=N20 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 800 1170 0 1 {name=l235 lab=DIV4_MB}
-C {lab_pin.sym} 760 1200 0 0 {name=l236 lab=DIV4_M}
+C {lab_pin.sym} 800 1170 0 1 {name=l235 lab=DIV4_MIN_PD}
+C {lab_pin.sym} 760 1200 0 0 {name=l236 lab=DIV4_SB}
 C {lab_pin.sym} 800 1230 0 1 {name=l237 lab=VSS}
 C {lab_pin.sym} 800 1200 0 1 {name=l238 lab=VSS}
-T {master inverter: minimum, drives only the master feedback} 760 1240 0 0 0.18 0.18 {}
+T {divide-by-4 master input: 1 fin} 760 1240 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 1040 1200 0 0 {name=NP21 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1060 1230 0 1 {name=l241 lab=DIV4_M}
-C {lab_pin.sym} 1020 1200 0 0 {name=l242 lab=CK2B}
-C {lab_pin.sym} 1060 1170 0 1 {name=l243 lab=DIV4_MFB_PU}
+C {lab_pin.sym} 1060 1230 0 1 {name=l241 lab=DIV4_MB}
+C {lab_pin.sym} 1020 1200 0 0 {name=l242 lab=DIV4_M}
+C {lab_pin.sym} 1060 1170 0 1 {name=l243 lab=VDD}
 C {lab_pin.sym} 1060 1200 0 1 {name=l244 lab=VDD}
-T {master feedback, on while ck high: minimum} 1020 1240 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1300 1200 0 0 {name=NP22 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1320 1230 0 1 {name=l247 lab=DIV4_MFB_PU}
-C {lab_pin.sym} 1280 1200 0 0 {name=l248 lab=DIV4_MB}
-C {lab_pin.sym} 1320 1170 0 1 {name=l249 lab=VDD}
-C {lab_pin.sym} 1320 1200 0 1 {name=l250 lab=VDD}
-T {master feedback, on while ck high: minimum} 1280 1240 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 0 1400 0 0 {name=N21 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 20 1370 0 1 {name=l253 lab=DIV4_M}
-C {lab_pin.sym} -20 1400 0 0 {name=l254 lab=CK2}
-C {lab_pin.sym} 20 1430 0 1 {name=l255 lab=DIV4_MFB_PD}
-C {lab_pin.sym} 20 1400 0 1 {name=l256 lab=VSS}
+T {master inverter: minimum, drives only the master feedback} 1020 1240 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1300 1200 0 0 {name=N21 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1320 1170 0 1 {name=l247 lab=DIV4_MB}
+C {lab_pin.sym} 1280 1200 0 0 {name=l248 lab=DIV4_M}
+C {lab_pin.sym} 1320 1230 0 1 {name=l249 lab=VSS}
+C {lab_pin.sym} 1320 1200 0 1 {name=l250 lab=VSS}
+T {master inverter: minimum, drives only the master feedback} 1280 1240 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 1400 0 0 {name=NP22 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 1430 0 1 {name=l253 lab=DIV4_M}
+C {lab_pin.sym} -20 1400 0 0 {name=l254 lab=CK2B}
+C {lab_pin.sym} 20 1370 0 1 {name=l255 lab=DIV4_MFB_PU}
+C {lab_pin.sym} 20 1400 0 1 {name=l256 lab=VDD}
 T {master feedback, on while ck high: minimum} -20 1440 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 1400 0 0 {name=N22 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 280 1370 0 1 {name=l259 lab=DIV4_MFB_PD}
+C {pmos_lvt.sym} 260 1400 0 0 {name=NP23 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 280 1430 0 1 {name=l259 lab=DIV4_MFB_PU}
 C {lab_pin.sym} 240 1400 0 0 {name=l260 lab=DIV4_MB}
-C {lab_pin.sym} 280 1430 0 1 {name=l261 lab=VSS}
-C {lab_pin.sym} 280 1400 0 1 {name=l262 lab=VSS}
+C {lab_pin.sym} 280 1370 0 1 {name=l261 lab=VDD}
+C {lab_pin.sym} 280 1400 0 1 {name=l262 lab=VDD}
 T {master feedback, on while ck high: minimum} 240 1440 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 1400 0 0 {name=NP23 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 540 1430 0 1 {name=l265 lab=DIV4_S}
-C {lab_pin.sym} 500 1400 0 0 {name=l266 lab=CK2B}
-C {lab_pin.sym} 540 1370 0 1 {name=l267 lab=DIV4_SIN_PU}
-C {lab_pin.sym} 540 1400 0 1 {name=l268 lab=VDD}
-T {slave input: 2 fins, sets the clock-to-output delay} 500 1440 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 780 1400 0 0 {name=NP24 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 800 1430 0 1 {name=l271 lab=DIV4_SIN_PU}
-C {lab_pin.sym} 760 1400 0 0 {name=l272 lab=DIV4_M}
-C {lab_pin.sym} 800 1370 0 1 {name=l273 lab=VDD}
-C {lab_pin.sym} 800 1400 0 1 {name=l274 lab=VDD}
-T {slave input: 2 fins, sets the clock-to-output delay} 760 1440 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1040 1400 0 0 {name=N23 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1060 1370 0 1 {name=l277 lab=DIV4_S}
-C {lab_pin.sym} 1020 1400 0 0 {name=l278 lab=CK2}
-C {lab_pin.sym} 1060 1430 0 1 {name=l279 lab=DIV4_SIN_PD}
-C {lab_pin.sym} 1060 1400 0 1 {name=l280 lab=VSS}
+C {nmos_lvt.sym} 520 1400 0 0 {name=N22 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 540 1370 0 1 {name=l265 lab=DIV4_M}
+C {lab_pin.sym} 500 1400 0 0 {name=l266 lab=CK2}
+C {lab_pin.sym} 540 1430 0 1 {name=l267 lab=DIV4_MFB_PD}
+C {lab_pin.sym} 540 1400 0 1 {name=l268 lab=VSS}
+T {master feedback, on while ck high: minimum} 500 1440 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 1400 0 0 {name=N23 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 800 1370 0 1 {name=l271 lab=DIV4_MFB_PD}
+C {lab_pin.sym} 760 1400 0 0 {name=l272 lab=DIV4_MB}
+C {lab_pin.sym} 800 1430 0 1 {name=l273 lab=VSS}
+C {lab_pin.sym} 800 1400 0 1 {name=l274 lab=VSS}
+T {master feedback, on while ck high: minimum} 760 1440 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 1400 0 0 {name=NP24 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1060 1430 0 1 {name=l277 lab=DIV4_S}
+C {lab_pin.sym} 1020 1400 0 0 {name=l278 lab=CK2B}
+C {lab_pin.sym} 1060 1370 0 1 {name=l279 lab=DIV4_SIN_PU}
+C {lab_pin.sym} 1060 1400 0 1 {name=l280 lab=VDD}
 T {slave input: 2 fins, sets the clock-to-output delay} 1020 1440 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1300 1400 0 0 {name=N24 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1320 1370 0 1 {name=l283 lab=DIV4_SIN_PD}
+C {pmos_lvt.sym} 1300 1400 0 0 {name=NP25 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1320 1430 0 1 {name=l283 lab=DIV4_SIN_PU}
 C {lab_pin.sym} 1280 1400 0 0 {name=l284 lab=DIV4_M}
-C {lab_pin.sym} 1320 1430 0 1 {name=l285 lab=VSS}
-C {lab_pin.sym} 1320 1400 0 1 {name=l286 lab=VSS}
+C {lab_pin.sym} 1320 1370 0 1 {name=l285 lab=VDD}
+C {lab_pin.sym} 1320 1400 0 1 {name=l286 lab=VDD}
 T {slave input: 2 fins, sets the clock-to-output delay} 1280 1440 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 1600 0 0 {name=NP25 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 20 1630 0 1 {name=l289 lab=DIV4_SB}
-C {lab_pin.sym} -20 1600 0 0 {name=l290 lab=DIV4_S}
-C {lab_pin.sym} 20 1570 0 1 {name=l291 lab=VDD}
-C {lab_pin.sym} 20 1600 0 1 {name=l292 lab=VDD}
-T {slave inverter: 2 fins, drives the slave feedback} -20 1640 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 0 1600 0 0 {name=N24 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 20 1570 0 1 {name=l289 lab=DIV4_S}
+C {lab_pin.sym} -20 1600 0 0 {name=l290 lab=CK2}
+C {lab_pin.sym} 20 1630 0 1 {name=l291 lab=DIV4_SIN_PD}
+C {lab_pin.sym} 20 1600 0 1 {name=l292 lab=VSS}
+T {slave input: 2 fins, sets the clock-to-output delay} -20 1640 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 1600 0 0 {name=N25 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 280 1570 0 1 {name=l295 lab=DIV4_SB}
-C {lab_pin.sym} 240 1600 0 0 {name=l296 lab=DIV4_S}
+C {lab_pin.sym} 280 1570 0 1 {name=l295 lab=DIV4_SIN_PD}
+C {lab_pin.sym} 240 1600 0 0 {name=l296 lab=DIV4_M}
 C {lab_pin.sym} 280 1630 0 1 {name=l297 lab=VSS}
 C {lab_pin.sym} 280 1600 0 1 {name=l298 lab=VSS}
-T {slave inverter: 2 fins, drives the slave feedback} 240 1640 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 1600 0 0 {name=NP26 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 540 1630 0 1 {name=l301 lab=DIV4_S}
-C {lab_pin.sym} 500 1600 0 0 {name=l302 lab=CK2}
-C {lab_pin.sym} 540 1570 0 1 {name=l303 lab=DIV4_SFB_PU}
+T {slave input: 2 fins, sets the clock-to-output delay} 240 1640 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 520 1600 0 0 {name=NP26 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 540 1630 0 1 {name=l301 lab=DIV4_SB}
+C {lab_pin.sym} 500 1600 0 0 {name=l302 lab=DIV4_S}
+C {lab_pin.sym} 540 1570 0 1 {name=l303 lab=VDD}
 C {lab_pin.sym} 540 1600 0 1 {name=l304 lab=VDD}
-T {slave feedback, on while ck low: minimum} 500 1640 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 780 1600 0 0 {name=NP27 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 800 1630 0 1 {name=l307 lab=DIV4_SFB_PU}
-C {lab_pin.sym} 760 1600 0 0 {name=l308 lab=DIV4_SB}
-C {lab_pin.sym} 800 1570 0 1 {name=l309 lab=VDD}
-C {lab_pin.sym} 800 1600 0 1 {name=l310 lab=VDD}
-T {slave feedback, on while ck low: minimum} 760 1640 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1040 1600 0 0 {name=N26 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1060 1570 0 1 {name=l313 lab=DIV4_S}
-C {lab_pin.sym} 1020 1600 0 0 {name=l314 lab=CK2B}
-C {lab_pin.sym} 1060 1630 0 1 {name=l315 lab=DIV4_SFB_PD}
-C {lab_pin.sym} 1060 1600 0 1 {name=l316 lab=VSS}
+T {slave inverter: 2 fins, drives the slave feedback} 500 1640 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 1600 0 0 {name=N26 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 800 1570 0 1 {name=l307 lab=DIV4_SB}
+C {lab_pin.sym} 760 1600 0 0 {name=l308 lab=DIV4_S}
+C {lab_pin.sym} 800 1630 0 1 {name=l309 lab=VSS}
+C {lab_pin.sym} 800 1600 0 1 {name=l310 lab=VSS}
+T {slave inverter: 2 fins, drives the slave feedback} 760 1640 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 1600 0 0 {name=NP27 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1060 1630 0 1 {name=l313 lab=DIV4_S}
+C {lab_pin.sym} 1020 1600 0 0 {name=l314 lab=CK2}
+C {lab_pin.sym} 1060 1570 0 1 {name=l315 lab=DIV4_SFB_PU}
+C {lab_pin.sym} 1060 1600 0 1 {name=l316 lab=VDD}
 T {slave feedback, on while ck low: minimum} 1020 1640 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1300 1600 0 0 {name=N27 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1320 1570 0 1 {name=l319 lab=DIV4_SFB_PD}
+C {pmos_lvt.sym} 1300 1600 0 0 {name=NP28 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1320 1630 0 1 {name=l319 lab=DIV4_SFB_PU}
 C {lab_pin.sym} 1280 1600 0 0 {name=l320 lab=DIV4_SB}
-C {lab_pin.sym} 1320 1630 0 1 {name=l321 lab=VSS}
-C {lab_pin.sym} 1320 1600 0 1 {name=l322 lab=VSS}
+C {lab_pin.sym} 1320 1570 0 1 {name=l321 lab=VDD}
+C {lab_pin.sym} 1320 1600 0 1 {name=l322 lab=VDD}
 T {slave feedback, on while ck low: minimum} 1280 1640 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 1800 0 0 {name=NP28 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 20 1830 0 1 {name=l325 lab=CK4}
-C {lab_pin.sym} -20 1800 0 0 {name=l326 lab=DIV4_S}
-C {lab_pin.sym} 20 1770 0 1 {name=l327 lab=VDD}
-C {lab_pin.sym} 20 1800 0 1 {name=l328 lab=VDD}
-T {CK4 driver: 8 fins for 8 fF of demux and logic clock} -20 1840 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 1800 0 0 {name=N28 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 280 1770 0 1 {name=l331 lab=CK4}
-C {lab_pin.sym} 240 1800 0 0 {name=l332 lab=DIV4_S}
+C {nmos_lvt.sym} 0 1800 0 0 {name=N27 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 1770 0 1 {name=l325 lab=DIV4_S}
+C {lab_pin.sym} -20 1800 0 0 {name=l326 lab=CK2B}
+C {lab_pin.sym} 20 1830 0 1 {name=l327 lab=DIV4_SFB_PD}
+C {lab_pin.sym} 20 1800 0 1 {name=l328 lab=VSS}
+T {slave feedback, on while ck low: minimum} -20 1840 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 1800 0 0 {name=N28 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 280 1770 0 1 {name=l331 lab=DIV4_SFB_PD}
+C {lab_pin.sym} 240 1800 0 0 {name=l332 lab=DIV4_SB}
 C {lab_pin.sym} 280 1830 0 1 {name=l333 lab=VSS}
 C {lab_pin.sym} 280 1800 0 1 {name=l334 lab=VSS}
-T {CK4 driver: 8 fins for 8 fF of demux and logic clock} 240 1840 0 0 0.18 0.18 {}
-C {capa.sym} 520 1800 0 0 {name=Cw_CKB value='cwire*cfac' m=1}
-C {lab_pin.sym} 520 1770 0 0 {name=l337 lab=CKB}
-C {lab_pin.sym} 520 1830 0 0 {name=l338 lab=VSS}
-C {capa.sym} 780 1800 0 0 {name=Cw_CK value='cwire*cfac' m=1}
-C {lab_pin.sym} 780 1770 0 0 {name=l340 lab=CK}
-C {lab_pin.sym} 780 1830 0 0 {name=l341 lab=VSS}
-C {capa.sym} 1040 1800 0 0 {name=Cw_DIV2_M value='cwire*cfac' m=1}
-C {lab_pin.sym} 1040 1770 0 0 {name=l343 lab=DIV2_M}
-C {lab_pin.sym} 1040 1830 0 0 {name=l344 lab=VSS}
-C {capa.sym} 1300 1800 0 0 {name=Cw_DIV2_MIN_PU value='cwire*cfac' m=1}
-C {lab_pin.sym} 1300 1770 0 0 {name=l346 lab=DIV2_MIN_PU}
-C {lab_pin.sym} 1300 1830 0 0 {name=l347 lab=VSS}
-C {capa.sym} 0 2000 0 0 {name=Cw_DIV2_SB value='cwire*cfac' m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l349 lab=DIV2_SB}
-C {lab_pin.sym} 0 2030 0 0 {name=l350 lab=VSS}
-C {capa.sym} 260 2000 0 0 {name=Cw_DIV2_MIN_PD value='cwire*cfac' m=1}
-C {lab_pin.sym} 260 1970 0 0 {name=l352 lab=DIV2_MIN_PD}
-C {lab_pin.sym} 260 2030 0 0 {name=l353 lab=VSS}
-C {capa.sym} 520 2000 0 0 {name=Cw_DIV2_MB value='cwire*cfac' m=1}
-C {lab_pin.sym} 520 1970 0 0 {name=l355 lab=DIV2_MB}
-C {lab_pin.sym} 520 2030 0 0 {name=l356 lab=VSS}
-C {capa.sym} 780 2000 0 0 {name=Cw_DIV2_MFB_PU value='cwire*cfac' m=1}
-C {lab_pin.sym} 780 1970 0 0 {name=l358 lab=DIV2_MFB_PU}
-C {lab_pin.sym} 780 2030 0 0 {name=l359 lab=VSS}
-C {capa.sym} 1040 2000 0 0 {name=Cw_DIV2_MFB_PD value='cwire*cfac' m=1}
-C {lab_pin.sym} 1040 1970 0 0 {name=l361 lab=DIV2_MFB_PD}
-C {lab_pin.sym} 1040 2030 0 0 {name=l362 lab=VSS}
-C {capa.sym} 1300 2000 0 0 {name=Cw_DIV2_S value='cwire*cfac' m=1}
-C {lab_pin.sym} 1300 1970 0 0 {name=l364 lab=DIV2_S}
-C {lab_pin.sym} 1300 2030 0 0 {name=l365 lab=VSS}
-C {capa.sym} 0 2200 0 0 {name=Cw_DIV2_SIN_PU value='cwire*cfac' m=1}
-C {lab_pin.sym} 0 2170 0 0 {name=l367 lab=DIV2_SIN_PU}
-C {lab_pin.sym} 0 2230 0 0 {name=l368 lab=VSS}
-C {capa.sym} 260 2200 0 0 {name=Cw_DIV2_SIN_PD value='cwire*cfac' m=1}
-C {lab_pin.sym} 260 2170 0 0 {name=l370 lab=DIV2_SIN_PD}
-C {lab_pin.sym} 260 2230 0 0 {name=l371 lab=VSS}
-C {capa.sym} 520 2200 0 0 {name=Cw_DIV2_SFB_PU value='cwire*cfac' m=1}
-C {lab_pin.sym} 520 2170 0 0 {name=l373 lab=DIV2_SFB_PU}
-C {lab_pin.sym} 520 2230 0 0 {name=l374 lab=VSS}
-C {capa.sym} 780 2200 0 0 {name=Cw_DIV2_SFB_PD value='cwire*cfac' m=1}
-C {lab_pin.sym} 780 2170 0 0 {name=l376 lab=DIV2_SFB_PD}
-C {lab_pin.sym} 780 2230 0 0 {name=l377 lab=VSS}
-C {capa.sym} 1040 2200 0 0 {name=Cw_CK2_DELAY0 value='cwire*cfac' m=1}
-C {lab_pin.sym} 1040 2170 0 0 {name=l379 lab=CK2_DELAY0}
-C {lab_pin.sym} 1040 2230 0 0 {name=l380 lab=VSS}
-C {capa.sym} 1300 2200 0 0 {name=Cw_CK2_DELAY00 value='cwire*cfac' m=1}
-C {lab_pin.sym} 1300 2170 0 0 {name=l382 lab=CK2_DELAY00}
-C {lab_pin.sym} 1300 2230 0 0 {name=l383 lab=VSS}
+T {slave feedback, on while ck low: minimum} 240 1840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 520 1800 0 0 {name=NP29 model=pmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 540 1830 0 1 {name=l337 lab=CK4}
+C {lab_pin.sym} 500 1800 0 0 {name=l338 lab=DIV4_S}
+C {lab_pin.sym} 540 1770 0 1 {name=l339 lab=VDD}
+C {lab_pin.sym} 540 1800 0 1 {name=l340 lab=VDD}
+T {CK4 driver: 8 fins for 8 fF of demux and logic clock} 500 1840 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 1800 0 0 {name=N29 model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 800 1770 0 1 {name=l343 lab=CK4}
+C {lab_pin.sym} 760 1800 0 0 {name=l344 lab=DIV4_S}
+C {lab_pin.sym} 800 1830 0 1 {name=l345 lab=VSS}
+C {lab_pin.sym} 800 1800 0 1 {name=l346 lab=VSS}
+T {CK4 driver: 8 fins for 8 fF of demux and logic clock} 760 1840 0 0 0.18 0.18 {}
+C {capa.sym} 1040 1800 0 0 {name=Cw_CKB value='cwire*cfac' m=1}
+C {lab_pin.sym} 1040 1770 0 0 {name=l349 lab=CKB}
+C {lab_pin.sym} 1040 1830 0 0 {name=l350 lab=VSS}
+C {capa.sym} 1300 1800 0 0 {name=Cw_CK value='cwire*cfac' m=1}
+C {lab_pin.sym} 1300 1770 0 0 {name=l352 lab=CK}
+C {lab_pin.sym} 1300 1830 0 0 {name=l353 lab=VSS}
+C {capa.sym} 0 2000 0 0 {name=Cw_DIV2_M value='cwire*cfac' m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l355 lab=DIV2_M}
+C {lab_pin.sym} 0 2030 0 0 {name=l356 lab=VSS}
+C {capa.sym} 260 2000 0 0 {name=Cw_DIV2_MIN_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 260 1970 0 0 {name=l358 lab=DIV2_MIN_PU}
+C {lab_pin.sym} 260 2030 0 0 {name=l359 lab=VSS}
+C {capa.sym} 520 2000 0 0 {name=Cw_DIV2_SB value='cwire*cfac' m=1}
+C {lab_pin.sym} 520 1970 0 0 {name=l361 lab=DIV2_SB}
+C {lab_pin.sym} 520 2030 0 0 {name=l362 lab=VSS}
+C {capa.sym} 780 2000 0 0 {name=Cw_DIV2_MIN_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 780 1970 0 0 {name=l364 lab=DIV2_MIN_PD}
+C {lab_pin.sym} 780 2030 0 0 {name=l365 lab=VSS}
+C {capa.sym} 1040 2000 0 0 {name=Cw_DIV2_MB value='cwire*cfac' m=1}
+C {lab_pin.sym} 1040 1970 0 0 {name=l367 lab=DIV2_MB}
+C {lab_pin.sym} 1040 2030 0 0 {name=l368 lab=VSS}
+C {capa.sym} 1300 2000 0 0 {name=Cw_DIV2_MFB_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 1300 1970 0 0 {name=l370 lab=DIV2_MFB_PU}
+C {lab_pin.sym} 1300 2030 0 0 {name=l371 lab=VSS}
+C {capa.sym} 0 2200 0 0 {name=Cw_DIV2_MFB_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 0 2170 0 0 {name=l373 lab=DIV2_MFB_PD}
+C {lab_pin.sym} 0 2230 0 0 {name=l374 lab=VSS}
+C {capa.sym} 260 2200 0 0 {name=Cw_DIV2_S value='cwire*cfac' m=1}
+C {lab_pin.sym} 260 2170 0 0 {name=l376 lab=DIV2_S}
+C {lab_pin.sym} 260 2230 0 0 {name=l377 lab=VSS}
+C {capa.sym} 520 2200 0 0 {name=Cw_DIV2_SIN_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 520 2170 0 0 {name=l379 lab=DIV2_SIN_PU}
+C {lab_pin.sym} 520 2230 0 0 {name=l380 lab=VSS}
+C {capa.sym} 780 2200 0 0 {name=Cw_DIV2_SIN_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 780 2170 0 0 {name=l382 lab=DIV2_SIN_PD}
+C {lab_pin.sym} 780 2230 0 0 {name=l383 lab=VSS}
+C {capa.sym} 1040 2200 0 0 {name=Cw_DIV2_SFB_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 1040 2170 0 0 {name=l385 lab=DIV2_SFB_PU}
+C {lab_pin.sym} 1040 2230 0 0 {name=l386 lab=VSS}
+C {capa.sym} 1300 2200 0 0 {name=Cw_DIV2_SFB_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 1300 2170 0 0 {name=l388 lab=DIV2_SFB_PD}
+C {lab_pin.sym} 1300 2230 0 0 {name=l389 lab=VSS}
 C {capa.sym} 0 2400 0 0 {name=Cw_CK2_DELAY1 value='cwire*cfac' m=1}
-C {lab_pin.sym} 0 2370 0 0 {name=l385 lab=CK2_DELAY1}
-C {lab_pin.sym} 0 2430 0 0 {name=l386 lab=VSS}
+C {lab_pin.sym} 0 2370 0 0 {name=l391 lab=CK2_DELAY1}
+C {lab_pin.sym} 0 2430 0 0 {name=l392 lab=VSS}
 C {capa.sym} 260 2400 0 0 {name=Cw_CK2_DELAY2 value='cwire*cfac' m=1}
-C {lab_pin.sym} 260 2370 0 0 {name=l388 lab=CK2_DELAY2}
-C {lab_pin.sym} 260 2430 0 0 {name=l389 lab=VSS}
-C {capa.sym} 520 2400 0 0 {name=Cw_CK2 value='cwire*cfac' m=1}
-C {lab_pin.sym} 520 2370 0 0 {name=l391 lab=CK2}
-C {lab_pin.sym} 520 2430 0 0 {name=l392 lab=VSS}
-C {capa.sym} 780 2400 0 0 {name=Cw_CK2B value='cwire*cfac' m=1}
-C {lab_pin.sym} 780 2370 0 0 {name=l394 lab=CK2B}
-C {lab_pin.sym} 780 2430 0 0 {name=l395 lab=VSS}
-C {capa.sym} 1040 2400 0 0 {name=Cw_DIV4_M value='cwire*cfac' m=1}
-C {lab_pin.sym} 1040 2370 0 0 {name=l397 lab=DIV4_M}
-C {lab_pin.sym} 1040 2430 0 0 {name=l398 lab=VSS}
-C {capa.sym} 1300 2400 0 0 {name=Cw_DIV4_MIN_PU value='cwire*cfac' m=1}
-C {lab_pin.sym} 1300 2370 0 0 {name=l400 lab=DIV4_MIN_PU}
-C {lab_pin.sym} 1300 2430 0 0 {name=l401 lab=VSS}
-C {capa.sym} 0 2600 0 0 {name=Cw_DIV4_SB value='cwire*cfac' m=1}
-C {lab_pin.sym} 0 2570 0 0 {name=l403 lab=DIV4_SB}
-C {lab_pin.sym} 0 2630 0 0 {name=l404 lab=VSS}
-C {capa.sym} 260 2600 0 0 {name=Cw_DIV4_MIN_PD value='cwire*cfac' m=1}
-C {lab_pin.sym} 260 2570 0 0 {name=l406 lab=DIV4_MIN_PD}
-C {lab_pin.sym} 260 2630 0 0 {name=l407 lab=VSS}
-C {capa.sym} 520 2600 0 0 {name=Cw_DIV4_MB value='cwire*cfac' m=1}
-C {lab_pin.sym} 520 2570 0 0 {name=l409 lab=DIV4_MB}
-C {lab_pin.sym} 520 2630 0 0 {name=l410 lab=VSS}
-C {capa.sym} 780 2600 0 0 {name=Cw_DIV4_MFB_PU value='cwire*cfac' m=1}
-C {lab_pin.sym} 780 2570 0 0 {name=l412 lab=DIV4_MFB_PU}
-C {lab_pin.sym} 780 2630 0 0 {name=l413 lab=VSS}
-C {capa.sym} 1040 2600 0 0 {name=Cw_DIV4_MFB_PD value='cwire*cfac' m=1}
-C {lab_pin.sym} 1040 2570 0 0 {name=l415 lab=DIV4_MFB_PD}
-C {lab_pin.sym} 1040 2630 0 0 {name=l416 lab=VSS}
-C {capa.sym} 1300 2600 0 0 {name=Cw_DIV4_S value='cwire*cfac' m=1}
-C {lab_pin.sym} 1300 2570 0 0 {name=l418 lab=DIV4_S}
-C {lab_pin.sym} 1300 2630 0 0 {name=l419 lab=VSS}
-C {capa.sym} 0 2800 0 0 {name=Cw_DIV4_SIN_PU value='cwire*cfac' m=1}
-C {lab_pin.sym} 0 2770 0 0 {name=l421 lab=DIV4_SIN_PU}
-C {lab_pin.sym} 0 2830 0 0 {name=l422 lab=VSS}
-C {capa.sym} 260 2800 0 0 {name=Cw_DIV4_SIN_PD value='cwire*cfac' m=1}
-C {lab_pin.sym} 260 2770 0 0 {name=l424 lab=DIV4_SIN_PD}
-C {lab_pin.sym} 260 2830 0 0 {name=l425 lab=VSS}
-C {capa.sym} 520 2800 0 0 {name=Cw_DIV4_SFB_PU value='cwire*cfac' m=1}
-C {lab_pin.sym} 520 2770 0 0 {name=l427 lab=DIV4_SFB_PU}
-C {lab_pin.sym} 520 2830 0 0 {name=l428 lab=VSS}
-C {capa.sym} 780 2800 0 0 {name=Cw_DIV4_SFB_PD value='cwire*cfac' m=1}
-C {lab_pin.sym} 780 2770 0 0 {name=l430 lab=DIV4_SFB_PD}
-C {lab_pin.sym} 780 2830 0 0 {name=l431 lab=VSS}
-C {capa.sym} 1040 2800 0 0 {name=Cw_CK4 value='cwire*cfac' m=1}
-C {lab_pin.sym} 1040 2770 0 0 {name=l433 lab=CK4}
-C {lab_pin.sym} 1040 2830 0 0 {name=l434 lab=VSS}
+C {lab_pin.sym} 260 2370 0 0 {name=l394 lab=CK2_DELAY2}
+C {lab_pin.sym} 260 2430 0 0 {name=l395 lab=VSS}
+C {capa.sym} 520 2400 0 0 {name=Cw_CK2_DELAY3 value='cwire*cfac' m=1}
+C {lab_pin.sym} 520 2370 0 0 {name=l397 lab=CK2_DELAY3}
+C {lab_pin.sym} 520 2430 0 0 {name=l398 lab=VSS}
+C {capa.sym} 780 2400 0 0 {name=Cw_CK2_DELAY4 value='cwire*cfac' m=1}
+C {lab_pin.sym} 780 2370 0 0 {name=l400 lab=CK2_DELAY4}
+C {lab_pin.sym} 780 2430 0 0 {name=l401 lab=VSS}
+C {capa.sym} 1040 2400 0 0 {name=Cw_CK2_DELAY5 value='cwire*cfac' m=1}
+C {lab_pin.sym} 1040 2370 0 0 {name=l403 lab=CK2_DELAY5}
+C {lab_pin.sym} 1040 2430 0 0 {name=l404 lab=VSS}
+C {capa.sym} 1300 2400 0 0 {name=Cw_CK2 value='cwire*cfac' m=1}
+C {lab_pin.sym} 1300 2370 0 0 {name=l406 lab=CK2}
+C {lab_pin.sym} 1300 2430 0 0 {name=l407 lab=VSS}
+C {capa.sym} 0 2600 0 0 {name=Cw_CK2B value='cwire*cfac' m=1}
+C {lab_pin.sym} 0 2570 0 0 {name=l409 lab=CK2B}
+C {lab_pin.sym} 0 2630 0 0 {name=l410 lab=VSS}
+C {capa.sym} 260 2600 0 0 {name=Cw_DIV4_M value='cwire*cfac' m=1}
+C {lab_pin.sym} 260 2570 0 0 {name=l412 lab=DIV4_M}
+C {lab_pin.sym} 260 2630 0 0 {name=l413 lab=VSS}
+C {capa.sym} 520 2600 0 0 {name=Cw_DIV4_MIN_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 520 2570 0 0 {name=l415 lab=DIV4_MIN_PU}
+C {lab_pin.sym} 520 2630 0 0 {name=l416 lab=VSS}
+C {capa.sym} 780 2600 0 0 {name=Cw_DIV4_SB value='cwire*cfac' m=1}
+C {lab_pin.sym} 780 2570 0 0 {name=l418 lab=DIV4_SB}
+C {lab_pin.sym} 780 2630 0 0 {name=l419 lab=VSS}
+C {capa.sym} 1040 2600 0 0 {name=Cw_DIV4_MIN_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 1040 2570 0 0 {name=l421 lab=DIV4_MIN_PD}
+C {lab_pin.sym} 1040 2630 0 0 {name=l422 lab=VSS}
+C {capa.sym} 1300 2600 0 0 {name=Cw_DIV4_MB value='cwire*cfac' m=1}
+C {lab_pin.sym} 1300 2570 0 0 {name=l424 lab=DIV4_MB}
+C {lab_pin.sym} 1300 2630 0 0 {name=l425 lab=VSS}
+C {capa.sym} 0 2800 0 0 {name=Cw_DIV4_MFB_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 0 2770 0 0 {name=l427 lab=DIV4_MFB_PU}
+C {lab_pin.sym} 0 2830 0 0 {name=l428 lab=VSS}
+C {capa.sym} 260 2800 0 0 {name=Cw_DIV4_MFB_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 260 2770 0 0 {name=l430 lab=DIV4_MFB_PD}
+C {lab_pin.sym} 260 2830 0 0 {name=l431 lab=VSS}
+C {capa.sym} 520 2800 0 0 {name=Cw_DIV4_S value='cwire*cfac' m=1}
+C {lab_pin.sym} 520 2770 0 0 {name=l433 lab=DIV4_S}
+C {lab_pin.sym} 520 2830 0 0 {name=l434 lab=VSS}
+C {capa.sym} 780 2800 0 0 {name=Cw_DIV4_SIN_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 780 2770 0 0 {name=l436 lab=DIV4_SIN_PU}
+C {lab_pin.sym} 780 2830 0 0 {name=l437 lab=VSS}
+C {capa.sym} 1040 2800 0 0 {name=Cw_DIV4_SIN_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 1040 2770 0 0 {name=l439 lab=DIV4_SIN_PD}
+C {lab_pin.sym} 1040 2830 0 0 {name=l440 lab=VSS}
+C {capa.sym} 1300 2800 0 0 {name=Cw_DIV4_SFB_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 1300 2770 0 0 {name=l442 lab=DIV4_SFB_PU}
+C {lab_pin.sym} 1300 2830 0 0 {name=l443 lab=VSS}
+C {capa.sym} 0 3000 0 0 {name=Cw_DIV4_SFB_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l445 lab=DIV4_SFB_PD}
+C {lab_pin.sym} 0 3030 0 0 {name=l446 lab=VSS}
+C {capa.sym} 260 3000 0 0 {name=Cw_CK4 value='cwire*cfac' m=1}
+C {lab_pin.sym} 260 2970 0 0 {name=l448 lab=CK4}
+C {lab_pin.sym} 260 3030 0 0 {name=l449 lab=VSS}

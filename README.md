@@ -33,11 +33,22 @@ The lane figures are from the bench `lane` (`benches/lane.py`), which runs
 the whole transistor lane from the bench driver through the channel, pads
 and termination to 16-bit words of the synthesised 1:2 stage. A short run
 proves no low error rate, so each error count is given with its number of
-compared bits. Rows not met stand in `signoff/pending`.
+compared bits. Rows not met stand in `signoff/pending`. The ff column of the lane is empty because the
+lane at ff stopped at its operating point in that run (see `doc/notes/lane-operating-point.md`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-RESULTS_ROWS
+| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | not run | 0 / 320 | not run | `lane` |
+| Inner eye height, stand-in codes (mV) | 40 | not run | 250.4 | not run | `lane` |
+| Eye loss with the neighbour on (%) | 25 | not run | 0.20 | not run | `lane` |
+| Die rail ripple with the neighbour on (mVpp) | 20 | not run | 21.5 | not run | `lane` |
+| Lane energy (pJ/bit) | 0.85 at tt | not run | 0.278 | not run | `lane` |
+| CK0 to sampling instant (UI) | 0.05 | not run | 0.010 | not run | `lane` |
+| Pad common mode at first compared bit (mV) | 5 | not run | 0.09 | not run | `lane` |
+| clk_buf insertion delay (ps) |  | 21.5 | 27.3 | 17.7 | `lane` |
+| CTLE peaking at 7 GHz (dB) | 6 | 8.83 | 7.95 | 8.18 | `ctle` |
+| Differential return loss to 7 GHz (dB) | 10 | 12.90 | 11.31 | 13.81 | `termination` |
+| Inner eye, wire loads doubled (mV) | 40 | | 249.4 | | `lane` at ss, `wload = 2` |
 
 The lane's codes and sampling phase come from the channel's pulse response
 through the transistor front end at the same corner, not yet from the

@@ -235,11 +235,43 @@ summer output of each phase at its own CK0 or CK180 crossing, about the
 threshold that the previous bit selects.
 
 The figures are listed in the following table. They come from the signoff
-run of `.ci/run` (tt, ss and ss with doubled wire loads) and from
-`LANE_CORNER=ff python3 benches/lane.py` (ff), all on the schematic
-netlists.
+run of `.ci/run` (tt, ss and ss with doubled wire loads) all on the schematic netlists. The lane at ff stopped at its
+operating point in that run, before the clocks were held low for it, so its
+column holds only the figures measured before the lane run.
 
-LANE_TABLE
+| Figure | tt | ss | ff | ss, wload = 2 |
+|---|---|---|---|---|
+| bit_errors | - | 0 | - | 0 |
+| bits_compared | - | 320 | - | 320 |
+| locked | - | 1 | - | 1 |
+| eye_height_mv | - | 250.397 | - | 249.365 |
+| energy_pj | - | 0.278389 | - | 0.280147 |
+| rail_ripple_mvpp | - | 21.4881 | - | 21.2808 |
+| eye_loss_pct | - | 0.197657 | - | 0.0988884 |
+| neighbour_bit_errors | - | 0 | - | 0 |
+| neighbour_eye_height_mv | - | 249.902 | - | 249.118 |
+| quiet_rail_ripple_mvpp | - | 1.50844 | - | 1.64168 |
+| clock_to_sample_ui | - | 0.0103777 | - | 0.00997658 |
+| pad_cm_error_mv | - | 0.0886029 | - | 0.0534734 |
+| first_compared_bit_ns | - | 8.72821 | - | 8.58536 |
+| channel_delay_ns | 6.4435 | 6.4435 | 6.4435 | 6.4435 |
+| clk_buf_delay_ps | 21.499 | 27.255 | 17.713 | 27.604 |
+| tap_lsb_mv | 1.5085 | 1.7257 | 1.2673 | 1.7257 |
+| trim_step_mv | 1.6750 | 1.9250 | 1.4500 | 2.0750 |
+| error_trim_step_mv | 3.5500 | 3.9500 | 3.1500 | 4.1500 |
+| cursor_m1_mv | 3.235 | 3.276 | 2.050 | 3.140 |
+| cursor_0_mv | 142.367 | 139.858 | 118.646 | 139.421 |
+| cursor_1_mv | 11.293 | 21.381 | 12.196 | 22.135 |
+| cursor_2_mv | 1.304 | 0.722 | 5.383 | 0.708 |
+| cursor_3_mv | 4.433 | 3.773 | 5.540 | 3.761 |
+| cursor_sum_mv | 191.663 | 198.291 | 171.145 | 198.470 |
+| pulse_inner_eye_mv | 210.927 | 205.610 | 166.827 | 205.013 |
+| latency_ns | 6.4262 | 6.4282 | 6.4232 | 6.4282 |
+| code_trim_a | 6 | 11 | 8 | 6 |
+| code_trim_b | -7 | -12 | -9 | -16 |
+| code_trim_e | 40 | 35 | 38 | 34 |
+| code_h2 | 1 | 0 | 4 | 0 |
+| error_code_wanted | - | - | - | - |
 
 The error slicer code saturates at 63 where the wanted code is larger. It is
 not in the data path.
