@@ -30,18 +30,27 @@ $(NETDIR)/%.spice: cells/%.sch xschemrc $(wildcard cells/symbols/*.sym)
 
 include mk/logic.mk
 
+# The Python packages that the benches, tests and plots import
+DEPS := build/.python-packages
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 .PHONY: test
-test:
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # The whole transistor lane at the typical corner, with its figures
 .PHONY: lane
-lane: netlists synth
-	LANE_CORNER=tt $(PYTHON) benches/lane.py
+lane: netlists synth $(DEPS)
+	@mkdir -p build/lane/tt
+	set -o pipefail; LANE_CORNER=tt $(PYTHON) benches/lane.py | tee build/lane/tt/figures.txt
 
 .PHONY: plots
-plots:
+plots: $(DEPS)
 	$(PYTHON) tools/plot_channel.py
+	$(PYTHON) tools/plot_eye.py
 
 .PHONY: signoff
 signoff: netlists synth

@@ -7,7 +7,6 @@ import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 from pathlib import Path
 
@@ -24,14 +23,39 @@ from measure import eye, power, prbs, stimulus, wave
 # ----------------------------------------------------------------------------
 
 START        = 0.3e-9     # differential zero before the first bit
-SETTLE_BITS  = 32         # bits after the first arrival that are not compared
-COMPARED     = 288        # bits compared after settling
+SETTLE_BITS  = 32         # received bits after the first usable word that are not compared
+WINDOW_BITS  = 128        # eye window: a whole PRBS-7 period and eight whole words
+QUIET_FIRST  = 32         # first sent bit of the quiet window, behind the first compared bit (22 at tt)
+# The neighbour's window holds the same bits at the same clock phase as the
+# quiet one, two PRBS-7 periods later; the neighbour starts right after the
+# quiet window, and the package settles well within the 126 bits between.
+NOISY_FIRST  = QUIET_FIRST + 2 * 127
+PIPELINE_UI  = 40         # demux, 1:2 stage and word reading behind the slicers, with a word spare
 WORD_BITS    = 16
 IREF         = 25e-6
 CLOCK_SWING  = 0.35       # volts per leg of the bench clock, about mid-rail
 CLOCK_EDGE   = 20e-12
 STEP         = 0.5e-12
-MAX_STEP     = 1e-12
+# The lane powers up from zero supply: its operating point is then all rails
+# at zero, and the self-biased clock buffer and the divider, which has no
+# reset, find their own states as the supply rises. 2 ns is over twice the
+# period of the package's resonance, so the rail overshoots by about 20 mV;
+# the first bit reaches the pads after the 6.4 ns flight.
+POWER_UP     = 2e-9
+RESET_END    = 2.7e-9     # the 1:2 stage's reset, once the supply is up
+# rx_bias filters each bias line through 10 kohm and 2 pF, and 25 uA charges
+# those 8 pF from zero in about 100 ns, so the lines start at the levels of the
+# operating point at full supply (the tap DAC deck) and the power-up leaves
+# them there.
+BIAS_LINES   = ("nb_ctle", "nb_sum", "nb_dac", "nb_err")
+# A 2 ps limit moved the clock edges by 0.2 ps and the slicer inputs by 0.1 mV
+# against 1 ps over the first 2.5 ns of the tt lane, at 57% of the time points.
+MAX_STEP     = 2e-12
+# A StrongARM's trip on a slow ramp moves by about 2 mV between a 1 ps and a
+# 2 ps limit (1 ps is within one 1.5 mV ramp step of 0.5 ps), so the trim
+# steps are measured at 1 ps. The lane's eye is measured on the summer
+# output, not on decisions.
+TRIM_MAX_STEP = 1e-12
 
 CELL_MODELS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/verilog/stdcell"
 DESER_SOURCES = [ROOT / "build/logic/rx_deser2.synth.v",
@@ -102,7 +126,7 @@ def front_end(codes, clock_even="VSSD", clock_odd="VSSD"):
 
 def pulse_response(corner):
     """Summer output of the even phase for one 1 UI bit on differential zero."""
-    launch = 1.0e-9
+    launch = 0.3e-9
     end = launch + corner.flight + 24 * UI
     card = stimulus.pwl_card(stimulus.pattern_points([1.0, 0.0], BIT_RATE, launch), name="vbits", node="BITS")
     body = "\n".join([
@@ -126,7 +150,7 @@ def pulse_response(corner):
     run_ngspice(corner, deck(corner, "pulse response through the front end", body), "pulse", expect_end=end)
     data = wave.read_wrdata(corner.folder / "pulse.txt", ["v(xeven.sp)", "v(xeven.sn)"], layout="single")
     t, v = data["t"], data["v(xeven.sp)"] - data["v(xeven.sn)"]
-    baseline = float(np.mean(v[(t > launch - 0.3e-9) & (t < launch)]))
+    baseline = float(np.mean(v[(t > launch - 0.2e-9) & (t < launch)]))
     return launch, t, v - baseline
 
 
@@ -146,7 +170,8 @@ def dac_steps(corner):
     lines += [".control", "op",
               "let tap_up = v(sp_up)-v(sn_up)", "let tap_down = v(sp_down)-v(sn_down)",
               "let tap_zero = v(sp_zero)-v(sn_zero)", "let summer_cm = (v(sp_zero)+v(sn_zero))/2",
-              "print tap_up tap_down tap_zero summer_cm", ".endc"]
+              "print tap_up tap_down tap_zero summer_cm", "print " + " ".join(f"v({line})" for line in BIAS_LINES),
+              ".endc"]
     text = run_ngspice(corner, deck(corner, "tap DAC step", "\n".join(lines)), "tap_step")
     up, down = printed(text, "tap_up"), printed(text, "tap_down")
     tap_lsb = (down - up) / 62.0
@@ -156,7 +181,8 @@ def dac_steps(corner):
     # trims: five slicers on one slow ramp, decisions read at each clock's end
     trims = (("data_up", 30, "NB_DAC"), ("data_zero", 0, "NB_DAC"), ("data_down", -30, "NB_DAC"),
              ("err_up", 15, "NB_ERR"), ("err_down", -15, "NB_ERR"))
-    cycles, span = 240, 0.36
+    # 1.5 mV a decision over +-120 mV, beyond 30 data codes of 3 mV and 15 error codes of 7 mV
+    cycles, span = 160, 0.24
     period = 2 * UI
     end = (cycles + 2) * period
     lines = [includes("spice/rx_phase.spice"), "Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
@@ -174,7 +200,7 @@ def dac_steps(corner):
                   f"Xt_{name} TP_{name} TN_{name} {levels(code, 7)} {bias} VDDD VSSD trim_dac",
                   f"Xl_{name} QN_{name} QP_{name} Q_{name} QB_{name} VDDD VSSD sr_latch"]
     names = " ".join(f"v(q_{name})" for name, _, _ in trims)
-    lines += [f".tran {STEP} {end} 0 {MAX_STEP}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran {STEP} {end} 0 {TRIM_MAX_STEP}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata trims.txt v(ramp) v(ck) {names}",
               "let sim_end = time[length(time)-1]", "print sim_end", ".endc"]
     run_ngspice(corner, deck(corner, "trim DAC steps", "\n".join(lines)), "trim_step", expect_end=end)
@@ -194,7 +220,8 @@ def dac_steps(corner):
         if not low < step < high:
             raise SimulationError(f"{what} trim step {step * 1e3:.3f} mV lies outside {low * 1e3}..{high * 1e3} mV")
     return {"tap_lsb": tap_lsb, "data_step": data_step, "error_step": error_step,
-            "data_zero": trips["data_zero"], "summer_cm": printed(text, "summer_cm")}
+            "data_zero": trips["data_zero"], "summer_cm": printed(text, "summer_cm"),
+            "bias": {line: printed(text, f"v({line})") for line in BIAS_LINES}}
 
 
 # ----------------------------------------------------------------------------
@@ -242,7 +269,7 @@ def choose_codes(launch, t, pulse, steps):
 # Lane run
 # ----------------------------------------------------------------------------
 
-def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neighbour=0, name="lane"):
+def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neighbour_on, bias, name="lane"):
     """Whole lane: package, driver, channel, lane, clocks and the 1:2 stage."""
     period = 2 * UI
     # CK0 must rise at the slicers when a bit's pulse peaks there, so the bench
@@ -265,10 +292,10 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
                              name="vbits", node="BITS")
     return "\n".join([
         includes(*INCLUDES),
-        "* supplies through the package",
-        "Vboard VDDB 0 {vdd}",
-        f"Xpkg VDDB 0 VDDD VSSD package neighbour={neighbour}",
-        f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
+        "* supplies through the package, powered up from zero (see POWER_UP)",
+        f"Vboard VDDB 0 pwl(0 0 {POWER_UP} {{vdd}})",
+        f"Xpkg VDDB 0 VDDD VSSD package neighbour=1 start={neighbour_on:.6e}",
+        f"Iref VDDD IREF pwl(0 0 {POWER_UP} {IREF})", "Ciref IREF VSSD 50f",
         "* bench clock, 7 GHz from 50 ohm with 20 ps edges",
         f"Vckp CKP_S 0 pulse({low} {high} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE:.6e} {period:.6e})",
         f"Vckn CKN_S 0 pulse({high} {low} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE:.6e} {period:.6e})",
@@ -281,13 +308,11 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         *lane,
         "* 1:2 stage",
         deser_lines(model),
-        "* The clock buffer is AC coupled and self-biased, so at the operating point",
-        "* its outputs sit at mid-rail and the divider, which has no reset, has no",
-        "* stable state. For the operating point alone, both clocks are held low with",
-        "* the buffer's inputs, so that every slicer is in reset and every chain starts",
-        "* consistent, and the divider's outputs are held at the rails.",
-        ".ic v(xlane.ck0)=0 v(xlane.ck180)=0 v(xlane.xclk.p_bias)=0 v(xlane.xclk.n_bias)=0",
-        f".ic v(xlane.ck2)=0 v(xlane.ck2b)={corner.vdd} v(ck1g75)=0",
+        "* bias lines at their levels at full supply (see BIAS_LINES)",
+        ".ic " + " ".join(f"v(xlane.{line})={bias[line]:.5f}" for line in BIAS_LINES),
+        "* Gear integration: with the trapezoidal rule the Newton iteration at the",
+        "* package's lead node failed at a CK0 edge at ff (doc/notes/lane-operating-point.md)",
+        ".option method=gear",
         f".tran {STEP} {end} 0 {MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -335,8 +360,9 @@ def deser_lines(model):
         ".model deser_out dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
         "* d_cosim delays its outputs by 1 ns unless told otherwise",
         f'.model deser_logic d_cosim (simulation="ivlng" sim_args=["{model}"] delay=1e-12)',
-        "* the reset falls after time zero, so that the logic sees its edge",
-        "Vrstn RSTN 0 pwl(0 {vdd} 50p {vdd} 60p 0 0.2n 0 0.22n {vdd})",
+        "* the reset pulses low once the supply is up, so that the logic sees its edges",
+        f"Vrstn RSTN 0 pwl(0 {{vdd}} {RESET_END - 0.2e-9:.4e} {{vdd}} {RESET_END - 0.19e-9:.4e} 0 "
+        f"{RESET_END - 0.01e-9:.4e} 0 {RESET_END:.4e} {{vdd}})",
         f"Adeser_in [{' '.join(inputs)}] [{' '.join(digital)}] deser_in",
         f"Adeser [{' '.join(digital)}] [{' '.join(words)}] deser_logic",
         f"Adeser_out [{' '.join(words)}] [{' '.join(levels)}] deser_out",
@@ -376,6 +402,27 @@ def sampling_distance(edges, instant):
     return float(np.max(np.abs(phase)))
 
 
+def window_times(start, latency, first):
+    """Times at the slicers of the sent bits first .. first + WINDOW_BITS."""
+    t0 = start + latency + first * UI
+    return t0, t0 + WINDOW_BITS * UI
+
+
+def window_eye(data, sent, arrival, clocks, first, thresholds):
+    """Inner eye over the sent bits first .. first + WINDOW_BITS, both phases."""
+    samples, bits, previous = [], [], []
+    for clock, plus, minus in clocks:
+        index = np.rint((clock - arrival) / UI).astype(int)
+        keep = (index >= first) & (index < first + WINDOW_BITS) & (index >= 1) & (clock < data["t"][-1])
+        samples.append(wave.sample(data["t"], data[plus] - data[minus], clock[keep]))
+        bits.append(sent[index[keep]])
+        previous.append(sent[index[keep] - 1])
+    found = sum(len(x) for x in samples)
+    if found != WINDOW_BITS:
+        raise SimulationError(f"the eye window from bit {first} holds {found} samples, not {WINDOW_BITS}")
+    return eye.inner_eye(np.concatenate(samples), np.concatenate(bits), np.concatenate(previous), *thresholds)
+
+
 def lane_figures(corner, data, sent, start, latency, thresholds):
     vdd = corner.vdd
     arrival = start + latency
@@ -387,48 +434,58 @@ def lane_figures(corner, data, sent, start, latency, thresholds):
     try:
         result = prbs.compare(sent, received, SETTLE_BITS, min_bits=250)
         locked = 1
+        errors_at = np.asarray(result.error_indices) - result.offset
     except prbs.NoLockError as miss:
         # Every bit still counts as compared, at the best alignment found.
         result = SimpleNamespace(bits_compared=miss.bits_compared, bit_errors=miss.bit_errors,
                                  first_sent_index=SETTLE_BITS - miss.offset)
         locked = 0
+        errors_at = None
     first_word = instants[usable][0]
     first_compared = result.first_sent_index
+    last = first_compared + result.bits_compared
+    if first_compared > QUIET_FIRST or last < NOISY_FIRST + WINDOW_BITS:
+        raise SimulationError(f"the compared bits {first_compared}..{last} do not hold the eye windows "
+                              f"{QUIET_FIRST}..{NOISY_FIRST + WINDOW_BITS}")
     first_time = start + first_compared * UI
     figures = {"bit_errors": result.bit_errors, "bits_compared": result.bits_compared, "locked": locked,
                "first_compared_launch_ns": first_time * 1e9,
                "first_compared_bit_ns": (first_time + latency) * 1e9, "first_word_ns": first_word * 1e9}
+    if errors_at is not None:
+        for name, first in (("quiet", QUIET_FIRST), ("neighbour", NOISY_FIRST)):
+            inside = (errors_at >= first) & (errors_at < first + WINDOW_BITS)
+            figures[f"{name}_window_bit_errors"] = int(np.count_nonzero(inside))
 
     # Sampling instants at the slicers and the distance from the pulse's best instant
     ck0 = wave.crossings(data["t"], data["v(xlane.ck0)"], vdd / 2, "rise")
     ck180 = wave.crossings(data["t"], data["v(xlane.ck180)"], vdd / 2, "rise")
     figures["clock_to_sample_ui"] = sampling_distance(ck0[ck0 > arrival], arrival)
 
-    # Inner eye at the data slicer inputs, about the selected first-tap thresholds
-    last = first_compared + result.bits_compared
-    samples, bits, previous = [], [], []
-    for clock, plus, minus in ((ck0, "v(xlane.xeven.sp)", "v(xlane.xeven.sn)"),
-                               (ck180, "v(xlane.xodd.sp)", "v(xlane.xodd.sn)")):
-        index = np.rint((clock - arrival) / UI).astype(int)
-        keep = (index >= max(first_compared, 1)) & (index < min(last, len(sent))) & (clock < data["t"][-1])
-        samples.append(wave.sample(data["t"], data[plus] - data[minus], clock[keep]))
-        bits.append(sent[index[keep]])
-        previous.append(sent[index[keep] - 1])
-    inner = eye.inner_eye(np.concatenate(samples), np.concatenate(bits), np.concatenate(previous), *thresholds)
-    figures["eye_height_mv"] = inner.height_mv
+    # Inner eye at the data slicer inputs, about the selected first-tap
+    # thresholds, without and with the neighbour
+    clocks = ((ck0, "v(xlane.xeven.sp)", "v(xlane.xeven.sn)"), (ck180, "v(xlane.xodd.sp)", "v(xlane.xodd.sn)"))
+    quiet = window_eye(data, sent, arrival, clocks, QUIET_FIRST, thresholds)
+    loud = window_eye(data, sent, arrival, clocks, NOISY_FIRST, thresholds)
+    figures["eye_height_mv"] = quiet.height_mv
+    figures["neighbour_eye_height_mv"] = loud.height_mv
+    figures["eye_loss_pct"] = 100.0 * (quiet.height_mv - loud.height_mv) / quiet.height_mv
 
-    # Energy over the compared bits, and the die rail
-    t0, t1 = first_time + latency, first_time + latency + result.bits_compared * UI
-    t1 = min(t1, data["t"][-1])
-    figures["energy_pj"] = power.energy_per_bit(data["t"], data["i(vboard)"], vdd, t0, t1, int(round((t1 - t0) / UI)))
+    # Energy over the quiet window (eight whole words), and the die rail in each window
     rail = data["v(vddd)"] - data["v(vssd)"]
-    figures["rail_mvpp"] = power.ripple_mvpp(data["t"], rail, t0, t1)
+    t0, t1 = window_times(start, latency, QUIET_FIRST)
+    figures["energy_pj"] = power.energy_per_bit(data["t"], data["i(vboard)"], vdd, t0, t1, WINDOW_BITS)
+    figures["quiet_rail_ripple_mvpp"] = power.ripple_mvpp(data["t"], rail, t0, t1)
+    figures["rail_ripple_mvpp"] = power.ripple_mvpp(data["t"], rail, *window_times(start, latency, NOISY_FIRST))
 
-    # Pad common mode at the first compared bit against the operating point
+    # Pad common mode at the first compared bit against the idle line just
+    # before the first bit arrives, with the supply long up
     pad = (data["v(rxp)"] + data["v(rxn)"]) / 2
-    at_start = wave.sample(data["t"], pad, [start])[0]
+    idle = arrival - 4 * UI
+    if idle < POWER_UP + 1e-9:
+        raise SimulationError("the first bit arrives before the supply has settled")
+    at_idle = wave.sample(data["t"], pad, [idle])[0]
     at_first = wave.sample(data["t"], pad, [first_time + latency])[0]
-    figures["pad_cm_error_mv"] = abs(at_first - at_start) * 1e3
+    figures["pad_cm_error_mv"] = abs(at_first - at_idle) * 1e3
     return figures
 
 
@@ -457,35 +514,27 @@ def main():
     print(f"cursor_sum_mv = {sum(cursor.values()) * 1e3:.3f}")
     print(f"pulse_inner_eye_mv = {2 * opening * 1e3:.3f}")
     print(f"latency_ns = {latency * 1e9:.4f}")
+    print(f"threshold_after_one_mv = {thresholds[0] * 1e3:.4f}")
+    print(f"threshold_after_zero_mv = {thresholds[1] * 1e3:.4f}")
     for name, value in codes.items():
         print(f"code_{name} = {value}")
 
-    # Flight, one word of latency, settling and the compared bits, with spare
-    count = int(math.ceil(latency / UI)) + 3 * WORD_BITS + SETTLE_BITS + COMPARED
+    # One run: flight, settling, the quiet window, the neighbour's start, its
+    # window, and the pipeline behind the slicers
+    flight_bits = int(math.ceil(latency / UI))
+    count = flight_bits + NOISY_FIRST + WINDOW_BITS + PIPELINE_UI
     sent = prbs.prbs7(count)
-    end = START + latency + (count - int(math.ceil(latency / UI)) + 8) * UI
+    end = START + latency + (NOISY_FIRST + WINDOW_BITS + PIPELINE_UI) * UI
+    neighbour_on = window_times(START, latency, QUIET_FIRST)[1]
+    print(f"neighbour_start_ns = {neighbour_on * 1e9:.4f}")
     model = deser_model(corner)
-    runs = {}
-    for name, neighbour in (("lane", 0), ("lane_neighbour", 1)):
-        text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, model, neighbour, name)
-        runs[name] = deck(corner, f"Bantra lane, PRBS-7, neighbour {'on' if neighbour else 'off'}", text)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        done = {name: pool.submit(run_ngspice, corner, text, name, end) for name, text in runs.items()}
-        for job in done.values():
-            job.result()
+    text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, model, neighbour_on, steps["bias"], "lane")
+    run_ngspice(corner, deck(corner, "Bantra lane, PRBS-7, neighbour on after the quiet window", text), "lane", end)
 
-    quiet = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
-    figures = lane_figures(corner, quiet, sent, START, latency, thresholds)
+    data = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
+    figures = lane_figures(corner, data, sent, START, latency, thresholds)
     for name, value in figures.items():
-        print(f"{'quiet_rail_ripple_mvpp' if name == 'rail_mvpp' else name} = {value:.6g}")
-
-    # Same pattern with the neighbour's current on the die rail
-    noisy = wave.read_wrdata(corner.folder / "lane_neighbour.txt", SAVED + DESER_SAVED, layout="single")
-    loud = lane_figures(corner, noisy, sent, START, latency, thresholds)
-    print(f"neighbour_bit_errors = {loud['bit_errors']}")
-    print(f"neighbour_eye_height_mv = {loud['eye_height_mv']:.6g}")
-    print(f"rail_ripple_mvpp = {loud['rail_mvpp']:.6g}")
-    print(f"eye_loss_pct = {100.0 * (figures['eye_height_mv'] - loud['eye_height_mv']) / figures['eye_height_mv']:.6g}")
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

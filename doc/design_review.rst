@@ -45,14 +45,16 @@ The findings of the first review are listed in the following table.
        clock is high, and its output passes a hold latch transparent while its
        own clock is low, so the decision is held until the next clock fall.
      - ``benches/blocks/mux_hold.sp`` at ss and ff (both phases' slicers, SR
-       latches and muxes on transistors), then the lane at ss with the
-       neighbour on (pending, ``neighbour_run``).
+       latches and muxes on transistors), then the lane at every corner, whose
+       second eye window has the neighbour's current on.
    * - 3
      - A 320 UI lane run is shorter than the channel's flight time plus the
        latency, so fewer than 250 bits can be compared.
      - Serious
      - The lane run is sized from the channel bench's flight delay: flight,
-       one word of latency, 32 bits of settling and 288 compared bits.
+       a word and 32 bits of settling, a quiet window of 128 bits, 126 bits
+       for the neighbour's current to start, its window of 128 bits, and
+       56 UI of demux and 1:2 stage behind the slicers.
      - ``benches/channel.sp`` prints ``flight_delay_ns``. The lane bench
        prints ``channel_delay_ns``, ``first_compared_bit_ns`` and
        ``bits_compared``.
@@ -79,9 +81,10 @@ The findings of the first review are listed in the following table.
        and a pattern starting on ones charges the caps off balance.
      - Serious
      - The bench driver is DC coupled at the lane's common mode and holds
-       differential zero for the operating point.
+       differential zero until the first bit.
      - The lane bench prints ``pad_cm_error_mv``, the pad common mode at the
-       first compared bit against its operating point (within 5 mV).
+       first compared bit against the idle line 4 UI before the first bit
+       arrives (within 5 mV).
    * - 7
      - A sampled pulse response sums to 250 mV times H(0), so about 52 mV of
        other cursors remain at the summer output and the inner eye is about

@@ -6,27 +6,32 @@
 * Package
 * ----------------------------------------------------------------------------
 
-* The decap resonates with the two leads at 1.13 GHz with a Q of about 28,
-* so the rail rings for some 8 ns after every step of current.
-.subckt package VDD_BOARD VSS_BOARD VDD_DIE VSS_DIE neighbour=1 ampl=3m
+* The decap resonates with the two leads at 1.13 GHz. Its series resistance,
+* the channel resistance of a thin-oxide MOS decap, damps that to a Q of
+* about 4, so the rail settles within some 3 ns of a step of current.
+.subckt package VDD_BOARD VSS_BOARD VDD_DIE VSS_DIE neighbour=1 ampl=6m start=0
 .param lead   = 0.2n
 .param rlead  = 50m
 .param decap  = 50p
+.param esr    = 0.6
 
 Rvdd   VDD_BOARD VDDL     {rlead}
 Lvdd   VDDL      VDD_DIE  {lead}
 Rvss   VSS_BOARD VSSL     {rlead}
 Lvss   VSSL      VSS_DIE  {lead}
-Cdecap VDD_DIE   VSS_DIE  {decap}
+Cdecap VDD_DIE   DECAP    {decap}
+Resr   DECAP     VSS_DIE  {esr}
 
 * ----------------------------------------------------------------------------
 * Neighbour
 * ----------------------------------------------------------------------------
 
 * PRBS-7 from seed 0x2B at 1 GHz with 50 ps edges, 0 or ampl from die VDD to
-* die VSS. Its 127 ns outlast any lane run, after which the last level holds.
-* An ampl of 3 mA rings the die rail (VDD_DIE - VSS_DIE) to 28 mVpp within
-* 45 ns with a steady lane current. The lane's own current adds to that.
+* die VSS, starting at the time start. Its 127 ns outlast any lane run, after
+* which the last level holds. With a steady lane current of 6 mA, an ampl of
+* 6 mA puts 24 mVpp on the die rail (VDD_DIE - VSS_DIE) in any 3 ns window
+* from 3 ns after its start (a run of the package alone, 2 ps steps); the
+* lane's own current adds to that.
 Gneighbour VDD_DIE VSS_DIE PATTERN VSS_DIE {neighbour*ampl}
 Vpattern   PATTERN VSS_DIE pwl(
 + 0.00n 0 0.05n 1 5.00n 1 5.05n 0 11.00n 0 11.05n 1 12.00n 1 12.05n 0 17.00n 0
@@ -45,5 +50,5 @@ Vpattern   PATTERN VSS_DIE pwl(
 + 106.00n 0 106.05n 1 109.00n 1 109.05n 0 110.00n 0 110.05n 1 113.00n 1
 + 113.05n 0 115.00n 0 115.05n 1 117.00n 1 117.05n 0 119.00n 0 119.05n 1
 + 120.00n 1 120.05n 0 121.00n 0 121.05n 1 122.00n 1 122.05n 0 123.00n 0
-+ 123.05n 1 124.00n 1 124.05n 0 125.00n 0 125.05n 1 )
++ 123.05n 1 124.00n 1 124.05n 0 125.00n 0 125.05n 1 ) td={start}
 .ends

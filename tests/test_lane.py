@@ -156,3 +156,73 @@ def test_sampling_distance_takes_the_worst(order):
 def test_sampling_distance_without_edges_fails():
     with pytest.raises(SimulationError):
         lane.sampling_distance([], 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Eye windows of the one lane run
+# ----------------------------------------------------------------------------
+
+def window_record(levels, arrival, skew_odd=0.0):
+    """Slicer inputs that hold levels[k] (V) around the instant of bit k, and the two clocks' edges."""
+    count = len(levels)
+    t = np.arange(0.0, arrival + (count + 2) * UI, 0.5e-12)
+    index = np.clip(np.rint((t - arrival) / UI).astype(int), 0, count - 1)
+    signal = np.asarray(levels)[index]
+    data = {"t": t, "v(xlane.xeven.sp)": signal / 2, "v(xlane.xeven.sn)": -signal / 2,
+            "v(xlane.xodd.sp)": signal / 2, "v(xlane.xodd.sn)": -signal / 2}
+    even = arrival + UI * np.arange(0, count, 2)
+    odd = arrival + UI * np.arange(1, count, 2) + skew_odd
+    clocks = ((even, "v(xlane.xeven.sp)", "v(xlane.xeven.sn)"), (odd, "v(xlane.xodd.sp)", "v(xlane.xodd.sn)"))
+    return data, clocks
+
+
+def test_window_times_known_answer():
+    t0, t1 = lane.window_times(1e-9, 2e-9, 10)
+    assert t0 == pytest.approx(3e-9 + 10 * UI, abs=1e-15)
+    assert t1 - t0 == pytest.approx(lane.WINDOW_BITS * UI, abs=1e-15)
+
+
+def test_window_eye_known_answer_and_only_its_bits():
+    sent = lane.prbs.prbs7(lane.NOISY_FIRST + lane.WINDOW_BITS + 20)
+    arrival = 0.5e-9
+    # ones at +100 mV and zeros at -60 mV: an eye of 160 mV about thresholds at 0
+    levels = np.where(sent == 1, 0.100, -0.060)
+    # a closed bit before the window and one after it must not count
+    levels[lane.QUIET_FIRST - 1] = 0.0
+    levels[lane.QUIET_FIRST + lane.WINDOW_BITS] = 0.0
+    data, clocks = window_record(levels, arrival)
+    inner = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (0.0, 0.0))
+    assert inner.height_mv == pytest.approx(160.0, abs=0.01)
+    # the same closed bit inside the window shrinks the eye to the 60 mV of the zeros
+    levels[lane.QUIET_FIRST + 5] = 0.0
+    data, clocks = window_record(levels, arrival)
+    inner = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (0.0, 0.0))
+    assert inner.height_mv < 101.0
+
+
+def test_window_eye_noisy_window_is_later():
+    sent = lane.prbs.prbs7(lane.NOISY_FIRST + lane.WINDOW_BITS + 20)
+    arrival = 0.5e-9
+    levels = np.where(sent == 1, 0.100, -0.100)
+    levels[lane.NOISY_FIRST:lane.NOISY_FIRST + lane.WINDOW_BITS] *= 0.5
+    data, clocks = window_record(levels, arrival)
+    quiet = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (0.0, 0.0))
+    loud = lane.window_eye(data, sent, arrival, clocks, lane.NOISY_FIRST, (0.0, 0.0))
+    assert quiet.height_mv == pytest.approx(200.0, abs=0.01)
+    assert loud.height_mv == pytest.approx(100.0, abs=0.01)
+
+
+def test_window_eye_short_record_fails():
+    sent = lane.prbs.prbs7(lane.QUIET_FIRST + lane.WINDOW_BITS // 2)
+    arrival = 0.5e-9
+    data, clocks = window_record(np.where(sent == 1, 0.1, -0.1), arrival)
+    with pytest.raises(SimulationError):
+        lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (0.0, 0.0))
+
+
+def test_noisy_window_repeats_the_quiet_bits_at_the_same_phase():
+    sent = lane.prbs.prbs7(lane.NOISY_FIRST + lane.WINDOW_BITS)
+    quiet = sent[lane.QUIET_FIRST:lane.QUIET_FIRST + lane.WINDOW_BITS]
+    loud = sent[lane.NOISY_FIRST:lane.NOISY_FIRST + lane.WINDOW_BITS]
+    assert np.array_equal(quiet, loud)
+    assert (lane.NOISY_FIRST - lane.QUIET_FIRST) % 2 == 0

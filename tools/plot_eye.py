@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_eye.py   Generates doc/eye_tt.png, the data slicer inputs of the lane
+# ============================================================================
+# Reads the run that make lane leaves in build/lane/tt: the waveforms
+# (lane.txt) and the printed figures (figures.txt). Both phases' slicer inputs
+# are folded on two UI about each clock edge of the quiet window, and each
+# sample at the clock edge is marked by the bit before it, whose first-tap
+# threshold the selection mux takes.
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from measure import prbs, wave  # noqa: E402
+
+RUN    = ROOT / "build" / "lane" / "tt"
+OUTPUT = ROOT / "doc" / "eye_tt.png"
+VDD    = 0.70
+
+
+def figure(text, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise SystemExit(f"{RUN / 'figures.txt'} has no {name}; run make lane first")
+    return float(found[-1])
+
+
+def main():
+    text = (RUN / "figures.txt").read_text()
+    latency = figure(text, "latency_ns") * 1e-9
+    after_one = figure(text, "threshold_after_one_mv")
+    after_zero = figure(text, "threshold_after_zero_mv")
+    height = figure(text, "eye_height_mv")
+    data = wave.read_wrdata(RUN / "lane.txt", lane.SAVED + lane.DESER_SAVED, layout="single")
+    t = data["t"]
+    arrival = lane.START + latency
+    sent = prbs.prbs7(int(np.ceil(latency / lane.UI)) + lane.NOISY_FIRST + lane.WINDOW_BITS + lane.PIPELINE_UI)
+
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    span = np.linspace(-lane.UI, lane.UI, 201)
+    marks = {1: ([], []), 0: ([], [])}
+    for clock, plus, minus in (("v(xlane.ck0)", "v(xlane.xeven.sp)", "v(xlane.xeven.sn)"),
+                               ("v(xlane.ck180)", "v(xlane.xodd.sp)", "v(xlane.xodd.sn)")):
+        edges = wave.crossings(t, data[clock], VDD / 2, "rise")
+        index = np.rint((edges - arrival) / lane.UI).astype(int)
+        keep = (index >= lane.QUIET_FIRST) & (index < lane.QUIET_FIRST + lane.WINDOW_BITS)
+        diff = data[plus] - data[minus]
+        for edge, k in zip(edges[keep], index[keep]):
+            ax.plot(span / lane.UI, 1e3 * np.interp(edge + span, t, diff), color="0.55", lw=0.4)
+            marks[int(sent[k - 1])][0].append(0.0)
+            marks[int(sent[k - 1])][1].append(1e3 * float(np.interp(edge, t, diff)))
+    ax.scatter(*marks[1], s=10, color="tab:red", zorder=3, label="sample after a 1")
+    ax.scatter(*marks[0], s=10, color="tab:blue", zorder=3, label="sample after a 0")
+    ax.axhline(after_one, color="tab:red", ls="--", lw=1, label=f"threshold after a 1 ({after_one:.0f} mV)")
+    ax.axhline(after_zero, color="tab:blue", ls="--", lw=1, label=f"threshold after a 0 ({after_zero:.0f} mV)")
+    ax.axvline(0.0, color="k", lw=0.6)
+    ax.set_xlabel("time from the slicer clock edge (UI)")
+    ax.set_ylabel("data slicer input (mV, differential)")
+    ax.set_title(f"Lane at tt, quiet window of {lane.WINDOW_BITS} bits: inner eye {height:.0f} mV\n"
+                 "schematic netlists, make lane", fontsize=9)
+    ax.legend(fontsize=7, loc="lower right")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(OUTPUT)
+    print(f"wrote {OUTPUT}")
+
+
+if __name__ == "__main__":
+    main()

@@ -226,13 +226,21 @@ error slicer at the main cursor, and the second tap at h2. The bench clock
 is placed so that CK0 rises at the slicers at that instant, so it leads by
 the measured `clk_buf` delay.
 
-It then runs a PRBS-7 through the lane twice, side by side, with the
-neighbour's current off and on. The run is sized from the flight delay:
-flight, three words of latency, 32 settling bits and 288 compared bits, about
-460 UI. The words of `rx_deser2` are read at every word clock and compared
-with the bits sent at the best alignment. The inner eye is taken from the
-summer output of each phase at its own CK0 or CK180 crossing, about the
-threshold that the previous bit selects.
+It then runs a PRBS-7 through the lane once. The supply and the reference
+current rise from zero over the first 2 ns, so the operating point is the
+unpowered lane, and the clock buffer and the divider find their states as
+the supply rises. The run is sized from the flight delay: flight, then
+settling, a quiet window of 128 bits (a whole PRBS-7 period and eight whole
+words), 126 bits in which the neighbour's current starts and the package
+settles, the neighbour's window of 128 bits, which holds the same bits at the
+same clock phases two PRBS-7 periods later, and 40 UI of demux and 1:2 stage,
+about 490 UI in all. The words of `rx_deser2` are read at every word clock
+and compared with the bits sent at the best alignment; every bit from the
+settling on is compared, both windows and the bits between them. The inner
+eye is taken from the summer output of each phase at its own CK0 or CK180
+crossing, about the threshold that the previous bit selects, in each window;
+the eye loss compares the two windows, the energy is taken over the quiet
+window, and the rail ripple over the neighbour's.
 
 The figures are listed in the following table. They come from the signoff
 run of `.ci/run` (tt, ss and ss with doubled wire loads) all on the schematic netlists. The lane at ff stopped at its
@@ -293,8 +301,9 @@ The bench conditions are listed in the following table.
 | Driver | 500 mVppd into a matched load from 50 Ω per leg, 20 ps edges, 200 fF pads, DC coupled at 0.72 VDD, differential zero before the first bit |
 | Pattern | PRBS-7, x^7 + x^6 + 1 |
 | Clock | 7 GHz from two 50 Ω sources, 20 ps edges, 0.35 V per leg about VDD/2 |
-| Package | 0.2 nH and 50 mΩ in each of VDD and VSS, 50 pF on-die decap |
-| Neighbour | PRBS-7 current of 0 to 3 mA at 1 GHz between die VDD and VSS, 50 ps edges |
+| Package | 0.2 nH and 50 mΩ in each of VDD and VSS, 50 pF on-die decap with 0.6 Ω in series (Q about 4) |
+| Neighbour | PRBS-7 current of 0 to 6 mA at 1 GHz between die VDD and VSS, 50 ps edges, from the end of the quiet window |
+| Power-up | board supply and IREF rise from zero over 2 ns |
 | Reference | 25 µA into IREF, 50 fF on the pin |
 
 ## 7. Changes from the published design

@@ -55,3 +55,44 @@ failed again once the codes changed. Both clocks and both buffer inputs are
 now held low, so every StrongARM is in reset at the operating point, and the
 operating points at tt, ss, ss with doubled wire loads and ff converged in
 dynamic gmin stepping.
+
+## Fifth failure: ff again, with other codes
+
+With the codes of a later pulse response at ff (trims 9, -10 and 41, h2 4),
+the operating point failed again in every stepping method, with a singular
+matrix reported at CK180 and a clock-buffer device. Each of the holds above
+mended one case, and the next change of codes or corner broke another: the
+divider has no reset and the buffer no DC level, so the operating point of
+the running lane is not a well-posed problem.
+
+## Fix
+
+The lane deck no longer asks for that operating point. The board supply and
+the reference current rise from zero over 2 ns, so the operating point is
+the lane with every rail at zero, which converges at once, and the clock
+buffer, the divider and the latches find their states as the supply rises;
+the first bit reaches the pads after the 6.4 ns flight. The holds of the
+clocks and the divider are gone. A 200 ps rise rang the package to 0.96 V on VDD and -0.23 V on VSS,
+and the Newton iteration failed at the first CK0 edge, so the rise is 2 ns,
+over twice the period of the package's resonance, with about 20 mV of
+overshoot. With the trapezoidal rule the iteration at the package's lead
+node still failed at a CK0 edge 0.3 ns after the rise at ff ("timestep too
+small", trouble with node `xpkg.vddl`, with and without the 1:2 stage);
+with Gear integration (`.option method=gear`) the same deck runs on
+(`benches/lane.py`, ff). The pad common mode of the first compared bit is
+now held against the idle line 4 UI before the first bit arrives.
+
+## Sixth failure: no bias after the power-up
+
+The first lane runs with the power-up compared no bits at any corner: the
+summer outputs sat at VDD to the end of the run. `rx_bias` filters each
+bias line through 10 kohm and 2 pF, and the 25 uA reference charges those
+8 pF from zero, so the lines had reached about a third of their level 60 ns
+after the rise (a deck of `rx_bias` alone at tt).
+
+## Fix
+
+The four bias lines start, by `.ic`, at their levels in the operating point
+at full supply, which the tap DAC deck of the same corner prints; the 2 pF
+hold them there while the supply rises, and the reference diode then carries
+the same current (`benches/lane.py`).
