@@ -2,8 +2,10 @@
 # ============================================================================
 # plot_eye.py   Generates doc/eye_tt.png, the data slicer inputs of the lane
 # ============================================================================
-# Reads the run that make lane leaves in build/lane/tt: the waveforms
-# (lane.txt) and the printed figures (figures.txt). Both phases' slicer inputs
+# Reads a lane run at tt: by default the one that make lane leaves in
+# build/lane/tt (waveforms in lane.txt, printed figures in figures.txt), or
+# the folder and the file of printed figures given as arguments, such as the
+# sign-off run's command folder and its log. Both phases' slicer inputs
 # are folded on two UI about each clock edge of the quiet window, and each
 # sample at the clock edge is marked by the bit before it, whose first-tap
 # threshold the selection mux takes.
@@ -25,25 +27,27 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 from measure import prbs, wave  # noqa: E402
 
-RUN    = ROOT / "build" / "lane" / "tt"
 OUTPUT = ROOT / "doc" / "eye_tt.png"
 VDD    = 0.70
 
 
-def figure(text, name):
+def figure(text, name, source):
     found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
     if not found:
-        raise SystemExit(f"{RUN / 'figures.txt'} has no {name}; run make lane first")
+        raise SystemExit(f"{source} has no {name}; run make lane first")
     return float(found[-1])
 
 
 def main():
-    text = (RUN / "figures.txt").read_text()
-    latency = figure(text, "latency_ns") * 1e-9
-    after_one = figure(text, "threshold_after_one_mv")
-    after_zero = figure(text, "threshold_after_zero_mv")
-    height = figure(text, "eye_height_mv")
-    data = wave.read_wrdata(RUN / "lane.txt", lane.SAVED + lane.DESER_SAVED, layout="single")
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "lane" / "tt"
+    source = Path(sys.argv[2]) if len(sys.argv) > 2 else run / "figures.txt"
+    label = sys.argv[3] if len(sys.argv) > 3 else "make lane"
+    text = source.read_text()
+    latency = figure(text, "latency_ns", source) * 1e-9
+    after_one = figure(text, "threshold_after_one_mv", source)
+    after_zero = figure(text, "threshold_after_zero_mv", source)
+    height = figure(text, "eye_height_mv", source)
+    data = wave.read_wrdata(run / "lane.txt", lane.SAVED + lane.DESER_SAVED, layout="single")
     t = data["t"]
     arrival = lane.START + latency
     sent = prbs.prbs7(int(np.ceil(latency / lane.UI)) + lane.NOISY_FIRST + lane.WINDOW_BITS + lane.PIPELINE_UI)
@@ -69,7 +73,7 @@ def main():
     ax.set_xlabel("time from the slicer clock edge (UI)")
     ax.set_ylabel("data slicer input (mV, differential)")
     ax.set_title(f"Lane at tt, quiet window of {lane.WINDOW_BITS} bits: inner eye {height:.0f} mV\n"
-                 "schematic netlists, make lane", fontsize=9)
+                 f"schematic netlists, {label}", fontsize=9)
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(alpha=0.3)
     fig.tight_layout()

@@ -27,34 +27,44 @@ phase's mux is selected by the other phase's held decision.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/bantra.toml` as `.ci/run`
-calls it, on the schematic netlists of every leaf cell (no layout exists).
-The lane figures are from the bench `lane` (`benches/lane.py`), which runs
-the whole transistor lane from the bench driver through the channel, pads
-and termination to 16-bit words of the synthesised 1:2 stage. A short run
-proves no low error rate, so each error count is given with its number of
-compared bits. Rows not met stand in `signoff/pending`. The ff column of the lane is empty because the
-lane at ff stopped at its operating point in that run (see `doc/notes/lane-operating-point.md`).
+The figures below come from one run of `.ci/run` on a clean clone of commit
+1dc58ec (its `signoff run signoff/bantra.toml`), on the schematic netlists of
+every leaf cell; no layout exists. The lane figures are from the bench
+`lane` (`benches/lane.py`), which runs the whole transistor lane from the
+bench driver through the channel, pads and termination to the 16-bit words
+of the synthesised 1:2 stage, once at each corner: a quiet window of 128
+bits, then the neighbour's current and a second window of the same bits at
+the same clock phases. A short run proves no low error rate, so each error
+count is given with its number of compared bits. Rows not met stand in
+`signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | not run | 0 / 320 | not run | `lane` |
-| Inner eye height, stand-in codes (mV) | 40 | not run | 250.4 | not run | `lane` |
-| Eye loss with the neighbour on (%) | 25 | not run | 0.20 | not run | `lane` |
-| Die rail ripple with the neighbour on (mVpp) | 20 | not run | 21.5 | not run | `lane` |
-| Lane energy (pJ/bit) | 0.85 at tt | not run | 0.278 | not run | `lane` |
-| CK0 to sampling instant (UI) | 0.05 | not run | 0.010 | not run | `lane` |
-| Pad common mode at first compared bit (mV) | 5 | not run | 0.09 | not run | `lane` |
+| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | 0 / 400 | 0 / 400 | 0 / 400 | `lane` |
+| Inner eye height, stand-in codes (mV) | 40 | 249.8 | 246.6 | 201.1 | `lane` |
+| Eye loss with the neighbour on (%) | 25 | -0.49 | -0.13 | -0.47 | `lane` |
+| Die rail ripple with the neighbour on (mVpp) | 20 | 25.5 | 25.2 | 26.3 | `lane` |
+| Lane energy (pJ/bit) | 0.85 at tt | 0.308 | 0.281 | 0.337 | `lane` |
+| CK0 to sampling instant (UI) | 0.05 | 0.019 | 0.025 | 0.019 | `lane` |
+| Pad common mode at first compared bit (mV) | 5 | 0.10 | 0.01 | 0.03 | `lane` |
 | clk_buf insertion delay (ps) |  | 21.5 | 27.3 | 17.7 | `lane` |
 | CTLE peaking at 7 GHz (dB) | 6 | 8.83 | 7.95 | 8.18 | `ctle` |
 | Differential return loss to 7 GHz (dB) | 10 | 12.90 | 11.31 | 13.81 | `termination` |
-| Inner eye, wire loads doubled (mV) | 40 | | 249.4 | | `lane` at ss, `wload = 2` |
+| Inner eye, wire loads doubled (mV) | 40 | | 246.3 | | `lane` at ss, `wload = 2` |
 
-The lane's codes and sampling phase come from the channel's pulse response
-through the transistor front end at the same corner, not yet from the
-logic on the model. The 1:2 stage runs in ngspice's `d_cosim` as its
+A negative eye loss means that the neighbour's window had the larger eye
+(by 0.3 to 1.2 mV): the neighbour's effect is below what the run resolves,
+since the summer output common mode also drifts by 2.0 to 3.4 mV over the
+run. The lane's codes and sampling phase come from the channel's pulse
+response through the transistor front end at the same corner, not yet from
+the logic on the model. The 1:2 stage runs in ngspice's `d_cosim` as its
 synthesised gate netlist on the flow's ASAP7 cell models in Icarus, so its
 power is not in the lane energy.
+
+`doc/eye_tt.png` shows both phases' data slicer inputs in the quiet window of
+the tt lane of the same run (`tools/plot_eye.py`), and `doc/channel_loss.png`
+the channel's insertion loss (`tools/plot_channel.py`, from the channel's
+subcircuits).
 
 ## 3. Tools
 

@@ -242,44 +242,59 @@ crossing, about the threshold that the previous bit selects, in each window;
 the eye loss compares the two windows, the energy is taken over the quiet
 window, and the rail ripple over the neighbour's.
 
-The figures are listed in the following table. They come from the signoff
-run of `.ci/run` (tt, ss and ss with doubled wire loads) all on the schematic netlists. The lane at ff stopped at its
-operating point in that run, before the clocks were held low for it, so its
-column holds only the figures measured before the lane run.
+The figures are listed in the following table. They come from the sign-off
+run of `.ci/run` on a clean clone of commit 1dc58ec (tt, ss, ff and ss with
+doubled wire loads), all on the schematic netlists. Its spec check, with the
+four lane runs side by side, took 1926 s, and the whole of `.ci/run` 32
+minutes, on this machine.
 
 | Figure | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|
-| bit_errors | - | 0 | - | 0 |
-| bits_compared | - | 320 | - | 320 |
-| locked | - | 1 | - | 1 |
-| eye_height_mv | - | 250.397 | - | 249.365 |
-| energy_pj | - | 0.278389 | - | 0.280147 |
-| rail_ripple_mvpp | - | 21.4881 | - | 21.2808 |
-| eye_loss_pct | - | 0.197657 | - | 0.0988884 |
-| neighbour_bit_errors | - | 0 | - | 0 |
-| neighbour_eye_height_mv | - | 249.902 | - | 249.118 |
-| quiet_rail_ripple_mvpp | - | 1.50844 | - | 1.64168 |
-| clock_to_sample_ui | - | 0.0103777 | - | 0.00997658 |
-| pad_cm_error_mv | - | 0.0886029 | - | 0.0534734 |
-| first_compared_bit_ns | - | 8.72821 | - | 8.58536 |
 | channel_delay_ns | 6.4435 | 6.4435 | 6.4435 | 6.4435 |
 | clk_buf_delay_ps | 21.499 | 27.255 | 17.713 | 27.604 |
 | tap_lsb_mv | 1.5085 | 1.7257 | 1.2673 | 1.7257 |
 | trim_step_mv | 1.6750 | 1.9250 | 1.4500 | 2.0750 |
 | error_trim_step_mv | 3.5500 | 3.9500 | 3.1500 | 4.1500 |
-| cursor_m1_mv | 3.235 | 3.276 | 2.050 | 3.140 |
-| cursor_0_mv | 142.367 | 139.858 | 118.646 | 139.421 |
-| cursor_1_mv | 11.293 | 21.381 | 12.196 | 22.135 |
-| cursor_2_mv | 1.304 | 0.722 | 5.383 | 0.708 |
-| cursor_3_mv | 4.433 | 3.773 | 5.540 | 3.761 |
-| cursor_sum_mv | 191.663 | 198.291 | 171.145 | 198.470 |
-| pulse_inner_eye_mv | 210.927 | 205.610 | 166.827 | 205.013 |
-| latency_ns | 6.4262 | 6.4282 | 6.4232 | 6.4282 |
-| code_trim_a | 6 | 11 | 8 | 6 |
-| code_trim_b | -7 | -12 | -9 | -16 |
+| cursor_m1_mv | 3.265 | 3.281 | 2.001 | 3.657 |
+| cursor_0_mv | 142.070 | 139.459 | 118.272 | 139.549 |
+| cursor_1_mv | 11.700 | 21.947 | 12.322 | 21.454 |
+| cursor_2_mv | 1.259 | 0.688 | 5.246 | 0.723 |
+| cursor_3_mv | 4.429 | 3.762 | 5.423 | 3.772 |
+| cursor_sum_mv | 191.799 | 198.448 | 167.784 | 198.434 |
+| pulse_inner_eye_mv | 210.103 | 204.835 | 171.316 | 204.233 |
+| latency_ns | 6.4257 | 6.4277 | 6.4227 | 6.4287 |
+| threshold_after_one_mv | 11.0440 | 22.2006 | 12.5752 | 20.4171 |
+| threshold_after_zero_mv | -12.4060 | -22.0744 | -12.0748 | -21.0829 |
+| code_trim_a | 6 | 11 | 8 | 5 |
+| code_trim_b | -8 | -12 | -9 | -15 |
 | code_trim_e | 40 | 35 | 38 | 34 |
 | code_h2 | 1 | 0 | 4 | 0 |
-| error_code_wanted | - | - | - | - |
+| code_offset | 0 | 0 | 0 | 0 |
+| neighbour_start_ns | 18.1543 | 18.1563 | 18.1513 | 18.1573 |
+| bit_errors | 0 | 0 | 0 | 0 |
+| bits_compared | 400 | 400 | 400 | 400 |
+| locked | 1 | 1 | 1 | 1 |
+| first_compared_launch_ns | 2.15714 | 2.3 | 2.15714 | 2.3 |
+| first_compared_bit_ns | 8.58286 | 8.72771 | 8.57986 | 8.72871 |
+| first_word_ns | 8.82968 | 9.01098 | 8.81021 | 9.02109 |
+| quiet_window_bit_errors | 0 | 0 | 0 | 0 |
+| neighbour_window_bit_errors | 0 | 0 | 0 | 0 |
+| clock_to_sample_ui | 0.0185414 | 0.0251552 | 0.0191094 | 0.0223637 |
+| eye_height_mv | 249.841 | 246.553 | 201.105 | 246.268 |
+| neighbour_eye_height_mv | 251.058 | 246.87 | 202.047 | 246.736 |
+| eye_loss_pct | -0.486812 | -0.128783 | -0.468162 | -0.190258 |
+| energy_pj | 0.307961 | 0.281295 | 0.336958 | 0.2824 |
+| quiet_rail_ripple_mvpp | 1.87679 | 1.42519 | 2.62508 | 1.30777 |
+| rail_ripple_mvpp | 25.5196 | 25.2467 | 26.3092 | 25.0944 |
+| pad_cm_error_mv | 0.102935 | 0.0110474 | 0.0334464 | 0.0131589 |
+
+The neighbour's window came out with the larger eye at every corner, by 0.3
+to 1.2 mV, so the eye loss is negative: the neighbour's 25 mVpp on the die
+rail costs less eye than the run resolves. The two windows hold the same bits
+at the same clock phases, but the even summer's output common mode at the
+sampling instants rises by 2.6, 2.0 and 3.4 mV (tt, ss, ff) from the first
+to the last 64 bits compared, and that drift is not separated from the
+neighbour's effect.
 
 The error slicer code saturates at 63 where the wanted code is larger. It is
 not in the data path.

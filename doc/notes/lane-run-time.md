@@ -40,3 +40,8 @@ instead of 1.675 and 3.550 mV, while 0.5 ps read 1.650 and 3.550 mV. The
 lane's eye is measured on the summer outputs, where 2 ps and 1 ps agree
 within 0.1 mV; its slicer decisions carry the same 2 mV, against an inner
 eye of about 250 mV.
+
+## Result
+
+`.ci/run` on a clean clone of commit 1dc58ec took 32 minutes in all (122 CPU
+minutes); its spec check, with the four lane runs side by side, took 1926 s.
