@@ -44,10 +44,14 @@ STEP         = 0.5e-12
 POWER_UP     = 2e-9
 RESET_END    = 2.7e-9     # the 1:2 stage's reset, once the supply is up
 # rx_bias filters each bias line through 10 kohm and 2 pF, and 25 uA charges
-# those 8 pF from zero in about 100 ns, so the lines start at the levels of the
-# operating point at full supply (the tap DAC deck) and the power-up leaves
-# them there.
+# those 8 pF from zero in about 100 ns, so the lines start by .ic near the
+# levels of the operating point at full supply (the tap DAC deck). The rising
+# supply kicks them through the gates of the tails they feed (NB_DAC by about
+# 8 mV at tt), and they take 20 ns time constants to recover, so each line
+# starts below its level by the kick that a power-up of the front end alone
+# measures (bias_start).
 BIAS_LINES   = ("nb_ctle", "nb_sum", "nb_dac", "nb_err")
+BIAS_CHECK   = 0.5e-9     # after the supply is up
 # A 2 ps limit moved the clock edges by 0.2 ps and the slicer inputs by 0.1 mV
 # against 1 ps over the first 2.5 ns of the tt lane, at 57% of the time points.
 MAX_STEP     = 2e-12
@@ -109,19 +113,40 @@ ZERO_CODES = {"trim_a": 0, "trim_b": 0, "trim_e": 0, "h2": 0, "offset": 0}
 # Front end and DAC steps
 # ----------------------------------------------------------------------------
 
-def front_end(codes, clock_even="VSSD", clock_odd="VSSD"):
+def front_end(codes, clock_even="VSSD", clock_odd="VSSD", iref=f"{IREF}"):
     """Termination, bias, CTLE and both phases; with the clocks held low the slicers stay in reset."""
     lines = [
         "Xterm RXP RXN VCM VDDD VSSD rx_term",
         "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias",
         "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle",
-        f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
+        f"Iref VDDD IREF {iref}", "Ciref IREF VSSD 50f",
     ]
     for phase, clock in (("even", clock_even), ("odd", clock_odd)):
         lines.append(f"X{phase} CP CN {clock} VSSD Y_{phase} YB_{phase} VSSD VSSD "
                      f"D0_{phase} D1_{phase} D2_{phase} D3_{phase} E0_{phase} E1_{phase} E2_{phase} E3_{phase} "
                      f"{phase_codes(codes, phase)} VSSD VSSD NB_SUM NB_DAC NB_ERR VDDD VSSD rx_phase")
     return "\n".join(lines)
+
+
+def bias_start(corner, bias, codes):
+    """Starting levels of the bias lines that land on their operating point once the supply is up."""
+    check = POWER_UP + BIAS_CHECK
+    body = "\n".join([
+        includes("spice/rx_phase.spice"),
+        f"Vdd VDDD 0 pwl(0 0 {POWER_UP} {{vdd}})",
+        "Vss VSSD 0 0",
+        "Vcm RXP 0 {0.72*vdd}", "Rn RXP RXN 1",
+        front_end(codes, iref=f"pwl(0 0 {POWER_UP} {IREF})"),
+        ".ic " + " ".join(f"v({line})={bias[line]:.5f}" for line in BIAS_LINES),
+        f".tran {STEP} {check} 0 {MAX_STEP}",
+        ".control", "run",
+        *(f"meas tran kick_{line} find v({line}) at={check}" for line in BIAS_LINES),
+        "let sim_end = time[length(time)-1]", "print sim_end",
+        ".endc",
+    ])
+    text = run_ngspice(corner, deck(corner, "bias lines through the power-up", body), "bias_start", expect_end=check)
+    kick = {line: printed(text, f"kick_{line}") - bias[line] for line in BIAS_LINES}
+    return {line: bias[line] - kick[line] for line in BIAS_LINES}, kick
 
 
 def pulse_response(corner):
@@ -528,7 +553,10 @@ def main():
     neighbour_on = window_times(START, latency, QUIET_FIRST)[1]
     print(f"neighbour_start_ns = {neighbour_on * 1e9:.4f}")
     model = deser_model(corner)
-    text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, model, neighbour_on, steps["bias"], "lane")
+    start_levels, kick = bias_start(corner, steps["bias"], codes)
+    for line in BIAS_LINES:
+        print(f"bias_kick_{line}_mv = {kick[line] * 1e3:.3f}")
+    text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, model, neighbour_on, start_levels, "lane")
     run_ngspice(corner, deck(corner, "Bantra lane, PRBS-7, neighbour on after the quiet window", text), "lane", end)
 
     data = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")

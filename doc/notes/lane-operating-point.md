@@ -92,7 +92,26 @@ after the rise (a deck of `rx_bias` alone at tt).
 
 ## Fix
 
-The four bias lines start, by `.ic`, at their levels in the operating point
-at full supply, which the tap DAC deck of the same corner prints; the 2 pF
-hold them there while the supply rises, and the reference diode then carries
-the same current (`benches/lane.py`).
+The four bias lines start, by `.ic`, near their levels in the operating
+point at full supply, which the tap DAC deck of the same corner prints, and
+the 2 pF hold them while the supply rises.
+
+## Seventh failure: the bias lines kicked by the power-up
+
+With the lines started at their levels, the summer output common mode still
+rose by 2.0 to 3.4 mV over the lane run at every corner, and the neighbour's
+window, 18 ns after the quiet one, showed the larger eye (eye loss -0.13% to
+-0.49%, sign-off run of commit 1dc58ec). A power-up of the front end alone
+showed the cause: the rising supply kicks NB_DAC up by about 8 mV and NB_ERR
+down by about 6 mV through the gates of the tails they feed, and the 20 ns
+filters then take the whole run to recover, moving the DAC currents with
+them.
+
+## Fix
+
+Each line starts below its level by the kick that the same power-up of the
+front end alone measures 0.5 ns after the supply is up (`bias_start` in
+`benches/lane.py`, printed as `bias_kick_*_mv`). At tt the lines then sit
+within 0.5 mV of their levels from the end of the rise to 30 ns, and the even
+summer output moves by 0.06 mV over those 27 ns (a scratch deck of the front
+end, 2 ps steps), against 3 to 5 mV before.
