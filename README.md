@@ -28,7 +28,7 @@ phase's mux is selected by the other phase's held decision.
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-1dc58ec (its `signoff run signoff/bantra.toml`), on the schematic netlists of
+61c7a0c (its `signoff run signoff/bantra.toml`), on the schematic netlists of
 every leaf cell; no layout exists. The lane figures are from the bench
 `lane` (`benches/lane.py`), which runs the whole transistor lane from the
 bench driver through the channel, pads and termination to the 16-bit words
@@ -41,21 +41,18 @@ count is given with its number of compared bits. Rows not met stand in
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | PRBS-7 bit errors / bits compared | 0 errors, 250 bits | 0 / 400 | 0 / 400 | 0 / 400 | `lane` |
-| Inner eye height, stand-in codes (mV) | 40 | 249.8 | 246.6 | 201.1 | `lane` |
-| Eye loss with the neighbour on (%) | 25 | -0.49 | -0.13 | -0.47 | `lane` |
+| Inner eye height, stand-in codes (mV) | 40 | 251.4 | 248.7 | 201.9 | `lane` |
+| Eye loss with the neighbour on (%) | 25 | 0.09 | 0.42 | 0.11 | `lane` |
 | Die rail ripple with the neighbour on (mVpp) | 20 | 25.5 | 25.2 | 26.3 | `lane` |
-| Lane energy (pJ/bit) | 0.85 at tt | 0.308 | 0.281 | 0.337 | `lane` |
-| CK0 to sampling instant (UI) | 0.05 | 0.019 | 0.025 | 0.019 | `lane` |
-| Pad common mode at first compared bit (mV) | 5 | 0.10 | 0.01 | 0.03 | `lane` |
+| Lane energy (pJ/bit) | 0.85 at tt | 0.305 | 0.279 | 0.332 | `lane` |
+| CK0 to sampling instant (UI) | 0.05 | 0.019 | 0.023 | 0.019 | `lane` |
+| Pad common mode at first compared bit (mV) | 5 | 0.10 | 0.01 | 0.05 | `lane` |
 | clk_buf insertion delay (ps) |  | 21.5 | 27.3 | 17.7 | `lane` |
 | CTLE peaking at 7 GHz (dB) | 6 | 8.83 | 7.95 | 8.18 | `ctle` |
 | Differential return loss to 7 GHz (dB) | 10 | 12.90 | 11.31 | 13.81 | `termination` |
-| Inner eye, wire loads doubled (mV) | 40 | | 246.3 | | `lane` at ss, `wload = 2` |
+| Inner eye, wire loads doubled (mV) | 40 | | 248.4 | | `lane` at ss, `wload = 2` |
 
-A negative eye loss means that the neighbour's window had the larger eye
-(by 0.3 to 1.2 mV): the neighbour's effect is below what the run resolves,
-since the summer output common mode also drifts by 2.0 to 3.4 mV over the
-run. The lane's codes and sampling phase come from the channel's pulse
+The lane's codes and sampling phase come from the channel's pulse
 response through the transistor front end at the same corner, not yet from
 the logic on the model. The 1:2 stage runs in ngspice's `d_cosim` as its
 synthesised gate netlist on the flow's ASAP7 cell models in Icarus, so its

@@ -245,9 +245,9 @@ the eye loss compares the two windows, the energy is taken over the quiet
 window, and the rail ripple over the neighbour's.
 
 The figures are listed in the following table. They come from the sign-off
-run of `.ci/run` on a clean clone of commit 1dc58ec (tt, ss, ff and ss with
+run of `.ci/run` on a clean clone of commit 61c7a0c (tt, ss, ff and ss with
 doubled wire loads), all on the schematic netlists. Its spec check, with the
-four lane runs side by side, took 1926 s, and the whole of `.ci/run` 32
+four lane runs side by side, took 1797 s, and the whole of `.ci/run` 30
 minutes, on this machine.
 
 | Figure | tt | ss | ff | ss, wload = 2 |
@@ -273,30 +273,32 @@ minutes, on this machine.
 | code_h2 | 1 | 0 | 4 | 0 |
 | code_offset | 0 | 0 | 0 | 0 |
 | neighbour_start_ns | 18.1543 | 18.1563 | 18.1513 | 18.1573 |
+| bias_kick_nb_ctle_mv | -1.364 | -1.474 | -1.308 | -1.474 |
+| bias_kick_nb_sum_mv | -1.186 | -1.357 | -1.036 | -1.357 |
+| bias_kick_nb_dac_mv | 6.291 | 5.782 | 7.198 | 5.780 |
+| bias_kick_nb_err_mv | -6.199 | -6.664 | -6.331 | -6.663 |
 | bit_errors | 0 | 0 | 0 | 0 |
 | bits_compared | 400 | 400 | 400 | 400 |
 | locked | 1 | 1 | 1 | 1 |
 | first_compared_launch_ns | 2.15714 | 2.3 | 2.15714 | 2.3 |
 | first_compared_bit_ns | 8.58286 | 8.72771 | 8.57986 | 8.72871 |
-| first_word_ns | 8.82968 | 9.01098 | 8.81021 | 9.02109 |
+| first_word_ns | 8.82968 | 9.01028 | 8.81021 | 9.02109 |
 | quiet_window_bit_errors | 0 | 0 | 0 | 0 |
 | neighbour_window_bit_errors | 0 | 0 | 0 | 0 |
-| clock_to_sample_ui | 0.0185414 | 0.0251552 | 0.0191094 | 0.0223637 |
-| eye_height_mv | 249.841 | 246.553 | 201.105 | 246.268 |
-| neighbour_eye_height_mv | 251.058 | 246.87 | 202.047 | 246.736 |
-| eye_loss_pct | -0.486812 | -0.128783 | -0.468162 | -0.190258 |
-| energy_pj | 0.307961 | 0.281295 | 0.336958 | 0.2824 |
-| quiet_rail_ripple_mvpp | 1.87679 | 1.42519 | 2.62508 | 1.30777 |
-| rail_ripple_mvpp | 25.5196 | 25.2467 | 26.3092 | 25.0944 |
-| pad_cm_error_mv | 0.102935 | 0.0110474 | 0.0334464 | 0.0131589 |
+| clock_to_sample_ui | 0.0185375 | 0.022551 | 0.0191074 | 0.022361 |
+| eye_height_mv | 251.409 | 248.686 | 201.907 | 248.412 |
+| neighbour_eye_height_mv | 251.172 | 247.645 | 201.688 | 247.517 |
+| eye_loss_pct | 0.0943942 | 0.418608 | 0.108465 | 0.360154 |
+| energy_pj | 0.304588 | 0.278975 | 0.332159 | 0.280206 |
+| quiet_rail_ripple_mvpp | 1.8576 | 1.37477 | 2.56713 | 1.29281 |
+| rail_ripple_mvpp | 25.5159 | 25.1858 | 26.306 | 25.095 |
+| pad_cm_error_mv | 0.103098 | 0.010999 | 0.0464371 | 0.00986674 |
 
-The neighbour's window came out with the larger eye at every corner, by 0.3
-to 1.2 mV, so the eye loss is negative: the neighbour's 25 mVpp on the die
-rail costs less eye than the run resolves. The two windows hold the same bits
-at the same clock phases, but the even summer's output common mode at the
-sampling instants rises by 2.6, 2.0 and 3.4 mV (tt, ss, ff) from the first
-to the last 64 bits compared, and that drift is not separated from the
-neighbour's effect.
+The two eye windows hold the same bits at the same clock phases, 18 ns apart.
+In the same runs the even summer's output common mode at the sampling
+instants moved by 0.33, 0.38 and 0.52 mV (tt, ss, ff) from the first to the
+last 64 bits compared, so the eye loss of 0.1% to 0.4% is the neighbour's
+within about that drift.
 
 The error slicer code saturates at 63 where the wanted code is larger. It is
 not in the data path.

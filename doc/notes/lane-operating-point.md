@@ -114,4 +114,6 @@ front end alone measures 0.5 ns after the supply is up (`bias_start` in
 `benches/lane.py`, printed as `bias_kick_*_mv`). At tt the lines then sit
 within 0.5 mV of their levels from the end of the rise to 30 ns, and the even
 summer output moves by 0.06 mV over those 27 ns (a scratch deck of the front
-end, 2 ps steps), against 3 to 5 mV before.
+end, 2 ps steps), against 3 to 5 mV before. In the sign-off run of commit 61c7a0c the summer
+output common mode moved by 0.33 to 0.52 mV over the lane run, and the eye
+loss read 0.09% to 0.42%.

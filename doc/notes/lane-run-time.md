@@ -45,3 +45,5 @@ eye of about 250 mV.
 
 `.ci/run` on a clean clone of commit 1dc58ec took 32 minutes in all (122 CPU
 minutes); its spec check, with the four lane runs side by side, took 1926 s.
+With the bias lines' start of commit 61c7a0c it took 30 minutes (114 CPU
+minutes, spec check 1797 s).
