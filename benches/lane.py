@@ -333,7 +333,7 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         *lane,
         "* 1:2 stage",
         deser_lines(model),
-        "* bias lines at their levels at full supply (see BIAS_LINES)",
+        "* bias lines at their levels at full supply less the power-up's kick (see BIAS_LINES)",
         ".ic " + " ".join(f"v(xlane.{line})={bias[line]:.5f}" for line in BIAS_LINES),
         "* Gear integration: with the trapezoidal rule the Newton iteration at the",
         "* package's lead node failed at a CK0 edge at ff (doc/notes/lane-operating-point.md)",
@@ -425,6 +425,11 @@ def sampling_distance(edges, instant):
     phase = ((np.asarray(edges) - instant) / UI) % 2.0
     phase = np.where(phase > 1.0, phase - 2.0, phase)
     return float(np.max(np.abs(phase)))
+
+
+def sent_pattern(latency):
+    """The PRBS-7 of one run: the bits in flight, settling, both eye windows and the pipeline."""
+    return prbs.prbs7(int(math.ceil(latency / UI)) + NOISY_FIRST + WINDOW_BITS + PIPELINE_UI)
 
 
 def window_times(start, latency, first):
@@ -546,9 +551,7 @@ def main():
 
     # One run: flight, settling, the quiet window, the neighbour's start, its
     # window, and the pipeline behind the slicers
-    flight_bits = int(math.ceil(latency / UI))
-    count = flight_bits + NOISY_FIRST + WINDOW_BITS + PIPELINE_UI
-    sent = prbs.prbs7(count)
+    sent = sent_pattern(latency)
     end = START + latency + (NOISY_FIRST + WINDOW_BITS + PIPELINE_UI) * UI
     neighbour_on = window_times(START, latency, QUIET_FIRST)[1]
     print(f"neighbour_start_ns = {neighbour_on * 1e9:.4f}")

@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from measure import prbs, wave  # noqa: E402
+from measure import wave  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "eye_tt.png"
 VDD    = 0.70
@@ -50,7 +50,7 @@ def main():
     data = wave.read_wrdata(run / "lane.txt", lane.SAVED + lane.DESER_SAVED, layout="single")
     t = data["t"]
     arrival = lane.START + latency
-    sent = prbs.prbs7(int(np.ceil(latency / lane.UI)) + lane.NOISY_FIRST + lane.WINDOW_BITS + lane.PIPELINE_UI)
+    sent = lane.sent_pattern(latency)
 
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     span = np.linspace(-lane.UI, lane.UI, 201)

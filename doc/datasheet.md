@@ -231,8 +231,8 @@ current rise from zero over the first 2 ns, so the operating point is the
 unpowered lane, and the clock buffer and the divider find their states as
 the supply rises. The slow bias lines start at their operating-point levels
 less the kick that the rising supply gives them, measured by a power-up of
-the front end alone at the same corner. The run is sized from the flight delay: flight, then
-settling, a quiet window of 128 bits (a whole PRBS-7 period and eight whole
+the front end alone at the same corner. The run is sized from the flight
+delay: flight, then settling, a quiet window of 128 bits (a whole PRBS-7 period and eight whole
 words), 126 bits in which the neighbour's current starts and the package
 settles, the neighbour's window of 128 bits, which holds the same bits at the
 same clock phases two PRBS-7 periods later, and 40 UI of demux and 1:2 stage,

@@ -34,6 +34,12 @@ time goes almost all into loading the BSIM-CMG devices (7308 equations).
   240, with the same 1.5 mV a decision.
 - The pulse response starts 0.3 ns after time zero instead of 1 ns.
 
+Two further cuts were tried and dropped: a 3 ps limit stopped with "timestep
+too small" 0.2 ns after the power-up at tt, and `.option xtrtol=7` (keeping
+`trtol` at 7 beside the XSPICE devices) stopped the same way at ff after
+3.1 ns while saving only a quarter of the time points (scratch decks of the
+lane's first 3 to 10 ns).
+
 The trim ramp stays at a 1 ps limit: at 2 ps each StrongARM's trip moved by
 one or two 1.5 mV ramp steps, so the tt steps read 1.750 and 3.800 mV
 instead of 1.675 and 3.550 mV, while 0.5 ps read 1.650 and 3.550 mV. The
