@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model nfin=@nfin l=@l"
+format="@name @pinlist @model nfin=@nfin l=@l asej='918e-18*@nfin ' adej='918e-18*@nfin ' psej='68e-9+54e-9*@nfin ' pdej='68e-9+54e-9*@nfin '"
 template="name=N1 model=nmos_lvt nfin=1 l=20n"
 }
 V {}
@@ -24,3 +24,4 @@ B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
 T {@name} 24 6 0 0 0.2 0.2 {}
 T {@model nfin=@nfin} 24 -16 0 0 0.2 0.2 {}
+T {S/D junction per side: nfin x 27 nm fin pitch by 34 nm (54 nm gate pitch less 20 nm gate)} 24 36 0 0 0.15 0.15 {}
