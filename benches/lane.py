@@ -7,6 +7,7 @@ import math
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from types import SimpleNamespace
 from pathlib import Path
 
@@ -427,6 +428,16 @@ def sampling_distance(edges, instant):
     return float(np.max(np.abs(phase)))
 
 
+def clock_spacing(ck0, ck180):
+    """Mean spacing in UI from each CK0 rise to the next CK180 rise."""
+    ck0, ck180 = np.asarray(ck0), np.asarray(ck180)
+    following = np.searchsorted(ck180, ck0, side="right")
+    keep = following < len(ck180)
+    if np.count_nonzero(keep) < 2:
+        raise SimulationError("fewer than two CK0 edges with a CK180 edge after them")
+    return float(np.mean(ck180[following[keep]] - ck0[keep]) / UI)
+
+
 def sent_pattern(latency):
     """The PRBS-7 of one run: the bits in flight, settling, both eye windows and the pipeline."""
     return prbs.prbs7(int(math.ceil(latency / UI)) + NOISY_FIRST + WINDOW_BITS + PIPELINE_UI)
@@ -438,19 +449,32 @@ def window_times(start, latency, first):
     return t0, t0 + WINDOW_BITS * UI
 
 
+@dataclass(frozen=True)
+class WindowEye:
+    """Inner eye of each phase in one window, and the worse of the two."""
+    height_mv: float
+    opening_mv: float
+    phases: tuple
+
+
 def window_eye(data, sent, arrival, clocks, first, thresholds):
-    """Inner eye over the sent bits first .. first + WINDOW_BITS, both phases."""
-    samples, bits, previous = [], [], []
-    for clock, plus, minus in clocks:
+    """Inner eye over the sent bits first .. first + WINDOW_BITS, each phase about its own thresholds.
+
+    thresholds holds one (after a one, after a zero) pair in volts for each clock of clocks.
+    """
+    if len(thresholds) != len(clocks):
+        raise SimulationError(f"{len(thresholds)} threshold pairs for {len(clocks)} phases")
+    phases, found = [], 0
+    for (clock, plus, minus), pair in zip(clocks, thresholds):
         index = np.rint((clock - arrival) / UI).astype(int)
         keep = (index >= first) & (index < first + WINDOW_BITS) & (index >= 1) & (clock < data["t"][-1])
-        samples.append(wave.sample(data["t"], data[plus] - data[minus], clock[keep]))
-        bits.append(sent[index[keep]])
-        previous.append(sent[index[keep] - 1])
-    found = sum(len(x) for x in samples)
+        samples = wave.sample(data["t"], data[plus] - data[minus], clock[keep])
+        found += len(samples)
+        phases.append((samples, sent[index[keep]], sent[index[keep] - 1], pair))
     if found != WINDOW_BITS:
         raise SimulationError(f"the eye window from bit {first} holds {found} samples, not {WINDOW_BITS}")
-    return eye.inner_eye(np.concatenate(samples), np.concatenate(bits), np.concatenate(previous), *thresholds)
+    eyes = tuple(eye.inner_eye(samples, bits, previous, *pair) for samples, bits, previous, pair in phases)
+    return WindowEye(min(e.height_mv for e in eyes), min(e.opening_mv for e in eyes), eyes)
 
 
 def lane_figures(corner, data, sent, start, latency, thresholds):
@@ -490,6 +514,8 @@ def lane_figures(corner, data, sent, start, latency, thresholds):
     ck0 = wave.crossings(data["t"], data["v(xlane.ck0)"], vdd / 2, "rise")
     ck180 = wave.crossings(data["t"], data["v(xlane.ck180)"], vdd / 2, "rise")
     figures["clock_to_sample_ui"] = sampling_distance(ck0[ck0 > arrival], arrival)
+    figures["ck180_to_sample_ui"] = sampling_distance(ck180[ck180 > arrival], arrival + UI)
+    figures["ck180_spacing_ui"] = clock_spacing(ck0[ck0 > arrival], ck180)
 
     # Inner eye at the data slicer inputs, about the selected first-tap
     # thresholds, without and with the neighbour
@@ -497,7 +523,11 @@ def lane_figures(corner, data, sent, start, latency, thresholds):
     quiet = window_eye(data, sent, arrival, clocks, QUIET_FIRST, thresholds)
     loud = window_eye(data, sent, arrival, clocks, NOISY_FIRST, thresholds)
     figures["eye_height_mv"] = quiet.height_mv
+    figures["eye_opening_mv"] = quiet.opening_mv
+    figures["eye_even_mv"] = quiet.phases[0].height_mv
+    figures["eye_odd_mv"] = quiet.phases[1].height_mv
     figures["neighbour_eye_height_mv"] = loud.height_mv
+    figures["neighbour_eye_opening_mv"] = loud.opening_mv
     figures["eye_loss_pct"] = 100.0 * (quiet.height_mv - loud.height_mv) / quiet.height_mv
 
     # Energy over the quiet window (eight whole words), and the die rail in each window
@@ -563,7 +593,7 @@ def main():
     run_ngspice(corner, deck(corner, "Bantra lane, PRBS-7, neighbour on after the quiet window", text), "lane", end)
 
     data = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
-    figures = lane_figures(corner, data, sent, START, latency, thresholds)
+    figures = lane_figures(corner, data, sent, START, latency, (thresholds, thresholds))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

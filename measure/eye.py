@@ -34,8 +34,14 @@ class Eye:
 
 @dataclass(frozen=True)
 class InnerEye:
-    """Eyes after a previous 1 and a previous 0, and the worse of the two."""
+    """Eyes after a previous 1 and a previous 0, and the worse of the two.
+
+    height is twice the smaller margin of the two sub-eyes about their own
+    thresholds, so a threshold off a sub-eye's centre lowers it. opening is
+    the smaller sub-eye opening wherever its threshold sits.
+    """
     height_mv: float
+    opening_mv: float
     worst_previous_bit: int
     after_one: Eye
     after_zero: Eye
@@ -110,7 +116,8 @@ def inner_eye(samples, bits, prev_bits, threshold_after_one, threshold_after_zer
     samples are the differential slicer input (V) at each sampling instant,
     bits the sent bits at those instants and prev_bits the bit before each.
     Samples after a 1 are judged at threshold_after_one (+h1), those after
-    a 0 at threshold_after_zero (-h1). The inner eye is the lower of the two.
+    a 0 at threshold_after_zero (-h1). The inner eye is twice the smaller
+    margin of the two sub-eyes about those thresholds.
     """
     samples = _samples(samples)
     bits = _bits(bits, samples.size, "bits")
@@ -120,6 +127,7 @@ def inner_eye(samples, bits, prev_bits, threshold_after_one, threshold_after_zer
 
     after_one = _eye(samples[prev_bits == 1], bits[prev_bits == 1], high, "after a 1: ")
     after_zero = _eye(samples[prev_bits == 0], bits[prev_bits == 0], low, "after a 0: ")
-    if after_one.height_mv <= after_zero.height_mv:
-        return InnerEye(after_one.height_mv, 1, after_one, after_zero)
-    return InnerEye(after_zero.height_mv, 0, after_one, after_zero)
+    opening = min(after_one.height_mv, after_zero.height_mv)
+    if after_one.margin_mv <= after_zero.margin_mv:
+        return InnerEye(2 * after_one.margin_mv, opening, 1, after_one, after_zero)
+    return InnerEye(2 * after_zero.margin_mv, opening, 0, after_one, after_zero)

@@ -65,7 +65,11 @@ def test_inner_eye_worse_after_zero():
     eye = inner_eye(*groups(WIDE, NARROW), H1, -H1)
     assert eye.after_one.height_mv == pytest.approx(100.0)
     assert eye.after_zero.height_mv == pytest.approx(70.0)
-    assert eye.height_mv == pytest.approx(70.0)
+    # margins: after a 1, 60 and 40 mV about +30; after a 0, 50 and 20 mV about -30
+    assert eye.after_one.margin_mv == pytest.approx(40.0)
+    assert eye.after_zero.margin_mv == pytest.approx(20.0)
+    assert eye.height_mv == pytest.approx(40.0)
+    assert eye.opening_mv == pytest.approx(70.0)
     assert eye.worst_previous_bit == 0
 
     # centres at +40 and -15 mV against thresholds of +30 and -30 mV
@@ -82,21 +86,49 @@ def test_inner_eye_worse_after_one():
     eye = inner_eye(*groups(after_one, after_zero), H1, -H1)
     assert eye.after_one.height_mv == pytest.approx(70.0)
     assert eye.after_zero.height_mv == pytest.approx(100.0)
-    assert eye.height_mv == pytest.approx(70.0)
+    # margins: after a 1, 50 and 20 mV about +30; after a 0, 60 and 40 mV about -30
+    assert eye.after_one.margin_mv == pytest.approx(20.0)
+    assert eye.after_zero.margin_mv == pytest.approx(40.0)
+    assert eye.height_mv == pytest.approx(40.0)
+    assert eye.opening_mv == pytest.approx(70.0)
     assert eye.worst_previous_bit == 1
+
+
+def test_inner_eye_centred_thresholds_give_the_opening():
+    eye = inner_eye(*groups(WIDE, NARROW), 0.040, -0.015)
+    assert eye.height_mv == pytest.approx(70.0)
+    assert eye.opening_mv == pytest.approx(70.0)
+    assert eye.worst_previous_bit == 0
+
+
+@pytest.mark.parametrize("high, low, expected, worst", [
+    (0.010, -0.010, 200.0, 1),     # thresholds at the sub-eye centres
+    (0.090, -0.090, 40.0, 1),      # both 80 mV off centre: 20 mV margins
+    (0.100, -0.010, 20.0, 1),      # only the threshold after a 1 off centre
+    (0.010, -0.100, 20.0, 0),      # only the threshold after a 0, the other order
+])
+def test_inner_eye_off_centre_threshold_lowers_the_height(high, low, expected, worst):
+    # both sub-eyes 200 mV wide, centred at +10 mV after a 1 and -10 mV after a 0
+    after_one = {1: [0.110, 0.150], 0: [-0.090, -0.120]}
+    after_zero = {1: [0.090, 0.120], 0: [-0.110, -0.150]}
+    eye = inner_eye(*groups(after_one, after_zero), high, low)
+    assert eye.opening_mv == pytest.approx(200.0)
+    assert eye.height_mv == pytest.approx(expected, abs=0.01)
+    assert eye.worst_previous_bit == worst
 
 
 def test_inner_eye_closed_group():
     closed = {1: [0.020, 0.060], 0: [0.035, -0.050]}
     eye = inner_eye(*groups(WIDE, closed), H1, -H1)
-    assert eye.height_mv == pytest.approx(-15.0)
+    assert eye.opening_mv == pytest.approx(-15.0)
+    assert eye.height_mv == pytest.approx(-130.0)
     assert eye.worst_previous_bit == 0
 
 
 def test_inner_eye_is_not_the_plain_eye():
     samples, bits, previous = groups(WIDE, NARROW)
     assert plain_eye(samples, bits).height_mv == pytest.approx(30.0)
-    assert inner_eye(samples, bits, previous, H1, -H1).height_mv == pytest.approx(70.0)
+    assert inner_eye(samples, bits, previous, H1, -H1).opening_mv == pytest.approx(70.0)
 
 
 @pytest.mark.parametrize("after_one, after_zero, message", [

@@ -176,6 +176,9 @@ def window_record(levels, arrival, skew_odd=0.0):
     return data, clocks
 
 
+ZERO_THRESHOLDS = ((0.0, 0.0), (0.0, 0.0))
+
+
 def test_window_times_known_answer():
     t0, t1 = lane.window_times(1e-9, 2e-9, 10)
     assert t0 == pytest.approx(3e-9 + 10 * UI, abs=1e-15)
@@ -185,19 +188,20 @@ def test_window_times_known_answer():
 def test_window_eye_known_answer_and_only_its_bits():
     sent = lane.prbs.prbs7(lane.NOISY_FIRST + lane.WINDOW_BITS + 20)
     arrival = 0.5e-9
-    # ones at +100 mV and zeros at -60 mV: an eye of 160 mV about thresholds at 0
+    # ones at +100 mV and zeros at -60 mV: margins of 100 and 60 mV about thresholds at 0
     levels = np.where(sent == 1, 0.100, -0.060)
     # a closed bit before the window and one after it must not count
     levels[lane.QUIET_FIRST - 1] = 0.0
     levels[lane.QUIET_FIRST + lane.WINDOW_BITS] = 0.0
     data, clocks = window_record(levels, arrival)
-    inner = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (0.0, 0.0))
-    assert inner.height_mv == pytest.approx(160.0, abs=0.01)
-    # the same closed bit inside the window shrinks the eye to the 60 mV of the zeros
+    inner = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, ZERO_THRESHOLDS)
+    assert inner.height_mv == pytest.approx(120.0, abs=0.01)
+    assert inner.opening_mv == pytest.approx(160.0, abs=0.01)
+    # the same closed bit inside the window sits on the threshold
     levels[lane.QUIET_FIRST + 5] = 0.0
     data, clocks = window_record(levels, arrival)
-    inner = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (0.0, 0.0))
-    assert inner.height_mv < 101.0
+    inner = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, ZERO_THRESHOLDS)
+    assert abs(inner.height_mv) < 0.01
 
 
 def test_window_eye_noisy_window_is_later():
@@ -206,8 +210,8 @@ def test_window_eye_noisy_window_is_later():
     levels = np.where(sent == 1, 0.100, -0.100)
     levels[lane.NOISY_FIRST:lane.NOISY_FIRST + lane.WINDOW_BITS] *= 0.5
     data, clocks = window_record(levels, arrival)
-    quiet = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (0.0, 0.0))
-    loud = lane.window_eye(data, sent, arrival, clocks, lane.NOISY_FIRST, (0.0, 0.0))
+    quiet = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, ZERO_THRESHOLDS)
+    loud = lane.window_eye(data, sent, arrival, clocks, lane.NOISY_FIRST, ZERO_THRESHOLDS)
     assert quiet.height_mv == pytest.approx(200.0, abs=0.01)
     assert loud.height_mv == pytest.approx(100.0, abs=0.01)
 
@@ -217,7 +221,7 @@ def test_window_eye_short_record_fails():
     arrival = 0.5e-9
     data, clocks = window_record(np.where(sent == 1, 0.1, -0.1), arrival)
     with pytest.raises(SimulationError):
-        lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (0.0, 0.0))
+        lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, ZERO_THRESHOLDS)
 
 
 def test_noisy_window_repeats_the_quiet_bits_at_the_same_phase():
@@ -226,3 +230,38 @@ def test_noisy_window_repeats_the_quiet_bits_at_the_same_phase():
     loud = sent[lane.NOISY_FIRST:lane.NOISY_FIRST + lane.WINDOW_BITS]
     assert np.array_equal(quiet, loud)
     assert (lane.NOISY_FIRST - lane.QUIET_FIRST) % 2 == 0
+
+
+@pytest.mark.parametrize("even, odd, worst", [
+    ((0.030, 0.0), (0.0, 0.0), 0),     # even phase's threshold after a one 30 mV up
+    ((0.0, 0.0), (0.030, 0.0), 1),     # the same on the odd phase
+])
+def test_window_eye_each_phase_about_its_own_thresholds(even, odd, worst):
+    sent = lane.prbs.prbs7(lane.NOISY_FIRST + lane.WINDOW_BITS + 20)
+    arrival = 0.5e-9
+    data, clocks = window_record(np.where(sent == 1, 0.100, -0.100), arrival)
+    inner = lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, (even, odd))
+    assert inner.phases[worst].height_mv == pytest.approx(140.0, abs=0.01)
+    assert inner.phases[1 - worst].height_mv == pytest.approx(200.0, abs=0.01)
+    assert inner.height_mv == pytest.approx(140.0, abs=0.01)
+    assert inner.opening_mv == pytest.approx(200.0, abs=0.01)
+
+
+def test_window_eye_needs_a_threshold_pair_for_each_phase():
+    sent = lane.prbs.prbs7(lane.NOISY_FIRST + lane.WINDOW_BITS + 20)
+    arrival = 0.5e-9
+    data, clocks = window_record(np.where(sent == 1, 0.1, -0.1), arrival)
+    with pytest.raises(SimulationError):
+        lane.window_eye(data, sent, arrival, clocks, lane.QUIET_FIRST, ((0.0, 0.0),))
+
+
+@pytest.mark.parametrize("late, expected", [(0.0, 1.0), (0.1 * UI, 1.1), (-0.1 * UI, 0.9)])
+def test_clock_spacing_known_answer(late, expected):
+    ck0 = 1e-9 + 2 * UI * np.arange(20)
+    ck180 = ck0 + UI + late
+    assert lane.clock_spacing(ck0, ck180) == pytest.approx(expected, abs=1e-9)
+
+
+def test_clock_spacing_without_edges_fails():
+    with pytest.raises(SimulationError):
+        lane.clock_spacing([1e-9], [0.5e-9])
