@@ -1,5 +1,5 @@
 # ============================================================================
-# logic.mk   synthesis and simulation models of rx_deser2
+# logic.mk   synthesis and simulation models of the logic
 # ============================================================================
 
 LOGIC_DIR      := build/logic
@@ -7,6 +7,7 @@ ASAP7_DIR      := $(FLOW_HOME)/platforms/asap7
 ASAP7_LIB_DIR  := $(ASAP7_DIR)/lib/NLDM
 ASAP7_CELLS_V  := $(wildcard $(ASAP7_DIR)/verilog/stdcell/asap7sc7p5t_*_RVT_TT_*.v)
 IVERILOG       ?= iverilog
+VERILATOR      ?= verilator
 
 # Slow corner Liberty of the RVT library, as the flow's WC corner
 LOGIC_LIBS     := $(ASAP7_LIB_DIR)/asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz \
@@ -17,13 +18,16 @@ LOGIC_LIBS     := $(ASAP7_LIB_DIR)/asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz \
 LOGIC_LIBERTY  := $(patsubst %.gz,%,$(addprefix $(LOGIC_DIR)/lib/,$(notdir $(LOGIC_LIBS))))
 LOGIC_DONT_USE := *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*
 DESER_PERIOD   := 571
+CTRL_PERIOD    := 1143
+CTRL_SOURCES   := $(wildcard rtl/*.sv)
 
 # ----------------------------------------------------------------------------
 # Synthesis
 # ----------------------------------------------------------------------------
 
 .PHONY: synth
-synth: $(LOGIC_DIR)/rx_deser2.synth.v $(LOGIC_DIR)/rx_deser2.cells.rpt
+synth: $(LOGIC_DIR)/rx_deser2.synth.v $(LOGIC_DIR)/rx_deser2.cells.rpt \
+       $(LOGIC_DIR)/rx_ctrl.synth.v $(LOGIC_DIR)/rx_ctrl.cells.rpt
 
 # ABC reads no compressed Liberty, so each file is unpacked in build
 $(LOGIC_DIR)/lib/%.lib: $(ASAP7_LIB_DIR)/%.lib.gz
@@ -56,6 +60,38 @@ $(LOGIC_DIR)/rx_deser2.synth.v $(LOGIC_DIR)/rx_deser2.cells.rpt &: rtl/rx_deser2
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
 	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/rx_deser2.synth.log -p '$(SYNTH_SCRIPT)'
 	@grep -q "ASAP7_75t_R" $(LOGIC_DIR)/rx_deser2.synth.v || { echo "synthesis mapped no ASAP7 cell"; exit 1; }
+
+# The control logic holds rx_deser2, so its netlist carries its own copy of
+# the 1:2 stage. The word clock period bounds the paths of the rest.
+CTRL_SCRIPT    := read_liberty -lib $(LOGIC_LIBERTY); \
+                  read_slang $(CTRL_SOURCES) --top rx_ctrl; \
+                  hierarchy -check -top rx_ctrl; \
+                  synth -top rx_ctrl -flatten; \
+                  dfflegalize -cell $$_DFFSR_PNN_ 01 -cell $$_DFF_P_ 01 -cell $$_DFF_N_ 01; \
+                  dfflibmap $(LOGIC_LIBERTY:%=-liberty %) $(LOGIC_DONT_USE:%=-dont_use %); \
+                  opt; \
+                  abc -D $(CTRL_PERIOD) $(LOGIC_LIBERTY:%=-liberty %) $(LOGIC_DONT_USE:%=-dont_use %); \
+                  splitnets; \
+                  opt_clean -purge; \
+                  hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L; \
+                  check -assert -mapped; \
+                  tee -q -o $(LOGIC_DIR)/rx_ctrl.cells.rpt stat $(LOGIC_LIBERTY:%=-liberty %); \
+                  write_verilog -noattr -noexpr -nohex -nodec $(LOGIC_DIR)/rx_ctrl.synth.v
+
+$(LOGIC_DIR)/rx_ctrl.synth.v $(LOGIC_DIR)/rx_ctrl.cells.rpt &: $(CTRL_SOURCES) $(LOGIC_LIBERTY)
+	@mkdir -p $(LOGIC_DIR)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/rx_ctrl.synth.log -p '$(CTRL_SCRIPT)'
+	@grep -q "ASAP7_75t_R" $(LOGIC_DIR)/rx_ctrl.synth.v || { echo "synthesis mapped no ASAP7 cell"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Lint
+# ----------------------------------------------------------------------------
+
+.PHONY: lint
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module rx_ctrl $(CTRL_SOURCES)
+	$(IVERILOG) -g2012 -s rx_ctrl -o /dev/null $(CTRL_SOURCES)
 
 # ----------------------------------------------------------------------------
 # Icarus images for d_cosim

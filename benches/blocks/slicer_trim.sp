@@ -197,6 +197,11 @@ echo "step_err_fullscale_mv = $&stepfse"
 
 * delay and power: code 0, input alternating about the code-0 trip point
 alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
 alter vc6 dc = 0
 let base = trip0/1000
 alter vdl dc = $&base
