@@ -56,6 +56,18 @@ plots: $(DEPS)
 signoff: netlists synth
 	signoff run signoff/bantra.toml
 
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+
+# Every block bench once at the four crossed corners and at the locked ones
+# beside them, two ngspice runs at a time, about 2.3 CPU hours in all
+CROSSED_CORNERS ?= ss_cold,ff_hot,ss_rc_fast,ff_rc_slow,tt,ss,ff
+
+.PHONY: crossed
+crossed: netlists
+	$(PYTHON) benches/crossed.py --corners $(CROSSED_CORNERS)
+
 .PHONY: clean
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lanelib import (ROOT, UI, BIT_RATE, SimulationError, bench_body, code_bits, corner_from_environment,
                      deck, printed, run_ngspice)
 from measure import eye, power, prbs, stimulus, wave
+from model.bench import run_model
 
 # ----------------------------------------------------------------------------
 # Run sizing
@@ -56,11 +57,6 @@ BIAS_CHECK   = 0.5e-9     # after the supply is up
 # A 2 ps limit moved the clock edges by 0.2 ps and the slicer inputs by 0.1 mV
 # against 1 ps over the first 2.5 ns of the tt lane, at 57% of the time points.
 MAX_STEP     = 2e-12
-# A StrongARM's trip on a slow ramp moves by about 2 mV between a 1 ps and a
-# 2 ps limit (1 ps is within one 1.5 mV ramp step of 0.5 ps), so the trim
-# steps are measured at 1 ps. The lane's eye is measured on the summer
-# output, not on decisions.
-TRIM_MAX_STEP = 1e-12
 
 CELL_MODELS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/verilog/stdcell"
 DESER_SOURCES = [ROOT / "build/logic/rx_deser2.synth.v",
@@ -85,15 +81,6 @@ def channel_delay(corner):
 
 
 # ----------------------------------------------------------------------------
-# Clock buffer insertion delay at this corner
-# ----------------------------------------------------------------------------
-
-def clock_delay(corner):
-    text = run_ngspice(corner, deck(corner, "clk_buf insertion delay", bench_body(ROOT / "benches/clk_buf.sp")), "clk_buf")
-    return printed(text, "delay_ps") * 1e-12
-
-
-# ----------------------------------------------------------------------------
 # Codes as static levels
 # ----------------------------------------------------------------------------
 
@@ -101,17 +88,18 @@ def levels(code, bits, high="VDDD", low="VSSD"):
     return " ".join(high if bit else low for bit in code_bits(code, bits))
 
 
+PHASES = {"even": "e", "odd": "o"}
+
+
 def phase_codes(codes, phase):
     """Pin levels of one rx_phase: trims A, B, E, then h2 and offset."""
-    return " ".join([levels(codes["trim_a"], 7), levels(codes["trim_b"], 7), levels(codes["trim_e"], 7),
-                     levels(codes["h2"], 6), levels(codes["offset"], 6)])
-
-
-ZERO_CODES = {"trim_a": 0, "trim_b": 0, "trim_e": 0, "h2": 0, "offset": 0}
+    p = PHASES[phase]
+    return " ".join([levels(codes[f"trim_{p}a"], 7), levels(codes[f"trim_{p}b"], 7), levels(codes[f"trim_{p}e"], 7),
+                     levels(codes[f"h2_{p}"], 6), levels(codes[f"os_{p}"], 6)])
 
 
 # ----------------------------------------------------------------------------
-# Front end and DAC steps
+# Front end and bias lines
 # ----------------------------------------------------------------------------
 
 def front_end(codes, clock_even="VSSD", clock_odd="VSSD", iref=f"{IREF}"):
@@ -150,145 +138,13 @@ def bias_start(corner, bias, codes):
     return {line: bias[line] - kick[line] for line in BIAS_LINES}, kick
 
 
-def pulse_response(corner):
-    """Summer output of the even phase for one 1 UI bit on differential zero."""
-    launch = 0.3e-9
-    end = launch + corner.flight + 24 * UI
-    card = stimulus.pwl_card(stimulus.pattern_points([1.0, 0.0], BIT_RATE, launch), name="vbits", node="BITS")
-    body = "\n".join([
-        includes("spice/rx_phase.spice", "spice/channel.spice", "spice/driver.spice"),
-        "Vdd VDDD 0 {vdd}",
-        "Vss VSSD 0 0",
-        card,
-        "Xdrv BITS TXP TXN 0 driver cm={0.72*vdd}",
-        "Xch TXP TXN RXP RXN 0 channel",
-        front_end(ZERO_CODES),
-        f".tran {STEP} {end} 0 {MAX_STEP}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata pulse.txt v(xeven.sp) v(xeven.sn)",
-        "let sim_end = time[length(time)-1]",
-        "print sim_end",
-        ".endc",
-    ])
-    run_ngspice(corner, deck(corner, "pulse response through the front end", body), "pulse", expect_end=end)
-    data = wave.read_wrdata(corner.folder / "pulse.txt", ["v(xeven.sp)", "v(xeven.sn)"], layout="single")
-    t, v = data["t"], data["v(xeven.sp)"] - data["v(xeven.sn)"]
-    baseline = float(np.mean(v[(t > launch - 0.2e-9) & (t < launch)]))
-    return launch, t, v - baseline
-
-
-def dac_steps(corner):
-    """Tap DAC LSB at the summer output and trim steps referred to the slicer input."""
-    # tap DAC: summer outputs at codes +31 and -31 with D high, inputs at the CTLE's rest level
+def bias_levels(corner, codes):
+    """Bias lines at the operating point of the front end at full supply."""
     lines = [includes("spice/rx_phase.spice"), "Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
-             "Xterm RXP RXN VCM VDDD VSSD rx_term",
-             "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias",
-             f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
-             "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle"]
-    for name, code in (("up", 31), ("down", -31), ("zero", 0)):
-        lines += [f"Xsum_{name} CP CN SP_{name} SN_{name} NB_SUM VDDD VSSD summer",
-                  f"Xh2_{name} SP_{name} SN_{name} VDDD VSSD {levels(code, 6)} NB_DAC VDDD VSSD tap_dac",
-                  f"Xos1_{name} SP_{name} SN_{name} VDDD VSSD {levels(0, 6)} NB_DAC VDDD VSSD tap_dac",
-                  f"Xos2_{name} SP_{name} SN_{name} VDDD VSSD {levels(0, 6)} NB_DAC VDDD VSSD tap_dac"]
-    lines += [".control", "op",
-              "let tap_up = v(sp_up)-v(sn_up)", "let tap_down = v(sp_down)-v(sn_down)",
-              "let tap_zero = v(sp_zero)-v(sn_zero)", "let summer_cm = (v(sp_zero)+v(sn_zero))/2",
-              "print tap_up tap_down tap_zero summer_cm", "print " + " ".join(f"v({line})" for line in BIAS_LINES),
-              ".endc"]
-    text = run_ngspice(corner, deck(corner, "tap DAC step", "\n".join(lines)), "tap_step")
-    up, down = printed(text, "tap_up"), printed(text, "tap_down")
-    tap_lsb = (down - up) / 62.0
-    if not 0.3e-3 < tap_lsb < 6e-3:
-        raise SimulationError(f"tap DAC step {tap_lsb * 1e3:.3f} mV is not a DAC step (check its sign convention)")
-
-    # trims: five slicers on one slow ramp, decisions read at each clock's end
-    trims = (("data_up", 30, "NB_DAC"), ("data_zero", 0, "NB_DAC"), ("data_down", -30, "NB_DAC"),
-             ("err_up", 15, "NB_ERR"), ("err_down", -15, "NB_ERR"))
-    # 1.5 mV a decision over +-120 mV, beyond 30 data codes of 3 mV and 15 error codes of 7 mV
-    cycles, span = 160, 0.24
-    period = 2 * UI
-    end = (cycles + 2) * period
-    lines = [includes("spice/rx_phase.spice"), "Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
-             "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias", f"Iref VDDD IREF {IREF}", "Ciref IREF VSSD 50f",
-             f"Vcm cm 0 {printed(text, 'summer_cm'):.4f}",
-             f"Vramp ramp 0 pwl(0 {-span / 2} {end} {span / 2 + span / cycles * 2})",
-             "Ep inp_s cm ramp 0 0.5", "En inn_s cm ramp 0 -0.5",
-             "Rp inp_s INP 250", "Rn inn_s INN 250",
-             f"Vck ck_s 0 pulse(0 {{vdd}} {period / 2} 15p 15p {period / 2 - 15e-12} {period})",
-             "Xck1 ck_s CKB VDDD VSSD clock_inverter", "Xck2 CKB CK VDDD VSSD clock_inverter",
-             ".subckt clock_inverter A Y VDD VSS", "NP Y A VDD VDD pmos_lvt nfin=8 l=20n",
-             "NN Y A VSS VSS nmos_lvt nfin=6 l=20n", ".ends clock_inverter"]
-    for name, code, bias in trims:
-        lines += [f"Xs_{name} INP INN TP_{name} TN_{name} CK QP_{name} QN_{name} VDDD VSSD slicer",
-                  f"Xt_{name} TP_{name} TN_{name} {levels(code, 7)} {bias} VDDD VSSD trim_dac",
-                  f"Xl_{name} QN_{name} QP_{name} Q_{name} QB_{name} VDDD VSSD sr_latch"]
-    names = " ".join(f"v(q_{name})" for name, _, _ in trims)
-    lines += [f".tran {STEP} {end} 0 {TRIM_MAX_STEP}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata trims.txt v(ramp) v(ck) {names}",
-              "let sim_end = time[length(time)-1]", "print sim_end", ".endc"]
-    run_ngspice(corner, deck(corner, "trim DAC steps", "\n".join(lines)), "trim_step", expect_end=end)
-    data = wave.read_wrdata(corner.folder / "trims.txt", ["v(ramp)", "v(ck)"] + names.split(), layout="single")
-    falls = wave.crossings(data["t"], data["v(ck)"], corner.vdd / 2, "fall")
-    ramp = wave.sample(data["t"], data["v(ramp)"], falls)
-    trips = {}
-    for name, _, _ in trims:
-        decision = wave.sample(data["t"], data[f"v(q_{name})"], falls) > corner.vdd / 2
-        flips = np.flatnonzero(decision[1:] != decision[:-1])
-        if len(flips) == 0 or decision[0] or not decision[-1]:
-            raise SimulationError(f"slicer {name} never tripped within the ramp of +-{span / 2 * 1e3:.0f} mV")
-        trips[name] = float(np.mean(ramp[flips[-1]:flips[-1] + 2]))
-    data_step = (trips["data_up"] - trips["data_down"]) / 60.0
-    error_step = (trips["err_up"] - trips["err_down"]) / 30.0
-    for what, step, low, high in (("data", data_step, 0.7e-3, 3e-3), ("error", error_step, 1.5e-3, 7e-3)):
-        if not low < step < high:
-            raise SimulationError(f"{what} trim step {step * 1e3:.3f} mV lies outside {low * 1e3}..{high * 1e3} mV")
-    return {"tap_lsb": tap_lsb, "data_step": data_step, "error_step": error_step,
-            "data_zero": trips["data_zero"], "summer_cm": printed(text, "summer_cm"),
-            "bias": {line: printed(text, f"v({line})") for line in BIAS_LINES}}
-
-
-# ----------------------------------------------------------------------------
-# Codes and sampling instant from the pulse response
-# ----------------------------------------------------------------------------
-
-def cursors_at(t, pulse, instant, before=3, after=40):
-    times = instant + UI * np.arange(-before, after + 1)
-    keep = (times >= t[0]) & (times <= t[-1])
-    return dict(zip(np.arange(-before, after + 1)[keep], wave.sample(t, pulse, times[keep])))
-
-
-def choose_codes(launch, t, pulse, steps):
-    """Sampling instant with the widest inner eye on the pulse, then the codes that serve it."""
-    peak = t[int(np.argmax(pulse))]
-    best = None
-    for instant in np.arange(peak - 0.5 * UI, peak + 0.5 * UI, 1e-12):
-        cursor = cursors_at(t, pulse, instant)
-        h2 = round(cursor[2] / steps["tap_lsb"])
-        residual = cursor[2] - h2 * steps["tap_lsb"]
-        rest = sum(abs(value) for k, value in cursor.items() if k not in (0, 1, 2)) + abs(residual)
-        opening = cursor[0] - rest
-        if best is None or opening > best[0]:
-            best = (opening, instant, cursor, h2)
-    opening, instant, cursor, h2 = best
-    if cursor[0] <= 0 or opening <= 0:
-        raise SimulationError(f"the pulse response leaves no inner eye (main cursor {cursor[0] * 1e3:.1f} mV)")
-    trim_h1 = round((cursor[1] - steps["data_zero"]) / steps["data_step"])
-    trim_minus = round((-cursor[1] - steps["data_zero"]) / steps["data_step"])
-    trim_level = round(cursor[0] / steps["error_step"])
-    # The error slicer is not in the data path, so its code saturates rather than failing the run.
-    if abs(trim_level) > 63:
-        print(f"error_code_wanted = {trim_level}")
-        trim_level = 63 if trim_level > 0 else -63
-    codes = {"trim_a": trim_h1, "trim_b": trim_minus, "trim_e": trim_level, "h2": h2, "offset": 0}
-    for name, value in codes.items():
-        limit = 63 if name.startswith("trim") else 31
-        if abs(value) > limit:
-            raise SimulationError(f"code {name} = {value} is out of range")
-    thresholds = (trim_h1 * steps["data_step"] + steps["data_zero"], trim_minus * steps["data_step"] + steps["data_zero"])
-    return codes, instant - launch, cursor, opening, thresholds
+             "Vcm RXP 0 {0.72*vdd}", "Rn RXP RXN 1", front_end(codes),
+             ".control", "op", "print " + " ".join(f"v({line})" for line in BIAS_LINES), ".endc"]
+    text = run_ngspice(corner, deck(corner, "bias lines at the operating point", "\n".join(lines)), "bias_op")
+    return {line: printed(text, f"v({line})") for line in BIAS_LINES}
 
 
 # ----------------------------------------------------------------------------
@@ -303,12 +159,12 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
     target = start + latency - clock_delay - CLOCK_EDGE / 2
     delay = target - period * math.floor(target / period)
     pins = []
-    for phase in ("even", "odd"):
-        pins.append(f"{levels(codes['trim_a'], 7)} {levels(codes['trim_b'], 7)} {levels(codes['trim_e'], 7)}")
+    for p in PHASES.values():
+        pins.append(f"{levels(codes[f'trim_{p}a'], 7)} {levels(codes[f'trim_{p}b'], 7)} {levels(codes[f'trim_{p}e'], 7)}")
     lane = ["Xlane RXP RXN CKP CKN IREF VDDD VSSD",
             f"+ {pins[0]}", f"+ {pins[1]}",
-            f"+ {levels(codes['h2'], 6)} {levels(codes['h2'], 6)}",
-            f"+ {levels(codes['offset'], 6)} {levels(codes['offset'], 6)}",
+            f"+ {levels(codes['h2_e'], 6)} {levels(codes['h2_o'], 6)}",
+            f"+ {levels(codes['os_e'], 6)} {levels(codes['os_o'], 6)}",
             "+ VSSD VSSD",
             "+ " + " ".join(f"DOUT{k}" for k in range(7, -1, -1)),
             "+ " + " ".join(f"EOUT{k}" for k in range(7, -1, -1)),
@@ -556,28 +412,25 @@ def lane_figures(corner, data, sent, start, latency, thresholds):
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = corner_from_environment()
-    corner.flight = channel_delay(corner)
-    print(f"channel_delay_ns = {corner.flight * 1e9:.4f}")
 
-    buffer_delay = clock_delay(corner)
+    # the model run of this corner: block fits, sampling instant and the codes that rx_ctrl found
+    result = run_model(corner)
+    latency, buffer_delay, codes = result.latency, result.clock_delay, result.codes
     print(f"clk_buf_delay_ps = {buffer_delay * 1e12:.3f}")
-
-    steps = dac_steps(corner)
-    print(f"tap_lsb_mv = {steps['tap_lsb'] * 1e3:.4f}")
-    print(f"trim_step_mv = {steps['data_step'] * 1e3:.4f}")
-    print(f"error_trim_step_mv = {steps['error_step'] * 1e3:.4f}")
-
-    launch, t, pulse = pulse_response(corner)
-    codes, latency, cursor, opening, thresholds = choose_codes(launch, t, pulse, steps)
-    for k in (-1, 0, 1, 2, 3):
-        print(f"cursor_{k if k >= 0 else 'm1'}_mv = {cursor[k] * 1e3:.3f}")
-    print(f"cursor_sum_mv = {sum(cursor.values()) * 1e3:.3f}")
-    print(f"pulse_inner_eye_mv = {2 * opening * 1e3:.3f}")
     print(f"latency_ns = {latency * 1e9:.4f}")
-    print(f"threshold_after_one_mv = {thresholds[0] * 1e3:.4f}")
-    print(f"threshold_after_zero_mv = {thresholds[1] * 1e3:.4f}")
+    print(f"model_eye_height_mv = {result.eye_height * 1e3:.3f}")
+    print(f"model_adapt_time_us = {result.figures['adapt_time_us']:.4g}")
+    for phase, p in PHASES.items():
+        after_one, after_zero = result.thresholds[p]
+        print(f"threshold_{p}_after_one_mv = {after_one * 1e3:.4f}")
+        print(f"threshold_{p}_after_zero_mv = {after_zero * 1e3:.4f}")
     for name, value in codes.items():
         print(f"code_{name} = {value}")
+    if codes["fp"] or codes["fm"]:
+        raise SimulationError("the trained codes leave a mux forced")
+
+    corner.flight = channel_delay(corner)
+    print(f"channel_delay_ns = {corner.flight * 1e9:.4f}")
 
     # One run: flight, settling, the quiet window, the neighbour's start, its
     # window, and the pipeline behind the slicers
@@ -586,16 +439,25 @@ def main():
     neighbour_on = window_times(START, latency, QUIET_FIRST)[1]
     print(f"neighbour_start_ns = {neighbour_on * 1e9:.4f}")
     model = deser_model(corner)
-    start_levels, kick = bias_start(corner, steps["bias"], codes)
+    start_levels, kick = bias_start(corner, bias_levels(corner, codes), codes)
     for line in BIAS_LINES:
         print(f"bias_kick_{line}_mv = {kick[line] * 1e3:.3f}")
     text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, model, neighbour_on, start_levels, "lane")
     run_ngspice(corner, deck(corner, "Bantra lane, PRBS-7, neighbour on after the quiet window", text), "lane", end)
 
     data = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
-    figures = lane_figures(corner, data, sent, START, latency, (thresholds, thresholds))
+    thresholds = tuple(result.thresholds[p] for p in PHASES.values())
+    figures = lane_figures(corner, data, sent, START, latency, thresholds)
+    figures["agreement_pct"] = agreement(result.eye_height * 1e3, figures["eye_height_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def agreement(model_mv, transistor_mv):
+    """Model eye against the transistors' in percent of the transistors' eye, either sign."""
+    if not transistor_mv > 0:
+        raise SimulationError(f"the transistor eye of {transistor_mv:.3f} mV is closed, so no agreement can be taken")
+    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
 
 
 if __name__ == "__main__":

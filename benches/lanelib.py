@@ -129,12 +129,15 @@ def printed(text, name):
 
 
 def bench_body(path):
-    """A bench deck without its title, its .end and its own cell includes, other includes made absolute."""
+    """A bench deck without its title, its .end, its own cell includes and supply, other includes made absolute."""
     path = Path(path)
     kept = []
     for line in path.read_text().split("\n")[1:]:
         include = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
         if include and "build/netlists/" in include[1] or line.strip().lower() == ".end":
+            continue
+        # the corner's header sets vdd, and ngspice keeps the last .param
+        if re.match(r"(?i)\s*\.param\s+vdd\s*=", line):
             continue
         if include and not Path(include[1]).is_absolute():
             line = f'.include "{(path.parent / include[1]).resolve()}"'

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import lane
+import lanelib
 from lanelib import UI, SimulationError, code_bits
 
 VDD = 0.7
@@ -74,57 +75,37 @@ def test_words_missing_bit_fails():
 
 
 # ----------------------------------------------------------------------------
-# Cursors and codes
+# Codes and agreement
 # ----------------------------------------------------------------------------
-
-def pulse_record(cursors, peak=2e-9):
-    """Triangle pulses of 1 UI half-width placed so that cursor k sits at peak + k UI."""
-    t = np.arange(0.0, 6e-9, 0.25e-12)
-    v = np.zeros_like(t)
-    for k, height in cursors.items():
-        v += height * np.clip(1.0 - np.abs(t - (peak + k * UI)) / UI, 0.0, None)
-    return t, v
-
-
-def test_cursors_known_answer():
-    t, v = pulse_record({-1: 0.004, 0: 0.100, 1: 0.030, 2: 0.012, 3: 0.005})
-    cursor = lane.cursors_at(t, v, 2e-9)
-    assert cursor[0] == pytest.approx(0.100, abs=1e-4)
-    assert cursor[1] == pytest.approx(0.030, abs=1e-4)
-    assert cursor[-1] == pytest.approx(0.004, abs=1e-4)
-    assert cursor[2] == pytest.approx(0.012, abs=1e-4)
-
-
-def test_codes_follow_cursors_and_signs():
-    t, v = pulse_record({0: 0.100, 1: 0.030, 2: 0.012})
-    steps = {"tap_lsb": 1.5e-3, "data_step": 1.5e-3, "error_step": 3.5e-3, "data_zero": 0.0}
-    codes, latency, cursor, opening, thresholds = lane.choose_codes(0.0, t, v, steps)
-    assert codes["trim_a"] == 20 and codes["trim_b"] == -20
-    assert codes["h2"] == 8
-    assert abs(codes["trim_e"] - round(0.100 / 3.5e-3)) <= 1
-    assert latency == pytest.approx(2e-9, abs=1e-12)
-    assert thresholds[0] == pytest.approx(0.030) and thresholds[1] == pytest.approx(-0.030)
-
-
-def test_codes_negative_h2():
-    t, v = pulse_record({0: 0.100, 1: 0.030, 2: -0.012})
-    steps = {"tap_lsb": 1.5e-3, "data_step": 1.5e-3, "error_step": 3.5e-3, "data_zero": 0.0}
-    codes, *_ = lane.choose_codes(0.0, t, v, steps)
-    assert codes["h2"] == -8
-
-
-def test_codes_no_eye_fails():
-    t, v = pulse_record({0: 0.020, 1: 0.030, 3: 0.030, 4: 0.030})
-    steps = {"tap_lsb": 1.5e-3, "data_step": 1.5e-3, "error_step": 3.5e-3, "data_zero": 0.0}
-    with pytest.raises(SimulationError):
-        lane.choose_codes(0.0, t, v, steps)
-
 
 def test_code_bits_sign_magnitude():
     assert code_bits(5, 7) == [0, 0, 0, 0, 1, 0, 1]
     assert code_bits(-5, 7) == [1, 0, 0, 0, 1, 0, 1]
     with pytest.raises(ValueError):
         code_bits(64, 7)
+
+
+def test_phase_codes_take_each_phase_its_own():
+    codes = {"trim_ea": 5, "trim_eb": -5, "trim_ee": 40, "h2_e": 2, "os_e": -1,
+             "trim_oa": 6, "trim_ob": -7, "trim_oe": 41, "h2_o": -3, "os_o": 0}
+    even = lane.phase_codes(codes, "even").split()
+    odd = lane.phase_codes(codes, "odd").split()
+    assert len(even) == len(odd) == 3 * 7 + 2 * 6
+    assert even[:7] == lane.levels(5, 7).split() and odd[:7] == lane.levels(6, 7).split()
+    assert even[21:27] == lane.levels(2, 6).split() and odd[21:27] == lane.levels(-3, 6).split()
+    assert odd[21] == "VDDD" and even[21] == "VSSD"
+
+
+@pytest.mark.parametrize("model, transistor, expected", [(220.0, 200.0, 10.0), (180.0, 200.0, 10.0),
+                                                         (200.0, 100.0, 100.0), (100.0, 200.0, 50.0)])
+def test_agreement_known_answer_both_orders(model, transistor, expected):
+    assert lane.agreement(model, transistor) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("transistor", [0.0, -20.0, float("nan")])
+def test_agreement_closed_transistor_eye_fails(transistor):
+    with pytest.raises(SimulationError):
+        lane.agreement(100.0, transistor)
 
 
 # ----------------------------------------------------------------------------
@@ -265,3 +246,18 @@ def test_clock_spacing_known_answer(late, expected):
 def test_clock_spacing_without_edges_fails():
     with pytest.raises(SimulationError):
         lane.clock_spacing([1e-9], [0.5e-9])
+
+
+# ----------------------------------------------------------------------------
+# Bench bodies
+# ----------------------------------------------------------------------------
+
+def test_bench_body_drops_title_cells_supply_and_end(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("Title line\n.include \"../build/netlists/ctle.spice\"\n.param vdd=0.70\n"
+                     ".param period = 1n\n.include \"data.spice\"\nVdd vdd 0 {vdd}\n.end\n")
+    body = lanelib.bench_body(bench).split("\n")
+    assert "Title line" not in body and ".end" not in body
+    assert not any("netlists" in line or "vdd=0.70" in line for line in body)
+    assert ".param period = 1n" in body and "Vdd vdd 0 {vdd}" in body
+    assert f'.include "{tmp_path / "data.spice"}"' in body

@@ -1,0 +1,222 @@
+# ============================================================================
+# test_crossed.py   Tests of the crossed-corner log reading and budgets
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import crossed
+from lanelib import ROOT, SimulationError
+
+BENCH = """\
+Bantra bench probe
+.param vdd=0.70
+.param period = 142.857p
+.meas tran delay_ps param='(t1 - t0)*1e12'
+.meas tran edge trig v(a) val=0.1 rise=1 targ v(a) val=0.6 rise=1
+.control
+foreach code 1 -1 63
+  meas tran tedge when v(ck)=0.35 rise=3
+  echo "trip_mv_p$&m = $&trip"
+end
+echo "lsb_s{$s}_mv = $&lsb"
+echo "bit_errors = $&errors"
+.endc
+.end
+"""
+
+LOG = """\
+Circuit: * probe at ss_cold
+tedge               =  1.100000e-10
+trip_mv_p1 = 1.792
+tedge               =  1.100000e-10
+trip_mv_p63 = 119.673
+lsb_s0_mv = -1.50854
+lsb_s1_mv = 1.50854
+bit_errors = 0
+No. of Data Rows : 6724
+delay_ps            =  2.62988e+01
+edge                =  1.068747e-11 targ=  2.980407e-09 trig=  2.969720e-09
+Total analysis time (seconds) = 108.615
+"""
+
+KNOWN = {"trip_mv_p1": 1.792, "trip_mv_p63": 119.673, "lsb_s0_mv": -1.50854, "lsb_s1_mv": 1.50854,
+         "bit_errors": 0.0, "delay_ps": 26.2988, "edge": 1.068747e-11}
+
+
+def read(log=LOG, may_fail=()):
+    return crossed.figures(log, crossed.declared(BENCH), may_fail)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def test_declared_names_of_the_ctle_bench():
+    patterns = crossed.declared((ROOT / "benches/ctle.sp").read_text())
+    assert patterns == ["out_cm_v", "peaking_db", "dc_gain_db", "peak_freq_ghz"]
+
+
+def test_body_drops_the_bench_supply_and_keeps_its_own_parameters(tmp_path):
+    bench = tmp_path / "probe.sp"
+    bench.write_text(BENCH)
+    body = crossed.body(bench)
+    assert ".param vdd" not in body
+    assert ".param period = 142.857p" in body
+
+
+def test_header_of_a_crossing():
+    header = crossed.header(crossed.CORNERS["ff_hot"])
+    assert "7nm_FF.pm" in header
+    for line in (".temp 105", ".param vdd=0.665", ".param rfac=0.85", ".param cfac=0.9", ".param wload=1"):
+        assert line in header.split("\n")
+
+
+def test_crossings_sit_beside_their_locked_corners():
+    for crossing in crossed.CROSSINGS:
+        assert crossed.CORNERS[crossing.nearest].process == crossing.process
+
+
+# ----------------------------------------------------------------------------
+# Log
+# ----------------------------------------------------------------------------
+
+def test_known_log_gives_known_figures():
+    assert read() == pytest.approx(KNOWN)
+
+
+def test_loop_measures_are_not_figures():
+    assert "tedge" not in read()
+
+
+def test_last_printed_value_is_kept():
+    assert read(LOG + "bit_errors = 3\n")["bit_errors"] == 3
+    assert read(LOG.replace("bit_errors = 0", "bit_errors = 3") + "bit_errors = 0\n")["bit_errors"] == 0
+
+
+def test_missing_figure_fails():
+    with pytest.raises(SimulationError, match="delay_ps"):
+        read(LOG.replace("delay_ps", "delay"))
+
+
+def test_missing_dynamic_figure_fails():
+    with pytest.raises(SimulationError, match="lsb"):
+        read(LOG.replace("lsb_s0_mv = -1.50854\nlsb_s1_mv = 1.50854\n", ""))
+
+
+@pytest.mark.parametrize("value", ["0.7.3", "nan", "failed", "1.2e", "$&errors"])
+def test_garbled_value_fails(value):
+    with pytest.raises(SimulationError):
+        read(LOG.replace("bit_errors = 0", f"bit_errors = {value}"))
+
+
+def test_empty_log_fails():
+    with pytest.raises(SimulationError):
+        read("")
+
+
+def test_ngspice_error_fails():
+    with pytest.raises(SimulationError, match="Timestep"):
+        read(LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n")
+
+
+def test_failed_measure_fails_unless_expected():
+    failed = "Error: measure  tb  when(WHEN) : out of interval\n meas tran tb when vd=0.05 cross=last failed!\n"
+    with pytest.raises(SimulationError, match="tb"):
+        read(LOG + failed)
+    assert read(LOG + failed, may_fail={"tb"}) == pytest.approx(KNOWN)
+
+
+# ----------------------------------------------------------------------------
+# Runs read back
+# ----------------------------------------------------------------------------
+
+MUX_LOG = """\
+y_valid_after_sample_ps = 8.515269e-11
+even_decision_errors = 0
+"""
+
+
+def mux_run(tmp_path, monkeypatch, cpu="178.20 90.00 0"):
+    bench = tmp_path / "mux.sp"
+    bench.write_text("* mux\n.meas tran y_valid_after_sample_ps trig v(a) val=1 rise=1 targ v(b) val=1 rise=1\n"
+                     ".control\necho \"even_decision_errors = $&errors\"\n.endc\n")
+    monkeypatch.setitem(crossed.BENCHES, "mux_hold", str(bench))
+    folder = tmp_path / "ss_cold" / "mux_hold"
+    folder.mkdir(parents=True)
+    (folder / "mux_hold.log").write_text(MUX_LOG)
+    (folder / "cpu.txt").write_text(cpu + "\n")
+    return crossed.read_run(crossed.CORNERS["ss_cold"], "mux_hold", tmp_path)
+
+
+def test_mux_hold_seconds_become_picoseconds(tmp_path, monkeypatch):
+    run = mux_run(tmp_path, monkeypatch)
+    assert run.error == ""
+    assert run.figures["y_valid_after_sample_ps"] == pytest.approx(85.15269)
+    assert run.figures["even_decision_errors"] == 0
+    assert run.cpu == pytest.approx(178.2)
+
+
+def test_ngspice_exit_code_fails_the_run(tmp_path, monkeypatch):
+    assert "exit code 1" in mux_run(tmp_path, monkeypatch, cpu="1.0 1.0 1").error
+
+
+def test_run_without_its_record_fails(tmp_path, monkeypatch):
+    assert mux_run(tmp_path, monkeypatch, cpu="").error
+
+
+# ----------------------------------------------------------------------------
+# Budgets
+# ----------------------------------------------------------------------------
+
+def budget(name):
+    return next(item for item in crossed.BUDGETS if item.name == name)
+
+
+def test_shortfall_of_minimum_and_maximum():
+    assert budget("ctle_peaking").missed_by(5.5) == pytest.approx(0.5)
+    assert budget("ctle_peaking").missed_by(6.5) is None
+    assert budget("h2_settling").missed_by(33.0) == pytest.approx(8.0)
+    assert budget("h2_settling").missed_by(24.0) is None
+
+
+@pytest.mark.parametrize("worst", range(4))
+def test_h2_settling_takes_the_slowest_step_wherever_it_is(worst):
+    names = [f"summer_dac.h2_settle_{way}_code{code}_ps" for way in ("up", "down") for code in (31, 10)]
+    found = {name: 20.0 + k for k, name in enumerate(names)}
+    found[names[worst]] = 40.0
+    assert crossed.h2_settling(found, None) == 40.0
+
+
+@pytest.mark.parametrize("plus, minus, smaller", [(119.7, -88.1, 88.1), (88.1, -119.7, 88.1)])
+def test_trim_range_takes_the_smaller_side(plus, minus, smaller):
+    found = {"slicer_trim.trip_dac_mv_p63": plus, "slicer_trim.trip_dac_mv_m63": minus}
+    assert crossed.data_trim(found, None) == pytest.approx(smaller)
+    assert budget("data_trim_range").missed_by(crossed.data_trim(found, None)) == pytest.approx(95 - smaller)
+
+
+def test_mux_held_is_measured_from_half_the_corner_supply():
+    found = {"mux_hold.even_y_at_next_sample_v": 0.40}
+    assert budget("mux_held").value(found, crossed.CORNERS["ff_rc_slow"]) == pytest.approx(32.5)
+    assert budget("mux_held").value(found, crossed.CORNERS["ss_cold"]) == pytest.approx(67.5)
+
+
+def test_judge_leaves_a_failed_bench_blank():
+    runs = [crossed.Run("ss_cold", "ctle", {"peaking_db": 5.0, "out_cm_v": 0.49}),
+            crossed.Run("ss_cold", "termination", {}, "ngspice exit code 1")]
+    verdicts = crossed.judge(runs)
+    assert verdicts["ctle_peaking", "ss_cold"] == (5.0, pytest.approx(1.0))
+    assert verdicts["ctle_cm", "ss_cold"][1] == pytest.approx(0.01)
+    assert verdicts["return_loss", "ss_cold"] == (None, None)
+
+
+@pytest.mark.parametrize("rise, fall", [(74.9, 60.4), (60.4, 74.9)])
+def test_capture_margins_take_the_earlier_and_later_edge(rise, fall):
+    found = {"demux.ck2_rise_ps": rise, "demux.ck2_fall_ps": fall,
+             "mux_hold.y_valid_after_sample_ps": 85.15, "mux_hold.y_held_after_sample_ps": 228.0}
+    assert budget("capture_setup").value(found, None) == pytest.approx(142.857 + 60.4 - 71.4285 - 85.15)
+    assert budget("capture_hold").value(found, None) == pytest.approx(228.0 - 142.857 - 74.9)
