@@ -18,7 +18,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lanelib import (ROOT, UI, BIT_RATE, SimulationError, bench_body, code_bits, corner_from_environment,
                      deck, printed, run_ngspice)
 from measure import eye, power, prbs, stimulus, wave
-from model.bench import run_model
+
+# The project root goes ahead of this folder, so that "model" is the package
+# and not the model bench script beside this one.
+sys.path.insert(0, str(ROOT))
+from model.bench import run_model  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run sizing

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py   model bench: fit, sampling phase, training, margins
+# ============================================================================
+
+import sys
+import traceback
+from pathlib import Path
+
+# The project root goes first, so that "model" is the package and not this script.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lanelib import corner_from_environment  # noqa: E402
+from model import fit  # noqa: E402
+from model.bench import TRACK, BenchError, check_front_end, load_train, run_model  # noqa: E402
+from model.lane import PHASES  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def print_figures(result):
+    params = result.params
+    for name in ("adapt_time_us", "timing_margin_ui", "eye_height_mv", "eye_taps_zero_mv", "eye_slicer_memory_mv",
+                 "cursor_sum_mv", "dc_gain_pulse_mv", "latency_ns"):
+        print(f"{name} = {result.figures[name]:.6g}")
+    for phase in PHASES:
+        after_one, after_zero = result.thresholds[phase]
+        print(f"threshold_{phase}_after_one_mv = {after_one * 1e3:.4f}")
+        print(f"threshold_{phase}_after_zero_mv = {after_zero * 1e3:.4f}")
+    fitted = {"ctle_peaking_db": params["ctle"]["peaking_db"], "ctle_dc_gain_db": params["ctle"]["dc_gain_db"],
+              "summer_gain": params["summer"]["gain"], "h2_lsb_mv": params["tap_dac"]["h2_lsb"] * 1e3,
+              "offset_lsb_mv": params["tap_dac"]["offset_lsb"] * 1e3,
+              "trim_step_mv": params["slicer"]["data_step"] * 1e3,
+              "error_trim_step_mv": params["slicer"]["error_step"] * 1e3,
+              "slicer_trip_mv": params["slicer"]["data_zero"] * 1e3,
+              "slicer_memory_mv": params["slicer"]["data_hysteresis"] * 1e3,
+              "error_slicer_memory_mv": params["slicer"]["error_hysteresis"] * 1e3,
+              "clk_buf_delay_ps": params["clock"]["insertion_delay"] * 1e12, "fit_cpu_s": params["fit_cpu_s"]}
+    for name, value in fitted.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in result.codes.items():
+        print(f"code_{name} = {value}")
+    for name in ("state", "cause", "locked"):
+        if name in result.training:
+            print(f"train_{name} = {int(result.training[name])}")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    started = fit.cpu_seconds()
+    try:
+        corner = corner_from_environment()
+        if "--front-end" in sys.argv[1:]:
+            check_front_end(corner)
+        else:
+            train = load_train()
+            result = run_model(corner, train=train)
+            print_figures(result)
+            trained = result.training
+            if trained.get("state") != TRACK or not trained.get("locked"):
+                raise BenchError(f"training ended in state {trained.get('state')} with cause "
+                                 f"{trained.get('cause')} and lock {trained.get('locked')}, not locked in TRACK")
+    except Exception as failure:
+        traceback.print_exc()
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
+    print(f"model_cpu_s = {fit.cpu_seconds() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
