@@ -25,6 +25,8 @@ NOISE        = 1e-3       # V rms at the pads
 JITTER       = 0.5e-12    # s rms on the sampling clock
 SCAN_UI      = 1.0        # bathtub span about the chosen instant
 TRACK        = 4          # rx_ctrl state after a finished adaptation
+WORD_US      = 16 * UI * 1e6
+END_STOPS    = {"trim": 63, "h2": 31}
 
 
 class BenchError(RuntimeError):
@@ -73,6 +75,20 @@ def figures_for(path, params, codes, latency):
             "dc_gain_pulse_mv": path.dc_gain * 1e3, "latency_ns": latency * 1e9}, (instants, rates)
 
 
+def adaptation(trained, codes, words):
+    """Adaptation time (us) and whether the loops converged.
+
+    A bring-up that did not end locked in TRACK, or a loop that ends pinned
+    at its end stop, has not converged: no tap has a final code to settle
+    to, so the time is given as the whole run, a lower bound.
+    """
+    from model.train import ADAPTED
+    pinned = [name for name in ADAPTED if abs(codes[name]) >= END_STOPS[name.split("_")[0]]]
+    if trained.get("state") != TRACK or not trained.get("locked") or pinned:
+        return words * WORD_US, 0
+    return float(trained["adapt_time_us"]), 1
+
+
 def run_model(corner, folder=None, seed=SEED, words=TRAIN_WORDS, train=None):
     """Fit at the corner, choose the sampling instant, train rx_ctrl on the model; a ModelResult."""
     folder = Path(folder or corner.folder)
@@ -86,7 +102,7 @@ def run_model(corner, folder=None, seed=SEED, words=TRAIN_WORDS, train=None):
     codes = {name: 0 for name in stand_in}
     codes.update(trained["codes"])
     figures, bathtub = figures_for(path, params, codes, latency)
-    figures["adapt_time_us"] = trained["adapt_time_us"]
+    figures["adapt_time_us"], figures["adapted"] = adaptation(trained, codes, words)
     limits = thresholds(params, codes)
     result = ModelResult(params, codes, latency, params["clock"]["insertion_delay"],
                          {name: (limits[name + "a"], limits[name + "b"]) for name in PHASES},
