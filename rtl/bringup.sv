@@ -56,6 +56,7 @@ module bringup (
     logic [3:0]  prescale;
     logic        tick;
     logic [15:0] state_units;
+    logic [3:0]  unlock_prescale;
     logic [15:0] unlock_units;
     logic [15:0] limit;
     logic        expired;
@@ -84,7 +85,6 @@ module bringup (
     logic [2:0] next_state;
     logic [3:0] next_cause;
     logic       calibrating;
-    logic       last_busy;
 
     always_comb begin
         next_state = state;
@@ -113,7 +113,7 @@ module bringup (
                         next_state = ADAPT;
                     end else if (expired) begin
                         next_state = FAILED;
-                        next_cause = (last_busy || (cal_finished && cal_busy)) ? LINE_BUSY : CAL_LATE;
+                        next_cause = cal_busy ? LINE_BUSY : CAL_LATE;
                     end
                 end
                 ADAPT: begin
@@ -141,14 +141,14 @@ module bringup (
 
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
-            state        <= RESET;
-            cause        <= NONE;
-            prescale     <= '0;
-            state_units  <= '0;
-            unlock_units <= '0;
-            calibrating  <= 1'b0;
-            last_busy    <= 1'b0;
-            cal_start    <= 1'b0;
+            state           <= RESET;
+            cause           <= NONE;
+            prescale        <= '0;
+            state_units     <= '0;
+            unlock_prescale <= '0;
+            unlock_units    <= '0;
+            calibrating     <= 1'b0;
+            cal_start       <= 1'b0;
         end else begin
             state     <= next_state;
             cause     <= next_cause;
@@ -162,17 +162,20 @@ module bringup (
                 state_units <= state_units + 16'd1;
             end
 
-            // time without lock in TRACK
+            // time without lock in TRACK, counted from the loss of lock
             if ((state != TRACK) || locked) begin
-                unlock_units <= '0;
-            end else if (tick && (unlock_units != 16'hffff)) begin
-                unlock_units <= unlock_units + 16'd1;
+                unlock_prescale <= '0;
+                unlock_units    <= '0;
+            end else begin
+                unlock_prescale <= unlock_prescale + 4'd1;
+                if ((unlock_prescale == 4'd15) && (unlock_units != 16'hffff)) begin
+                    unlock_units <= unlock_units + 16'd1;
+                end
             end
 
             // calibration runs, retried while the line is busy
             if (state != CAL || state_change) begin
                 calibrating <= 1'b0;
-                last_busy   <= 1'b0;
             end else if (!calibrating) begin
                 if (line_idle) begin
                     calibrating <= 1'b1;
@@ -180,7 +183,6 @@ module bringup (
                 end
             end else if (cal_finished) begin
                 calibrating <= 1'b0;
-                last_busy   <= cal_busy;
             end
         end
     end

@@ -42,6 +42,7 @@ module offset_cal (
     localparam logic [1:0] STEP_SEARCH  = 2'd0;
     localparam logic [1:0] STEP_HIGH    = 2'd1;
     localparam logic [1:0] STEP_LOW     = 2'd2;
+    localparam logic [1:0] STEP_ROUND   = 2'd3;
 
     localparam logic [6:0] FIRST_SUMMER = 7'b0100000;
     localparam logic [6:0] FIRST_TRIM   = 7'b1000000;
@@ -50,6 +51,7 @@ module offset_cal (
     localparam logic [6:0] HALF         = 7'd32;
     localparam logic [6:0] HIGH_LIMIT   = 7'd2;
     localparam logic [6:0] LOW_LIMIT    = 7'd62;
+    localparam logic [7:0] PAIR_HALF    = 8'd64;
 
     // ------------------------------------------------------------------------
     // Code arithmetic
@@ -69,6 +71,19 @@ module offset_cal (
 
     function automatic logic signed [5:0] summer_mean(input logic signed [5:0] a, input logic signed [5:0] b);
         return 6'((7'(a) + 7'(b)) >>> 1);
+    endfunction
+
+    // Code of the pair v, v + 1 that the last search step did not count
+    function automatic logic [6:0] pair_other(input logic [6:0] value);
+        return (value == 7'd127) ? value : value + 7'(value[0]);
+    endfunction
+
+    // Nearer of v and v + 1 to the trip, from the ones counted at both
+    function automatic logic [6:0] nearest_trip(input logic [6:0] value, input logic [6:0] ones_last,
+                                                input logic [6:0] ones_other);
+        logic up;
+        up = (8'(ones_last) + 8'(ones_other) > PAIR_HALF) && (value != 7'd127);
+        return value + 7'(up);
     endfunction
 
     function automatic logic signed [6:0] trim_shift(input logic signed [6:0] code, input logic up);
@@ -105,6 +120,8 @@ module offset_cal (
     logic [6:0]        search_error  [2];
     logic [6:0]        ones_data     [2];
     logic [6:0]        ones_error    [2];
+    logic [6:0]        last_data     [2];
+    logic [6:0]        last_error    [2];
     logic signed [5:0] summer_trip_a [2];
     logic signed [5:0] summer        [2];
     logic signed [6:0] slicer_a      [2];
@@ -185,6 +202,8 @@ module offset_cal (
                 search_error[p]  <= '0;
                 ones_data[p]     <= '0;
                 ones_error[p]    <= '0;
+                last_data[p]     <= '0;
+                last_error[p]    <= '0;
                 summer_trip_a[p] <= '0;
                 summer[p]        <= '0;
                 slicer_a[p]      <= '0;
@@ -192,20 +211,28 @@ module offset_cal (
                 slicer_e[p]      <= '0;
             end
         end else if (clear || start) begin
-            stage     <= clear ? STAGE_IDLE : STAGE_SUM_A;
-            step      <= STEP_SEARCH;
-            mask      <= FIRST_SUMMER;
-            words     <= '0;
-            failed    <= 1'b0;
-            finished  <= 1'b0;
-            done      <= 1'b0;
-            busy      <= 1'b0;
-            saturated <= 1'b0;
+            stage    <= clear ? STAGE_IDLE : STAGE_SUM_A;
+            step     <= STEP_SEARCH;
+            mask     <= FIRST_SUMMER;
+            words    <= '0;
+            failed   <= 1'b0;
+            finished <= 1'b0;
+
+            // A retry keeps the outcome of the run before it readable, so
+            // that a busy line still shows when the time-out ends a retry.
+            if (clear) begin
+                done      <= 1'b0;
+                busy      <= 1'b0;
+                saturated <= 1'b0;
+            end
+
             for (int p = 0; p < 2; p++) begin
                 search_data[p]   <= '0;
                 search_error[p]  <= '0;
                 ones_data[p]     <= '0;
                 ones_error[p]    <= '0;
+                last_data[p]     <= '0;
+                last_error[p]    <= '0;
                 summer_trip_a[p] <= '0;
                 summer[p]        <= '0;
                 slicer_a[p]      <= '0;
@@ -264,20 +291,26 @@ module offset_cal (
                                     search_error[p] <= '0;
                                 end
                             end
-                            STAGE_TRIM_A: begin
-                                step <= STEP_HIGH;
-                                for (int p = 0; p < 2; p++) begin
-                                    slicer_a[p] <= trim_code(next_data[p]);
-                                    slicer_e[p] <= trim_code(next_error[p]);
-                                end
-                            end
                             default: begin
-                                step <= STEP_HIGH;
+                                step <= STEP_ROUND;
                                 for (int p = 0; p < 2; p++) begin
-                                    slicer_b[p] <= trim_code(next_data[p]);
+                                    last_data[p]  <= ones_data[p];
+                                    last_error[p] <= ones_error[p];
                                 end
                             end
                         endcase
+                    end
+
+                // other code of the pair about the trip, then the nearer one
+                end else if (step == STEP_ROUND) begin
+                    step <= STEP_HIGH;
+                    for (int p = 0; p < 2; p++) begin
+                        if (stage == STAGE_TRIM_A) begin
+                            slicer_a[p] <= trim_code(nearest_trip(search_data[p], last_data[p], ones_data[p]));
+                            slicer_e[p] <= trim_code(nearest_trip(search_error[p], last_error[p], ones_error[p]));
+                        end else begin
+                            slicer_b[p] <= trim_code(nearest_trip(search_data[p], last_data[p], ones_data[p]));
+                        end
                     end
 
                 // busy test above the trip
@@ -290,12 +323,16 @@ module offset_cal (
                     step   <= STEP_SEARCH;
                     failed <= 1'b0;
                     if (failed || fail_low) begin
-                        stage    <= STAGE_IDLE;
-                        finished <= 1'b1;
-                        busy     <= 1'b1;
+                        stage     <= STAGE_IDLE;
+                        finished  <= 1'b1;
+                        done      <= 1'b0;
+                        busy      <= 1'b1;
+                        saturated <= 1'b0;
                     end else if (slicer_saturated) begin
                         stage     <= STAGE_IDLE;
                         finished  <= 1'b1;
+                        done      <= 1'b0;
+                        busy      <= 1'b0;
                         saturated <= 1'b1;
                     end else if (stage == STAGE_TRIM_A) begin
                         stage <= STAGE_TRIM_B;
@@ -304,9 +341,11 @@ module offset_cal (
                             search_data[p] <= '0;
                         end
                     end else begin
-                        stage    <= STAGE_IDLE;
-                        finished <= 1'b1;
-                        done     <= 1'b1;
+                        stage     <= STAGE_IDLE;
+                        finished  <= 1'b1;
+                        done      <= 1'b1;
+                        busy      <= 1'b0;
+                        saturated <= 1'b0;
                     end
                 end
             end
@@ -326,6 +365,8 @@ module offset_cal (
         logic              trim_b_search;
         logic signed [6:0] search_code;
         logic signed [6:0] search_code_e;
+        logic signed [6:0] round_code;
+        logic signed [6:0] round_code_e;
         logic signed [5:0] code_summer;
         logic signed [6:0] code_a;
         logic signed [6:0] code_b;
@@ -335,19 +376,24 @@ module offset_cal (
         assign trim_b_search = (stage == STAGE_TRIM_B);
         assign search_code   = trim_code(search_data[p] | mask);
         assign search_code_e = trim_code(search_error[p] | mask);
+        assign round_code    = trim_code(pair_other(search_data[p]));
+        assign round_code_e  = trim_code(pair_other(search_error[p]));
 
         assign code_summer = summer_search ? summer_code(search_data[p][5:0] | mask[5:0]) : summer[p];
 
         assign code_a = !trim_a_search        ? slicer_a[p]
                       : (step == STEP_SEARCH) ? search_code
+                      : (step == STEP_ROUND)  ? round_code
                       : trim_shift(slicer_a[p], step == STEP_HIGH);
 
         assign code_e = !trim_a_search        ? slicer_e[p]
                       : (step == STEP_SEARCH) ? search_code_e
+                      : (step == STEP_ROUND)  ? round_code_e
                       : trim_shift(slicer_e[p], step == STEP_HIGH);
 
         assign code_b = !trim_b_search        ? slicer_b[p]
                       : (step == STEP_SEARCH) ? search_code
+                      : (step == STEP_ROUND)  ? round_code
                       : trim_shift(slicer_b[p], step == STEP_HIGH);
     end
 

@@ -81,162 +81,166 @@ module rx_ctrl (
     // Registers
     // ------------------------------------------------------------------------
 
-    logic              enable;
-    logic              line_idle;
-    logic              adapt_enable;
-    logic              track_enable;
-    logic [15:0]       bias_timeout;
-    logic [15:0]       cal_timeout;
-    logic [15:0]       adapt_timeout;
-    logic [15:0]       track_timeout;
-    logic [3:0]        settle;
-    logic [2:0]        level_step;
-    logic [2:0]        h2_step;
-    logic [7:0]        level_block;
-    logic [7:0]        h2_block;
-    logic [7:0]        dwell;
-    logic [7:0]        gain_k;
-    logic [7:0]        settled_updates;
-    logic [9:0]        lock_bits;
-    logic [7:0]        loss_window;
-    logic [7:0]        loss_errors;
-    logic              count_clear;
-    logic [9:0]        override_enable;
-    logic              mux_override;
-    logic              fp_value;
-    logic              fm_value;
-    logic signed [6:0] override_ea;
-    logic signed [6:0] override_eb;
-    logic signed [6:0] override_ee;
-    logic signed [6:0] override_oa;
-    logic signed [6:0] override_ob;
-    logic signed [6:0] override_oe;
-    logic signed [5:0] override_h2_e;
-    logic signed [5:0] override_h2_o;
-    logic signed [5:0] override_os_e;
-    logic signed [5:0] override_os_o;
+    logic               enable;
+    logic               line_idle;
+    logic               adapt_enable;
+    logic               track_enable;
+    logic [15:0]        bias_timeout;
+    logic [15:0]        cal_timeout;
+    logic [15:0]        adapt_timeout;
+    logic [15:0]        track_timeout;
+    logic [3:0]         settle;
+    logic [2:0]         level_step_adapt;
+    logic [2:0]         level_step_track;
+    logic [2:0]         h2_step_adapt;
+    logic [2:0]         h2_step_track;
+    logic [7:0]         level_block;
+    logic [7:0]         h2_block;
+    logic [7:0]         dwell;
+    logic [7:0]         gain_k;
+    logic [7:0]         settled_updates;
+    logic [9:0]         lock_bits;
+    logic [7:0]         loss_window;
+    logic [7:0]         loss_errors;
+    logic               count_clear;
+    logic [9:0]         override_enable;
+    logic               mux_override;
+    logic               fp_value;
+    logic               fm_value;
+    logic signed [6:0]  override_ea;
+    logic signed [6:0]  override_eb;
+    logic signed [6:0]  override_ee;
+    logic signed [6:0]  override_oa;
+    logic signed [6:0]  override_ob;
+    logic signed [6:0]  override_oe;
+    logic signed [5:0]  override_h2_e;
+    logic signed [5:0]  override_h2_o;
+    logic signed [5:0]  override_os_e;
+    logic signed [5:0]  override_os_o;
 
-    logic [15:0]       error_count;
-    logic              settled;
-    logic              cal_finished;
-    logic              cal_done;
-    logic              cal_busy;
-    logic              cal_saturated;
+    logic [15:0]        error_count;
+    logic               settled;
+    logic               cal_finished;
+    logic               cal_done;
+    logic               cal_busy;
+    logic               cal_saturated;
 
-    logic signed [6:0] cal_ea;
-    logic signed [6:0] cal_eb;
-    logic signed [6:0] cal_ee;
-    logic signed [6:0] cal_oa;
-    logic signed [6:0] cal_ob;
-    logic signed [6:0] cal_oe;
-    logic signed [5:0] cal_os_e;
-    logic signed [5:0] cal_os_o;
-    logic              cal_fp;
-    logic              cal_fm;
+    logic signed [6:0]  cal_ea;
+    logic signed [6:0]  cal_eb;
+    logic signed [6:0]  cal_ee;
+    logic signed [6:0]  cal_oa;
+    logic signed [6:0]  cal_ob;
+    logic signed [6:0]  cal_oe;
+    logic signed [5:0]  cal_os_e;
+    logic signed [5:0]  cal_os_o;
+    logic               cal_fp;
+    logic               cal_fm;
 
-    logic signed [6:0] loop_ea;
-    logic signed [6:0] loop_eb;
-    logic signed [6:0] loop_ee;
-    logic signed [6:0] loop_oa;
-    logic signed [6:0] loop_ob;
-    logic signed [6:0] loop_oe;
-    logic signed [5:0] loop_h2_e;
-    logic signed [5:0] loop_h2_o;
-    logic signed [7:0] level_11_e;
-    logic signed [7:0] level_10_e;
-    logic signed [7:0] level_11_o;
-    logic signed [7:0] level_10_o;
+    logic signed [6:0]  loop_ea;
+    logic signed [6:0]  loop_eb;
+    logic signed [6:0]  loop_ee;
+    logic signed [6:0]  loop_oa;
+    logic signed [6:0]  loop_ob;
+    logic signed [6:0]  loop_oe;
+    logic signed [5:0]  loop_h2_e;
+    logic signed [5:0]  loop_h2_o;
+    logic signed [11:0] level_11_e;
+    logic signed [11:0] level_10_e;
+    logic signed [11:0] level_11_o;
+    logic signed [11:0] level_10_o;
 
-    logic signed [6:0] code_ea;
-    logic signed [6:0] code_eb;
-    logic signed [6:0] code_ee;
-    logic signed [6:0] code_oa;
-    logic signed [6:0] code_ob;
-    logic signed [6:0] code_oe;
-    logic signed [5:0] code_h2_e;
-    logic signed [5:0] code_h2_o;
-    logic signed [5:0] code_os_e;
-    logic signed [5:0] code_os_o;
+    logic signed [6:0]  code_ea;
+    logic signed [6:0]  code_eb;
+    logic signed [6:0]  code_ee;
+    logic signed [6:0]  code_oa;
+    logic signed [6:0]  code_ob;
+    logic signed [6:0]  code_oe;
+    logic signed [5:0]  code_h2_e;
+    logic signed [5:0]  code_h2_o;
+    logic signed [5:0]  code_os_e;
+    logic signed [5:0]  code_os_o;
 
-    logic              cal_clear;
-    logic              cal_start;
-    logic              cal_stop;
-    logic              loops_clear;
-    logic              loops_run;
+    logic               cal_clear;
+    logic               cal_start;
+    logic               cal_stop;
+    logic               loops_clear;
+    logic               loops_run;
 
     rx_regs regs (
-        .clk             (CK875),
-        .rstn            (RSTN),
-        .we              (REG_WE),
-        .addr            (REG_ADDR),
-        .wdata           (REG_WDATA),
-        .rdata           (REG_RDATA),
-        .enable          (enable),
-        .line_idle       (line_idle),
-        .adapt_enable    (adapt_enable),
-        .track_enable    (track_enable),
-        .bias_timeout    (bias_timeout),
-        .cal_timeout     (cal_timeout),
-        .adapt_timeout   (adapt_timeout),
-        .track_timeout   (track_timeout),
-        .settle          (settle),
-        .level_step      (level_step),
-        .h2_step         (h2_step),
-        .level_block     (level_block),
-        .h2_block        (h2_block),
-        .dwell           (dwell),
-        .gain_k          (gain_k),
-        .settled_updates (settled_updates),
-        .lock_bits       (lock_bits),
-        .loss_window     (loss_window),
-        .loss_errors     (loss_errors),
-        .count_clear     (count_clear),
-        .override_enable (override_enable),
-        .mux_override    (mux_override),
-        .fp_value        (fp_value),
-        .fm_value        (fm_value),
-        .override_ea     (override_ea),
-        .override_eb     (override_eb),
-        .override_ee     (override_ee),
-        .override_oa     (override_oa),
-        .override_ob     (override_ob),
-        .override_oe     (override_oe),
-        .override_h2_e   (override_h2_e),
-        .override_h2_o   (override_h2_o),
-        .override_os_e   (override_os_e),
-        .override_os_o   (override_os_o),
-        .state           (STATE),
-        .cause           (CAUSE),
-        .locked          (LOCKED),
-        .no_data         (NO_DATA),
-        .cal_done        (cal_done),
-        .cal_busy        (cal_busy),
-        .cal_saturated   (cal_saturated),
-        .settled         (settled),
-        .bias_ok         (BIAS_OK),
-        .error_count     (error_count),
-        .code_ea         (code_ea),
-        .code_eb         (code_eb),
-        .code_ee         (code_ee),
-        .code_oa         (code_oa),
-        .code_ob         (code_ob),
-        .code_oe         (code_oe),
-        .code_h2_e       (code_h2_e),
-        .code_h2_o       (code_h2_o),
-        .code_os_e       (code_os_e),
-        .code_os_o       (code_os_o),
-        .cal_ea          (cal_ea),
-        .cal_eb          (cal_eb),
-        .cal_ee          (cal_ee),
-        .cal_oa          (cal_oa),
-        .cal_ob          (cal_ob),
-        .cal_oe          (cal_oe),
-        .cal_os_e        (cal_os_e),
-        .cal_os_o        (cal_os_o),
-        .level_11_e      (level_11_e),
-        .level_10_e      (level_10_e),
-        .level_11_o      (level_11_o),
-        .level_10_o      (level_10_o)
+        .clk              (CK875),
+        .rstn             (RSTN),
+        .we               (REG_WE),
+        .addr             (REG_ADDR),
+        .wdata            (REG_WDATA),
+        .rdata            (REG_RDATA),
+        .enable           (enable),
+        .line_idle        (line_idle),
+        .adapt_enable     (adapt_enable),
+        .track_enable     (track_enable),
+        .bias_timeout     (bias_timeout),
+        .cal_timeout      (cal_timeout),
+        .adapt_timeout    (adapt_timeout),
+        .track_timeout    (track_timeout),
+        .settle           (settle),
+        .level_step_adapt (level_step_adapt),
+        .level_step_track (level_step_track),
+        .h2_step_adapt    (h2_step_adapt),
+        .h2_step_track    (h2_step_track),
+        .level_block      (level_block),
+        .h2_block         (h2_block),
+        .dwell            (dwell),
+        .gain_k           (gain_k),
+        .settled_updates  (settled_updates),
+        .lock_bits        (lock_bits),
+        .loss_window      (loss_window),
+        .loss_errors      (loss_errors),
+        .count_clear      (count_clear),
+        .override_enable  (override_enable),
+        .mux_override     (mux_override),
+        .fp_value         (fp_value),
+        .fm_value         (fm_value),
+        .override_ea      (override_ea),
+        .override_eb      (override_eb),
+        .override_ee      (override_ee),
+        .override_oa      (override_oa),
+        .override_ob      (override_ob),
+        .override_oe      (override_oe),
+        .override_h2_e    (override_h2_e),
+        .override_h2_o    (override_h2_o),
+        .override_os_e    (override_os_e),
+        .override_os_o    (override_os_o),
+        .state            (STATE),
+        .cause            (CAUSE),
+        .locked           (LOCKED),
+        .no_data          (NO_DATA),
+        .cal_done         (cal_done),
+        .cal_busy         (cal_busy),
+        .cal_saturated    (cal_saturated),
+        .settled          (settled),
+        .bias_ok          (BIAS_OK),
+        .error_count      (error_count),
+        .code_ea          (code_ea),
+        .code_eb          (code_eb),
+        .code_ee          (code_ee),
+        .code_oa          (code_oa),
+        .code_ob          (code_ob),
+        .code_oe          (code_oe),
+        .code_h2_e        (code_h2_e),
+        .code_h2_o        (code_h2_o),
+        .code_os_e        (code_os_e),
+        .code_os_o        (code_os_o),
+        .cal_ea           (cal_ea),
+        .cal_eb           (cal_eb),
+        .cal_ee           (cal_ee),
+        .cal_oa           (cal_oa),
+        .cal_ob           (cal_ob),
+        .cal_oe           (cal_oe),
+        .cal_os_e         (cal_os_e),
+        .cal_os_o         (cal_os_o),
+        .level_11_e       (level_11_e),
+        .level_10_e       (level_10_e),
+        .level_11_o       (level_11_o),
+        .level_10_o       (level_10_o)
     );
 
     // ------------------------------------------------------------------------
@@ -320,39 +324,42 @@ module rx_ctrl (
     // ------------------------------------------------------------------------
 
     sslms adaptation (
-        .clk             (CK875),
-        .rstn            (RSTN),
-        .clear           (loops_clear),
-        .run             (loops_run),
-        .data            (data_word),
-        .err             (error_word),
-        .settle          (settle),
-        .level_step      (level_step),
-        .h2_step         (h2_step),
-        .level_block     (level_block),
-        .h2_block        (h2_block),
-        .dwell           (dwell),
-        .gain_k          (gain_k),
-        .settled_updates (settled_updates),
-        .cal_ea          (cal_ea),
-        .cal_eb          (cal_eb),
-        .cal_ee          (cal_ee),
-        .cal_oa          (cal_oa),
-        .cal_ob          (cal_ob),
-        .cal_oe          (cal_oe),
-        .trim_ea         (loop_ea),
-        .trim_eb         (loop_eb),
-        .trim_ee         (loop_ee),
-        .trim_oa         (loop_oa),
-        .trim_ob         (loop_ob),
-        .trim_oe         (loop_oe),
-        .h2_e            (loop_h2_e),
-        .h2_o            (loop_h2_o),
-        .level_11_e      (level_11_e),
-        .level_10_e      (level_10_e),
-        .level_11_o      (level_11_o),
-        .level_10_o      (level_10_o),
-        .settled         (settled)
+        .clk              (CK875),
+        .rstn             (RSTN),
+        .clear            (loops_clear),
+        .run              (loops_run),
+        .track            (STATE == 3'd4),
+        .data             (data_word),
+        .err              (error_word),
+        .settle           (settle),
+        .level_step_adapt (level_step_adapt),
+        .level_step_track (level_step_track),
+        .h2_step_adapt    (h2_step_adapt),
+        .h2_step_track    (h2_step_track),
+        .level_block      (level_block),
+        .h2_block         (h2_block),
+        .dwell            (dwell),
+        .gain_k           (gain_k),
+        .settled_updates  (settled_updates),
+        .cal_ea           (cal_ea),
+        .cal_eb           (cal_eb),
+        .cal_ee           (cal_ee),
+        .cal_oa           (cal_oa),
+        .cal_ob           (cal_ob),
+        .cal_oe           (cal_oe),
+        .trim_ea          (loop_ea),
+        .trim_eb          (loop_eb),
+        .trim_ee          (loop_ee),
+        .trim_oa          (loop_oa),
+        .trim_ob          (loop_ob),
+        .trim_oe          (loop_oe),
+        .h2_e             (loop_h2_e),
+        .h2_o             (loop_h2_o),
+        .level_11_e       (level_11_e),
+        .level_10_e       (level_10_e),
+        .level_11_o       (level_11_o),
+        .level_10_o       (level_10_o),
+        .settled          (settled)
     );
 
     // ------------------------------------------------------------------------

@@ -5,88 +5,90 @@
 `timescale 1ps / 1ps
 
 module rx_regs (
-    input  logic              clk,
-    input  logic              rstn,
-    input  logic              we,
-    input  logic [5:0]        addr,
-    input  logic [15:0]       wdata,
-    output logic [15:0]       rdata,
+    input  logic               clk,
+    input  logic               rstn,
+    input  logic               we,
+    input  logic [5:0]         addr,
+    input  logic [15:0]        wdata,
+    output logic [15:0]        rdata,
 
     // control
-    output logic              enable,
-    output logic              line_idle,
-    output logic              adapt_enable,
-    output logic              track_enable,
-    output logic [15:0]       bias_timeout,
-    output logic [15:0]       cal_timeout,
-    output logic [15:0]       adapt_timeout,
-    output logic [15:0]       track_timeout,
-    output logic [3:0]        settle,
-    output logic [2:0]        level_step,
-    output logic [2:0]        h2_step,
-    output logic [7:0]        level_block,
-    output logic [7:0]        h2_block,
-    output logic [7:0]        dwell,
-    output logic [7:0]        gain_k,
-    output logic [7:0]        settled_updates,
-    output logic [9:0]        lock_bits,
-    output logic [7:0]        loss_window,
-    output logic [7:0]        loss_errors,
-    output logic              count_clear,
+    output logic               enable,
+    output logic               line_idle,
+    output logic               adapt_enable,
+    output logic               track_enable,
+    output logic [15:0]        bias_timeout,
+    output logic [15:0]        cal_timeout,
+    output logic [15:0]        adapt_timeout,
+    output logic [15:0]        track_timeout,
+    output logic [3:0]         settle,
+    output logic [2:0]         level_step_adapt,
+    output logic [2:0]         level_step_track,
+    output logic [2:0]         h2_step_adapt,
+    output logic [2:0]         h2_step_track,
+    output logic [7:0]         level_block,
+    output logic [7:0]         h2_block,
+    output logic [7:0]         dwell,
+    output logic [7:0]         gain_k,
+    output logic [7:0]         settled_updates,
+    output logic [9:0]         lock_bits,
+    output logic [7:0]         loss_window,
+    output logic [7:0]         loss_errors,
+    output logic               count_clear,
 
     // overrides
-    output logic [9:0]        override_enable,
-    output logic              mux_override,
-    output logic              fp_value,
-    output logic              fm_value,
-    output logic signed [6:0] override_ea,
-    output logic signed [6:0] override_eb,
-    output logic signed [6:0] override_ee,
-    output logic signed [6:0] override_oa,
-    output logic signed [6:0] override_ob,
-    output logic signed [6:0] override_oe,
-    output logic signed [5:0] override_h2_e,
-    output logic signed [5:0] override_h2_o,
-    output logic signed [5:0] override_os_e,
-    output logic signed [5:0] override_os_o,
+    output logic [9:0]         override_enable,
+    output logic               mux_override,
+    output logic               fp_value,
+    output logic               fm_value,
+    output logic signed [6:0]  override_ea,
+    output logic signed [6:0]  override_eb,
+    output logic signed [6:0]  override_ee,
+    output logic signed [6:0]  override_oa,
+    output logic signed [6:0]  override_ob,
+    output logic signed [6:0]  override_oe,
+    output logic signed [5:0]  override_h2_e,
+    output logic signed [5:0]  override_h2_o,
+    output logic signed [5:0]  override_os_e,
+    output logic signed [5:0]  override_os_o,
 
     // status
-    input  logic [2:0]        state,
-    input  logic [3:0]        cause,
-    input  logic              locked,
-    input  logic              no_data,
-    input  logic              cal_done,
-    input  logic              cal_busy,
-    input  logic              cal_saturated,
-    input  logic              settled,
-    input  logic              bias_ok,
-    input  logic [15:0]       error_count,
+    input  logic [2:0]         state,
+    input  logic [3:0]         cause,
+    input  logic               locked,
+    input  logic               no_data,
+    input  logic               cal_done,
+    input  logic               cal_busy,
+    input  logic               cal_saturated,
+    input  logic               settled,
+    input  logic               bias_ok,
+    input  logic [15:0]        error_count,
 
     // codes on the pins
-    input  logic signed [6:0] code_ea,
-    input  logic signed [6:0] code_eb,
-    input  logic signed [6:0] code_ee,
-    input  logic signed [6:0] code_oa,
-    input  logic signed [6:0] code_ob,
-    input  logic signed [6:0] code_oe,
-    input  logic signed [5:0] code_h2_e,
-    input  logic signed [5:0] code_h2_o,
-    input  logic signed [5:0] code_os_e,
-    input  logic signed [5:0] code_os_o,
+    input  logic signed [6:0]  code_ea,
+    input  logic signed [6:0]  code_eb,
+    input  logic signed [6:0]  code_ee,
+    input  logic signed [6:0]  code_oa,
+    input  logic signed [6:0]  code_ob,
+    input  logic signed [6:0]  code_oe,
+    input  logic signed [5:0]  code_h2_e,
+    input  logic signed [5:0]  code_h2_o,
+    input  logic signed [5:0]  code_os_e,
+    input  logic signed [5:0]  code_os_o,
 
     // calibration and levels
-    input  logic signed [6:0] cal_ea,
-    input  logic signed [6:0] cal_eb,
-    input  logic signed [6:0] cal_ee,
-    input  logic signed [6:0] cal_oa,
-    input  logic signed [6:0] cal_ob,
-    input  logic signed [6:0] cal_oe,
-    input  logic signed [5:0] cal_os_e,
-    input  logic signed [5:0] cal_os_o,
-    input  logic signed [7:0] level_11_e,
-    input  logic signed [7:0] level_10_e,
-    input  logic signed [7:0] level_11_o,
-    input  logic signed [7:0] level_10_o
+    input  logic signed [6:0]  cal_ea,
+    input  logic signed [6:0]  cal_eb,
+    input  logic signed [6:0]  cal_ee,
+    input  logic signed [6:0]  cal_oa,
+    input  logic signed [6:0]  cal_ob,
+    input  logic signed [6:0]  cal_oe,
+    input  logic signed [5:0]  cal_os_e,
+    input  logic signed [5:0]  cal_os_o,
+    input  logic signed [11:0] level_11_e,
+    input  logic signed [11:0] level_10_e,
+    input  logic signed [11:0] level_11_o,
+    input  logic signed [11:0] level_10_o
 );
 
     // ------------------------------------------------------------------------
@@ -122,29 +124,31 @@ module rx_regs (
 
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
-            enable          <= 1'b0;
-            line_idle       <= 1'b0;
-            adapt_enable    <= 1'b1;
-            track_enable    <= 1'b1;
-            bias_timeout    <= 16'd256;
-            cal_timeout     <= 16'd512;
-            adapt_timeout   <= 16'd2048;
-            track_timeout   <= 16'd64;
-            settle          <= 4'd8;
-            level_step      <= 3'd1;
-            h2_step         <= 3'd1;
-            level_block     <= 8'd32;
-            h2_block        <= 8'd32;
-            dwell           <= 8'd32;
-            gain_k          <= 8'd136;
-            settled_updates <= 8'd16;
-            lock_bits       <= 10'd64;
-            loss_window     <= 8'd64;
-            loss_errors     <= 8'd8;
-            override_enable <= '0;
-            mux_override    <= 1'b0;
-            fp_value        <= 1'b0;
-            fm_value        <= 1'b0;
+            enable           <= 1'b0;
+            line_idle        <= 1'b0;
+            adapt_enable     <= 1'b1;
+            track_enable     <= 1'b1;
+            bias_timeout     <= 16'd256;
+            cal_timeout      <= 16'd512;
+            adapt_timeout    <= 16'd2048;
+            track_timeout    <= 16'd64;
+            settle           <= 4'd8;
+            level_step_adapt <= 3'd4;
+            level_step_track <= 3'd0;
+            h2_step_adapt    <= 3'd4;
+            h2_step_track    <= 3'd0;
+            level_block      <= 8'd32;
+            h2_block         <= 8'd32;
+            dwell            <= 8'd32;
+            gain_k           <= 8'd136;
+            settled_updates  <= 8'd16;
+            lock_bits        <= 10'd64;
+            loss_window      <= 8'd64;
+            loss_errors      <= 8'd8;
+            override_enable  <= '0;
+            mux_override     <= 1'b0;
+            fp_value         <= 1'b0;
+            fm_value         <= 1'b0;
             for (int n = 0; n < 10; n++) begin
                 override_code[n] <= '0;
             end
@@ -162,8 +166,10 @@ module rx_regs (
                 TRACK_TIMEOUT:   track_timeout   <= wdata;
                 SETTLE:          settle          <= wdata[3:0];
                 LMS_STEP: begin
-                    level_step <= wdata[2:0];
-                    h2_step    <= wdata[6:4];
+                    level_step_adapt <= wdata[2:0];
+                    h2_step_adapt    <= wdata[6:4];
+                    level_step_track <= wdata[10:8];
+                    h2_step_track    <= wdata[14:12];
                 end
                 LMS_BLOCK: begin
                     level_block <= wdata[7:0];
@@ -267,7 +273,8 @@ module rx_regs (
             ADAPT_TIMEOUT:   rdata = adapt_timeout;
             TRACK_TIMEOUT:   rdata = track_timeout;
             SETTLE:          rdata = {12'd0, settle};
-            LMS_STEP:        rdata = {9'd0, h2_step, 1'b0, level_step};
+            LMS_STEP:        rdata = {1'b0, h2_step_track, 1'b0, level_step_track,
+                                      1'b0, h2_step_adapt, 1'b0, level_step_adapt};
             LMS_BLOCK:       rdata = {h2_block, level_block};
             DWELL:           rdata = {8'd0, dwell};
             GAIN_K:          rdata = {8'd0, gain_k};

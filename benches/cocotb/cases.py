@@ -245,18 +245,19 @@ async def all_zero_words(dut):
 async def timed_out(bench, state, cause_expected, units, flag=None):
     """Record whether bench failed on cause_expected once state had lasted its time-out.
 
-    A status flag is shown, not judged: a retry in progress clears CAL_BUSY
-    before the time-out ends it.
+    A status flag, when given, must read set after the failure.
     """
     status = await bench.read(STATUS)
     cause = cause_of(status)
     start, end = entered(bench, state), entered(bench, FAILED)
     span = None if start is None or end is None else end - start
+    flagged = flag is None or bool(status & flag[1])
     passed = (bench.state == FAILED and cause == cause_expected and span is not None
-              and units * UNIT_WORDS <= span <= (units + 2) * UNIT_WORDS)
+              and units * UNIT_WORDS <= span <= (units + 2) * UNIT_WORDS and flagged)
     flags = f", {flag[0]} {int(bool(status & flag[1]))}" if flag else ""
+    wanted = f" with {flag[0]} 1" if flag else ""
     record(passed, f"state {bench.state} cause {cause} after {span} words in state {state}{flags}, "
-           f"expected cause {cause_expected} after {units * UNIT_WORDS} words",
+           f"expected cause {cause_expected} after {units * UNIT_WORDS} words{wanted}",
            state=bench.state, cause=cause, words=span)
 
 
@@ -316,10 +317,10 @@ async def timeout_track(dut):
     cause = cause_of(status)
     end = entered(bench, FAILED)
     lost = None if end is None else end - constant_from
-    # The loss of lock is timed on the free-running 16-word tick, so its
-    # first unit can be short by up to one unit.
-    earliest = (SHORT_UNITS - 1) * UNIT_WORDS
-    latest = (SHORT_UNITS + 1) * UNIT_WORDS + LOSS_WINDOW
+    # The loss of lock is timed from the word in which the lock drops, and a
+    # constant line drops it within one loss window.
+    earliest = SHORT_UNITS * UNIT_WORDS
+    latest = SHORT_UNITS * UNIT_WORDS + LOSS_WINDOW
     passed = bench.state == FAILED and cause == 6 and lost is not None and earliest <= lost <= latest
     record(passed, f"state {bench.state} cause {cause} {lost} words after the line went constant, "
            f"expected cause 6 within {earliest} to {latest} words",
