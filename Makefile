@@ -71,3 +71,13 @@ crossed: netlists
 .PHONY: clean
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# CTLE degeneration, outside CI
+# ----------------------------------------------------------------------------
+
+# Rs and Cs of the CTLE over a 6 x 6 grid at ss on the refitted model, two
+# processes at a time, then the peaking row's bench at ff on the widest eye
+.PHONY: ctle-choice
+ctle-choice: netlists $(DEPS)
+	$(PYTHON) tools/ctle_choice.py

@@ -44,8 +44,8 @@ def main():
     label = sys.argv[3] if len(sys.argv) > 3 else "make lane"
     text = source.read_text()
     latency = figure(text, "latency_ns", source) * 1e-9
-    after_one = figure(text, "threshold_after_one_mv", source)
-    after_zero = figure(text, "threshold_after_zero_mv", source)
+    limits = {phase: (figure(text, f"threshold_{phase}_after_one_mv", source),
+                      figure(text, f"threshold_{phase}_after_zero_mv", source)) for phase in ("e", "o")}
     height = figure(text, "eye_height_mv", source)
     data = wave.read_wrdata(run / "lane.txt", lane.SAVED + lane.DESER_SAVED, layout="single")
     t = data["t"]
@@ -67,8 +67,12 @@ def main():
             marks[int(sent[k - 1])][1].append(1e3 * float(np.interp(edge, t, diff)))
     ax.scatter(*marks[1], s=10, color="tab:red", zorder=3, label="sample after a 1")
     ax.scatter(*marks[0], s=10, color="tab:blue", zorder=3, label="sample after a 0")
-    ax.axhline(after_one, color="tab:red", ls="--", lw=1, label=f"threshold after a 1 ({after_one:.0f} mV)")
-    ax.axhline(after_zero, color="tab:blue", ls="--", lw=1, label=f"threshold after a 0 ({after_zero:.0f} mV)")
+    for phase, style in (("e", "--"), ("o", ":")):
+        after_one, after_zero = limits[phase]
+        name = "even" if phase == "e" else "odd"
+        ax.axhline(after_one, color="tab:red", ls=style, lw=1, label=f"{name} threshold after a 1 ({after_one:.0f} mV)")
+        ax.axhline(after_zero, color="tab:blue", ls=style, lw=1,
+                   label=f"{name} threshold after a 0 ({after_zero:.0f} mV)")
     ax.axvline(0.0, color="k", lw=0.6)
     ax.set_xlabel("time from the slicer clock edge (UI)")
     ax.set_ylabel("data slicer input (mV, differential)")
