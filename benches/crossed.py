@@ -428,7 +428,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default=",".join(corner.name for corner in CROSSINGS))
     parser.add_argument("--benches", default=",".join(BENCHES))
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--jobs", type=int, default=2, choices=range(1, 9))
     parser.add_argument("--folder", type=Path, default=ROOT / "build/crossed")
     parser.add_argument("--tables-only", action="store_true", help="read the logs of earlier runs")
     options = parser.parse_args()

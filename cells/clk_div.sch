@@ -167,51 +167,27 @@ C {lab_pin.sym} 240 800 0 0 {name=l152 lab=CK2_DELAY1}
 C {lab_pin.sym} 280 830 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 280 800 0 1 {name=l154 lab=VSS}
 T {CK2 delay: 1 fin, minimum} 240 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 800 0 0 {name=NP14 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 540 830 0 1 {name=l157 lab=CK2_DELAY3}
-C {lab_pin.sym} 500 800 0 0 {name=l158 lab=CK2_DELAY2}
-C {lab_pin.sym} 540 770 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 540 800 0 1 {name=l160 lab=VDD}
-T {CK2 delay: 1 fin, minimum} 500 840 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 780 800 0 0 {name=N14 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 800 770 0 1 {name=l163 lab=CK2_DELAY3}
-C {lab_pin.sym} 760 800 0 0 {name=l164 lab=CK2_DELAY2}
-C {lab_pin.sym} 800 830 0 1 {name=l165 lab=VSS}
-C {lab_pin.sym} 800 800 0 1 {name=l166 lab=VSS}
-T {CK2 delay: 1 fin, minimum} 760 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 800 0 0 {name=NP15 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1060 830 0 1 {name=l169 lab=CK2_DELAY4}
-C {lab_pin.sym} 1020 800 0 0 {name=l170 lab=CK2_DELAY3}
-C {lab_pin.sym} 1060 770 0 1 {name=l171 lab=VDD}
-C {lab_pin.sym} 1060 800 0 1 {name=l172 lab=VDD}
-T {CK2 delay: 1 fin, minimum} 1020 840 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1300 800 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1320 770 0 1 {name=l175 lab=CK2_DELAY4}
-C {lab_pin.sym} 1280 800 0 0 {name=l176 lab=CK2_DELAY3}
-C {lab_pin.sym} 1320 830 0 1 {name=l177 lab=VSS}
-C {lab_pin.sym} 1320 800 0 1 {name=l178 lab=VSS}
-T {CK2 delay: 1 fin, minimum} 1280 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 20 1030 0 1 {name=l181 lab=CK2_DELAY5}
-C {lab_pin.sym} -20 1000 0 0 {name=l182 lab=CK2_DELAY4}
+C {pmos_lvt.sym} 0 1000 0 0 {name=NP16 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 1030 0 1 {name=l181 lab=CK2_DELAY3}
+C {lab_pin.sym} -20 1000 0 0 {name=l182 lab=CK2_DELAY2}
 C {lab_pin.sym} 20 970 0 1 {name=l183 lab=VDD}
 C {lab_pin.sym} 20 1000 0 1 {name=l184 lab=VDD}
-T {CK2 delay: 2/1 fins, p-channel heavy so that CK2 rises and falls at the same lag} -20 1040 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, minimum} -20 1040 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 1000 0 0 {name=N16 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 280 970 0 1 {name=l187 lab=CK2_DELAY5}
-C {lab_pin.sym} 240 1000 0 0 {name=l188 lab=CK2_DELAY4}
+C {lab_pin.sym} 280 970 0 1 {name=l187 lab=CK2_DELAY3}
+C {lab_pin.sym} 240 1000 0 0 {name=l188 lab=CK2_DELAY2}
 C {lab_pin.sym} 280 1030 0 1 {name=l189 lab=VSS}
 C {lab_pin.sym} 280 1000 0 1 {name=l190 lab=VSS}
-T {CK2 delay: 2/1 fins, p-channel heavy so that CK2 rises and falls at the same lag} 240 1040 0 0 0.18 0.18 {}
+T {CK2 delay: 1 fin, minimum} 240 1040 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 1000 0 0 {name=NP17 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 540 1030 0 1 {name=l193 lab=CK2}
-C {lab_pin.sym} 500 1000 0 0 {name=l194 lab=CK2_DELAY5}
+C {lab_pin.sym} 500 1000 0 0 {name=l194 lab=CK2_DELAY3}
 C {lab_pin.sym} 540 970 0 1 {name=l195 lab=VDD}
 C {lab_pin.sym} 540 1000 0 1 {name=l196 lab=VDD}
 T {CK2 driver: 3 fins for four demux4 and the divide-by-4 flop} 500 1040 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 780 1000 0 0 {name=N17 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 800 970 0 1 {name=l199 lab=CK2}
-C {lab_pin.sym} 760 1000 0 0 {name=l200 lab=CK2_DELAY5}
+C {lab_pin.sym} 760 1000 0 0 {name=l200 lab=CK2_DELAY3}
 C {lab_pin.sym} 800 1030 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 800 1000 0 1 {name=l202 lab=VSS}
 T {CK2 driver: 3 fins for four demux4 and the divide-by-4 flop} 760 1040 0 0 0.18 0.18 {}
@@ -407,14 +383,8 @@ C {lab_pin.sym} 0 2430 0 0 {name=l392 lab=VSS}
 C {capa.sym} 260 2400 0 0 {name=Cw_CK2_DELAY2 value='cwire*cfac' m=1}
 C {lab_pin.sym} 260 2370 0 0 {name=l394 lab=CK2_DELAY2}
 C {lab_pin.sym} 260 2430 0 0 {name=l395 lab=VSS}
-C {capa.sym} 520 2400 0 0 {name=Cw_CK2_DELAY3 value='cwire*cfac' m=1}
-C {lab_pin.sym} 520 2370 0 0 {name=l397 lab=CK2_DELAY3}
-C {lab_pin.sym} 520 2430 0 0 {name=l398 lab=VSS}
-C {capa.sym} 780 2400 0 0 {name=Cw_CK2_DELAY4 value='cwire*cfac' m=1}
-C {lab_pin.sym} 780 2370 0 0 {name=l400 lab=CK2_DELAY4}
-C {lab_pin.sym} 780 2430 0 0 {name=l401 lab=VSS}
-C {capa.sym} 1040 2400 0 0 {name=Cw_CK2_DELAY5 value='cwire*cfac' m=1}
-C {lab_pin.sym} 1040 2370 0 0 {name=l403 lab=CK2_DELAY5}
+C {capa.sym} 1040 2400 0 0 {name=Cw_CK2_DELAY3 value='cwire*cfac' m=1}
+C {lab_pin.sym} 1040 2370 0 0 {name=l403 lab=CK2_DELAY3}
 C {lab_pin.sym} 1040 2430 0 0 {name=l404 lab=VSS}
 C {capa.sym} 1300 2400 0 0 {name=Cw_CK2 value='cwire*cfac' m=1}
 C {lab_pin.sym} 1300 2370 0 0 {name=l406 lab=CK2}

@@ -20,49 +20,49 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=CKB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {clock inverter: 4 fins, CKB within a few ps of CK for the Y fall} -20 40 0 0 0.18 0.18 {}
+T {clock inverter: 5 fins, CKB within a few ps of CK for the Y fall} -20 40 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 260 0 0 0 {name=N1 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=CKB}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=CK}
 C {lab_pin.sym} 280 30 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 280 0 0 1 {name=l10 lab=VSS}
 T {clock inverter: 4 fins, CKB within a few ps of CK for the Y fall} 240 40 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 0 0 0 {name=NP2 model=pmos_lvt nfin=3 l=20n}
+C {pmos_lvt.sym} 520 0 0 0 {name=NP2 model=pmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} 540 30 0 1 {name=l13 lab=SEL_PU}
 C {lab_pin.sym} 500 0 0 0 {name=l14 lab=SEL}
 C {lab_pin.sym} 540 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 540 0 0 1 {name=l16 lab=VDD}
-T {select input: 3 fins, the select settles 45 ps before the CK fall at ss} 500 40 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 780 0 0 0 {name=NP3 model=pmos_lvt nfin=3 l=20n}
+T {select input: 5 fins, PICK_A settles before the CK fall at ss} 500 40 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 780 0 0 0 {name=NP3 model=pmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} 800 30 0 1 {name=l19 lab=SELECT_B}
 C {lab_pin.sym} 760 0 0 0 {name=l20 lab=CKB}
 C {lab_pin.sym} 800 -30 0 1 {name=l21 lab=SEL_PU}
 C {lab_pin.sym} 800 0 0 1 {name=l22 lab=VDD}
-T {select clock: 3 fins, matched to the select input} 760 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1040 0 0 0 {name=N3 model=nmos_lvt nfin=3 l=20n}
+T {select clock: 5 fins, matched to the select input} 760 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1040 0 0 0 {name=N3 model=nmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} 1060 -30 0 1 {name=l25 lab=SELECT_B}
 C {lab_pin.sym} 1020 0 0 0 {name=l26 lab=CK}
 C {lab_pin.sym} 1060 30 0 1 {name=l27 lab=SEL_PD}
 C {lab_pin.sym} 1060 0 0 1 {name=l28 lab=VSS}
-T {select clock: 3 fins, matched to the select input} 1020 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1300 0 0 0 {name=N2 model=nmos_lvt nfin=3 l=20n}
+T {select clock: 5 fins, matched to the select input} 1020 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1300 0 0 0 {name=N2 model=nmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} 1320 -30 0 1 {name=l31 lab=SEL_PD}
 C {lab_pin.sym} 1280 0 0 0 {name=l32 lab=SEL}
 C {lab_pin.sym} 1320 30 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1320 0 0 1 {name=l34 lab=VSS}
-T {select input: 3 fins, the select settles 45 ps before the CK fall at ss} 1280 40 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 200 0 0 {name=NP4 model=pmos_lvt nfin=2 l=20n}
+T {select input: 5 fins, PICK_A settles before the CK fall at ss} 1280 40 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 200 0 0 {name=NP4 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 230 0 1 {name=l37 lab=SELECT}
 C {lab_pin.sym} -20 200 0 0 {name=l38 lab=SELECT_B}
 C {lab_pin.sym} 20 170 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l40 lab=VDD}
-T {select latch inverter: 2 fins, feeds the force gates} -20 240 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 200 0 0 {name=N4 model=nmos_lvt nfin=2 l=20n}
+T {select latch inverter: 1 fin, drives only the keeper} -20 240 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 200 0 0 {name=N4 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 280 170 0 1 {name=l43 lab=SELECT}
 C {lab_pin.sym} 240 200 0 0 {name=l44 lab=SELECT_B}
 C {lab_pin.sym} 280 230 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 280 200 0 1 {name=l46 lab=VSS}
-T {select latch inverter: 2 fins, feeds the force gates} 240 240 0 0 0.18 0.18 {}
+T {select latch inverter: 1 fin, drives only the keeper} 240 240 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 200 0 0 {name=NP5 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 540 230 0 1 {name=l49 lab=SKEEP_PU}
 C {lab_pin.sym} 500 200 0 0 {name=l50 lab=SELECT}
@@ -99,78 +99,54 @@ C {lab_pin.sym} 240 400 0 0 {name=l80 lab=FP}
 C {lab_pin.sym} 280 430 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 280 400 0 1 {name=l82 lab=VSS}
 T {static inverter: 1 fin} 240 440 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 400 0 0 {name=NP8 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 540 430 0 1 {name=l85 lab=FM_B}
-C {lab_pin.sym} 500 400 0 0 {name=l86 lab=FM}
-C {lab_pin.sym} 540 370 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 540 400 0 1 {name=l88 lab=VDD}
-T {static inverter: 1 fin} 500 440 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 780 400 0 0 {name=N8 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 800 370 0 1 {name=l91 lab=FM_B}
-C {lab_pin.sym} 760 400 0 0 {name=l92 lab=FM}
-C {lab_pin.sym} 800 430 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 800 400 0 1 {name=l94 lab=VSS}
-T {static inverter: 1 fin} 760 440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 1040 400 0 0 {name=NP9 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1060 430 0 1 {name=l97 lab=HOLD_A_B}
-C {lab_pin.sym} 1020 400 0 0 {name=l98 lab=SELECT}
-C {lab_pin.sym} 1060 370 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 1060 400 0 1 {name=l100 lab=VDD}
-T {select gate: 2 fins, on the select path} 1020 440 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1300 400 0 0 {name=NP10 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1320 430 0 1 {name=l103 lab=HOLD_A_B}
-C {lab_pin.sym} 1280 400 0 0 {name=l104 lab=FM_B}
-C {lab_pin.sym} 1320 370 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 1320 400 0 1 {name=l106 lab=VDD}
-T {select gate: 2 fins} 1280 440 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 0 600 0 0 {name=N9 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 20 570 0 1 {name=l109 lab=HOLD_A_B}
-C {lab_pin.sym} -20 600 0 0 {name=l110 lab=SELECT}
-C {lab_pin.sym} 20 630 0 1 {name=l111 lab=NAND1_S}
-C {lab_pin.sym} 20 600 0 1 {name=l112 lab=VSS}
-T {select gate: 2 fins} -20 640 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 600 0 0 {name=N10 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 280 570 0 1 {name=l115 lab=NAND1_S}
-C {lab_pin.sym} 240 600 0 0 {name=l116 lab=FM_B}
-C {lab_pin.sym} 280 630 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 280 600 0 1 {name=l118 lab=VSS}
-T {select gate: 2 fins} 240 640 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 600 0 0 {name=NP11 model=pmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 540 630 0 1 {name=l121 lab=PICK_A}
-C {lab_pin.sym} 500 600 0 0 {name=l122 lab=HOLD_A_B}
-C {lab_pin.sym} 540 570 0 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 540 600 0 1 {name=l124 lab=VDD}
-T {select gate: 3 fins, drives two mux gates} 500 640 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 780 600 0 0 {name=NP12 model=pmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 800 630 0 1 {name=l127 lab=PICK_A}
-C {lab_pin.sym} 760 600 0 0 {name=l128 lab=FP_B}
-C {lab_pin.sym} 800 570 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 800 600 0 1 {name=l130 lab=VDD}
-T {select gate: 3 fins} 760 640 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1040 600 0 0 {name=N11 model=nmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 1060 570 0 1 {name=l133 lab=PICK_A}
-C {lab_pin.sym} 1020 600 0 0 {name=l134 lab=HOLD_A_B}
-C {lab_pin.sym} 1060 630 0 1 {name=l135 lab=NAND2_S}
-C {lab_pin.sym} 1060 600 0 1 {name=l136 lab=VSS}
-T {select gate: 3 fins} 1020 640 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1300 600 0 0 {name=N12 model=nmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 1320 570 0 1 {name=l139 lab=NAND2_S}
-C {lab_pin.sym} 1280 600 0 0 {name=l140 lab=FP_B}
-C {lab_pin.sym} 1320 630 0 1 {name=l141 lab=VSS}
-C {lab_pin.sym} 1320 600 0 1 {name=l142 lab=VSS}
-T {select gate: 3 fins} 1280 640 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 800 0 0 {name=NP13 model=pmos_lvt nfin=3 l=20n}
+C {lab_pin.sym} 1060 430 0 1 {name=l355 lab=PICK_A}
+C {lab_pin.sym} 1020 400 0 0 {name=l356 lab=FP_B}
+C {lab_pin.sym} 1060 370 0 1 {name=l357 lab=VDD}
+C {lab_pin.sym} 1060 400 0 1 {name=l358 lab=VDD}
+T {force A: 2 fins, static} 1020 440 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1300 400 0 0 {name=NP10 model=pmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 1320 430 0 1 {name=l359 lab=PICK_PU}
+C {lab_pin.sym} 1280 400 0 0 {name=l360 lab=FM}
+C {lab_pin.sym} 1320 370 0 1 {name=l361 lab=VDD}
+C {lab_pin.sym} 1320 400 0 1 {name=l362 lab=VDD}
+T {select pull-up: 8 fins, two in series into four mux gates} 1280 440 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 600 0 0 {name=NP11 model=pmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 20 630 0 1 {name=l363 lab=PICK_A}
+C {lab_pin.sym} -20 600 0 0 {name=l364 lab=SELECT_B}
+C {lab_pin.sym} 20 570 0 1 {name=l365 lab=PICK_PU}
+C {lab_pin.sym} 20 600 0 1 {name=l366 lab=VDD}
+T {select pull-up: 8 fins, the late input next to PICK_A} -20 640 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 600 0 0 {name=N9 model=nmos_lvt nfin=6 l=20n}
+C {lab_pin.sym} 280 570 0 1 {name=l367 lab=PICK_A}
+C {lab_pin.sym} 240 600 0 0 {name=l368 lab=SELECT_B}
+C {lab_pin.sym} 280 630 0 1 {name=l369 lab=PICK_PD}
+C {lab_pin.sym} 280 600 0 1 {name=l370 lab=VSS}
+T {select pull-down: 6 fins, two in series into four mux gates} 240 640 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 520 600 0 0 {name=N10 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 540 570 0 1 {name=l371 lab=PICK_A}
+C {lab_pin.sym} 500 600 0 0 {name=l372 lab=FM}
+C {lab_pin.sym} 540 630 0 1 {name=l373 lab=PICK_PD}
+C {lab_pin.sym} 540 600 0 1 {name=l374 lab=VSS}
+T {force B: 1 fin, static} 500 640 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 600 0 0 {name=N11 model=nmos_lvt nfin=6 l=20n}
+C {lab_pin.sym} 800 570 0 1 {name=l375 lab=PICK_PD}
+C {lab_pin.sym} 760 600 0 0 {name=l376 lab=FP_B}
+C {lab_pin.sym} 800 630 0 1 {name=l377 lab=VSS}
+C {lab_pin.sym} 800 600 0 1 {name=l378 lab=VSS}
+T {select pull-down: 6 fins, matched to N9} 760 640 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 800 0 0 {name=NP13 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 20 830 0 1 {name=l145 lab=PICK_B}
 C {lab_pin.sym} -20 800 0 0 {name=l146 lab=PICK_A}
 C {lab_pin.sym} 20 770 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 20 800 0 1 {name=l148 lab=VDD}
-T {select inverter: 3 fins, drives two mux gates} -20 840 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 800 0 0 {name=N13 model=nmos_lvt nfin=3 l=20n}
+T {select inverter: 4 fins, drives two mux gates} -20 840 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 800 0 0 {name=N13 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 280 770 0 1 {name=l151 lab=PICK_B}
 C {lab_pin.sym} 240 800 0 0 {name=l152 lab=PICK_A}
 C {lab_pin.sym} 280 830 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 280 800 0 1 {name=l154 lab=VSS}
-T {select inverter: 3 fins, drives two mux gates} 240 840 0 0 0.18 0.18 {}
+T {select inverter: 4 fins, drives two mux gates} 240 840 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 800 0 0 {name=NP14 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 540 830 0 1 {name=l157 lab=AOI_MID}
 C {lab_pin.sym} 500 800 0 0 {name=l158 lab=A}
@@ -312,24 +288,12 @@ C {lab_pin.sym} 1300 1630 0 0 {name=l293 lab=VSS}
 C {capa.sym} 0 1800 0 0 {name=Cw_FP value='cwire*cfac' m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l295 lab=FP}
 C {lab_pin.sym} 0 1830 0 0 {name=l296 lab=VSS}
-C {capa.sym} 260 1800 0 0 {name=Cw_FM_B value='cwire*cfac' m=1}
-C {lab_pin.sym} 260 1770 0 0 {name=l298 lab=FM_B}
-C {lab_pin.sym} 260 1830 0 0 {name=l299 lab=VSS}
 C {capa.sym} 520 1800 0 0 {name=Cw_FM value='cwire*cfac' m=1}
 C {lab_pin.sym} 520 1770 0 0 {name=l301 lab=FM}
 C {lab_pin.sym} 520 1830 0 0 {name=l302 lab=VSS}
-C {capa.sym} 780 1800 0 0 {name=Cw_HOLD_A_B value='cwire*cfac' m=1}
-C {lab_pin.sym} 780 1770 0 0 {name=l304 lab=HOLD_A_B}
-C {lab_pin.sym} 780 1830 0 0 {name=l305 lab=VSS}
-C {capa.sym} 1040 1800 0 0 {name=Cw_NAND1_S value='cwire*cfac' m=1}
-C {lab_pin.sym} 1040 1770 0 0 {name=l307 lab=NAND1_S}
-C {lab_pin.sym} 1040 1830 0 0 {name=l308 lab=VSS}
 C {capa.sym} 1300 1800 0 0 {name=Cw_PICK_A value='cwire*cfac' m=1}
 C {lab_pin.sym} 1300 1770 0 0 {name=l310 lab=PICK_A}
 C {lab_pin.sym} 1300 1830 0 0 {name=l311 lab=VSS}
-C {capa.sym} 0 2000 0 0 {name=Cw_NAND2_S value='cwire*cfac' m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l313 lab=NAND2_S}
-C {lab_pin.sym} 0 2030 0 0 {name=l314 lab=VSS}
 C {capa.sym} 260 2000 0 0 {name=Cw_PICK_B value='cwire*cfac' m=1}
 C {lab_pin.sym} 260 1970 0 0 {name=l316 lab=PICK_B}
 C {lab_pin.sym} 260 2030 0 0 {name=l317 lab=VSS}
@@ -369,3 +333,9 @@ C {lab_pin.sym} 0 2430 0 0 {name=l350 lab=VSS}
 C {capa.sym} 260 2400 0 0 {name=Cw_OKEEP_PD value='cwire*cfac' m=1}
 C {lab_pin.sym} 260 2370 0 0 {name=l352 lab=OKEEP_PD}
 C {lab_pin.sym} 260 2430 0 0 {name=l353 lab=VSS}
+C {capa.sym} 260 1800 0 0 {name=Cw_PICK_PU value='cwire*cfac' m=1}
+C {lab_pin.sym} 260 1770 0 0 {name=l379 lab=PICK_PU}
+C {lab_pin.sym} 260 1830 0 0 {name=l380 lab=VSS}
+C {capa.sym} 780 1800 0 0 {name=Cw_PICK_PD value='cwire*cfac' m=1}
+C {lab_pin.sym} 780 1770 0 0 {name=l381 lab=PICK_PD}
+C {lab_pin.sym} 780 1830 0 0 {name=l382 lab=VSS}

@@ -157,3 +157,72 @@ listed in the following table.
      - The lane run at each corner compares words through ``rx_deser2``. The
        flow's output delays from the lane's measured minimum and maximum are
        pending (``flow_script``).
+
+3. Review of the first lane
+---------------------------
+
+The first transistor lane was read as a designer reads one: the netlists of
+every leaf, the levels above, the benches and the measurement code, with
+short runs at ss and ff. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The eye height was each sub-eye's opening wherever its threshold sat.
+       The same samples with thresholds at ±11.7 mV and at ±90 mV both gave
+       200 mV, although the margin about ±90 mV is 10 mV a side.
+     - Serious
+     - The inner eye is twice the smaller margin of the two sub-eyes about
+       their own thresholds, for each phase about that phase's thresholds.
+       The opening is printed beside it as ``eye_opening_mv``, and the eye
+       loss uses the inner eye.
+     - ``tests/test_eye.py`` (an off-centre threshold lowers the figure, in
+       both orders) and ``tests/test_lane.py`` (each phase about its own
+       thresholds, in both orders). Every lane row was rerun.
+   * - L2
+     - The transistors carried no source and drain junctions, on the untrue
+       reason that the kit takes no junction areas. The ASAP7 cards take
+       ``asej``, ``adej``, ``psej`` and ``pdej``, which default to zero.
+     - Serious
+     - Every transistor gets its junctions from its fin count by one rule,
+       placed once in the device symbols (datasheet section 4.7).
+     - Every row rerun on the new netlists.
+   * - L3
+     - Only CK0 was checked against the sampling instant, so a duty-cycle
+       error of ``clk_buf`` would move CK180 unseen.
+     - Minor
+     - The lane prints the CK180 spacing after CK0 and the distance of CK180
+       from its own sampling instant, and the inner eye of each phase.
+     - ``ck180_spacing_ui``, ``ck180_to_sample_ui``, ``eye_even_mv`` and
+       ``eye_odd_mv`` of the lane bench at every corner.
+   * - L4
+     - The path compresses. At ss the summer's gain falls from 1.57 to 1.09
+       on a long run and the CTLE tails lose current, so codes from a small
+       signal pulse response and a linear model miss the lane's eye.
+     - Moderate
+     - The model fits the large-signal transfer of CTLE and summer, and the
+       datasheet shows from the model that the compression costs no eye
+       (section 5.3).
+     - ``model_agreement`` at every corner.
+   * - L5
+     - The DFE does little on this channel. At tt the summer's cursors were
+       142 mV main, 11.7 mV h1 and 1.3 mV h2.
+     - Moderate
+     - The model gives the inner eye with the taps at zero beside the adapted
+       one at every corner, and the CTLE setting is chosen on the model at
+       ss.
+     - ``eye_taps_zero_mv`` of the model bench; ``make ctle-choice``.
+   * - L6
+     - The clock-buffer bench loaded each phase with one ``sel_mux``, while
+       each phase of the lane has two, so the delay that places the bench
+       clock was a little early.
+     - Minor
+     - Both muxes of each phase load ``benches/clk_buf.sp``.
+     - ``clk_buf_delay_ps`` of the lane bench at every corner.

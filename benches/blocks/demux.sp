@@ -6,18 +6,22 @@
 * Conditions
 * ----------------------------------------------------------------------------
 * CK0 is a bench pulse with the edge of the clock buffer's output. Each
-* decision stream changes 75 ps after the CK0 edge that sampled it (odd
-* streams 71.4 ps later), as the mux output hold latch gives it.
-.param period  = 142.857p
-.param ckedge  = 10p
-.param tck0    = 100p
-.param tvalid  = 75p
-.param tdata   = 'tck0 + ckedge/2 + tvalid'
-.param dedge   = 15p
-.param rdrive  = 300
-.param words   = 8
-.param tsettle = 1.5n
-.param tstop   = 'tsettle + (words + 1)*4*period + 50p'
+* decision stream changes tvalid after the CK0 edge that sampled it (odd
+* streams 71.4 ps later), as the mux output hold latch gives it in mux_hold
+* at the corner of the supply.
+.param period    = 142.857p
+.param ckedge    = 10p
+.param tck0      = 100p
+.param tvalid_tt = 84p
+.param tvalid_ss = 93p
+.param tvalid_ff = 80p
+.param tvalid    = 'vdd < 0.68 ? tvalid_ss : (vdd > 0.72 ? tvalid_ff : tvalid_tt)'
+.param tdata     = 'tck0 + ckedge/2 + tvalid'
+.param dedge     = 15p
+.param rdrive    = 300
+.param words     = 8
+.param tsettle   = 1.5n
+.param tstop     = 'tsettle + (words + 1)*4*period + 50p'
 .csparam period  = {period}
 .csparam tck0    = {tck0}
 .csparam ckedge  = {ckedge}

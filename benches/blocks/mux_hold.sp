@@ -3,6 +3,8 @@
 .include "../../build/netlists/trim_dac.spice"
 .include "../../build/netlists/sr_latch.spice"
 .include "../../build/netlists/sel_mux.spice"
+.include "../../build/netlists/clk_div.spice"
+.include "../../build/netlists/demux4.spice"
 
 * ----------------------------------------------------------------------------
 * Conditions
@@ -19,7 +21,9 @@
 .param density_dac = 5u
 .param tclock   = 100p
 .param tinsert  = 12p
-.param tcapture = 160p
+.csparam period = {period}
+.csparam tthis  = {tclock+5*period}
+.csparam tnext  = {tclock+6*period}
 
 * Trim codes for +-32 mV from the slicer_trim table, picked by the supply of the corner
 .param code_tt  = 22
@@ -62,7 +66,7 @@ Nc11    ckb180  cks180  vdd     vdd     pmos_lvt nfin=4 l=20n
 Nc12    ckb180  cks180  0       0       nmos_lvt nfin=4 l=20n
 Nc13    ck180   ckb180  vdd     vdd     pmos_lvt nfin=12 l=20n
 Nc14    ck180   ckb180  0       0       nmos_lvt nfin=12 l=20n
-* the error slicer and the demux clock inputs on each line
+* the error slicer and its mux on each line, the divider on CK0 below
 Cck0    ck0     0       2f
 Cck180  ck180   0       2f
 
@@ -102,21 +106,29 @@ Xrbo    qnbo    qpbo    qbo   qbbo  vdd 0 sr_latch
 Xmuxo   qao     qbo     ye    ck180 force force yo ybo vdd 0 sel_mux
 
 * ----------------------------------------------------------------------------
-* Loads: demux input and two DAC gates on Y, two DAC gates on YB
+* Loads: two DAC gates on Y and on YB
 * ----------------------------------------------------------------------------
-Cdme    ye      0       0.5f
 Cdce    ye      0       1f
 Cdbe    ybe     0       1f
-Cdmo    yo      0       0.5f
 Cdco    yo      0       1f
 Cdbo    ybo     0       1f
 
 * ----------------------------------------------------------------------------
-* Capture instants: CK0 copied and delayed by ideal lines
+* Capture clock: the lane's divider and its four demux4
+* ----------------------------------------------------------------------------
+* The demux captures bit n and bit n+1 on the CK2 edge that follows the next
+* CK0 rise, so the capture instants are the divider's own edges. The two
+* error demuxes read Y as well, so that CK2 and CK4 carry the lane's load.
+Xdiv    ck0     ck2     ck2b    ck4     vdd     0       clk_div
+Xdde    ye      ck2     ck4     qde0 qde1 qde2 qde3 vdd 0 demux4
+Xdee    ye      ck2     ck4     qee0 qee1 qee2 qee3 vdd 0 demux4
+Xddo    yo      ck2     ck4     qdo0 qdo1 qdo2 qdo3 vdd 0 demux4
+Xdeo    yo      ck2     ck4     qeo0 qeo1 qeo2 qeo3 vdd 0 demux4
+
+* ----------------------------------------------------------------------------
+* Fixed early instants: CK0 copied and delayed by ideal lines
 * ----------------------------------------------------------------------------
 Ecopy   ckc     0       ck0     0       1
-Tcap    ckc     0       ckcap   0       Z0=50 TD={tcapture}
-Rcap    ckcap   0       50
 T150    ckc     0       ck150   0       Z0=50 TD=150p
 R150    ck150   0       50
 T175    ckc     0       ck175   0       Z0=50 TD=175p
@@ -125,16 +137,17 @@ R175    ck175   0       50
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
-* Bit n is line bit 10, sampled on the 6th CK0 rise; the next even sample is the 7th.
+* Bit n is line bit 10, sampled on the 6th CK0 rise; the next even sample is
+* the 7th, and the CK2 edge after it (its 7th crossing) captures bits n and n+1.
 .tran 0.5p '13*period'
 .meas tran even_y_at_next_sample_v  find v(ye)  when v(ck0)='vdd/2'   rise=7
-.meas tran even_y_at_capture_v      find v(ye)  when v(ckcap)='vdd/2' rise=6
+.meas tran even_y_at_capture_v      find v(ye)  when v(ck2)='vdd/2'   cross=7
 .meas tran even_y_at_capture_150_v  find v(ye)  when v(ck150)='vdd/2' rise=6
 .meas tran even_y_at_capture_175_v  find v(ye)  when v(ck175)='vdd/2' rise=6
-.meas tran even_a_at_capture_v      find v(qae) when v(ckcap)='vdd/2' rise=6
-.meas tran even_b_at_capture_v      find v(qbe) when v(ckcap)='vdd/2' rise=6
-.meas tran even_select_at_capture_v find v(yo)  when v(ckcap)='vdd/2' rise=6
-.meas tran odd_y_at_capture_v       find v(yo)  when v(ckcap)='vdd/2' rise=6
+.meas tran even_a_at_capture_v      find v(qae) when v(ck2)='vdd/2'   cross=7
+.meas tran even_b_at_capture_v      find v(qbe) when v(ck2)='vdd/2'   cross=7
+.meas tran even_select_at_capture_v find v(yo)  when v(ck2)='vdd/2'   cross=7
+.meas tran odd_y_at_capture_v       find v(yo)  when v(ck2)='vdd/2'   cross=7
 .meas tran odd_y_at_capture_175_v   find v(yo)  when v(ck175)='vdd/2' rise=6
 
 * decision delays of the even phase
@@ -149,10 +162,34 @@ R175    ck175   0       50
 .meas tran y_held_after_sample_ps  trig v(ck0) val='vdd/2' rise=6 targ v(ye) val='vdd/2' fall=1 td='tclock+5*period'
 .meas tran select_change_after_next_sample_ps trig v(ck0) val='vdd/2' rise=7 targ v(yo) val='vdd/2' rise=1 td='tclock+6*period'
 
-* every decision after settling, read at the capture instant, odd also at 175 ps
+* capture edges after the even sample of their bits, one of each polarity
+.meas tran capture_after_sample_ps      trig v(ck0) val='vdd/2' rise=6 targ v(ck2) val='vdd/2' cross=7
+.meas tran next_capture_after_sample_ps trig v(ck0) val='vdd/2' rise=7 targ v(ck2) val='vdd/2' cross=8
+
+* Every decision after settling, read at its CK2 edge, odd also at 175 ps.
+* The capture margins are printed in seconds like the .meas figures: the odd
+* Y valid before the earlier capture edge, the even Y held past the later one.
+* A .meas param line fails when batch mode runs the deck a second time.
 .control
 run
 let half = v(vdd)[0]/2
+let ui = period/2
+
+meas tran tcap1 trig v(ck0) val=$&half rise=6 targ v(ck2) val=$&half cross=7
+meas tran tcap2 trig v(ck0) val=$&half rise=7 targ v(ck2) val=$&half cross=8
+meas tran tvalid trig v(ck0) val=$&half rise=7 targ v(ye) val=$&half fall=1 td=$&tnext
+meas tran theld trig v(ck0) val=$&half rise=6 targ v(ye) val=$&half fall=1 td=$&tthis
+let early = tcap1
+let late = tcap2
+if tcap2 lt tcap1
+  let early = tcap2
+  let late = tcap1
+end
+let capture_setup = early - ui - tvalid
+let capture_hold = theld - late
+echo "capture_setup_ps = $&capture_setup"
+echo "capture_hold_ps = $&capture_hold"
+
 let errors = 0
 let k = 4
 while k lt 17
@@ -162,7 +199,8 @@ while k lt 17
   if pos eq 0
     let want = 0
   end
-  meas tran yk find v(ye) when v(ckcap)=$&half rise=$&r
+  let c = r + 1
+  meas tran yk find v(ye) when v(ck2)=$&half cross=$&c
   let got = yk gt half
   if got ne want
     let errors = errors + 1
@@ -179,7 +217,8 @@ while k lt 17
   if pos eq 0
     let want = 0
   end
-  meas tran yk find v(yo) when v(ckcap)=$&half rise=$&r
+  let c = r + 1
+  meas tran yk find v(yo) when v(ck2)=$&half cross=$&c
   let got = yk gt half
   if got ne want
     let errors = errors + 1
