@@ -8,7 +8,8 @@ from model.spice import (FitError, UI, bias_block, includes, levels, read_column
 from measure import wave
 
 # Trip points from two slow ramps, one rising and one falling, 2 mV a
-# decision. A StrongARM can remember its last decision when its clock edges
+# decision over +-80 mV, because the memory reached about 35 mV at ss with
+# doubled wire loads. A StrongARM can remember its last decision when its clock edges
 # are slow (a weak bench clock moved its trip by tens of mV at ss), so the
 # slicers are clocked by clk_buf with three slicers and a mux on each phase,
 # as in the lane. Each case is measured after a run of zeros (rising ramp,
@@ -16,9 +17,9 @@ from measure import wave
 # insertion delay of clk_buf on CK180, which carries exactly the lane's load.
 # The divider is left off CK0, because its flip-flops have no reset and
 # stop the transient's operating point.
-CYCLES      = 50
-LOW         = -0.040
-HIGH        = 0.060
+CYCLES      = 80
+LOW         = -0.080
+HIGH        = 0.080
 STEP        = 0.5e-12
 # A StrongARM's trip on a slow ramp moves by about 2 mV between a 1 ps and a
 # 2 ps limit, so the ramp runs at 1 ps.
@@ -57,7 +58,11 @@ def measure(corner, input_cm):
              f"Vcm cm 0 {input_cm:.4f}",
              f"Vramp ramp 0 pwl(0 {LOW} {end} {HIGH + (HIGH - LOW) / CYCLES * 2})",
              *bench_clock(period),
-             "Xclk CKP CKN CK0 CK180 VDDD VSSD clk_buf"]
+             "Xclk CKP CKN CK0 CK180 VDDD VSSD clk_buf",
+             "* The buffer's resting state is held for the operating point, which",
+             "* failed at ff without it; the chain is free from the first time step.",
+             ".ic v(xclk.p_second)={vdd} v(xclk.p_third)=0 v(CK0)={vdd} "
+             "v(xclk.n_second)={vdd} v(xclk.n_third)=0 v(CK180)={vdd}"]
     names = []
     for ramp, sign, clock, cases in RAMPS:
         lines += [f"Ep_{ramp} inp_{ramp} cm ramp 0 {0.5 * sign}", f"En_{ramp} inn_{ramp} cm ramp 0 {-0.5 * sign}",
