@@ -245,7 +245,9 @@ def deser_lines(model):
         ".model deser_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-13 fall_delay=1e-13)",
         ".model deser_out dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
         "* d_cosim delays its outputs by 1 ns unless told otherwise",
-        f'.model deser_logic d_cosim (simulation="ivlng" sim_args=["{model}"] delay=1e-12)',
+        "* ngspice lowers the case of a .model string, so the image is named from the",
+        "* run folder, where ngspice runs, and never by a path that may hold capitals",
+        f'.model deser_logic d_cosim (simulation="ivlng" sim_args=["{Path(model).name}"] delay=1e-12)',
         "* the reset pulses low once the supply is up, so that the logic sees its edges",
         f"Vrstn RSTN 0 pwl(0 {{vdd}} {RESET_END - 0.2e-9:.4e} {{vdd}} {RESET_END - 0.19e-9:.4e} 0 "
         f"{RESET_END - 0.01e-9:.4e} 0 {RESET_END:.4e} {{vdd}})",
