@@ -33,9 +33,9 @@ The findings of the first review are listed in the following table.
        steered about a constant common-mode current. The summer code is set
        to the mean trip of the two data slicers, and a summer code at its end
        stop passes the remainder to the slicer DACs.
-     - Offset bench, 30 seeds at every corner and at ``wload = 2``, and a
-       logic case with 60 mV of summer offset. Pending (``offset_bench``,
-       ``logic_offset_cal``).
+     - Logic case ``summer_offset_60mv`` of the logic bench. The offset
+       bench, 30 seeds at every corner and at ``wload = 2``, is pending
+       (``offset_bench``).
    * - 2
      - At ss the odd decision reaches the even mux select at 123 ps and
        re-selects bit n's candidates before the next even sample, so the h2 DAC
@@ -74,8 +74,9 @@ The findings of the first review are listed in the following table.
      - Serious
      - After each search, 64 decisions at code plus and minus 4 LSB must give
        at most 2 and at least 62 ones, or the cause is "line busy".
-     - Logic bench cases with PRBS-7 on the line and with the line idle.
-       Pending (``logic_offset_cal``).
+     - Logic cases ``prbs_busy`` (ends on the line-busy cause),
+       ``idle_calibrates`` and ``saturating_offset`` (ends on the
+       saturation cause).
    * - 6
      - With the far end AC coupled through 100 nF the pads settle in 0.4 ms,
        and a pattern starting on ones charges the caps off balance.
@@ -92,8 +93,9 @@ The findings of the first review are listed in the following table.
      - Moderate
      - Budgets are checked against the cursor sum. CTLE DC gain and peaking
        are chosen on the fitted model for the widest inner eye.
-     - The lane bench prints the cursors and their sum at each corner. The
-       model's cursor report is pending (``model``).
+     - The model bench prints ``cursor_sum_mv`` against ``dc_gain_pulse_mv``
+       and the inner eye with the taps at zero at every corner, and
+       ``make ctle-choice`` scans Rs and Cs on the model at ss.
    * - 8
      - The CTLE zero moves from 1.98 GHz at ss to 3.27 GHz at ff, so a CTLE
        sized for 6 dB at ss gives 4.0 to 5.6 dB at ff.
@@ -106,9 +108,9 @@ The findings of the first review are listed in the following table.
      - Moderate
      - Lock only from a non-zero history, with a no-data flag after seven
        zeros in a row.
-     - The lane's comparison refuses all-zero and all-one words
-       (``tests/test_prbs.py``). The logic-bench case is pending
-       (``logic_prbs7_check``).
+     - Logic case ``all_zero_words`` (no lock and the no-data flag on zero
+       words, lock on PRBS-7). The lane's comparison refuses all-zero and
+       all-one words (``tests/test_prbs.py``).
 
 2. Second review
 ----------------
@@ -134,8 +136,9 @@ listed in the following table.
      - Serious
      - The busy test runs only after each slicer search, about that slicer's
        own trip point. The summer search is not followed by a busy test.
-     - Logic cases with data slicer trips 40 mV apart and with the summer code
-       at its end stop. Pending (``case_busy_after_summer``).
+     - Logic case ``trips_40mv_apart``: data slicer trips 40 mV apart on one
+       phase and a summer offset beyond the summer code's range on the
+       other, both calibrated.
    * - R2-2
      - A 1010 pattern or a constant level on the line looks idle to the busy
        test, because each phase sees the same level every time. Calibration
@@ -145,8 +148,8 @@ listed in the following table.
      - Calibration starts only after the host sets a register bit that
        confirms differential zero on the line. The busy test cannot detect a
        constant or 1010 line, and the register description says so.
-     - Logic case with a 1010 line and the bit clear. Pending
-       (``case_line_idle_bit``).
+     - Logic case ``line_1010_no_idle_bit``: calibration never starts and
+       bring-up ends on the calibration time-out.
    * - R2-3
      - DOUT and EOUT are launched by the demux on CK4 and captured by the 1:2
        logic on the same edge, so at some corner the two race and a word mixes
@@ -209,15 +212,17 @@ short runs at ss and ff. Its findings are listed in the following table.
      - Moderate
      - The model fits the large-signal transfer of CTLE and summer, and the
        datasheet shows from the model that the compression costs no eye
-       (section 5.3).
+       (section 6.3).
      - ``model_agreement`` at every corner.
    * - L5
      - The DFE does little on this channel. At tt the summer's cursors were
        142 mV main, 11.7 mV h1 and 1.3 mV h2.
      - Moderate
      - The model gives the inner eye with the taps at zero beside the adapted
-       one at every corner, and the CTLE setting is chosen on the model at
-       ss.
+       one at every corner. The CTLE's Rs and Cs are scanned on the refitted
+       model at ss. The widest setting is not adopted yet, because it raises
+       the DC gain and with it the offset and the error slicer's level
+       (``ctle_setting`` pending, datasheet section 6.5).
      - ``eye_taps_zero_mv`` of the model bench; ``make ctle-choice``.
    * - L6
      - The clock-buffer bench loaded each phase with one ``sel_mux``, while
