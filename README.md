@@ -7,8 +7,12 @@ the predictive ASAP7 low-threshold FinFET models (`nmos_lvt`, `pmos_lvt`) at
 decision-feedback equaliser whose first tap is loop-unrolled and whose second
 tap is fed back directly through a current DAC in the summer. StrongARM
 slicers with trim DACs, SR latches and a transistor 1:4 demux bring each
-phase to 1.75 GHz, and a synthesised 1:2 stage forms 16-bit words at
-875 MHz.
+phase to 1.75 GHz. The synthesised control logic `rx_ctrl` forms 16-bit
+words at 875 MHz, checks a PRBS-7, calibrates every slicer and the summer
+offsets, and adapts the data level, h1 and h2 by sign-sign LMS. A Python
+model fitted at each corner to block benches of the transistor cells trains
+that logic through cocotb, and the transistor lane then runs on the codes
+that the logic found.
 
 ## 1. Block diagram
 
@@ -21,72 +25,78 @@ phase's mux is selected by the other phase's held decision.
    200 fF)    VCM)           |   ^ 2x tap_dac |-> slicer err -> sr_latch -> sel_mux (forced) -> demux4 -> EOUT(E)
                              |     offset     ^ trim_dac on each slicer
                              +-> summer(O) ...
- CKP/CKN -> clk_buf -> CK0, CK180 -> clk_div (/2, /4) -> CK1G75 -> rx_deser2 -> DATA[15:0], ERR[15:0] @ 875 MHz
+ CKP/CKN -> clk_buf -> CK0, CK180 -> clk_div (/2, /4) -> CK1G75 -> rx_ctrl (rx_deser2, prbs7_check, offset_cal,
+                                                                  sslms, bringup, rx_regs) -> codes back to the lane
  IREF -> rx_bias -> tails of ctle, summers and DACs
 ```
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit
-61c7a0c (its `signoff run signoff/bantra.toml`), on the schematic netlists of
-every leaf cell; no layout exists. The lane figures are from the bench
-`lane` (`benches/lane.py`), which runs the whole transistor lane from the
-bench driver through the channel, pads and termination to the 16-bit words
-of the synthesised 1:2 stage, once at each corner: a quiet window of 128
-bits, then the neighbour's current and a second window of the same bits at
-the same clock phases. A short run proves no low error rate, so each error
-count is given with its number of compared bits. Rows not met stand in
-`signoff/pending`.
+The figures below come from the schematic netlists of every leaf cell or
+from the model fitted to them; no layout exists. The run of each figure is
+named in the last column: "sign-off" is the `signoff run` of `.ci/run` on a
+clean clone of commit 662f09c, and "by hand" a run of the named bench on
+commit 148a689, which changed only the range of the model's slicer ramp and
+held the clock buffer's resting state for its operating point. A short run
+proves no low error rate, so each error count is given with its number of
+compared bits. Rows not met stand in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | 0 / 400 | 0 / 400 | 0 / 400 | `lane` |
-| Inner eye height, stand-in codes (mV) | 40 | 251.4 | 248.7 | 201.9 | `lane` |
-| Eye loss with the neighbour on (%) | 25 | 0.09 | 0.42 | 0.11 | `lane` |
-| Die rail ripple with the neighbour on (mVpp) | 20 | 25.5 | 25.2 | 26.3 | `lane` |
-| Lane energy (pJ/bit) | 0.85 at tt | 0.305 | 0.279 | 0.332 | `lane` |
-| CK0 to sampling instant (UI) | 0.05 | 0.019 | 0.023 | 0.019 | `lane` |
-| Pad common mode at first compared bit (mV) | 5 | 0.10 | 0.01 | 0.05 | `lane` |
-| clk_buf insertion delay (ps) |  | 21.5 | 27.3 | 17.7 | `lane` |
-| CTLE peaking at 7 GHz (dB) | 6 | 8.83 | 7.95 | 8.18 | `ctle` |
-| Differential return loss to 7 GHz (dB) | 10 | 12.90 | 11.31 | 13.81 | `termination` |
-| Inner eye, wire loads doubled (mV) | 40 | | 248.4 | | `lane` at ss, `wload = 2` |
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| PRBS-7 bit errors / bits compared | 0, 250 bits | not compared | not compared | not compared | schematic | lane: ff by hand; tt, ss see note |
+| Inner eye height, trained codes (mV) | ≥ 40 | 249.9 | 223.2 | not run | schematic | lane |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | not run | schematic | lane |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | not run | schematic | lane |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.312 | 0.285 | not run | schematic | lane |
+| Model against transistors, inner eye (%) | ≤ 20 | 0.97 | 4.32 | not run | model and schematic | lane |
+| Adaptation time from reset (µs) | ≤ 50 | 3.80 | 3.73 | 2.63 | model | model |
+| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.817 | 0.796 | 0.817 | model | model |
+| Model inner eye, trained codes (mV) |  | 252.4 | 232.9 | 206.3 | model | model |
+| Model inner eye, taps at zero (mV) |  | 238.9 | 216.7 | 191.6 | model | model |
+| CTLE peaking at 7 GHz (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | schematic | ctle |
+| Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | schematic | termination |
+| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 213.5 |  | schematic | lane at ss, wload = 2, by hand |
+| Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 
-The lane's codes and sampling phase come from the channel's pulse
-response through the transistor front end at the same corner, not yet from
-the logic on the model. The 1:2 stage runs in ngspice's `d_cosim` as its
-synthesised gate netlist on the flow's ASAP7 cell models in Icarus, so its
-power is not in the lane energy.
-
-`doc/eye_tt.png` shows both phases' data slicer inputs in the quiet window of
-the tt lane of the same run (`tools/plot_eye.py`), and `doc/channel_loss.png`
-the channel's insertion loss (`tools/plot_channel.py`, from the channel's
-subcircuits).
+The tt and ss lane runs of the sign-off run compared no word, because
+ngspice lowered the case of the 1:2 stage's image path in the clean clone's
+folder (fixed since, `doc/notes/lane-cosim-path-case.md`), so their eye,
+ripple, energy and agreement were measured by hand from their waveforms with
+the bench's own functions. The datasheet (`doc/datasheet.md`) gives every
+figure with its run, the model's fitted blocks, the register map and the
+crossed corners.
 
 ## 3. Tools
 
 The project needs the following tools on the PATH: ngspice 45 with its
 code models and `d_cosim`, xschem, Yosys with `read_slang`, Icarus Verilog,
-GNU make, Python 3.11 with the packages in `requirements.txt`, the ASAP7 kit
-under `PDK_ROOT`, the OpenROAD flow under `FLOW_HOME`, and `signoff`, the
-machine's sign-off command. The last line of `signoff run` is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`, which lists every open item with its
-reason.
+GNU make, Python 3.11 with the packages in `requirements.txt` (NumPy,
+Matplotlib, pytest and cocotb 2.1), the ASAP7 kit under `PDK_ROOT`, the
+OpenROAD flow under `FLOW_HOME` (for its ASAP7 Liberty and cell models), and
+`signoff`, the machine's sign-off command. The last line of `signoff run` is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, which lists every open
+item with its reason.
 
 ## 4. Use
 
-Two commands do all the set-up. The first runs the whole transistor lane at
-the typical corner and prints its figures, and the second runs the tests.
+The following commands build and run the project. Each bench runs at the
+typical corner by hand, or at the corner that `signoff` hands it.
 
 ```
-make lane
-make test
+make netlists synth      # leaf netlists, and rx_deser2 and rx_ctrl on ASAP7 cells
+make test                # tests of the measurement code, the model and the tools
+make lane                # model fit, training and the transistor lane at tt
+make signoff             # every bench at every corner, with the faults
+make crossed             # block benches at the crossed corners, outside CI
+make ctle-choice         # CTLE degeneration scanned on the model at ss, outside CI
 ```
 
-`.ci/run` builds everything from source, runs `make test`, runs
-`signoff run` on each configuration in `signoff/` and prints
-`signoff/pending`.
+`python3 benches/model.py` and `python3 benches/logic.py` run the model and
+logic benches alone (`LANE_CORNER=ss` or `ff` picks another corner, and
+`BENCH_DIR` a run folder). `.ci/run` builds everything from source, runs
+`make test`, runs `signoff run` on each configuration in `signoff/` and
+prints `signoff/pending`.
 
 ## 5. Layout of the project
 
@@ -96,9 +106,11 @@ The project's folders are listed in the following table.
 |---|---|
 | `cells/` | xschem leaf cells and the project's ASAP7 device symbols |
 | `spice/` | hand-written levels above the leaves (`rx_phase`, `rx_lane`), channel, driver and package |
-| `rtl/` | SystemVerilog logic |
-| `benches/` | ngspice decks and the lane bench |
+| `rtl/` | SystemVerilog control logic, top `rx_ctrl` |
+| `model/` | Python model of the lane, one file a block, with its fit, statistical eye and training |
+| `benches/` | ngspice decks and the command benches (`model`, `logic`, `lane`, `crossed`), with the cocotb tests in `benches/cocotb/` |
 | `measure/` | measurement code of the benches (PRBS comparison, eye, delay, energy, ripple) |
-| `tests/` | tests of the measurement code and the channel, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code, the model and the tools, with their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
+| `tools/` | plots and the CTLE scan |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |

@@ -15,17 +15,25 @@ whose trim DACs hold them at +h1 and −h1, and a selection mux that picks one
 of them with the other phase's held decision. An error slicer at the data
 level feeds the adaptation logic. SR latches hold each decision, and a 1:4
 demux of transistors brings each phase's data and error streams to 1.75 GHz.
-The synthesised 1:2 stage `rx_deser2` forms 16-bit data and error words at
-875 MHz.
 
-Every figure in this datasheet names the run that made it and comes from the
-schematic netlists (no layout exists, and nothing analog is drawn on this
-kit). No figure comes from the model, which is not built yet.
+The control logic `rx_ctrl` is synthesised SystemVerilog. Its 1:2 stage
+`rx_deser2` forms 16-bit data and error words at 875 MHz, a PRBS-7 checker
+watches the data, a sequencer brings the lane up through calibration and
+adaptation, and a register block gives the host its controls and status.
+Calibration sets the summer offset and every slicer trim on an idle line,
+and sign-sign LMS adapts the data level, h1 and h2 of each phase.
+
+A Python model of the lane is fitted at each corner to block benches of the
+transistor cells run at that corner. The logic is trained on the model
+through cocotb, and the transistor lane then runs on the codes that the logic
+found. Every figure in this datasheet names the run that made it and says
+whether it comes from the model or from the schematic netlists. No layout
+exists, and nothing analog is drawn on this kit.
 
 ## 2. Ports
 
 The ports of `rx_lane` are listed in the following table. Codes are static
-levels from the register block, in sign-magnitude form with the sign bit
+levels from the control logic, in sign-magnitude form with the sign bit
 first.
 
 | Port | Direction | Function |
@@ -43,6 +51,23 @@ first.
 | EOUT[7:0] | out | error decisions at 1.75 GHz, same order |
 | CK1G75 | out | 1.75 GHz clock; DOUT and EOUT change after its rising edge |
 
+The ports of `rx_ctrl` are listed in the following table. The code outputs
+connect to the code inputs of `rx_lane` of the same name.
+
+| Port | Direction | Function |
+|---|---|---|
+| CK1G75 | in | demux clock from the lane |
+| RSTN | in | asynchronous reset, active low |
+| DOUT[7:0], EOUT[7:0] | in | demux data and error decisions |
+| BIAS_OK | in | the bias lines have settled |
+| REG_WE, REG_ADDR[5:0], REG_WDATA[15:0] | in | register bus, written on the rising edge of CK875 |
+| REG_RDATA[15:0] | out | register read of REG_ADDR |
+| TRIM_xx[6:0], H2_x[5:0], OS_x[5:0], FP, FM | out | codes and mux force for `rx_lane` |
+| CK875 | out | word clock |
+| DATA[15:0], ERR[15:0] | out | data and error words, bit 0 earliest |
+| STATE[2:0], CAUSE[3:0] | out | bring-up state and failure cause |
+| LOCKED, NO_DATA | out | PRBS-7 checker lock and no-data flag |
+
 ## 3. Operation
 
 ### 3.1 Clocks and timing
@@ -58,32 +83,186 @@ sample, and both the second-tap DAC and the demux see it through that window.
 
 The demux of both phases captures on CK2 edges that come one divider delay
 after a rising edge of CK0, inside the window where both phases' held
-decisions are valid. DOUT and EOUT leave the demux after the rising edge of
-CK1G75, and `rx_deser2` captures them on its falling edge, half a period
-later, so that no corner can race the two.
+decisions are valid. With junctions on every transistor, the five-inverter
+delay of CK2 put the rising capture edge after the even decision had moved
+on at ss, so the chain was cut to three inverters and the mux's select path
+was shortened (`doc/notes/decision-path-junctions.md`).
 
-### 3.2 Calibration rules
+DOUT and EOUT leave the demux after the rising edge of CK1G75, and
+`rx_deser2` captures them on its falling edge, half a period later, so that
+no corner can race the two.
 
-The following rules bind the offset calibration logic, which is not built
-yet.
+### 3.2 Bring-up
 
-1. The summer offset search sets the summer code to the mean trip point of
-   the two data slicers. No busy test follows it, because the two slicers
-   may trip far apart and one of them would then never flip.
-2. After each slicer search, 64 decisions at the slicer's own code ±4 LSB
-   must give at most 2 and at least 62 ones, or the cause is "line busy".
-3. A summer code at its end stop passes the remainder on to the slicer
-   DACs. Calibration fails only on a saturated slicer code or a busy line.
-4. Calibration starts only after the host has set the register bit that
-   confirms differential zero on the line. The busy test cannot detect a
-   constant level or a 1010 pattern, because each phase then sees the same
-   level every time.
+After reset the host holds the line at differential zero and writes 0x000F to
+CTRL, which sets ENABLE and LINE_IDLE and keeps ADAPT_EN and TRACK_EN set.
+Note that a write of 0x0003 clears ADAPT_EN and TRACK_EN, and the taps then
+stay at zero. The sequencer leaves WAIT_BIAS when BIAS_OK is high and
+calibrates in CAL, which takes about 545 words at the reset values. The host
+starts the PRBS-7 pattern once STATE reads 3 (ADAPT). The loops then adapt
+until the checker has locked and the taps have settled, and the lane enters
+TRACK. When STATE reads 5 (FAILED), CAUSE gives the reason. Writing 0 to CTRL
+returns the lane to RESET, and setting ENABLE again starts a new bring-up
+with new calibration.
+
+LINE_IDLE is a promise by the host, not a measurement. The busy test after
+each slicer search catches a random pattern on the line, but it cannot catch
+a constant level or a 1010 pattern, because each phase then sees the same
+level at every sample. Calibration would then store the signal as offset,
+with opposite signs in the two phases.
+
+### 3.3 Calibration
+
+Calibration runs the two phases in parallel, with the even bits of each word
+taken as the even phase. The summer offset code is searched first with the
+mux forced to slicer A (FP) and then to slicer B (FM), and is set to the mean
+of the two trip codes, rounded down. A summer code at its end stop leaves the
+remainder to the slicer trims. Slicers A and E are then searched together
+with FP, and slicer B with FM. A positive trim raises the slicer threshold
+and a positive offset code lowers the summer output, so a step that sees more
+than 32 ones of 64 raises the code.
+
+Every search is a successive approximation. Each step skips SETTLE words,
+counts 64 decisions of each phase in 8 words and decides in one more word. A
+slicer search ends on two adjacent codes, the lower with more than 32 ones
+and the upper with at most 32, of which the last step counted one. One more
+step counts the other, and the slicer takes the upper code when the two
+counts sum to more than 64, which is the code of the pair nearer the trip.
+The summer code is not rounded this way, because the slicer trims take up its
+remainder.
+
+After each slicer search, 64 decisions at the chosen code plus 4 LSB must
+give at most 2 ones, and 64 decisions at the chosen code minus 4 LSB at least
+62 ones, or the line is busy and CAL starts again. For a code at ±63 only the
+test on the side within range is run, so that such a slicer fails calibration
+as saturated and not as busy. No busy test follows the summer search.
+CAL_DONE, CAL_BUSY and CAL_SATURATED give the outcome of the latest finished
+calibration. A retry leaves them as they are until it finishes, and they are
+cleared when bring-up starts again.
+
+The busy test cannot follow the summer search, because the two data slicers
+may trip far apart and one of them would then never flip about the summer
+code. A summer code at its end stop passes the remainder on to the slicer
+trims, so calibration fails only on a saturated slicer code or a busy line.
+
+### 3.4 Adaptation
+
+In ADAPT and TRACK the error slicer alternates every DWELL words between two
+levels, L11 for samples with d[n] = 1 and d[n−1] = 1 and L10 for d[n] = 1 and
+d[n−1] = 0. Each level and the h2 code of each phase are held in an
+integrator with four bits below the code LSB. The error trim is the
+calibrated code plus the level in use rounded to the nearest code, saturated
+at ±63, and each level integrator stops where that sum reaches ±63. The data
+level is (L11 + L10)/2 and h1 is (L11 − L10)/2 in error trim LSB. The data
+slicers sit at TRIM_xA = CAL_xA + h1·K and TRIM_xB = CAL_xB − h1·K, where
+h1·K is formed from the integrators and rounded once, then saturated at ±63.
+The h2 pins carry the h2 integrator rounded to the nearest code. Every
+rounding takes halves up.
+
+Each loop takes a majority vote over a block of events and then steps its
+integrator in the direction of the vote, and a tied vote leaves it where it
+is. A level moves up when the error slicer reads ones. h2 moves by
+sign(e)·(2·d[n−2] − 1) on the same events, where e is 1 for a sample above
+the level, so a positive h2 code cancels a positive second post-cursor.
+Events in the first SETTLE words of every dwell are ignored.
+
+The step changes with the state. ADAPT steps by LEVEL_STEP_ADAPT and
+H2_STEP_ADAPT, 1 LSB at reset, so the lane reaches TRACK about 3 µs after
+PRBS-7 starts on the model at tt. TRACK steps by LEVEL_STEP_TRACK and
+H2_STEP_TRACK, 1/16 LSB at reset. A sign-sign loop wanders about its
+converged value by an amount that grows with its step. At 1 LSB the levels
+wander by a few codes and the data trims, which carry the difference of the
+two levels, by more. At 1/16 LSB the codes on the pins dither by at most 1
+LSB about their converged values. The taps count as settled when no rounded
+level and no h2 code moved by more than 1 LSB between the ends of one window
+of SETTLED_UPDATES.
+
+### 3.5 Registers
+
+The control logic `rx_ctrl` holds 64 registers of 16 bits on a synchronous
+bus. A write takes effect on the rising edge of CK875 while REG_WE is high,
+and REG_RDATA is a combinational read of REG_ADDR. Unused bits and unused
+addresses read as zero, and writes to read-only registers are ignored. RSTN
+returns every register to its reset value.
+
+Time-outs count in units of 16 words (18.3 ns at 875 MHz), and a time-out of
+zero never expires. Each time-out starts when its state is entered, except
+the TRACK time-out, which starts in the word in which the lock drops. Codes
+in the override, readback and calibration registers are two's complement,
+sign-extended to 16 bits on read, and their range is −63 to 63 for trims and
+−31 to 31 for h2 and offset codes. The level registers read the level
+integrators in the same form, in sixteenths of an error trim LSB. The code
+pins themselves carry sign-magnitude, sign bit first, and change one word
+after the logic chooses a code.
+
+The registers are listed in the following table.
+
+| Address | Field | Bits | Width | Reset | Access | Function |
+|---|---|---|---|---|---|---|
+| 0x00 | ENABLE | 0 | 1 | 0 | rw | Starts bring-up. Clearing it returns the sequencer to RESET from any state. |
+| 0x00 | LINE_IDLE | 1 | 1 | 0 | rw | Host confirms differential zero on the line. CAL starts only while it is set. |
+| 0x00 | ADAPT_EN | 2 | 1 | 1 | rw | The LMS loops run in ADAPT. When clear, ADAPT ends on PRBS-7 lock alone and the taps stay at zero. |
+| 0x00 | TRACK_EN | 3 | 1 | 1 | rw | The LMS loops run in TRACK. When clear, the taps hold. |
+| 0x01 | STATE | 2:0 | 3 | 0 | ro | 0 RESET, 1 WAIT_BIAS, 2 CAL, 3 ADAPT, 4 TRACK, 5 FAILED |
+| 0x01 | CAUSE | 7:4 | 4 | 0 | ro | Failure cause, listed in the second table. It is cleared when bring-up starts again. |
+| 0x01 | LOCKED | 8 | 1 | 0 | ro | PRBS-7 checker locked |
+| 0x01 | NO_DATA | 9 | 1 | 0 | ro | The latest checked word held or ended a run of seven or more zeros |
+| 0x01 | CAL_DONE | 10 | 1 | 0 | ro | The latest finished calibration ended with neither a busy line nor a saturated slicer |
+| 0x01 | CAL_BUSY | 11 | 1 | 0 | ro | The latest finished calibration ended on a failed busy test. It stays set through a retry, so it reads 1 after CAL fails on cause 3. |
+| 0x01 | CAL_SATURATED | 12 | 1 | 0 | ro | The latest finished calibration ended on a slicer code at ±63 |
+| 0x01 | SETTLED | 13 | 1 | 0 | ro | No rounded level and no h2 code moved by more than 1 LSB over the latest window of SETTLED_UPDATES |
+| 0x01 | BIAS_OK | 14 | 1 | 0 | ro | Level of the BIAS_OK input |
+| 0x02 | ERROR_COUNT | 15:0 | 16 | 0 | ro, write clears | Bit errors seen by the PRBS-7 checker while locked, saturating at 65535. Any write clears it. |
+| 0x03 | BIAS_TIMEOUT | 15:0 | 16 | 256 | rw | WAIT_BIAS time-out (4096 words, 4.7 µs) |
+| 0x04 | CAL_TIMEOUT | 15:0 | 16 | 512 | rw | CAL time-out, with the wait for LINE_IDLE and every retry (8192 words, 9.4 µs) |
+| 0x05 | ADAPT_TIMEOUT | 15:0 | 16 | 2048 | rw | ADAPT time-out (32768 words, 37.4 µs) |
+| 0x06 | TRACK_TIMEOUT | 15:0 | 16 | 64 | rw | Longest loss of lock in TRACK, counted from the word in which the lock drops (1024 words, 1.2 µs) |
+| 0x07 | SETTLE | 3:0 | 4 | 8 | rw | Words ignored after every calibration code change and after every switch of the error slicer level. It must cover the loop latency from the code pins back to the words, and must be at least 1. |
+| 0x08 | LEVEL_STEP_ADAPT | 2:0 | 3 | 4 | rw | Step of L11 and L10 at each vote in ADAPT, 2^n/16 error trim LSB (4 is 1 LSB) |
+| 0x08 | H2_STEP_ADAPT | 6:4 | 3 | 4 | rw | Step of h2 at each vote in ADAPT, 2^n/16 h2 LSB (4 is 1 LSB) |
+| 0x08 | LEVEL_STEP_TRACK | 10:8 | 3 | 0 | rw | Step of L11 and L10 at each vote in TRACK, 2^n/16 error trim LSB (0 is 1/16 LSB) |
+| 0x08 | H2_STEP_TRACK | 14:12 | 3 | 0 | rw | Step of h2 at each vote in TRACK, 2^n/16 h2 LSB (0 is 1/16 LSB) |
+| 0x09 | LEVEL_BLOCK | 7:0 | 8 | 32 | rw | Events in each vote of a level loop |
+| 0x09 | H2_BLOCK | 15:8 | 8 | 32 | rw | Events in each vote of an h2 loop |
+| 0x0A | DWELL | 7:0 | 8 | 32 | rw | Words that the error slicer stays on one level before it switches to the other |
+| 0x0B | GAIN_K | 7:0 | 8 | 136 | rw | K, data trim LSB per error trim LSB, unsigned in units of 1/64 (136 is 2.125) |
+| 0x0C | SETTLED_UPDATES | 7:0 | 8 | 16 | rw | Window of the settled test, in votes of the even phase's h2 loop |
+| 0x0D | LOCK_BITS | 9:0 | 10 | 64 | rw | Error-free bits from a non-zero history needed for PRBS-7 lock, counted in whole words |
+| 0x0E | LOSS_WINDOW | 7:0 | 8 | 64 | rw | Window of the loss-of-lock test, in words |
+| 0x0E | LOSS_ERRORS | 15:8 | 8 | 8 | rw | Bit errors within one window that drop the lock. Zero never drops it. |
+| 0x0F | OVERRIDE_EN | 9:0 | 10 | 0 | rw | Bit n drives code n from its override register instead of the logic, with n the offset of that register from 0x10 |
+| 0x0F | MUX_OVERRIDE | 10 | 1 | 0 | rw | FP and FM follow bits 11 and 12 instead of the calibration |
+| 0x0F | FP_VALUE | 11 | 1 | 0 | rw | FP while MUX_OVERRIDE is set |
+| 0x0F | FM_VALUE | 12 | 1 | 0 | rw | FM while MUX_OVERRIDE is set |
+| 0x10 to 0x15 | TRIM_EA_OVR to TRIM_OE_OVR | 6:0 | 7 | 0 | rw | Override trim codes in the order EA, EB, EE, OA, OB, OE |
+| 0x16, 0x17 | H2_E_OVR, H2_O_OVR | 5:0 | 6 | 0 | rw | Override h2 codes |
+| 0x18, 0x19 | OS_E_OVR, OS_O_OVR | 5:0 | 6 | 0 | rw | Override summer offset codes |
+| 0x20 to 0x29 | CODE_TRIM_EA to CODE_OS_O | 15:0 | 16 | 0 | ro | Codes chosen for the pins, overrides included, in the order of 0x10 to 0x19 |
+| 0x30 to 0x35 | CAL_EA to CAL_OE | 15:0 | 16 | 0 | ro | Calibrated slicer trims in the order EA, EB, EE, OA, OB, OE |
+| 0x36, 0x37 | CAL_OS_E, CAL_OS_O | 15:0 | 16 | 0 | ro | Calibrated summer offset codes |
+| 0x38, 0x39 | LEVEL_11_E, LEVEL_10_E | 15:0 | 16 | 0 | ro | Level integrators L11 and L10 of the even phase, in 1/16 error trim LSB above CAL_EE |
+| 0x3A, 0x3B | LEVEL_11_O, LEVEL_10_O | 15:0 | 16 | 0 | ro | Level integrators L11 and L10 of the odd phase, in 1/16 error trim LSB above CAL_OE |
+
+The causes in CAUSE are listed in the following table.
+
+| Cause | Meaning |
+|---|---|
+| 0 | None |
+| 1 | BIAS_OK did not come within BIAS_TIMEOUT. |
+| 2 | Calibration did not finish within CAL_TIMEOUT, the wait for LINE_IDLE included. |
+| 3 | The busy test kept failing until CAL_TIMEOUT. |
+| 4 | A slicer code ended at ±63. |
+| 5 | ADAPT_TIMEOUT passed without PRBS-7 lock and settled taps. |
+| 6 | Lock was lost in TRACK for longer than TRACK_TIMEOUT. |
 
 ## 4. Blocks
 
-The block figures below come from the block benches on the schematic
-netlists. The run that made each table is named above it. The sign-off rows
-(`ctle_peaking`, `return_loss`) are re-run by `signoff run` at every corner.
+Each leaf cell is an xschem schematic of kit transistors with ideal resistors
+and capacitors scaled by `rfac` and `cfac`, and every net carries a wire load
+of `cwire·cfac` (times `wload` in the summer, tap DAC, slicer and trim DAC).
+The figures of every block bench at tt, ss and ff and at the crossed corners
+are listed in section 7. The sign-off rows `ctle_peaking` and `return_loss`
+are rerun by `signoff run` at every corner.
 
 ### 4.1 Termination and bias
 
@@ -94,60 +273,23 @@ gate voltage of a diode at 5 µA per fin, each through 10 kΩ and 2 pF. NB_ERR
 comes from a 1-fin diode fed by a PMOS mirror at 7/3 of that density, for
 the error slicer's trim DAC.
 
-The figures are listed in the following table (`benches/termination.sp`
-through `signoff sim`, and operating points of the block benches).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Differential return loss, worst 10 MHz to 7 GHz (dB) | 12.90 | 11.31 | 13.81 |
-| rx_term current (µA) | 70 | 58 | 87 |
-| rx_bias current, IREF included (µA) | 42 | 42 | 43 |
-
 ### 4.2 CTLE
 
 The CTLE is an NMOS pair of 240 fins per side with split tails of 217 fins
 (1.0 mA each), degenerated by 470 Ω in parallel with 220 fF and loaded by
-135 Ω. Its degeneration factor 1 + gm·Rs/2 is 4.7 at tt, 4.2 at ss and 4.7 at
-ff. Peaking is lowest at ss rather than ff, because the tails' output
-resistance falls at ss.
-
-The figures are listed in the following table (`benches/ctle.sp` through
-`signoff sim`, loaded by two summers; zero and poles from a fit of its AC
-data).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Peaking at 7 GHz over DC (dB) | 8.83 | 7.95 | 8.18 |
-| DC gain (dB) | −5.88 | −5.10 | −6.31 |
-| Zero / first pole (GHz) | 1.84 / 7.07 | 1.74 / 5.40 | 2.26 / 9.16 |
-| Output common mode (V) | 0.565 | 0.518 | 0.617 |
-| Current (mA) | 1.99 | 1.89 | 2.06 |
+135 Ω. Peaking is lowest at ss rather than ff, because the tails' output
+resistance falls at ss. Section 6.5 gives the model's choice of Rs and Cs.
 
 ### 4.3 Summer and tap DACs
 
 Each summer is an NMOS pair of 160 fins per side on a 208-fin tail (1.0 mA),
-loaded by 214 Ω. Its outputs are the summing nodes of three `tap_dac` cells:
+loaded by 214 Ω. Its outputs are the summing nodes of three `tap_dac` cells,
 one for the second tap and two in parallel on the same code for the offset.
 A `tap_dac` steers binary half-cells of 3.75 µA units so that its total
 current does not depend on the code or on D. With S5 low and D high it lowers
-V(OUTP) − V(OUTN) by the magnitude times one LSB.
-
-The figures are listed in the following table (`benches/blocks/summer_dac.sp`).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Gain | 1.80 | 1.57 | 1.81 |
-| Output common mode, every DAC current on (V) | 0.518 | 0.458 | 0.578 |
-| Second-tap LSB (mV) | 1.509 | 1.726 | 1.267 |
-| Offset LSB, two cells (mV) | 3.015 | 3.437 | 2.534 |
-| Second-tap settling to 95%, driven by `sel_mux` (ps) | 29.9 | 33.6 | 26.0 |
-| Power of one summer with its three DACs (mW) | 1.19 | 1.12 | 1.27 |
-
-The second-tap settling misses its 25 ps budget because YB of `sel_mux` is an
-inverter behind Y. It still settles 30 ps before the next same-phase sample
-at ss. The two summers with their DACs draw 2.38 mW at tt against the 2.1 mW
-budget, because a DAC steered about a constant common-mode current draws all
-its LSB currents at every code.
+V(OUTP) − V(OUTN) by the magnitude times one LSB. The two summers with their
+DACs draw more than their 2.1 mW budget, because a DAC steered about a
+constant common-mode current draws all its LSB currents at every code.
 
 ### 4.4 Slicers and trim DACs
 
@@ -155,46 +297,18 @@ The slicer is a StrongARM latch with a 4-fin input pair on a 6-fin tail and
 an 8-fin trim pair on a tail of its own, which keeps the trim gain within 4%
 over an input common mode of 0.45 to 0.55 V. Two inverters on each output
 isolate it from the SR latch. The trim DAC is a constant common-mode
-sign-magnitude current DAC into 5 kΩ loads.
-
-The figures are listed in the following table (`benches/blocks/slicer_trim.sp`).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Data trim step near code 0 (mV) | 1.48 | 2.27 | 1.18 |
-| Data threshold at code 63 (mV) | 110.4 | 147.1 | 88.1 |
-| Error trim step near code 0 (mV) | 2.29 | 3.27 | 1.82 |
-| Clock to output at 10 mV (ps) | 25.6 | 35.4 | 19.8 |
-| Slicer power at 7 GHz (µW) | 13.5 | 12.1 | 16.2 |
-| Trim DAC power, data / error (µW) | 12.7 / 18.8 | 11.8 / 17.5 | 14.2 / 20.8 |
-
-The data trim range at ff (88 mV) falls short of the planned 94.5 mV, the
-error trim step is not 3.5 mV at every corner, and the clock-to-output delay
-at ss exceeds its 30 ps budget. The threshold also depends on the clock edge
-rate, so the lane bench measures the trim step at each corner with the
-lane's own bias (section 5).
+sign-magnitude current DAC into 5 kΩ loads. The model's fit measures each
+corner's trim steps, trip at code 0 and memory with the lane's own bias and
+clock buffer (section 6.1).
 
 ### 4.5 Latches and muxes
 
 The SR latch is a NAND latch sized so that Q falls fast. `sel_mux` holds its
 select in a latch transparent while its own clock is high, selects with an
 AOI22 gate and drives Y from a hold latch transparent while its clock is low.
-
-The figures are listed in the following table (`benches/blocks/mux_hold.sp`,
-both phases with slicers, latches and muxes, bit n at +28 mV at the summer
-output in the pattern 0, 1, 1).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Even Y at the next even sample (V) | 0.737 | 0.696 | 0.778 |
-| Even Y at capture, 160 ps after its sample (V) | 0.714 | 0.676 | 0.750 |
-| Y valid after the sampling edge (ps) | 82 | 85 | 80 |
-| Y held after the sampling edge (ps) | 225 | 228 | 223 |
-| SR latch set / reset (ps) | 5.8 / 7.9 | 8.0 / 10.7 | 4.5 / 6.2 |
-| Decision errors, bits 4 to 16 | 0 | 0 | 0 |
-
-The mux delay from A to Y is about 29 ps at ss against its 12 ps budget,
-because Y drives about 2 fF. Y still settles before the hold latch opens.
+The force inputs and the select meet in one OAI21 ahead of the AOI22, so a
+new select reaches the mux node in about 26 ps at ss, and Y moves 20 to 22 ps
+after its own clock falls.
 
 ### 4.6 Clocks and demux
 
@@ -207,103 +321,401 @@ flip-flops in toggle connection, /2 for CK2 and CK2B and /4 for CK4 (CK1G75),
 with no reset. `demux4` captures its input on both edges of CK2 in static
 flip-flops, passes the pairs to CK4, and retimes all four outputs on the
 rising edge of CK4, with Q0 the earliest bit.
+CK2 passes three 1-fin inverters behind its flip-flop, which place its edges
+inside the common valid window of both phases.
 
-The insertion delay of `clk_buf` is measured by `benches/clk_buf.sp` with its
-real load (slicers, a mux and the divider) at each corner, and the lane bench
-runs the same deck at its own corner. Its figures are listed in section 5.
+The insertion delay of `clk_buf` is measured by `benches/clk_buf.sp` with the
+lane's load on each phase (three slicers, the data mux and the error mux) and
+the divider on CK0.
+
+### 4.7 Source and drain junctions
+
+The ASAP7 cards are BSIM-CMG with `bulkmod = 1`, so each transistor has
+source and drain junctions whose size comes only from the instance
+parameters `asej`, `adej`, `psej` and `pdej`. The project's device symbols
+give every transistor its junctions from its fin count by one rule. Each
+source and each drain covers nfin fin pitches of 27 nm by one gate pitch of
+54 nm less the 20 nm gate, so the area is nfin·27 nm·34 nm and the perimeter
+2·(nfin·27 nm + 34 nm). The pitches are those of the kit's design rule
+manual (FIN.S.1, GATE.S.1 and GATE.W.1). A 10-fin drain then carries about
+0.3 fF of junction capacitance.
+
+### 4.8 Control logic
+
+`rx_ctrl` and its modules (`prbs7_check`, `offset_cal`, `sslms`, `bringup`,
+`rx_regs` and `rx_deser2`) are synthesised by `make synth` with Yosys on the
+slow-corner Liberty of the ASAP7 RVT cells, flattened and checked with
+`check -assert`. The netlist has 8133 cells, 1151 of them flip-flops, in
+1183 µm². Its timing through the stock flow is not run yet (section 10).
 
 ## 5. Lane results
 
-The lane bench `lane` (`benches/lane.py`) runs the whole transistor lane at
-each corner: every leaf cell from its schematic netlist, with the bench
-driver, the channel, the package and the bench clock around it, and the
-synthesised 1:2 stage in `d_cosim`. At each corner it first measures the
-channel's flight delay, the insertion delay of `clk_buf`, the steps of the
-tap and trim DACs, and the pulse response of one bit through the channel,
-termination, CTLE and summer. From the pulse it picks the sampling instant
-with the widest inner eye and sets the codes: trims at +h1 and −h1, the
-error slicer at the main cursor, and the second tap at h2. The bench clock
-is placed so that CK0 rises at the slicers at that instant, so it leads by
-the measured `clk_buf` delay.
+The lane bench `lane` (`benches/lane.py`) first makes the model run of its
+corner (section 6.4): the block fits, the sampling instant and the training
+of `rx_ctrl` on the model. It then runs the whole transistor lane once, on
+the codes that the logic found and with the bench clock placed so that CK0
+rises at the slicers at the model's sampling instant, leading by the
+measured `clk_buf` delay. The lane holds every leaf cell from its schematic
+netlist, with the bench driver, the channel, the package and the bench clock
+around it, and the synthesised 1:2 stage in `d_cosim`.
 
-It then runs a PRBS-7 through the lane once. The supply and the reference
-current rise from zero over the first 2 ns, so the operating point is the
-unpowered lane, and the clock buffer and the divider find their states as
-the supply rises. The slow bias lines start at their operating-point levels
-less the kick that the rising supply gives them, measured by a power-up of
-the front end alone at the same corner. The run is sized from the flight
-delay: flight, then settling, a quiet window of 128 bits (a whole PRBS-7 period and eight whole
-words), 126 bits in which the neighbour's current starts and the package
-settles, the neighbour's window of 128 bits, which holds the same bits at the
-same clock phases two PRBS-7 periods later, and 40 UI of demux and 1:2 stage,
-about 490 UI in all. The words of `rx_deser2` are read at every word clock
-and compared with the bits sent at the best alignment; every bit from the
-settling on is compared, both windows and the bits between them. The inner
-eye is taken from the summer output of each phase at its own CK0 or CK180
-crossing, about the threshold that the previous bit selects, in each window;
-the eye loss compares the two windows, the energy is taken over the quiet
-window, and the rail ripple over the neighbour's.
+The supply and the reference current rise from zero over the first 2 ns,
+and the slow bias lines start at their operating-point levels less the kick
+that the rising supply gives them. The run is sized from the flight delay:
+flight, settling, a quiet window of 128 bits, 126 bits in which the
+neighbour's current starts, the neighbour's window of 128 bits with the same
+bits at the same clock phases, and 40 UI of demux and 1:2 stage. The words
+are compared with the bits sent at the best alignment. The inner eye is
+taken from the summer output of each phase at its own clock edge, about the
+thresholds that the trained codes give that phase, as twice the smaller
+margin of its two sub-eyes. The agreement compares it with the model's inner
+eye on the same codes, pattern and instant.
 
-The figures are listed in the following table. They come from the sign-off
-run of `.ci/run` on a clean clone of commit 61c7a0c (tt, ss, ff and ss with
-doubled wire loads), all on the schematic netlists. Its spec check, with the
-four lane runs side by side, took 1797 s, and the whole of `.ci/run` 30
-minutes, on this machine.
+The figures are listed in the following table (schematic netlists). The tt
+and ss columns come from the lane runs of the sign-off run of commit
+662f09c. Their 1:2 stage did not load, because ngspice lowered the case of
+the image's path (`doc/notes/lane-cosim-path-case.md`), so their bit errors
+were not compared. Their waveforms were measured by hand with the bench's own
+functions. The ff and ss with `wload = 2` columns come from runs of
+`benches/lane.py` by hand on commit 148a689.
 
-| Figure | tt | ss | ff | ss, wload = 2 |
+| Figure | Limit | tt | ss | ff | ss, wload = 2 |
+|---|---|---|---|---|---|
+| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | not compared | not compared | not compared | 0 / 416 |
+| Inner eye about the trained thresholds (mV) | ≥ 40 | 249.9 | 223.2 | not run | 213.5 |
+| Eye opening, thresholds aside (mV) |  | 254.6 | 237.6 | not run | 243.5 |
+| Inner eye, even / odd phase (mV) |  | 250.4 / 249.9 | 223.2 / 234.1 | not run | 217.1 / 213.5 |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | not run | 0.92 |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | not run | 24.8 |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.312 | 0.285 | not run | 0.290 |
+| Model inner eye on the same codes (mV) |  | 252.4 | 232.9 | 206.3 | 215.5 |
+| Model against transistors (%) | ≤ 20 | 0.97 | 4.32 | not run | 0.94 |
+| CK0 to sampling instant (UI) | ≤ 0.05 | 0.020 | 0.027 | not run | 0.030 |
+| CK180 after CK0 (UI) |  | 0.9996 | 0.9988 | not run | 0.9988 |
+| clk_buf insertion delay (ps) |  | 25.6 | 32.9 | 20.7 | 33.3 |
+
+The eye about the trained thresholds is within 2 to 15 mV of the opening,
+because the thresholds that sign-sign LMS finds sit close to the sub-eye
+centres. The model agrees with the transistors within 1% at tt and within
+4.3% at ss. At ss with doubled wire loads the slicers' memory made the
+calibration on the model end on the busy cause (section 10), so that lane
+ran on the codes that the failed bring-up left at zero, and its eye is taken
+about those thresholds. The eye loss with the neighbour's current stays
+under 1% at every corner, and the energy at tt, without the 1:2 stage and the
+control logic, is 0.312 pJ/bit against 0.85. `doc/eye_tt.png` shows both
+phases' slicer inputs in the quiet window of the tt run.
+
+## 6. Model
+
+### 6.1 Fitted blocks
+
+The model in `model/` holds one file for each block, and `model/fit.py`
+fits every block at the corner from block benches that it runs there
+through the corner's own models and netlists. Nothing is carried from one run
+to the next. The blocks and the benches they are fitted to are listed in the
+following table.
+
+| Block | File | Fitted from |
+|---|---|---|
+| Channel | `channel.py` | the leg impedances of `spice/channel.spice` in an AC run, chained with the driver and pads |
+| Pads and termination | `termination.py` | the pad's input impedance in the front end's AC run (R and C of one leg) |
+| CTLE | `ctle.py` | a rational fit (two zeros, three poles) of the AC run from pad to CTLE output, and an odd polynomial of its DC transfer under a differential sweep at the pads |
+| Summer | `summer.py` | a rational fit of its load from the same AC run, the odd transfer of its pair, and a milder output curve separated by the DAC cases of the DC sweep |
+| Tap DACs | `tap_dac.py` | the summer output shift at h2 and offset codes ±31 in the DC sweep, with their sign as measured |
+| Slicers with trim | `slicer.py` | trips of data and error slicers at ±12 and ±6 codes on slow ramps, rising after zeros and falling after ones, clocked by `clk_buf` with the lane's bias: trim steps, trip at code 0 and the memory of the last decision |
+| Clock buffer | `clock.py` | the insertion delay of `clk_buf` in the same run, from the bench clock to CK180 |
+
+`model/path.py` chains the blocks from the driver level to the summer output
+at a chosen sampling instant: a linear pulse through channel, pads and the
+linear CTLE, the CTLE's output curve, the summer pair's curve, the summer
+load's dynamics and the output curve after the DAC currents. `model/lane.py`
+turns the summer output into the decisions of both phases, with the
+unrolled first tap, the h2 feedback from the model's own decisions, the
+trims, 1 mV rms of input noise and 0.5 ps rms of clock jitter, and gives
+`rx_ctrl` its words. `model/stateye.py` gives the inner eye and the bit error
+rate against the sampling instant.
+
+The fitted parameters at each corner are listed in the following table
+(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit 662f09c at tt and ss, and a run by hand of `benches/model.py` at ff on commit 148a689).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CTLE DC gain (dB) | −5.88 | −5.10 | −6.31 |
+| CTLE peaking at 7 GHz (dB) | 8.86 | 7.93 | 8.27 |
+| Summer gain | 1.81 | 1.55 | 1.84 |
+| h2 LSB (mV) | 1.514 | 1.700 | 1.282 |
+| Offset LSB, two cells (mV) | 3.029 | 3.406 | 2.561 |
+| Data trim step (mV) | 1.686 | 2.056 | 1.529 |
+| Error trim step (mV) | 3.536 | 3.782 | 3.222 |
+| Slicer trip at code 0 (mV) | 0.00 | −0.49 | 0.00 |
+| Slicer memory of the last decision (mV) | 0.08 | 9.55 | −0.13 |
+| clk_buf insertion delay (ps) | 25.6 | 32.9 | 20.7 |
+| CPU time of the fit (s) | 231 | 244 | 339 |
+
+### 6.2 Agreement with the transistors
+
+The lane bench compares the model's inner eye on the trained codes with the
+transistors' inner eye in the quiet window, at the same corner, with the same
+PRBS-7 and by the same definition (`agreement_pct`, section 5). The model
+was also checked against a transistor run of the front end alone (driver,
+channel, pads, CTLE and both summers with their DACs at code 0) on 300 bits
+of PRBS-7, with both eyes taken about the same thresholds
+(`python3 benches/model.py --front-end`, run by hand before the final cells
+of the decision path, which the front end does not contain). The results are
+listed in the following table (model against schematic).
+
+| Corner | Transistor eye (mV) | Model eye (mV) | Difference | Sample error, rms / largest (mV) |
 |---|---|---|---|---|
-| channel_delay_ns | 6.4435 | 6.4435 | 6.4435 | 6.4435 |
-| clk_buf_delay_ps | 21.499 | 27.255 | 17.713 | 27.604 |
-| tap_lsb_mv | 1.5085 | 1.7257 | 1.2673 | 1.7257 |
-| trim_step_mv | 1.6750 | 1.9250 | 1.4500 | 2.0750 |
-| error_trim_step_mv | 3.5500 | 3.9500 | 3.1500 | 4.1500 |
-| cursor_m1_mv | 3.265 | 3.281 | 2.001 | 3.657 |
-| cursor_0_mv | 142.070 | 139.459 | 118.272 | 139.549 |
-| cursor_1_mv | 11.700 | 21.947 | 12.322 | 21.454 |
-| cursor_2_mv | 1.259 | 0.688 | 5.246 | 0.723 |
-| cursor_3_mv | 4.429 | 3.762 | 5.423 | 3.772 |
-| cursor_sum_mv | 191.799 | 198.448 | 167.784 | 198.434 |
-| pulse_inner_eye_mv | 210.103 | 204.835 | 171.316 | 204.233 |
-| latency_ns | 6.4257 | 6.4277 | 6.4227 | 6.4287 |
-| threshold_after_one_mv | 11.0440 | 22.2006 | 12.5752 | 20.4171 |
-| threshold_after_zero_mv | -12.4060 | -22.0744 | -12.0748 | -21.0829 |
-| code_trim_a | 6 | 11 | 8 | 5 |
-| code_trim_b | -8 | -12 | -9 | -15 |
-| code_trim_e | 40 | 35 | 38 | 34 |
-| code_h2 | 1 | 0 | 4 | 0 |
-| code_offset | 0 | 0 | 0 | 0 |
-| neighbour_start_ns | 18.1543 | 18.1563 | 18.1513 | 18.1573 |
-| bias_kick_nb_ctle_mv | -1.364 | -1.474 | -1.308 | -1.474 |
-| bias_kick_nb_sum_mv | -1.186 | -1.357 | -1.036 | -1.357 |
-| bias_kick_nb_dac_mv | 6.291 | 5.782 | 7.198 | 5.780 |
-| bias_kick_nb_err_mv | -6.199 | -6.664 | -6.331 | -6.663 |
-| bit_errors | 0 | 0 | 0 | 0 |
-| bits_compared | 400 | 400 | 400 | 400 |
-| locked | 1 | 1 | 1 | 1 |
-| first_compared_launch_ns | 2.15714 | 2.3 | 2.15714 | 2.3 |
-| first_compared_bit_ns | 8.58286 | 8.72771 | 8.57986 | 8.72871 |
-| first_word_ns | 8.82968 | 9.01028 | 8.81021 | 9.02109 |
-| quiet_window_bit_errors | 0 | 0 | 0 | 0 |
-| neighbour_window_bit_errors | 0 | 0 | 0 | 0 |
-| clock_to_sample_ui | 0.0185375 | 0.022551 | 0.0191074 | 0.022361 |
-| eye_height_mv | 251.409 | 248.686 | 201.907 | 248.412 |
-| neighbour_eye_height_mv | 251.172 | 247.645 | 201.688 | 247.517 |
-| eye_loss_pct | 0.0943942 | 0.418608 | 0.108465 | 0.360154 |
-| energy_pj | 0.304588 | 0.278975 | 0.332159 | 0.280206 |
-| quiet_rail_ripple_mvpp | 1.8576 | 1.37477 | 2.56713 | 1.29281 |
-| rail_ripple_mvpp | 25.5159 | 25.1858 | 26.306 | 25.095 |
-| pad_cm_error_mv | 0.103098 | 0.010999 | 0.0464371 | 0.00986674 |
+| tt | 251.5 | 257.9 | +2.5% | 2.4 / 4.8 |
+| ss | 245.0 | 248.7 | +1.5% | 1.8 / 5.1 |
 
-The two eye windows hold the same bits at the same clock phases, 18 ns apart.
-In the same runs the even summer's output common mode at the sampling
-instants moved by 0.33, 0.38 and 0.52 mV (tt, ss, ff) from the first to the
-last 64 bits compared, so the eye loss of 0.1% to 0.4% is the neighbour's
-within about that drift.
+The model reads about 1.5% high on fast transitions (isolated bits,
+2.9 mV rms) and within 0.4 mV on runs of seven.
 
-The error slicer code saturates at 63 where the wanted code is larger. It is
-not in the data path.
+### 6.3 Compression
 
-## 6. Bench conditions
+The path compresses. At ss the summer's output over its input for a long run
+of 0.146 V is 1.28 in the model's fit, against an incremental gain of 0.75
+at that level, and the CTLE's split tails lose current on long runs. A
+purely linear model of the same blocks reads 276 mV at tt in the front-end
+comparison above, 10% above the transistors, with a sample error of 19 mV
+rms, so the fitted curves are what bring the model within 2.5%.
+
+The compression costs the lane no eye. It acts on long runs, whose samples
+lie far from the thresholds, while the inner eye is set by the samples
+nearest the thresholds, which come from short patterns at lower swing. The
+thresholds are trained on the model, which carries the compression, so they
+sit where the compressed levels put the sub-eye centres. The transistor
+lane's inner eye at ss is 223.2 mV against the 40 mV row, and the model
+agrees with it within 4.3%.
+
+### 6.4 Margins and training
+
+The model bench `model` (`benches/model.py`) fits the model at its corner,
+chooses the sampling instant for the widest inner eye on codes from a direct
+search, and trains `rx_ctrl` on the model from reset through calibration on
+an idle line and adaptation on PRBS-7, for 50,000 words (57 µs). The
+adaptation time runs from the release of reset to the last time any adapted
+code (the six trims and both h2 codes) came within 2 LSB of its final code
+and stayed there. A bring-up that does not end locked in TRACK, or a loop
+that ends at its end stop, has not converged, and the bench then gives the
+whole run as a lower bound. The timing margin is a model estimate: with the
+trained codes fixed, the bit error rate of both phases is computed against
+the sampling instant from the PRBS-7 samples with 1 mV rms of noise at the
+pads (carried through the path's gain) and 0.5 ps rms of clock jitter
+(through each sample's slope), and the margin is the width of the interval
+about the chosen instant where it stays at or below 1e-12. It assumes right
+decisions for the h2 feedback and the mux.
+
+The figures at each corner are listed in the following table (model,
+the sign-off run of `.ci/run` on a clean clone of commit 662f09c at tt and ss, and a run by hand of `benches/model.py` at ff on commit 148a689).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Adaptation time from reset (µs) | ≤ 50 | 3.80 | 3.73 | 2.63 |
+| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.817 | 0.796 | 0.817 |
+| Inner eye, trained codes (mV) |  | 252.4 | 232.9 | 206.3 |
+| Inner eye, taps at zero (mV) |  | 238.9 | 216.7 | 191.6 |
+| Inner eye with the slicer memory (mV) |  | 252.5 | 239.7 | 206.0 |
+| Cursor sum (mV) |  | 217.7 | 222.7 | 191.6 |
+| Pulse amplitude times DC gain (mV) |  | 217.1 | 222.1 | 191.1 |
+| Bit launch to sampling instant (ns) |  | 6.4299 | 6.4327 | 6.4269 |
+| CPU time of the bench (s) |  | 310 | 319 | 448 |
+| Code TRIM_EA | | 7 | 8 | 7 |
+| Code TRIM_EB | | −3 | −8 | −3 |
+| Code TRIM_EE | | 40 | 33 | 36 |
+| Code TRIM_OA | | 6 | 8 | 7 |
+| Code TRIM_OB | | −2 | −8 | −3 |
+| Code TRIM_OE | | 39 | 33 | 35 |
+| Code H2_E | | 0 | 4 | 3 |
+| Code H2_O | | 0 | 3 | 3 |
+| Code OS_E | | −1 | −1 | −1 |
+| Code OS_O | | −1 | −1 | −1 |
+
+The cursor sum matches the pulse amplitude times the path's DC gain, as it
+must. The DFE does little on this channel. The first tap is 9 to 25 mV and
+the second 1 mV or less at the summer output, so the inner eye with the taps
+at zero is within about 7% of the adapted one at tt. `doc/bathtub_tt.png`
+shows the bit error rate against the sampling instant and
+`doc/training_tt.png` the codes against time at tt, both from the model bench of that sign-off run at tt.
+
+### 6.5 CTLE setting on the model
+
+The CTLE's Rs and Cs were scaled over a grid of six by six at ss, and at
+every point the channel, pads, CTLE, summer and DAC steps of the model were
+refitted to transistor runs of the changed CTLE (`make ctle-choice`, which
+runs `tools/ctle_choice.py`). The sampling instant and codes come from the
+model's direct search, without the logic. Selected points of that run are
+listed in the following table (model, ss). Rs and Cs are drawn values before
+`rfac` and `cfac`.
+
+| Rs (Ω) | Cs (fF) | DC gain (dB) | Peaking (dB) | Inner eye (mV) | Eye, taps at zero (mV) | Timing margin (UI) |
+|---|---|---|---|---|---|---|
+| 235 | 660 | −2.26 | 6.61 | 313.5 | 254.8 | 0.815 |
+| 282 | 440 | −2.99 | 7.00 | 301.6 | 241.2 | 0.817 |
+| 470 | 440 | −5.10 | 9.21 | 290.6 | 237.6 | 0.775 |
+| 470 | 330 | −5.10 | 8.82 | 284.4 | 237.6 | 0.802 |
+| 470 (present) | 220 | −5.10 | 7.93 | 248.7 | 212.5 | 0.781 |
+| 658 | 220 | −6.45 | 9.38 | 256.5 | 224.9 | 0.792 |
+| 235 | 165 | −2.26 | 3.97 | 211.4 | 109.1 | 0.681 |
+
+The widest inner eye at ss, 313.5 mV, is at Rs = 235 Ω and Cs = 660 fF,
+against 248.7 mV for the present setting. It keeps 6.64 dB of peaking at ss
+and 7.50 dB at ff on the CTLE bench. The widest eyes come with less
+degeneration, so the DC gain rises by up to 2.8 dB. The error slicer's level
+then moves from about 37 to 46 of its 63 codes at ss before h1 and the
+calibrated offset are added, h1 grows from 22 to 51 mV, and the offset at
+the summer output grows with the gain. The present setting is kept until the
+offset bench has measured that offset on transistors and the error slicer's
+range has been checked at ff. The choice stands in `signoff/pending`
+(`ctle_setting`). `doc/ctle_choice_ss.png` shows the grid.
+
+### 6.6 Logic bench
+
+The logic bench `logic` (`benches/logic.py`) fits the model at tt, then runs
+`rx_ctrl` in Icarus through cocotb around it in thirteen cases, each
+self-checking. Its cases are listed in the following table, with the result
+of the sign-off run of commit 662f09c (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
+
+| Case | Expectation | Result |
+|---|---|---|
+| reset | no X or Z on any output bit while RSTN is low and after its release | pass |
+| idle_calibrates | an idle line with summer and slicer offsets drawn at 10 mV sigma per device calibrates, every residual trip within 2 trim steps | pass |
+| summer_offset_60mv | 60 mV of summer offset on each phase calibrates | pass |
+| trips_40mv_apart | data slicer trips 40 mV apart calibrate, and a summer offset beyond the summer code's range passes its remainder to the slicer trims | pass |
+| saturating_offset | a slicer offset beyond its trim range ends on cause 4 | pass |
+| prbs_busy | PRBS-7 on the line during calibration ends on cause 3 with CAL_BUSY set | pass |
+| line_1010_no_idle_bit | a 1010 line without LINE_IDLE never starts calibration and ends on cause 2 | pass |
+| all_zero_words | all-zero words give no lock and NO_DATA, while PRBS-7 locks | pass |
+| timeout_bias, timeout_cal, timeout_adapt, timeout_track | each state's time-out ends on its own cause (1, 2, 5, 6) | pass, each |
+| adaptation | from reset, every tap within 2 LSB of its final code within 50 µs and held 10 µs, h2 and the data thresholds near the model's own h2 and ±h1 | pass |
+
+## 7. Corners and crossed corners
+
+The locked corners pair the slow process with 105 °C and the fast process
+with 0 °C, because the ASAP7 cards slow down when hot. The specification's
+ranges also allow the crossings listed in the following table, each of which
+was run once on every block bench, outside CI, by `make crossed`
+(`benches/crossed.py`). Every corner has `cwire = 0.15e-15` and `wload = 1`.
+
+| Corner | Process | VDD (V) | Temperature (°C) | rfac | cfac |
+|---|---|---|---|---|---|
+| tt | tt | 0.70 | 25 | 1.00 | 1.00 |
+| ss | ss | 0.665 | 105 | 1.15 | 1.10 |
+| ff | ff | 0.735 | 0 | 0.85 | 0.90 |
+| ss_cold | ss | 0.665 | 0 | 1.15 | 1.10 |
+| ff_hot | ff | 0.665 | 105 | 0.85 | 0.90 |
+| ss_rc_fast | ss | 0.665 | 105 | 0.85 | 0.90 |
+| ff_rc_slow | ff | 0.735 | 0 | 1.15 | 1.10 |
+
+The front-end benches ran on the final front-end cells, and the decision-path
+benches (`mux_hold`, `demux`, `clk_buf`) were run again on the final
+`sel_mux` and `clk_div` (section 7.3). The figures come from the schematic
+netlists.
+
+### 7.1 Front end
+
+The front-end figures are listed in the following table (`benches/ctle.sp`,
+`benches/termination.sp`, `benches/blocks/summer_dac.sp`).
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|---|---|---|---|
+| CTLE peaking at 7 GHz over DC (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | 8.47 | 7.46 | 6.14 | 10.86 |
+| CTLE DC gain (dB) | | −5.88 | −5.10 | −6.31 | −4.52 | −6.53 | −6.42 | −5.52 |
+| CTLE output common mode (V) | ≥ 0.50 | 0.565 | 0.518 | 0.617 | 0.520 | 0.548 | 0.556 | 0.575 |
+| Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | 11.29 | 13.80 | 13.83 | 11.21 |
+| Summer gain | | 1.80 | 1.57 | 1.81 | 1.92 | 1.44 | 1.21 | 2.37 |
+| Summer common mode, every DAC on (V) | ≥ 0.45 | 0.518 | 0.458 | 0.578 | 0.462 | 0.507 | 0.509 | 0.525 |
+| Second-tap LSB (mV) | | 1.509 | 1.726 | 1.267 | 1.726 | 1.292 | 1.306 | 1.682 |
+| Second-tap range, 31 LSB (mV) | ≥ 46 | 46.8 | 53.5 | 39.3 | 53.5 | 40.1 | 40.5 | 52.1 |
+| Offset range, 31 LSB (mV) | ≥ 93 | 93.5 | 106.5 | 78.6 | 106.9 | 80.0 | 80.9 | 104.2 |
+| Second-tap settling to 95% (ps) | ≤ 25 | 33.3 | 36.7 | 30.9 | 37.3 | 28.2 | 40.8 | 22.6 |
+
+Every block works at every crossing, and the peaking and return-loss rows
+hold. The peaking is lowest at ss_rc_fast (6.14 dB), where Rs·Cs falls by 23%
+and the zero moves up. The summer's gain and both DAC ranges follow rfac, so
+the second-tap and offset ranges fall short of their budgets at ff and at the
+crossings with rfac 0.85 by the same amount. The offset range's shortfall is
+carried by the rule that a summer code at its end stop passes the remainder
+to the data trims, which have room at those corners (section 7.2). The
+second-tap settling misses its 25 ps budget everywhere but ff_rc_slow; the
+h2 loop still settles before the next same-phase sample (section 7.3).
+
+### 7.2 Slicers and trims
+
+The trim figures are listed in the following table
+(`benches/blocks/slicer_trim.sp`). The error trim figures of this bench
+stand in a diode of 8 µA per fin for NB_ERR, where `rx_bias` gives 11.7 µA,
+so they understate the lane's error range. The lane's own steps, with its
+bias and clock buffer, are the model's fit in section 6.1.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|---|---|---|---|
+| Data trim step near code 0 (mV) | | 1.81 | 2.26 | 1.25 | 2.05 | 1.61 | 1.70 | 1.83 |
+| Data threshold at code ±63 (mV) | ≥ 95 | 119.7 | 157.3 | 103.4 | 140.2 | 111.3 | 109.9 | 143.3 |
+| Error threshold at code ±63, bench bias (mV) | ≥ 185 | 204.1 | 291.0 | 163.5 | 270.1 | 180.4 | 178.1 | 253.7 |
+| Slicer power at 7 GHz (µW) | ≤ 40 | 20.5 | 19.6 | 25.5 | 17.4 | 20.2 | 19.7 | 26.3 |
+| Trim DAC power, error slicer (µW) | ≤ 30 | 18.7 | 17.5 | 20.8 | 16.6 | 19.1 | 17.9 | 20.2 |
+
+The data trims cover their range at every crossing. On this bench's bias
+the error trim range falls short of 185 mV at ff, ff_hot and ss_rc_fast.
+In the lane the trained error level sits at 33 to 40 of its 63 codes
+(model bench, section 6.4), so the lane keeps its range at the locked
+corners.
+
+### 7.3 Decision path and clocks
+
+The decision-path figures are listed in the following table
+(`benches/blocks/mux_hold.sp`, which now drives both phases' slicers, SR
+latches and muxes into the divider and four `demux4` cells as in the lane
+and reads every decision at its own CK2 edge, `benches/blocks/demux.sp` and
+`benches/clk_buf.sp`).
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|---|---|---|---|
+| Slicer clock to output at 60 mV (ps) | ≤ 30 | 28.7 | 38.8 | 22.0 | 36.9 | 27.3 | 37.8 | 22.5 |
+| SR latch set / reset (ps) | ≤ 10 | 8.2 / 10.8 | 11.4 / 14.6 | 6.3 / 8.3 | 10.4 / 13.8 | 7.6 / 10.1 | 10.9 / 13.9 | 6.5 / 8.5 |
+| Y valid after its sample (ps) |  | 86.0 | 92.8 | 83.1 | 89.7 | 84.9 | 91.3 | 83.3 |
+| Y held after its sample (ps) | ≥ 142.9 | 228.8 | 235.6 | 225.9 | 232.6 | 227.7 | 234.2 | 226.1 |
+| Capture setup / hold at the pins (ps) | ≥ 0 | 38.2 / 24.9 | 52.1 / 6.7 | 29.2 / 36.4 | 48.9 / 11.7 | 35.6 / 28.1 | 49.6 / 9.7 | 30.9 / 34.5 |
+| Decision errors at the capture edges, even / odd | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| CK2 rise / fall after CK0 (ps) |  | 60.2 / 51.6 | 83.6 / 71.1 | 46.6 / 40.5 | 76.2 / 65.2 | 56.1 / 48.2 | 79.4 / 67.2 | 48.7 / 42.4 |
+| Demux bit errors of 128 | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 14 of 128 | 0 of 128 | 0 of 128 |
+| clk_buf insertion delay (ps) |  | 26.4 | 34.0 | 21.4 | failed | 24.9 | 32.9 | 22.2 |
+| CK0 duty cycle (%) |  | 49.96 | 49.80 | 50.12 | failed | 49.94 | 49.81 | 50.10 |
+| clk_buf power (mW) | ≤ 1.5 | 0.131 | 0.109 | 0.164 | failed | 0.135 | 0.109 | 0.164 |
+
+Every decision reaches the demux right at every corner and crossing in
+`mux_hold`, which drives the demux from the real muxes and divider. At the
+pins the data settle at least 29 ps before the earlier capture edge, and
+stay at least 6.7 ps (ss) after the later one. The demux flip-flops sample
+ahead of their clock edges, so the margins inside them are wider
+(`doc/notes/decision-path-junctions.md`). The slicer's clock to output and
+the SR latch miss their 30 ps and 10 ps budgets at the slow-process corners,
+and Y is still valid 93 ps after its sample at ss, long before its capture.
+
+The demux bench gives 14 errors at ff_hot because it places its input
+streams by the supply alone, and ff_hot has the slow corner's supply with the
+fast process, so its streams come 93 ps after CK0 where the mux gives them at
+85 ps. `clk_buf`'s bench finds no operating point at ss_cold. The lane
+powers up from zero supply and never meets that operating point, and the
+model's slicer fit holds the buffer's resting state for its own operating
+point.
+
+### 7.4 What failed at the crossings
+
+No block stopped working at a crossing, and no row of the specification was
+missed there. `ctle_peaking` is lowest at ss_rc_fast (6.14 dB) and
+`return_loss` at ff_rc_slow (11.21 dB). The budgets missed at a crossing are
+missed by the same amount at the locked corner that shares its process or
+its rfac: the second-tap and offset ranges and the error trim range on the
+bench's bias at rfac 0.85, and the slicer's clock to output and the SR latch
+at the slow process. The second-tap settling misses its 25 ps budget
+everywhere but ff_rc_slow. The two bench failures above are the benches',
+not the blocks'. No crossing was therefore kept as a row of a configuration
+of its own. The locked corners are unchanged.
+
+## 8. Bench conditions
 
 The channel is the project's own odd-mode model: two 15 cm FR4 traces of
 5.0 dB at 7 GHz and 1 m of twinax of 4.0 dB, 14.0 dB at 7 GHz in all, as
@@ -324,8 +736,9 @@ The bench conditions are listed in the following table.
 | Neighbour | PRBS-7 current of 0 to 6 mA at 1 GHz between die VDD and VSS, 50 ps edges, from the end of the quiet window |
 | Power-up | board supply and IREF rise from zero over 2 ns |
 | Reference | 25 µA into IREF, 50 fF on the pin |
+| Model noise and jitter | 1 mV rms at the pads, white to 7 GHz; 0.5 ps rms on the sampling clock; seed 1 |
 
-## 7. Changes from the published design
+## 9. Changes from the published design
 
 The published arrangement ("Why equalization now matters more than ever",
 section "Different approaches", Figure 4) is a two-tap FFE before a one-tap
@@ -342,16 +755,19 @@ DFE, with analog delay elements. Bantra changes it as follows.
 3. The DFE is half-rate with a second, direct tap, which has two UI to
    settle.
 4. Adaptation is sign-sign LMS on chip, as the article asks of adaptation
-   that must be stable and built in. It is not built yet.
+   that must be stable and built in (section 3.4).
 
-The model that runs the published arrangement on the same channel is not
-built yet.
+The model does not yet run the published arrangement on the same channel
+(section 10).
 
-## 8. Not yet built
+## 10. Open items
 
-Every open item stands in `signoff/pending` with its reason. The control
-logic but for `rx_deser2`, the Python model, the offset bench with mismatch,
-the wire-load study, the lane at 16 Gb/s and the flow script are not built.
-The lane's codes and sampling phase come from the channel's pulse response
-through the front end at each corner (section 5), not from the logic on the
-model.
+Every open item stands in `signoff/pending` with its reason. The offset
+bench with mismatch on transistors, the wire-load study, the published
+arrangement on the model, the lane at 16 Gb/s, the stock flow of the logic
+and the phase sweep are not built. The CTLE setting that the model finds
+widest at ss is not adopted (section 6.5).
+The slicers remember their last decision by 9.6 mV at ss and by 38.2 mV at
+ss with doubled wire loads (model fits, section 6.1), and calibration on the
+model fails on the busy test at ss with doubled wire loads
+(`doc/notes/slicer-memory.md`). The slicer's reset is not mended yet.
