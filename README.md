@@ -33,17 +33,19 @@ phase's mux is selected by the other phase's held decision.
 ## 2. Results
 
 The figures below come from the schematic netlists of every leaf cell or
-from the model fitted to them; no layout exists. The run of each figure is
-named in the last column: "sign-off" is the `signoff run` of `.ci/run` on a
-clean clone of commit 662f09c, and "by hand" a run of the named bench on
-commit 148a689, which changed only the range of the model's slicer ramp and
-held the clock buffer's resting state for its operating point. A short run
+from the model fitted to them; no layout exists. The tt and ss figures and
+the logic bench come from the `signoff run` of `.ci/run` on a clean clone of
+commit 662f09c. The ff figures and the lane at ss with doubled wire loads
+come from runs by hand of `benches/model.py` and `benches/lane.py` on
+commit 148a689, which changed only the model's slicer fit (a wider ramp, and
+the clock buffer's resting state held for its operating point). The last
+column names the bench. A short run
 proves no low error rate, so each error count is given with its number of
 compared bits. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS-7 bit errors / bits compared | 0, 250 bits | not compared | not compared | not compared | schematic | lane: ff by hand; tt, ss see note |
+| PRBS-7 bit errors / bits compared | 0, 250 bits | not compared | not compared | not compared | schematic | lane |
 | Inner eye height, trained codes (mV) | ≥ 40 | 249.9 | 223.2 | not run | schematic | lane |
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | not run | schematic | lane |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | not run | schematic | lane |

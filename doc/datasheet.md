@@ -394,7 +394,7 @@ functions. The ff and ss with `wload = 2` columns come from runs of
 | CK180 after CK0 (UI) |  | 0.9996 | 0.9988 | not run | 0.9988 |
 | clk_buf insertion delay (ps) |  | 25.6 | 32.9 | 20.7 | 33.3 |
 
-The eye about the trained thresholds is within 2 to 15 mV of the opening,
+The eye about the trained thresholds is within 5 to 15 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
 centres. The model agrees with the transistors within 1% at tt and within
 4.3% at ss. At ss with doubled wire loads the slicers' memory made the
