@@ -533,9 +533,10 @@ the sign-off run of `.ci/run` on a clean clone of commit 662f09c at tt and ss, a
 | Code OS_O | | −1 | −1 | −1 |
 
 The cursor sum matches the pulse amplitude times the path's DC gain, as it
-must. The DFE does little on this channel. The first tap is 9 to 25 mV and
-the second 1 mV or less at the summer output, so the inner eye with the taps
-at zero is within about 7% of the adapted one at tt. `doc/bathtub_tt.png`
+must. The DFE does little on this channel. With the taps at zero the model's
+inner eye is 238.9 mV against 252.4 mV adapted at tt, 216.7 against 232.9 mV
+at ss and 191.6 against 206.3 mV at ff, so the adapted taps add 13 to 16 mV.
+`doc/bathtub_tt.png`
 shows the bit error rate against the sampling instant and
 `doc/training_tt.png` the codes against time at tt, both from the model bench of that sign-off run at tt.
 
