@@ -45,12 +45,12 @@ compared bits. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS-7 bit errors / bits compared | 0, 250 bits | not compared | not compared | not compared | schematic | lane |
-| Inner eye height, trained codes (mV) | ≥ 40 | 249.9 | 223.2 | not run | schematic | lane |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | not run | schematic | lane |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | not run | schematic | lane |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.312 | 0.285 | not run | schematic | lane |
-| Model against transistors, inner eye (%) | ≤ 20 | 0.97 | 4.32 | not run | model and schematic | lane |
+| PRBS-7 bit errors / bits compared | 0, 250 bits | not compared | not compared | 0 / 400 | schematic | lane: ff by hand; tt, ss see note |
+| Inner eye height, trained codes (mV) | ≥ 40 | 249.9 | 223.2 | 202.1 | schematic | lane |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | 0.11 | schematic | lane |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | 26.1 | schematic | lane |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.312 | 0.285 | 0.341 | schematic | lane |
+| Model against transistors, inner eye (%) | ≤ 20 | 0.97 | 4.32 | 2.03 | model and schematic | lane |
 | Adaptation time from reset (µs) | ≤ 50 | 3.80 | 3.73 | 2.63 | model | model |
 | Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.817 | 0.796 | 0.817 | model | model |
 | Model inner eye, trained codes (mV) |  | 252.4 | 232.9 | 206.3 | model | model |

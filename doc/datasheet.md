@@ -381,23 +381,24 @@ functions. The ff and ss with `wload = 2` columns come from runs of
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
-| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | not compared | not compared | not compared | 0 / 416 |
-| Inner eye about the trained thresholds (mV) | ≥ 40 | 249.9 | 223.2 | not run | 213.5 |
-| Eye opening, thresholds aside (mV) |  | 254.6 | 237.6 | not run | 243.5 |
-| Inner eye, even / odd phase (mV) |  | 250.4 / 249.9 | 223.2 / 234.1 | not run | 217.1 / 213.5 |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | not run | 0.92 |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | not run | 24.8 |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.312 | 0.285 | not run | 0.290 |
+| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | not compared | not compared | 0 / 400 | 0 / 416 |
+| Inner eye about the trained thresholds (mV) | ≥ 40 | 249.9 | 223.2 | 202.1 | 213.5 |
+| Eye opening, thresholds aside (mV) |  | 254.6 | 237.6 | 207.1 | 243.5 |
+| Inner eye, even / odd phase (mV) |  | 250.4 / 249.9 | 223.2 / 234.1 | 207.1 / 202.1 | 217.1 / 213.5 |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | 0.11 | 0.92 |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | 26.1 | 24.8 |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.312 | 0.285 | 0.341 | 0.290 |
 | Model inner eye on the same codes (mV) |  | 252.4 | 232.9 | 206.3 | 215.5 |
-| Model against transistors (%) | ≤ 20 | 0.97 | 4.32 | not run | 0.94 |
-| CK0 to sampling instant (UI) | ≤ 0.05 | 0.020 | 0.027 | not run | 0.030 |
-| CK180 after CK0 (UI) |  | 0.9996 | 0.9988 | not run | 0.9988 |
+| Model against transistors (%) | ≤ 20 | 0.97 | 4.32 | 2.03 | 0.94 |
+| CK0 to sampling instant (UI) | ≤ 0.05 | 0.020 | 0.027 | 0.020 | 0.030 |
+| CK180 after CK0 (UI) |  | 0.9996 | 0.9988 | 1.0000 | 0.9988 |
 | clk_buf insertion delay (ps) |  | 25.6 | 32.9 | 20.7 | 33.3 |
 
 The eye about the trained thresholds is within 5 to 15 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
-centres. The model agrees with the transistors within 1% at tt and within
-4.3% at ss. At ss with doubled wire loads the slicers' memory made the
+centres. The model agrees with the transistors within 1% at tt, 4.3% at ss and
+2.0% at ff, and the ff lane and the lane at ss with doubled wire loads
+compared 400 and 416 bits with no error. At ss with doubled wire loads the slicers' memory made the
 calibration on the model end on the busy cause (section 10), so that lane
 ran on the codes that the failed bring-up left at zero, and its eye is taken
 about those thresholds. The eye loss with the neighbour's current stays
