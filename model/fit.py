@@ -13,6 +13,18 @@ from model import channel, clock, ctle, frontend, slicer, summer, tap_dac, termi
 def fit_corner(corner):
     """Run the block benches at the corner and fit every block; a JSON-able dict."""
     started = cpu_seconds()
+    params, ac = fit_front_end(corner)
+    trips, insertion_delay = slicer.measure(corner, params["summer"]["output_cm"])
+    params["slicer"] = slicer.fit(trips)
+    params["clock"] = clock.check(insertion_delay)
+
+    params["chain"] = chain_error(params, ac)
+    params["fit_cpu_s"] = cpu_seconds() - started
+    return json.loads(json.dumps(params, default=_plain))
+
+
+def fit_front_end(corner):
+    """Channel, pads, CTLE, summer and DAC steps at the corner, and the AC run they came from."""
     ac = frontend.ac_response(corner)
     dc = frontend.dc_sweep(corner)
 
@@ -23,13 +35,7 @@ def fit_corner(corner):
     params["ctle"] = ctle.fit(ac, dc)
     params["summer"] = summer.fit(ac, dc, frontend.SUMMER_CASES)
     params["tap_dac"] = tap_dac.fit(params["summer"]["shifts"])
-    trips, insertion_delay = slicer.measure(corner, params["summer"]["output_cm"])
-    params["slicer"] = slicer.fit(trips)
-    params["clock"] = clock.check(insertion_delay)
-
-    params["chain"] = chain_error(params, ac)
-    params["fit_cpu_s"] = cpu_seconds() - started
-    return json.loads(json.dumps(params, default=_plain))
+    return params, ac
 
 
 def chain_error(params, ac):

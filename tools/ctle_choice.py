@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from lanelib import DEFAULT_CORNERS, LEAVES, bench_body, corner_from_environment, deck, printed, run_ngspice  # noqa: E402
-from model import channel, clock, ctle, fit, frontend, search, slicer, summer, tap_dac, termination  # noqa: E402
+from model import clock, fit, search, slicer  # noqa: E402
 from model.bench import figures_for  # noqa: E402
 from model.path import Path as SignalPath  # noqa: E402
 
@@ -135,16 +135,7 @@ def prepare(corner_name, folder, setting):
 def front_end(setting):
     """Channel, pads, CTLE, summer and DAC steps refitted with the scaled CTLE."""
     corner = prepare(CORNER, OUT / CORNER / setting.label, setting)
-    ac = frontend.ac_response(corner)
-    dc = frontend.dc_sweep(corner)
-
-    params = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "rfac": corner.params["rfac"],
-              "grid": {"step": frontend.STEP, "count": frontend.COUNT}}
-    params["channel"] = channel.measure(corner)
-    params["termination"] = termination.fit(ac["f"], ac["leg"])
-    params["ctle"] = ctle.fit(ac, dc)
-    params["summer"] = summer.fit(ac, dc, frontend.SUMMER_CASES)
-    params["tap_dac"] = tap_dac.fit(params["summer"]["shifts"])
+    params, ac = fit.fit_front_end(corner)
     params["chain"] = fit.chain_error(params, ac)
     return json.loads(json.dumps(params, default=fit._plain))
 
