@@ -145,11 +145,11 @@ def bench_body(path):
     return "\n".join(kept)
 
 
-def deck(corner, title, *parts):
+def deck(corner, title, *parts, shunt=1e12):
     """Title, the corner's models and parameters, the cells, then the parts."""
     # Without a shunt on every node, the operating point of the whole lane fails
     # in gmin and source stepping; 1 Tohm draws under a picoampere.
-    return "\n".join([f"* {title}", corner.header, ".option rshunt=1e12", f'.include "{corner.netlist}"',
+    return "\n".join([f"* {title}", corner.header, f".option rshunt={shunt:g}", f'.include "{corner.netlist}"',
                       *parts, ".end", ""])
 
 

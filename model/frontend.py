@@ -28,6 +28,13 @@ SUMMER_CASES = (
 
 ZERO_CODES = {"trim_a": 0, "trim_b": 0, "trim_e": 0, "h2": 0, "offset": 0}
 
+# The operating point of the whole front end with both phases at rest holds
+# every latch of the decision path; at ff with the tap DAC's switches crossed it
+# failed in gmin and source stepping with the 1 Tohm shunt of the lane decks,
+# and found its point with 1 Gohm, which draws under a nanoampere from any node
+# (the CTLE output common mode moved by 13 uV at ff).
+FRONT_SHUNT = 1e9
+
 
 def phase_codes(codes):
     """Pin levels of one rx_phase: trims A, B, E, then h2 and offset."""
@@ -70,7 +77,7 @@ def ac_response(corner):
         "wrdata front_ac.txt real(pad) imag(pad) real(ctle) imag(ctle) real(sum) imag(sum) real(leg) imag(leg)",
         ".endc",
     ])
-    run(corner, "front end small-signal response", body, "front_ac")
+    run(corner, "front end small-signal response", body, "front_ac", shunt=FRONT_SHUNT)
     data = complex_columns(corner.folder / "front_ac.txt", ["pad", "ctle", "sum", "leg"])
     _check_grid(data["f"])
     return data
@@ -108,7 +115,7 @@ def dc_sweep(corner):
               "wrdata front_dc.txt " + " ".join(saved),
               "* one CTLE tail at rest, for the mismatch of the split tails",
               "op", "show n.xctle.n3 : gm ids", ".endc"]
-    text = run(corner, "front end DC transfer", "\n".join(lines), "front_dc")
+    text = run(corner, "front end DC transfer", "\n".join(lines), "front_dc", shunt=FRONT_SHUNT)
     data = read_columns(corner.folder / "front_dc.txt", saved)
     x = data["t"]
     result = {"pad": x, "ctle": data["v(cp)"] - data["v(cn)"], "ctle_cm": (data["v(cp)"] + data["v(cn)"]) / 2}

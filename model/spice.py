@@ -30,9 +30,9 @@ def levels(code, bits, high="VDDD", low="VSSD"):
     return " ".join(high if bit else low for bit in code_bits(code, bits))
 
 
-def run(corner, title, body, name, expect_end=None):
+def run(corner, title, body, name, expect_end=None, shunt=1e12):
     """One deck through lanelib at the corner; its printed output."""
-    return run_ngspice(corner, deck(corner, title, body), name, expect_end)
+    return run_ngspice(corner, deck(corner, title, body, shunt=shunt), name, expect_end)
 
 
 def read_columns(path, names):
