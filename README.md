@@ -33,38 +33,34 @@ phase's mux is selected by the other phase's held decision.
 ## 2. Results
 
 The figures below come from the schematic netlists of every leaf cell or
-from the model fitted to them; no layout exists. The tt and ss figures and
-the logic bench come from the `signoff run` of `.ci/run` on a clean clone of
-commit 662f09c. The ff figures and the lane at ss with doubled wire loads
-come from runs by hand of `benches/model.py` and `benches/lane.py` on
-commit 148a689, which changed only the model's slicer fit (a wider ramp, and
-the clock buffer's resting state held for its operating point). The last
-column names the bench. A short run
+from the model fitted to them; no layout exists. Every figure comes from the
+`signoff run` of `.ci/run` on a clean clone of commit 31bd7c6 (empty HOME,
+nothing beside the clone). The last column names the bench. A short run
 proves no low error rate, so each error count is given with its number of
 compared bits. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS-7 bit errors / bits compared | 0, 250 bits | not compared | not compared | 0 / 400 | schematic | lane: ff by hand; tt, ss see note |
-| Inner eye height, trained codes (mV) | ≥ 40 | 249.9 | 223.2 | 202.1 | schematic | lane |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | 0.11 | schematic | lane |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | 26.1 | schematic | lane |
+| PRBS-7 bit errors / bits compared | 0, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | schematic | lane |
+| Inner eye height, trained codes (mV) | ≥ 40 | 249.9 | 223.1 | 202.1 | schematic | lane |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.30 | 0.10 | 0.11 | schematic | lane |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.4 | 24.8 | 26.1 | schematic | lane |
 | Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.312 | 0.285 | 0.341 | schematic | lane |
-| Model against transistors, inner eye (%) | ≤ 20 | 0.97 | 4.32 | 2.03 | model and schematic | lane |
-| Adaptation time from reset (µs) | ≤ 50 | 3.80 | 3.73 | 2.63 | model | model |
-| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.817 | 0.796 | 0.817 | model | model |
-| Model inner eye, trained codes (mV) |  | 252.4 | 232.9 | 206.3 | model | model |
-| Model inner eye, taps at zero (mV) |  | 238.9 | 216.7 | 191.6 | model | model |
+| Model against transistors, inner eye (%) | ≤ 20 | 1.16 | 4.29 | 2.02 | model and schematic | lane |
+| Adaptation time from reset (µs) | ≤ 50 | 2.78 | 3.73 | 2.63 | model | model |
+| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.817 | 0.797 | 0.814 | model | model |
+| Model inner eye, trained codes (mV) |  | 252.8 | 232.7 | 206.2 | model | model |
+| Model inner eye, taps at zero (mV) |  | 238.8 | 216.7 | 191.6 | model | model |
 | CTLE peaking at 7 GHz (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | schematic | ctle |
 | Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | schematic | termination |
-| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 213.5 |  | schematic | lane at ss, wload = 2, by hand |
+| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 213.5 |  | schematic | lane at ss, wload = 2 |
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 
-The tt and ss lane runs of the sign-off run compared no word, because
-ngspice lowered the case of the 1:2 stage's image path in the clean clone's
-folder (fixed since, `doc/notes/lane-cosim-path-case.md`), so their eye,
-ripple, energy and agreement were measured by hand from their waveforms with
-the bench's own functions. The datasheet (`doc/datasheet.md`) gives every
+At ss with doubled wire loads the calibration on the model ended on the
+line-busy cause (the slicers' memory, `slicer_memory` in `signoff/pending`),
+so that lane ran on the codes that the failed calibration left; it compared
+416 bits with no error. The energy leaves out the 1:2 stage, which runs in
+`d_cosim`. The datasheet (`doc/datasheet.md`) gives every
 figure with its run, the model's fitted blocks, the register map and the
 crossed corners.
 

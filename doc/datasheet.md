@@ -371,34 +371,28 @@ thresholds that the trained codes give that phase, as twice the smaller
 margin of its two sub-eyes. The agreement compares it with the model's inner
 eye on the same codes, pattern and instant.
 
-The figures are listed in the following table (schematic netlists). The tt
-and ss columns come from the lane runs of the sign-off run of commit
-662f09c. Their 1:2 stage did not load, because ngspice lowered the case of
-the image's path (`doc/notes/lane-cosim-path-case.md`), so their bit errors
-were not compared. Their waveforms were measured by hand with the bench's own
-functions. The ff and ss with `wload = 2` columns come from runs of
-`benches/lane.py` by hand on commit 148a689.
+The figures are listed in the following table (schematic netlists, the lane
+bench of the sign-off run of `.ci/run` on a clean clone of commit 31bd7c6).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
-| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | not compared | not compared | 0 / 400 | 0 / 416 |
-| Inner eye about the trained thresholds (mV) | ≥ 40 | 249.9 | 223.2 | 202.1 | 213.5 |
-| Eye opening, thresholds aside (mV) |  | 254.6 | 237.6 | 207.1 | 243.5 |
-| Inner eye, even / odd phase (mV) |  | 250.4 / 249.9 | 223.2 / 234.1 | 207.1 / 202.1 | 217.1 / 213.5 |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.27 | 0.09 | 0.11 | 0.92 |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.2 | 24.8 | 26.1 | 24.8 |
+| PRBS-7 bit errors / bits compared | 0 errors, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | 0 / 416 |
+| Inner eye about the trained thresholds (mV) | ≥ 40 | 249.9 | 223.1 | 202.1 | 213.5 |
+| Eye opening, thresholds aside (mV) |  | 253.8 | 237.6 | 207.1 | 243.5 |
+| Inner eye, even / odd phase (mV) |  | 250.3 / 249.9 | 223.1 / 234.0 | 204.5 / 202.1 | 217.1 / 213.5 |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.30 | 0.10 | 0.11 | 0.92 |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.4 | 24.8 | 26.1 | 24.8 |
 | Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.312 | 0.285 | 0.341 | 0.290 |
-| Model inner eye on the same codes (mV) |  | 252.4 | 232.9 | 206.3 | 215.5 |
-| Model against transistors (%) | ≤ 20 | 0.97 | 4.32 | 2.03 | 0.94 |
-| CK0 to sampling instant (UI) | ≤ 0.05 | 0.020 | 0.027 | 0.020 | 0.030 |
-| CK180 after CK0 (UI) |  | 0.9996 | 0.9988 | 1.0000 | 0.9988 |
+| Model inner eye on the same codes (mV) |  | 252.8 | 232.7 | 206.2 | 215.5 |
+| Model against transistors (%) | ≤ 20 | 1.16 | 4.29 | 2.02 | 0.94 |
+| CK0 to sampling instant (UI) | ≤ 0.05 | 0.025 | 0.026 | 0.020 | 0.030 |
+| CK180 after CK0 (UI) |  | 0.9993 | 0.9988 | 1.0000 | 0.9988 |
 | clk_buf insertion delay (ps) |  | 25.6 | 32.9 | 20.7 | 33.3 |
 
 The eye about the trained thresholds is within 5 to 15 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
-centres. The model agrees with the transistors within 1% at tt, 4.3% at ss and
-2.0% at ff, and the ff lane and the lane at ss with doubled wire loads
-compared 400 and 416 bits with no error. At ss with doubled wire loads the slicers' memory made the
+centres. The model agrees with the transistors within 1.2% at tt, 4.3% at ss and
+2.0% at ff, and every lane compared 400 or 416 bits with no error. At ss with doubled wire loads the slicers' memory made the
 calibration on the model end on the busy cause (section 10), so that lane
 ran on the codes that the failed bring-up left at zero, and its eye is taken
 about those thresholds. The eye loss with the neighbour's current stays
@@ -437,7 +431,7 @@ trims, 1 mV rms of input noise and 0.5 ps rms of clock jitter, and gives
 rate against the sampling instant.
 
 The fitted parameters at each corner are listed in the following table
-(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit 662f09c at tt and ss, and a run by hand of `benches/model.py` at ff on commit 148a689).
+(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit 31bd7c6).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -446,12 +440,12 @@ The fitted parameters at each corner are listed in the following table
 | Summer gain | 1.81 | 1.55 | 1.84 |
 | h2 LSB (mV) | 1.514 | 1.700 | 1.282 |
 | Offset LSB, two cells (mV) | 3.029 | 3.406 | 2.561 |
-| Data trim step (mV) | 1.686 | 2.056 | 1.529 |
-| Error trim step (mV) | 3.536 | 3.782 | 3.222 |
+| Data trim step (mV) | 1.694 | 2.066 | 1.529 |
+| Error trim step (mV) | 3.553 | 3.801 | 3.222 |
 | Slicer trip at code 0 (mV) | 0.00 | −0.49 | 0.00 |
-| Slicer memory of the last decision (mV) | 0.08 | 9.55 | −0.13 |
+| Slicer memory of the last decision (mV) | −0.07 | 9.46 | −0.13 |
 | clk_buf insertion delay (ps) | 25.6 | 32.9 | 20.7 |
-| CPU time of the fit (s) | 231 | 244 | 339 |
+| CPU time of the fit (s) | 363 | 374 | 367 |
 
 ### 6.2 Agreement with the transistors
 
@@ -487,7 +481,7 @@ lie far from the thresholds, while the inner eye is set by the samples
 nearest the thresholds, which come from short patterns at lower swing. The
 thresholds are trained on the model, which carries the compression, so they
 sit where the compressed levels put the sub-eye centres. The transistor
-lane's inner eye at ss is 223.2 mV against the 40 mV row, and the model
+lane's inner eye at ss is 223.1 mV against the 40 mV row, and the model
 agrees with it within 4.3%.
 
 ### 6.4 Margins and training
@@ -509,34 +503,42 @@ about the chosen instant where it stays at or below 1e-12. It assumes right
 decisions for the h2 feedback and the mux.
 
 The figures at each corner are listed in the following table (model,
-the sign-off run of `.ci/run` on a clean clone of commit 662f09c at tt and ss, and a run by hand of `benches/model.py` at ff on commit 148a689).
+the sign-off run of `.ci/run` on a clean clone of commit 31bd7c6).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Adaptation time from reset (µs) | ≤ 50 | 3.80 | 3.73 | 2.63 |
-| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.817 | 0.796 | 0.817 |
-| Inner eye, trained codes (mV) |  | 252.4 | 232.9 | 206.3 |
-| Inner eye, taps at zero (mV) |  | 238.9 | 216.7 | 191.6 |
-| Inner eye with the slicer memory (mV) |  | 252.5 | 239.7 | 206.0 |
-| Cursor sum (mV) |  | 217.7 | 222.7 | 191.6 |
-| Pulse amplitude times DC gain (mV) |  | 217.1 | 222.1 | 191.1 |
-| Bit launch to sampling instant (ns) |  | 6.4299 | 6.4327 | 6.4269 |
-| CPU time of the bench (s) |  | 310 | 319 | 448 |
+| Adaptation time from reset (µs) | ≤ 50 | 2.78 | 3.73 | 2.63 |
+| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.817 | 0.797 | 0.814 |
+| Inner eye, trained codes (mV) |  | 252.8 | 232.7 | 206.2 |
+| Inner eye, taps at zero (mV) |  | 238.8 | 216.7 | 191.6 |
+| Inner eye with the slicer memory (mV) |  | 252.6 | 239.7 | 206.0 |
+| Cursor sum (mV) |  | 217.7 | 222.6 | 191.6 |
+| Pulse amplitude times DC gain (mV) |  | 217.1 | 222.0 | 191.1 |
+| Bit launch to sampling instant (ns) |  | 6.4300 | 6.4327 | 6.4270 |
+| CPU time of the bench (s) |  | 460 | 467 | 460 |
 | Code TRIM_EA | | 7 | 8 | 7 |
 | Code TRIM_EB | | −3 | −8 | −3 |
-| Code TRIM_EE | | 40 | 33 | 36 |
-| Code TRIM_OA | | 6 | 8 | 7 |
-| Code TRIM_OB | | −2 | −8 | −3 |
+| Code TRIM_EE | | 39 | 33 | 36 |
+| Code TRIM_OA | | 7 | 8 | 7 |
+| Code TRIM_OB | | −3 | −8 | −3 |
 | Code TRIM_OE | | 39 | 33 | 35 |
-| Code H2_E | | 0 | 4 | 3 |
-| Code H2_O | | 0 | 3 | 3 |
+| Code H2_E | | 0 | 4 | 2 |
+| Code H2_O | | 1 | 3 | 3 |
 | Code OS_E | | −1 | −1 | −1 |
 | Code OS_O | | −1 | −1 | −1 |
 
+The error trims follow two data levels in turn, one block of words each
+(`rtl/sslms.sv`): the level after a repeated bit and the level after a
+transition, which lie 2 h1 apart. The table gives the code held at the end
+of the run, while the training trace samples every 64 words, on the blocks of
+the higher level, so at tt the trace ends at 43 to 44 for TRIM_EE and the
+table gives 39 (the model bench of the sign-off run of 31bd7c6). The error
+slicers judge no row of the lane.
+
 The cursor sum matches the pulse amplitude times the path's DC gain, as it
 must. The DFE does little on this channel. With the taps at zero the model's
-inner eye is 238.9 mV against 252.4 mV adapted at tt, 216.7 against 232.9 mV
-at ss and 191.6 against 206.3 mV at ff, so the adapted taps add 13 to 16 mV.
+inner eye is 238.8 mV against 252.8 mV adapted at tt, 216.7 against 232.7 mV
+at ss and 191.6 against 206.2 mV at ff, so the adapted taps add 14 to 16 mV.
 `doc/bathtub_tt.png`
 shows the bit error rate against the sampling instant and
 `doc/training_tt.png` the codes against time at tt, both from the model bench of that sign-off run at tt.
@@ -577,7 +579,7 @@ range has been checked at ff. The choice stands in `signoff/pending`
 The logic bench `logic` (`benches/logic.py`) fits the model at tt, then runs
 `rx_ctrl` in Icarus through cocotb around it in thirteen cases, each
 self-checking. Its cases are listed in the following table, with the result
-of the sign-off run of commit 662f09c (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
+of the sign-off run of commit 31bd7c6 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
 
 | Case | Expectation | Result |
 |---|---|---|
@@ -769,7 +771,16 @@ bench with mismatch on transistors, the wire-load study, the published
 arrangement on the model, the lane at 16 Gb/s, the stock flow of the logic
 and the phase sweep are not built. The CTLE setting that the model finds
 widest at ss is not adopted (section 6.5).
-The slicers remember their last decision by 9.6 mV at ss and by 38.2 mV at
+The slicers remember their last decision by 9.5 mV at ss and by 38.2 mV at
 ss with doubled wire loads (model fits, section 6.1), and calibration on the
 model fails on the busy test at ss with doubled wire loads
 (`doc/notes/slicer-memory.md`). The slicer's reset is not mended yet.
+
+The whole of `.ci/run` on a clean clone of commit 31bd7c6 took 4461 s
+(74 minutes) on 8 cores, against an aim of about 30 minutes: the sign-off's
+rows took 3554 s and its faults 849 s. Each lane command spends about
+5 minutes on its model and about 40 minutes on its one transistor run of
+39 ns, whose step stays at its 2 ps limit (about 25,800 time points on
+7308 equations). A run of 3 ns of the same deck by hand gave 8% less time
+with the KLU solver and no gain from `xtrtol` (the step limit, not the
+XSPICE devices, sets the step); neither is adopted.
