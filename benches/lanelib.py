@@ -145,10 +145,13 @@ def bench_body(path):
     return "\n".join(kept)
 
 
-def deck(corner, title, *parts, shunt=1e12):
+# Without a shunt on every node, the operating point of the whole lane fails
+# in gmin and source stepping; 1 Tohm draws under a picoampere.
+SHUNT = 1e12
+
+
+def deck(corner, title, *parts, shunt=SHUNT):
     """Title, the corner's models and parameters, the cells, then the parts."""
-    # Without a shunt on every node, the operating point of the whole lane fails
-    # in gmin and source stepping; 1 Tohm draws under a picoampere.
     return "\n".join([f"* {title}", corner.header, f".option rshunt={shunt:g}", f'.include "{corner.netlist}"',
                       *parts, ".end", ""])
 

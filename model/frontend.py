@@ -28,11 +28,13 @@ SUMMER_CASES = (
 
 ZERO_CODES = {"trim_a": 0, "trim_b": 0, "trim_e": 0, "h2": 0, "offset": 0}
 
-# The operating point of the whole front end with both phases at rest holds
-# every latch of the decision path; at ff with the tap DAC's switches crossed it
-# failed in gmin and source stepping with the 1 Tohm shunt of the lane decks,
-# and found its point with 1 Gohm, which draws under a nanoampere from any node
-# (the CTLE output common mode moved by 13 uV at ff).
+# The small-signal deck holds both phases at rest, with every latch of the
+# decision path holding a state that nothing drives; at ff with the tap DAC's
+# switches crossed its operating point failed in gmin and source stepping with
+# the 1 Tohm shunt of the lane decks, and found its point with 1 Gohm, which
+# draws under a nanoampere from any node (the CTLE output common mode moved by
+# 13 uV at ff). The DC sweep, which holds no latch, takes the same shunt so
+# that both fits of the CTLE see the same circuit.
 FRONT_SHUNT = 1e9
 
 

@@ -12,7 +12,7 @@ for folder in (ROOT, ROOT / "benches"):
     if str(folder) not in sys.path:
         sys.path.append(str(folder))
 
-from lanelib import UI, code_bits, deck, run_ngspice  # noqa: E402
+from lanelib import SHUNT, UI, code_bits, deck, run_ngspice  # noqa: E402
 from measure import wave  # noqa: E402
 
 IREF = 25e-6
@@ -30,7 +30,7 @@ def levels(code, bits, high="VDDD", low="VSSD"):
     return " ".join(high if bit else low for bit in code_bits(code, bits))
 
 
-def run(corner, title, body, name, expect_end=None, shunt=1e12):
+def run(corner, title, body, name, expect_end=None, shunt=SHUNT):
     """One deck through lanelib at the corner; its printed output."""
     return run_ngspice(corner, deck(corner, title, body, shunt=shunt), name, expect_end)
 

@@ -781,6 +781,8 @@ The whole of `.ci/run` on a clean clone of commit 31bd7c6 took 4461 s
 rows took 3554 s and its faults 849 s. Each lane command spends about
 5 minutes on its model and about 40 minutes on its one transistor run of
 39 ns, whose step stays at its 2 ps limit (about 25,800 time points on
-7308 equations). A run of 3 ns of the same deck by hand gave 8% less time
-with the KLU solver and no gain from `xtrtol` (the step limit, not the
-XSPICE devices, sets the step); neither is adopted.
+7308 equations). The first 3 ns of a lane deck at ff (schematic netlists,
+written by `benches/lane.py` in a run by hand, not the sign-off run) took 237 s
+with the default solver, 218 s with KLU and 246 s with `xtrtol = 7`, whose
+run held about as many time points (the step limit, not the XSPICE devices,
+sets the step); neither option is adopted.
