@@ -3,9 +3,12 @@
 # offset.py   mismatch bench: calibration and residual slicer offsets
 # ============================================================================
 
+import dataclasses
 import json
 import os
+import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 # One BLAS thread, so that a bench stays on its own core
@@ -56,12 +59,18 @@ MAX_STEP     = "{max_step}"
 TIGHT        = " abstol=1e-11 chgtol=1e-15"
 STATIC_RULES = ((".option method=gear" + TIGHT, ""), (".option method=trap", ""),
                 (".option method=trap" + TIGHT, ""), (".option method=gear", ""))
-# A slicer run that stops at a 2 ps step limit with either rule runs with
-# 1 ps, which ran through where 2 ps stopped with both (seed 5 at ff); the
-# finer step moves a trip by up to about 1 mV.
-SLICER_RULES = ((".option method=gear", "2p"), (".option method=trap", "2p"), (".option method=gear", "1p"),
-                (".option method=trap", "1p"), (".option method=gear", "0.5p"))
+# Slicer runs: the trapezoidal rule with a 1 ps step limit. Against runs at
+# 0.5 and 0.25 ps, a trip found at ff moved by up to 24 mV with the
+# trapezoidal rule at 2 ps and 6.7 mV with Gear's at 1 ps, and at ss by
+# 2.3 mV with Gear's at 2 ps, while the trapezoidal rule at 1 ps came within
+# 0.7 mV at ff and 0.2 mV at ss (doc/notes/offset-bench-time-step.md). A
+# run that stops on a small time step runs at 0.5 ps, then with Gear's rule
+# at 0.25 ps.
+SLICER_RULES = ((".option method=trap", "1p"), (".option method=trap", "0.5p"), (".option method=gear", "0.25p"))
 retried      = []
+
+# Seeds run two at a time, each seed's runs in a folder of its own
+WORKERS      = 2
 
 SLOTS        = ("a", "b", "e")
 PHASES       = ("e", "o")
@@ -136,11 +145,10 @@ def draws(groups, seed, sigma=SIGMA):
 # Static front end: summer outputs and trim levels
 # ----------------------------------------------------------------------------
 
-# States of the characterising run: each sign with no magnitude, then each
-# magnitude bit alone with each sign, from which any code follows by
-# superposition. The offset DACs have five magnitude bits, so they stand at
-# their end stop in the last two states.
-STATES       = [(0, 0), (1, 0)] + [(sign, 1 << bit) for bit in range(6) for sign in (0, 1)]
+# States of the summer's offset DACs in the characterising run: each sign
+# with no magnitude, then each magnitude bit alone with each sign, from which
+# any code follows by superposition. The trim DACs stay at code 0 in that run.
+STATES       = [(0, 0), (1, 0)] + [(sign, 1 << bit) for bit in range(5) for sign in (0, 1)]
 # No clock runs, so each state settles on its DAC's own time constants. The
 # bias lines' 20 ns filters are still recovering from the switching kicks,
 # which leaves up to 1.5 mV on the summer output at the larger codes; the
@@ -168,11 +176,6 @@ def slicer_instances():
     return [(f"xs_{name}", "slicer") for name in SLICERS]
 
 
-def every_dac(state):
-    """One (sign, magnitude) state for every DAC."""
-    return {dac: state for dac in DACS}
-
-
 def pin_sources(dac, states, vdd, dwell):
     """Pins of one DAC's sign-magnitude code, stepping through its states, one every dwell, 5 ps edges.
 
@@ -196,8 +199,8 @@ def pin_sources(dac, states, vdd, dwell):
     return lines
 
 
-def static_deck(values, states, vdd, dwell=STATE_TIME):
-    """Summer outputs and trim levels at each state, read at the end of its dwell."""
+def static_deck(values, states, vdd, dwell=STATE_TIME, probes=()):
+    """Summer outputs and trim levels at each state, read at the end of its dwell, and the probed nodes at the first."""
     lines = ["Vdd VDDD 0 {vdd}", "Vss VSSD 0 0", INTEGRATION,
              "* idle line: both pads at the driver's common mode",
              "Vcm PCM 0 {0.72*vdd}", "Vp PCM RXP 0", "Vn PCM RXN 0",
@@ -228,6 +231,8 @@ def static_deck(values, states, vdd, dwell=STATE_TIME):
     for index in range(len(states)):
         for node in saved:
             lines.append(f"meas tran {node}_{index} find v({node}) at={(index + 1) * dwell - 1e-12:.6e}")
+    for node in probes:
+        lines.append(f"meas tran probe_{node.replace('.', '_')} find v({node}) at={dwell - 1e-12:.6e}")
     lines.append(".endc")
     return "\n".join(lines), saved, end
 
@@ -250,11 +255,113 @@ def read_static(text, saved, count):
 
 
 def superposed(levels, code):
-    """Level at a code from the states' levels: the signed zero plus each set bit's own step."""
+    """Level of a binary DAC at a code from the states' levels: the signed zero plus each set bit's own step."""
     sign, magnitude = sign_magnitude(code)
     at = {state: index for index, state in enumerate(STATES)}
     zero = levels[at[(sign, 0)]]
-    return zero + sum(levels[at[(sign, 1 << bit)]] - zero for bit in range(6) if magnitude >> bit & 1)
+    return zero + sum(levels[at[(sign, 1 << bit)]] - zero for bit in range(5) if magnitude >> bit & 1)
+
+
+# ----------------------------------------------------------------------------
+# Trim DACs: the output at every code from the cell currents at code 0
+# ----------------------------------------------------------------------------
+# Each cell of a trim DAC is a degenerated current source that the code only
+# steers, so its output at any code follows from the cells' currents at code
+# 0, each the voltage on its degeneration resistor over the resistor. The
+# netlist gives the steering: a cell's home switch joins its drain to TRP (an
+# A half) or TRN (a B half) while its control is low, and a set control moves
+# the cell onto SIDE, which is on TRP for sign 0 and on TRN for sign 1. A
+# control Ck is bit k of the magnitude; a segment line Tj is set once the
+# magnitude holds j segments of 8 (the cell's decoder is judged on
+# transistors by the verifying runs, which apply the codes found to its pins).
+SEGMENT      = 8
+SUFFIX       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def resistance(value, rfac):
+    """A resistor value of the form 'number[suffix]*rfac' (ohm)."""
+    found = re.fullmatch(r"'?\s*([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?\s*\*\s*rfac\s*'?", value.lower())
+    if not found:
+        raise OffsetError(f"resistor value {value} is not a number times rfac")
+    return float(found[1]) * SUFFIX.get(found[2], 1.0) * rfac
+
+
+def trim_cells(netlist_text):
+    """Cells of the trim DAC: degeneration node, resistor value, home (trp or trn) and control; and its loads."""
+    body = re.search(r"(?ims)^\.subckt\s+trim_dac\b.*?^\.ends", netlist_text)
+    if not body:
+        raise OffsetError("no subcircuit trim_dac in the netlist")
+    transistors, resistors = [], []
+    for line in body[0].split("\n"):
+        words = line.lower().split()
+        if words and words[0][0] == "n" and len(words) >= 6:
+            transistors.append(words[:6])
+        elif words and words[0][0] == "r" and len(words) >= 4:
+            resistors.append(words[:4])
+
+    def resistor_between(a, b):
+        found = [words[3] for words in resistors if {words[1], words[2]} == {a, b}]
+        if len(found) != 1:
+            raise OffsetError(f"trim_dac: {len(found)} resistors between {a} and {b}")
+        return found[0]
+
+    cells = []
+    for name, drain, gate, source, _, model in transistors:
+        if model != "nmos_lvt" or gate != "mirror" or drain == "mirror":
+            continue
+        homes = [words for words in transistors if words[5] == "pmos_lvt" and words[1] == drain
+                 and words[3] in ("trp", "trn")]
+        if len(homes) != 1:
+            raise OffsetError(f"trim_dac: cell {name} has {len(homes)} home switches")
+        control = homes[0][2]
+        if not re.fullmatch(r"c[0-5]|t[1-7]", control):
+            raise OffsetError(f"trim_dac: cell {name} is steered by {control}, not a code bit or a segment line")
+        cells.append({"cell": name, "node": source, "value": resistor_between(source, "vss"),
+                      "home": homes[0][3], "control": control})
+    if not cells:
+        raise OffsetError("trim_dac holds no current cell")
+    return cells, {"trp": resistor_between("vdd", "trp"), "trn": resistor_between("vdd", "trn")}
+
+
+def trim_lines(netlist_text):
+    """The trim DAC's load resistor and decap on each output, as SPICE expressions; TRP and TRN must match."""
+    body = re.search(r"(?ims)^\.subckt\s+trim_dac\b.*?^\.ends", netlist_text)
+    if not body:
+        raise OffsetError("no subcircuit trim_dac in the netlist")
+    found = {}
+    for node in ("trp", "trn"):
+        for kind in ("r", "c"):
+            values = [words[3].strip("'") for words in (line.lower().split() for line in body[0].split("\n"))
+                      if len(words) >= 4 and words[0][0] == kind and {words[1], words[2]} == {"vdd", node}]
+            if len(values) != 1:
+                raise OffsetError(f"trim_dac: {len(values)} {'resistors' if kind == 'r' else 'capacitors'} "
+                                  f"between vdd and {node}")
+            found[node, kind] = values[0]
+    if found["trp", "r"] != found["trn", "r"] or found["trp", "c"] != found["trn", "c"]:
+        raise OffsetError("trim_dac: TRP and TRN have different loads")
+    return {"load": found["trp", "r"], "decap": found["trp", "c"]}
+
+
+def control_set(control, magnitude):
+    if control[0] == "c":
+        return bool(magnitude >> int(control[1:]) & 1)
+    return magnitude // SEGMENT >= int(control[1:])
+
+
+def cell_currents(cells, code):
+    """Current of the cells steered onto TRP and onto TRN at a code, for cell currents given in each cell's 'current'."""
+    sign, magnitude = sign_magnitude(code)
+    side = "trn" if sign else "trp"
+    total = {"trp": 0.0, "trn": 0.0}
+    for cell in cells:
+        total[side if control_set(cell["control"], magnitude) else cell["home"]] += cell["current"]
+    return total
+
+
+def trim_output(zero, cells, loads, code):
+    """TRP and TRN (V) at a code, from their levels at code 0 and the cells' currents."""
+    at_zero, at_code = cell_currents(cells, 0), cell_currents(cells, code)
+    return tuple(zero[node] - loads[node] * (at_code[node] - at_zero[node]) for node in ("trp", "trn"))
 
 
 # ----------------------------------------------------------------------------
@@ -305,14 +412,14 @@ def gate_source(name, timeline, delay):
     return f"V{name} {name} 0 {pwl(points)}"
 
 
-def slicer_deck(timeline, values):
+def slicer_deck(timeline, values, line):
     """Six slicers, each on the summer's and its trim DAC's Thevenin levels, with its own loop.
 
     levels of a segment hold, per slicer x: in_x (differential level at the
     summer output), cm_x (its common mode), tp_x and tn_x (the trim DAC's
     output levels). The summer output is a source behind its 214 ohm loads,
-    and each trim level a source behind the DAC's 5 kohm and 40 fF, so the
-    kickback meets the impedance of the lane.
+    and each trim level a source behind the DAC's own load and decap (line,
+    from trim_lines), so the kickback meets the impedance of the lane.
     """
     end = timeline[-1]["end"]
     lines = ["Vdd VDDD 0 {vdd}", "Vss VSSD 0 0", INTEGRATION,
@@ -333,10 +440,10 @@ def slicer_deck(timeline, values):
                   f"Bn_{name} SNS_{name} 0 V = v(CM_{name}) - 0.5 * (v(IN_{name}) + v(S_{name}))",
                   f"Rp_{name} SPS_{name} INP_{name} {{214*rfac}}",
                   f"Rn_{name} SNS_{name} INN_{name} {{214*rfac}}",
-                  f"Rtp_{name} TPS_{name} TP_{name} {{5k*rfac}}",
-                  f"Rtn_{name} TNS_{name} TN_{name} {{5k*rfac}}",
-                  f"Ctp_{name} TP_{name} VDDD {{40f*cfac}}",
-                  f"Ctn_{name} TN_{name} VDDD {{40f*cfac}}",
+                  f"Rtp_{name} TPS_{name} TP_{name} {{{line['load']}}}",
+                  f"Rtn_{name} TNS_{name} TN_{name} {{{line['load']}}}",
+                  f"Ctp_{name} TP_{name} VDDD {{{line['decap']}}}",
+                  f"Ctn_{name} TN_{name} VDDD {{{line['decap']}}}",
                   f"Xs_{name} INP_{name} INN_{name} TP_{name} TN_{name} CK_{name} QP_{name} QN_{name} "
                   f"VDDD VSSD slicer",
                   f"Xr_{name} QN_{name} QP_{name} Q_{name} QB_{name} VDDD VSSD sr_latch",
@@ -369,19 +476,29 @@ def tracked(text, count):
 # Seed: characterise, calibrate, verify
 # ----------------------------------------------------------------------------
 
-# Characterising segments: trim state of the data and error slicers, the
+# Characterising segments: trim code of the data and error slicers, the
 # loop's first step (V) and its decisions. The first reaches 133 mV from
-# zero, the second 78 mV from the first's trip points, each to within
-# 0.3 mV; the second calibration runs on tables that the first
-# verification has corrected, so the characterisation need not be finer.
-CHARACTERISE = (((0, 0),  (0, 0),  60e-3, 9),
-                ((0, 32), (0, 16), 35e-3, 8))
-# The verifying segments start at the summer output's own level and reach
-# 22 mV about it, to 0.3 mV after the first calibration and 0.08 mV after
-# the second.
-VERIFY_FIRST = (10e-3, 7)
+# zero, the second 111 mV from the first's trip points and the third 244 mV
+# from the second's, with last steps of 0.50, 0.23 and 0.15 mV; the second
+# calibration runs on tables that the first verification has corrected, so
+# the characterisation need not be finer.
+CHARACTERISE = ((0,    0,  60e-3,  9),
+                (32,   16, 50e-3,  10),
+                (-32, -16, 110e-3, 12))
+# The verifying segments start at the summer output's own level. After the
+# first calibration the loop reaches 67 mV about it, to 0.14 mV, so that the
+# tables of a slicer that the first search left far off can still be
+# corrected; after the second it reaches 22 mV, to 0.08 mV.
+VERIFY_FIRST = (30e-3, 10)
 VERIFY       = (10e-3, 9)
-VERIFY_REACH = VERIFY[0] / (1 - SHRINK)
+
+
+def reach(loop):
+    """Furthest level (V) that a loop of (first step, decisions) reaches from where it starts."""
+    return loop[0] / (1 - SHRINK)
+
+
+VERIFY_REACH = reach(VERIFY)
 VERIFY_DWELL = 0.2e-9     # the static run at the codes found holds its operating point
 # Input noise of the replayed decisions at the slicers: the model's 1 mV rms
 # at the pads through its noise gain of 1.6 to 1.8
@@ -404,35 +521,55 @@ def run_rules(corner, title, body, name, end, rules):
                   f"'{rules[index + 1][0]}' {rules[index + 1][1]}")
 
 
-def slicer_levels(static, index_of, trim_state=None, codes=None, input_levels=None):
-    """Levels of one slicer segment: summer common mode and level, and each trim DAC's outputs."""
+def slicer_levels(static, index, trims=None, input_levels=None):
+    """Levels of one slicer segment: summer common mode and level, and each trim DAC's outputs.
+
+    static holds the run's levels at each state; index picks the state. The
+    trim levels come from that state unless trims gives (TRP, TRN) for each
+    slicer, and the summer level is 0 unless input_levels gives each phase's.
+    """
     levels = {}
     for name in SLICERS:
         phase = name[0]
-        if codes is None:
-            index = index_of[trim_state[name[1] == "e"]]
-            summer = 0
-        else:
-            index, summer = 0, input_levels[phase]
-        levels[f"in_{name}"] = float(summer)
-        levels[f"cm_{name}"] = float(static[f"cm_{phase}"][0 if codes is not None else index_of[(0, 0)]])
-        levels[f"tp_{name}"] = float(static[f"tp_{name}"][index])
-        levels[f"tn_{name}"] = float(static[f"tn_{name}"][index])
+        tp, tn = trims[name] if trims else (static[f"tp_{name}"][index], static[f"tn_{name}"][index])
+        levels[f"in_{name}"] = float(input_levels[phase] if input_levels else 0.0)
+        levels[f"cm_{name}"] = float(static[f"cm_{phase}"][index])
+        levels[f"tp_{name}"] = float(tp)
+        levels[f"tn_{name}"] = float(tn)
     return levels
 
 
-def characterise(corner, values, seed):
+def summer_states(state):
+    """One state of both summer offset DACs, the trim DACs at code 0."""
+    return {dac: (state if dac.startswith("os") else (0, 0)) for dac in DACS}
+
+
+def characterise(corner, values, seed, cells, loads, line):
     """Summer output at every offset code and each slicer's trip at every trim code, for one seed (V)."""
     static_values = only(values, static_instances())
-    text, saved, end = static_deck(static_values, [every_dac(state) for state in STATES], corner.vdd)
-    static = read_static(run_rules(corner, f"static front end, seed {seed}", text, f"static_{seed:02d}", end,
-                                   STATIC_RULES), saved, len(STATES))
+    probes = [f"xt_{name}.{cell['node']}" for name in SLICERS for cell in cells]
+    text, saved, end = static_deck(static_values, [summer_states(state) for state in STATES], corner.vdd,
+                                   probes=probes)
+    text = run_rules(corner, f"static front end, seed {seed}", text, f"static_{seed:02d}", end, STATIC_RULES)
+    static = read_static(text, saved, len(STATES))
     index_of = {state: index for index, state in enumerate(STATES)}
+    zero = index_of[(0, 0)]
 
-    segments = [(slicer_levels(static, index_of, trim_state=(data, error)), first, decisions)
+    # each slicer's trim DAC: its cells' currents at code 0 and its output at every code
+    rfac = corner.params["rfac"]
+    load = {node: resistance(value, rfac) for node, value in loads.items()}
+    outputs = {}
+    for name in SLICERS:
+        own = [dict(cell, current=printed(text, f"probe_xt_{name}_{cell['node']}") / resistance(cell["value"], rfac))
+               for cell in cells]
+        start = {"trp": static[f"tp_{name}"][zero], "trn": static[f"tn_{name}"][zero]}
+        outputs[name] = {code: trim_output(start, own, load, code) for code in range(-63, 64)}
+
+    segments = [(slicer_levels(static, zero, trims={name: outputs[name][error if name[1] == "e" else data]
+                                                     for name in SLICERS}), first, decisions)
                 for data, error, first, decisions in CHARACTERISE]
     timeline = plan(segments)
-    text = run_rules(corner, f"slicer trips, seed {seed}", slicer_deck(timeline, only(values, slicer_instances())),
+    text = run_rules(corner, f"slicer trips, seed {seed}", slicer_deck(timeline, only(values, slicer_instances()), line),
                      f"trips_{seed:02d}", timeline[-1]["end"], SLICER_RULES)
     trips = tracked(text, len(timeline))
 
@@ -441,19 +578,22 @@ def characterise(corner, values, seed):
         table["summer"][phase] = [float(superposed(static[f"sum_{phase}"], code)) for code in range(-31, 32)]
     for name in SLICERS:
         error = name[1] == "e"
-        low, high = index_of[CHARACTERISE[0][error]], index_of[CHARACTERISE[1][error]]
-        step = static[f"trim_{name}"][high] - static[f"trim_{name}"][low]
-        if abs(step) < 1e-3:
-            raise OffsetError(f"seed {seed}: trim DAC {name} moved by {step * 1e3:.3f} mV over its test codes")
-        gain = float((trips[1][name] - trips[0][name]) / step)
-        table["level"][name] = [float(superposed(static[f"trim_{name}"], code)) for code in range(-63, 64)]
-        table["zero"][name] = {"trip": float(trips[0][name]), "level": float(static[f"trim_{name}"][low])}
-        table["gain"][name] = {"positive": gain, "negative": gain}
+        level = {code: tp - tn for code, (tp, tn) in outputs[name].items()}
+        zero, high, low = (segment[error] for segment in CHARACTERISE)
+        gain = {}
+        for side, code, trip in (("positive", high, trips[1][name]), ("negative", low, trips[2][name])):
+            step = level[code] - level[zero]
+            if abs(step) < 1e-3:
+                raise OffsetError(f"seed {seed}: trim DAC {name} moved by {step * 1e3:.3f} mV over its test codes")
+            gain[side] = float((trip - trips[0][name]) / step)
+        table["level"][name] = [float(level[code]) for code in range(-63, 64)]
+        table["zero"][name] = {"trip": float(trips[0][name]), "level": float(level[zero])}
+        table["gain"][name] = gain
         table["trip"][name] = trip_line(table, name)
     return table
 
 
-def verify(corner, values, seed, codes, name, loop=VERIFY):
+def verify(corner, values, seed, codes, name, line, loop=VERIFY):
     """Each slicer's residual trip (V) with the codes found, and each phase's summer output (V).
 
     The summer output and the trim levels come from the operating point at
@@ -465,9 +605,9 @@ def verify(corner, values, seed, codes, name, loop=VERIFY):
     static = read_static(run_rules(corner, f"static front end at the codes found, seed {seed}", text,
                                    f"{name}_static_{seed:02d}", end, STATIC_RULES), saved, 1)
     summer = {phase: static[f"sum_{phase}"][0] for phase in PHASES}
-    segments = [(slicer_levels(static, None, codes=codes, input_levels=summer), *loop)]
+    segments = [(slicer_levels(static, 0, input_levels=summer), *loop)]
     timeline = plan(segments)
-    text = run_rules(corner, f"residual trips, seed {seed}", slicer_deck(timeline, only(values, slicer_instances())),
+    text = run_rules(corner, f"residual trips, seed {seed}", slicer_deck(timeline, only(values, slicer_instances()), line),
                      f"{name}_{seed:02d}", timeline[-1]["end"], SLICER_RULES)
     return tracked(text, 1)[0], summer
 
@@ -479,14 +619,14 @@ def trip_line(table, name):
             for code, level in zip(range(-63, 64), table["level"][name])]
 
 
-def corrected(table, codes, residual, summer):
+def corrected(table, codes, residual, summer, loop=VERIFY_FIRST):
     """A seed's tables made to agree with the transistors at the codes found.
 
     Each phase's summer table moves to the summer output at its code. Each
     slicer's gain on the side of its code is set so that the line through
     the trip at code 0 meets the trip measured at the code found. A residual
-    at the edge of the loop's reach, or a code of 0, leaves that slicer's
-    line as it was.
+    at the edge of the reach of the loop that measured it, or a code of 0,
+    leaves that slicer's line as it was.
     """
     table = json.loads(json.dumps(table))
     for phase in PHASES:
@@ -495,7 +635,7 @@ def corrected(table, codes, residual, summer):
     for name in SLICERS:
         phase, code = name[0], codes[f"trim_{name}"]
         level = table["level"][name][code + 63] - table["zero"][name]["level"]
-        if code == 0 or abs(residual[name]) > 0.98 * VERIFY_REACH or abs(level) < 1e-4:
+        if code == 0 or abs(residual[name]) > 0.98 * reach(loop) or abs(level) < 1e-4:
             continue
         trip = residual[name] + table["summer"][phase][codes[f"os_{phase}"] + 31]
         side = "negative" if code < 0 else "positive"
@@ -523,6 +663,34 @@ def calibrate(folder, tables):
 
 
 # ----------------------------------------------------------------------------
+# Seeds in parallel
+# ----------------------------------------------------------------------------
+
+def seed_corner(corner, seed):
+    """The corner with a run folder of the seed's own, so that two workers never share one."""
+    folder = corner.folder / f"seed_{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(corner, folder=folder)
+
+
+def in_worker(job):
+    """One seed's step in a worker: its result and the runs that it integrated again."""
+    function, args = job
+    retried.clear()
+    return function(*args), list(retried)
+
+
+def per_seed(jobs):
+    """Each (function, arguments) job, WORKERS at a time, results in the order of the jobs."""
+    results = []
+    with ProcessPoolExecutor(WORKERS) as pool:
+        for result, again in pool.map(in_worker, jobs):
+            retried.extend(again)
+            results.append(result)
+    return results
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -540,11 +708,11 @@ def worst(residuals):
     return best
 
 
-def report(entry, residual, run):
+def report(entry, residual, run, loop=VERIFY):
     codes = entry["codes"]
     shown = " ".join(f"{key}={codes[key]}" for key in DACS)
     trips = " ".join(f"{name}={residual[name] * 1e3:+.2f}" for name in SLICERS)
-    beyond = [name for name in SLICERS if abs(residual[name]) > 0.98 * VERIFY_REACH]
+    beyond = [name for name in SLICERS if abs(residual[name]) > 0.98 * reach(loop)]
     print(f"{run} seed {entry['seed']:2d}: state {entry['state']} cause {entry['cause']} {shown} | residual mV {trips}"
           + (f" | beyond the loop's reach: {' '.join(beyond)}" if beyond else ""))
 
@@ -560,22 +728,27 @@ def main():
     print(f"draws = {len(groups)}")
     print(f"sigma_mv = {SIGMA * 1e3:g}")
 
+    trims, loads = trim_cells(corner.netlist.read_text())
+    line = trim_lines(corner.netlist.read_text())
+    print(f"trim_cells = {len(trims)}")
     drawn = {seed: draws(groups, seed) for seed in seeds}
-    tables = [characterise(corner, drawn[seed], seed) for seed in seeds]
+    tables = per_seed([(characterise, (seed_corner(corner, seed), drawn[seed], seed, trims, loads, line))
+                       for seed in seeds])
 
     # first calibration on the characterised tables, then again on tables
     # that agree with the transistors at the codes of the first
     first = calibrate(corner.folder / "first", tables)
+    checked = per_seed([(verify, (seed_corner(corner, entry["seed"]), drawn[entry["seed"]], entry["seed"],
+                                  entry["codes"], "first", line, VERIFY_FIRST)) for entry in first])
     moved = []
-    for table, entry in zip(tables, first):
-        residual, summer = verify(corner, drawn[entry["seed"]], entry["seed"], entry["codes"], "first",
-                                  VERIFY_FIRST)
-        moved.append(corrected(table, entry["codes"], residual, summer))
-        report(entry, residual, "first")
+    for table, entry, (residual, summer) in zip(tables, first, checked):
+        moved.append(corrected(table, entry["codes"], residual, summer, VERIFY_FIRST))
+        report(entry, residual, "first", VERIFY_FIRST)
     found = calibrate(corner.folder / "final", moved)
+    checked = per_seed([(verify, (seed_corner(corner, entry["seed"]), drawn[entry["seed"]], entry["seed"],
+                                  entry["codes"], "final", line)) for entry in found])
     residuals = {}
-    for entry in found:
-        residual, _ = verify(corner, drawn[entry["seed"]], entry["seed"], entry["codes"], "final")
+    for entry, (residual, _) in zip(found, checked):
         residuals[entry["seed"]] = residual
         report(entry, residual, "final")
     (corner.folder / "offsets.json").write_text(json.dumps({"tables": tables, "first": first, "moved": moved,

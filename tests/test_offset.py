@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "cocotb"))
 
 import offset  # noqa: E402
+from lanelib import Corner  # noqa: E402
 
 NETLIST = """
 .subckt pair INP INN OUTP OUTN VSS
@@ -68,7 +69,7 @@ def test_only_keeps_the_instances_asked_for():
 # ----------------------------------------------------------------------------
 
 def linear_levels(zero_positive, zero_negative, step):
-    """Levels at the STATES of a DAC whose bits weigh step, 2 step, 4 step ... on each sign."""
+    """Levels at the STATES of a summer DAC whose bits weigh step, 2 step, 4 step ... on each sign."""
     levels = []
     for sign, magnitude in offset.STATES:
         zero = zero_negative if sign else zero_positive
@@ -78,17 +79,126 @@ def linear_levels(zero_positive, zero_negative, step):
 
 def test_superposition_gives_every_code_of_a_linear_dac():
     levels = linear_levels(0.004, -0.003, 0.0015)
-    for code in (0, 1, 5, 31, 63):
+    for code in (0, 1, 5, 16, 31):
         assert offset.superposed(levels, code) == pytest.approx(0.004 + 0.0015 * code)
-    for code in (-1, -6, -63):
+    for code in (-1, -6, -31):
         assert offset.superposed(levels, code) == pytest.approx(-0.003 + 0.0015 * code)
 
 
 def test_superposition_follows_a_wrong_bit_weight():
     levels = linear_levels(0.0, 0.0, 0.001)
-    levels[offset.STATES.index((0, 32))] = 0.040
-    assert offset.superposed(levels, 33) == pytest.approx(0.041)
-    assert offset.superposed(levels, 31) == pytest.approx(0.031)
+    levels[offset.STATES.index((0, 16))] = 0.020
+    assert offset.superposed(levels, 17) == pytest.approx(0.021)
+    assert offset.superposed(levels, 15) == pytest.approx(0.015)
+    assert offset.superposed(levels, -17) == pytest.approx(-0.017)
+
+
+# A trim DAC of two binary bits and two segments: A halves home on TRP, B
+# halves on TRN, a set control moves a cell onto SIDE
+SMALL_DAC = """.subckt trim_dac TRP TRN C6 C5 C4 C3 C2 C1 C0 NB VDD VSS
+N2 MIRROR MIRROR MIRROR_S VSS nmos_lvt nfin=64 l=20n
+NA0 A0 MIRROR UA0 VSS nmos_lvt nfin=1 l=20n
+RA0 UA0 VSS '1.28meg*rfac' m=1
+NB0 B0 MIRROR UB0 VSS nmos_lvt nfin=1 l=20n
+RB0 UB0 VSS '1.28meg*rfac' m=1
+NPA0 A0 C0 TRP VDD pmos_lvt nfin=1 l=20n
+NPAS0 A0 C0B SIDE VDD pmos_lvt nfin=1 l=20n
+NPB0 B0 C0 TRN VDD pmos_lvt nfin=1 l=20n
+NPBS0 B0 C0B SIDE VDD pmos_lvt nfin=1 l=20n
+NAT1 AT1 MIRROR UAT1 VSS nmos_lvt nfin=8 l=20n
+RAT1 UAT1 VSS '160k*rfac' m=1
+NPAT1 AT1 T1 TRP VDD pmos_lvt nfin=1 l=20n
+NBT2 BT2 MIRROR UBT2 VSS nmos_lvt nfin=8 l=20n
+RBT2 UBT2 VSS '160k*rfac' m=1
+NPBT2 BT2 T2 TRN VDD pmos_lvt nfin=1 l=20n
+R2 VDD TRP '5k*rfac' m=1
+R3 VDD TRN '5k*rfac' m=1
+.ends
+"""
+
+
+def test_resistance_reads_a_value_times_rfac():
+    assert offset.resistance("'1.28meg*rfac'", 1.15) == pytest.approx(1.472e6)
+    assert offset.resistance("'5k*rfac'", 0.85) == pytest.approx(4250.0)
+    assert offset.resistance("160K * rfac", 1.0) == pytest.approx(160e3)
+    for garbled in ("'5k'", "'5k*cfac'", "'abc*rfac'", ""):
+        with pytest.raises(offset.OffsetError):
+            offset.resistance(garbled, 1.0)
+
+
+def test_trim_cells_reads_each_cells_home_control_and_resistor():
+    cells, loads = offset.trim_cells(SMALL_DAC)
+    assert [(cell["node"], cell["home"], cell["control"]) for cell in cells] == [
+        ("ua0", "trp", "c0"), ("ub0", "trn", "c0"), ("uat1", "trp", "t1"), ("ubt2", "trn", "t2")]
+    assert cells[2]["value"] == "'160k*rfac'"
+    assert loads == {"trp": "'5k*rfac'", "trn": "'5k*rfac'"}
+
+
+def test_trim_cells_fails_on_a_missing_or_garbled_dac():
+    with pytest.raises(offset.OffsetError):
+        offset.trim_cells(SMALL_DAC.replace("trim_dac", "other_dac"))
+    # a cell without its home switch
+    with pytest.raises(offset.OffsetError):
+        offset.trim_cells(SMALL_DAC.replace("NPB0 B0 C0 TRN", "NPB0 B9 C0 TRN"))
+    # a cell steered by a line that is no code bit or segment
+    with pytest.raises(offset.OffsetError):
+        offset.trim_cells(SMALL_DAC.replace("NPAT1 AT1 T1 TRP", "NPAT1 AT1 X1 TRP"))
+    # a second load on TRP
+    with pytest.raises(offset.OffsetError):
+        offset.trim_cells(SMALL_DAC.replace("R3 VDD TRN", "R3 VDD TRP"))
+
+
+def test_trim_lines_reads_the_load_and_decap_that_the_slicer_run_puts_behind_each_level():
+    dac = SMALL_DAC.replace(".ends", "C2 TRP VDD '40f*cfac' m=1\nC3 TRN VDD '40f*cfac' m=1\n.ends")
+    line = offset.trim_lines(dac.replace("'5k*rfac'", "'7.5k*rfac'"))
+    assert line == {"load": "7.5k*rfac", "decap": "40f*cfac"}
+    timeline = offset.plan([({f"{key}_{name}": 0.5 for key in ("in", "cm", "tp", "tn") for name in offset.SLICERS},
+                             0.01, 3)])
+    body = offset.slicer_deck(timeline, {}, line)
+    assert "Rtp_ea TPS_ea TP_ea {7.5k*rfac}" in body and "Ctn_oe TN_oe VDDD {40f*cfac}" in body
+
+
+def test_trim_lines_fails_on_a_missing_or_unequal_load():
+    dac = SMALL_DAC.replace(".ends", "C2 TRP VDD '40f*cfac' m=1\nC3 TRN VDD '40f*cfac' m=1\n.ends")
+    with pytest.raises(offset.OffsetError):
+        offset.trim_lines(SMALL_DAC)
+    with pytest.raises(offset.OffsetError):
+        offset.trim_lines(dac.replace("R3 VDD TRN '5k*rfac'", "R3 VDD TRN '6k*rfac'"))
+    with pytest.raises(offset.OffsetError):
+        offset.trim_lines(dac.replace("trim_dac", "other_dac"))
+
+
+def unequal_cells():
+    """The small DAC's cells with currents 1.0, 1.1 (bit 0) and 8.0, 8.4 (segments) uA."""
+    cells, _ = offset.trim_cells(SMALL_DAC)
+    for cell, current in zip(cells, (1.0e-6, 1.1e-6, 8.0e-6, 8.4e-6)):
+        cell["current"] = current
+    return cells
+
+
+def test_cell_currents_steer_by_code_and_sign():
+    cells = unequal_cells()
+    assert offset.cell_currents(cells, 0) == pytest.approx({"trp": 9.0e-6, "trn": 9.5e-6})
+    # code 1 moves both halves of bit 0 onto TRP, code -1 onto TRN
+    assert offset.cell_currents(cells, 1) == pytest.approx({"trp": 10.1e-6, "trn": 8.4e-6})
+    assert offset.cell_currents(cells, -1) == pytest.approx({"trp": 8.0e-6, "trn": 10.5e-6})
+    # code 8 holds one segment: T1's cell; code 16 both, code 17 also bit 0
+    assert offset.cell_currents(cells, 8) == pytest.approx({"trp": 9.0e-6, "trn": 9.5e-6})
+    assert offset.cell_currents(cells, 16) == pytest.approx({"trp": 17.4e-6, "trn": 1.1e-6})
+    assert offset.cell_currents(cells, -17) == pytest.approx({"trp": 0.0, "trn": 18.5e-6})
+
+
+def test_trim_output_moves_each_side_by_its_load():
+    cells = unequal_cells()
+    zero = {"trp": 0.600, "trn": 0.598}
+    loads = {"trp": 5e3, "trn": 4e3}
+    assert offset.trim_output(zero, cells, loads, 0) == pytest.approx((0.600, 0.598))
+    tp, tn = offset.trim_output(zero, cells, loads, 1)
+    assert tp == pytest.approx(0.600 - 5e3 * 1.1e-6)
+    assert tn == pytest.approx(0.598 + 4e3 * 1.1e-6)
+    tp, tn = offset.trim_output(zero, cells, loads, -1)
+    assert tp == pytest.approx(0.600 + 5e3 * 1.0e-6)
+    assert tn == pytest.approx(0.598 - 4e3 * 1.0e-6)
 
 
 def test_static_read_fails_on_a_missing_or_garbled_measure():
@@ -179,11 +289,29 @@ def test_correction_leaves_a_residual_beyond_the_reach_or_a_zero_code():
     codes = {"os_e": 0, "os_o": 0, **{f"trim_{name}": 10 for name in offset.SLICERS}}
     codes["trim_eb"] = 0
     residual = {name: 0.001 for name in offset.SLICERS}
-    residual["ea"] = offset.VERIFY_REACH
+    residual["ea"] = offset.reach(offset.VERIFY_FIRST)
     moved = offset.corrected(table, codes, residual, {"e": table["summer"]["e"][31], "o": 0.01})
     assert moved["trip"]["ea"] == pytest.approx(table["trip"]["ea"])
     assert moved["trip"]["eb"] == pytest.approx(table["trip"]["eb"])
     assert moved["trip"]["ee"] != pytest.approx(table["trip"]["ee"])
+
+
+def test_correction_takes_a_residual_within_the_first_loops_reach():
+    table = straight_table()
+    codes = {"os_e": 0, "os_o": 0, **{f"trim_{name}": 10 for name in offset.SLICERS}}
+    residual = {name: 0.001 for name in offset.SLICERS}
+    # beyond the final loop's 22 mV, within the first loop's 67 mV
+    residual["ea"] = 0.030
+    assert offset.reach(offset.VERIFY) < 0.030 < offset.reach(offset.VERIFY_FIRST)
+    moved = offset.corrected(table, codes, residual, {"e": table["summer"]["e"][31], "o": 0.01})
+    assert moved["trip"]["ea"][63 + 10] - moved["summer"]["e"][31] == pytest.approx(0.030)
+    kept = offset.corrected(table, codes, residual, {"e": table["summer"]["e"][31], "o": 0.01}, offset.VERIFY)
+    assert kept["trip"]["ea"] == pytest.approx(table["trip"]["ea"])
+
+
+def test_a_loop_reaches_its_first_step_over_one_less_the_shrink():
+    assert offset.reach((0.010, 9)) == pytest.approx(0.010 / (1 - offset.SHRINK))
+    assert offset.reach(offset.VERIFY_FIRST) == pytest.approx(3 * offset.reach(offset.VERIFY))
 
 
 def test_worst_takes_the_largest_magnitude_in_either_order():
@@ -289,7 +417,7 @@ def test_a_small_time_step_runs_again_with_the_next_rule(monkeypatch, tmp_path):
 def test_the_slicer_run_takes_its_rule_and_step():
     timeline = offset.plan([({f"{key}_{name}": 0.5 for key in ("in", "cm", "tp", "tn") for name in offset.SLICERS},
                              0.01, 3)])
-    body = offset.slicer_deck(timeline, {})
+    body = offset.slicer_deck(timeline, {}, {"load": "5k*rfac", "decap": "40f*cfac"})
     rule, step = offset.SLICER_RULES[2]
     text = body.replace(offset.INTEGRATION, rule, 1).replace(offset.MAX_STEP, step)
     assert f"0 {step}\n" in text and rule in text
@@ -303,3 +431,35 @@ def test_another_failure_or_every_rule_stopping_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, ["small"] * len(offset.SLICER_RULES))
     with pytest.raises(offset.SimulationError):
         offset.run_rules(FakeCorner(tmp_path), "t", offset.INTEGRATION, "deck", 1e-9, offset.SLICER_RULES)
+
+
+# ----------------------------------------------------------------------------
+# Seeds in parallel
+# ----------------------------------------------------------------------------
+
+def doubled_with_a_retry(value):
+    offset.retried.append(f"run_{value}")
+    return 2 * value
+
+
+def failing(value):
+    raise offset.OffsetError(f"seed {value} failed")
+
+
+def test_per_seed_keeps_the_order_of_its_jobs_and_counts_their_retries():
+    offset.retried.clear()
+    assert offset.per_seed([(doubled_with_a_retry, (value,)) for value in (3, 1, 2)]) == [6, 2, 4]
+    assert sorted(offset.retried) == ["run_1", "run_2", "run_3"]
+    offset.retried.clear()
+
+
+def test_per_seed_fails_when_a_seed_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.per_seed([(doubled_with_a_retry, (1,)), (failing, (2,))])
+    offset.retried.clear()
+
+
+def test_each_seed_runs_in_its_own_folder(tmp_path):
+    corner = Corner("tt", "tt", 0.7, 25, {}, "", tmp_path / "cells.spice", tmp_path)
+    first, second = offset.seed_corner(corner, 1), offset.seed_corner(corner, 2)
+    assert first.folder != second.folder and first.folder.is_dir() and second.folder.parent == tmp_path

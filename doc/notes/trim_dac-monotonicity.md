@@ -35,14 +35,30 @@ brings the residual under half the gap.
 
 ## 3. Fix
 
-Not fixed yet; `residual_offset` stays on the pending list with the figures
-of the sign-off run. The DAC must be monotonic by construction at every
-code, including the sign change. The planned form takes the upper bits as
-thermometer-coded unit cells of eight units, so that a rising code only
-ever adds cells, with the three lower bits binary, whose error stays under
-one unit. The code-0 imbalance must not change sign with the sign bit, so
-the zero code steers one fixed set of cells and the sign only decides where
-the added cells go. The summer's offset DAC stepped back in 17 of the 60
-tables of the same run, by one of its steps at most. Its search tolerates
-that, because the slicer trims take up what the summer code leaves, and it
-is left as it is.
+Each current cell is now a pair whose A half sits on TRP and whose B half
+sits on TRN while its code is clear. A set code moves both halves onto one
+node, SIDE, which the sign switches put on TRP or TRN. Code 0 steers no
+current through the sign switches, so its imbalance (the A halves against
+the B halves) no longer changes sign with the sign bit, and each sign moves
+one half of every cell: a positive code adds B halves to TRP, a negative
+one A halves to TRN. The three lower bits stay binary (cells of 1, 2 and 4
+half LSBs). The three upper bits drive seven thermometer segments of 8 half
+LSBs through a static decoder in the cell (NOR3, NOR2, AOI21, OAI21, NAND2,
+NAND3, with C5 as the fourth segment), so a rising code only ever adds a
+segment and a carry into the segments exchanges at most 7 binary units for
+one segment of 8. The nominal transfer is the same as before, 126 half LSBs
+from code -63 to 63.
+
+## 4. Run
+
+Scratch transient runs of one trim DAC on a 10 uA diode at ss, every code
+from -63 to 63 held 8 ns, with 10 mV drawn on every transistor for seeds 1
+to 7 (the draws are not the same devices in the two forms):
+
+| form | transfers not monotonic | smallest step (LSB) | largest step (LSB) | step from -1 to 0 (LSB) |
+|---|---|---|---|---|
+| binary, sign swap on all cells | 5 of 7 | -1.68 | 6.44 | -0.10 to 6.44 |
+| pairs with a fixed zero, 7 segments | 0 of 7 | 0.04 | 2.46 | 0.96 to 1.18 |
+
+The offset bench's figures with the new form are in the datasheet's
+section 5.1.
