@@ -125,7 +125,9 @@ def fit(trips):
     zero = (np.mean(up) + np.mean(down)) / 2
     memory = (up[0] - up[1] + down[0] - down[1]) / 4
     error_step = ((trips["error_up_rise"] - memory) - (trips["error_down_fall"] + memory)) / (2 * ERROR_CODE)
-    for kind, step, high in (("data", data_step, 3e-3), ("error", error_step, 7e-3)):
+    # plausible steps: about twice the largest that the trim DAC's 9 kohm
+    # loads give (the data step is 3.43 mV at ss)
+    for kind, step, high in (("data", data_step, 7e-3), ("error", error_step, 14e-3)):
         if not 0.2e-3 < abs(step) < high:
             raise FitError(f"{kind} trim step {step * 1e3:.3f} mV is not a trim step")
     return {"data_step": float(data_step), "data_zero": float(zero), "data_hysteresis": float(memory),

@@ -153,6 +153,19 @@ def ramp_trips(data_up=0.0213, data_down=-0.0193, error_up=0.0220, error_down=-0
             "error_up_rise": error_up + memory, "error_down_fall": error_down - memory}
 
 
+def test_slicer_takes_the_steps_of_the_9_kohm_trim_dac_and_refuses_no_step_or_a_wild_one():
+    # 3.43 mV data and 6.8 mV error steps, as at ss
+    fitted = slicer.fit(ramp_trips(data_up=0.0412, data_down=-0.0412, error_up=0.0408, error_down=-0.0408))
+    assert fitted["data_step"] == pytest.approx(0.0824 / 24)
+    assert fitted["error_step"] == pytest.approx(0.0816 / 12)
+    with pytest.raises(FitError):
+        slicer.fit(ramp_trips(data_up=0.001, data_down=0.001))
+    with pytest.raises(FitError):
+        slicer.fit(ramp_trips(data_up=0.12, data_down=-0.12))
+    with pytest.raises(FitError):
+        slicer.fit(ramp_trips(error_up=0.1, error_down=-0.1))
+
+
 def test_slicer_steps_and_sign():
     fitted = slicer.fit(ramp_trips())
     assert fitted["data_step"] == pytest.approx(0.0406 / 24)
