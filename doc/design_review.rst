@@ -36,9 +36,11 @@ The findings of the first review are listed in the following table.
      - Logic case ``summer_offset_60mv`` of the logic bench, and the offset
        bench ``offset``, 30 seeds at every corner and at ``wload = 2``,
        printing each seed's summer and slicer codes. A summer code at its
-       end stop passed its remainder to the trims there. The trim DAC is not
-       monotonic under the same mismatch, so ``residual_offset`` stays
-       pending (``doc/notes/trim_dac-monotonicity.md``).
+       end stop passed its remainder to the trims there. Every seed
+       calibrates at every corner with the segmented trim DAC, whose range
+       covers the slicers' own offsets of about 50 mV rms
+       (``doc/notes/trim_dac-monotonicity.md``,
+       ``doc/notes/slicer-offset-budget.md``).
    * - 2
      - At ss the odd decision reaches the even mux select at 123 ps and
        re-selects bit n's candidates before the next even sample, so the h2 DAC

@@ -38,9 +38,11 @@ MISMATCH_SIGMA  = 10e-3
 SUMMER_OFFSET   = 60e-3
 SLICER_SPREAD   = 20e-3   # each data slicer, opposite signs
 SUMMER_BEYOND   = 120e-3  # past the summer code's 93 mV
-# 150 mV on one slicer alone is shared with the summer code, which takes
-# the mean of the two data slicers, so the two get opposite signs.
-SATURATING      = 150e-3
+# An offset on one slicer alone is shared with the summer code, which takes
+# the mean of the two data slicers, so the two get opposite signs. 250 mV is
+# beyond the data trim's reach of 63 steps of about 2.85 mV at tt (180 mV);
+# the 150 mV used before the trim DAC's 9 kohm loads is now within it.
+SATURATING      = 250e-3
 SUMMER_END      = 31
 SUMMER_LSB      = 2       # summer code about the offset over its LSB
 

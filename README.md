@@ -33,9 +33,13 @@ phase's mux is selected by the other phase's held decision.
 ## 2. Results
 
 The figures below come from the schematic netlists of every leaf cell or
-from the model fitted to them; no layout exists. Every figure comes from the
-`signoff run` of `.ci/run` on a clean clone of commit 726235f (empty HOME,
-nothing beside the clone). The last column names the bench. A short run
+from the model fitted to them; no layout exists. Every figure comes from a
+`signoff run` of `.ci/run` on a clean clone (empty HOME, nothing beside the
+clone): the model and offset rows from that of commit 8b0250c, except the
+model at ss, run by hand on commit 6c99f40 because that run's fit at ss
+stopped on a plausibility bound that the new trim steps exceed; the lane,
+CTLE and termination rows from that of commit 726235f, before the present
+trim DAC, because the lane commands of 8b0250c reached their time limit. The last column names the bench. A short run
 proves no low error rate, so each error count is given with its number of
 compared bits. Rows not met stand in `signoff/pending`.
 
@@ -47,23 +51,24 @@ compared bits. Rows not met stand in `signoff/pending`.
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.6 | 24.8 | 26.1 | schematic | lane |
 | Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.313 | 0.289 | 0.341 | schematic | lane |
 | Model against transistors, inner eye (%) | ≤ 20 | 1.14 | 3.14 | 2.08 | model and schematic | lane |
-| Adaptation time from reset (µs) | ≤ 50 | 2.78 | 4.97 | 2.63 | model | model |
-| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.817 | 0.824 | 0.814 | model | model |
-| Model inner eye, trained codes (mV) |  | 252.8 | 248.2 | 206.2 | model | model |
-| Model inner eye, taps at zero (mV) |  | 238.8 | 212.5 | 191.6 | model | model |
+| Adaptation time from reset (µs) | ≤ 50 | 3.29 | 1.98 | 1.90 | model | model |
+| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.822 | 0.823 | 0.815 | model | model |
+| Model inner eye, trained codes (mV) |  | 256.9 | 244.6 | 207.1 | model | model |
+| Model inner eye, taps at zero (mV) |  | 236.2 | 215.0 | 191.3 | model | model |
 | CTLE peaking at 7 GHz (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | schematic | ctle |
 | Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | schematic | termination |
 | Inner eye, wire loads doubled (mV) | ≥ 40 |  | 240.4 |  | schematic | lane at ss, wload = 2 |
-| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 22.12 | 22.12 | 22.12 | schematic | offset |
-| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 22.12 |  | schematic | offset at ss, wload = 2 |
-| Published arrangement, textbook reading: model inner eye (mV) |  | 140.3 | 141.4 | 128.3 | model | model |
+| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 3.76 | 3.87 | 4.35 | schematic | offset |
+| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 5.05 |  | schematic | offset at ss, wload = 2 |
+| Published arrangement, textbook reading: model inner eye (mV) |  | 140.2 | 140.1 | 126.4 | model | model |
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 
-The residual slicer offset after calibration misses its 10 mV: in some
-seeds of the offset bench the trim DAC is not monotonic under the
-specification's mismatch, so calibration fails or leaves a residual beyond
-the bench's 22 mV reach, whose printed figure is a lower bound (datasheet
-section 5.1). The energy leaves out the 1:2 stage, which runs in
+Every one of the 30 mismatch seeds of the offset bench calibrates at each
+corner, and the worst residual slicer offset is 4.35 mV (5.05 mV with the
+wire loads doubled) against 10 mV; the trim DAC is
+segmented and monotonic through zero, with its range sized for the
+slicers' offsets of about 50 mV rms under the specification's mismatch
+(datasheet section 5.1). The energy leaves out the 1:2 stage, which runs in
 `d_cosim`. The datasheet (`doc/datasheet.md`) gives every figure with its
 run, the model's fitted blocks, the register map, the comparison with the
 published arrangement, the wire-load study and the crossed corners.

@@ -391,7 +391,11 @@ margin of its two sub-eyes. The agreement compares it with the model's inner
 eye on the same codes, pattern and instant.
 
 The figures are listed in the following table (schematic netlists, the lane
-bench of the sign-off run of `.ci/run` on a clean clone of commit 726235f).
+bench of the sign-off run of `.ci/run` on a clean clone of commit 726235f,
+with the trim DAC before the one of section 4.4). In the sign-off run of
+commit 8b0250c, with the present trim DAC, every lane command reached its
+100-minute limit beside the four offset runs, which then ran two seeds at a
+time each, and gave no figures; the lane's time limit is now 150 minutes.
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
@@ -485,29 +489,39 @@ decisions carry no memory of the last decision, which the model bench
 measures (section 6.1).
 
 The figures are listed in the following table (schematic netlists, the offset
-bench of the sign-off run of `.ci/run` on a clean clone of commit 726235f).
+bench of the sign-off run of `.ci/run` on a clean clone of commit 8b0250c).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
-| Worst residual trip after calibration (mV) | ≤ 10 | 22.12 | 22.12 | 22.12 | 22.12 |
-| Seeds calibrated of 30 |  | 23 | 27 | 15 | 25 |
-| Residuals at the loop's reach, lower bounds |  | 8 | 8 | 37 | 14 |
-| Seed of the worst residual |  | 5 | 18 | 1 | 18 |
-| Runs integrated again |  | 3 | 0 | 71 | 0 |
+| Worst residual trip after calibration (mV) | ≤ 10 | 3.76 | 3.87 | 4.35 | 5.05 |
+| Seeds calibrated of 30 |  | 30 | 30 | 30 | 30 |
+| Residuals at the loop's reach, lower bounds |  | 0 | 0 | 0 | 0 |
+| Seed of the worst residual |  | 6 | 18 | 30 | 30 |
+| Runs integrated again |  | 0 | 0 | 0 | 0 |
 
-The row `residual_offset` is missed at tt, ss and ff and at ss with doubled
-wire loads. Of the 30 seeds, 23, 27 and 15 calibrated at tt, ss and ff, and 25 at ss with
-doubled wire loads. The seeds that did not calibrate ended on cause 3 (line
-busy) or cause 4 (a trim at its end stop) with the line idle. Their trim
-tables step back where the trim DAC's code crosses zero or carries into its
-upper bits, so the busy test four codes from the search's result finds the
-slicer deciding the wrong way (`doc/notes/trim_dac-monotonicity.md`). In
-some seeds that did calibrate, a slicer's residual after the first
-calibration lay beyond the loop's 22 mV reach, so its table could not be
-corrected and the second calibration left it there too. Such a residual is
-a lower bound, and part of it may come from the tables rather than the
-lane. The summer code reached its end stop in 3, 1 and 3 seeds at tt, ss and ff and in 1 at ss with doubled wire loads, and passed its remainder to the trims there. At ff the trims' range of 63 steps of about 1.3 to 1.5 mV is also too short for the slicers' offsets under this mismatch, so most of the seeds that failed there ended on cause 4.
+Every seed calibrated at tt, ss and ff and at ss with doubled wire loads,
+and the worst residual trip of any slicer of any seed is 3.76, 3.87 and
+4.35 mV at tt, ss and ff and 5.05 mV at ss with doubled wire loads, against
+10 mV: `residual_offset` and `residual_offset_wires` are met. After the first
+calibration the worst residual was 14.5, 20.6 and 26.3 mV at tt, ss and ff,
+each within the first loop's reach, so every table was corrected at its
+codes before the second. The summer code stood at its end stop in 5, 1 and
+9 seeds at tt, ss and ff and passed its remainder to the trims. The largest
+data trim code was 46, 36 and 56 of 63 at tt, ss and ff and the largest
+error trim code 25, 23 and 29, so the data trims' range is closest to its
+end at ff.
 
+This is the third recorded attempt at the row. The first, the sign-off run
+of commit 726235f with a binary trim DAC that swapped all of its cells with
+the sign, left residuals at the loop's reach with 23, 27 and 15 of 30 seeds
+calibrated (`doc/notes/trim_dac-monotonicity.md`). The second, runs by hand
+of the segmented DAC before its fourth segment was joined to C5 and before
+its range grew, calibrated 20, 28 and 14 seeds at tt, ss and ff and 27 at ss
+with doubled wire loads; most failures there ended on cause 4, a trim at its
+end stop (`doc/notes/trim_dac-segment-four.md`,
+`doc/notes/slicer-offset-budget.md`). Both earlier attempts also ran the
+slicer loops at a 2 ps step, which moved trips by up to 24 mV at ff
+(`doc/notes/offset-bench-time-step.md`).
 
 ## 6. Model
 
@@ -540,26 +554,26 @@ trims, 1 mV rms of input noise and 0.5 ps rms of clock jitter, and gives
 rate against the sampling instant.
 
 The fitted parameters at each corner are listed in the following table
-(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit 31bd7c6).
+(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit 8b0250c, the ss column from a run by hand of `benches/model.py` on commit 6c99f40: the sign-off run's fit at ss stopped on the former plausibility bound of the data trim step, 3 mV, which the 9 kΩ loads exceed at 3.43 mV).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CTLE DC gain (dB) | −5.88 | −5.10 | −6.31 |
+| CTLE DC gain (dB) | −5.89 | −5.10 | −6.31 |
 | CTLE peaking at 7 GHz (dB) | 8.86 | 7.93 | 8.27 |
 | Summer gain | 1.81 | 1.55 | 1.84 |
 | h2 LSB (mV) | 1.514 | 1.700 | 1.282 |
 | Offset LSB, two cells (mV) | 3.029 | 3.406 | 2.561 |
-| Data trim step (mV) | 1.694 | 2.066 | 1.529 |
-| Error trim step (mV) | 3.553 | 3.801 | 3.222 |
-| Slicer trip at code 0 (mV) | 0.00 | −0.49 | 0.00 |
-| Slicer memory of the last decision (mV) | −0.07 | 9.46 | −0.13 |
-| clk_buf insertion delay (ps) | 25.6 | 32.9 | 20.7 |
-| CPU time of the fit (s) | 363 | 374 | 367 |
+| Data trim step (mV) | 2.851 | 3.429 | 2.520 |
+| Error trim step (mV) | 5.536 | 5.701 | 5.371 |
+| Slicer trip at code 0 (mV) | −0.00 | −0.00 | −0.00 |
+| Slicer memory of the last decision (mV) | −0.06 | 1.04 | −0.13 |
+| clk_buf insertion delay (ps) | 26.1 | 33.6 | 21.2 |
+| CPU time of the fit (s) | 653 | 694 | 671 |
 
-These fits predate the slicer's reset at 2 and 3 fins. In the sign-off run
-of commit 726235f the model bench fitted a slicer memory of −0.06, 0.54 and
-−0.13 mV at tt, ss and ff, and the data trim step at ss became
-1.983 mV.
+The trim steps follow the trim DAC's 9 kΩ loads (section 4.4). With the
+5 kΩ loads before them, the data trim step was 1.694, 2.066 and 1.529 mV
+at tt, ss and ff in the sign-off run of commit 31bd7c6, and 1.983 mV at ss
+in that of 726235f.
 
 ### 6.2 Agreement with the transistors
 
@@ -617,42 +631,41 @@ about the chosen instant where it stays at or below 1e-12. It assumes right
 decisions for the h2 feedback and the mux.
 
 The figures at each corner are listed in the following table (model,
-the sign-off run of `.ci/run` on a clean clone of commit 31bd7c6).
+the sign-off run of `.ci/run` on a clean clone of commit 8b0250c; the ss
+column from the run by hand of section 6.1).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Adaptation time from reset (µs) | ≤ 50 | 2.78 | 3.73 | 2.63 |
-| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.817 | 0.797 | 0.814 |
-| Inner eye, trained codes (mV) |  | 252.8 | 232.7 | 206.2 |
-| Inner eye, taps at zero (mV) |  | 238.8 | 216.7 | 191.6 |
-| Inner eye with the slicer memory (mV) |  | 252.6 | 239.7 | 206.0 |
+| Adaptation time from reset (µs) | ≤ 50 | 3.29 | 1.98 | 1.90 |
+| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.822 | 0.823 | 0.815 |
+| Inner eye, trained codes (mV) |  | 256.9 | 244.6 | 207.1 |
+| Inner eye, taps at zero (mV) |  | 236.2 | 215.0 | 191.3 |
+| Inner eye with the slicer memory (mV) |  | 257.0 | 244.5 | 206.9 |
 | Cursor sum (mV) |  | 217.7 | 222.6 | 191.6 |
 | Pulse amplitude times DC gain (mV) |  | 217.1 | 222.0 | 191.1 |
-| Bit launch to sampling instant (ns) |  | 6.4300 | 6.4327 | 6.4270 |
-| CPU time of the bench (s) |  | 460 | 467 | 460 |
-| Code TRIM_EA | | 7 | 8 | 7 |
-| Code TRIM_EB | | −3 | −8 | −3 |
-| Code TRIM_EE | | 39 | 33 | 36 |
-| Code TRIM_OA | | 7 | 8 | 7 |
-| Code TRIM_OB | | −3 | −8 | −3 |
-| Code TRIM_OE | | 39 | 33 | 35 |
-| Code H2_E | | 0 | 4 | 2 |
-| Code H2_O | | 1 | 3 | 3 |
-| Code OS_E | | −1 | −1 | −1 |
-| Code OS_O | | −1 | −1 | −1 |
+| Bit launch to sampling instant (ns) |  | 6.4277 | 6.4349 | 6.4269 |
+| Code TRIM_EA |  | 5 | 6 | 4 |
+| Code TRIM_EB |  | −3 | −4 | −2 |
+| Code TRIM_EE |  | 25 | 23 | 22 |
+| Code TRIM_OA |  | 5 | 6 | 4 |
+| Code TRIM_OB |  | −3 | −4 | −2 |
+| Code TRIM_OE |  | 25 | 23 | 22 |
+| Code H2_E |  | 0 | 1 | 3 |
+| Code H2_O |  | 0 | 0 | 2 |
+| Code OS_E |  | −1 | −1 | −1 |
+| Code OS_O |  | −1 | −1 | −1 |
 
 The error trims follow two data levels in turn, one block of words each
 (`rtl/sslms.sv`): the level after a repeated bit and the level after a
 transition, which lie 2 h1 apart. The table gives the code held at the end
 of the run, while the training trace samples every 64 words, on the blocks of
-the higher level, so at tt the trace ends at 43 to 44 for TRIM_EE and the
-table gives 39 (the model bench of the sign-off run of 31bd7c6). The error
-slicers judge no row of the lane.
+the higher level, so at tt the trace ends at 28 to 29 for TRIM_EE and the
+table gives 25. The error slicers judge no row of the lane.
 
 The cursor sum matches the pulse amplitude times the path's DC gain, as it
 must. The DFE does little on this channel. With the taps at zero the model's
-inner eye is 238.8 mV against 252.8 mV adapted at tt, 216.7 against 232.7 mV
-at ss and 191.6 against 206.2 mV at ff, so the adapted taps add 14 to 16 mV.
+inner eye is 236.2 mV against 256.9 mV adapted at tt, 215.0 against 244.6 mV
+at ss and 191.3 against 207.1 mV at ff, so the adapted taps add 16 to 30 mV.
 `doc/bathtub_tt.png`
 shows the bit error rate against the sampling instant and
 `doc/training_tt.png` the codes against time at tt, both from the model bench of that sign-off run at tt.
@@ -1003,6 +1016,13 @@ residual offset stands at the loop's reach at every wire load, with 25 to
 `doc/wire_load.png` shows the inner eye of the model and of the transistors
 and the worst residual offset against the wire load.
 
+The study predates the present trim DAC (section 4.4) and the offset
+bench's 1 ps slicer runs: every figure of its table and plot comes from
+the binary trim DAC with 5 kΩ loads. With the present DAC the sign-off run
+of commit 8b0250c left a worst residual of 3.87 mV at ss and 5.05 mV at
+ss with doubled wire loads (section 5.1); the study at 1.5 and 3 times the
+wire load has not been run again on it.
+
 
 ## 9. Corners and crossed corners
 
@@ -1164,23 +1184,28 @@ The bench conditions are listed in the following table.
 ## 11. Open items
 
 Every open item stands in `signoff/pending` with its reason. The residual
-slicer offset misses its 10 mV at ss (section 5.1), because the trim DAC is
-not monotonic under the specification's mismatch
-(`doc/notes/trim_dac-monotonicity.md`); this is the first recorded attempt
-at that row. The lane at 16 Gb/s, the stock flow of the logic and the phase
+slicer offset is met at every corner on the third recorded attempt
+(section 5.1), with the data trims' range closest to its end at ff (code
+56 of 63); the slicer's own offset under the specification's mismatch, about
+50 mV rms, is well above the 15 mV that the architecture planned, and the
+trim DAC's wider range pays for it (`doc/notes/slicer-offset-budget.md`).
+The wire-load study of section 8 predates the present trim DAC. The lane at 16 Gb/s, the stock flow of the logic and the phase
 sweep are not built. The CTLE setting that the model finds widest at ss is
 not adopted (section 6.5). At ss with three times the wire load the slicer
 leaves 3.5 mV of memory in the model's fit and does not resolve ±1 mV
 within its evaluation (`doc/notes/slicer-memory.md`).
 
-The last whole `.ci/run` on a clean clone, of commit 726235f, took 5013 s
-(84 minutes) on 8 cores, with the four offset runs beside the four lanes.
-It ended SIGNOFF FAIL on one fault: with `tap_dac_sign_backwards` the model
-bench printed its rows' figures and then stopped in the published
-arrangement's timing scan, so the adaptation row got no value instead of
-failing. The published arrangement's failure is now printed as
-`published_failed` and leaves the rows' figures standing; that change has
-not been through `.ci/run`.
+The `.ci/run` of commit 52b0183, run by the project's CI on a clean clone,
+passed in 4857 s. In the one of commit 8b0250c (this version's trim DAC and
+offset bench) the four offset runs, with two seeds at a time each, ended in
+70 to 85 minutes and met both offset rows, but every lane command reached
+its 100-minute limit beside them, the model's fit at ss stopped on the
+former plausibility bound of the data trim step (3 mV, against 3.43 mV with
+the 9 kΩ loads), and the logic bench's case `saturating_offset` calibrated
+the ±150 mV that it puts on two data slicers, which the wider trims now
+reach. The bound now follows the loads, the case puts ±250 mV on its
+slicers, and the lane and offset commands have 150 minutes each; that
+configuration has not been through `.ci/run`.
 
 The whole of `.ci/run` on a clean clone of commit 31bd7c6 took 4461 s
 (74 minutes) on 8 cores, against an aim of about 30 minutes: the sign-off's

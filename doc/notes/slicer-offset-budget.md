@@ -54,10 +54,14 @@ full code and 134.8, 146.6 and 121.1 mV at the error DAC's at tt, ss and
 ff (at the DAC's output), still monotonic, with TRP at 0.52 V at the
 error DAC's full code at ss. The trim step at the slicer input grows with
 it, to about 2.7 mV (data) and 5.8 mV (error) at tt. Replaying the
-logic's calibration on the tables of the offset bench run by hand at tt
-(the form of section 1 of `trim_dac-segment-four.md`) with each trim
-table's range scaled that way calibrated 29 or 30 of 30 seeds where the
-tables as measured calibrated 20. A slicer with less offset needs the
+logic's calibration on the corrected tables of the offset bench runs by
+hand with the form of section 1 of `trim_dac-segment-four.md`, each trim
+table's range scaled by 1.62 and its spread about the median cut to 16%,
+calibrated 30 of 30 seeds at tt and 26 at ff, where the tables as measured
+calibrated 20 and 14 (those tables came from slicer runs at a 2 ps step,
+`offset-bench-time-step.md`). In the sign-off run of commit 8b0250c, with
+the segment fixed, this range and 1 ps slicer runs, every seed calibrated
+at tt, ss and ff and the worst residual was 3.76, 3.87 and 4.35 mV. A slicer with less offset needs the
 input pair to build more of the X nodes' difference than the latch pair's
 threshold, which a weaker trim pair gives only at a wider DAC swing than
 the supply leaves.

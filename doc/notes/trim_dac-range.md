@@ -10,7 +10,13 @@ The DAC step is the LSB current times the load resistor, so it follows rfac by 1
 
 ## 3. Fix
 
-Not fixed in this version. The candidates are an LSB current derived from a resistor, so that the DAC step no longer follows rfac, and a degenerated input pair, which widens its linear range at some cost in clock-to-output time.
+The range at ff was raised rather than the spread removed: 9 kohm loads
+and a degenerated p mirror give 1.62 times the former range at every
+corner (`slicer-offset-budget.md`), so that the data trims reach the
+slicers' offsets under mismatch at ff too (largest data code 56 of 63 in
+the sign-off run of commit 8b0250c). The step still follows rfac and the
+corner; an LSB current derived from a resistor and a degenerated input
+pair remain the candidates for a step that does not.
 
 ## 4. Run
 
