@@ -39,7 +39,10 @@ clone): the model and offset rows from that of commit 8b0250c, except the
 model at ss, run by hand on commit 6c99f40 because that run's fit at ss
 stopped on a plausibility bound that the new trim steps exceed; the lane,
 CTLE and termination rows from that of commit 726235f, before the present
-trim DAC, because the lane commands of 8b0250c reached their time limit. The last column names the bench. A short run
+trim DAC, because the lane commands of 8b0250c reached their time limit.
+The logic row comes from a run by hand of `benches/logic.py` on commit
+e987a84, after its case `saturating_offset` was given an offset beyond the
+wider trim range. The last column names the bench. A short run
 proves no low error rate, so each error count is given with its number of
 compared bits. Rows not met stand in `signoff/pending`.
 
