@@ -998,8 +998,10 @@ folders `build/wire_load/wload_<w>/lane` and `build/wire_load/wload_<w>/offset`,
 | 3 | study | 27 / 416 | 233.5 | 241.4 | 3.34 | 22.12 | 26 of 30 | 0.292 |
 
 The rows at twice the wire load are judged at ss with `wload = 2` in the
-sign-off run: `eye_height_wires` is met with 240.4 mV against 40 mV, and
-`residual_offset_wires` is missed with 22.12 mV for the reasons of section 5.1.
+sign-off run: in that of commit 726235f `eye_height_wires` was met with
+240.4 mV against 40 mV and `residual_offset_wires` was missed with 22.12 mV
+(the binary trim DAC); with the present trim DAC the latter is met with
+5.05 mV (section 5.1).
 The lane and offset figures at `wload` 1 and 2 in the table come from that
 sign-off run of commit 726235f, and those at 1.5 and 3 from the study run
 by hand on the same netlists. The offset runs of the study at 1.5 and 3
