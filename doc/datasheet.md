@@ -396,6 +396,10 @@ with the trim DAC before the one of section 4.4). In the sign-off run of
 commit 8b0250c, with the present trim DAC, every lane command reached its
 100-minute limit beside the four offset runs, which then ran two seeds at a
 time each, and gave no figures; the lane's time limit is now 150 minutes.
+Runs by hand of `benches/lane.py` on commit 6c99f40 with the present trim
+DAC compared 416 bits with 0 errors at ss and at ss with `wload = 2`, with
+an inner eye of 234.2 and 233.5 mV, 0.288 and 0.290 pJ/bit, and the model
+within 4.44 and 4.56% of the transistors; tt and ff were not run by hand.
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
