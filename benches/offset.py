@@ -286,25 +286,26 @@ def resistance(value, rfac):
     return float(found[1]) * SUFFIX.get(found[2], 1.0) * rfac
 
 
-def trim_cells(netlist_text):
-    """Cells of the trim DAC: degeneration node, resistor value, home (trp or trn) and control; and its loads."""
+def trim_dac_lines(netlist_text):
+    """Each element line of the trim_dac subcircuit, as lower-case words."""
     body = re.search(r"(?ims)^\.subckt\s+trim_dac\b.*?^\.ends", netlist_text)
     if not body:
         raise OffsetError("no subcircuit trim_dac in the netlist")
-    transistors, resistors = [], []
-    for line in body[0].split("\n"):
-        words = line.lower().split()
-        if words and words[0][0] == "n" and len(words) >= 6:
-            transistors.append(words[:6])
-        elif words and words[0][0] == "r" and len(words) >= 4:
-            resistors.append(words[:4])
+    return [line.lower().split() for line in body[0].split("\n")[1:-1] if line.strip()]
 
-    def resistor_between(a, b):
-        found = [words[3] for words in resistors if {words[1], words[2]} == {a, b}]
-        if len(found) != 1:
-            raise OffsetError(f"trim_dac: {len(found)} resistors between {a} and {b}")
-        return found[0]
 
+def between(lines, kind, a, b):
+    """The one value of the element of a kind (r or c) between nodes a and b."""
+    found = [words[3] for words in lines if len(words) >= 4 and words[0][0] == kind and {words[1], words[2]} == {a, b}]
+    if len(found) != 1:
+        raise OffsetError(f"trim_dac: {len(found)} {'resistors' if kind == 'r' else 'capacitors'} between {a} and {b}")
+    return found[0]
+
+
+def trim_cells(netlist_text):
+    """Cells of the trim DAC: degeneration node, resistor value, home (trp or trn) and control; and its loads."""
+    lines = trim_dac_lines(netlist_text)
+    transistors = [words[:6] for words in lines if words[0][0] == "n" and len(words) >= 6]
     cells = []
     for name, drain, gate, source, _, model in transistors:
         if model != "nmos_lvt" or gate != "mirror" or drain == "mirror":
@@ -316,27 +317,17 @@ def trim_cells(netlist_text):
         control = homes[0][2]
         if not re.fullmatch(r"c[0-5]|t[1-7]", control):
             raise OffsetError(f"trim_dac: cell {name} is steered by {control}, not a code bit or a segment line")
-        cells.append({"cell": name, "node": source, "value": resistor_between(source, "vss"),
+        cells.append({"cell": name, "node": source, "value": between(lines, "r", source, "vss"),
                       "home": homes[0][3], "control": control})
     if not cells:
         raise OffsetError("trim_dac holds no current cell")
-    return cells, {"trp": resistor_between("vdd", "trp"), "trn": resistor_between("vdd", "trn")}
+    return cells, {node: between(lines, "r", "vdd", node) for node in ("trp", "trn")}
 
 
 def trim_lines(netlist_text):
     """The trim DAC's load resistor and decap on each output, as SPICE expressions; TRP and TRN must match."""
-    body = re.search(r"(?ims)^\.subckt\s+trim_dac\b.*?^\.ends", netlist_text)
-    if not body:
-        raise OffsetError("no subcircuit trim_dac in the netlist")
-    found = {}
-    for node in ("trp", "trn"):
-        for kind in ("r", "c"):
-            values = [words[3].strip("'") for words in (line.lower().split() for line in body[0].split("\n"))
-                      if len(words) >= 4 and words[0][0] == kind and {words[1], words[2]} == {"vdd", node}]
-            if len(values) != 1:
-                raise OffsetError(f"trim_dac: {len(values)} {'resistors' if kind == 'r' else 'capacitors'} "
-                                  f"between vdd and {node}")
-            found[node, kind] = values[0]
+    lines = trim_dac_lines(netlist_text)
+    found = {(node, kind): between(lines, kind, "vdd", node).strip("'") for node in ("trp", "trn") for kind in "rc"}
     if found["trp", "r"] != found["trn", "r"] or found["trp", "c"] != found["trn", "c"]:
         raise OffsetError("trim_dac: TRP and TRN have different loads")
     return {"load": found["trp", "r"], "decap": found["trp", "c"]}

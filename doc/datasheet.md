@@ -315,8 +315,8 @@ of the full scale under 10 mV per device from 27% to 16% rms. Its range is
 sized for the slicer's offset of about 50 mV rms under the specification's
 mismatch (`doc/notes/slicer-offset-budget.md`): at the DAC's output, full
 code gives 92.9, 104.3 and 83.4 mV on NB_DAC and 134.8, 146.6 and 121.1 mV
-on NB_ERR at tt, ss and ff (scratch runs of the cell alone on a diode at
-the lane's bias density). The model's fit measures each
+on NB_ERR at tt, ss and ff (schematic netlist, scratch runs of the cell
+alone on a diode at the lane's bias density). The model's fit measures each
 corner's trim steps, trip at code 0 and memory with the lane's own bias and
 clock buffer (section 6.1).
 
@@ -396,8 +396,8 @@ with the trim DAC before the one of section 4.4). In the sign-off run of
 commit 8b0250c, with the present trim DAC, every lane command reached its
 100-minute limit beside the four offset runs, which then ran two seeds at a
 time each, and gave no figures; the lane's time limit is now 150 minutes.
-Runs by hand of `benches/lane.py` on commit 6c99f40 with the present trim
-DAC compared 416 bits with 0 errors at ss and at ss with `wload = 2`, with
+Runs by hand of `benches/lane.py` on commit 6c99f40 (schematic netlists)
+with the present trim DAC compared 416 bits with 0 errors at ss and at ss with `wload = 2`, with
 an inner eye of 234.2 and 233.5 mV, 0.288 and 0.290 pJ/bit, and the model
 within 4.44 and 4.56% of the transistors; tt and ff were not run by hand.
 
