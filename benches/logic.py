@@ -23,7 +23,7 @@ if str(ROOT / "benches") not in sys.path:
     sys.path.append(str(ROOT / "benches"))
 
 from lanelib import corner_from_environment
-from model.fit import fit_corner
+from model.fit import cpu_seconds, fit_corner
 from model import tap_dac
 from model.lane import CODE_NAMES, PHASES, ModelLane, thresholds
 from model.stateye import prbs_samples
@@ -128,6 +128,7 @@ def adaptation(params, folder, build_dir):
 # ----------------------------------------------------------------------------
 
 def main():
+    started = cpu_seconds()
     # by hand, the bench keeps its own folder apart from the lane bench's
     if "SIGNOFF_HEADER" not in os.environ:
         os.environ.setdefault("BENCH_DIR", str(ROOT / "build" / "logic_bench" / "tt"))
@@ -167,6 +168,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(CASES) + 1}")
     print(f"unknown_outputs = {unknown}")
+    print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")
     return 0
 
 

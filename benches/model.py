@@ -83,7 +83,7 @@ def main():
         traceback.print_exc()
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
-    print(f"model_cpu_s = {fit.cpu_seconds() - started:.1f}")
+    print(f"bench_cpu_s = {fit.cpu_seconds() - started:.1f}")
     return 0
 
 
