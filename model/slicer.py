@@ -2,14 +2,16 @@
 # slicer.py   slicer trips, trim steps and systematic offset
 # ============================================================================
 
+import math
+
 import numpy as np
 
-from model.spice import (FitError, UI, bias_block, includes, levels, read_columns, run, supplies)
+from model.spice import (FitError, UI, bias_block, complex_columns, includes, levels, printed, read_columns, run,
+                         supplies)
 from measure import wave
 
 # Trip points from two slow ramps, one rising and one falling, 2 mV a
-# decision over +-80 mV, because the memory reached about 35 mV at ss with
-# doubled wire loads. A StrongARM can remember its last decision when its clock edges
+# decision. A StrongARM can remember its last decision when its clock edges
 # are slow (a weak bench clock moved its trip by tens of mV at ss), so the
 # slicers are clocked by clk_buf with three slicers and a mux on each phase,
 # as in the lane. Each case is measured after a run of zeros (rising ramp,
@@ -30,12 +32,199 @@ CLOCK_SWING = 0.35
 CLOCK_EDGE  = 20e-12
 CLOCK_START = 100e-12
 DELAY_CYCLE = 20          # clk_buf settles through its coupling capacitors first
+PERIOD      = 2 * UI
 
 RAMPS = (("rise", 1, "CK0", (("data_up", DATA_CODE, "NB_DAC"), ("data_down", -DATA_CODE, "NB_DAC"),
                              ("error_up", ERROR_CODE, "NB_ERR"))),
          ("fall", -1, "CK180", (("data_up", DATA_CODE, "NB_DAC"), ("data_down", -DATA_CODE, "NB_DAC"),
                                 ("error_down", -ERROR_CODE, "NB_ERR"))))
 
+# ----------------------------------------------------------------------------
+# Ramp windows
+# ----------------------------------------------------------------------------
+# The ramp of the whole span rises from LOW over the clock's start and
+# CYCLES + 2 periods, 1.98 mV a decision. A run takes only a window of it
+# about each group of expected trips, joined by jumps of a whole number of
+# periods, so the ramp keeps its phase against the clock and the sampled
+# levels, and with them the trips, fall on the grid of the whole span. The
+# falling ramp is the same ramp inverted, so both phases share the windows.
+# A slicer in a later window has decided the same way since the start; a
+# jump only moves its input, far from its trip.
+SLOPE       = (HIGH - LOW) * (CYCLES + 2) / CYCLES / (CLOCK_START + (CYCLES + 2) * PERIOD)
+FIRST_READ  = 4           # periods before the first decision read
+RUN         = 8           # decisions on the slow ramp before a trip
+AFTER       = 4           # decisions after it
+# A jump comes 62 ps after the bench clock rises, between the sampling
+# edges of both phases (26 ps and 97 ps after it at tt).
+JUMP_AFTER  = 62e-12
+JUMP_EDGE   = 10e-12
+# A slicer trips at 1.90 to 2.14 times the difference of its trim DAC's
+# outputs at the three corners. Each window reaches past its expected trips
+# by the margin, and a trip found with fewer decisions about it than RUN and
+# AFTER sends the ramp over the whole span.
+GAIN        = 2.0         # trip per volt of TRN - TRP
+MARGIN      = 0.10        # of the expected trip
+MARGIN_V    = 3e-3
+
+
+def expected_levels(outputs):
+    """Ramp level (V) about which each case should trip, from its trim DAC's open-circuit outputs."""
+    found = {}
+    for ramp, sign, _, cases in RAMPS:
+        for name, code, bias in cases:
+            dac = outputs[code, bias]
+            found[f"{name}_{ramp}"] = sign * GAIN * (dac["tn"]["level"] - dac["tp"]["level"])
+    return found
+
+
+def windows(expected):
+    """Windows of ramp level (V) in rising order: each expected trip with its margin, RUN and AFTER, overlaps joined."""
+    step = SLOPE * PERIOD
+    spans = sorted((level - MARGIN * abs(level) - MARGIN_V - RUN * step,
+                    level + MARGIN * abs(level) + MARGIN_V + AFTER * step) for level in expected.values())
+    joined = [list(spans[0])]
+    for low, high in spans[1:]:
+        if low <= joined[-1][1]:
+            joined[-1][1] = max(joined[-1][1], high)
+        else:
+            joined.append([low, high])
+    return [tuple(span) for span in joined]
+
+
+def line_time(level):
+    """Time (s) at which the whole span's ramp reaches a level."""
+    return (level - LOW) / SLOPE
+
+
+def line_level(time, ahead=0):
+    """Level (V) of the whole span's ramp at a time, a number of periods ahead."""
+    return LOW + SLOPE * (time + ahead * PERIOD)
+
+
+def ramp_plan(spans):
+    """Start time of each stretch of the ramp with the periods it runs ahead of the whole span's line, and the end (s).
+
+    The first stretch reaches its window at the first decision read, or
+    starts at LOW at time 0 if its window reaches lower. Each next one
+    starts at a jump after the last window, at or below its own window. The
+    run lasts past DELAY_CYCLE for the insertion delay.
+    """
+    ahead = max(0, math.floor((line_time(spans[0][0]) - CLOCK_START - FIRST_READ * PERIOD) / PERIOD))
+    stretches = [(0.0, ahead)]
+    for (_, last), (first, _) in zip(spans[:-1], spans[1:]):
+        jump = CLOCK_START + math.ceil((line_time(last) - CLOCK_START) / PERIOD - ahead) * PERIOD + JUMP_AFTER
+        following = math.floor((line_time(first) - jump) / PERIOD)
+        if following > ahead:
+            stretches.append((jump, following))
+            ahead = following
+    cycles = math.ceil((line_time(spans[-1][1]) - CLOCK_START) / PERIOD) - ahead + 2
+    return stretches, CLOCK_START + max(cycles, DELAY_CYCLE + 2) * PERIOD
+
+
+def ramp_source(stretches, end):
+    """The ramp as a PWL source, each stretch on the whole span's line, a whole number of periods ahead."""
+    points = [(0.0, line_level(0.0, stretches[0][1]))]
+    for (_, before), (jump, ahead) in zip(stretches[:-1], stretches[1:]):
+        points += [(jump, line_level(jump, before)), (jump + JUMP_EDGE, line_level(jump + JUMP_EDGE, ahead))]
+    # the last point lies a period past the end, so that no breakpoint falls beside it
+    points.append((end + PERIOD, line_level(end + PERIOD, stretches[-1][1])))
+    return "Vramp ramp 0 pwl(" + " ".join(f"{time:.12e} {value:.12e}" for time, value in points) + ")"
+
+
+# ----------------------------------------------------------------------------
+# Trim DACs as Thevenin sources
+# ----------------------------------------------------------------------------
+# Each trim DAC holds one code for the whole run, so it stands in as its
+# open-circuit output from an operating point, behind its output admittance
+# from an AC run of the same deck. The slicer's kickback meets the cells and
+# switches behind an output as well as its decap: at code +12 at tt TRP
+# holds 42 fF at the node and 8 fF behind 880 ohm against the 40 fF decap,
+# and the decap alone moved the trips by up to 0.36 mV.
+RESISTANCE_AT  = 1e7           # Hz, the conductance
+CAPACITANCE_AT = 1e9           # Hz, the whole capacitance
+SWITCH_AT      = 10 ** 10.5    # Hz, the part behind the switches
+
+
+def trim_outputs(corner):
+    """Each trim DAC of the ramps, by (code, bias line): the Thevenin form of TRP and TRN."""
+    dacs = sorted({(code, bias) for _, _, _, cases in RAMPS for _, code, bias in cases})
+    lines = [supplies(), bias_block()]
+    for code, bias in dacs:
+        tag = dac_tag(code, bias)
+        lines += [f"Xt_{tag} tp_{tag} tn_{tag} {levels(code, 7)} {bias} VDDD VSSD trim_dac",
+                  f"Iac_tp_{tag} 0 tp_{tag} dc 0 ac 1", f"Iac_tn_{tag} 0 tn_{tag} dc 0 ac 0"]
+    nodes = [f"{output}_{dac_tag(code, bias)}" for code, bias in dacs for output in ("tp", "tn")]
+    columns = " ".join(f"real(v({node})) imag(v({node}))" for node in nodes)
+    # Two AC runs, driving TRP and then TRN, because with one DAC for each
+    # driven output the operating point at ff failed in gmin stepping and
+    # took 37 s in source stepping. keepopinfo keeps each run's operating
+    # point as a plot, and the levels come from the first.
+    lines += [".option keepopinfo", ".control", "set wr_singlescale",
+              "ac dec 10 1e7 1e11", "wrdata trim_tp.txt " + columns,
+              "print " + " ".join(f"op1.v({node})" for node in nodes),
+              *(f"alter @iac_{output}_{dac_tag(code, bias)}[acmag] = {int(output == 'tn')}"
+                for code, bias in dacs for output in ("tp", "tn")),
+              "ac dec 10 1e7 1e11", "wrdata trim_tn.txt " + columns, ".endc"]
+    text = run(corner, "trim DAC outputs at the slicers' codes", "\n".join(lines), "trim_outputs")
+    driven = {output: complex_columns(corner.folder / f"trim_{output}.txt", nodes) for output in ("tp", "tn")}
+    found = {}
+    for code, bias in dacs:
+        found[code, bias] = {}
+        for output in ("tp", "tn"):
+            node = f"{output}_{dac_tag(code, bias)}"
+            try:
+                form = admittance_form(driven[output]["f"], 1 / driven[output][node])
+            except FitError as failure:
+                raise FitError(f"trim DAC at code {code} on {bias}, {output.upper()}: {failure}") from None
+            level = printed(text, f"op1.v({node})")
+            if not 0 < level <= corner.vdd:
+                raise FitError(f"trim DAC at code {code} on {bias}: {output.upper()} at {level:.4f} V")
+            found[code, bias][output] = {"level": level, **form}
+    return found
+
+
+def admittance_form(f, admittance):
+    """Resistance, the capacitance at the node and a capacitance behind a resistance, from an output's admittance.
+
+    The conductance G comes from RESISTANCE_AT and the whole capacitance
+    C0 + C1 from CAPACITANCE_AT. At SWITCH_AT, (Y - G) / jw = C0 + C1 / (1 +
+    jw R1 C1) gives C0 and R1 in closed form.
+    """
+    at = {}
+    for name, frequency in (("resistance", RESISTANCE_AT), ("capacitance", CAPACITANCE_AT), ("switch", SWITCH_AT)):
+        index = int(np.argmin(np.abs(f - frequency)))
+        if abs(f[index] / frequency - 1) > 1e-6:
+            raise FitError(f"the AC run has no point at {frequency:.4g} Hz")
+        at[name] = (index, 2 * np.pi * frequency)
+    conductance = admittance[at["resistance"][0]].real
+    whole = admittance[at["capacitance"][0]].imag / at["capacitance"][1]
+    index, omega = at["switch"]
+    reduced = (admittance[index] - conductance) / (1j * omega)
+    # C1 / (1 + (w R1 C1)^2), the part of C1 still seen at SWITCH_AT
+    seen = reduced.imag ** 2 / (whole - reduced.real) if whole > reduced.real else -1.0
+    node = reduced.real - seen
+    behind = whole - node
+    if not (1e-7 < conductance < 1e-2 and 0 < node and 0 < behind < whole and seen > 0):
+        raise FitError(f"admittance {conductance:.4g} S, {whole * 1e15:.4g} fF is no trim output")
+    time_constant = -reduced.imag / seen / omega
+    return {"resistance": 1 / conductance, "node": node, "behind": behind, "switch": time_constant / behind}
+
+
+def dac_tag(code, bias):
+    return f"{bias.lower()}_{'m' if code < 0 else 'p'}{abs(code)}"
+
+
+def thevenin(tag, output, form):
+    """One trim output: its level behind its resistance, with its capacitances."""
+    node = f"{output}_{tag}"
+    return [f"V{node} {node}_s 0 {form['level']:.9g}", f"R{node} {node}_s {node} {form['resistance']:.9g}",
+            f"C{node} {node} VDDD {form['node']:.9g}", f"Rb{node} {node} {node}_b {form['switch']:.9g}",
+            f"Cb{node} {node}_b VDDD {form['behind']:.9g}"]
+
+
+# ----------------------------------------------------------------------------
+# Ramp run
+# ----------------------------------------------------------------------------
 
 def bench_clock(period):
     """The bench clock from two 50 ohm sources, each leg starting at its common mode so clk_buf starts balanced."""
@@ -50,14 +239,12 @@ def bench_clock(period):
     return lines
 
 
-def measure(corner, input_cm):
-    """Trips on a rising ramp (after zeros) and a falling one (after ones), and the clk_buf insertion delay."""
-    period = 2 * UI
-    end = CLOCK_START + (CYCLES + 2) * period
-    lines = [includes("spice/rx_phase.spice"), supplies(), bias_block(),
+def ramp_deck(input_cm, outputs, plan):
+    """The ramp run's deck and its saved vectors."""
+    lines = [includes("spice/rx_phase.spice"), supplies(),
              f"Vcm cm 0 {input_cm:.4f}",
-             f"Vramp ramp 0 pwl(0 {LOW} {end} {HIGH + (HIGH - LOW) / CYCLES * 2})",
-             *bench_clock(period),
+             ramp_source(*plan),
+             *bench_clock(PERIOD),
              "Xclk CKP CKN CK0 CK180 VDDD VSSD clk_buf",
              "* The buffer's resting state is held for the operating point, which",
              "* failed at ff without it; the chain is free from the first time step.",
@@ -74,39 +261,79 @@ def measure(corner, input_cm):
         for name, code, bias in cases:
             tag = f"{name}_{ramp}"
             lines += [f"Xs_{tag} INP_{ramp} INN_{ramp} TP_{tag} TN_{tag} {clock} QP_{tag} QN_{tag} VDDD VSSD slicer",
-                      f"Xt_{tag} TP_{tag} TN_{tag} {levels(code, 7)} {bias} VDDD VSSD trim_dac",
+                      f"* trim DAC at code {code}",
+                      *thevenin(tag, "tp", outputs[code, bias]["tp"]), *thevenin(tag, "tn", outputs[code, bias]["tn"]),
                       f"Xl_{tag} QN_{tag} QP_{tag} Q_{tag} QB_{tag} VDDD VSSD sr_latch"]
             names.append(f"v(q_{tag})")
     saved = ["v(ramp)", "v(ck0)", "v(ck180)", "v(ckp)", "v(ckn)"] + names
-    lines += [f".tran {STEP} {end} 0 {MAX_STEP}", ".control", "set wr_singlescale",
+    lines += [f".tran {STEP} {plan[1]} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(saved), "run", "wrdata slicer_ramp.txt " + " ".join(saved),
               "let sim_end = time[length(time)-1]", "print sim_end", ".endc"]
-    run(corner, "slicer trips on rising and falling ramps", "\n".join(lines), "slicer_ramp", expect_end=end)
-    data = read_columns(corner.folder / "slicer_ramp.txt", saved)
+    return "\n".join(lines), saved
 
+
+class OutsideWindow(FitError):
+    """A slicer that did not trip, or tripped too near the end of its window."""
+
+
+def trip(level, decision, segment, sign, name, about=(RUN, AFTER)):
+    """Trip (V at the slicer input) where the decisions last change, between two levels on one stretch of the ramp.
+
+    level, decision and segment hold the ramp level, the decision read as a
+    one above the trip and the stretch of the ramp of each sample; sign is
+    -1 on the falling ramp, whose input is the ramp inverted. about gives
+    the decisions needed on the trip's stretch before and after it.
+    """
+    flips = np.flatnonzero(decision[1:] != decision[:-1])
+    if len(flips) == 0 or decision[0] or not decision[-1]:
+        raise OutsideWindow(f"slicer {name} never tripped")
+    last = int(flips[-1])
+    start = int(np.flatnonzero(segment == segment[last])[0])
+    stop = int(np.flatnonzero(segment == segment[last])[-1])
+    if last - start + 1 < about[0] or stop - last < about[1]:
+        raise OutsideWindow(f"slicer {name} tripped with {last - start + 1} decisions before it and "
+                            f"{stop - last} after it in its window")
+    return sign * float(np.mean(level[last:last + 2]))
+
+
+def read_ramp(data, vdd, stretches, about=(RUN, AFTER)):
+    """Trips of every case and the clk_buf insertion delay from the ramp run's vectors."""
     trips = {}
     for ramp, sign, clock, cases in RAMPS:
         # decisions read at each clock fall, input taken at the rise that sampled it
-        rises = wave.crossings(data["t"], data[f"v({clock.lower()})"], corner.vdd / 2, "rise")
-        falls = wave.crossings(data["t"], data[f"v({clock.lower()})"], corner.vdd / 2, "fall")
-        falls = falls[falls > max(CLOCK_START + 4 * period, rises[0])]
+        rises = wave.crossings(data["t"], data[f"v({clock.lower()})"], vdd / 2, "rise")
+        falls = wave.crossings(data["t"], data[f"v({clock.lower()})"], vdd / 2, "fall")
+        falls = falls[falls > max(CLOCK_START + FIRST_READ * PERIOD, rises[0])]
         sampled = rises[np.searchsorted(rises, falls) - 1]
         ramp_level = wave.sample(data["t"], data["v(ramp)"], sampled)
+        segment = np.searchsorted([start for start, _ in stretches[1:]], sampled)
         for name, _, _ in cases:
-            decision = wave.sample(data["t"], data[f"v(q_{name}_{ramp})"], falls) > corner.vdd / 2
+            decision = wave.sample(data["t"], data[f"v(q_{name}_{ramp})"], falls) > vdd / 2
             if sign < 0:
                 decision = ~decision
-            flips = np.flatnonzero(decision[1:] != decision[:-1])
-            if len(flips) == 0 or decision[0] or not decision[-1]:
-                raise FitError(f"slicer {name} never tripped on the {ramp} ramp "
-                               f"({LOW * 1e3:.0f} to {HIGH * 1e3:.0f} mV)")
-            trips[f"{name}_{ramp}"] = sign * float(np.mean(ramp_level[flips[-1]:flips[-1] + 2]))
+            trips[f"{name}_{ramp}"] = trip(ramp_level, decision, segment, sign, f"{name} on the {ramp} ramp", about)
 
     # insertion delay after DELAY_CYCLE periods, from the bench clock's falling crossing to CK180 rising
-    after = CLOCK_START + DELAY_CYCLE * period - CLOCK_EDGE
+    after = CLOCK_START + DELAY_CYCLE * PERIOD - CLOCK_EDGE
     bench = wave.crossing_after(data["t"], data["v(ckp)"] - data["v(ckn)"], 0.0, "fall", after)
-    ck180 = wave.crossing_after(data["t"], data["v(ck180)"], corner.vdd / 2, "rise", bench)
+    ck180 = wave.crossing_after(data["t"], data["v(ck180)"], vdd / 2, "rise", bench)
     return trips, ck180 - bench
+
+
+def measure(corner, input_cm):
+    """Trips on a rising ramp (after zeros) and a falling one (after ones), and the clk_buf insertion delay."""
+    outputs = trim_outputs(corner)
+    # the whole span reads any trip with a decision on each side, as it always did
+    plans = [(ramp_plan(windows(expected_levels(outputs))), (RUN, AFTER)), (ramp_plan([(LOW, HIGH)]), (1, 1))]
+    for index, (plan, about) in enumerate(plans):
+        deck, saved = ramp_deck(input_cm, outputs, plan)
+        run(corner, "slicer trips on rising and falling ramps", deck, "slicer_ramp", expect_end=plan[1])
+        try:
+            return read_ramp(read_columns(corner.folder / "slicer_ramp.txt", saved), corner.vdd, plan[0], about)
+        except OutsideWindow as outside:
+            if index == len(plans) - 1:
+                raise
+            print(f"slicer ramp: {outside}; run again over the whole span")
 
 
 def fit(trips):

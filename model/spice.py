@@ -12,7 +12,7 @@ for folder in (ROOT, ROOT / "benches"):
     if str(folder) not in sys.path:
         sys.path.append(str(folder))
 
-from lanelib import SHUNT, UI, code_bits, deck, run_ngspice  # noqa: E402
+from lanelib import SHUNT, UI, code_bits, deck, printed, run_ngspice  # noqa: E402
 from measure import wave  # noqa: E402
 
 IREF = 25e-6
