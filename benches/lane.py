@@ -52,7 +52,7 @@ STEP         = 0.5e-12
 # period of the package's resonance, so the rail overshoots by about 20 mV;
 # the first bit reaches the pads after the 6.4 ns flight.
 POWER_UP     = 2e-9
-RESET_END    = 2.7e-9     # the 1:2 stage's reset, once the supply is up
+RESET        = (2.505e-9, 2.695e-9)   # RSTN of the 1:2 stage low, once the supply is up
 # rx_bias filters each bias line through 10 kohm and 2 pF, and 25 uA charges
 # those 8 pF from zero in about 100 ns, so the lines start by .ic near the
 # levels of the operating point at full supply (the tap DAC deck). The rising
@@ -71,6 +71,7 @@ DESER_SOURCES = [ROOT / "build/logic/rx_deser2.synth.v",
                  *(CELL_MODELS / f"asap7sc7p5t_{group}.v" for group in
                    ("AO_RVT_TT_201020", "INVBUF_RVT_TT_201020", "OA_RVT_TT_201020", "SEQ_RVT_TT_220101",
                     "SIMPLE_RVT_TT_201020"))]
+DESER_REPLAY = ROOT / "benches/deser2_replay.sv"
 INCLUDES = ["spice/rx_phase.spice", "spice/rx_lane.spice", "spice/channel.spice",
             "spice/driver.spice", "spice/package.spice"]
 
@@ -159,8 +160,36 @@ def bias_levels(corner, codes):
 # Lane run
 # ----------------------------------------------------------------------------
 
-def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neighbour_on, bias, name="lane"):
-    """Whole lane: package, driver, channel, lane, clocks and the 1:2 stage."""
+# The bench clock and the bit pattern are B sources, which set no breakpoints.
+# After each breakpoint of a pulse or PWL source ngspice restarts the step at a
+# tenth and doubles it back, and the clock and the bits put about three of them
+# in every UI, so the run now steps at its 2 ps limit nearly everywhere, with a
+# quarter fewer time points (doc/notes/lane-run-cpu.md).
+
+def clock_card(name, node, first, second, delay):
+    """One leg of the bench clock: first until delay, then CLOCK_EDGE ramps to second and back every 2 UI."""
+    period, high_end = f"{2 * UI:.6e}", f"{UI + CLOCK_EDGE:.6e}"
+    phase = f"(time-{delay:.6e}-{period}*floor((time-{delay:.6e})/{period}))"
+    shape = f"max(0, min(min({phase}/{CLOCK_EDGE:g}, 1), ({high_end}-{phase})/{CLOCK_EDGE:g}))"
+    return f"{name} {node} 0 V = time < {delay:.6e} ? {first:.6g} : {first:.6g} + ({second - first:.6g})*{shape}"
+
+
+def pattern_card(points, name="Bbits", node="BITS"):
+    """A PWL pattern as a B source; it holds its last level, as a PWL source does."""
+    times = np.array([t for t, _ in points], dtype=float)
+    if times.size == 0 or np.any(np.diff(times) <= 0):
+        raise SimulationError("pattern times must be strictly increasing")
+    # a B source's pwl() carries its last segment on, so a flat one is added
+    held = [*points, (points[-1][0] + 1.0, points[-1][1])]
+    values = [f"{t:.9e}, {v:.6g}" for t, v in held]
+    lines = [f"{name} {node} 0 V = pwl(time,"]
+    for k in range(0, len(values), 4):
+        lines.append("+ " + ", ".join(values[k:k + 4]) + ("," if k + 4 < len(values) else ")"))
+    return "\n".join(lines)
+
+
+def lane_deck(corner, codes, latency, clock_delay, bits, start, end, neighbour_on, bias, name="lane"):
+    """Whole lane: package, driver, channel, lane and clocks; the 1:2 stage runs afterwards."""
     period = 2 * UI
     # CK0 must rise at the slicers when a bit's pulse peaks there, so the bench
     # clock leads by the buffer's insertion delay.
@@ -178,8 +207,7 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
             "+ " + " ".join(f"EOUT{k}" for k in range(7, -1, -1)),
             "+ CK1G75 rx_lane"]
     low, high = 0.5 * corner.vdd - CLOCK_SWING / 2, 0.5 * corner.vdd + CLOCK_SWING / 2
-    card = stimulus.pwl_card(stimulus.pattern_points(stimulus.nrz_levels(bits), BIT_RATE, start),
-                             name="vbits", node="BITS")
+    card = pattern_card(stimulus.pattern_points(stimulus.nrz_levels(bits), BIT_RATE, start))
     return "\n".join([
         includes(*INCLUDES),
         "* supplies through the package, powered up from zero (see POWER_UP)",
@@ -187,8 +215,8 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         f"Xpkg VDDB 0 VDDD VSSD package neighbour=1 start={neighbour_on:.6e}",
         f"Iref VDDD IREF pwl(0 0 {POWER_UP} {IREF})", "Ciref IREF VSSD 50f",
         "* bench clock, 7 GHz from 50 ohm with 20 ps edges",
-        f"Vckp CKP_S 0 pulse({low} {high} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE:.6e} {period:.6e})",
-        f"Vckn CKN_S 0 pulse({high} {low} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE:.6e} {period:.6e})",
+        clock_card("Bckp", "CKP_S", low, high, delay),
+        clock_card("Bckn", "CKN_S", high, low, delay),
         "Rckp CKP_S CKP 50", "Rckn CKN_S CKN 50",
         "* driver and channel",
         card,
@@ -196,8 +224,6 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         "Xch TXP TXN RXP RXN 0 channel",
         "* lane",
         *lane,
-        "* 1:2 stage",
-        deser_lines(model),
         "* bias lines at their levels at full supply less the power-up's kick (see BIAS_LINES)",
         ".ic " + " ".join(f"v(xlane.{line})={bias[line]:.5f}" for line in BIAS_LINES),
         "* Gear integration: with the trapezoidal rule the Newton iteration at the",
@@ -212,6 +238,7 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, model, neig
         f"wrdata {name}.txt " + " ".join(SAVED + DESER_SAVED),
         "let sim_end = time[length(time)-1]",
         "print sim_end",
+        "rusage traniter tranpoints",
         ".endc",
     ])
 
@@ -220,69 +247,134 @@ SAVED = ["v(xlane.xeven.sp)", "v(xlane.xeven.sn)", "v(xlane.xodd.sp)", "v(xlane.
          "v(xlane.ck0)", "v(xlane.ck180)", "v(rxp)", "v(rxn)", "v(vddd)", "v(vssd)", "i(vboard)"]
 
 
-DESER_SAVED = [f"v(data{k})" for k in range(WORD_BITS)] + ["v(wck)"]
+# The demux outputs and CK1G75, which the 1:2 stage takes after the run, in
+# the order of its input vector
+DESER_SAVED = ["v(ck1g75)"] + [f"v(dout{k})" for k in range(7, -1, -1)] + [f"v(eout{k})" for k in range(7, -1, -1)]
 
 
-def deser_model(corner):
-    """The 1:2 stage for d_cosim: the synthesised netlist on the flow's cell models, compiled here."""
-    missing = [str(path) for path in DESER_SOURCES if not path.exists()]
+# ----------------------------------------------------------------------------
+# 1:2 stage, run after the lane
+# ----------------------------------------------------------------------------
+
+def deser_model(folder, sources=DESER_SOURCES):
+    """The 1:2 stage in its replay bench, compiled into folder: by default the synthesised netlist."""
+    missing = [str(path) for path in [*sources, DESER_REPLAY] if not Path(path).exists()]
     if missing:
         raise SimulationError(f"the 1:2 stage needs {missing[0]} (make synth)")
-    sources = [str(path) for path in DESER_SOURCES]
-    target = corner.folder / "rx_deser2.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "rx_deser2", *sources],
+    target = Path(folder) / "deser2_replay.vvp"
+    target.unlink(missing_ok=True)
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "deser2_replay",
+                           str(DESER_REPLAY), *(str(path) for path in sources)],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if done.returncode != 0 or not target.exists():
         raise SimulationError(f"iverilog could not build the 1:2 stage: {done.stdout.strip()[:400]}")
     return target
 
 
-def deser_lines(model):
-    """d_cosim of rx_deser2 behind threshold bridges, its words back as levels."""
-    # d_cosim maps a vector port's nodes from its most significant bit down
-    inputs = ["CK1G75", "RSTN"] + [f"DOUT{k}" for k in range(7, -1, -1)] + [f"EOUT{k}" for k in range(7, -1, -1)]
-    digital = [f"d_{name.lower()}" for name in inputs]
-    high_first = range(WORD_BITS - 1, -1, -1)
-    words = [f"q_data{k}" for k in high_first] + [f"q_err{k}" for k in high_first] + ["q_wck"]
-    levels = [f"DATA{k}" for k in high_first] + [f"ERR{k}" for k in high_first] + ["WCK"]
-    return "\n".join([
-        ".model deser_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-13 fall_delay=1e-13)",
-        ".model deser_out dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
-        "* d_cosim delays its outputs by 1 ns unless told otherwise",
-        "* ngspice lowers the case of a .model string, so the image is named from the",
-        "* run folder, where ngspice runs, and never by a path that may hold capitals",
-        f'.model deser_logic d_cosim (simulation="ivlng" sim_args=["{Path(model).name}"] delay=1e-12)',
-        "* the reset pulses low once the supply is up, so that the logic sees its edges",
-        f"Vrstn RSTN 0 pwl(0 {{vdd}} {RESET_END - 0.2e-9:.4e} {{vdd}} {RESET_END - 0.19e-9:.4e} 0 "
-        f"{RESET_END - 0.01e-9:.4e} 0 {RESET_END:.4e} {{vdd}})",
-        f"Adeser_in [{' '.join(inputs)}] [{' '.join(digital)}] deser_in",
-        f"Adeser [{' '.join(digital)}] [{' '.join(words)}] deser_logic",
-        f"Adeser_out [{' '.join(words)}] [{' '.join(levels)}] deser_out",
-    ])
+def deser_events(data, vdd):
+    """Input levels of the 1:2 stage as (time, vector) pairs, each saved node taken at vdd/2.
+
+    The vector is {CK1G75, RSTN, DOUT[7:0], EOUT[7:0]}. The last pair holds
+    the levels at the end of the record.
+    """
+    width = len(DESER_SAVED) + 1
+    end = float(data["t"][-1])
+    changes = []
+    first = 0
+    # RSTN is the bench's own pulse, the other inputs are saved nodes
+    for position, name in enumerate(["v(ck1g75)", "rstn", *DESER_SAVED[1:]]):
+        bit = width - 1 - position
+        if name == "rstn":
+            level, times, levels = 1, np.asarray(RESET), np.array([0, 1])
+        else:
+            level, times, levels = wave.logic_levels(data["t"], data[name], vdd / 2)
+        first |= level << bit
+        changes += [(time, bit, new) for time, new in zip(times, levels) if time <= end]
+    events = [(float(data["t"][0]), first)]
+    vector = first
+    for time, bit, new in sorted(changes):
+        vector = (vector & ~(1 << bit)) | (int(new) << bit)
+        if time == events[-1][0]:
+            events[-1] = (time, vector)
+        else:
+            events.append((time, vector))
+    if events[-1][0] < end:
+        events.append((end, vector))
+    return events
+
+
+def run_deser(model, data, vdd, folder):
+    """Replay the saved demux outputs through the 1:2 stage in Icarus; its word record."""
+    events = deser_events(data, vdd)
+    folder = Path(folder)
+    (folder / "deser2_events.txt").write_text("".join(f"{time * 1e12:.3f} {vector:05x}\n" for time, vector in events))
+    words = folder / "deser2_words.txt"
+    words.unlink(missing_ok=True)
+    done = subprocess.run(["vvp", "-n", str(Path(model).resolve()), "+events=deser2_events.txt",
+                           "+words=deser2_words.txt"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "deser2.log").write_text(done.stdout)
+    if done.returncode != 0 or not words.exists():
+        raise SimulationError(f"the 1:2 stage did not run: {done.stdout.strip()[:400]}")
+    return read_deser_words(words.read_text(), events[-1][0])
+
+
+def read_deser_words(text, end):
+    """The replay's output lines as (times, word clock, data words), the last line of each instant kept.
+
+    An unknown level is -1. The replay must have reached end.
+    """
+    rows = {}
+    finished = None
+    for line in text.split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "end" and len(fields) == 2:
+            finished = float(fields[1]) * 1e-12
+            continue
+        if len(fields) != 4:
+            raise SimulationError(f"the 1:2 stage wrote a garbled line: {line!r}")
+        try:
+            time = float(fields[0]) * 1e-12
+        except ValueError:
+            raise SimulationError(f"the 1:2 stage wrote a garbled line: {line!r}") from None
+        clock = int(fields[1]) if fields[1] in ("0", "1") else -1
+        word = int(fields[2], 16) if all(c in "0123456789abcdefABCDEF" for c in fields[2]) else -1
+        rows[time] = (clock, word)
+    if finished is None or finished < end - 1e-15:
+        raise SimulationError(f"the 1:2 stage stopped before the end of the record at {end * 1e9:.4f} ns")
+    if not rows:
+        raise SimulationError("the 1:2 stage gave no output")
+    times = np.array(sorted(rows))
+    clock = np.array([rows[time][0] for time in times])
+    words = np.array([rows[time][1] for time in times], dtype=np.int64)
+    return times, clock, words
 
 
 # ----------------------------------------------------------------------------
 # Figures of a lane run
 # ----------------------------------------------------------------------------
 
-def received_words(data, vdd, name="DATA"):
-    """Words read at each rising edge of the word clock, a quarter period later."""
-    clock = data["v(wck)"]
-    edges = wave.crossings(data["t"], clock, vdd / 2, "rise")
+def received_words(record, end):
+    """Words read at each rising edge of the word clock, a quarter period later, up to end.
+
+    record is the 1:2 stage's (times, word clock, data words), as run_deser gives it.
+    """
+    times, clock, words = (np.asarray(part) for part in record)
+    rising = np.flatnonzero((clock[1:] == 1) & (clock[:-1] == 0)) + 1
+    edges = times[rising]
     if len(edges) < 4:
         raise SimulationError("the 1:2 stage gave fewer than four word clock edges")
     period = float(np.median(np.diff(edges)))
     if abs(period - WORD_BITS * UI) > 0.05 * WORD_BITS * UI:
         raise SimulationError(f"word clock period {period * 1e12:.1f} ps is not {WORD_BITS} UI")
     instants = edges + period / 4
-    instants = instants[instants < data["t"][-1]]
-    words = np.zeros(len(instants), dtype=np.int64)
-    for bit in range(WORD_BITS):
-        level = wave.sample(data["t"], data[f"v({name.lower()}{bit})"], instants)
-        if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
-            raise SimulationError(f"{name}{bit} is between levels when read")
-        words |= (level > vdd / 2).astype(np.int64) << bit
-    return instants, words
+    instants = instants[instants < end]
+    read = words[np.searchsorted(times, instants, side="right") - 1]
+    if np.any(read < 0):
+        raise SimulationError(f"a word is unknown when read at {instants[np.argmax(read < 0)] * 1e9:.4f} ns")
+    return instants, read
 
 
 def sampling_distance(edges, instant):
@@ -343,10 +435,10 @@ def window_eye(data, sent, arrival, clocks, first, thresholds):
     return WindowEye(min(e.height_mv for e in eyes), min(e.opening_mv for e in eyes), eyes)
 
 
-def lane_figures(corner, data, sent, start, latency, thresholds):
+def lane_figures(corner, data, record, sent, start, latency, thresholds):
     vdd = corner.vdd
     arrival = start + latency
-    instants, words = received_words(data, vdd)
+    instants, words = received_words(record, data["t"][-1])
 
     # Words that can hold sent bits: read after the first bit reached the slicers
     usable = instants > arrival + WORD_BITS * UI
@@ -448,16 +540,17 @@ def main():
     end = START + latency + (NOISY_FIRST + WINDOW_BITS + PIPELINE_UI) * UI
     neighbour_on = window_times(START, latency, QUIET_FIRST)[1]
     print(f"neighbour_start_ns = {neighbour_on * 1e9:.4f}")
-    model = deser_model(corner)
+    model = deser_model(corner.folder)
     start_levels, kick = bias_start(corner, bias_levels(corner, codes), codes)
     for line in BIAS_LINES:
         print(f"bias_kick_{line}_mv = {kick[line] * 1e3:.3f}")
-    text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, model, neighbour_on, start_levels, "lane")
+    text = lane_deck(corner, codes, latency, buffer_delay, sent, START, end, neighbour_on, start_levels, "lane")
     run_ngspice(corner, deck(corner, "Bantra lane, PRBS-7, neighbour on after the quiet window", text), "lane", end)
 
     data = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
+    record = run_deser(model, data, corner.vdd, corner.folder)
     thresholds = tuple(result.thresholds[p] for p in PHASES.values())
-    figures = lane_figures(corner, data, sent, START, latency, thresholds)
+    figures = lane_figures(corner, data, record, sent, START, latency, thresholds)
     figures["agreement_pct"] = agreement(result.eye_height * 1e3, figures["eye_height_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

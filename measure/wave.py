@@ -206,6 +206,25 @@ def delay(t, a, b, level_a, level_b=None, edge_a="rise", edge_b=None, after=None
     return crossing_after(t, b, level_b, edge_b, start) - start
 
 
+def logic_levels(t, v, level):
+    """v as a logic signal: its level at the first point, then each change.
+
+    A value above level is a one and any other a zero, as in an XSPICE
+    adc_bridge whose two thresholds are both level. Returns the first level
+    (0 or 1) and the times of the changes with the level after each, the
+    times interpolated linearly between points.
+    """
+    t, v = _wave(t, v)
+    if not np.isfinite(level):
+        raise WaveformError(f"threshold must be finite, not {level!r}")
+    high = v > level
+    index = np.flatnonzero(high[:-1] != high[1:])
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return int(high[0]), times, high[index + 1].astype(int)
+
+
 # ----------------------------------------------------------------------------
 # Sampling and amplitude
 # ----------------------------------------------------------------------------

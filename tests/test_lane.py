@@ -2,6 +2,8 @@
 # test_lane.py   word reading and cursors of the lane bench
 # ============================================================================
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,14 +20,24 @@ VDD = 0.7
 PERIOD = lane.WORD_BITS * UI
 
 
-def word_record(words, skew=0.0, level_high=VDD):
-    """Levels of DATA0..15 and WCK as the 1:2 stage gives them: words change on WCK falling edges."""
-    t = np.arange(0.0, (len(words) + 1) * PERIOD, 1e-12)
-    clock = np.where((t % PERIOD) < PERIOD / 2, VDD, 0.0)
-    data = {"t": t, "v(wck)": clock}
-    index = np.clip(np.floor((t - PERIOD / 2 - skew) / PERIOD).astype(int), 0, len(words) - 1)
-    for bit in range(lane.WORD_BITS):
-        data[f"v(data{bit})"] = np.where((np.asarray(words)[index] >> bit) & 1, level_high, 0.0)
+def word_record(words, skew=0.0, unknown=()):
+    """The 1:2 stage's output record: words change as the word clock falls, and unknown ones are -1."""
+    times, clock, data = [], [], []
+    for k, word in enumerate(words):
+        times += [k * PERIOD + skew, k * PERIOD + PERIOD / 2]
+        clock += [1, 0]
+        data += [data[-1] if data else 0, -1 if k in unknown else word]
+    return np.array(times), np.array(clock), np.array(data)
+
+
+def stage_input(t, bits, launch):
+    """CK1G75 of period 8 UI from time zero and DOUT launched 60 ps after it rises; EOUT low."""
+    period = 8 * UI
+    data = {"t": t, "v(ck1g75)": np.where((t % period) < period / 2, VDD, 0.0)}
+    byte = np.clip(np.floor((t - launch) / period).astype(int), 0, None)
+    for k in range(8):
+        data[f"v(dout{k})"] = np.where(bits[8 * byte + k] == 1, VDD, 0.0)
+        data[f"v(eout{k})"] = np.zeros_like(t)
     return data
 
 
@@ -35,43 +47,159 @@ def word_record(words, skew=0.0, level_high=VDD):
 
 def test_words_known_answer():
     words = [0x0001, 0x8000, 0xA5C3, 0x3C5A, 0xFFFF, 0x0000]
-    instants, read = lane.received_words(word_record(words), VDD)
-    # the first rising edge comes one period in, and each word is read after it was set
-    assert list(read[:len(words) - 1]) == words[:len(words) - 1]
-    assert np.allclose(np.diff(instants), PERIOD, rtol=1e-3)
+    instants, read = lane.received_words(word_record(words), len(words) * PERIOD)
+    # each word is read a quarter period after the clock rises that follows it
+    assert list(read) == words[:len(words) - 1]
+    assert np.allclose(instants, PERIOD * (np.arange(1, len(words)) + 0.25), rtol=1e-9)
 
 
-def test_words_bit_order_not_swapped():
-    _, read = lane.received_words(word_record([0x0001] * 6), VDD)
-    assert read[1] == 0x0001 and read[1] != 0x8000
+def test_words_stop_at_the_end_of_the_record():
+    words = [0x1111, 0x2222, 0x3333, 0x4444, 0x5555]
+    instants, read = lane.received_words(word_record(words), 4.2 * PERIOD)
+    assert list(read) == words[:3] and instants[-1] < 4.2 * PERIOD
 
 
-def test_words_level_between_rails_fails():
-    data = word_record([0x1234, 0x4321, 0x1111] * 2, level_high=0.5 * VDD)
+def test_words_unknown_when_read_fails():
     with pytest.raises(SimulationError):
-        lane.received_words(data, VDD)
+        lane.received_words(word_record([1, 2, 3, 4, 5, 6], unknown=(2,)), 6 * PERIOD)
 
 
 def test_words_without_clock_fails():
-    data = word_record([1, 2, 3, 4])
-    data["v(wck)"] = np.zeros_like(data["t"])
+    times, clock, data = word_record([1, 2, 3, 4, 5])
     with pytest.raises(SimulationError):
-        lane.received_words(data, VDD)
+        lane.received_words((times, np.zeros_like(clock), data), 5 * PERIOD)
 
 
 def test_words_wrong_clock_period_fails():
-    data = word_record([1, 2, 3, 4, 5])
-    t = data["t"]
-    data["v(wck)"] = np.where((t % (PERIOD / 2)) < PERIOD / 4, VDD, 0.0)
+    times, clock, data = word_record([1, 2, 3, 4, 5, 6])
     with pytest.raises(SimulationError):
-        lane.received_words(data, VDD)
+        lane.received_words((times / 2, clock, data), 3 * PERIOD)
 
 
-def test_words_missing_bit_fails():
-    data = word_record([1, 2, 3, 4, 5, 6])
-    del data["v(data7)"]
+# ----------------------------------------------------------------------------
+# 1:2 stage after the run
+# ----------------------------------------------------------------------------
+
+def test_deser_events_known_answer():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    data = {"t": t}
+    for name in lane.DESER_SAVED:
+        data[name] = np.zeros_like(t)
+    # CK1G75 crosses vdd/2 rising at 0.5 ns, DOUT0 falling at 3.5 ns
+    data["v(ck1g75)"] = np.array([0.0, VDD, VDD, VDD, VDD])
+    data["v(dout0)"] = np.array([VDD, VDD, VDD, 0.75 * VDD, 0.25 * VDD])
+    events = lane.deser_events(data, VDD)
+    times = [round(time * 1e12, 3) for time, _ in events]
+    assert times == [0.0, 500.0, round(lane.RESET[0] * 1e12, 3), round(lane.RESET[1] * 1e12, 3), 3500.0, 4000.0]
+    vectors = [vector for _, vector in events]
+    # {CK1G75, RSTN, DOUT[7:0], EOUT[7:0]}: DOUT0 is bit 8, RSTN bit 16, CK1G75 bit 17
+    assert vectors == [0x10100, 0x30100, 0x20100, 0x30100, 0x30000, 0x30000]
+
+
+def test_deser_events_missing_node_fails():
+    t = np.linspace(0, 1e-9, 5)
+    data = {"t": t, **{name: np.zeros_like(t) for name in lane.DESER_SAVED if name != "v(dout3)"}}
     with pytest.raises(KeyError):
-        lane.received_words(data, VDD)
+        lane.deser_events(data, VDD)
+
+
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory):
+    """The replay bench around the RTL of rx_deser2, so that it needs no synthesis."""
+    folder = tmp_path_factory.mktemp("deser2")
+    return lane.deser_model(folder, [lanelib.ROOT / "rtl/rx_deser2.sv"]), folder
+
+
+def test_deser_replay_words_match_the_bits(stage):
+    model, folder = stage
+    t = np.arange(0.0, 30e-9, 1e-12)
+    bits = lane.prbs.prbs7(int(30e-9 / UI) + 16)
+    record = lane.run_deser(model, stage_input(t, bits, 60e-12), VDD, folder)
+    instants, words = lane.received_words(record, t[-1])
+    assert np.allclose(np.diff(instants), PERIOD, rtol=1e-3)
+    received = lane.prbs.words_to_bits(words[instants > lane.RESET[1] + PERIOD], lane.WORD_BITS)
+    result = lane.prbs.compare(bits, received, 0, min_bits=200)
+    assert result.bit_errors == 0 and result.bits_compared >= 200
+    # DOUT0 is the earliest bit of a byte, so a word is not read reversed
+    swapped = lane.prbs.words_to_bits(words[instants > lane.RESET[1] + PERIOD], lane.WORD_BITS, lsb_first=False)
+    with pytest.raises(lane.prbs.NoLockError):
+        lane.prbs.compare(bits, swapped, 0, min_bits=200)
+
+
+def test_deser_replay_without_reset_gives_no_words(stage, monkeypatch):
+    model, folder = stage
+    monkeypatch.setattr(lane, "RESET", (40e-9, 41e-9))
+    t = np.arange(0.0, 10e-9, 1e-12)
+    with pytest.raises(SimulationError):
+        record = lane.run_deser(model, stage_input(t, lane.prbs.prbs7(200), 60e-12), VDD, folder)
+        lane.received_words(record, t[-1])
+
+
+def test_deser_words_short_replay_fails():
+    text = "2505.000 0 0000 0000\n3242.500 1 0000 0000\nend 3500.000\n"
+    assert len(lane.read_deser_words(text, 3.5e-9)[0]) == 2
+    with pytest.raises(SimulationError):
+        lane.read_deser_words(text, 4e-9)
+    with pytest.raises(SimulationError):
+        lane.read_deser_words(text.replace("end 3500.000", ""), 3.5e-9)
+    with pytest.raises(SimulationError):
+        lane.read_deser_words("2505.000 0 0000\nend 3500.000\n", 3.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Bench clock and pattern as B sources
+# ----------------------------------------------------------------------------
+
+def source_values(tmp_path, cards, instants, end):
+    """Values of the nodes A and B at the given instants, from an ngspice run of the cards."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the source check can't run")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    measures = [f"meas tran {node}{k} find v({node}) at={at:.6e}"
+                for k, at in enumerate(instants) for node in ("a", "b")]
+    deck = "\n".join(["* sources", *cards, "Ra A 0 1k", "Rb B 0 1k", f".tran 1p {end:.6e} 0 1p",
+                      ".control", "run", *measures, ".endc", ".end", ""])
+    (tmp_path / "sources.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "sources.sp"], cwd=tmp_path, capture_output=True, text=True)
+    values = {}
+    for node in ("a", "b"):
+        values[node] = [lanelib.printed(done.stdout, f"{node}{k}") for k in range(len(instants))]
+    return values
+
+
+def test_clock_card_matches_the_pulse_source(tmp_path):
+    delay = 37e-12
+    pulse = (f"Vb B 0 pulse(0.175 0.525 {delay:.6e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
+             f"{UI - lane.CLOCK_EDGE:.6e} {2 * UI:.6e})")
+    # before the first edge, mid-rise, high, mid-fall and low, in the third period
+    third = delay + 4 * UI
+    instants = [10e-12, third + 5e-12, third + 0.5 * UI, third + UI + 15e-12, third + 1.5 * UI]
+    values = source_values(tmp_path, [lane.clock_card("Ba", "A", 0.175, 0.525, delay), pulse], instants, 1e-9)
+    assert values["a"] == pytest.approx([0.175, 0.2625, 0.525, 0.2625, 0.175], abs=1e-5)
+    assert values["a"] == pytest.approx(values["b"], abs=1e-6)
+
+
+def test_clock_card_inverted_leg(tmp_path):
+    delay = 37e-12
+    instants = [10e-12, delay + 0.5 * UI, delay + 1.5 * UI]
+    values = source_values(tmp_path, [lane.clock_card("Ba", "A", 0.525, 0.175, delay), "Vb B 0 0"], instants, 0.5e-9)
+    assert values["a"] == pytest.approx([0.525, 0.175, 0.525], abs=1e-6)
+
+
+def test_pattern_card_holds_its_last_level(tmp_path):
+    points = [(0.0, 0.0), (0.1e-9, 0.0), (0.12e-9, -1.0), (0.3e-9, -1.0), (0.32e-9, 1.0)]
+    pwl = "Vb B 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    instants = [0.05e-9, 0.11e-9, 0.2e-9, 0.31e-9, 0.9e-9]
+    values = source_values(tmp_path, [lane.pattern_card(points, "Ba", "A"), pwl], instants, 1e-9)
+    assert values["a"] == pytest.approx([0.0, -0.5, -1.0, 0.0, 1.0], abs=1e-6)
+    assert values["a"] == pytest.approx(values["b"], abs=1e-6)
+
+
+def test_pattern_card_unordered_times_fail():
+    with pytest.raises(SimulationError):
+        lane.pattern_card([(0.0, 0.0), (2e-10, 1.0), (1e-10, -1.0)])
+    with pytest.raises(SimulationError):
+        lane.pattern_card([])
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.wave import (WaveformError, crossing_after, crossings, delay,
+from measure.wave import (WaveformError, crossing_after, crossings, delay, logic_levels,
                           peak_to_peak, read_wrdata, sample)
 
 FREQUENCY = 1e9
@@ -223,6 +223,39 @@ def test_delay_between_signals():
 def test_crossings_garbled(t, v, edge):
     with pytest.raises(WaveformError):
         crossings(np.array(t, dtype=float), np.array(v, dtype=float), 0.5, edge)
+
+
+@pytest.mark.parametrize("start", [0.0, 0.7])
+def test_logic_levels_known_answer_both_starts(start):
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    v = np.array([start, 0.7 - start, 0.7 - start, start, start])
+    first, times, levels = logic_levels(t, v, 0.35)
+    assert first == (1 if start else 0)
+    assert np.allclose(times, [0.5e-9, 2.5e-9], rtol=1e-12)
+    assert list(levels) == ([0, 1] if start else [1, 0])
+
+
+def test_logic_levels_match_the_crossings():
+    t, v = square()
+    _, times, levels = logic_levels(t, v, 0.35)
+    assert np.allclose(times[levels == 1], crossings(t, v, 0.35, "rise"), rtol=1e-12)
+    assert np.allclose(times[levels == 0], crossings(t, v, 0.35, "fall"), rtol=1e-12)
+
+
+def test_logic_levels_at_the_threshold_is_zero():
+    first, times, levels = logic_levels(np.array([0.0, 1.0, 2.0]), np.array([0.35, 0.35, 0.5]), 0.35)
+    assert first == 0 and np.allclose(times, [1.0]) and list(levels) == [1]
+
+
+@pytest.mark.parametrize("t, v, level", [
+    ([0, 1, 2], [0, 1],               0.5),
+    ([0, 2, 1], [0, 1, 0],            0.5),
+    ([0, 1, 2], [0, float("nan"), 0], 0.5),
+    ([0, 1, 2], [0, 1, 0],            float("nan")),
+])
+def test_logic_levels_garbled(t, v, level):
+    with pytest.raises(WaveformError):
+        logic_levels(np.array(t, dtype=float), np.array(v, dtype=float), level)
 
 
 # ----------------------------------------------------------------------------
