@@ -27,6 +27,7 @@ from measure import eye, power, prbs, stimulus, wave
 # and not the model bench script beside this one.
 sys.path.insert(0, str(ROOT))
 from model.bench import run_model  # noqa: E402
+from model.fit import cpu_seconds  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run sizing
@@ -513,6 +514,7 @@ def lane_figures(corner, data, record, sent, start, latency, thresholds):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
+    started = cpu_seconds()
     corner = corner_from_environment()
 
     # the model run of this corner: block fits, sampling instant and the codes that rx_ctrl found
@@ -554,6 +556,7 @@ def main():
     figures["agreement_pct"] = agreement(result.eye_height * 1e3, figures["eye_height_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")
 
 
 def agreement(model_mv, transistor_mv):
