@@ -38,6 +38,8 @@ DRAWN_CELLS  = ("ctle", "summer", "tap_dac", "slicer", "trim_dac")
 
 PERIOD       = 2 * UI     # each slicer decides once a period
 FIRST_EDGE   = 50e-12     # CK0's first rising edge at the bench source
+# The first decision after the operating point starts from fully reset
+# nodes and missed a trip 1 mV away, so the loop counts from the second.
 SETTLE       = 1          # periods before the loop runs, from the operating point
 RESETTLE     = 3          # after a code change, over four time constants of the trim DAC's output
 GATE_DELAY   = 100e-12    # after the source edge, once the decision is latched
@@ -46,31 +48,49 @@ SHRINK       = 0.55       # step ratio from one decision to the next
 LOOP_CAP     = 1e-12
 DECISION_BAND = 0.03      # V of the latch output over which the step changes sign
 
-# Integration of each run, in the order tried. Either rule alone stopped on
-# a time step too small in some seeds: the trapezoidal one at the reference
-# input (static run at tt) and at a slicer input (slicer run at ff), Gear's
-# at the reference input (static run at ff) unless its tolerances were
-# tightened, and a level 1 uV away decided whether the slicer run of one
-# seed at ff stopped with Gear's rule. A run that stops so is run again with
-# the next choice, and the bench counts those runs; any other failure stops
-# the bench.
-INTEGRATION  = "* integration"
-MAX_STEP     = "{max_step}"
-TIGHT        = " abstol=1e-11 chgtol=1e-15"
-STATIC_RULES = ((".option method=gear" + TIGHT, ""), (".option method=trap", ""),
-                (".option method=trap" + TIGHT, ""), (".option method=gear", ""))
+# Loops as (first step in V, decisions), each about a start level of its
+# own. The trip at code 0 needs about 1 mV for the calibration's tables,
+# and its loop starts where the slicer's draws put it (nominal_slicer).
+# Every residual is measured to the final resolution, since it is the
+# figure wherever the next calibration keeps its codes. Its loop starts at
+# the summer output. At ss with wload = 2, loops started at the tables'
+# value moved residuals by up to 0.89 mV against loops started there, by
+# the slicer's memory of its last decision. The first decision that a loop
+# counts still went the wrong way for a trip 0.23 mV away, after which the
+# loop comes back at most 0.22 first steps beyond its start, so no loop
+# starts with a step of less than 10 mV.
+ZERO_LOOP    = (18e-3,  6)     # 40 mV about the trip that the draws predict, to 0.91 mV
+FIRST_LOOP   = (10e-3,  9)     # 22 mV, to 0.084 mV
+WIDER_LOOP   = (30e-3,  11)    # 67 mV, to 0.076 mV
+WIDER_ZERO   = (60e-3,  8)     # 133 mV, to 0.91 mV
+WIDE_ZERO    = (110e-3, 8)     # 244 mV, to 1.7 mV
+WIDE_LOOP    = (110e-3, 13)    # 244 mV, to 0.084 mV
+# A loop that never turned after its first decision ends at its reach, and
+# runs again from there with the next loop
+ZERO_LADDER  = (ZERO_LOOP, WIDER_ZERO, WIDE_ZERO)
+FIRST_LADDER = (FIRST_LOOP, WIDER_LOOP, WIDE_LOOP)
+widened      = []
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+
 # Slicer runs: the trapezoidal rule with a 1 ps step limit. Against runs at
 # 0.5 and 0.25 ps, a trip found at ff moved by up to 24 mV with the
 # trapezoidal rule at 2 ps and 6.7 mV with Gear's at 1 ps, and at ss by
 # 2.3 mV with Gear's at 2 ps, while the trapezoidal rule at 1 ps came within
 # 0.7 mV at ff and 0.2 mV at ss (doc/notes/offset-bench-time-step.md). A
 # run that stops on a small time step runs at 0.5 ps, then with Gear's rule
-# at 0.25 ps.
+# at 0.25 ps, and the bench counts those runs. Any other failure stops the
+# bench.
+INTEGRATION  = "* integration"
+MAX_STEP     = "{max_step}"
 SLICER_RULES = ((".option method=trap", "1p"), (".option method=trap", "0.5p"), (".option method=gear", "0.25p"))
 retried      = []
 
-# Seeds run two at a time, each seed's runs in a folder of its own
-WORKERS      = 2
+# Seeds run one at a time, each seed's runs in a folder of its own, so that
+# the bench holds one core beside the lanes
+WORKERS      = 1
 
 SLOTS        = ("a", "b", "e")
 PHASES       = ("e", "o")
@@ -142,21 +162,21 @@ def draws(groups, seed, sigma=SIGMA):
 
 
 # ----------------------------------------------------------------------------
-# Static front end: summer outputs and trim levels
+# Front end and trim DACs: operating points
 # ----------------------------------------------------------------------------
 
-# States of the summer's offset DACs in the characterising run: each sign
-# with no magnitude, then each magnitude bit alone with each sign, from which
-# any code follows by superposition. The trim DACs stay at code 0 in that run.
+# States of the summer's offset DACs: each sign with no magnitude, then each
+# magnitude bit alone with each sign, from which any code follows by
+# superposition. Each state is an operating point of its own.
 STATES       = [(0, 0), (1, 0)] + [(sign, 1 << bit) for bit in range(5) for sign in (0, 1)]
-# No clock runs, so each state settles on its DAC's own time constants. The
-# bias lines' 20 ns filters are still recovering from the switching kicks,
-# which leaves up to 1.5 mV on the summer output at the larger codes; the
-# verifying runs take their levels from an operating point instead.
-STATE_TIME   = 1.5e-9
 DACS         = ("os_e", "os_o") + tuple(f"trim_{name}" for name in SLICERS)
 LIMITS       = {"os": 31, "trim": 63}
 BITS         = {"os": 6, "trim": 7}
+# The front end and the trim DACs meet only at the bias lines' gates, so
+# each runs in a deck of its own. Apart, the trim levels moved by 0.6 uV.
+BIAS         = ["Vdd VDDD 0 {vdd}", "Vss VSSD 0 0",
+                "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias",
+                "Iref VDDD IREF 25u", "Ciref IREF VSSD 50f"]
 
 
 def sign_magnitude(code):
@@ -164,6 +184,7 @@ def sign_magnitude(code):
 
 
 def static_instances():
+    """Cell instances of the front end and trim DACs, in the order of their draws."""
     found = [("xctle", "ctle")]
     for phase in PHASES:
         found += [(f"xsum_{phase}", "summer"), (f"xh2_{phase}", "tap_dac"), (f"xos1_{phase}", "tap_dac"),
@@ -172,86 +193,119 @@ def static_instances():
     return found
 
 
+def front_instances():
+    return [(instance, cell) for instance, cell in static_instances() if cell != "trim_dac"]
+
+
+def trim_instances():
+    return [(instance, cell) for instance, cell in static_instances() if cell == "trim_dac"]
+
+
 def slicer_instances():
     return [(f"xs_{name}", "slicer") for name in SLICERS]
 
 
-def pin_sources(dac, states, vdd, dwell):
-    """Pins of one DAC's sign-magnitude code, stepping through its states, one every dwell, 5 ps edges.
+def pin_lines(states, vdd):
+    """Sources on each DAC's sign-magnitude pins at its (sign, magnitude) state.
 
     A magnitude beyond the DAC's range stands at its end stop. The sign pin
     follows the state even at zero magnitude, a code that the logic never
     sets but that the superposition of negative codes starts from.
     """
-    kind = dac.split("_")[0]
-    bits, limit = BITS[kind], LIMITS[kind]
-    patterns = [[sign] + [(min(magnitude, limit) >> k) & 1 for k in range(bits - 2, -1, -1)]
-                for sign, magnitude in (state[dac] for state in states)]
     lines = []
-    for k in range(bits):
-        pin = f"{dac}{bits - 1 - k}"
-        levels = [pattern[k] * vdd for pattern in patterns]
-        points = [(0.0, levels[0])]
-        for index in range(1, len(levels)):
-            if levels[index] != levels[index - 1]:
-                points += [(index * dwell, levels[index - 1]), (index * dwell + 5e-12, levels[index])]
-        lines.append(f"V{pin} {pin} 0 {pwl(points)}" if len(points) > 1 else f"V{pin} {pin} 0 {levels[0]:.6g}")
+    for dac, (sign, magnitude) in states.items():
+        kind = dac.split("_")[0]
+        bits, limit = BITS[kind], LIMITS[kind]
+        pattern = [sign] + [(min(magnitude, limit) >> k) & 1 for k in range(bits - 2, -1, -1)]
+        lines += [f"V{dac}{bits - 1 - k} {dac}{bits - 1 - k} 0 {level * vdd:.6g}" for k, level in enumerate(pattern)]
     return lines
 
 
-def static_deck(values, states, vdd, dwell=STATE_TIME, probes=()):
-    """Summer outputs and trim levels at each state, read at the end of its dwell, and the probed nodes at the first."""
-    lines = ["Vdd VDDD 0 {vdd}", "Vss VSSD 0 0", INTEGRATION,
-             "* idle line: both pads at the driver's common mode",
-             "Vcm PCM 0 {0.72*vdd}", "Vp PCM RXP 0", "Vn PCM RXN 0",
-             "Xterm RXP RXN VCM VDDD VSSD rx_term",
-             "Xbias IREF NB_CTLE NB_SUM NB_DAC NB_ERR VDDD VSSD rx_bias",
-             "Iref VDDD IREF 25u", "Ciref IREF VSSD 50f",
-             "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle"]
-    for dac in DACS:
-        lines += pin_sources(dac, states, vdd, dwell)
-    saved = []
+def front_deck(states, vdd):
+    """Pads, CTLE, both summers and their tap DACs, the offset DACs at their states."""
+    lines = BIAS + ["* idle line: both pads at the driver's common mode",
+                    "Vcm PCM 0 {0.72*vdd}", "Vp PCM RXP 0", "Vn PCM RXN 0",
+                    "Xterm RXP RXN VCM VDDD VSSD rx_term",
+                    "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle"]
+    lines += pin_lines({dac: states[dac] for dac in ("os_e", "os_o")}, vdd)
     for phase in PHASES:
         offset = " ".join(f"os_{phase}{k}" for k in range(5, -1, -1))
         lines += [f"Xsum_{phase} CP CN SP_{phase} SN_{phase} NB_SUM VDDD VSSD summer",
                   f"Xh2_{phase} SP_{phase} SN_{phase} VDDD VSSD VSSD VSSD VSSD VSSD VSSD VSSD NB_DAC VDDD VSSD tap_dac",
                   f"Xos1_{phase} SP_{phase} SN_{phase} VDDD VSSD {offset} NB_DAC VDDD VSSD tap_dac",
                   f"Xos2_{phase} SP_{phase} SN_{phase} VDDD VSSD {offset} NB_DAC VDDD VSSD tap_dac"]
-        saved += [f"sp_{phase}", f"sn_{phase}"]
-        for slot in SLOTS:
-            name = phase + slot
-            bias = "NB_ERR" if slot == "e" else "NB_DAC"
-            trim = " ".join(f"trim_{name}{k}" for k in range(6, -1, -1))
-            lines.append(f"Xt_{name} TP_{name} TN_{name} {trim} {bias} VDDD VSSD trim_dac")
-            saved += [f"tp_{name}", f"tn_{name}"]
-    end = len(states) * dwell
-    lines += [".control", "set noaskquit"]
-    lines += [f"alter @{device}[delvtrand]={value:.6e}" for device, value in values.items()]
-    lines += [f"tran 10p {end:.6e} 0 100p", "let sim_end = time[length(time)-1]", "print sim_end"]
-    for index in range(len(states)):
-        for node in saved:
-            lines.append(f"meas tran {node}_{index} find v({node}) at={(index + 1) * dwell - 1e-12:.6e}")
-    for node in probes:
-        lines.append(f"meas tran probe_{node.replace('.', '_')} find v({node}) at={dwell - 1e-12:.6e}")
-    lines.append(".endc")
-    return "\n".join(lines), saved, end
+    return lines
 
 
-def read_static(text, saved, count):
-    """Per state: each phase's summer output (differential, common mode) and each trim DAC's output (V)."""
-    levels = {node: np.array([printed(text, f"{node}_{index}") for index in range(count)]) for node in saved}
-    result = {}
-    for phase in PHASES:
-        result[f"sum_{phase}"] = levels[f"sp_{phase}"] - levels[f"sn_{phase}"]
-        result[f"cm_{phase}"] = (levels[f"sp_{phase}"] + levels[f"sn_{phase}"]) / 2
-        for slot in SLOTS:
-            name = phase + slot
-            result[f"tp_{name}"], result[f"tn_{name}"] = levels[f"tp_{name}"], levels[f"tn_{name}"]
-            result[f"trim_{name}"] = levels[f"tp_{name}"] - levels[f"tn_{name}"]
-    for name, value in result.items():
-        if not np.all(np.isfinite(value)):
-            raise OffsetError(f"the static run gave no finite {name}")
-    return result
+def trim_deck(states, vdd):
+    """The six trim DACs on their bias lines, each at its own state."""
+    lines = BIAS + pin_lines({f"trim_{name}": states[f"trim_{name}"] for name in SLICERS}, vdd)
+    for name in SLICERS:
+        bias = "NB_ERR" if name[1] == "e" else "NB_DAC"
+        trim = " ".join(f"trim_{name}{k}" for k in range(6, -1, -1))
+        lines.append(f"Xt_{name} TP_{name} TN_{name} {trim} {bias} VDDD VSSD trim_dac")
+    return lines
+
+
+def zero_states(states=None):
+    """Every DAC at code 0, or the offset DACs at a state and the trim DACs at code 0."""
+    return {dac: (states if states and dac.startswith("os") else (0, 0)) for dac in DACS}
+
+
+def read_raw(text):
+    """Node voltages of a one-point ASCII raw file by lower-case node name, without device-internal nodes."""
+    head, found, values = text.partition("Values:")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    if not found or not count or not points or int(points[1]) != 1:
+        raise OffsetError("the operating point's raw file is not one point of named variables")
+    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+\S+\s*$", head.partition("Variables:")[2])
+    numbers = values.split()
+    if len(names) != int(count[1]) or len(numbers) != len(names) + 1:
+        raise OffsetError("the operating point's raw file holds a different number of names and values")
+    levels = {}
+    for name, number in zip(names, numbers[1:]):
+        node = re.fullmatch(r"v\(([^#()]+)\)", name.lower())
+        if node:
+            level = float(number)
+            if not np.isfinite(level):
+                raise OffsetError(f"the operating point gave no finite level at {node[1]}")
+            levels[node[1]] = level
+    if not levels:
+        raise OffsetError("the operating point's raw file holds no node voltage")
+    return levels
+
+
+def operating_point(corner, title, lines, values, guess, name):
+    """Every node voltage (V) of an operating point, Newton starting from the guessed levels.
+
+    Without a guess the operating point takes ngspice's dynamic gmin
+    stepping, 2 to 3 s for either deck at tt. From the levels of a nearby
+    operating point it takes a few iterations.
+    """
+    lines = lines + [f".nodeset v({node})={level:.9g}" for node, level in guess.items()]
+    alters = [f"alter @{device}[delvtrand]={value:.6e}" for device, value in values.items()]
+    control = [".control", "set noaskquit", *alters, "op", "set filetype=ascii", f"write {name}.raw all", ".endc"]
+    raw = corner.folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    run_ngspice(corner, deck(corner, title, "\n".join(lines + control)), name)
+    if not raw.exists():
+        raise OffsetError(f"{name}: ngspice wrote no operating point")
+    levels = read_raw(raw.read_text())
+    raw.unlink()
+    return levels
+
+
+def shifted(nominal, own, reference):
+    """Nominal levels moved by a seed's own offset from the nominal at a reference state."""
+    return {node: level + own.get(node, reference.get(node, 0.0)) - reference.get(node, 0.0)
+            for node, level in nominal.items()}
+
+
+def node_phase(node):
+    """The phase whose offset code moves a front-end node, or None for the shared nodes."""
+    found = re.fullmatch(r"x[a-z0-9]+_([eo])\..+|(?:sp|sn)_([eo])|os_([eo])\d", node)
+    return next((group for group in found.groups() if group), None) if found else None
 
 
 def superposed(levels, code):
@@ -260,6 +314,15 @@ def superposed(levels, code):
     at = {state: index for index, state in enumerate(STATES)}
     zero = levels[at[(sign, 0)]]
     return zero + sum(levels[at[(sign, 1 << bit)]] - zero for bit in range(5) if magnitude >> bit & 1)
+
+
+def front_guess(states, codes):
+    """Front-end node levels at each phase's offset code, superposed from the levels at the STATES."""
+    guess = {}
+    for node, zero in states[0].items():
+        phase = node_phase(node)
+        guess[node] = zero if phase is None else superposed([levels[node] for levels in states], codes[f"os_{phase}"])
+    return guess
 
 
 # ----------------------------------------------------------------------------
@@ -355,9 +418,65 @@ def trim_output(zero, cells, loads, code):
     return tuple(zero[node] - loads[node] * (at_code[node] - at_zero[node]) for node in ("trp", "trn"))
 
 
+def trim_outputs(levels, name, cells, loads, rfac):
+    """(TRP, TRN) of one trim DAC at codes -63 to 63, from the node levels of its operating point at code 0."""
+    load = {node: resistance(value, rfac) for node, value in loads.items()}
+    own = [dict(cell, current=levels[f"xt_{name}.{cell['node']}"] / resistance(cell["value"], rfac)) for cell in cells]
+    start = {"trp": levels[f"tp_{name}"], "trn": levels[f"tn_{name}"]}
+    return {code: trim_output(start, own, load, code) for code in range(-63, 64)}
+
+
+# Trim DAC states without mismatch from which the node levels at any code
+# follow: each sign with each count of segments, and each binary bit alone.
+# The decoder's lines are right at every code built so, which a guess from
+# code 0 alone leaves wrong, and with such a guess the operating point of
+# the trim DACs took ngspice's gmin stepping again. Each state is a deck of its
+# own: all 22 in one deck took 191 s at ff, where gmin and source stepping
+# failed and only the transient operating point converged.
+TRIM_STATES  = [(sign, magnitude) for sign in (0, 1)
+                for magnitude in [SEGMENT * count for count in range(8)] + [1, 2, 4]]
+
+
+def library_deck(state, vdd):
+    """One trim DAC of each kind, data on NB_DAC and error on NB_ERR, at one state."""
+    pins = " ".join(f"trim_l{k}" for k in range(6, -1, -1))
+    return BIAS + pin_lines({"trim_l": state}, vdd) + [
+        f"Xl_d TP_d TN_d {pins} NB_DAC VDDD VSSD trim_dac", f"Xl_e TP_e TN_e {pins} NB_ERR VDDD VSSD trim_dac"]
+
+
+def library_state(levels):
+    """Each kind's node levels at one state by node within the DAC, its outputs as trp and trn."""
+    found = {}
+    for sort, letter in (("data", "d"), ("error", "e")):
+        prefix = f"xl_{letter}."
+        found[sort] = {node[len(prefix):]: level for node, level in levels.items() if node.startswith(prefix)}
+        found[sort]["trp"], found[sort]["trn"] = levels[f"tp_{letter}"], levels[f"tn_{letter}"]
+    return found
+
+
+def trim_guess(library, own, codes):
+    """Trim-deck node levels at each DAC's code: the seed's own at code 0, each DAC moved as the library's."""
+    guess = {node: level for node, level in own.items() if not node.startswith("trim_")}
+    for name in SLICERS:
+        states = library["data" if name[1] != "e" else "error"]
+        sign, magnitude = sign_magnitude(codes[f"trim_{name}"])
+        base, signed, zero = states[(sign, SEGMENT * (magnitude // SEGMENT))], states[(sign, 0)], states[(0, 0)]
+        for node, level in base.items():
+            level += sum(states[(sign, 1 << bit)][node] - signed[node] for bit in range(3) if magnitude >> bit & 1)
+            target = f"t{node[2]}_{name}" if node in ("trp", "trn") else f"xt_{name}.{node}"
+            guess[target] = own.get(target, zero[node]) + level - zero[node]
+    return guess
+
+
 # ----------------------------------------------------------------------------
 # Slicers: trip points by a tracking loop
 # ----------------------------------------------------------------------------
+
+def at_reach(levels):
+    """Whether a loop, from its level after each decision (V), never turned after its first decision."""
+    steps = np.sign(np.diff(levels))
+    return len(steps) > 1 and bool(np.all(steps[1:] == steps[1]))
+
 
 def plan(segments):
     """Times of each segment: its start, loop windows and read-out.
@@ -403,14 +522,17 @@ def gate_source(name, timeline, delay):
     return f"V{name} {name} 0 {pwl(points)}"
 
 
-def slicer_deck(timeline, values, line):
-    """Six slicers, each on the summer's and its trim DAC's Thevenin levels, with its own loop.
+def slicer_deck(timeline, values, line, names=SLICERS):
+    """Slicers, each on the summer's and its trim DAC's Thevenin levels, with its own loop.
 
     levels of a segment hold, per slicer x: in_x (differential level at the
     summer output), cm_x (its common mode), tp_x and tn_x (the trim DAC's
     output levels). The summer output is a source behind its 214 ohm loads,
     and each trim level a source behind the DAC's own load and decap (line,
-    from trim_lines), so the kickback meets the impedance of the lane.
+    from trim_lines), so the kickback meets the impedance of the lane. The
+    clock and loop sources are the same whichever slicers the deck holds,
+    and so is every time point: a slicer's trip in a deck of its own came
+    out the same to all seven printed digits as beside the other five.
     """
     end = timeline[-1]["end"]
     lines = ["Vdd VDDD 0 {vdd}", "Vss VSSD 0 0", INTEGRATION,
@@ -419,7 +541,7 @@ def slicer_deck(timeline, values, line):
              f"Vck_o CKS_o 0 PULSE(0 {{vdd}} {FIRST_EDGE + PERIOD / 2:.4e} 20p 20p {PERIOD / 2 - 20e-12:.4e} "
              f"{PERIOD:.6e})",
              gate_source("g_e", timeline, 0.0), gate_source("g_o", timeline, PERIOD / 2)]
-    for name in SLICERS:
+    for name in names:
         phase = name[0]
         lines += [f"* slicer {name}",
                   stepped(f"in_{name}", f"IN_{name}", timeline, f"in_{name}"),
@@ -452,48 +574,29 @@ def slicer_deck(timeline, values, line):
     control += [f"alter @{device}[delvtrand]={value:.6e}" for device, value in values.items()]
     control += [f"tran 1p {end:.6e} 0 {MAX_STEP}", "let sim_end = time[length(time)-1]", "print sim_end"]
     for index, entry in enumerate(timeline):
-        for name in SLICERS:
+        for name in names:
             control.append(f"meas tran r{index}_{name} find v(s_{name}) at={entry['read']:.6e}")
+            # the loop's level after each window of this slicer's phase
+            delay = PERIOD / 2 if name[0] == "o" else 0.0
+            control += [f"meas tran w{index}_{k}_{name} find v(s_{name}) at={time + delay + GATE_WIDTH + 6e-12:.6e}"
+                        for k, (time, _) in enumerate(entry["windows"])]
     control.append(".endc")
     return "\n".join(lines + control)
 
 
-def tracked(text, count):
+def tracked(text, count, names=SLICERS):
     """Each slicer's loop level (V) at the end of each segment."""
-    return [{name: printed(text, f"r{index}_{name}") for name in SLICERS} for index in range(count)]
+    return [{name: printed(text, f"r{index}_{name}") for name in names} for index in range(count)]
 
 
-# ----------------------------------------------------------------------------
-# Seed: characterise, calibrate, verify
-# ----------------------------------------------------------------------------
-
-# Characterising segments: trim code of the data and error slicers, the
-# loop's first step (V) and its decisions. The first reaches 133 mV from
-# zero, the second 111 mV from the first's trip points and the third 244 mV
-# from the second's, with last steps of 0.50, 0.23 and 0.15 mV; the second
-# calibration runs on tables that the first verification has corrected, so
-# the characterisation need not be finer.
-CHARACTERISE = ((0,    0,  60e-3,  9),
-                (32,   16, 50e-3,  10),
-                (-32, -16, 110e-3, 12))
-# The verifying segments start at the summer output's own level. After the
-# first calibration the loop reaches 67 mV about it, to 0.14 mV, so that the
-# tables of a slicer that the first search left far off can still be
-# corrected; after the second it reaches 22 mV, to 0.08 mV.
-VERIFY_FIRST = (30e-3, 10)
-VERIFY       = (10e-3, 9)
-
-
-def reach(loop):
-    """Furthest level (V) that a loop of (first step, decisions) reaches from where it starts."""
-    return loop[0] / (1 - SHRINK)
-
-
-VERIFY_REACH = reach(VERIFY)
-VERIFY_DWELL = 0.2e-9     # the static run at the codes found holds its operating point
-# Input noise of the replayed decisions at the slicers: the model's 1 mV rms
-# at the pads through its noise gain of 1.6 to 1.8
-NOISE        = 1.7e-3
+def decisions(text, timeline, names=SLICERS):
+    """Each slicer's loop level (V) at the start and after each window of each segment."""
+    found = []
+    for index, entry in enumerate(timeline):
+        windows = range(len(entry["windows"]))
+        found.append({name: [0.0 if index == 0 else printed(text, f"r{index - 1}_{name}")]
+                      + [printed(text, f"w{index}_{k}_{name}") for k in windows] for name in names})
+    return found
 
 
 def run_rules(corner, title, body, name, end, rules):
@@ -512,112 +615,273 @@ def run_rules(corner, title, body, name, end, rules):
                   f"'{rules[index + 1][0]}' {rules[index + 1][1]}")
 
 
-def slicer_levels(static, index, trims=None, input_levels=None):
-    """Levels of one slicer segment: summer common mode and level, and each trim DAC's outputs.
+def measure(corner, values, line, name, title, levels, ladder, starts):
+    """Trip (V) of each slicer in starts, about the input level, and the slicers still at the reach of the last loop.
 
-    static holds the run's levels at each state; index picks the state. The
-    trim levels come from that state unless trims gives (TRP, TRN) for each
-    slicer, and the summer level is 0 unless input_levels gives each phase's.
+    levels[x] holds slicer x's in, cm, tp and tn (V). Each loop starts at
+    the input level plus starts[x]. A slicer whose loop never turned after
+    its first decision runs again from where it ended with the next loop of
+    the ladder.
     """
+    found = {}
+    offsets = dict(starts)
+    pending = list(starts)
+    for index, loop in enumerate(ladder):
+        segment = {f"{key}_{slicer}": levels[slicer][key] + (offsets[slicer] if key == "in" else 0.0)
+                   for slicer in pending for key in ("in", "cm", "tp", "tn")}
+        timeline = plan([(segment, *loop)])
+        own = only(values, [(f"xs_{slicer}", "slicer") for slicer in pending])
+        run = name if index == 0 else f"{name}_w{index}"
+        text = run_rules(corner, title, slicer_deck(timeline, own, line, pending), run, timeline[-1]["end"],
+                         SLICER_RULES)
+        ends = tracked(text, 1, pending)[0]
+        levels_after = decisions(text, timeline, pending)[0]
+        if index > 0:
+            widened.extend(f"{run}:{slicer}" for slicer in pending)
+        for slicer in pending:
+            found[slicer] = offsets[slicer] + ends[slicer]
+            offsets[slicer] = found[slicer]
+        pending = [slicer for slicer in pending if at_reach(levels_after[slicer])]
+        if not pending:
+            break
+    return found, set(pending)
+
+
+# ----------------------------------------------------------------------------
+# Nominal operating points and trim gain, once per bench run
+# ----------------------------------------------------------------------------
+
+# Trim codes at which the slicer without mismatch gives the trip per trim
+# level that the first calibration's tables take, near the codes that the
+# seeds need
+GAIN_CODES   = {"data": 20, "error": 10}
+GAIN_LADDER  = ((60e-3, 9), (110e-3, 10))
+# Slicer devices whose draw moves the trip at code 0 by more than 0.4 mV in
+# 10 mV (doc/notes/slicer-offset-budget.md), by pair. The first of each pair
+# is drawn alone by PROBE in a slicer without mismatch, and the second moves
+# the trip the other way as much (within 0.01 V/V of it at tt, both drawn).
+# The trip that the draws predict is only where a loop starts.
+PROBED       = {"n2": "n3", "n5": "n6", "n7": "n8", "np1": "np2", "np3": "np4"}
+PROBE        = 20e-3
+
+
+def kind(name):
+    return "error" if name[1] == "e" else "data"
+
+
+def nominal_front(corner, index):
+    """Front-end node levels without mismatch at one of the STATES."""
+    return operating_point(corner, f"front end without mismatch, state {index}",
+                           front_deck(zero_states(STATES[index]), corner.vdd), {}, {}, f"front_{index:02d}")
+
+
+def nominal_trims(corner):
+    """Trim DAC node levels without mismatch at code 0."""
+    return operating_point(corner, "trim DACs without mismatch, code 0", trim_deck(zero_states(), corner.vdd), {}, {},
+                           "trims")
+
+
+def nominal_library(corner, index):
+    """Both kinds of trim DAC without mismatch at one of TRIM_STATES."""
+    return library_state(operating_point(corner, f"trim DAC without mismatch, state {index}",
+                                         library_deck(TRIM_STATES[index], corner.vdd), {}, {}, f"library_{index:02d}"))
+
+
+def nominal_slicer(corner, cells, loads, line, nominal):
+    """Trim gain and trip at code 0 of a slicer without mismatch, and the trip's move per volt of each PROBED draw.
+
+    gain holds the trip per trim level (V/V) for each kind of trim DAC and
+    each sign of code, zero the trip at code 0 and its trim level (V) for
+    each kind, and move the trip's move (V/V) per draw of the first device
+    of each PROBED pair. One run holds each
+    kind's DAC at code 0 and at its gain code of each sign, and each probed
+    draw alone at code 0 of the data DAC. The slicers are alike without
+    mismatch, so each may stand for either kind.
+    """
+    front, trims = nominal["front"][0], nominal["trims"]
+    rfac = corner.params["rfac"]
+    outputs = {name: trim_outputs(trims, name, cells, loads, rfac) for name in ("ea", "ee")}
+    slots = {"ea": ("data", 0), "eb": ("data", GAIN_CODES["data"]), "ee": ("data", -GAIN_CODES["data"]),
+             "oa": ("error", 0), "ob": ("error", GAIN_CODES["error"]), "oe": ("error", -GAIN_CODES["error"])}
+    slots.update({f"e{device}": ("data", 0) for device in PROBED})
+    levels = {}
+    for slot, (sort, code) in slots.items():
+        tp, tn = outputs["ea" if sort == "data" else "ee"][code]
+        phase = slot[0]
+        levels[slot] = {"in": 0.0, "cm": (front[f"sp_{phase}"] + front[f"sn_{phase}"]) / 2, "tp": tp, "tn": tn}
+    probes = {f"n.xs_e{device}.{device}": PROBE for device in PROBED}
+    trips, bounded = measure(corner, probes, line, "slicer", "slicer without mismatch", levels, GAIN_LADDER,
+                             {slot: 0.0 for slot in slots})
+    if bounded:
+        raise OffsetError(f"the run without mismatch ended at its reach in {' '.join(sorted(bounded))}")
+    found = {"gain": {}, "zero": {}, "move": {}}
+    for sort in ("data", "error"):
+        zero = next(slot for slot, value in slots.items() if value == (sort, 0))
+        found["zero"][sort] = {"trip": float(trips[zero]), "level": float(levels[zero]["tp"] - levels[zero]["tn"])}
+        found["gain"][sort] = {}
+        for side, sign in (("positive", 1), ("negative", -1)):
+            slot = next(slot for slot, value in slots.items() if value == (sort, sign * GAIN_CODES[sort]))
+            step = levels[slot]["tp"] - levels[slot]["tn"] - (levels[zero]["tp"] - levels[zero]["tn"])
+            found["gain"][sort][side] = float((trips[slot] - trips[zero]) / step)
+            if not -10 < found["gain"][sort][side] < -0.5:
+                raise OffsetError(f"{sort} trim gain {found['gain'][sort][side]:.3f} on the {side} side "
+                                  "is not a trim gain")
+    found["move"] = {device: float((trips[f"e{device}"] - trips["ea"]) / PROBE) for device in PROBED}
+    return found
+
+
+def zero_start(slicer, values, name, level):
+    """Trip at code 0 (V) that a slicer's draws predict from the slicer without mismatch, at its trim level (V)."""
+    sort = kind(name)
+    zero, gain = slicer["zero"][sort], slicer["gain"][sort]
+    start = zero["trip"] + (gain["positive"] + gain["negative"]) / 2 * (level - zero["level"])
+    draw = {device: values.get(f"n.xs_{name}.{device}", 0.0) for pair in PROBED.items() for device in pair}
+    return start + sum(move * (draw[device] - draw[PROBED[device]]) for device, move in slicer["move"].items())
+
+
+# ----------------------------------------------------------------------------
+# Seed: characterise, calibrate, verify
+# ----------------------------------------------------------------------------
+
+# The most calibrations. Each after the first runs on tables that agree with
+# the transistors at every code measured so far, and the bench stops once a
+# calibration keeps every seed's codes.
+CALIBRATIONS = 4
+# A slicer keeps the residual of an earlier verifying run while every level
+# of its deck lies within this of the levels that it was measured at, which
+# moves its trip by about twice this.
+LEVEL_MOVE   = 10e-6
+# Input noise of the replayed decisions at the slicers: the model's 1 mV rms
+# at the pads through its noise gain of 1.6 to 1.8
+NOISE        = 1.7e-3
+
+
+def slicer_levels(front, trims):
+    """Each slicer's in (summer output), cm, tp and tn (V) from the front end's and trim DACs' node levels."""
     levels = {}
     for name in SLICERS:
-        phase = name[0]
-        tp, tn = trims[name] if trims else (static[f"tp_{name}"][index], static[f"tn_{name}"][index])
-        levels[f"in_{name}"] = float(input_levels[phase] if input_levels else 0.0)
-        levels[f"cm_{name}"] = float(static[f"cm_{phase}"][index])
-        levels[f"tp_{name}"] = float(tp)
-        levels[f"tn_{name}"] = float(tn)
+        sp, sn = front[f"sp_{name[0]}"], front[f"sn_{name[0]}"]
+        levels[name] = {"in": sp - sn, "cm": (sp + sn) / 2, "tp": trims[f"tp_{name}"], "tn": trims[f"tn_{name}"]}
     return levels
 
 
-def summer_states(state):
-    """One state of both summer offset DACs, the trim DACs at code 0."""
-    return {dac: (state if dac.startswith("os") else (0, 0)) for dac in DACS}
+def characterise(corner, values, seed, cells, loads, line, nominal, slicer):
+    """A seed's tables: the summer output at every offset code, trim levels and trips at every trim code (V).
 
-
-def characterise(corner, values, seed, cells, loads, line):
-    """Summer output at every offset code and each slicer's trip at every trim code, for one seed (V)."""
-    static_values = only(values, static_instances())
-    probes = [f"xt_{name}.{cell['node']}" for name in SLICERS for cell in cells]
-    text, saved, end = static_deck(static_values, [summer_states(state) for state in STATES], corner.vdd,
-                                   probes=probes)
-    text = run_rules(corner, f"static front end, seed {seed}", text, f"static_{seed:02d}", end, STATIC_RULES)
-    static = read_static(text, saved, len(STATES))
-    index_of = {state: index for index, state in enumerate(STATES)}
-    zero = index_of[(0, 0)]
-
-    # each slicer's trim DAC: its cells' currents at code 0 and its output at every code
-    rfac = corner.params["rfac"]
-    load = {node: resistance(value, rfac) for node, value in loads.items()}
-    outputs = {}
-    for name in SLICERS:
-        own = [dict(cell, current=printed(text, f"probe_xt_{name}_{cell['node']}") / resistance(cell["value"], rfac))
-               for cell in cells]
-        start = {"trp": static[f"tp_{name}"][zero], "trn": static[f"tn_{name}"][zero]}
-        outputs[name] = {code: trim_output(start, own, load, code) for code in range(-63, 64)}
-
-    segments = [(slicer_levels(static, zero, trims={name: outputs[name][error if name[1] == "e" else data]
-                                                     for name in SLICERS}), first, decisions)
-                for data, error, first, decisions in CHARACTERISE]
-    timeline = plan(segments)
-    text = run_rules(corner, f"slicer trips, seed {seed}", slicer_deck(timeline, only(values, slicer_instances()), line),
-                     f"trips_{seed:02d}", timeline[-1]["end"], SLICER_RULES)
-    trips = tracked(text, len(timeline))
-
-    table = {"seed": seed, "summer": {}, "trip": {}, "level": {}, "zero": {}, "gain": {}}
-    for phase in PHASES:
-        table["summer"][phase] = [float(superposed(static[f"sum_{phase}"], code)) for code in range(-31, 32)]
-    for name in SLICERS:
-        error = name[1] == "e"
-        level = {code: tp - tn for code, (tp, tn) in outputs[name].items()}
-        zero, high, low = (segment[error] for segment in CHARACTERISE)
-        gain = {}
-        for side, code, trip in (("positive", high, trips[1][name]), ("negative", low, trips[2][name])):
-            step = level[code] - level[zero]
-            if abs(step) < 1e-3:
-                raise OffsetError(f"seed {seed}: trim DAC {name} moved by {step * 1e3:.3f} mV over its test codes")
-            gain[side] = float((trip - trips[0][name]) / step)
-        table["level"][name] = [float(level[code]) for code in range(-63, 64)]
-        table["zero"][name] = {"trip": float(trips[0][name]), "level": float(level[zero])}
-        table["gain"][name] = gain
-        table["trip"][name] = trip_line(table, name)
-    return table
-
-
-def verify(corner, values, seed, codes, name, line, loop=VERIFY):
-    """Each slicer's residual trip (V) with the codes found, and each phase's summer output (V).
-
-    The summer output and the trim levels come from the operating point at
-    those codes, and each slicer's loop runs about the summer output's own
-    level.
+    The trip at code 0 is measured, and the trip at other codes follows the
+    trim level on the nominal trim gain until verifying runs correct it.
+    Also the seed's own node levels at the STATES and of its trim DACs at
+    code 0, from which its later operating points start.
     """
-    state = {dac: sign_magnitude(codes[dac]) for dac in DACS}
-    text, saved, end = static_deck(only(values, static_instances()), [state], corner.vdd, dwell=VERIFY_DWELL)
-    static = read_static(run_rules(corner, f"static front end at the codes found, seed {seed}", text,
-                                   f"{name}_static_{seed:02d}", end, STATIC_RULES), saved, 1)
-    summer = {phase: static[f"sum_{phase}"][0] for phase in PHASES}
-    segments = [(slicer_levels(static, 0, input_levels=summer), *loop)]
-    timeline = plan(segments)
-    text = run_rules(corner, f"residual trips, seed {seed}", slicer_deck(timeline, only(values, slicer_instances()), line),
-                     f"{name}_{seed:02d}", timeline[-1]["end"], SLICER_RULES)
-    return tracked(text, 1)[0], summer
+    front_values, trim_values = only(values, front_instances()), only(values, trim_instances())
+
+    # front end at each state, from the nominal levels moved by the seed's own at the first
+    fronts = []
+    for index, state in enumerate(STATES):
+        guess = nominal["front"][0] if index == 0 else shifted(nominal["front"][index], fronts[0], nominal["front"][0])
+        fronts.append(operating_point(corner, f"front end at state {index}, seed {seed}",
+                                      front_deck(zero_states(state), corner.vdd), front_values, guess,
+                                      f"front_{seed:02d}_{index:02d}"))
+    trims = operating_point(corner, f"trim DACs at code 0, seed {seed}", trim_deck(zero_states(), corner.vdd),
+                            trim_values, nominal["trims"], f"trims_{seed:02d}")
+
+    # trips at code 0
+    levels = slicer_levels(fronts[0], trims)
+    for name in SLICERS:
+        levels[name]["in"] = 0.0
+    starts = {name: zero_start(slicer, values, name, levels[name]["tp"] - levels[name]["tn"]) for name in SLICERS}
+    zero, bounded = measure(corner, values, line, f"zero_{seed:02d}", f"slicer trips at code 0, seed {seed}", levels,
+                            ZERO_LADDER, starts)
+    if bounded:
+        raise OffsetError(f"seed {seed}: trip at code 0 beyond every loop's reach in {' '.join(sorted(bounded))}")
+
+    rfac = corner.params["rfac"]
+    table = {"seed": seed, "summer": {}, "trip": {}, "level": {}, "zero": {}, "gain": {}, "points": {}}
+    for phase in PHASES:
+        summer = [levels_at[f"sp_{phase}"] - levels_at[f"sn_{phase}"] for levels_at in fronts]
+        table["summer"][phase] = [float(superposed(summer, code)) for code in range(-31, 32)]
+    for name in SLICERS:
+        outputs = trim_outputs(trims, name, cells, loads, rfac)
+        table["level"][name] = [float(tp - tn) for tp, tn in (outputs[code] for code in range(-63, 64))]
+        table["zero"][name] = {"trip": float(zero[name]), "level": table["level"][name][63]}
+        table["gain"][name] = dict(slicer["gain"][kind(name)])
+        table["points"][name] = []
+        table["trip"][name] = trip_line(table, name)
+    return {"table": table, "own": {"fronts": fronts, "trims": trims}}
+
+
+def verify(corner, values, seed, codes, line, own, library, name, ladder, earlier=()):
+    """Residual trips (V) at the codes found, with the summer output and levels.
+
+    The summer output and the trim levels come from operating points at
+    those codes, started from levels built from the seed's own (own) and
+    the trim DAC library's. A slicer whose every level lies within
+    LEVEL_MOVE of those of an earlier verifying run's measurement keeps that
+    residual, and only the others run.
+    """
+    states = {dac: sign_magnitude(codes[dac]) for dac in DACS}
+    front = operating_point(corner, f"front end at the codes found, seed {seed}", front_deck(states, corner.vdd),
+                            only(values, front_instances()), front_guess(own["fronts"], codes),
+                            f"{name}_front_{seed:02d}")
+    trims = operating_point(corner, f"trim DACs at the codes found, seed {seed}", trim_deck(states, corner.vdd),
+                            only(values, trim_instances()), trim_guess(library, own["trims"], codes),
+                            f"{name}_trims_{seed:02d}")
+    levels = slicer_levels(front, trims)
+    residual, bounded, basis = {}, set(), {}
+    for slicer in SLICERS:
+        for check in reversed(earlier):
+            if max(abs(levels[slicer][key] - check["basis"][slicer][key]) for key in levels[slicer]) <= LEVEL_MOVE:
+                residual[slicer], basis[slicer] = check["residual"][slicer], check["basis"][slicer]
+                if slicer in check["bounded"]:
+                    bounded.add(slicer)
+                break
+    again = [slicer for slicer in SLICERS if slicer not in residual]
+    if again:
+        found, beyond = measure(corner, values, line, f"{name}_{seed:02d}", f"residual trips, seed {seed}", levels,
+                                ladder, {slicer: 0.0 for slicer in again})
+        residual.update(found)
+        bounded |= beyond
+        basis.update({slicer: levels[slicer] for slicer in again})
+    return {"codes": dict(codes), "residual": residual, "bounded": sorted(bounded), "again": again,
+            "summer": {phase: levels[phase + "a"]["in"] for phase in PHASES}, "levels": levels, "basis": basis}
 
 
 def trip_line(table, name):
-    """Trip (V) at trim codes -63 to 63: through the trip at code 0, on each sign's gain against the trim level."""
-    zero, gain = table["zero"][name], table["gain"][name]
-    return [zero["trip"] + gain["negative" if code < 0 else "positive"] * (level - zero["level"])
-            for code, level in zip(range(-63, 64), table["level"][name])]
+    """Trip (V) at trim codes -63 to 63 against the trim level.
+
+    Straight from the trip at code 0 through each measured (code, trip)
+    point of a side in turn, and beyond the side's outermost point on the
+    last of those lines. A side without a measured point follows the
+    table's gain for that side.
+    """
+    level, zero = table["level"][name], table["zero"][name]
+    line = [0.0] * 127
+    line[63] = zero["trip"]
+    for side, sign in (("positive", 1), ("negative", -1)):
+        known = [(0, zero["trip"])] + sorted(((code, trip) for code, trip in table["points"][name] if code * sign > 0),
+                                             key=lambda point: abs(point[0]))
+        for code in range(sign, 64 * sign, sign):
+            if len(known) == 1:
+                line[code + 63] = zero["trip"] + table["gain"][name][side] * (level[code + 63] - zero["level"])
+                continue
+            index = next((k for k in range(1, len(known)) if abs(known[k][0]) >= abs(code)), len(known) - 1)
+            (near, near_trip), (far, far_trip) = known[index - 1], known[index]
+            if abs(level[far + 63] - level[near + 63]) < 1e-6:
+                raise OffsetError(f"seed {table['seed']}: trim levels of {name} at codes {near} and {far} are the same")
+            slope = (far_trip - near_trip) / (level[far + 63] - level[near + 63])
+            line[code + 63] = near_trip + slope * (level[code + 63] - level[near + 63])
+    return line
 
 
-def corrected(table, codes, residual, summer, loop=VERIFY_FIRST):
+def corrected(table, codes, residual, summer, bounded=()):
     """A seed's tables made to agree with the transistors at the codes found.
 
     Each phase's summer table moves to the summer output at its code. Each
-    slicer's gain on the side of its code is set so that the line through
-    the trip at code 0 meets the trip measured at the code found. A residual
-    at the edge of the reach of the loop that measured it, or a code of 0,
-    leaves that slicer's line as it was.
+    slicer's trip at the code found (its residual plus that summer output)
+    becomes a measured point of its trip line, or its trip at code 0 where
+    the code is 0. A residual that only bounds the trip (in bounded), or a
+    code whose level is within 0.1 mV of code 0's, leaves that slicer's
+    line as it was.
     """
     table = json.loads(json.dumps(table))
     for phase in PHASES:
@@ -626,11 +890,13 @@ def corrected(table, codes, residual, summer, loop=VERIFY_FIRST):
     for name in SLICERS:
         phase, code = name[0], codes[f"trim_{name}"]
         level = table["level"][name][code + 63] - table["zero"][name]["level"]
-        if code == 0 or abs(residual[name]) > 0.98 * reach(loop) or abs(level) < 1e-4:
+        if name in bounded or (code != 0 and abs(level) < 1e-4):
             continue
         trip = residual[name] + table["summer"][phase][codes[f"os_{phase}"] + 31]
-        side = "negative" if code < 0 else "positive"
-        table["gain"][name][side] = (trip - table["zero"][name]["trip"]) / level
+        if code == 0:
+            table["zero"][name]["trip"] = trip
+        else:
+            table["points"][name] = [point for point in table["points"][name] if point[0] != code] + [[code, trip]]
         table["trip"][name] = trip_line(table, name)
     return table
 
@@ -654,31 +920,43 @@ def calibrate(folder, tables):
 
 
 # ----------------------------------------------------------------------------
-# Seeds in parallel
+# Runs in parallel
 # ----------------------------------------------------------------------------
 
-def seed_corner(corner, seed):
-    """The corner with a run folder of the seed's own, so that two workers never share one."""
-    folder = corner.folder / f"seed_{seed:02d}"
+def run_corner(corner, name):
+    """The corner with a run folder of its own, so that two workers never share one."""
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     return dataclasses.replace(corner, folder=folder)
 
 
+def seed_corner(corner, seed):
+    return run_corner(corner, f"seed_{seed:02d}")
+
+
 def in_worker(job):
-    """One seed's step in a worker: its result and the runs that it integrated again."""
+    """One step in a worker: its result, the runs that it integrated again and the loops that it widened."""
     function, args = job
     retried.clear()
-    return function(*args), list(retried)
+    widened.clear()
+    return function(*args), list(retried), list(widened)
 
 
 def per_seed(jobs):
     """Each (function, arguments) job, WORKERS at a time, results in the order of the jobs."""
     results = []
     with ProcessPoolExecutor(WORKERS) as pool:
-        for result, again in pool.map(in_worker, jobs):
+        for result, again, wider in pool.map(in_worker, jobs):
             retried.extend(again)
+            widened.extend(wider)
             results.append(result)
     return results
+
+
+def cpu_seconds():
+    """CPU seconds of this process and its finished child processes."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 # ----------------------------------------------------------------------------
@@ -699,62 +977,95 @@ def worst(residuals):
     return best
 
 
-def report(entry, residual, run, loop=VERIFY):
+def report(entry, check, run):
     codes = entry["codes"]
     shown = " ".join(f"{key}={codes[key]}" for key in DACS)
-    trips = " ".join(f"{name}={residual[name] * 1e3:+.2f}" for name in SLICERS)
-    beyond = [name for name in SLICERS if abs(residual[name]) > 0.98 * reach(loop)]
+    trips = " ".join(f"{name}={check['residual'][name] * 1e3:+.2f}" for name in SLICERS)
+    again = f" | measured: {' '.join(check['again'])}" if check["again"] and len(check["again"]) < len(SLICERS) else ""
+    beyond = f" | beyond every loop's reach: {' '.join(check['bounded'])}" if check["bounded"] else ""
     print(f"{run} seed {entry['seed']:2d}: state {entry['state']} cause {entry['cause']} {shown} | residual mV {trips}"
-          + (f" | beyond the loop's reach: {' '.join(beyond)}" if beyond else ""))
+          + again + beyond)
 
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
+    started = cpu_seconds()
     corner = corner_from_environment()
-    cells = cell_devices(corner.netlist.read_text())
-    groups = draw_groups(cells, static_instances() + slicer_instances())
+    netlist = corner.netlist.read_text()
+    groups = draw_groups(cell_devices(netlist), static_instances() + slicer_instances())
     count = int(os.environ.get("OFFSET_SEEDS", len(SEEDS)))
     seeds = list(SEEDS)[:count]
     print(f"devices = {sum(len(group) for group in groups)}")
     print(f"draws = {len(groups)}")
     print(f"sigma_mv = {SIGMA * 1e3:g}")
 
-    trims, loads = trim_cells(corner.netlist.read_text())
-    line = trim_lines(corner.netlist.read_text())
+    trims, loads = trim_cells(netlist)
+    line = trim_lines(netlist)
     print(f"trim_cells = {len(trims)}")
     drawn = {seed: draws(groups, seed) for seed in seeds}
-    tables = per_seed([(characterise, (seed_corner(corner, seed), drawn[seed], seed, trims, loads, line))
-                       for seed in seeds])
 
-    # first calibration on the characterised tables, then again on tables
-    # that agree with the transistors at the codes of the first
-    first = calibrate(corner.folder / "first", tables)
-    checked = per_seed([(verify, (seed_corner(corner, entry["seed"]), drawn[entry["seed"]], entry["seed"],
-                                  entry["codes"], "first", line, VERIFY_FIRST)) for entry in first])
-    moved = []
-    for table, entry, (residual, summer) in zip(tables, first, checked):
-        moved.append(corrected(table, entry["codes"], residual, summer, VERIFY_FIRST))
-        report(entry, residual, "first", VERIFY_FIRST)
-    found = calibrate(corner.folder / "final", moved)
-    checked = per_seed([(verify, (seed_corner(corner, entry["seed"]), drawn[entry["seed"]], entry["seed"],
-                                  entry["codes"], "final", line)) for entry in found])
-    residuals = {}
-    for entry, (residual, _) in zip(found, checked):
-        residuals[entry["seed"]] = residual
-        report(entry, residual, "final")
-    (corner.folder / "offsets.json").write_text(json.dumps({"tables": tables, "first": first, "moved": moved,
-                                                           "found": found, "residuals": residuals}, indent=1))
+    # operating points and trim gain without mismatch
+    alone = run_corner(corner, "nominal")
+    levels = per_seed([(nominal_front, (alone, index)) for index in range(len(STATES))] + [(nominal_trims, (alone,))]
+                      + [(nominal_library, (alone, index)) for index in range(len(TRIM_STATES))])
+    nominal = {"front": levels[:len(STATES)], "trims": levels[len(STATES)]}
+    library = {sort: {state: found[sort] for state, found in zip(TRIM_STATES, levels[len(STATES) + 1:])}
+               for sort in ("data", "error")}
+    slicer = per_seed([(nominal_slicer, (alone, trims, loads, line, nominal))])[0]
+    print("nominal trim gain: " + " ".join(f"{sort}_{side}={value:+.3f}" for sort, sides in slicer["gain"].items()
+                                           for side, value in sides.items()))
+    print("trip move per draw: " + " ".join(f"{device}={move:+.2f}" for device, move in slicer["move"].items()))
+
+    characterised = per_seed([(characterise, (seed_corner(corner, seed), drawn[seed], seed, trims, loads, line,
+                                              nominal, slicer)) for seed in seeds])
+    tables = [entry["table"] for entry in characterised]
+    own = {entry["table"]["seed"]: entry["own"] for entry in characterised}
+
+    # calibrate, measure every code that changed, correct the tables there
+    checks, history = {seed: [] for seed in seeds}, []
+    for calibration in range(1, CALIBRATIONS + 1):
+        found = calibrate(corner.folder / f"calibration_{calibration}", tables)
+        history.append(found)
+        jobs = []
+        for entry in found:
+            seed, earlier = entry["seed"], checks[entry["seed"]]
+            if earlier and earlier[-1]["codes"] == entry["codes"]:
+                continue
+            jobs.append((verify, (seed_corner(corner, seed), drawn[seed], seed, entry["codes"], line, own[seed],
+                                  library, f"pass{calibration}", FIRST_LADDER, earlier)))
+        if not jobs:
+            break
+        by_seed = {entry["seed"]: entry for entry in found}
+        for (_, args), check in zip(jobs, per_seed(jobs)):
+            checks[args[2]].append(check)
+            report(by_seed[args[2]], check, f"pass {calibration}")
+        latest = {seed: found_checks[-1] for seed, found_checks in checks.items()}
+        tables = [corrected(table, latest[table["seed"]]["codes"], latest[table["seed"]]["residual"],
+                            latest[table["seed"]]["summer"], latest[table["seed"]]["bounded"]) for table in tables]
+
+    residuals, finals = {}, {}
+    for entry in found:
+        final = checks[entry["seed"]][-1]
+        if final["codes"] != entry["codes"]:
+            raise OffsetError(f"seed {entry['seed']}: the final codes were never measured")
+        residuals[entry["seed"]], finals[entry["seed"]] = final["residual"], final
+        report(entry, dict(final, again=[]), "final")
+    (corner.folder / "offsets.json").write_text(json.dumps({"slicer": slicer, "tables": tables, "calibrations": history,
+                                                           "residuals": residuals}, indent=1))
     value, seed, name = worst(residuals)
     calibrated = sum(1 for entry in found if entry["state"] == 3 and entry["done"])
-    beyond = sum(1 for values in residuals.values() for level in values.values() if abs(level) > 0.98 * VERIFY_REACH)
-    # a residual at the loop's reach is a lower bound
+    beyond = sum(len(check["bounded"]) for check in finals.values())
+    # a residual at the reach of every loop is a lower bound
     print(f"residuals_beyond_reach = {beyond}")
     print(f"runs_integrated_again = {len(retried)}")
+    print(f"loops_widened = {len(widened)}")
+    print(f"calibrations = {len(history)}")
     print(f"worst_seed = {seed}")
     print(f"worst_slicer = {name}")
     print(f"seeds = {len(seeds)}")
     print(f"seeds_calibrated = {calibrated}")
     print(f"residual_mv = {abs(value) * 1e3:.3f}")
+    print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")
     return 0
 
 

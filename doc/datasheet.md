@@ -440,57 +440,65 @@ seed gives the same draws at every corner. The pads sit at the driver's
 common mode with no differential signal, as the host holds the line during
 calibration.
 
-Each seed runs in five steps on transistors and in Icarus.
+The bench runs in four steps on transistors and in Icarus.
 
-1. A static run holds the bias cell, CTLE, summers, tap DACs and trim DACs
-   with no clock and steps both summer offset DACs through 12 code states:
-   each sign with no magnitude and each magnitude bit alone with each sign.
-   Any summer code follows by superposition. The trim DACs stay at code 0,
-   and the voltage on each current cell's degeneration resistor gives that
-   cell's current. A trim DAC's output at any code follows from its outputs
-   at code 0 and the currents that the code moves from one side to the
-   other through its loads; the netlist gives each cell's home side and the
-   code bit or segment line that moves it. The cells are degenerated current
-   sources whose current the code only steers, so the tables leave out how
-   little a cell's current moves with its drain; step 5 corrects each line
-   at the codes found.
-2. A slicer run holds the six slicers with their SR latches, each fed from
+1. Once per run, without mismatch: operating points of the front end (bias
+   cell, pads at the driver's common mode, CTLE, summers and tap DACs) at
+   each of 12 states of both summer offset DACs (each sign with no
+   magnitude and each magnitude bit alone with each sign; any summer code
+   follows by superposition), of the six trim DACs at code 0, and of each
+   kind of trim DAC at 22 states from which the decoder lines of any code
+   follow. The front end and the trim DACs meet only at the bias lines'
+   gates, so each runs in a deck of its own. One slicer run without
+   mismatch gives the trim gain (the trip per volt of trim level) at codes
+   ±20 (data) and ±10 (error), and the trip's move per volt of draw on the
+   first device of each of the five pairs that move it most.
+2. For each seed, one at a time: operating points of the front end at the
+   12 states and of the trim DACs at code 0, each started from the levels
+   without mismatch moved by the seed's own, and one slicer run that
+   measures every slicer's trip at trim code 0 to 0.9 mV, each loop starting
+   where the slicer's draws put the trip. A trim DAC's output at any code
+   follows from its outputs at code 0 and the currents that the code moves
+   from one side to the other through its loads; the netlist gives each
+   cell's home side and the code bit or segment line that moves it. The
+   slicer run holds the six slicers with their SR latches, each fed from
    the summer output's common mode behind 214 Ω and from its trim DAC's
    output level behind the DAC's own load and decap (read from its
-   netlist), with its own 7 GHz clock.
-   A tracking loop adds a level to each slicer's input and moves it after
-   every decision, against the decision, by a step that shrinks by 0.55 from
-   one decision to the next. The loop settles on the slicer's trip point, at
-   the trim DAC's codes 0, +32 and −32 (data slicers) or 0, +16 and −16
-   (error slicers). The trip at any trim code follows on the straight line
-   through the trip at code 0 and the one on the code's side, against the
-   trim DAC's output. The seeds run two at a time, each in a run folder of
-   its own.
+   netlist), with its own 7 GHz clock. A tracking loop adds a level to each
+   slicer's input and moves it after every decision, against the decision,
+   by a step that shrinks by 0.55 from one decision to the next; it counts
+   from the second decision after the operating point
+   (`doc/notes/offset-bench-first-decision.md`). The trip at other codes
+   follows the trim level on the gain of step 1.
 3. `rx_ctrl` calibrates in Icarus through cocotb, all 30 seeds in one run
    after a reset each, on an idle line whose decisions come from those
    tables with 1.7 mV rms of noise at the slicers (the model's 1 mV at the
    pads through its noise gain). The logic runs its own order: the summer
    code with the muxes forced to A and then to B, each slicer's search with
    its mux forced, and the busy test after each slicer search.
-4. An operating point of the static run at the codes found gives each
-   phase's summer output and each trim level, and the slicer run, with each
-   loop starting at its phase's summer output, gives each slicer's residual
-   trip: the signal at the summer output at which the slicer decides one as
-   often as zero.
-5. Each summer table is moved to the summer output at its code, and each
-   slicer's line is turned about its trip at code 0 to meet the trip
-   measured at the code found, on that side of zero. `rx_ctrl` calibrates
-   again on these tables, and the residuals at its new codes are measured as
-   in step 4.
+4. Operating points at the codes found give each phase's summer output and
+   each trim level, and a slicer run, with each loop starting at its
+   phase's summer output, gives each slicer's residual trip to 0.084 mV or
+   finer: the signal at the summer output at which the slicer decides one
+   as often as zero. Only slicers whose levels moved by more than 10 µV
+   from an earlier measurement run again. Each measured trip becomes a
+   point of that slicer's trip line, and each summer table moves to the
+   summer output at its code. `rx_ctrl` calibrates again on the corrected
+   tables, and the bench stops once a calibration keeps every seed's codes,
+   after four calibrations at most.
 
 The bench prints every seed's codes and residuals after each calibration,
-and `residual_mv`, the largest residual of any slicer of any seed after the
-second. The loop of step 4 reaches 44 mV about its start after the first
-calibration and 22 mV after the second. A residual at the edge of its
-loop's reach is named as beyond it, and such a residual is a lower bound. Note that the slicers are loaded by their own summer source and clock
-driver rather than the shared ones of the lane, and that the replayed
+and `residual_mv`, the largest residual of any slicer of any seed at the
+codes of the last calibration, each measured on transistors at those codes.
+A loop that never turns after its first decision runs again from where it
+ended with a wider loop (67 mV, then 244 mV of reach); a residual at the
+reach of the widest loop is named as beyond it, and such a residual is a
+lower bound. Note that the slicers are loaded by their own summer source and
+clock driver rather than the shared ones of the lane, and that the replayed
 decisions carry no memory of the last decision, which the model bench
-measures (section 6.1).
+measures (section 6.1). `doc/notes/offset-bench-run-time.md` gives the
+bench's CPU against the former one, which ran three slicer runs per seed
+and two verifying passes.
 
 The figures are listed in the following table (schematic netlists, the offset
 bench of the sign-off run of `.ci/run` on a clean clone of commit 8b0250c).
