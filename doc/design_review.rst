@@ -236,3 +236,70 @@ short runs at ss and ff. Its findings are listed in the following table.
      - Minor
      - Both muxes of each phase load ``benches/clk_buf.sp``.
      - ``clk_buf_delay_ps`` of the lane bench at every corner.
+
+4. Review of the trained lane and the mismatch bench
+----------------------------------------------------
+
+The trained lane, the fitted model, the offset bench, the wire-load study
+and the published arrangement were read again with ``mux_hold`` rerun at ss
+and ``.ci/run`` rerun on a clean clone. Its findings are listed in the
+following table. T1 and T3 to T5 are open in this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The slicer's offset under the specification's mismatch is 51.5 mV
+       rms, so the data trim step at the slicer input is 2.85 / 3.43 /
+       2.52 mV at tt / ss / ff against the specified 1.5 mV.
+     - Serious
+     - Open: the slicer's input pair is to build most of the X nodes'
+       difference before the latch fires.
+     - Open; the model's fit prints the trim step at every corner
+       (datasheet section 6.1).
+   * - T2
+     - The README's and datasheet's lane, CTLE and termination figures came
+       from a run before the present trim DAC, and the ss eye stood as
+       240.6, 234.2 and 223.1 mV in three places.
+     - Serious
+     - Every figure of the README's table and of the datasheet's sections
+       5, 5.1, 6.1, 6.4 and 6.6 and the first table of section 7.3 comes
+       from one sign-off run; the other studies say that they come from
+       earlier designs, with their runs.
+     - The sign-off run of ``.ci/run`` on a clean clone of commit f1e7972,
+       named in the README.
+   * - T3
+     - The model's decision feedback is instant and always right.
+     - Serious
+     - Open.
+     - Open.
+   * - T4
+     - ``mux_hold`` no longer tests a decision near threshold, and its Y is
+       loaded by 1 fF.
+     - Moderate
+     - Open.
+     - Open.
+   * - T5
+     - The lane's energy leaves out the 1:2 stage, the logic and the clock
+       sources.
+     - Minor for the row
+     - Open.
+     - Open.
+   * - T6
+     - ``.ci/run`` on a clean clone of commit ea2e376 took 8425 s against
+       CI's limit of 120 minutes.
+     - Serious
+     - The model fit's slicer ramps run on the trim DACs' Thevenin form and
+       only through windows about the expected trips; the offset bench
+       measures each slicer only where the calibration needs it, one seed
+       at a time; the lane deck holds no XSPICE device and no breakpoint
+       source; KLU in every deck. ``.ci/run`` prints the time of each bench
+       and its own (datasheet section 11).
+     - The sign-off run of ``.ci/run`` on a clean clone of commit f1e7972:
+       1531 s, 18 of 22 rows met as on ea2e376, 3 of 3 faults caught.

@@ -33,53 +33,56 @@ phase's mux is selected by the other phase's held decision.
 ## 2. Results
 
 The figures below come from the schematic netlists of every leaf cell or
-from the model fitted to them; no layout exists. Every figure comes from a
-`signoff run` of `.ci/run` on a clean clone (empty HOME, nothing beside the
-clone): the model and offset rows from that of commit 8b0250c, except the
-model at ss, run by hand on commit 6c99f40 because that run's fit at ss
-stopped on a plausibility bound that the new trim steps exceed; the lane,
-CTLE and termination rows from that of commit 726235f, before the present
-trim DAC, because the lane commands of 8b0250c reached their time limit.
-The logic row comes from a run by hand of `benches/logic.py` on commit
-e987a84, after its case `saturating_offset` was given an offset beyond the
-wider trim range. The last column names the bench. A short run
-proves no low error rate, so each error count is given with its number of
-compared bits. Rows not met stand in `signoff/pending`.
+from the model fitted to them; no layout exists. Every figure in this table
+comes from one run: the `signoff run` of `.ci/run` on a clean clone of
+commit f1e7972 (empty HOME, nothing beside the clone, 8 cores), which ended
+SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
+rows open on `signoff/pending`, in 1531 s. Later commits change documents
+only. The last column names the bench. A short run proves no low error
+rate, so each error count is given with its number of compared bits. Rows
+not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS-7 bit errors / bits compared | 0, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | schematic | lane |
-| Inner eye height, trained codes (mV) | ≥ 40 | 249.9 | 240.6 | 202.0 | schematic | lane |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.29 | 0.08 | 0.04 | schematic | lane |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.6 | 24.8 | 26.1 | schematic | lane |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.313 | 0.289 | 0.341 | schematic | lane |
-| Model against transistors, inner eye (%) | ≤ 20 | 1.14 | 3.14 | 2.08 | model and schematic | lane |
+| Inner eye height, trained codes (mV) | ≥ 40 | 249.1 | 233.2 | 204.8 | schematic | lane |
+| Eye loss with the neighbour on (%) | ≤ 25 | −0.06 | 0.11 | 0.09 | schematic | lane |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.5 | 24.9 | 26.2 | schematic | lane |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.313 | 0.288 | 0.342 | schematic | lane |
+| Model against transistors, inner eye (%) | ≤ 20 | 3.14 | 4.89 | 1.16 | model and schematic | lane |
 | Adaptation time from reset (µs) | ≤ 50 | 3.29 | 1.98 | 1.90 | model | model |
 | Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.822 | 0.823 | 0.815 | model | model |
 | Model inner eye, trained codes (mV) |  | 256.9 | 244.6 | 207.1 | model | model |
 | Model inner eye, taps at zero (mV) |  | 236.2 | 215.0 | 191.3 | model | model |
 | CTLE peaking at 7 GHz (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | schematic | ctle |
 | Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | schematic | termination |
-| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 240.4 |  | schematic | lane at ss, wload = 2 |
-| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 3.76 | 3.87 | 4.35 | schematic | offset |
-| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 5.05 |  | schematic | offset at ss, wload = 2 |
+| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 235.5 |  | schematic | lane at ss, wload = 2 |
+| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 3.76 | 3.85 | 4.35 | schematic | offset |
+| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 5.06 |  | schematic | offset at ss, wload = 2 |
 | Published arrangement, textbook reading: model inner eye (mV) |  | 140.2 | 140.1 | 126.4 | model | model |
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 
 Every one of the 30 mismatch seeds of the offset bench calibrates at each
-corner, and the worst residual slicer offset is 4.35 mV (5.05 mV with the
-wire loads doubled) against 10 mV; the trim DAC is
-segmented and monotonic through zero, with its range sized for the
-slicers' offsets of about 50 mV rms under the specification's mismatch
-(datasheet section 5.1). The energy leaves out the 1:2 stage, which runs in
-`d_cosim`. The datasheet (`doc/datasheet.md`) gives every figure with its
-run, the model's fitted blocks, the register map, the comparison with the
-published arrangement, the wire-load study and the crossed corners.
+corner, and the worst residual slicer offset is 4.35 mV (5.06 mV with the
+wire loads doubled) against 10 mV; the trim DAC is segmented and monotonic
+through zero, with its range sized for the slicers' offsets of about
+50 mV rms under the specification's mismatch (datasheet section 5.1). The
+energy leaves out the 1:2 stage, which the lane bench replays in Icarus
+after the transistor run from the demux outputs that it saved. The
+datasheet (`doc/datasheet.md`) gives every figure with its run, the model's
+fitted blocks, the register map, the comparison with the published
+arrangement, the wire-load study and the crossed corners.
+
+In that run each bench held one core, and `.ci/run` printed their wall
+times at its end: a lane 1203 to 1344 s, an offset setting 609 to 746 s, a
+model bench 90 to 110 s, the logic bench 84 s, the faults 1 to 159 s, and
+the CTLE and termination decks under a second each.
 
 ## 3. Tools
 
-The project needs the following tools on the PATH: ngspice 45 with its
-code models and `d_cosim`, xschem, Yosys with `read_slang`, Icarus Verilog,
+The project needs the following tools on the PATH: ngspice 45 (its
+`d_cosim` only for the block bench `benches/blocks/deser_cosim.sp`, run by
+hand), xschem, Yosys with `read_slang`, Icarus Verilog,
 GNU make, Python 3.11 with the packages in `requirements.txt` (NumPy,
 Matplotlib, pytest and cocotb 2.1), the ASAP7 kit under `PDK_ROOT`, the
 OpenROAD flow under `FLOW_HOME` (for its ASAP7 Liberty and cell models), and
@@ -106,8 +109,9 @@ make wire-load           # model, lane and offset bench at ss over four wire loa
 `python3 benches/model.py`, `python3 benches/logic.py` and
 `python3 benches/offset.py` run the model, logic and offset benches alone (`LANE_CORNER=ss` or `ff` picks another corner, and
 `BENCH_DIR` a run folder). `.ci/run` builds everything from source, runs
-`make test`, runs `signoff run` on each configuration in `signoff/` and
-prints `signoff/pending`.
+`make test`, runs `signoff run` on each configuration in `signoff/`, and
+prints the time of each bench and fault run (longest first),
+`signoff/pending`, and its own run time.
 
 ## 5. Layout of the project
 

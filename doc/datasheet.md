@@ -376,7 +376,12 @@ the codes that the logic found and with the bench clock placed so that CK0
 rises at the slicers at the model's sampling instant, leading by the
 measured `clk_buf` delay. The lane holds every leaf cell from its schematic
 netlist, with the bench driver, the channel, the package and the bench clock
-around it, and the synthesised 1:2 stage in `d_cosim`.
+around it. The transistor run saves the four demux outputs of each phase
+and CK1G75, and the bench then replays them through the synthesised 1:2
+stage (`rx_deser2`, `benches/deser2_replay.sv`) in Icarus, reading each
+input as a logic level at its clock edge (`doc/notes/lane-run-cpu.md`).
+The bench clock and the bit pattern are behavioural sources without
+breakpoints, so the run's step follows the circuit.
 
 The supply and the reference current rise from zero over the first 2 ns,
 and the slow bias lines start at their operating-point levels less the kick
@@ -391,41 +396,46 @@ margin of its two sub-eyes. The agreement compares it with the model's inner
 eye on the same codes, pattern and instant.
 
 The figures are listed in the following table (schematic netlists, the lane
-bench of the sign-off run of `.ci/run` on a clean clone of commit 726235f,
-with the trim DAC before the one of section 4.4). In the sign-off run of
-commit 8b0250c, with the present trim DAC, every lane command reached its
-100-minute limit beside the four offset runs, which then ran two seeds at a
-time each, and gave no figures; the lane's time limit is now 150 minutes.
-Runs by hand of `benches/lane.py` on commit 6c99f40 (schematic netlists)
-with the present trim DAC compared 416 bits with 0 errors at ss and at ss with `wload = 2`, with
-an inner eye of 234.2 and 233.5 mV, 0.288 and 0.290 pJ/bit, and the model
-within 4.44 and 4.56% of the transistors; tt and ff were not run by hand.
+bench of the sign-off run of `.ci/run` on a clean clone of commit f1e7972).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
 | PRBS-7 bit errors / bits compared | 0 errors, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | 0 / 416 |
-| Inner eye about the trained thresholds (mV) | ≥ 40 | 249.9 | 240.6 | 202.0 | 240.4 |
-| Eye opening, thresholds aside (mV) |  | 254.0 | 247.2 | 206.9 | 243.6 |
-| Inner eye, even / odd phase (mV) |  | 250.7 / 249.9 | 240.6 / 245.0 | 204.2 / 202.0 | 240.4 / 241.2 |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.29 | 0.08 | 0.04 | -0.12 |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.6 | 24.8 | 26.1 | 24.8 |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.313 | 0.289 | 0.341 | 0.291 |
-| Model inner eye on the same codes (mV) |  | 252.8 | 248.2 | 206.2 | 244.8 |
-| Model against transistors (%) | ≤ 20 | 1.14 | 3.14 | 2.08 | 1.83 |
-| CK0 to sampling instant (UI) | ≤ 0.05 | 0.025 | 0.030 | 0.020 | 0.030 |
-| CK180 after CK0 (UI) |  | 0.9993 | 0.9988 | 0.9999 | 0.9988 |
+| Inner eye about the trained thresholds (mV) | ≥ 40 | 249.1 | 233.2 | 204.8 | 235.5 |
+| Eye opening, thresholds aside (mV) |  | 254.6 | 245.1 | 206.9 | 243.7 |
+| Inner eye, even / odd phase (mV) |  | 249.1 / 252.2 | 233.2 / 240.6 | 207.1 / 204.8 | 235.5 / 243.3 |
+| Eye loss with the neighbour on (%) | ≤ 25 | −0.06 | 0.11 | 0.09 | 0.05 |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.5 | 24.9 | 26.2 | 24.7 |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.313 | 0.288 | 0.342 | 0.290 |
+| Model inner eye on the same codes (mV) |  | 256.9 | 244.6 | 207.1 | 244.2 |
+| Model against transistors (%) | ≤ 20 | 3.14 | 4.89 | 1.16 | 3.68 |
+| CK0 to sampling instant (UI) | ≤ 0.05 | 0.022 | 0.030 | 0.021 | 0.029 |
+| CK180 after CK0 (UI) |  | 0.9994 | 0.9988 | 0.9997 | 0.9988 |
 | clk_buf insertion delay (ps) |  | 26.1 | 33.6 | 21.2 | 33.9 |
+| Bench CPU, model run and transistor lane (s) |  | 1342 | 1241 | 1340 | 1200 |
 
-The eye about the trained thresholds is within 3 to 7 mV of the opening,
+The eye about the trained thresholds is within 2 to 12 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
-centres. The model agrees with the transistors within 1.1% at tt, 3.1% at ss and
-2.1% at ff, and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0 errors (tt, ss, ff,
-ss with doubled wire loads). With the slicer's reset at 2 and 3 fins the calibration on the model
-ends in ADAPT at ss with doubled wire loads too, so every lane runs on
-trained codes. The eye loss with the neighbour's current stays under 0.3% at
-every corner, and the energy at tt, without the 1:2 stage and the control
-logic, is 0.313 pJ/bit against 0.85. `doc/eye_tt.png` shows both phases' slicer
-inputs in the quiet window of the tt run of commit 31bd7c6.
+centres. The model agrees with the transistors within 3.1% at tt, 4.9% at
+ss and 1.2% at ff, and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0
+errors (tt, ss, ff, ss with doubled wire loads). Every lane runs on trained
+codes: the calibration on the model ends in ADAPT at every corner, at ss
+with doubled wire loads too. The eye loss with the neighbour's current
+stays under 0.2% at every corner, and the energy at tt, without the 1:2
+stage and the control logic, is 0.313 pJ/bit against 0.85.
+`doc/eye_tt.png` shows both phases' slicer inputs in the quiet window of
+the tt run of commit 31bd7c6, before the present trim DAC and slicer
+reset.
+
+Against the sign-off run of commit ea2e376, the last with the 1:2 stage in
+`d_cosim` and the bench clock as pulse sources, the inner eye moved from
+250.2 / 234.2 / 205.4 mV to 249.1 / 233.2 / 204.8 mV at tt / ss / ff and
+the model's agreement from 2.69 / 4.44 / 0.84% to 3.14 / 4.89 / 1.16%,
+with the same errors, codes and compared bits; the energy moved by less
+than 0.4%. The run keeps its 2 ps step limit, which without breakpoints
+it now holds nearly everywhere; a summer output sample of the former deck
+already stood up to 1.24 mV from a run at a 1 ps limit
+(`doc/notes/lane-run-cpu.md`).
 
 ### 5.1 Residual offset after calibration
 
@@ -497,31 +507,36 @@ lower bound. Note that the slicers are loaded by their own summer source and
 clock driver rather than the shared ones of the lane, and that the replayed
 decisions carry no memory of the last decision, which the model bench
 measures (section 6.1). `doc/notes/offset-bench-run-time.md` gives the
-bench's CPU against the former one, which ran three slicer runs per seed
-and two verifying passes.
+bench's CPU against the former one, which ran a slicer run through three
+trim codes per seed and two verifying passes.
 
 The figures are listed in the following table (schematic netlists, the offset
-bench of the sign-off run of `.ci/run` on a clean clone of commit 8b0250c).
+bench of the sign-off run of `.ci/run` on a clean clone of commit f1e7972).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
-| Worst residual trip after calibration (mV) | ≤ 10 | 3.76 | 3.87 | 4.35 | 5.05 |
+| Worst residual trip after calibration (mV) | ≤ 10 | 3.76 | 3.85 | 4.35 | 5.06 |
 | Seeds calibrated of 30 |  | 30 | 30 | 30 | 30 |
-| Residuals at the loop's reach, lower bounds |  | 0 | 0 | 0 | 0 |
-| Seed of the worst residual |  | 6 | 18 | 30 | 30 |
+| Residuals at the widest loop's reach, lower bounds |  | 0 | 0 | 0 | 0 |
+| Seed of the worst residual |  | 15 | 18 | 30 | 30 |
+| Calibrations |  | 4 | 4 | 4 | 4 |
 | Runs integrated again |  | 0 | 0 | 0 | 0 |
+| Bench CPU (s) |  | 666 | 606 | 742 | 610 |
 
 Every seed calibrated at tt, ss and ff and at ss with doubled wire loads,
-and the worst residual trip of any slicer of any seed is 3.76, 3.87 and
-4.35 mV at tt, ss and ff and 5.05 mV at ss with doubled wire loads, against
-10 mV: `residual_offset` and `residual_offset_wires` are met. After the first
-calibration the worst residual was 14.5, 20.6 and 26.3 mV at tt, ss and ff,
-each within the first loop's reach, so every table was corrected at its
-codes before the second. The summer code stood at its end stop in 5, 1 and
-9 seeds at tt, ss and ff and passed its remainder to the trims. The largest
-data trim code was 46, 36 and 56 of 63 at tt, ss and ff and the largest
-error trim code 25, 23 and 29, so the data trims' range is closest to its
-end at ff.
+and the worst residual trip of any slicer of any seed is 3.76, 3.85 and
+4.35 mV at tt, ss and ff and 5.06 mV at ss with doubled wire loads, against
+10 mV: `residual_offset` and `residual_offset_wires` are met. In that run
+the first calibration, on tables that follow the nominal trim gain, left
+residuals of up to 32.8, 26.2 and 186 mV at tt, ss and ff, and the later
+calibrations on the corrected tables brought every seed to its final codes.
+The summer code stood at its end stop in 5, 1 and 9 seeds at tt, ss and ff
+and passed its remainder to the trims. The largest data trim code was 46,
+36 and 56 of 63 at tt, ss and ff and the largest error trim code 25, 24 and
+29, so the data trims' range is closest to its end at ff. The former bench
+(a slicer run through three trim codes per seed, then two fixed
+verifying passes; about 5400 CPU s at tt) gave 3.76, 3.87, 4.35 and 5.05 mV in the
+sign-off run of commit 8b0250c, with the same seeds calibrated.
 
 This is the third recorded attempt at the row. The first, the sign-off run
 of commit 726235f with a binary trim DAC that swapped all of its cells with
@@ -552,7 +567,7 @@ following table.
 | CTLE | `ctle.py` | a rational fit (two zeros, three poles) of the AC run from pad to CTLE output, and an odd polynomial of its DC transfer under a differential sweep at the pads |
 | Summer | `summer.py` | a rational fit of its load from the same AC run, the odd transfer of its pair, and a milder output curve separated by the DAC cases of the DC sweep |
 | Tap DACs | `tap_dac.py` | the summer output shift at h2 and offset codes ±31 in the DC sweep, with their sign as measured |
-| Slicers with trim | `slicer.py` | trips of data and error slicers at ±12 and ±6 codes on slow ramps, rising after zeros and falling after ones, clocked by `clk_buf` with the lane's bias: trim steps, trip at code 0 and the memory of the last decision |
+| Slicers with trim | `slicer.py` | trips of data and error slicers at ±12 and ±6 codes on slow ramps through windows about the expected trips, rising after zeros and falling after ones, each trim DAC in its Thevenin form (level from an operating point, resistance and capacitance from two AC runs), clocked by `clk_buf` with the lane's bias: trim steps, trip at code 0 and the memory of the last decision |
 | Clock buffer | `clock.py` | the insertion delay of `clk_buf` in the same run, from the bench clock to CK180 |
 
 `model/path.py` chains the blocks from the driver level to the summer output
@@ -566,7 +581,7 @@ trims, 1 mV rms of input noise and 0.5 ps rms of clock jitter, and gives
 rate against the sampling instant.
 
 The fitted parameters at each corner are listed in the following table
-(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit 8b0250c, the ss column from a run by hand of `benches/model.py` on commit 6c99f40: the sign-off run's fit at ss stopped on the former plausibility bound of the data trim step, 3 mV, which the 9 kΩ loads exceed at 3.43 mV).
+(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit f1e7972).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -580,7 +595,13 @@ The fitted parameters at each corner are listed in the following table
 | Slicer trip at code 0 (mV) | −0.00 | −0.00 | −0.00 |
 | Slicer memory of the last decision (mV) | −0.06 | 1.04 | −0.13 |
 | clk_buf insertion delay (ps) | 26.1 | 33.6 | 21.2 |
-| CPU time of the fit (s) | 653 | 694 | 671 |
+| CPU time of the fit (s) | 59.2 | 69.0 | 52.4 |
+
+With the trim DACs as transistors in the ramp deck and the ramps over
+their whole span, the fit took 653 and 671 CPU s at tt and ff in the
+sign-off run of commit 8b0250c and 694 s at ss in a run by hand of commit
+6c99f40; its figures are the same within their
+resolution (`doc/notes/model-fit-time.md`).
 
 The trim steps follow the trim DAC's 9 kΩ loads (section 4.4). With the
 5 kΩ loads before them, the data trim step was 1.694, 2.066 and 1.529 mV
@@ -621,8 +642,8 @@ lie far from the thresholds, while the inner eye is set by the samples
 nearest the thresholds, which come from short patterns at lower swing. The
 thresholds are trained on the model, which carries the compression, so they
 sit where the compressed levels put the sub-eye centres. The transistor
-lane's inner eye at ss is 223.1 mV against the 40 mV row, and the model
-agrees with it within 4.3%.
+lane's inner eye at ss is 233.2 mV against the 40 mV row, and the model
+agrees with it within 4.9% (section 5).
 
 ### 6.4 Margins and training
 
@@ -643,8 +664,7 @@ about the chosen instant where it stays at or below 1e-12. It assumes right
 decisions for the h2 feedback and the mux.
 
 The figures at each corner are listed in the following table (model,
-the sign-off run of `.ci/run` on a clean clone of commit 8b0250c; the ss
-column from the run by hand of section 6.1).
+the sign-off run of `.ci/run` on a clean clone of commit f1e7972).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -680,7 +700,8 @@ inner eye is 236.2 mV against 256.9 mV adapted at tt, 215.0 against 244.6 mV
 at ss and 191.3 against 207.1 mV at ff, so the adapted taps add 16 to 30 mV.
 `doc/bathtub_tt.png`
 shows the bit error rate against the sampling instant and
-`doc/training_tt.png` the codes against time at tt, both from the model bench of that sign-off run at tt.
+`doc/training_tt.png` the codes against time at tt, both from the model bench at tt of the
+sign-off run of commit 8b0250c, whose codes and figures at tt are those of the table.
 
 ### 6.5 CTLE setting on the model
 
@@ -689,7 +710,11 @@ every point the channel, pads, CTLE, summer and DAC steps of the model were
 refitted to transistor runs of the changed CTLE (`make ctle-choice`, which
 runs `tools/ctle_choice.py`). The sampling instant and codes come from the
 model's direct search, without the logic. Selected points of that run are
-listed in the following table (model, ss). Rs and Cs are drawn values before
+listed in the following table (model, ss, a run by hand on the cells as they
+stood at commit 64f0239, which added this section: the slicer's reset at
+1 fin and the binary trim DAC, both before the present ones; the scan has
+not been run again since, and the present setting's inner eye at ss is
+244.6 mV in the sign-off run of commit f1e7972). Rs and Cs are drawn values before
 `rfac` and `cfac`.
 
 | Rs (Ω) | Cs (fF) | DC gain (dB) | Peaking (dB) | Inner eye (mV) | Eye, taps at zero (mV) | Timing margin (UI) |
@@ -718,7 +743,7 @@ range has been checked at ff. The choice stands in `signoff/pending`
 The logic bench `logic` (`benches/logic.py`) fits the model at tt, then runs
 `rx_ctrl` in Icarus through cocotb around it in thirteen cases, each
 self-checking. Its cases are listed in the following table, with the result
-of the sign-off run of commit 31bd7c6 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
+of the sign-off run of `.ci/run` on a clean clone of commit f1e7972 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
 
 | Case | Expectation | Result |
 |---|---|---|
@@ -832,6 +857,26 @@ definitions of section 6.4, with the DFE tap subtracted at the summer
 output.
 
 ### 7.3 Comparison with Bantra
+
+The model bench prints both readings at every corner. Its figures in the
+sign-off run of `.ci/run` on a clean clone of commit f1e7972, on the
+present slicer and trim DAC, are listed in the following table (model).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bantra inner eye, trained codes (mV) | 256.9 | 244.6 | 207.1 |
+| Bantra timing margin at 1e-12 (UI, estimate) | 0.822 | 0.823 | 0.815 |
+| Textbook reading, inner eye (mV) | 140.2 | 140.1 | 126.4 |
+| Textbook reading, timing margin (UI, estimate) | 0.764 | 0.773 | 0.774 |
+| Textbook reading, c_main / c_post | 0.508 / −0.270 | 0.556 / −0.295 | 0.484 / −0.234 |
+| Pre-cursor reading, inner eye (mV) | 80.7 | 74.3 | 71.3 |
+| Pre-cursor reading, timing margin (UI, estimate) | 0.507 | 0.458 | 0.511 |
+| Pre-cursor reading, DFE tap (mV) | 34.8 | 34.0 | 29.5 |
+
+The three tables that follow, and every other figure of sections 7.1 and
+7.2, come from runs by hand on an earlier design: the binary trim DAC with
+5 kΩ loads, before the present one (section 4.4). They are kept for the
+detail that the sign-off run does not print.
 
 Each figure in the three tables below comes from the model bench `model`,
 run by hand at its corner with `LANE_CORNER=<corner>
@@ -957,6 +1002,12 @@ The model runs the published arrangement with the following changes. Items
 
 ### 7.5 What the comparison shows
 
+The figures of this section come from the runs by hand of section 7.3 on
+the binary trim DAC. In the sign-off run of commit f1e7972 the textbook
+reading's eye is 1.7 to 1.9 times the pre-cursor reading's and its timing
+margin 0.26 to 0.32 UI wider, and Bantra's eye is 1.6 to 1.8 times the
+textbook reading's with 0.04 to 0.06 UI more margin.
+
 The textbook reading opens the eye about 1.7 to 1.8 times as wide as the
 pre-cursor reading at every corner (140.3 against 80.7 mV at tt, 141.4
 against 77.2 mV at ss and 128.3 against 71.2 mV at ff), and its timing
@@ -1012,8 +1063,9 @@ folders `build/wire_load/wload_<w>/lane` and `build/wire_load/wload_<w>/offset`,
 The rows at twice the wire load are judged at ss with `wload = 2` in the
 sign-off run: in that of commit 726235f `eye_height_wires` was met with
 240.4 mV against 40 mV and `residual_offset_wires` was missed with 22.12 mV
-(the binary trim DAC); with the present trim DAC the latter is met with
-5.05 mV (section 5.1).
+(the binary trim DAC); with the present trim DAC both are met, with
+235.5 mV and 5.06 mV in the sign-off run of commit f1e7972 (sections 5 and
+5.1).
 The lane and offset figures at `wload` 1 and 2 in the table come from that
 sign-off run of commit 726235f, and those at 1.5 and 3 from the study run
 by hand on the same netlists. The offset runs of the study at 1.5 and 3
@@ -1033,9 +1085,10 @@ and the worst residual offset against the wire load.
 The study predates the present trim DAC (section 4.4) and the offset
 bench's 1 ps slicer runs: every figure of its table and plot comes from
 the binary trim DAC with 5 kΩ loads. With the present DAC the sign-off run
-of commit 8b0250c left a worst residual of 3.87 mV at ss and 5.05 mV at
-ss with doubled wire loads (section 5.1); the study at 1.5 and 3 times the
-wire load has not been run again on it.
+of commit f1e7972 gave an inner eye of 233.2 and 235.5 mV and a worst
+residual of 3.85 and 5.06 mV at ss with `wload` 1 and 2 (sections 5 and
+5.1); the study at 1.5 and 3 times the wire load has not been run again on
+it.
 
 
 ## 9. Corners and crossed corners
@@ -1059,7 +1112,13 @@ was run once on every block bench, outside CI, by `make crossed`
 The front-end benches ran on the final front-end cells, and the decision-path
 benches (`mux_hold`, `demux`, `clk_buf`) were run again on the final
 `sel_mux` and `clk_div` (section 9.3). The figures come from the schematic
-netlists.
+netlists, in runs by hand of `make crossed` on the cells as they stood at
+commit 64f0239, which added this section: the slicer's reset devices at
+1 fin and the binary trim DAC with 5 kΩ loads, both before the present
+ones (section 4.4). The front-end cells have not changed since, and their
+CTLE peaking and return loss at tt, ss and ff match the sign-off run of
+commit f1e7972; the
+crossings have not been run on the present slicer and trim DAC.
 
 ### 9.1 Front end
 
@@ -1116,9 +1175,9 @@ conditions (`doc/notes/slicer-memory.md`).
 
 The data trims cover their range at every crossing. On this bench's bias
 the error trim range falls short of 185 mV at ff, ff_hot and ss_rc_fast.
-In the lane the trained error level sits at 33 to 40 of its 63 codes
-(model bench, section 6.4), so the lane keeps its range at the locked
-corners.
+In the lane, on the present trim DAC, the trained error level sits at 22
+to 25 of its 63 codes (model bench of the sign-off run of commit f1e7972,
+section 6.4), so the lane keeps its range at the locked corners.
 
 ### 9.3 Decision path and clocks
 
@@ -1209,25 +1268,21 @@ not adopted (section 6.5). At ss with three times the wire load the slicer
 leaves 3.5 mV of memory in the model's fit and does not resolve ±1 mV
 within its evaluation (`doc/notes/slicer-memory.md`).
 
-The `.ci/run` of commit 52b0183, run by the project's CI on a clean clone,
-passed in 4857 s. In the one of commit 8b0250c (this version's trim DAC and
-offset bench) the four offset runs, with two seeds at a time each, ended in
-70 to 85 minutes and met both offset rows, but every lane command reached
-its 100-minute limit beside them, the model's fit at ss stopped on the
-former plausibility bound of the data trim step (3 mV, against 3.43 mV with
-the 9 kΩ loads), and the logic bench's case `saturating_offset` calibrated
-the ±150 mV that it puts on two data slicers, which the wider trims now
-reach. The bound now follows the loads, the case puts ±250 mV on its
-slicers, and the lane and offset commands have 150 minutes each; that
-configuration has not been through `.ci/run`.
+The whole of `.ci/run` on a clean clone of commit f1e7972 took 1531 s on 8
+cores (26 s of packages, build and tests, 1345 s of the specification's rows
+and 160 s of faults), against 8425 s for commit ea2e376. The following
+table gives each bench's CPU at tt before and after (before: runs by hand
+and the sign-off run of commit ea2e376 or 8b0250c; after: the sign-off run
+of commit f1e7972, whose benches each held one core).
 
-The whole of `.ci/run` on a clean clone of commit 31bd7c6 took 4461 s
-(74 minutes) on 8 cores, against an aim of about 30 minutes: the sign-off's
-rows took 3554 s and its faults 849 s. Each lane command spends about
-5 minutes on its model and about 40 minutes on its one transistor run of
-39 ns, whose step stays at its 2 ps limit (about 25,800 time points on
-7308 equations). The first 3 ns of a lane deck at ff (schematic netlists,
-written by `benches/lane.py` in a run by hand, not the sign-off run) took 237 s
-with the default solver, 218 s with KLU and 246 s with `xtrtol = 7`, whose
-run held about as many time points (the step limit, not the XSPICE devices,
-sets the step); neither option is adopted.
+| Bench at tt | CPU before (s) | CPU after (s) | What changed |
+|---|---|---|---|
+| Model fit alone | 569 to 653 | 59 | trim DACs in their Thevenin form, ramps through windows (`doc/notes/model-fit-time.md`) |
+| Model bench | 671 | 97 | the fit |
+| Logic bench | 727 | 102 | the fit |
+| Offset bench, 30 seeds | about 5400 | 666 | operating points near the answer, one slicer run a seed, residuals measured only where levels moved, one seed at a time (`doc/notes/offset-bench-run-time.md`) |
+| Lane bench | about 4400 | 1342 | the fit; no XSPICE device, the 1:2 stage replayed in Icarus, bench sources without breakpoints; the transistor deck alone, run side by side with the former one, 2255 s against 3154 s (`doc/notes/lane-run-cpu.md`) |
+
+The lanes are the longest benches and their rows come first, so the four
+lanes start first; the faults run after the rows, and the longest,
+`tap_dac_sign_backwards`, reruns the model bench at three corners in 159 s.
