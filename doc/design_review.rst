@@ -261,8 +261,8 @@ following table. T1 and T3 to T5 are open in this version.
      - Serious
      - Open: the slicer's input pair is to build most of the X nodes'
        difference before the latch fires.
-     - Open; the model's fit prints the trim step at every corner
-       (datasheet section 6.1).
+     - Open: ``trim_step`` in ``signoff/pending`` with the step that the
+       model's fit prints at every corner (datasheet section 6.1).
    * - T2
      - The README's and datasheet's lane, CTLE and termination figures came
        from a run before the present trim DAC, and the ss eye stood as
@@ -278,19 +278,22 @@ following table. T1 and T3 to T5 are open in this version.
      - The model's decision feedback is instant and always right.
      - Serious
      - Open.
-     - Open.
+     - Open: ``phase_sweep`` in ``signoff/pending`` (the sampling phase
+       swept by ±0.3 UI at ss on transistors against the model).
    * - T4
      - ``mux_hold`` no longer tests a decision near threshold, and its Y is
        loaded by 1 fF.
      - Moderate
      - Open.
-     - Open.
+     - Open, no test yet: ``mux_hold`` at ss with ``wload`` 1, 2 and 3 is
+       to print Y valid plus h2 settling against 142.9 ps.
    * - T5
      - The lane's energy leaves out the 1:2 stage, the logic and the clock
        sources.
      - Minor for the row
      - Open.
-     - Open.
+     - Open, no test yet: the energy rows are to be judged on the sum of
+       the lane, the 1:2 stage, the logic and the clock sources.
    * - T6
      - ``.ci/run`` on a clean clone of commit ea2e376 took 8425 s against
        CI's limit of 120 minutes.

@@ -37,8 +37,10 @@ from the model fitted to them; no layout exists. Every figure in this table
 comes from one run: the `signoff run` of `.ci/run` on a clean clone of
 commit f1e7972 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
-rows open on `signoff/pending`, in 1531 s. Later commits change documents
-only. The last column names the bench. A short run proves no low error
+rows open on `signoff/pending`, in 1531 s. Later commits change documents,
+the pending list, comments and two helpers of the benches (the offset
+bench's CPU count and the path of a run folder given by hand), none of
+which enters a figure. The last column names the bench. A short run proves no low error
 rate, so each error count is given with its number of compared bits. Rows
 not met stand in `signoff/pending`.
 
