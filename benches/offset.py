@@ -23,6 +23,8 @@ from lanelib import ROOT, UI, SimulationError, corner_from_environment, deck, pr
 
 sys.path.insert(0, str(ROOT))
 
+from model.fit import cpu_seconds  # noqa: E402
+
 # ----------------------------------------------------------------------------
 # Mismatch
 # ----------------------------------------------------------------------------
@@ -951,12 +953,6 @@ def per_seed(jobs):
             widened.extend(wider)
             results.append(result)
     return results
-
-
-def cpu_seconds():
-    """CPU seconds of this process and its finished child processes."""
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 # ----------------------------------------------------------------------------
