@@ -67,8 +67,10 @@ def corner_from_environment():
         f".param vdd={values['vdd']}",
         *(f".param {key}={value}" for key, value in params.items()),
     ]) + "\n"
-    # one run folder a worker: BENCH_DIR keeps parallel runs by hand apart
-    folder = Path(os.environ.get("BENCH_DIR", ROOT / "build" / "lane" / name))
+    # one run folder a worker: BENCH_DIR keeps parallel runs by hand apart.
+    # ngspice runs inside it on decks named by path, so a relative one is
+    # made absolute here.
+    folder = Path(os.environ.get("BENCH_DIR", ROOT / "build" / "lane" / name)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "build/netlists" / f"{cell}.spice").read_text() for cell in LEAVES))

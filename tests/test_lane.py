@@ -389,3 +389,15 @@ def test_bench_body_drops_title_cells_supply_and_end(tmp_path):
     assert not any("netlists" in line or "vdd=0.70" in line for line in body)
     assert ".param period = 1n" in body and "Vdd vdd 0 {vdd}" in body
     assert f'.include "{tmp_path / "data.spice"}"' in body
+
+
+def test_relative_bench_dir_is_made_absolute(tmp_path, monkeypatch):
+    if not (lanelib.ROOT / "build/netlists/slicer.spice").exists():
+        pytest.fail("build/netlists is missing: run make netlists first")
+    for name in ("SIGNOFF_HEADER", "LANE_CORNER", "LANE_WLOAD"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("BENCH_DIR", "runs/tt")
+    corner = lanelib.corner_from_environment()
+    assert corner.folder == tmp_path / "runs" / "tt"
+    assert corner.netlist.is_absolute() and corner.netlist.exists()
