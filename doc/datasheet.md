@@ -168,7 +168,8 @@ Events in the first SETTLE words of every dwell are ignored.
 
 The step changes with the state. ADAPT steps by LEVEL_STEP_ADAPT and
 H2_STEP_ADAPT, 1 LSB at reset, so the lane reaches TRACK about 3 µs after
-PRBS-7 starts on the model at tt. TRACK steps by LEVEL_STEP_TRACK and
+PRBS-7 starts on the model at tt (3.29 µs from reset to settled taps in the
+model bench of the sign-off run of commit f1e7972, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
 H2_STEP_TRACK, 1/16 LSB at reset. A sign-sign loop wanders about its
 converged value by an amount that grows with its step. At 1 LSB the levels
 wander by a few codes and the data trims, which carry the difference of the
