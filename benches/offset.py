@@ -848,13 +848,22 @@ def verify(corner, values, seed, codes, line, own, library, name, ladder, earlie
             "summer": {phase: levels[phase + "a"]["in"] for phase in PHASES}, "levels": levels, "basis": basis}
 
 
+# Beyond a side's outermost measured point the line keeps the slope from
+# code 0 to that point where the two lie at least this far apart in trim
+# level, and the table's gain where they lie closer. At ss with wload = 2 a
+# point one code from code 0 came out 0.34 mV from code 0's trip for 1.2 mV
+# of trim level, and the busy test four codes beyond it failed on that slope.
+MIN_SPAN     = 5e-3
+
+
 def trip_line(table, name):
     """Trip (V) at trim codes -63 to 63 against the trim level.
 
     Straight from the trip at code 0 through each measured (code, trip)
-    point of a side in turn, and beyond the side's outermost point on the
-    last of those lines. A side without a measured point follows the
-    table's gain for that side.
+    point of a side in turn. Beyond the side's outermost point it runs on
+    the chord from code 0 to that point, or on the table's gain for that
+    side where the chord spans less than MIN_SPAN of trim level. A side
+    without a measured point follows the table's gain for that side.
     """
     level, zero = table["level"][name], table["zero"][name]
     line = [0.0] * 127
@@ -866,7 +875,14 @@ def trip_line(table, name):
             if len(known) == 1:
                 line[code + 63] = zero["trip"] + table["gain"][name][side] * (level[code + 63] - zero["level"])
                 continue
-            index = next((k for k in range(1, len(known)) if abs(known[k][0]) >= abs(code)), len(known) - 1)
+            outer, outer_trip = known[-1]
+            if abs(code) > abs(outer):
+                chord = level[outer + 63] - zero["level"]
+                slope = ((outer_trip - zero["trip"]) / chord if abs(chord) >= MIN_SPAN
+                         else table["gain"][name][side])
+                line[code + 63] = outer_trip + slope * (level[code + 63] - level[outer + 63])
+                continue
+            index = next(k for k in range(1, len(known)) if abs(known[k][0]) >= abs(code))
             (near, near_trip), (far, far_trip) = known[index - 1], known[index]
             if abs(level[far + 63] - level[near + 63]) < 1e-6:
                 raise OffsetError(f"seed {table['seed']}: trim levels of {name} at codes {near} and {far} are the same")
@@ -875,15 +891,23 @@ def trip_line(table, name):
     return line
 
 
+# A measured point replaces every earlier one whose trim level lies within
+# this of its own. Two codes across a segment boundary can sit 0.08 mV
+# apart, closer than a loop resolves their trips, and the line beyond them
+# then ran flat, so that the busy test four codes on saw the same trip.
+CLOSE_LEVEL  = 0.5e-3
+
+
 def corrected(table, codes, residual, summer, bounded=()):
     """A seed's tables made to agree with the transistors at the codes found.
 
     Each phase's summer table moves to the summer output at its code. Each
     slicer's trip at the code found (its residual plus that summer output)
-    becomes a measured point of its trip line, or its trip at code 0 where
-    the code is 0. A residual that only bounds the trip (in bounded), or a
-    code whose level is within 0.1 mV of code 0's, leaves that slicer's
-    line as it was.
+    becomes a measured point of its trip line, in place of any earlier point
+    within CLOSE_LEVEL of its trim level, or its trip at code 0 where the
+    code is 0. A residual that only bounds the trip (in bounded), or a code
+    whose level is within 0.1 mV of code 0's, leaves that slicer's line as
+    it was.
     """
     table = json.loads(json.dumps(table))
     for phase in PHASES:
@@ -898,7 +922,9 @@ def corrected(table, codes, residual, summer, bounded=()):
         if code == 0:
             table["zero"][name]["trip"] = trip
         else:
-            table["points"][name] = [point for point in table["points"][name] if point[0] != code] + [[code, trip]]
+            levels = table["level"][name]
+            table["points"][name] = [point for point in table["points"][name] if point[0] != code
+                                     and abs(levels[point[0] + 63] - levels[code + 63]) >= CLOSE_LEVEL] + [[code, trip]]
         table["trip"][name] = trip_line(table, name)
     return table
 

@@ -62,18 +62,18 @@ C {lab_pin.sym} 760 200 0 0 {name=l44 lab=PB}
 C {lab_pin.sym} 800 170 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 800 200 0 1 {name=l46 lab=VDD}
 T {pmos diode: lower of the two, 6 fins} 760 240 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 200 0 0 {name=N6 model=pmos_lvt nfin=14 l=20n}
+C {pmos_lvt.sym} 1040 200 0 0 {name=N6 model=pmos_lvt nfin=26 l=20n}
 C {lab_pin.sym} 1060 230 0 1 {name=l49 lab=ERRD}
 C {lab_pin.sym} 1020 200 0 0 {name=l50 lab=PB}
 C {lab_pin.sym} 1060 170 0 1 {name=l51 lab=P2}
 C {lab_pin.sym} 1060 200 0 1 {name=l52 lab=VDD}
-T {mirror: 14/6 of the branch, 11.7 uA} 1020 240 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1300 200 0 0 {name=N7 model=pmos_lvt nfin=14 l=20n}
+T {mirror: 26/6 of the branch, for the error trim's 3.9 mV step} 1020 240 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1300 200 0 0 {name=N7 model=pmos_lvt nfin=26 l=20n}
 C {lab_pin.sym} 1320 230 0 1 {name=l55 lab=P2}
 C {lab_pin.sym} 1280 200 0 0 {name=l56 lab=PB}
 C {lab_pin.sym} 1320 170 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1320 200 0 1 {name=l58 lab=VDD}
-T {mirror: lower of the two, 14 fins} 1280 240 0 0 0.18 0.18 {}
+T {mirror: lower of the two, 26 fins} 1280 240 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 0 400 0 0 {name=N5 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 370 0 1 {name=l61 lab=ERRD}
 C {lab_pin.sym} -20 400 0 0 {name=l62 lab=ERRD}

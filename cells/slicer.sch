@@ -14,54 +14,54 @@ C {opin.sym} -300 150 0 0 {name=p5 lab=QP}
 C {opin.sym} -300 180 0 0 {name=p6 lab=QN}
 C {iopin.sym} -300 210 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 240 0 0 {name=p8 lab=VSS}
-C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=6 l=20n}
+C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input tail: 6 fins, 1.5x the pair for a fast common-mode fall} -20 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 0 0 0 {name=N2 model=nmos_lvt nfin=4 l=20n}
+T {input tail: 4 fins, half the pair: low overdrive, so the pair builds the X difference} -20 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 0 0 0 {name=N2 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=XN}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=INP}
 C {lab_pin.sym} 280 30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 280 0 0 1 {name=l10 lab=VSS}
-T {input pair: 4 fins, within 30 ps at 10 mV at ss with small kickback} 240 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 520 0 0 0 {name=N3 model=nmos_lvt nfin=4 l=20n}
+T {input pair: 8 fins, high gm per current, latch n pair counts 1.0x (was 3x)} 240 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 520 0 0 0 {name=N3 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 540 -30 0 1 {name=l13 lab=XP}
 C {lab_pin.sym} 500 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 540 30 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 540 0 0 1 {name=l16 lab=VSS}
-T {input pair: 4 fins, matched to N2} 500 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 780 0 0 0 {name=N4 model=nmos_lvt nfin=12 l=20n}
+T {input pair: 8 fins, matched to N2} 500 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 0 0 0 {name=N4 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 800 -30 0 1 {name=l19 lab=TRIM_TAIL}
 C {lab_pin.sym} 760 0 0 0 {name=l20 lab=CK}
 C {lab_pin.sym} 800 30 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 800 0 0 1 {name=l22 lab=VSS}
-T {trim tail: own 12 fins, so the trim gain does not follow the input CM} 760 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1040 0 0 0 {name=N5 model=nmos_lvt nfin=8 l=20n}
+T {trim tail: own 3 fins, limits the trim current to a quarter of the input's} 760 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1040 0 0 0 {name=N5 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 1060 -30 0 1 {name=l25 lab=XN}
 C {lab_pin.sym} 1020 0 0 0 {name=l26 lab=TRP}
 C {lab_pin.sym} 1060 30 0 1 {name=l27 lab=TRIM_TAIL}
 C {lab_pin.sym} 1060 0 0 1 {name=l28 lab=VSS}
-T {trim pair: 8 fins, 1.6 mV of threshold per mV of trim, so the DAC swing stays small} 1020 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1300 0 0 0 {name=N6 model=nmos_lvt nfin=8 l=20n}
+T {trim pair: 16 fins at low overdrive, 1.0 mV of trip per mV of trim on little current} 1020 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1300 0 0 0 {name=N6 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 1320 -30 0 1 {name=l31 lab=XP}
 C {lab_pin.sym} 1280 0 0 0 {name=l32 lab=TRN}
 C {lab_pin.sym} 1320 30 0 1 {name=l33 lab=TRIM_TAIL}
 C {lab_pin.sym} 1320 0 0 1 {name=l34 lab=VSS}
-T {trim pair: 8 fins, matched to N5} 1280 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 0 200 0 0 {name=N7 model=nmos_lvt nfin=2 l=20n}
+T {trim pair: 16 fins, matched to N5} 1280 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 0 200 0 0 {name=N7 model=nmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 20 170 0 1 {name=l37 lab=OUTN}
 C {lab_pin.sym} -20 200 0 0 {name=l38 lab=OUTP}
 C {lab_pin.sym} 20 230 0 1 {name=l39 lab=XN}
 C {lab_pin.sym} 20 200 0 1 {name=l40 lab=VSS}
-T {latch n: 2 fins, regeneration against the output load} -20 240 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 200 0 0 {name=N8 model=nmos_lvt nfin=2 l=20n}
+T {latch n: 6 fins, regenerates fast on the wider pair's X nodes} -20 240 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 200 0 0 {name=N8 model=nmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 280 170 0 1 {name=l43 lab=OUTP}
 C {lab_pin.sym} 240 200 0 0 {name=l44 lab=OUTN}
 C {lab_pin.sym} 280 230 0 1 {name=l45 lab=XP}
 C {lab_pin.sym} 280 200 0 1 {name=l46 lab=VSS}
-T {latch n: 2 fins, matched to N7} 240 240 0 0 0.18 0.18 {}
+T {latch n: 6 fins, matched to N7} 240 240 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 520 200 0 0 {name=NP1 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 540 230 0 1 {name=l49 lab=OUTN}
 C {lab_pin.sym} 500 200 0 0 {name=l50 lab=OUTP}

@@ -58,11 +58,12 @@ AFTER       = 4           # decisions after it
 # edges of both phases (26 ps and 97 ps after it at tt).
 JUMP_AFTER  = 62e-12
 JUMP_EDGE   = 10e-12
-# A slicer trips at 1.90 to 2.14 times the difference of its trim DAC's
-# outputs at the three corners. Each window reaches past its expected trips
+# A slicer trips at 0.94 to 1.09 times the difference of its trim DAC's
+# outputs at the three corners (tools/slicer_sensitivity.py, data and error
+# DACs at codes +-1). Each window reaches past its expected trips
 # by the margin, and a trip found with fewer decisions about it than RUN and
 # AFTER sends the ramp over the whole span.
-GAIN        = 2.0         # trip per volt of TRN - TRP
+GAIN        = 1.0         # trip per volt of TRN - TRP
 MARGIN      = 0.10        # of the expected trip
 MARGIN_V    = 3e-3
 
@@ -352,9 +353,10 @@ def fit(trips):
     zero = (np.mean(up) + np.mean(down)) / 2
     memory = (up[0] - up[1] + down[0] - down[1]) / 4
     error_step = ((trips["error_up_rise"] - memory) - (trips["error_down_fall"] + memory)) / (2 * ERROR_CODE)
-    # plausible steps: about twice the largest that the trim DAC's 9 kohm
-    # loads give (the data step is 3.43 mV at ss)
-    for kind, step, high in (("data", data_step, 7e-3), ("error", error_step, 14e-3)):
+    # plausible steps: about twice the largest that the slicer's trim pair
+    # gives on the trim DAC's 9 kohm loads (data 1.72 mV and error 3.17 mV
+    # at ss in tools/slicer_sensitivity.py)
+    for kind, step, high in (("data", data_step, 3.5e-3), ("error", error_step, 7e-3)):
         if not 0.2e-3 < abs(step) < high:
             raise FitError(f"{kind} trim step {step * 1e3:.3f} mV is not a trim step")
     return {"data_step": float(data_step), "data_zero": float(zero), "data_hysteresis": float(memory),

@@ -251,7 +251,9 @@ class Corner:
 
 def test_measure_runs_the_whole_span_after_a_missed_window(monkeypatch, tmp_path):
     plans = []
-    monkeypatch.setattr(slicer, "trim_outputs", lambda corner: dac_outputs())
+    # expected trips of about +-35 mV, so that the windows come apart
+    outputs = dac_outputs(data=0.0354 / slicer.GAIN, error=0.0332 / slicer.GAIN)
+    monkeypatch.setattr(slicer, "trim_outputs", lambda corner: outputs)
     monkeypatch.setattr(slicer, "run", lambda corner, title, deck, name, expect_end: plans.append(expect_end))
     monkeypatch.setattr(slicer, "read_columns", lambda path, names: {})
 

@@ -472,6 +472,39 @@ def test_a_code_at_the_level_of_code_0_leaves_the_line():
     assert moved["points"]["oa"] == [] and moved["points"]["ob"] == [[3, 0.012]]
 
 
+def test_a_point_replaces_an_earlier_one_at_nearly_its_level():
+    table = straight_table()
+    table["level"]["ob"][63 + 8] = table["level"]["ob"][63 + 7] - 0.08e-3
+    table["level"]["ob"][63 + 9:] = [level - 0.92e-3 for level in table["level"]["ob"][63 + 9:]]
+    codes = {"os_e": 0, "os_o": 0, **{f"trim_{name}": 8 for name in offset.SLICERS}}
+    summer = {"e": table["summer"]["e"][31], "o": 0.01}
+    first = offset.corrected(table, codes, {name: 0.002 for name in offset.SLICERS}, summer)
+    codes["trim_ob"] = 7
+    second = offset.corrected(first, codes, {name: 0.002 for name in offset.SLICERS}, summer)
+    assert second["points"]["ob"] == [[7, 0.012]]
+    # beyond the point the line keeps the slope from code 0, not a flat one
+    line = second["trip"]["ob"]
+    slope = (0.012 - 0.004) / (table["level"]["ob"][63 + 7] - table["level"]["ob"][63])
+    assert line[63 + 11] == pytest.approx(0.012 + slope * (table["level"]["ob"][63 + 11] - table["level"]["ob"][63 + 7]))
+    assert line[63 + 11] - line[63 + 7] > 0.003
+    # points farther apart in level both stay
+    codes["trim_ob"] = 12
+    third = offset.corrected(second, codes, {name: 0.002 for name in offset.SLICERS}, summer)
+    assert [point[0] for point in third["points"]["ob"]] == [7, 12]
+
+
+def test_beyond_a_point_near_code_0_the_line_takes_the_table_gain():
+    table = straight_table()
+    table["points"]["oa"] = [[-1, 0.004 + 0.0003]]
+    line = offset.trip_line(table, "oa")
+    assert line[63 - 1] == pytest.approx(0.0043)
+    # the chord would give 0.3 mV a code; the table's gain gives 2 mV
+    assert line[63 - 5] == pytest.approx(0.0043 - 0.008)
+    table["points"]["oa"] = [[-6, 0.004 - 0.018]]
+    line = offset.trip_line(table, "oa")
+    assert line[63 - 10] == pytest.approx(0.004 - 0.030)
+
+
 def test_the_trip_line_runs_through_every_measured_point_of_a_side():
     table = straight_table()
     table["points"]["ea"] = [[20, -0.040], [8, -0.010]]
@@ -481,7 +514,8 @@ def test_the_trip_line_runs_through_every_measured_point_of_a_side():
     # straight between the points, from code 0 to the first and beyond the last
     assert line[63 + 14] == pytest.approx(-0.025)
     assert line[63 + 4] == pytest.approx(0.004 - 0.007)
-    assert line[63 + 30] == pytest.approx(-0.040 - 0.025)
+    # beyond the last on the chord from code 0: 44 mV over 20 mV of level
+    assert line[63 + 30] == pytest.approx(-0.040 - 0.022)
     # the other side keeps the table's gain
     assert line[63 - 10] == pytest.approx(0.004 - 0.020)
     table["level"]["ea"][63 + 20] = table["level"]["ea"][63 + 8]

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# ============================================================================
+# slicer_sensitivity.py   trip of the slicer per device threshold, one at a time
+# ============================================================================
+#
+# Each transistor of the slicer takes +10 mV of delvtrand alone, in a slicer
+# of its own beside one without any draw, all on the summer's and the data
+# trim DAC's levels at code 0 without mismatch, as the offset bench holds
+# them. The offset bench's tracking loop finds each trip, and the table
+# gives each device's move of the trip and the root sum of squares, which is
+# the slicer's offset for 10 mV on every device. Two slicers more sit at data
+# trim codes +1 and -1, so that the table also gives the trim step there.
+#
+#   LANE_CORNER=tt BENCH_DIR=build/sensitivity/tt python3 tools/slicer_sensitivity.py
+#
+# prints 'move_<device>_mv = ...', 'rss_mv = ...', 'trim_step_mv = ...'
+# and a Markdown table.
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import offset  # noqa: E402
+from lanelib import SimulationError, corner_from_environment  # noqa: E402
+
+DRAW     = 10e-3                  # V on one device, the specification's sigma
+LADDER   = ((40e-3, 13), (110e-3, 14))
+NOMINAL  = "e_nominal"
+
+
+class SensitivityError(RuntimeError):
+    pass
+
+
+def slicer_devices(netlist_text):
+    """Names of the slicer's transistors, in netlist order."""
+    cells = offset.cell_devices(netlist_text)
+    if "slicer" not in cells or not cells["slicer"]:
+        raise SensitivityError("no slicer subcircuit with transistors in the netlist")
+    return [name for name, _, _ in cells["slicer"]]
+
+
+def slot(device):
+    return f"e_{device}"
+
+
+def moves(trips, devices):
+    """Trip move (V) of each device's slicer against the slicer without a draw."""
+    if NOMINAL not in trips:
+        raise SensitivityError("no trip of the slicer without a draw")
+    missing = [device for device in devices if slot(device) not in trips]
+    if missing:
+        raise SensitivityError(f"no trip for {' '.join(missing)}")
+    found = {device: trips[slot(device)] - trips[NOMINAL] for device in devices}
+    for device, value in found.items():
+        if not math.isfinite(value):
+            raise SensitivityError(f"trip move of {device} is not finite")
+    return found
+
+
+def rss(values):
+    return math.sqrt(sum(value * value for value in values))
+
+
+def table(found, draw=DRAW):
+    """Markdown rows, largest move first."""
+    rows = ["| device | trip move per 10 mV (mV) |", "|---|---|"]
+    for device, value in sorted(found.items(), key=lambda item: -abs(item[1])):
+        rows.append(f"| {device.upper()} | {value / draw * 10e-3 * 1e3:+.2f} |")
+    rows.append(f"| root sum of squares | {rss(found.values()) / draw * 10e-3 * 1e3:.2f} |")
+    return "\n".join(rows)
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    corner = corner_from_environment()
+    netlist = corner.netlist.read_text()
+    devices = slicer_devices(netlist)
+    cells, loads = offset.trim_cells(netlist)
+    line = offset.trim_lines(netlist)
+    alone = offset.run_corner(corner, "nominal")
+    front = offset.nominal_front(alone, 0)
+    trims = offset.nominal_trims(alone)
+    outputs = offset.trim_outputs(trims, "ea", cells, loads, corner.params["rfac"])
+    errors = offset.trim_outputs(trims, "ee", cells, loads, corner.params["rfac"])
+    cm = (front["sp_e"] + front["sn_e"]) / 2
+
+    def level(code, table=outputs):
+        tp, tn = table[code]
+        return {"in": 0.0, "cm": cm, "tp": tp, "tn": tn}
+
+    levels = {NOMINAL: level(0), "e_plus": level(1), "e_minus": level(-1),
+              "e_error": level(0, errors), "e_eplus": level(1, errors), "e_eminus": level(-1, errors)}
+    levels.update({slot(device): level(0) for device in devices})
+    values = {f"n.xs_{slot(device)}.{device}": DRAW for device in devices}
+    trips, bounded = offset.measure(alone, values, line, "sensitivity", "slicer, one device drawn at a time",
+                                    levels, LADDER, {name: 0.0 for name in levels})
+    if bounded:
+        raise SensitivityError(f"loops ended at their reach in {' '.join(sorted(bounded))}")
+    found = moves(trips, devices)
+    for device, value in found.items():
+        print(f"move_{device}_mv = {value * 1e3:.3f}")
+    print(f"trip_nominal_mv = {trips[NOMINAL] * 1e3:.3f}")
+    print(f"rss_mv = {rss(found.values()) * 1e3:.3f}")
+    print(f"trim_step_mv = {abs(trips['e_plus'] - trips['e_minus']) / 2 * 1e3:.3f}")
+    print(f"error_trim_step_mv = {abs(trips['e_eplus'] - trips['e_eminus']) / 2 * 1e3:.3f}")
+    print(f"trip_error_mv = {trips['e_error'] * 1e3:.3f}")
+    print(table(found))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SensitivityError, offset.OffsetError, SimulationError) as failure:
+        print(f"slicer sensitivity failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -66,6 +66,10 @@ input pair to build more of the X nodes' difference than the latch pair's
 threshold, which a weaker trim pair gives only at a wider DAC swing than
 the supply leaves.
 
+The slicer was later redesigned so that its input pair builds most of the
+X nodes' difference, and the trim DAC's data step at the slicer input
+returned to 1.5 mV at tt (`slicer-trim-pair-current.md`).
+
 ## 4. Run
 
 Scratch runs: the offset bench's slicer deck (`benches/offset.py`,
