@@ -95,3 +95,13 @@ WIRE_JOBS ?= 8
 .PHONY: wire-load
 wire-load: netlists synth $(DEPS)
 	$(PYTHON) tools/wire_load.py --jobs $(WIRE_JOBS)
+
+# ----------------------------------------------------------------------------
+# Decision path, outside CI
+# ----------------------------------------------------------------------------
+
+# mux_hold with its trim codes searched at each condition, and the h2 loop
+# against two UI, three ngspice runs at a time, about 20 minutes a condition
+.PHONY: mux-hold
+mux-hold: netlists
+	$(PYTHON) benches/blocks/mux_hold.py ss:1 ss:2 ss:3 tt:1 ff:1 --folder build/mux_hold

@@ -79,6 +79,10 @@ MAY_FAIL = {
 # keeps the last .param, so those lines are dropped.
 CORNER_PARAMETER = re.compile(r"(?i)^\s*\.param\s+(vdd|rfac|cfac|cwire|wload)\s*=")
 
+# Benches that a driver of their own runs, which sets parameters of the deck
+DRIVEN = {"mux_hold"}
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
 # mux_hold's .meas lines print seconds under names that end in _ps
 IN_SECONDS = {"mux_hold": re.compile(r"\w+_ps")}
 
@@ -169,8 +173,38 @@ class Run:
     wall:    float = 0.0
 
 
+def run_driven(crossing, top):
+    """mux_hold through its driver, which searches the trim codes at the corner first.
+
+    The figures are read from the bench's log as for every other bench. A
+    run repeated with the default solver leaves its log as
+    mux_hold_sparse.log, which then stands for the bench's log. The CPU
+    time is that of every child process, the driver's trip runs included.
+    """
+    import mux_hold
+    folder = top / crossing.name / "mux_hold"
+    condition = mux_hold.Condition(crossing.name, WLOAD)
+    start, used = time.monotonic(), os.times()
+    code = 0
+    try:
+        plus, trip_plus, minus, trip_minus, _ = mux_hold.search_codes(condition, folder / "trips")
+        mux_hold.run_mux_hold(condition, folder, (plus, trip_plus, minus, trip_minus))
+    except (OSError, ValueError, SimulationError) as error:
+        (folder / "driver.txt").write_text(f"{error}\n")
+        code = 1
+    sparse = folder / "mux_hold_sparse.log"
+    if sparse.exists():
+        (folder / "mux_hold.log").write_text(sparse.read_text(errors="replace"))
+    now = os.times()
+    cpu = now.children_user + now.children_system - used.children_user - used.children_system
+    (folder / "cpu.txt").write_text(f"{cpu:.2f} {time.monotonic() - start:.2f} {code}\n")
+    return read_run(crossing, "mux_hold", top)
+
+
 def run_bench(crossing, bench, top):
     """One bench at one corner in its own folder, with the CPU time of its ngspice."""
+    if bench in DRIVEN:
+        return run_driven(crossing, top)
     folder = top / crossing.name / bench
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"

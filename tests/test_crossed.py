@@ -220,3 +220,41 @@ def test_capture_margins_take_the_earlier_and_later_edge(rise, fall):
              "mux_hold.y_valid_after_sample_ps": 85.15, "mux_hold.y_held_after_sample_ps": 228.0}
     assert budget("capture_setup").value(found, None) == pytest.approx(142.857 + 60.4 - 71.4285 - 85.15)
     assert budget("capture_hold").value(found, None) == pytest.approx(228.0 - 142.857 - 74.9)
+
+
+# ----------------------------------------------------------------------------
+# Benches run through their own driver
+# ----------------------------------------------------------------------------
+
+def test_mux_hold_runs_through_its_driver_and_a_failed_search_fails(monkeypatch, tmp_path):
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import mux_hold
+    calls = []
+
+    def search(condition, folder):
+        calls.append((condition.corner, condition.wload))
+        raise SimulationError("no bracket")
+
+    monkeypatch.setattr(mux_hold, "search_codes", search)
+    (tmp_path / "ss" / "mux_hold").mkdir(parents=True)
+    run = crossed.run_bench(crossed.CORNERS["ss"], "mux_hold", tmp_path)
+    assert calls == [("ss", crossed.WLOAD)]
+    assert "exit code 1" in run.error
+    assert "no bracket" in (tmp_path / "ss" / "mux_hold" / "driver.txt").read_text()
+
+
+def test_a_run_repeated_with_the_default_solver_stands_for_the_log(monkeypatch, tmp_path):
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import mux_hold
+    monkeypatch.setattr(mux_hold, "search_codes", lambda condition, folder: (20, 32.1, 20, -32.1, {}))
+
+    def bench(condition, folder, codes):
+        assert codes == (20, 32.1, 20, -32.1)
+        (folder / "mux_hold.log").write_text("Transient op failed\n")
+        (folder / "mux_hold_sparse.log").write_text("solved\n")
+
+    monkeypatch.setattr(mux_hold, "run_mux_hold", bench)
+    (tmp_path / "ff" / "mux_hold").mkdir(parents=True)
+    crossed.run_bench(crossed.CORNERS["ff"], "mux_hold", tmp_path)
+    assert (tmp_path / "ff" / "mux_hold" / "mux_hold.log").read_text() == "solved\n"
+    assert (tmp_path / "ff" / "mux_hold" / "cpu.txt").read_text().split()[2] == "0"

@@ -5,12 +5,14 @@
 .include "../../build/netlists/sel_mux.spice"
 .include "../../build/netlists/clk_div.spice"
 .include "../../build/netlists/demux4.spice"
+.include "../../build/netlists/tap_dac.spice"
 
 * ----------------------------------------------------------------------------
 * Conditions
 * ----------------------------------------------------------------------------
-* The line carries 0, 1, 1 repeated. Bit n is the 1 after a 0 and sits at
-* main - h1 = +28 mV, so the +h1 slicer says 0 and the -h1 slicer says 1.
+* The line carries 0, 1, 1 repeated up to bit 17. Bit n is the 1 after a 0 and
+* sits at main - h1 = +28 mV, so the +h1 slicer says 0 and the -h1 slicer says 1.
+* From bit 18 a stress run follows, set out beside the line sources.
 .param period   = 142.857p
 .param ui       = 'period/2'
 .param edge     = 15p
@@ -21,21 +23,35 @@
 .param density_dac = 5u
 .param tclock   = 100p
 .param tinsert  = 12p
+.param tbit     = 'tclock+10p+tinsert'
+.param high     = 'main+h1'
+.param low      = '-main-h1'
+.param stress   = 3m
+.param level_a  = 'trip_plus-stress'
+.param level_b  = 'trip_minus+stress'
 .csparam period = {period}
 .csparam tthis  = {tclock+5*period}
 .csparam tnext  = {tclock+6*period}
+.csparam tplus  = {trip_plus}
+.csparam tminus = {trip_minus}
+.csparam overdrive_stress = {stress}
+.csparam h1     = {h1}
+.csparam main   = {main}
 
-* Trim codes for +-32 mV from the slicer_trim table, picked by the supply of the corner
-.param code_tt  = 22
-.param code_ss  = 18
-.param code_ff  = 26
-.param code     = 'vdd < 0.68 ? code_ss : (vdd > 0.72 ? code_ff : code_tt)'
-.param bit0     = 'floor(code/1)  - 2*floor(code/2)'
-.param bit1     = 'floor(code/2)  - 2*floor(code/4)'
-.param bit2     = 'floor(code/4)  - 2*floor(code/8)'
-.param bit3     = 'floor(code/8)  - 2*floor(code/16)'
-.param bit4     = 'floor(code/16) - 2*floor(code/32)'
-.param bit5     = 'floor(code/32) - 2*floor(code/64)'
+* Trim codes and trips come from mux_hold.py, which searches them at the corner
+* on a copy of the slicer pair. A run without them stops on the undefined names.
+.param plus_bit0  = 'floor(code_plus/1)  - 2*floor(code_plus/2)'
+.param plus_bit1  = 'floor(code_plus/2)  - 2*floor(code_plus/4)'
+.param plus_bit2  = 'floor(code_plus/4)  - 2*floor(code_plus/8)'
+.param plus_bit3  = 'floor(code_plus/8)  - 2*floor(code_plus/16)'
+.param plus_bit4  = 'floor(code_plus/16) - 2*floor(code_plus/32)'
+.param plus_bit5  = 'floor(code_plus/32) - 2*floor(code_plus/64)'
+.param minus_bit0 = 'floor(code_minus/1)  - 2*floor(code_minus/2)'
+.param minus_bit1 = 'floor(code_minus/2)  - 2*floor(code_minus/4)'
+.param minus_bit2 = 'floor(code_minus/4)  - 2*floor(code_minus/8)'
+.param minus_bit3 = 'floor(code_minus/8)  - 2*floor(code_minus/16)'
+.param minus_bit4 = 'floor(code_minus/16) - 2*floor(code_minus/32)'
+.param minus_bit5 = 'floor(code_minus/32) - 2*floor(code_minus/64)'
 
 * ----------------------------------------------------------------------------
 * Supply, bias line and codes
@@ -43,12 +59,18 @@
 Vdd     vdd     0       {vdd}
 Inb     vdd     nb      {2*density_dac}
 Nbias   nb      nb      0       0       nmos_lvt nfin=2 l=20n
-Vc5     c5      0       {bit5*vdd}
-Vc4     c4      0       {bit4*vdd}
-Vc3     c3      0       {bit3*vdd}
-Vc2     c2      0       {bit2*vdd}
-Vc1     c1      0       {bit1*vdd}
-Vc0     c0      0       {bit0*vdd}
+Vp5     p5      0       {plus_bit5*vdd}
+Vp4     p4      0       {plus_bit4*vdd}
+Vp3     p3      0       {plus_bit3*vdd}
+Vp2     p2      0       {plus_bit2*vdd}
+Vp1     p1      0       {plus_bit1*vdd}
+Vp0     p0      0       {plus_bit0*vdd}
+Vm5     m5      0       {minus_bit5*vdd}
+Vm4     m4      0       {minus_bit4*vdd}
+Vm3     m3      0       {minus_bit3*vdd}
+Vm2     m2      0       {minus_bit2*vdd}
+Vm1     m1      0       {minus_bit1*vdd}
+Vm0     m0      0       {minus_bit0*vdd}
 Vplus   plus    0       0
 Vminus  minus   0       {vdd}
 Vforce  force   0       0
@@ -74,8 +96,21 @@ Cck180  ck180   0       2f
 * Summer outputs: one line waveform, 250 ohm per leg for each phase
 * ----------------------------------------------------------------------------
 * Bit k of the line is centred on the k-th clock edge, CK0 for even k.
-Vline   line    0       PWL(0 'main+h1' edge 'h1-main' ui 'h1-main' 'ui+edge' 'main-h1' '2*ui' 'main-h1'
-+                           '2*ui+edge' 'main+h1' '3*ui' 'main+h1' r=0 td='tclock+10p+tinsert-(ui+edge)/2')
+Vpattern pattern 0      PWL(0 'main+h1' edge 'h1-main' ui 'h1-main' 'ui+edge' 'main-h1' '2*ui' 'main-h1'
++                           '2*ui+edge' 'main+h1' '3*ui' 'main+h1' r=0 td='tbit-(ui+edge)/2')
+
+* Stress run from bit 18, levels by bit:
+*   18 19 20 21 22 23 24 25 26 27
+*   hi hi a  lo lo lo b  hi hi hi
+* a lies 3 mV below the +h1 slicer's trip: that slicer decided 1 on bit 18, and
+* bit 19 selects it, so it must now turn to 0. b lies 3 mV above the -h1
+* slicer's trip, after its 0 on bit 22, with bit 23 selecting it.
+Vstress stress  0       PWL(0 {high} 'tbit+19.5*ui-edge/2' {high} 'tbit+19.5*ui+edge/2' {level_a}
++                           'tbit+20.5*ui-edge/2' {level_a} 'tbit+20.5*ui+edge/2' {low}
++                           'tbit+23.5*ui-edge/2' {low} 'tbit+23.5*ui+edge/2' {level_b}
++                           'tbit+24.5*ui-edge/2' {level_b} 'tbit+24.5*ui+edge/2' {high})
+Vwindow window  0       PWL(0 0 'tbit+17.5*ui-edge/2' 0 'tbit+17.5*ui+edge/2' 1)
+Bline   line    0       V='v(pattern)*(1-v(window))+v(stress)*v(window)'
 Elp     slp     0       VOL='incm+0.5*v(line)'
 Eln     sln     0       VOL='incm-0.5*v(line)'
 Rpe     slp     inpe    {rsource*rfac}
@@ -86,8 +121,8 @@ Rno     sln     inno    {rsource*rfac}
 * ----------------------------------------------------------------------------
 * Even phase on CK0
 * ----------------------------------------------------------------------------
-Xdae    trpae   trnae   plus  c5 c4 c3 c2 c1 c0 nb vdd 0 trim_dac
-Xdbe    trpbe   trnbe   minus c5 c4 c3 c2 c1 c0 nb vdd 0 trim_dac
+Xdae    trpae   trnae   plus  p5 p4 p3 p2 p1 p0 nb vdd 0 trim_dac
+Xdbe    trpbe   trnbe   minus m5 m4 m3 m2 m1 m0 nb vdd 0 trim_dac
 Xsae    inpe    inne    trpae trnae ck0 qpae qnae vdd 0 slicer
 Xsbe    inpe    inne    trpbe trnbe ck0 qpbe qnbe vdd 0 slicer
 Xrae    qnae    qpae    qae   qbae  vdd 0 sr_latch
@@ -97,8 +132,8 @@ Xmuxe   qae     qbe     yo    ck0   force force ye ybe vdd 0 sel_mux
 * ----------------------------------------------------------------------------
 * Odd phase on CK180
 * ----------------------------------------------------------------------------
-Xdao    trpao   trnao   plus  c5 c4 c3 c2 c1 c0 nb vdd 0 trim_dac
-Xdbo    trpbo   trnbo   minus c5 c4 c3 c2 c1 c0 nb vdd 0 trim_dac
+Xdao    trpao   trnao   plus  p5 p4 p3 p2 p1 p0 nb vdd 0 trim_dac
+Xdbo    trpbo   trnbo   minus m5 m4 m3 m2 m1 m0 nb vdd 0 trim_dac
 Xsao    inpo    inno    trpao trnao ck180 qpao qnao vdd 0 slicer
 Xsbo    inpo    inno    trpbo trnbo ck180 qpbo qnbo vdd 0 slicer
 Xrao    qnao    qpao    qao   qbao  vdd 0 sr_latch
@@ -106,12 +141,34 @@ Xrbo    qnbo    qpbo    qbo   qbbo  vdd 0 sr_latch
 Xmuxo   qao     qbo     ye    ck180 force force yo ybo vdd 0 sel_mux
 
 * ----------------------------------------------------------------------------
-* Loads: two DAC gates on Y and on YB
+* Loads: each phase's second-tap DAC on Y and YB
 * ----------------------------------------------------------------------------
-Cdce    ye      0       1f
-Cdbe    ybe     0       1f
-Cdco    yo      0       1f
-Cdbo    ybo     0       1f
+* Code +31, so that every segment switches with D. The outputs see the
+* summer's 214 ohm legs, returned to its output common mode, and the slicer
+* inputs. The DACs have their own bias diode, so that their switching does
+* not move the trim DACs' line.
+Inbt    vdd     nbt     {2*density_dac}
+Ntap    nbt     nbt     0       0       nmos_lvt nfin=2 l=20n
+Vsumcm  sumcm   0       {incm}
+Vh5     h5      0       0
+Vh4     h4      0       {vdd}
+Xtape   sope    sone    ye    ybe h5 h4 h4 h4 h4 h4 nbt vdd 0 tap_dac
+Xtapo   sopo    sono    yo    ybo h5 h4 h4 h4 h4 h4 nbt vdd 0 tap_dac
+Rspe    sope    sumcm   {214*rfac}
+Rsne    sone    sumcm   {214*rfac}
+Rspo    sopo    sumcm   {214*rfac}
+Rsno    sono    sumcm   {214*rfac}
+* two slicer inputs on each leg
+Cspe    sope    0       {3.5f*cfac}
+Csne    sone    0       {3.5f*cfac}
+Cspo    sopo    0       {3.5f*cfac}
+Csno    sono    0       {3.5f*cfac}
+
+* Start Y and the DACs' gate nodes in the state of D = 0. The operating point
+* with the DACs in failed at ff under KLU; mux_hold.py repeats such a run with
+* the default solver.
+.nodeset v(ye)=0 v(ybe)={vdd} v(yo)=0 v(ybo)={vdd}
+.nodeset v(xtape.gp)=0 v(xtape.gn)={vdd} v(xtapo.gp)=0 v(xtapo.gn)={vdd}
 
 * ----------------------------------------------------------------------------
 * Capture clock: the lane's divider and its four demux4
@@ -139,7 +196,7 @@ R175    ck175   0       50
 * ----------------------------------------------------------------------------
 * Bit n is line bit 10, sampled on the 6th CK0 rise; the next even sample is
 * the 7th, and the CK2 edge after it (its 7th crossing) captures bits n and n+1.
-.tran 0.5p '13*period'
+.tran 0.5p '15.5*period'
 .meas tran even_y_at_next_sample_v  find v(ye)  when v(ck0)='vdd/2'   rise=7
 .meas tran even_y_at_capture_v      find v(ye)  when v(ck2)='vdd/2'   cross=7
 .meas tran even_y_at_capture_150_v  find v(ye)  when v(ck150)='vdd/2' rise=6
@@ -159,8 +216,20 @@ R175    ck175   0       50
 .meas tran clock_to_y_fall_ps  trig v(ck0) val='vdd/2' fall=7 targ v(ye) val='vdd/2' fall=1 td='tclock+6*period'
 .meas tran clock_to_y_rise_ps  trig v(ck0) val='vdd/2' fall=8 targ v(ye) val='vdd/2' rise=1 td='tclock+7*period'
 .meas tran y_valid_after_sample_ps trig v(ck0) val='vdd/2' rise=7 targ v(ye) val='vdd/2' fall=1 td='tclock+6*period'
+.meas tran y_valid_rise_after_sample_ps trig v(ck0) val='vdd/2' rise=8 targ v(ye) val='vdd/2' rise=1 td='tclock+7*period'
+* YB drives the DAC's other half, so it is timed as well
+.meas tran yb_valid_rise_after_sample_ps trig v(ck0) val='vdd/2' rise=7 targ v(ybe) val='vdd/2' rise=1 td='tclock+6*period'
+.meas tran yb_valid_fall_after_sample_ps trig v(ck0) val='vdd/2' rise=8 targ v(ybe) val='vdd/2' fall=1 td='tclock+7*period'
 .meas tran y_held_after_sample_ps  trig v(ck0) val='vdd/2' rise=6 targ v(ye) val='vdd/2' fall=1 td='tclock+5*period'
 .meas tran select_change_after_next_sample_ps trig v(ck0) val='vdd/2' rise=7 targ v(yo) val='vdd/2' rise=1 td='tclock+6*period'
+
+* stress run: the selected slicer 3 mV past its trip, right after an opposite decision
+.meas tran stress_a_clock_to_output_ps trig v(ck0) val='vdd/2' rise=11 targ v(qpae) val='vdd/2' fall=1 td='tclock+10*period'
+.meas tran stress_b_clock_to_output_ps trig v(ck0) val='vdd/2' rise=13 targ v(qnbe) val='vdd/2' fall=1 td='tclock+12*period'
+.meas tran stress_a_y_valid_ps trig v(ck0) val='vdd/2' rise=11 targ v(ye) val='vdd/2' fall=1 td='tclock+10*period'
+.meas tran stress_b_y_valid_ps trig v(ck0) val='vdd/2' rise=13 targ v(ye) val='vdd/2' rise=1 td='tclock+12*period'
+.meas tran stress_a_yb_valid_ps trig v(ck0) val='vdd/2' rise=11 targ v(ybe) val='vdd/2' rise=1 td='tclock+10*period'
+.meas tran stress_b_yb_valid_ps trig v(ck0) val='vdd/2' rise=13 targ v(ybe) val='vdd/2' fall=1 td='tclock+12*period'
 
 * capture edges after the even sample of their bits, one of each polarity
 .meas tran capture_after_sample_ps      trig v(ck0) val='vdd/2' rise=6 targ v(ck2) val='vdd/2' cross=7
@@ -243,5 +312,75 @@ while k lt 17
   let k = k + 2
 end
 echo "odd_decision_errors_175 = $&errors"
+
+* Overdrive at each slicer's sampling instant: the line there minus the
+* slicer's trip at its code. The small decisions of the repeated pattern aim
+* at 2*h1 - main past the trip, those of the stress run at the stress level.
+let intended = 2*h1 - main
+let overdrive_misses = 0
+
+meas tran level_even_plus find v(line) when v(ck0)=$&half rise=6
+let od = (level_even_plus - tplus)*1000
+let want = -intended*1000
+echo "overdrive_even_plus_mv = $&od"
+if abs(od - want) gt 0.2*abs(want)
+  let overdrive_misses = overdrive_misses + 1
+end
+meas tran level_even_minus find v(line) when v(ck0)=$&half rise=7
+let od = (level_even_minus - tminus)*1000
+let want = intended*1000
+echo "overdrive_even_minus_mv = $&od"
+if abs(od - want) gt 0.2*abs(want)
+  let overdrive_misses = overdrive_misses + 1
+end
+meas tran level_odd_plus find v(line) when v(ck180)=$&half rise=7
+let od = (level_odd_plus - tplus)*1000
+let want = -intended*1000
+echo "overdrive_odd_plus_mv = $&od"
+if abs(od - want) gt 0.2*abs(want)
+  let overdrive_misses = overdrive_misses + 1
+end
+meas tran level_odd_minus find v(line) when v(ck180)=$&half rise=8
+let od = (level_odd_minus - tminus)*1000
+let want = intended*1000
+echo "overdrive_odd_minus_mv = $&od"
+if abs(od - want) gt 0.2*abs(want)
+  let overdrive_misses = overdrive_misses + 1
+end
+meas tran level_stress_a find v(line) when v(ck0)=$&half rise=11
+let od = (level_stress_a - tplus)*1000
+let want = -overdrive_stress*1000
+echo "overdrive_stress_a_mv = $&od"
+if abs(od - want) gt 0.2*abs(want)
+  let overdrive_misses = overdrive_misses + 1
+end
+meas tran level_stress_b find v(line) when v(ck0)=$&half rise=13
+let od = (level_stress_b - tminus)*1000
+let want = overdrive_stress*1000
+echo "overdrive_stress_b_mv = $&od"
+if abs(od - want) gt 0.2*abs(want)
+  let overdrive_misses = overdrive_misses + 1
+end
+echo "overdrive_misses = $&overdrive_misses"
+
+* Stress run decisions, each Y read at the next sample of its own phase
+let errors = 0
+let k = 18
+while k lt 27
+  let want = 1 - (k ge 20)*(k le 23)
+  if k - 2*floor(k/2) eq 0
+    let r = k/2 + 2
+    meas tran ys find v(ye) when v(ck0)=$&half rise=$&r
+  else
+    let r = (k+1)/2 + 1
+    meas tran ys find v(yo) when v(ck180)=$&half rise=$&r
+  end
+  let got = ys gt half
+  if got ne want
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+echo "stress_decision_errors = $&errors"
 .endc
 .end

@@ -1,0 +1,187 @@
+# ============================================================================
+# test_mux_hold.py   trim code search and verdict of the mux hold bench
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import mux_hold  # noqa: E402
+from lanelib import SimulationError  # noqa: E402
+
+
+def linear(step, offset=0.0, codes=range(64)):
+    return {m: offset + step * m for m in codes}
+
+
+# ----------------------------------------------------------------------------
+# Code search
+# ----------------------------------------------------------------------------
+
+def test_first_run_tries_the_first_code():
+    assert mux_hold.next_codes({}, 32.0) == [mux_hold.FIRST_CODE]
+
+
+def test_second_run_aims_at_the_target_from_the_first_trip():
+    assert mux_hold.next_codes({16: 24.0}, 32.0) == [20, 21, 22]
+
+
+def test_a_bracket_of_neighbours_ends_the_search():
+    trips = {16: 24.0, 20: 30.0, 21: 31.5, 22: 33.0}
+    assert mux_hold.next_codes(trips, 32.0) == []
+    assert mux_hold.nearest_code(trips, 32.0) == 21
+
+
+def test_search_converges_on_the_nearest_code_of_a_steeper_dac():
+    table = linear(3.0, offset=0.4)
+    trips = {}
+    for _ in range(mux_hold.MAX_SEARCHES):
+        wanted = mux_hold.next_codes(trips, 32.0)
+        if not wanted:
+            break
+        trips.update({m: table[m] for m in wanted})
+    assert mux_hold.nearest_code(trips, 32.0) == 11
+
+
+def test_the_minus_side_is_negated_before_the_search():
+    trips = {20: -30.2, 21: -31.6, 22: -33.1}
+    assert mux_hold.nearest_code(mux_hold.rising("minus", trips), 32.0) == 21
+    with pytest.raises(SimulationError):
+        mux_hold.nearest_code(mux_hold.rising("plus", trips), 32.0)
+
+
+def test_a_range_short_of_the_target_fails():
+    with pytest.raises(SimulationError):
+        mux_hold.next_codes({62: 29.0, 63: 30.0}, 32.0)
+
+
+def test_trips_that_fall_with_the_code_fail():
+    with pytest.raises(SimulationError):
+        mux_hold.next_codes({16: 40.0, 20: 35.0}, 32.0)
+
+
+def test_sides_are_paired_into_runs():
+    assert mux_hold.pair_up([20, 21, 22], [19]) == [(20, 19), (21, 19), (22, 19)]
+    assert mux_hold.pair_up([], [5, 6]) == [(5, 5), (5, 6)]
+    assert mux_hold.pair_up([], []) == []
+
+
+# ----------------------------------------------------------------------------
+# Trip deck and log
+# ----------------------------------------------------------------------------
+
+def test_code_pins_of_a_pair():
+    lines = mux_hold.code_alters(22, 5, 0.7).split("\n")
+    assert [line for line in lines if line.startswith("alter vp") and line.endswith("0.7")] == [
+        "alter vp1 dc = 0.7", "alter vp2 dc = 0.7", "alter vp4 dc = 0.7"]
+    assert [line for line in lines if line.startswith("alter vm") and line.endswith("0.7")] == [
+        "alter vm0 dc = 0.7", "alter vm2 dc = 0.7"]
+    with pytest.raises(ValueError):
+        mux_hold.code_alters(64, 0, 0.7)
+
+
+LOG = """\
+trip_plus_mv_c16 = 24.1035
+trip_minus_mv_c16 = -23.8809
+trip_plus_mv_c21 = 31.6162
+trip_minus_mv_c21 = -31.4453
+"""
+
+
+SEARCHES = mux_hold.plan([(16, 16)], {"plus": {}, "minus": {}}) + \
+    mux_hold.plan([(21, 21)], {"plus": {16: 24.1035}, "minus": {16: -23.8809}})
+
+
+def test_the_first_search_spans_the_whole_range_and_later_ones_the_predicted_trip():
+    first, later = SEARCHES
+    assert (first.span_plus, first.span_minus, first.steps) == (
+        mux_hold.LEVEL_SPAN["plus"], mux_hold.LEVEL_SPAN["minus"], mux_hold.BISECTIONS)
+    assert later.span_plus[0] == pytest.approx(24.1035e-3 * 21 / 16 - mux_hold.NEAR_SPAN)
+    assert later.span_minus[1] == pytest.approx(-23.8809e-3 * 21 / 16 + mux_hold.NEAR_SPAN)
+
+
+def test_prediction_through_two_trips():
+    assert mux_hold.predicted({16: 24.0, 20: 30.0}, 22) == pytest.approx(33.0)
+    assert mux_hold.predicted({}, 22) is None
+
+
+def test_trips_read_from_a_log():
+    found = mux_hold.read_trips(LOG, SEARCHES)
+    assert found == {"plus": {16: 24.1035, 21: 31.6162}, "minus": {16: -23.8809, 21: -31.4453}}
+
+
+def test_a_garbled_or_missing_trip_fails():
+    with pytest.raises(SimulationError):
+        mux_hold.read_trips(LOG.replace("31.6162", "nan"), SEARCHES)
+    with pytest.raises(SimulationError):
+        mux_hold.read_trips("\n".join(line for line in LOG.split("\n") if "minus" not in line), SEARCHES)
+    with pytest.raises(SimulationError):
+        mux_hold.read_trips(LOG.replace("_c21", "_c22"), SEARCHES)
+
+
+def test_a_trip_at_its_search_limit_fails():
+    near_top = f"{24.1035 * 21 / 16 + 7.99:.4f}"
+    with pytest.raises(SimulationError):
+        mux_hold.read_trips(LOG.replace("31.6162", near_top), SEARCHES)
+
+
+# ----------------------------------------------------------------------------
+# Deck and verdict
+# ----------------------------------------------------------------------------
+
+def test_the_deck_takes_its_codes_from_the_driver():
+    text = mux_hold.BENCH.read_text()
+    assert ".param code_plus" not in text and ".param trip_plus" not in text
+    for name in ("overdrive_misses", "stress_decision_errors", "overdrive_stress_a_mv"):
+        assert name in text
+
+
+MUX = {"y_valid_after_sample_ps": 93.1, "y_valid_rise_after_sample_ps": 90.0, "stress_a_y_valid_ps": 95.5,
+       "stress_b_y_valid_ps": 94.0, "yb_valid_rise_after_sample_ps": 95.0, "yb_valid_fall_after_sample_ps": 92.0,
+       "stress_a_yb_valid_ps": 94.5, "stress_b_yb_valid_ps": 93.0, "overdrive_misses": 0, "stress_decision_errors": 0,
+       "even_decision_errors": 0, "odd_decision_errors": 0}
+SUMMER = {f"h2_settle_{way}_code{code}_ps": value for (way, code), value in
+          zip([("up", 31), ("down", 31), ("up", 10), ("down", 10)], (36.7, 30.0, 20.0, 25.0))}
+
+
+def test_verdict_adds_the_worst_y_and_the_worst_settling():
+    loop, failures = mux_hold.verdict(MUX, SUMMER)
+    assert loop["h2_loop_ps"] == pytest.approx(95.5 + 36.7)
+    assert loop["h2_loop_slack_ps"] == pytest.approx(142.857 - 132.2)
+    assert failures == []
+
+
+def test_verdict_fails_on_a_miss_an_error_or_a_long_loop():
+    _, failures = mux_hold.verdict({**MUX, "overdrive_misses": 1}, SUMMER)
+    assert failures == ["overdrive_misses = 1"]
+    _, failures = mux_hold.verdict({**MUX, "stress_decision_errors": 2}, SUMMER)
+    assert failures == ["stress_decision_errors = 2"]
+    _, failures = mux_hold.verdict({**MUX, "stress_b_y_valid_ps": 120.0}, SUMMER)
+    assert len(failures) == 1 and "h2 loop" in failures[0]
+    loop, _ = mux_hold.verdict({**MUX, "stress_a_yb_valid_ps": 110.0}, SUMMER)
+    assert loop["y_valid_worst_ps"] == 110.0
+
+
+def test_verdict_without_a_figure_fails():
+    with pytest.raises(KeyError):
+        mux_hold.verdict({k: v for k, v in MUX.items() if k != "stress_a_y_valid_ps"}, SUMMER)
+
+
+def test_conditions_from_the_command_line():
+    assert mux_hold.parse_condition("ss:2") == mux_hold.Condition("ss", 2.0)
+    assert mux_hold.parse_condition("tt") == mux_hold.Condition("tt", 1.0)
+    for text in ("xx:1", "ss:two"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            mux_hold.parse_condition(text)
+
+
+def test_header_carries_the_wire_load():
+    text = mux_hold.header(mux_hold.Condition("ss", 3.0))
+    assert ".param wload=3\n" in text and ".param wload=1\n" not in text
+    assert "7nm_SS.pm" in text

@@ -320,7 +320,7 @@ about 220 mV of trim at its input. The variants that were run are listed in
 The following table lists the trip's move for +10 mV of `delvtrand` on one
 device at a time, in a slicer on the summer's and data trim DAC's levels at
 code 0 (`tools/slicer_sensitivity.py`, schematic netlists, run by hand at
-each corner on the cells of this commit). Devices that move the trip by less
+each corner on the cells of commit faa8cef). Devices that move the trip by less
 than 0.1 mV at every corner are left out. The root sum of squares is the
 slicer's offset for 10 mV on every device, against 49.7 mV at tt for the
 former slicer with a 2-fin latch n pair and an 8-fin trim pair on a 12-fin
@@ -358,7 +358,7 @@ error line's current (`doc/notes/trim_dac-error-range.md`). Over the 30
 seeds of the offset bench at ss the data DAC's step spreads by 12.7% rms. The following table
 lists the difference of the DAC's outputs at full code, on the lane's own
 `rx_bias` (operating points of the offset bench's trim deck without
-mismatch, run by hand on the cells of this commit).
+mismatch, run by hand on the cells of commit faa8cef).
 
 | Line | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|
