@@ -243,7 +243,8 @@ short runs at ss and ff. Its findings are listed in the following table.
 The trained lane, the fitted model, the offset bench, the wire-load study
 and the published arrangement were read again with ``mux_hold`` rerun at ss
 and ``.ci/run`` rerun on a clean clone. Its findings are listed in the
-following table. T1 and T3 to T5 are open in this version.
+following table. T3 to T5 are open in this version, and T4's bench is
+built with its loop still missing two UI at ss.
 
 .. list-table::
    :header-rows: 1
@@ -259,10 +260,18 @@ following table. T1 and T3 to T5 are open in this version.
        rms, so the data trim step at the slicer input is 2.85 / 3.43 /
        2.52 mV at tt / ss / ff against the specified 1.5 mV.
      - Serious
-     - Open: the slicer's input pair is to build most of the X nodes'
-       difference before the latch fires.
-     - Open: ``trim_step`` in ``signoff/pending`` with the step that the
-       model's fit prints at every corner (datasheet section 6.1).
+     - The input pair has 8 fins on a 4-fin tail and works at low
+       overdrive, the trim pair has 6 fins on a 6-fin tail of its own with
+       a gain of about 1, and the latch n pair has 6 fins. The offset for
+       10 mV on every device is 25.1 mV rms at tt, above the 20 mV aimed
+       at (datasheet section 4.4). The trim DAC's p mirror (8 fins,
+       15 kΩ) and NB_ERR's mirror (26 fins) give the error slicer about
+       3.8 mV a code about code 0 and over 200 mV of range.
+     - The model's fit in the sign-off run named in the README prints the
+       data trim step, which ``.ci/run`` holds to 1.5 mV within 10% at tt
+       (``tools/block_values.py``); the offset bench there calibrates all
+       30 seeds at every corner and with ``wload = 2``. The one-device
+       table comes from ``tools/slicer_sensitivity.py`` at tt, ss and ff.
    * - T2
      - The README's and datasheet's lane, CTLE and termination figures came
        from a run before the present trim DAC, and the ss eye stood as
@@ -284,9 +293,15 @@ following table. T1 and T3 to T5 are open in this version.
      - ``mux_hold`` no longer tests a decision near threshold, and its Y is
        loaded by 1 fF.
      - Moderate
-     - Open.
-     - Open, no test yet: ``mux_hold`` at ss with ``wload`` 1, 2 and 3 is
-       to print Y valid plus h2 settling against 142.9 ps.
+     - ``benches/blocks/mux_hold.py`` searches each data slicer's code
+       nearest ±32 mV at the corner, checks the overdrive reached within
+       20%, adds 3 mV decisions right after the opposite decision, and
+       loads Y and YB with a ``tap_dac``. Every decision is right, but Y
+       valid plus h2 settling misses two UI at ss: 158.5 ps at
+       ``wload = 2`` (172.4 ps with YB) against 142.9 ps.
+     - ``make mux-hold``, run by hand on the cells of commit faa8cef
+       (``doc/notes/decision-path-h2-loop.md``); the miss stands on
+       ``signoff/pending`` as ``h2_loop``.
    * - T5
      - The lane's energy leaves out the 1:2 stage, the logic and the clock
        sources.

@@ -6,14 +6,16 @@
 # Each transistor of the slicer takes +10 mV of delvtrand alone, in a slicer
 # of its own beside one without any draw, all on the summer's and the data
 # trim DAC's levels at code 0 without mismatch, as the offset bench holds
-# them. The offset bench's tracking loop finds each trip, and the table
+# them. Further slicers sit at data and error trim codes up to 63 for the
+# trim range. The offset bench's tracking loop finds each trip, and the table
 # gives each device's move of the trip and the root sum of squares, which is
 # the slicer's offset for 10 mV on every device. Two slicers more sit at data
 # trim codes +1 and -1, so that the table also gives the trim step there.
 #
 #   LANE_CORNER=tt BENCH_DIR=build/sensitivity/tt python3 tools/slicer_sensitivity.py
 #
-# prints 'move_<device>_mv = ...', 'rss_mv = ...', 'trim_step_mv = ...'
+# prints 'move_<device>_mv = ...', 'rss_mv = ...', 'trim_step_mv = ...',
+# 'trip_<data|error>_code<n>_mv = ...'
 # and a Markdown table.
 
 import math
@@ -30,6 +32,11 @@ from lanelib import SimulationError, corner_from_environment  # noqa: E402
 
 DRAW     = 10e-3                  # V on one device, the specification's sigma
 LADDER   = ((40e-3, 13), (110e-3, 14))
+# Trim codes at which the trip gives the trim range, each loop starting
+# where a straight line at the nominal step puts it
+RANGE_CODES = (16, 32, 48, 63)
+DATA_STEP   = 1.5e-3
+ERROR_STEP  = 3.9e-3
 NOMINAL  = "e_nominal"
 
 
@@ -96,12 +103,19 @@ def main():
 
     levels = {NOMINAL: level(0), "e_plus": level(1), "e_minus": level(-1),
               "e_error": level(0, errors), "e_eplus": level(1, errors), "e_eminus": level(-1, errors)}
+    levels.update({f"e_data{code}": level(code) for code in RANGE_CODES})
+    levels.update({f"e_error{code}": level(code, errors) for code in RANGE_CODES})
+    starts = {name: 0.0 for name in levels}
+    starts.update({f"e_data{code}": code * DATA_STEP for code in RANGE_CODES})
+    starts.update({f"e_error{code}": code * ERROR_STEP for code in RANGE_CODES})
     levels.update({slot(device): level(0) for device in devices})
     values = {f"n.xs_{slot(device)}.{device}": DRAW for device in devices}
     trips, bounded = offset.measure(alone, values, line, "sensitivity", "slicer, one device drawn at a time",
-                                    levels, LADDER, {name: 0.0 for name in levels})
-    if bounded:
-        raise SensitivityError(f"loops ended at their reach in {' '.join(sorted(bounded))}")
+                                    levels, LADDER, starts)
+    for name in sorted(bounded):
+        # a trip beyond every loop's reach is a lower bound of the trim there
+        if not name.startswith(("e_data", "e_error")) or name in ("e_error",):
+            raise SensitivityError(f"loop ended at its reach in {name}")
     found = moves(trips, devices)
     for device, value in found.items():
         print(f"move_{device}_mv = {value * 1e3:.3f}")
@@ -110,6 +124,11 @@ def main():
     print(f"trim_step_mv = {abs(trips['e_plus'] - trips['e_minus']) / 2 * 1e3:.3f}")
     print(f"error_trim_step_mv = {abs(trips['e_eplus'] - trips['e_eminus']) / 2 * 1e3:.3f}")
     print(f"trip_error_mv = {trips['e_error'] * 1e3:.3f}")
+    for sort in ("data", "error"):
+        for code in RANGE_CODES:
+            name = f"e_{sort}{code}"
+            shown = "beyond reach" if name in bounded else f"{trips[name] * 1e3:.1f}"
+            print(f"trip_{sort}_code{code}_mv = {shown}")
     print(table(found))
     return 0
 

@@ -295,11 +295,12 @@ constant common-mode current draws all its LSB currents at every code.
 ### 4.4 Slicers and trim DACs
 
 The slicer is a StrongARM latch with an 8-fin input pair on a 4-fin tail and
-a 16-fin trim pair on a 3-fin tail of its own, so that the trim gain does not
-follow the input common mode (`doc/notes/slicer-trim-tail.md`). Both pairs
-work at low overdrive. The trim pair reaches a trim gain of about 1 on a
-quarter of the input pair's current, so the input pair builds most of the X
-nodes' difference before the 6-fin latch n pair conducts. Two inverters on
+a 6-fin trim pair on a 6-fin tail of its own, so that the trim gain does not
+follow the input common mode (`doc/notes/slicer-trim-tail.md`). The input
+pair works at low overdrive, so it builds most of the X nodes' difference
+before the 6-fin latch n pair conducts. The trim pair has a gain of about 1
+about code 0, and its tail carries enough current for the error slicer's
+range (`doc/notes/slicer-trim-range.md`). Two inverters on
 each output isolate it from the SR latch. The output nodes reset through
 2-fin PMOS devices and the internal nodes through 3-fin ones, so that the
 output that fell in the last evaluation is back at VDD before the next one
@@ -314,8 +315,10 @@ does not leave at 7 GHz. A trim pair at a fraction of the input pair's
 current was built. Its gain must stay near 1, because the trim DAC's output
 can fall by only about 200 mV below VDD before its current cells lose their
 drain voltage (`doc/notes/trim_dac-headroom.md`), and the error slicer needs
-about 220 mV of trim at its input. The variants that were run are listed in
-`doc/notes/slicer-trim-pair-current.md`.
+about 220 mV of trim at its input. Its tail current must reach the error
+slicer's range, since a trim pair moves the trip by at most its tail current
+over the input pair's gm. The variants that were run are listed in
+`doc/notes/slicer-trim-pair-current.md` and `doc/notes/slicer-trim-range.md`.
 
 The following table lists the trip's move for +10 mV of `delvtrand` on one
 device at a time, in a slicer on the summer's and data trim DAC's levels at
@@ -323,8 +326,8 @@ code 0 (`tools/slicer_sensitivity.py`, schematic netlists, run by hand at
 each corner on the cells of commit faa8cef). Devices that move the trip by less
 than 0.1 mV at every corner are left out. The root sum of squares is the
 slicer's offset for 10 mV on every device, against 49.7 mV at tt for the
-former slicer with a 2-fin latch n pair and an 8-fin trim pair on a 12-fin
-tail.
+former slicer with a 4-fin input pair on a 6-fin tail, a 2-fin latch n pair
+and an 8-fin trim pair on a 12-fin tail.
 
 | Device | Role | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|---|

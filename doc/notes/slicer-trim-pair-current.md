@@ -29,9 +29,8 @@ The trim DAC's output stays near VDD, so its full scale is limited to about
 (`trim_dac-headroom.md`). The error slicer needs about 3.2 mV a code at its
 input to hold the data level and its own offset within 63 codes, so its trim
 gain must stay near 1. The trim pair therefore keeps a gain of about 1, but
-draws it at low overdrive from 16 fins on a 3-fin tail, a quarter of the
-input pair's current, and the input pair works at low overdrive too (8 fins
-on a 4-fin tail). The latch n pair went to 6 fins, which regenerates faster
+draws it at low overdrive from 16 fins on a 3-fin tail, and the input pair
+works at low overdrive too (8 fins on a 4-fin tail). The latch n pair went to 6 fins, which regenerates faster
 on the larger X nodes. The following table lists the variants that were run,
 each with the fins of input tail, input pair, trim tail, trim pair and latch
 n pair, the slicer's offset for 10 mV on every device, the latch n pair's and
@@ -49,10 +48,12 @@ slicer input at code ±1 on the present trim DAC and bias.
 | a5 | 4, 12, 3, 24, 4 | 22.9 | −9.2 | −8.8 | 1.32 | 2.68 |
 | p | 8, 6, 8, 6, 4 | 26.6 | −12.9 | −9.2 | 1.37 | |
 | z1 | 4, 8, 3, 16, 4 | 24.4 | −10.3 | −9.6 | 1.47 | 2.89 |
-| a4, built | 4, 8, 3, 16, 6 | 24.3 | −10.0 | −9.7 | 1.47 | 2.93 |
+| a4 | 4, 8, 3, 16, 6 | 24.3 | −10.0 | −9.7 | 1.47 | 2.93 |
 
-The slicer's offset falls from 49.7 to 24.3 mV rms, above the 20 mV aimed
-at, because a trim gain of 1 brings 14 mV rms of its own and the latch n
+Variant a4 was built first. Its 3-fin trim tail then held the error trim
+at about 116 mV, and the trim pair went to 6 fins on a 6-fin tail, at
+25.1 mV rms (`slicer-trim-range.md`). With a4 the slicer's offset fell from
+49.7 to 24.3 mV rms, above the 20 mV aimed at, because a trim gain of 1 brings 14 mV rms of its own and the latch n
 pair stays near 1 at that trim current. The error trim step of 2.93 mV at
 tt was too small for the error slicer (`trim_dac-error-range.md`).
 
