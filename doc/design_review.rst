@@ -297,11 +297,12 @@ built with its loop still missing two UI at ss.
        nearest ±32 mV at the corner, checks the overdrive reached within
        20%, adds 3 mV decisions right after the opposite decision, and
        loads Y and YB with a ``tap_dac``. Every decision is right, but Y
-       valid plus h2 settling misses two UI at ss: 158.5 ps at
-       ``wload = 2`` (172.4 ps with YB) against 142.9 ps.
-     - ``make mux-hold``, run by hand on the cells of commit faa8cef
-       (``doc/notes/decision-path-h2-loop.md``); the miss stands on
-       ``signoff/pending`` as ``h2_loop``.
+       valid plus h2 settling misses two UI at ss: 150.8 ps at
+       ``wload = 2`` (164.8 ps with YB) against 142.9 ps.
+     - ``benches/blocks/mux_hold.py`` (``make mux-hold``), run by hand on
+       the cells of commit 01f4d7e at ss with ``wload = 2`` and of commit
+       faa8cef at every condition (``doc/notes/decision-path-h2-loop.md``);
+       the miss stands on ``signoff/pending`` as ``h2_loop``.
    * - T5
      - The lane's energy leaves out the 1:2 stage, the logic and the clock
        sources.

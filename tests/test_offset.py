@@ -617,6 +617,10 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
         if outcome == "small":
             log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
             raise offset.SimulationError(f"{name}: ngspice exit code 1")
+        if outcome == "op":
+            log.write_text("Error: Transient op failed, timestep too small\n"
+                           "doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            raise offset.SimulationError(f"{name}: ngspice exit code 1")
         if outcome == "other":
             log.write_text("Error: no such vector\n")
             raise offset.SimulationError(f"{name}: ngspice exit code 1")
@@ -632,6 +636,18 @@ def test_a_small_time_step_runs_again_with_the_next_rule(monkeypatch, tmp_path):
     assert offset.run_rules(FakeCorner(tmp_path), "t", body, "deck", 1e-9, offset.SLICER_RULES) == "done"
     assert offset.SLICER_RULES[0][0] in calls[0] and offset.SLICER_RULES[1][0] in calls[1]
     assert offset.INTEGRATION not in calls[1]
+
+
+def test_a_failed_operating_point_runs_again_with_the_sparse_solver(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["op", "pass"])
+    body = f"{offset.INTEGRATION}\nR1 a 0 1k"
+    assert offset.run_rules(FakeCorner(tmp_path), "t", body, "deck", 1e-9, offset.SLICER_RULES) == "done"
+    assert f" {offset.SOLVER}\n" in calls[0] and f" {offset.SOLVER}\n" not in calls[1] and " sparse\n" in calls[1]
+    assert offset.SLICER_RULES[0][0] in calls[1]
+    # failing again there, the next rule follows as for a small time step
+    calls = fake_runs(monkeypatch, tmp_path, ["op", "op", "pass"])
+    assert offset.run_rules(FakeCorner(tmp_path), "t", body, "deck", 1e-9, offset.SLICER_RULES) == "done"
+    assert offset.SLICER_RULES[1][0] in calls[2] and f" {offset.SOLVER}\n" in calls[2]
 
 
 def test_the_slicer_run_takes_its_rule_and_step():

@@ -57,3 +57,13 @@ def test_the_root_sum_of_squares_and_the_table():
     assert rows[4] == "| NP1 | +4.00 |"
     assert rows[5] == "| N7 | -3.00 |"
     assert rows[-1] == "| root sum of squares | 15.00 |"
+
+
+def test_every_device_and_range_code_has_a_slicer_with_its_start():
+    found = sensitivity.slots(["n1", "n2"])
+    assert found["e_n1"] == ("data", 0, 0.0) and found["e_n2"] == ("data", 0, 0.0)
+    assert found["e_nominal"] == ("data", 0, 0.0)
+    assert found["e_plus"][1] == 1 and found["e_minus"][1] == -1
+    assert found["e_data63"] == ("data", 63, pytest.approx(63 * 1.5e-3))
+    assert found["e_error32"] == ("error", 32, pytest.approx(32 * 3.9e-3))
+    assert found["e_eminus"] == ("error", -1, 0.0)

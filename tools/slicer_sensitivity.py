@@ -56,6 +56,16 @@ def slot(device):
     return f"e_{device}"
 
 
+def slots(devices):
+    """Each slicer of the run: its trim DAC (data or error), code and the loop's start (V)."""
+    found = {NOMINAL: ("data", 0, 0.0), "e_plus": ("data", 1, 0.0), "e_minus": ("data", -1, 0.0),
+             "e_error": ("error", 0, 0.0), "e_eplus": ("error", 1, 0.0), "e_eminus": ("error", -1, 0.0)}
+    found.update({f"e_data{code}": ("data", code, code * DATA_STEP) for code in RANGE_CODES})
+    found.update({f"e_error{code}": ("error", code, code * ERROR_STEP) for code in RANGE_CODES})
+    found.update({slot(device): ("data", 0, 0.0) for device in devices})
+    return found
+
+
 def moves(trips, devices):
     """Trip move (V) of each device's slicer against the slicer without a draw."""
     if NOMINAL not in trips:
@@ -101,14 +111,9 @@ def main():
         tp, tn = table[code]
         return {"in": 0.0, "cm": cm, "tp": tp, "tn": tn}
 
-    levels = {NOMINAL: level(0), "e_plus": level(1), "e_minus": level(-1),
-              "e_error": level(0, errors), "e_eplus": level(1, errors), "e_eminus": level(-1, errors)}
-    levels.update({f"e_data{code}": level(code) for code in RANGE_CODES})
-    levels.update({f"e_error{code}": level(code, errors) for code in RANGE_CODES})
-    starts = {name: 0.0 for name in levels}
-    starts.update({f"e_data{code}": code * DATA_STEP for code in RANGE_CODES})
-    starts.update({f"e_error{code}": code * ERROR_STEP for code in RANGE_CODES})
-    levels.update({slot(device): level(0) for device in devices})
+    codes = slots(devices)
+    levels = {name: level(code, errors if sort == "error" else outputs) for name, (sort, code, _) in codes.items()}
+    starts = {name: start for name, (_, _, start) in codes.items()}
     values = {f"n.xs_{slot(device)}.{device}": DRAW for device in devices}
     trips, bounded = offset.measure(alone, values, line, "sensitivity", "slicer, one device drawn at a time",
                                     levels, LADDER, starts)

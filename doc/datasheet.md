@@ -331,19 +331,35 @@ and an 8-fin trim pair on a 12-fin tail.
 
 | Device | Role | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|---|
-| N2, N3 | input pair | −10.02, +10.02 | −9.90, +9.98 | −10.02, +10.02 |
-| N7, N8 | latch n pair | −9.90, +9.91 | −10.08, +10.19 | −10.85, +10.85 |
-| N5, N6 | trim pair | −9.79, +9.79 | −9.82, +9.97 | −9.42, +9.42 |
-| NP1, NP2 | latch p pair | +0.32, −0.32 | +0.44, −0.31 | +0.32, −0.32 |
-| NP3, NP4 | output reset | −0.17, +0.17 | −0.07, +0.18 | −0.23, +0.23 |
-| Root sum of squares | | 24.26 | 24.49 | 24.78 |
+| N2, N3 | input pair | −10.02, +10.02 | −10.13, +10.01 | −10.02, +10.02 |
+| N7, N8 | latch n pair | −10.80, +10.80 | −10.93, +10.81 | −12.09, +12.09 |
+| N5, N6 | trim pair | −9.90, +9.91 | −10.82, +10.70 | −9.63, +9.64 |
+| NP1, NP2 | latch p pair | +0.62, −0.62 | +0.87, −0.82 | +0.67, −0.67 |
+| NP3, NP4 | output reset | −0.23, +0.23 | −0.31, +0.18 | −0.26, +0.26 |
+| NP5, NP6 | X-node reset | 0.00, 0.00 | +0.16, −0.27 | 0.00, 0.00 |
+| NP7, NP8 | output buffer | +0.12, −0.12 | 0.00, −0.12 | +0.12, −0.12 |
+| Root sum of squares | | 25.12 | 25.93 | 26.07 |
 
-The slicer's offset is therefore about 24.5 mV rms, where about 20 mV was
+The slicer's offset is therefore about 25 mV rms, where about 20 mV was
 aimed at and the plan counted 15 mV. The input pair and the trim pair each
-bring 14 mV rms, and the latch n pair as much again. The data trim step at
-the slicer input at code ±1 is 1.53, 1.78 and 1.32 mV at tt, ss and ff, and
-the error trim step 3.98, 3.86 and 4.19 mV, in the same runs. The model's
-fit gives the lane's own steps in section 6.1.
+bring 14 mV rms, and the latch n pair as much again. The following table
+lists the trim steps at code ±1 and the trips at higher codes from the same
+runs. The model's fit gives the lane's own steps in section 6.1.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Data trim step at code ±1 (mV) | 1.53 | 1.88 | 1.32 |
+| Data trip at codes 32 and 63 (mV) | 50.0, 105.1 | 62.7, 139.9 | 43.5, 89.1 |
+| Error trim step at code ±1 (mV) | 3.83 | 3.89 | 4.03 |
+| Error trip at codes 16 and 32 (mV) | 63.3, 145.2 | 65.6, 152.5 | 66.5, 153.0 |
+
+The data trim lies above a straight line through its step at code ±1 by 9%,
+18% and 7% at code 63 at tt, ss and ff, and the offset bench measures each
+code that it uses (section 5.1). The error
+trim grows faster than a straight line beyond about code 16, where the trim
+pair takes most of its tail current, and at code 48 it exceeds every input
+that the loops reach (about 400 mV), so the error slicer's data level of
+about 130 mV plus its offset lies within its codes at every corner.
 
 The trim DAC is a constant common-mode
 sign-magnitude current DAC into 9 kΩ loads, monotonic by construction
@@ -660,10 +676,14 @@ sign-off run of commit 8b0250c and 694 s at ss in a run by hand of commit
 6c99f40; its figures are the same within their
 resolution (`doc/notes/model-fit-time.md`).
 
-The trim steps follow the trim DAC's 9 kΩ loads (section 4.4). With the
-5 kΩ loads before them, the data trim step was 1.694, 2.066 and 1.529 mV
-at tt, ss and ff in the sign-off run of commit 31bd7c6, and 1.983 mV at ss
-in that of 726235f.
+`.ci/run` holds the fitted data trim step at tt to 1.5 mV within 10%
+(`tools/block_values.py`, which prints the step at every corner). The fit
+takes the error step at ±6 codes, where the error trim is close to a
+straight line. Beyond about code 16 the transistors' error trim grows faster
+(section 4.4), so at the trained error codes the transistors' error
+threshold lies above the model's, and on transistors the sign-sign loop
+settles the data level at a lower code than the model gives. The error
+slicer takes no part in the data decisions that the rows judge.
 
 ### 6.2 Agreement with the transistors
 

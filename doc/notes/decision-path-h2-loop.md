@@ -36,6 +36,14 @@ YB, which drives the other half of the DAC, it misses by 29.6 ps. Even the
 `wload = 1` was 93.1 ps + 36.7 ps = 130 ps, taken from the falling Y of a
 60 mV decision with 1 fF on Y.
 
+These figures come from the slicer with a 3-fin trim tail (commit faa8cef).
+With the trim pair at 6 fins on a 6-fin tail (commit 01f4d7e) the slicer
+decides faster, and at ss with `wload = 2` the 3 mV decision left it 56.4 ps
+after the clock, Y was valid 111.6 ps after its sample and YB 125.6 ps, and
+with 39.2 ps of h2 settling the loop took 150.8 ps on Y and 164.8 ps on YB,
+still past two UI by 7.9 and 21.9 ps. Every decision was right, and every
+overdrive was within 20% of its aim.
+
 The odd decisions read at the fixed 175 ps instant count 4 errors at ss with
 `wload` 2 and 3. That read is an early check of the bench and no capture
 instant of the lane (`doc/notes/slicer-memory.md`, section 5). At the CK2
@@ -106,3 +114,5 @@ folder (`mux_hold_sparse.log`). Each condition has its own folder, such as
 The attempt of section 3 ran the `mux_hold.sp` deck of the ss, `wload = 2`
 run by hand on the same codes with the changed `sel_mux`, in
 `/work/runs/mh_new_ssw2`.
+The run on the cells of commit 01f4d7e is `python3 benches/blocks/mux_hold.py
+ss:2 --folder /work/runs/f3/muxhold`.
