@@ -106,13 +106,17 @@ make signoff             # every bench at every corner, with the faults
 make crossed             # block benches at the crossed corners, outside CI
 make ctle-choice         # CTLE degeneration scanned on the model at ss, outside CI
 make wire-load           # model, lane and offset bench at ss over four wire loads, outside CI
+make mux-hold            # decision path and h2 loop at ss with wload 1, 2 and 3, tt and ff, outside CI
 ```
 
 `python3 benches/model.py`, `python3 benches/logic.py` and
 `python3 benches/offset.py` run the model, logic and offset benches alone (`LANE_CORNER=ss` or `ff` picks another corner, and
-`BENCH_DIR` a run folder). `.ci/run` builds everything from source, runs
-`make test`, runs `signoff run` on each configuration in `signoff/`, and
-prints the time of each bench and fault run (longest first),
+`BENCH_DIR` a run folder). `python3 tools/slicer_sensitivity.py` gives the
+slicer's trip move for 10 mV on each device and its trim range at a corner.
+`.ci/run` builds everything from source, runs `make test`, runs `signoff
+run` on each configuration in `signoff/`, and prints the time of each bench
+and fault run (longest first), the model's data trim step against its
+1.5 mV at tt (`tools/block_values.py`, which fails the run on a miss),
 `signoff/pending`, and its own run time.
 
 ## 5. Layout of the project
@@ -128,6 +132,6 @@ The project's folders are listed in the following table.
 | `benches/` | ngspice decks and the command benches (`model`, `logic`, `offset`, `lane`, `crossed`), with the cocotb tests in `benches/cocotb/` |
 | `measure/` | measurement code of the benches (PRBS comparison, eye, delay, energy, ripple) |
 | `tests/` | tests of the measurement code, the model and the tools, with their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `tools/` | plots, the CTLE scan and the wire-load study |
+| `tools/` | plots, the CTLE scan, the wire-load study, the slicer's one-device table and the check of the data trim step |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
