@@ -37,10 +37,9 @@ The findings of the first review are listed in the following table.
        bench ``offset``, 30 seeds at every corner and at ``wload = 2``,
        printing each seed's summer and slicer codes. A summer code at its
        end stop passed its remainder to the trims there. Every seed
-       calibrates at every corner with the segmented trim DAC, whose range
-       covers the slicers' own offsets of about 50 mV rms
-       (``doc/notes/trim_dac-monotonicity.md``,
-       ``doc/notes/slicer-offset-budget.md``).
+       calibrates at every corner with the segmented trim DAC and the
+       slicer of about 25 mV rms (``doc/notes/trim_dac-monotonicity.md``,
+       ``doc/notes/slicer-trim-pair-current.md``).
    * - 2
      - At ss the odd decision reaches the even mux select at 123 ps and
        re-selects bit n's candidates before the next even sample, so the h2 DAC

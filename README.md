@@ -35,49 +35,50 @@ phase's mux is selected by the other phase's held decision.
 The figures below come from the schematic netlists of every leaf cell or
 from the model fitted to them; no layout exists. Every figure in this table
 comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit f1e7972 (empty HOME, nothing beside the clone, 8 cores), which ended
+commit 136e3b4 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
-rows open on `signoff/pending`, in 1531 s. Later commits change documents,
-the pending list, comments and two helpers of the benches (the offset
-bench's CPU count and the path of a run folder given by hand), none of
-which enters a figure. The last column names the bench. A short run proves no low error
+rows open on `signoff/pending`, in 1740 s. Later commits change documents
+only. The last column names the bench. A short run proves no low error
 rate, so each error count is given with its number of compared bits. Rows
 not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS-7 bit errors / bits compared | 0, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | schematic | lane |
-| Inner eye height, trained codes (mV) | ≥ 40 | 249.1 | 233.2 | 204.8 | schematic | lane |
-| Eye loss with the neighbour on (%) | ≤ 25 | −0.06 | 0.11 | 0.09 | schematic | lane |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.5 | 24.9 | 26.2 | schematic | lane |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.313 | 0.288 | 0.342 | schematic | lane |
-| Model against transistors, inner eye (%) | ≤ 20 | 3.14 | 4.89 | 1.16 | model and schematic | lane |
-| Adaptation time from reset (µs) | ≤ 50 | 3.29 | 1.98 | 1.90 | model | model |
-| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.822 | 0.823 | 0.815 | model | model |
-| Model inner eye, trained codes (mV) |  | 256.9 | 244.6 | 207.1 | model | model |
-| Model inner eye, taps at zero (mV) |  | 236.2 | 215.0 | 191.3 | model | model |
+| Inner eye height, trained codes (mV) | ≥ 40 | 248.7 | 239.3 | 196.3 | schematic | lane |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.43 | 0.15 | 0.25 | schematic | lane |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.4 | 24.8 | 25.9 | schematic | lane |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.314 | 0.290 | 0.343 | schematic | lane |
+| Model against transistors, inner eye (%) | ≤ 20 | 1.14 | 3.54 | 2.84 | model and schematic | lane |
+| Adaptation time from reset (µs) | ≤ 50 | 4.10 | 3.07 | 2.93 | model | model |
+| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.820 | 0.826 | 0.815 | model | model |
+| Model inner eye, trained codes (mV) |  | 251.6 | 247.8 | 201.9 | model | model |
+| Model inner eye, taps at zero (mV) |  | 239.3 | 210.6 | 194.0 | model | model |
+| Data trim step at the slicer input (mV) | 1.5 ± 10% at tt | 1.529 | 1.859 | 1.322 | model | model |
 | CTLE peaking at 7 GHz (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | schematic | ctle |
 | Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | schematic | termination |
-| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 235.5 |  | schematic | lane at ss, wload = 2 |
-| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 3.76 | 3.85 | 4.35 | schematic | offset |
-| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 5.06 |  | schematic | offset at ss, wload = 2 |
-| Published arrangement, textbook reading: model inner eye (mV) |  | 140.2 | 140.1 | 126.4 | model | model |
+| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 238.6 |  | schematic | lane at ss, wload = 2 |
+| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 2.77 | 2.38 | 2.23 | schematic | offset |
+| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 3.04 |  | schematic | offset at ss, wload = 2 |
+| Published arrangement, textbook reading: model inner eye (mV) |  | 142.2 | 140.2 | 125.9 | model | model |
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 
 Every one of the 30 mismatch seeds of the offset bench calibrates at each
-corner, and the worst residual slicer offset is 4.35 mV (5.06 mV with the
-wire loads doubled) against 10 mV; the trim DAC is segmented and monotonic
-through zero, with its range sized for the slicers' offsets of about
-50 mV rms under the specification's mismatch (datasheet section 5.1). The
-energy leaves out the 1:2 stage, which the lane bench replays in Icarus
-after the transistor run from the demux outputs that it saved. The
-datasheet (`doc/datasheet.md`) gives every figure with its run, the model's
-fitted blocks, the register map, the comparison with the published
-arrangement, the wire-load study and the crossed corners.
+corner, and the worst residual slicer offset is 2.77 mV (3.04 mV with the
+wire loads doubled) against 10 mV. The slicer's input pair builds most of
+the X nodes' difference, so its offset under the specification's mismatch
+is about 25 mV rms, against 50 mV for the former slicer, and its data trim
+step at the slicer input is back at 1.5 mV (datasheet section 4.4). The
+second-tap loop of the decision path misses two UI at ss (`h2_loop` on
+`signoff/pending`). The energy leaves out the 1:2 stage, which the lane
+bench replays in Icarus after the transistor run from the demux outputs
+that it saved. The datasheet (`doc/datasheet.md`) gives every figure with
+its run, the model's fitted blocks, the register map, the comparison with
+the published arrangement, the wire-load study and the crossed corners.
 
 In that run each bench held one core, and `.ci/run` printed their wall
-times at its end: a lane 1203 to 1344 s, an offset setting 609 to 746 s, a
-model bench 90 to 110 s, the logic bench 84 s, the faults 1 to 159 s, and
+times at its end: a lane 1380 to 1521 s, an offset setting 670 to 746 s, a
+model bench 100 to 114 s, the logic bench 85 s, the faults 1 to 174 s, and
 the CTLE and termination decks under a second each.
 
 ## 3. Tools

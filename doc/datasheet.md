@@ -168,8 +168,8 @@ Events in the first SETTLE words of every dwell are ignored.
 
 The step changes with the state. ADAPT steps by LEVEL_STEP_ADAPT and
 H2_STEP_ADAPT, 1 LSB at reset, so the lane reaches TRACK about 3 µs after
-PRBS-7 starts on the model at tt (3.29 µs from reset to settled taps in the
-model bench of the sign-off run of commit f1e7972, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
+PRBS-7 starts on the model at tt (4.10 µs from reset to settled taps in the
+model bench of the sign-off run of commit 136e3b4, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
 H2_STEP_TRACK, 1/16 LSB at reset. A sign-sign loop wanders about its
 converged value by an amount that grows with its step. At 1 LSB the levels
 wander by a few codes and the data trims, which carry the difference of the
@@ -469,46 +469,45 @@ margin of its two sub-eyes. The agreement compares it with the model's inner
 eye on the same codes, pattern and instant.
 
 The figures are listed in the following table (schematic netlists, the lane
-bench of the sign-off run of `.ci/run` on a clean clone of commit f1e7972).
+bench of the sign-off run of `.ci/run` on a clean clone of commit 136e3b4).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
 | PRBS-7 bit errors / bits compared | 0 errors, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | 0 / 416 |
-| Inner eye about the trained thresholds (mV) | ≥ 40 | 249.1 | 233.2 | 204.8 | 235.5 |
-| Eye opening, thresholds aside (mV) |  | 254.6 | 245.1 | 206.9 | 243.7 |
-| Inner eye, even / odd phase (mV) |  | 249.1 / 252.2 | 233.2 / 240.6 | 207.1 / 204.8 | 235.5 / 243.3 |
-| Eye loss with the neighbour on (%) | ≤ 25 | −0.06 | 0.11 | 0.09 | 0.05 |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.5 | 24.9 | 26.2 | 24.7 |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.313 | 0.288 | 0.342 | 0.290 |
-| Model inner eye on the same codes (mV) |  | 256.9 | 244.6 | 207.1 | 244.2 |
-| Model against transistors (%) | ≤ 20 | 3.14 | 4.89 | 1.16 | 3.68 |
-| CK0 to sampling instant (UI) | ≤ 0.05 | 0.022 | 0.030 | 0.021 | 0.029 |
-| CK180 after CK0 (UI) |  | 0.9994 | 0.9988 | 0.9997 | 0.9988 |
-| clk_buf insertion delay (ps) |  | 26.1 | 33.6 | 21.2 | 33.9 |
-| Bench CPU, model run and transistor lane (s) |  | 1342 | 1241 | 1340 | 1200 |
+| Inner eye about the trained thresholds (mV) | ≥ 40 | 248.7 | 239.3 | 196.3 | 238.6 |
+| Eye opening, thresholds aside (mV) |  | 253.8 | 246.3 | 205.5 | 243.6 |
+| Inner eye, even / odd phase (mV) |  | 255.2 / 248.7 | 239.3 / 244.1 | 208.0 / 196.3 | 238.6 / 243.2 |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.43 | 0.15 | 0.25 | 0.09 |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.4 | 24.8 | 25.9 | 24.7 |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.314 | 0.290 | 0.343 | 0.292 |
+| Model inner eye on the same codes (mV) |  | 251.6 | 247.8 | 201.9 | 242.3 |
+| Model against transistors (%) | ≤ 20 | 1.14 | 3.54 | 2.84 | 1.53 |
+| CK0 to sampling instant (UI) | ≤ 0.05 | 0.022 | 0.030 | 0.018 | 0.030 |
+| CK180 after CK0 (UI) |  | 0.9994 | 0.9991 | 0.9997 | 0.9988 |
+| clk_buf insertion delay (ps) |  | 25.8 | 33.1 | 20.9 | 33.5 |
+| Bench CPU, model run and transistor lane (s) |  | 1473 | 1379 | 1519 | 1415 |
 
-The eye about the trained thresholds is within 2 to 12 mV of the opening,
+The eye about the trained thresholds is within 5 to 9 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
-centres. The model agrees with the transistors within 3.1% at tt, 4.9% at
-ss and 1.2% at ff, and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0
+centres. The model agrees with the transistors within 1.1% at tt, 3.5% at
+ss and 2.8% at ff, and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0
 errors (tt, ss, ff, ss with doubled wire loads). Every lane runs on trained
 codes: the calibration on the model ends in ADAPT at every corner, at ss
 with doubled wire loads too. The eye loss with the neighbour's current
-stays under 0.2% at every corner, and the energy at tt, without the 1:2
-stage and the control logic, is 0.313 pJ/bit against 0.85.
+stays under 0.5% at every corner, and the energy at tt, without the 1:2
+stage and the control logic, is 0.314 pJ/bit against 0.85.
 `doc/eye_tt.png` shows both phases' slicer inputs in the quiet window of
 the tt run of commit 31bd7c6, before the present trim DAC and slicer
 reset.
 
-Against the sign-off run of commit ea2e376, the last with the 1:2 stage in
-`d_cosim` and the bench clock as pulse sources, the inner eye moved from
-250.2 / 234.2 / 205.4 mV to 249.1 / 233.2 / 204.8 mV at tt / ss / ff and
-the model's agreement from 2.69 / 4.44 / 0.84% to 3.14 / 4.89 / 1.16%,
-with the same errors, codes and compared bits; the energy moved by less
-than 0.4%. The run keeps its 2 ps step limit, which without breakpoints
-it now holds nearly everywhere; a summer output sample of the former deck
-already stood up to 1.24 mV from a run at a 1 ps limit
-(`doc/notes/lane-run-cpu.md`).
+The slicer of this run (section 4.4) loads the summer with an 8-fin input
+pair where the former one had 4 fins. Against the sign-off run of commit
+f1e7972, on the former slicer and trim DAC, the inner eye moved from
+249.1 / 233.2 / 204.8 mV to 248.7 / 239.3 / 196.3 mV at tt / ss / ff and
+235.5 to 238.6 mV at ss with doubled wire loads, the model's agreement from
+3.14 / 4.89 / 1.16% to 1.14 / 3.54 / 2.84%, and the energy at tt from 0.313
+to 0.314 pJ/bit. Every lane still compared its bits without error. The lane
+keeps its 2 ps step limit (`doc/notes/lane-run-cpu.md`).
 
 ### 5.1 Residual offset after calibration
 
@@ -565,8 +564,12 @@ The bench runs in four steps on transistors and in Icarus.
    finer: the signal at the summer output at which the slicer decides one
    as often as zero. Only slicers whose levels moved by more than 10 µV
    from an earlier measurement run again. Each measured trip becomes a
-   point of that slicer's trip line, and each summer table moves to the
-   summer output at its code. `rx_ctrl` calibrates again on the corrected
+   point of that slicer's trip line, in place of any earlier point within
+   0.5 mV of its trim level, and each summer table moves to the summer
+   output at its code. Beyond a side's outermost point the line follows
+   the chord from code 0, or the trim gain of step 1 where that chord spans
+   less than 5 mV of trim level
+   (`doc/notes/offset-bench-close-points.md`). `rx_ctrl` calibrates again on the corrected
    tables, and the bench stops once a calibration keeps every seed's codes,
    after four calibrations at most.
 
@@ -579,37 +582,41 @@ reach of the widest loop is named as beyond it, and such a residual is a
 lower bound. Note that the slicers are loaded by their own summer source and
 clock driver rather than the shared ones of the lane, and that the replayed
 decisions carry no memory of the last decision, which the model bench
-measures (section 6.1). `doc/notes/offset-bench-run-time.md` gives the
+measures (section 6.1). A run whose transient operating point fails under KLU
+runs once more on the sparse solver
+(`doc/notes/offset-bench-klu-operating-point.md`).
+`doc/notes/offset-bench-run-time.md` gives the
 bench's CPU against the former one, which ran a slicer run through three
 trim codes per seed and two verifying passes.
 
 The figures are listed in the following table (schematic netlists, the offset
-bench of the sign-off run of `.ci/run` on a clean clone of commit f1e7972).
+bench of the sign-off run of `.ci/run` on a clean clone of commit 136e3b4).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
-| Worst residual trip after calibration (mV) | ≤ 10 | 3.76 | 3.85 | 4.35 | 5.06 |
+| Worst residual trip after calibration (mV) | ≤ 10 | 2.77 | 2.38 | 2.23 | 3.04 |
 | Seeds calibrated of 30 |  | 30 | 30 | 30 | 30 |
 | Residuals at the widest loop's reach, lower bounds |  | 0 | 0 | 0 | 0 |
-| Seed of the worst residual |  | 15 | 18 | 30 | 30 |
+| Seed of the worst residual |  | 9 | 13 | 23 | 12 |
 | Calibrations |  | 4 | 4 | 4 | 4 |
-| Runs integrated again |  | 0 | 0 | 0 | 0 |
-| Bench CPU (s) |  | 666 | 606 | 742 | 610 |
+| Runs integrated again |  | 0 | 0 | 1 | 0 |
+| Bench CPU (s) |  | 666 | 709 | 742 | 741 |
 
 Every seed calibrated at tt, ss and ff and at ss with doubled wire loads,
-and the worst residual trip of any slicer of any seed is 3.76, 3.85 and
-4.35 mV at tt, ss and ff and 5.06 mV at ss with doubled wire loads, against
-10 mV: `residual_offset` and `residual_offset_wires` are met. In that run
-the first calibration, on tables that follow the nominal trim gain, left
-residuals of up to 32.8, 26.2 and 186 mV at tt, ss and ff, and the later
-calibrations on the corrected tables brought every seed to its final codes.
-The summer code stood at its end stop in 5, 1 and 9 seeds at tt, ss and ff
-and passed its remainder to the trims. The largest data trim code was 46,
-36 and 56 of 63 at tt, ss and ff and the largest error trim code 25, 24 and
-29, so the data trims' range is closest to its end at ff. The former bench
-(a slicer run through three trim codes per seed, then two fixed
-verifying passes; about 5400 CPU s at tt) gave 3.76, 3.87, 4.35 and 5.05 mV in the
-sign-off run of commit 8b0250c, with the same seeds calibrated.
+and the worst residual trip of any slicer of any seed is 2.77, 2.38 and
+2.23 mV at tt, ss and ff and 3.04 mV at ss with doubled wire loads, against
+10 mV: `residual_offset` and `residual_offset_wires` are met. The first
+calibration, on tables that follow the nominal trim gain, left residuals of
+up to 6.6, 6.9 and 5.9 mV at tt, ss and ff, and the later calibrations on
+the corrected tables brought every seed to its final codes. The summer code
+stood at its end stop in 2, 0 and 5 seeds at tt, ss and ff and passed its
+remainder to the trims. The largest data trim code was 36, 32 and 47 of 63
+at tt, ss and ff and the largest error trim code 20, 19 and 17. With the
+trained error codes of the lane (38, 33 and 31, section 6.4, on the model's
+linear error step), the error trim therefore keeps room for the data level
+and the largest offset at every corner. On the former slicer, with a data
+trim step of 2.85 mV at tt, the sign-off run of commit f1e7972 gave 3.76,
+3.85, 4.35 and 5.06 mV with every seed calibrated.
 
 This is the third recorded attempt at the row. The first, the sign-off run
 of commit 726235f with a binary trim DAC that swapped all of its cells with
@@ -654,21 +661,21 @@ trims, 1 mV rms of input noise and 0.5 ps rms of clock jitter, and gives
 rate against the sampling instant.
 
 The fitted parameters at each corner are listed in the following table
-(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit f1e7972).
+(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit 136e3b4).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | CTLE DC gain (dB) | −5.89 | −5.10 | −6.31 |
-| CTLE peaking at 7 GHz (dB) | 8.86 | 7.93 | 8.27 |
+| CTLE peaking at 7 GHz (dB) | 8.86 | 7.93 | 8.26 |
 | Summer gain | 1.81 | 1.55 | 1.84 |
 | h2 LSB (mV) | 1.514 | 1.700 | 1.282 |
 | Offset LSB, two cells (mV) | 3.029 | 3.406 | 2.561 |
-| Data trim step (mV) | 2.851 | 3.429 | 2.520 |
-| Error trim step (mV) | 5.536 | 5.701 | 5.371 |
-| Slicer trip at code 0 (mV) | −0.00 | −0.00 | −0.00 |
-| Slicer memory of the last decision (mV) | −0.06 | 1.04 | −0.13 |
-| clk_buf insertion delay (ps) | 26.1 | 33.6 | 21.2 |
-| CPU time of the fit (s) | 59.2 | 69.0 | 52.4 |
+| Data trim step (mV) | 1.529 | 1.859 | 1.322 |
+| Error trim step (mV) | 3.718 | 3.884 | 3.801 |
+| Slicer trip at code 0 (mV) | −0.00 | −0.00 | −0.50 |
+| Slicer memory of the last decision (mV) | −0.06 | 0.04 | 0.37 |
+| clk_buf insertion delay (ps) | 25.8 | 33.1 | 20.9 |
+| CPU time of the fit (s) | 67.4 | 68.4 | 61.9 |
 
 With the trim DACs as transistors in the ramp deck and the ramps over
 their whole span, the fit took 653 and 671 CPU s at tt and ff in the
@@ -741,44 +748,44 @@ about the chosen instant where it stays at or below 1e-12. It assumes right
 decisions for the h2 feedback and the mux.
 
 The figures at each corner are listed in the following table (model,
-the sign-off run of `.ci/run` on a clean clone of commit f1e7972).
+the sign-off run of `.ci/run` on a clean clone of commit 136e3b4).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Adaptation time from reset (µs) | ≤ 50 | 3.29 | 1.98 | 1.90 |
-| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.822 | 0.823 | 0.815 |
-| Inner eye, trained codes (mV) |  | 256.9 | 244.6 | 207.1 |
-| Inner eye, taps at zero (mV) |  | 236.2 | 215.0 | 191.3 |
-| Inner eye with the slicer memory (mV) |  | 257.0 | 244.5 | 206.9 |
+| Adaptation time from reset (µs) | ≤ 50 | 4.10 | 3.07 | 2.93 |
+| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.820 | 0.826 | 0.815 |
+| Inner eye, trained codes (mV) |  | 251.6 | 247.8 | 201.9 |
+| Inner eye, taps at zero (mV) |  | 239.3 | 210.6 | 194.0 |
+| Inner eye with the slicer memory (mV) |  | 251.4 | 247.8 | 202.6 |
 | Cursor sum (mV) |  | 217.7 | 222.6 | 191.6 |
 | Pulse amplitude times DC gain (mV) |  | 217.1 | 222.0 | 191.1 |
-| Bit launch to sampling instant (ns) |  | 6.4277 | 6.4349 | 6.4269 |
-| Code TRIM_EA |  | 5 | 6 | 4 |
-| Code TRIM_EB |  | −3 | −4 | −2 |
-| Code TRIM_EE |  | 25 | 23 | 22 |
-| Code TRIM_OA |  | 5 | 6 | 4 |
-| Code TRIM_OB |  | −3 | −4 | −2 |
-| Code TRIM_OE |  | 25 | 23 | 22 |
-| Code H2_E |  | 0 | 1 | 3 |
-| Code H2_O |  | 0 | 0 | 2 |
+| Bit launch to sampling instant (ns) |  | 6.4299 | 6.4327 | 6.4292 |
+| Code TRIM_EA |  | 6 | 12 | 6 |
+| Code TRIM_EB |  | −2 | −8 | −2 |
+| Code TRIM_EE |  | 38 | 33 | 31 |
+| Code TRIM_OA |  | 6 | 12 | 3 |
+| Code TRIM_OB |  | −2 | −8 | −3 |
+| Code TRIM_OE |  | 37 | 32 | 30 |
+| Code H2_E |  | 0 | 0 | 3 |
+| Code H2_O |  | 0 | 0 | 3 |
 | Code OS_E |  | −1 | −1 | −1 |
-| Code OS_O |  | −1 | −1 | −1 |
+| Code OS_O |  | −1 | −1 | 0 |
 
 The error trims follow two data levels in turn, one block of words each
 (`rtl/sslms.sv`): the level after a repeated bit and the level after a
 transition, which lie 2 h1 apart. The table gives the code held at the end
 of the run, while the training trace samples every 64 words, on the blocks of
-the higher level, so at tt the trace ends at 28 to 29 for TRIM_EE and the
-table gives 25. The error slicers judge no row of the lane.
+the higher level. The error slicers judge no row of the lane, and their
+codes here follow the model's linear error step (section 6.1).
 
 The cursor sum matches the pulse amplitude times the path's DC gain, as it
 must. The DFE does little on this channel. With the taps at zero the model's
-inner eye is 236.2 mV against 256.9 mV adapted at tt, 215.0 against 244.6 mV
-at ss and 191.3 against 207.1 mV at ff, so the adapted taps add 16 to 30 mV.
+inner eye is 239.3 mV against 251.6 mV adapted at tt, 210.6 against 247.8 mV
+at ss and 194.0 against 201.9 mV at ff, so the adapted taps add 8 to 37 mV.
 `doc/bathtub_tt.png`
 shows the bit error rate against the sampling instant and
 `doc/training_tt.png` the codes against time at tt, both from the model bench at tt of the
-sign-off run of commit 8b0250c, whose codes and figures at tt are those of the table.
+sign-off run of commit 8b0250c, on the former slicer and trim DAC.
 
 ### 6.5 CTLE setting on the model
 
@@ -791,7 +798,7 @@ listed in the following table (model, ss, a run by hand on the cells as they
 stood at commit 64f0239, which added this section: the slicer's reset at
 1 fin and the binary trim DAC, both before the present ones; the scan has
 not been run again since, and the present setting's inner eye at ss is
-244.6 mV in the sign-off run of commit f1e7972). Rs and Cs are drawn values before
+247.8 mV in the sign-off run of commit 136e3b4). Rs and Cs are drawn values before
 `rfac` and `cfac`.
 
 | Rs (Ω) | Cs (fF) | DC gain (dB) | Peaking (dB) | Inner eye (mV) | Eye, taps at zero (mV) | Timing margin (UI) |
@@ -820,7 +827,7 @@ range has been checked at ff. The choice stands in `signoff/pending`
 The logic bench `logic` (`benches/logic.py`) fits the model at tt, then runs
 `rx_ctrl` in Icarus through cocotb around it in thirteen cases, each
 self-checking. Its cases are listed in the following table, with the result
-of the sign-off run of `.ci/run` on a clean clone of commit f1e7972 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
+of the sign-off run of `.ci/run` on a clean clone of commit 136e3b4 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
 
 | Case | Expectation | Result |
 |---|---|---|
@@ -936,19 +943,19 @@ output.
 ### 7.3 Comparison with Bantra
 
 The model bench prints both readings at every corner. Its figures in the
-sign-off run of `.ci/run` on a clean clone of commit f1e7972, on the
+sign-off run of `.ci/run` on a clean clone of commit 136e3b4, on the
 present slicer and trim DAC, are listed in the following table (model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bantra inner eye, trained codes (mV) | 256.9 | 244.6 | 207.1 |
-| Bantra timing margin at 1e-12 (UI, estimate) | 0.822 | 0.823 | 0.815 |
-| Textbook reading, inner eye (mV) | 140.2 | 140.1 | 126.4 |
-| Textbook reading, timing margin (UI, estimate) | 0.764 | 0.773 | 0.774 |
-| Textbook reading, c_main / c_post | 0.508 / −0.270 | 0.556 / −0.295 | 0.484 / −0.234 |
-| Pre-cursor reading, inner eye (mV) | 80.7 | 74.3 | 71.3 |
-| Pre-cursor reading, timing margin (UI, estimate) | 0.507 | 0.458 | 0.511 |
-| Pre-cursor reading, DFE tap (mV) | 34.8 | 34.0 | 29.5 |
+| Bantra inner eye, trained codes (mV) | 251.6 | 247.8 | 201.9 |
+| Bantra timing margin at 1e-12 (UI, estimate) | 0.820 | 0.826 | 0.815 |
+| Textbook reading, inner eye (mV) | 142.2 | 140.2 | 125.9 |
+| Textbook reading, timing margin (UI, estimate) | 0.764 | 0.765 | 0.761 |
+| Textbook reading, c_main / c_post | 0.508 / −0.270 | 0.556 / −0.295 | 0.484 / −0.257 |
+| Pre-cursor reading, inner eye (mV) | 77.6 | 78.1 | 68.6 |
+| Pre-cursor reading, timing margin (UI, estimate) | 0.501 | 0.478 | 0.507 |
+| Pre-cursor reading, DFE tap (mV) | 34.8 | 34.0 | 32.0 |
 
 The three tables that follow, and every other figure of sections 7.1 and
 7.2, come from runs by hand on an earlier design: the binary trim DAC with
@@ -1080,10 +1087,10 @@ The model runs the published arrangement with the following changes. Items
 ### 7.5 What the comparison shows
 
 The figures of this section come from the runs by hand of section 7.3 on
-the binary trim DAC. In the sign-off run of commit f1e7972 the textbook
-reading's eye is 1.7 to 1.9 times the pre-cursor reading's and its timing
-margin 0.26 to 0.32 UI wider, and Bantra's eye is 1.6 to 1.8 times the
-textbook reading's with 0.04 to 0.06 UI more margin.
+the binary trim DAC. In the sign-off run of commit 136e3b4 the textbook
+reading's eye is about 1.8 times the pre-cursor reading's and its timing
+margin 0.25 to 0.29 UI wider, and Bantra's eye is 1.6 to 1.8 times the
+textbook reading's with 0.05 to 0.06 UI more margin.
 
 The textbook reading opens the eye about 1.7 to 1.8 times as wide as the
 pre-cursor reading at every corner (140.3 against 80.7 mV at tt, 141.4
@@ -1126,47 +1133,30 @@ runs the lane at ss with `wload` at 1, 1.5, 2 and 3 (`make wire-load`,
 benches, `rx_ctrl` is trained on it, the transistor lane runs on the trained
 codes as in section 5, and the offset bench runs its 30 seeds as in
 section 5.1. The figures are listed in the following table (schematic
-netlists, the study run by hand on the working tree of this release, run
-folders `build/wire_load/wload_<w>/lane` and `build/wire_load/wload_<w>/offset`,
-`doc/wire_load.csv`).
+netlists, the study run by hand on the cells and benches of commit
+01f4d7e, run folders `build/wire_load/wload_<w>/lane` and
+`build/wire_load/wload_<w>/offset`, `doc/wire_load.csv`).
 
-| wload | Run | Bit errors / bits | Inner eye, transistors (mV) | Inner eye, model (mV) | Agreement (%) | Worst residual (mV) | Seeds calibrated | Energy (pJ/bit) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | sign-off | 0 / 416 | 240.6 | 248.2 | 3.14 | 22.12 | 27 of 30 | 0.289 |
-| 1.5 | study | 0 / 416 | 239.8 | 244.2 | 1.83 | 22.12 | 26 of 30 | 0.290 |
-| 2 | sign-off | 0 / 416 | 240.4 | 244.8 | 1.83 | 22.12 | 25 of 30 | 0.291 |
-| 3 | study | 27 / 416 | 233.5 | 241.4 | 3.34 | 22.12 | 26 of 30 | 0.292 |
+| wload | Bit errors / bits | Inner eye, transistors (mV) | Inner eye, model (mV) | Agreement (%) | Worst residual (mV) | Seeds calibrated | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 / 416 | 239.3 | 247.8 | 3.54 | 2.38 | 30 of 30 | 0.290 |
+| 1.5 | 0 / 416 | 238.6 | 248.0 | 3.94 | 3.06 | 30 of 30 | 0.291 |
+| 2 | 0 / 416 | 238.6 | 242.3 | 1.53 | 3.04 | 30 of 30 | 0.292 |
+| 3 | 13 / 416 | 237.1 | 238.2 | 0.46 | 1.77 | 30 of 30 | 0.293 |
 
-The rows at twice the wire load are judged at ss with `wload = 2` in the
-sign-off run: in that of commit 726235f `eye_height_wires` was met with
-240.4 mV against 40 mV and `residual_offset_wires` was missed with 22.12 mV
-(the binary trim DAC); with the present trim DAC both are met, with
-235.5 mV and 5.06 mV in the sign-off run of commit f1e7972 (sections 5 and
-5.1).
-The lane and offset figures at `wload` 1 and 2 in the table come from that
-sign-off run of commit 726235f, and those at 1.5 and 3 from the study run
-by hand on the same netlists. The offset runs of the study at 1.5 and 3
-used the bench before its integration rules were added, so they ran on the
-trapezoidal rule throughout, and none of their runs stopped. The model is refitted at every
-wire load, and it follows the transistors' inner eye within the agreement
-given. At three times the wire load the lane made 27 errors in 416 bits
-with its eye open, while the slicer and its SR latch need about the whole
-high phase of the clock there (`doc/notes/decision-path-wload3.md`). The
-residual offset stands at the loop's reach at every wire load, with 25 to
-27 of the 30 seeds calibrated.
-
+The inner eye and the residual offset hardly move with the wire load, and
+the model follows the transistors' eye within 4% at every load. At three
+times the wire load the lane made 13 errors in 416 bits with its eye open.
+There the decision path runs out of time at ss: the slicer and its SR latch
+need about the whole high phase of the clock
+(`doc/notes/decision-path-wload3.md`), and `mux_hold` already misses two UI
+for the second tap at `wload = 2` (`doc/notes/decision-path-h2-loop.md`,
+`h2_loop` on `signoff/pending`). The
+rows at twice the wire load are judged at ss with `wload = 2` in the
+sign-off run named in the README, whose figures section 5 gives.
 
 `doc/wire_load.png` shows the inner eye of the model and of the transistors
 and the worst residual offset against the wire load.
-
-The study predates the present trim DAC (section 4.4) and the offset
-bench's 1 ps slicer runs: every figure of its table and plot comes from
-the binary trim DAC with 5 kΩ loads. With the present DAC the sign-off run
-of commit f1e7972 gave an inner eye of 233.2 and 235.5 mV and a worst
-residual of 3.85 and 5.06 mV at ss with `wload` 1 and 2 (sections 5 and
-5.1); the study at 1.5 and 3 times the wire load has not been run again on
-it.
-
 
 ## 9. Corners and crossed corners
 
@@ -1194,7 +1184,7 @@ commit 64f0239, which added this section: the slicer's reset devices at
 1 fin and the binary trim DAC with 5 kΩ loads, both before the present
 ones (section 4.4). The front-end cells have not changed since, and their
 CTLE peaking and return loss at tt, ss and ff match the sign-off run of
-commit f1e7972; the
+commit 136e3b4; the
 crossings have not been run on the present slicer and trim DAC.
 
 ### 9.1 Front end
@@ -1252,9 +1242,11 @@ conditions (`doc/notes/slicer-memory.md`).
 
 The data trims cover their range at every crossing. On this bench's bias
 the error trim range falls short of 185 mV at ff, ff_hot and ss_rc_fast.
-In the lane, on the present trim DAC, the trained error level sits at 22
-to 25 of its 63 codes (model bench of the sign-off run of commit f1e7972,
-section 6.4), so the lane keeps its range at the locked corners.
+These figures come from the former slicer and trim DAC. On the present
+ones the error trim exceeds 200 mV by code 40 at tt, ss and ff (section
+4.4), and the trained error level sits at 30 to 38 of its 63 codes on the
+model's linear step (model bench of the sign-off run of commit 136e3b4,
+section 6.4).
 
 ### 9.3 Decision path and clocks
 
@@ -1334,23 +1326,31 @@ The bench conditions are listed in the following table.
 ## 11. Open items
 
 Every open item stands in `signoff/pending` with its reason. The residual
-slicer offset is met at every corner on the third recorded attempt
-(section 5.1), with the data trims' range closest to its end at ff (code
-56 of 63); the slicer's own offset under the specification's mismatch, about
-50 mV rms, is well above the 15 mV that the architecture planned, and the
-trim DAC's wider range pays for it (`doc/notes/slicer-offset-budget.md`).
-Its data step at the slicer input is therefore 2.85, 3.43 and 2.52 mV at
-tt, ss and ff against the specified 1.5 mV, and stands in `signoff/pending`
-(`trim_step`).
-The wire-load study of section 8 predates the present trim DAC. The lane at 16 Gb/s, the stock flow of the logic and the phase
-sweep are not built. The CTLE setting that the model finds widest at ss is
-not adopted (section 6.5). At ss with three times the wire load the slicer
-leaves 3.5 mV of memory in the model's fit and does not resolve ±1 mV
-within its evaluation (`doc/notes/slicer-memory.md`).
+slicer offset is met at every corner and with doubled wire loads, with
+every seed calibrated (section 5.1). The data trim step at the slicer input
+is 1.529 mV at tt in the model's fit, against 1.5 mV within 10%, and 1.859
+and 1.322 mV at ss and ff, and `.ci/run` checks it. The slicer's own offset
+under the specification's mismatch is about 25 mV rms (section 4.4),
+above the 20 mV aimed at and the 15 mV that the architecture planned,
+because a trim pair with the gain and tail current that the error slicer's
+range needs brings 14 mV rms of its own and lets the latch n pair count
+about as much again. The model fits the error trim step at ±6 codes, where
+the transistors' error trim is close to a straight line; above about code
+16 the transistors' error trim grows faster (section 6.1).
 
-The whole of `.ci/run` on a clean clone of commit f1e7972 took 1531 s on 8
-cores (26 s of packages, build and tests, 1345 s of the specification's rows
-and 160 s of faults), against 8425 s for commit ea2e376. The following
+The second-tap loop of the decision path misses two UI at ss: `mux_hold`
+with a real `tap_dac` on Y and YB gives 150.8 ps at `wload = 2` on Y
+(164.8 ps on YB) against 142.9 ps, with every decision right
+(`doc/notes/decision-path-h2-loop.md`, `h2_loop` on `signoff/pending`). At
+three times the wire load the transistor lane makes 13 errors in 416 bits
+at ss (section 8). The lane at 16 Gb/s, the stock flow of the logic and the
+phase sweep are not built. The CTLE setting that the model finds widest at
+ss is not adopted (section 6.5).
+
+The whole of `.ci/run` on a clean clone of commit 136e3b4 took 1740 s on 8
+cores (33 s of packages, build and tests, 1531 s of the specification's rows
+and 175 s of faults), against 1531 s for commit f1e7972 and 8425 s for
+commit ea2e376. The following
 table gives each bench's CPU at tt before and after (before: runs by hand
 and the sign-off run of commit ea2e376 or 8b0250c; after: the sign-off run
 of commit f1e7972, whose benches each held one core).
