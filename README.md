@@ -38,7 +38,7 @@ comes from one run: the `signoff run` of `.ci/run` on a clean clone of
 commit 136e3b4 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
 rows open on `signoff/pending`, in 1740 s. Later commits change documents
-only. The last column names the bench. A short run proves no low error
+and the reasons in `signoff/pending` only. The last column names the bench. A short run proves no low error
 rate, so each error count is given with its number of compared bits. Rows
 not met stand in `signoff/pending`.
 

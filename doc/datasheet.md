@@ -1340,7 +1340,8 @@ the transistors' error trim is close to a straight line; above about code
 
 The second-tap loop of the decision path misses two UI at ss: `mux_hold`
 with a real `tap_dac` on Y and YB gives 150.8 ps at `wload = 2` on Y
-(164.8 ps on YB) against 142.9 ps, with every decision right
+(164.8 ps on YB) against 142.9 ps, and 138.1 ps on Y but 151.1 ps on YB at
+`wload = 1`, with every decision right
 (`doc/notes/decision-path-h2-loop.md`, `h2_loop` on `signoff/pending`). At
 three times the wire load the transistor lane makes 13 errors in 416 bits
 at ss (section 8). The lane at 16 Gb/s, the stock flow of the logic and the

@@ -41,8 +41,10 @@ With the trim pair at 6 fins on a 6-fin tail (commit 01f4d7e) the slicer
 decides faster, and at ss with `wload = 2` the 3 mV decision left it 56.4 ps
 after the clock, Y was valid 111.6 ps after its sample and YB 125.6 ps, and
 with 39.2 ps of h2 settling the loop took 150.8 ps on Y and 164.8 ps on YB,
-still past two UI by 7.9 and 21.9 ps. Every decision was right, and every
-overdrive was within 20% of its aim.
+still past two UI by 7.9 and 21.9 ps. At `wload = 1` the loop took 138.1 ps
+on Y (101.4 + 36.7 ps), inside two UI, and 151.1 ps on YB, and at
+`wload = 3` 166.5 ps on Y and 181.5 ps on YB. Every decision was right, and
+every overdrive was within 20% of its aim.
 
 The odd decisions read at the fixed 175 ps instant count 4 errors at ss with
 `wload` 2 and 3. That read is an early check of the bench and no capture
@@ -114,5 +116,6 @@ folder (`mux_hold_sparse.log`). Each condition has its own folder, such as
 The attempt of section 3 ran the `mux_hold.sp` deck of the ss, `wload = 2`
 run by hand on the same codes with the changed `sel_mux`, in
 `/work/runs/mh_new_ssw2`.
-The run on the cells of commit 01f4d7e is `python3 benches/blocks/mux_hold.py
-ss:2 --folder /work/runs/f3/muxhold`.
+The runs on the cells of commit 01f4d7e are `python3 benches/blocks/mux_hold.py
+ss:2 --folder /work/runs/f3/muxhold` and `python3 benches/blocks/mux_hold.py
+ss:1 ss:3 --folder /work/runs/f3/muxhold13`.
