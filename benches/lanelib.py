@@ -158,6 +158,18 @@ SHUNT = 1e12
 SOLVER = "klu"
 
 
+# A transient operating point can fail under KLU where the sparse solver
+# finds it: a slicer run of the offset bench and mux_hold, both at ff.
+OP_FAILED = "Transient op failed"
+
+
+def sparse(text):
+    """A deck of deck() with the sparse solver in place of KLU."""
+    if f" {SOLVER}\n" not in text:
+        raise ValueError(f"the deck does not name {SOLVER}")
+    return text.replace(f" {SOLVER}\n", " sparse\n", 1)
+
+
 def deck(corner, title, *parts, shunt=SHUNT):
     """Title, the corner's models and parameters, the cells, then the parts."""
     return "\n".join([f"* {title}", corner.header, f".option rshunt={shunt:g} {SOLVER}", f'.include "{corner.netlist}"',

@@ -19,7 +19,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from lanelib import ROOT, SOLVER, UI, SimulationError, corner_from_environment, deck, printed, run_ngspice
+from lanelib import (OP_FAILED, ROOT, SOLVER, UI, SimulationError, corner_from_environment, deck, printed,
+                     run_ngspice, sparse)
 
 sys.path.insert(0, str(ROOT))
 
@@ -601,14 +602,12 @@ def decisions(text, timeline, names=SLICERS):
     return found
 
 
-# A transient operating point that fails under KLU runs once more with the
-# default sparse solver. At ff, seed 6's slicer run failed its operating
-# point under KLU with every rule and passed with the sparse solver.
-OP_FAILED    = "Transient op failed"
-
-
 def run_rules(corner, title, body, name, end, rules):
-    """One deck, run again with the next integration rule while it stops on a time step too small."""
+    """One deck, run again with the next integration rule while it stops on a time step too small.
+
+    A run whose operating point fails under KLU runs once more on the sparse
+    solver first: at ff, seed 6's slicer run failed it with every rule.
+    """
     for index, (rule, step) in enumerate(rules):
         text = deck(corner, title, body.replace(INTEGRATION, rule, 1).replace(MAX_STEP, step))
         log = corner.folder / f"{name}.log"
@@ -619,7 +618,7 @@ def run_rules(corner, title, body, name, end, rules):
                 retried.append(f"{name}:sparse")
                 print(f"{name}: operating point failed under {SOLVER}, run again with the sparse solver")
                 try:
-                    return run_ngspice(corner, text.replace(f" {SOLVER}\n", " sparse\n", 1), name, expect_end=end)
+                    return run_ngspice(corner, sparse(text), name, expect_end=end)
                 except SimulationError:
                     pass
             stopped = log.exists() and "Timestep too small" in log.read_text(errors="replace")

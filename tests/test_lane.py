@@ -401,3 +401,13 @@ def test_relative_bench_dir_is_made_absolute(tmp_path, monkeypatch):
     corner = lanelib.corner_from_environment()
     assert corner.folder == tmp_path / "runs" / "tt"
     assert corner.netlist.is_absolute() and corner.netlist.exists()
+
+
+def test_a_deck_moves_from_klu_to_the_sparse_solver_once():
+    from lanelib import SOLVER, sparse
+    text = f"* t\n.option rshunt=1e+12 {SOLVER}\nR1 a 0 1k\n.end\n"
+    moved = sparse(text)
+    assert ".option rshunt=1e+12 sparse\n" in moved and f" {SOLVER}\n" not in moved
+    assert moved.replace(" sparse\n", f" {SOLVER}\n") == text
+    with pytest.raises(ValueError):
+        sparse("* t\nR1 a 0 1k\n.end\n")

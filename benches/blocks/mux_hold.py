@@ -18,7 +18,7 @@ from threading import Semaphore
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import crossed  # noqa: E402
-from lanelib import LEAVES, ROOT, SOLVER, SimulationError, deck, spiceinit  # noqa: E402
+from lanelib import LEAVES, OP_FAILED, ROOT, SimulationError, deck, sparse, spiceinit  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -36,8 +36,6 @@ LEVEL_SPAN   = {"plus": (-0.04, 0.12), "minus": (-0.12, 0.04)}
 BISECTIONS   = 13
 NEAR_SPAN    = 0.008      # V either side of a predicted trip
 NEAR_STEPS   = 10
-
-OP_FAILED    = "Transient op failed"
 
 BENCH        = ROOT / "benches/blocks/mux_hold.sp"
 SUMMER_BENCH = ROOT / "benches/blocks/summer_dac.sp"
@@ -413,11 +411,11 @@ def run_mux_hold(condition, folder, codes):
         log = ngspice(folder, "mux_hold", text)
     except SimulationError:
         # At ff the operating point failed under KLU in gmin and source
-        # stepping and passed with the default solver, so such a run is
+        # stepping and passed with the sparse solver, so such a run is
         # repeated with it. Any other failure stands.
         if OP_FAILED not in (folder / "mux_hold.log").read_text(errors="replace"):
             raise
-        log = ngspice(folder, "mux_hold_sparse", text.replace(f" {SOLVER}\n", "\n", 1))
+        log = ngspice(folder, "mux_hold_sparse", sparse(text))
     found = crossed.figures(log, crossed.declared(BENCH.read_text()))
     return {name: value * 1e12 if crossed.IN_SECONDS["mux_hold"].fullmatch(name) else value
             for name, value in found.items()}
