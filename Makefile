@@ -101,7 +101,7 @@ wire-load: netlists synth $(DEPS)
 # ----------------------------------------------------------------------------
 
 # mux_hold with its trim codes searched at each condition, and the h2 loop
-# against two UI, three ngspice runs at a time, about 20 minutes a condition
+# against two UI, seven ngspice runs at a time, about 12 minutes in all
 .PHONY: mux-hold
 mux-hold: netlists
-	$(PYTHON) benches/blocks/mux_hold.py ss:1 ss:2 ss:3 tt:1 ff:1 --folder build/mux_hold
+	$(PYTHON) benches/blocks/mux_hold.py ss:1 ss:2 ss:3 tt:1 tt:2 ff:1 ff:2 --jobs 7 --folder build/mux_hold

@@ -56,13 +56,13 @@ Vhigh   high    0       {vdd}
 Xse1    inp inn trp trn ck0   qp1 qn1 vdd 0 slicer
 Xse2    inn inp trp trn ck0   qp2 qn2 vdd 0 slicer
 Xse3    inp inn trp trn ck0   qp3 qn3 vdd 0 slicer
-Xme     high 0 high ck0 0 0 ye yeb vdd 0 sel_mux
-Xmee    high high high ck0 high 0 yee yeeb vdd 0 sel_mux
+Xme     high 0 0 high high ck0 0 0 ye he hbe vdd 0 sel_mux
+Xmee    high 0 high 0 high ck0 high 0 yee hee hbee vdd 0 sel_mux
 Xso1    inp inn trp trn ck180 qp4 qn4 vdd 0 slicer
 Xso2    inn inp trp trn ck180 qp5 qn5 vdd 0 slicer
 Xso3    inp inn trp trn ck180 qp6 qn6 vdd 0 slicer
-Xmo     high 0 high ck180 0 0 yo yob vdd 0 sel_mux
-Xmoe    high high high ck180 high 0 yoe yoeb vdd 0 sel_mux
+Xmo     high 0 0 high high ck180 0 0 yo ho hbo vdd 0 sel_mux
+Xmoe    high 0 high 0 high ck180 high 0 yoe hoe hboe vdd 0 sel_mux
 Cye     ye      0       2f
 Cyo     yo      0       2f
 Cyee    yee     0       2f

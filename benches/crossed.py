@@ -69,9 +69,11 @@ BENCHES = {
 # devices at 1 fin the slicer repeated its last decision at most corners, so
 # Q never moved and both of its edge measures and tlat failed. With 2 and 3
 # fins they passed at tt, ss, ff and ss with wload = 2 (runs by hand), and
-# they stay allowed to fail, since no budget rests on them.
+# they stay allowed to fail, since no budget rests on them. The band edges of
+# mux_hold's DAC output are crossed only after samples where it moves.
 MAY_FAIL = {
     "summer_dac":  {"ta", "tb", "tc", "tdd"},
+    "mux_hold":    {"tu", "tl"},
     "slicer_trim": {"tlr", "tlf", "tlat"},
 }
 
@@ -282,6 +284,12 @@ def h2_settling(f, corner):
     return max(f[f"summer_dac.h2_settle_{way}_code{code}_ps"] for way in ("up", "down") for code in (31, 10))
 
 
+def dac_input_valid(f):
+    """The later of H and HB, the second-tap DAC's inputs, over the cases of mux_hold."""
+    import mux_hold
+    return max(f[f"mux_hold.{name}"] for name in mux_hold.DAC_VALID)
+
+
 def capture(f):
     """Demux capture instants after the even sample of their bit, one CK2 edge a CK0 period later."""
     return [PERIOD + f[f"demux.ck2_{edge}_ps"] for edge in ("rise", "fall")]
@@ -306,8 +314,8 @@ BUDGETS = [
            lambda f, c: f["summer_dac.sum_cm_v"], minimum=0.45),
     Budget("h2_settling",        "Second-tap settling to 95%, worst step",             "ps",
            h2_settling, maximum=25),
-    Budget("h2_loop",            "Y valid, h2 settling, aperture and skew",            "ps",
-           lambda f, c: f["mux_hold.y_valid_after_sample_ps"] + h2_settling(f, c) + APERTURE, maximum=PERIOD),
+    Budget("h2_loop",            "DAC input valid, h2 settling, aperture and skew",    "ps",
+           lambda f, c: dac_input_valid(f) + h2_settling(f, c) + APERTURE, maximum=PERIOD),
     Budget("h2_range",           "Second-tap range, 31 LSB",                           "mV",
            lambda f, c: 31 * min(abs(f[f"summer_dac.lsb_s{s}_d{d}_mv"]) for s in (0, 1) for d in (0, 1)),
            minimum=46),

@@ -121,7 +121,7 @@ def front_end(codes, clock_even="VSSD", clock_odd="VSSD", iref=f"{IREF}"):
         f"Iref VDDD IREF {iref}", "Ciref IREF VSSD 50f",
     ]
     for phase, clock in (("even", clock_even), ("odd", clock_odd)):
-        lines.append(f"X{phase} CP CN {clock} VSSD Y_{phase} YB_{phase} VSSD VSSD "
+        lines.append(f"X{phase} CP CN {clock} VSSD Y_{phase} VSSD VSSD "
                      f"D0_{phase} D1_{phase} D2_{phase} D3_{phase} E0_{phase} E1_{phase} E2_{phase} E3_{phase} "
                      f"{phase_codes(codes, phase)} VSSD VSSD NB_SUM NB_DAC NB_ERR VDDD VSSD rx_phase")
     return "\n".join(lines)

@@ -159,7 +159,8 @@ SOLVER = "klu"
 
 
 # A transient operating point can fail under KLU where the sparse solver
-# finds it: a slicer run of the offset bench and mux_hold, both at ff.
+# finds it: a slicer run of the offset bench, and mux_hold and its summer_dac
+# run, at ff.
 OP_FAILED = "Transient op failed"
 
 

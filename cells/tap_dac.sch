@@ -92,114 +92,114 @@ C {lab_pin.sym} 1280 200 0 0 {name=l68 lab=S5}
 C {lab_pin.sym} 1320 170 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1320 200 0 1 {name=l70 lab=VDD}
 T {static inverter} 1280 240 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 400 0 0 {name=NGPA1 model=pmos_lvt nfin=12 l=20n}
+C {pmos_lvt.sym} 0 400 0 0 {name=NGPA1 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 20 430 0 1 {name=l73 lab=GPAP}
 C {lab_pin.sym} -20 400 0 0 {name=l74 lab=S5}
 C {lab_pin.sym} 20 370 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 20 400 0 1 {name=l76 lab=VDD}
-T {select enable: 12 fins} -20 440 0 0 0.18 0.18 {}
+T {select enable: 24 fins, static, twice the drive device so the stack stays fast} -20 440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 260 400 0 0 {name=NGPA2 model=pmos_lvt nfin=12 l=20n}
 C {lab_pin.sym} 280 430 0 1 {name=l79 lab=GP}
 C {lab_pin.sym} 240 400 0 0 {name=l80 lab=DB}
 C {lab_pin.sym} 280 370 0 1 {name=l81 lab=GPAP}
 C {lab_pin.sym} 280 400 0 1 {name=l82 lab=VDD}
-T {switch drive: 12 fins, fast rise} 240 440 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 520 400 0 0 {name=NGPA3 model=nmos_lvt nfin=3 l=20n}
+T {switch drive: 12 fins into the 32-fin switch gate} 240 440 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 520 400 0 0 {name=NGPA3 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 540 370 0 1 {name=l85 lab=GP}
 C {lab_pin.sym} 500 400 0 0 {name=l86 lab=DB}
 C {lab_pin.sym} 540 430 0 1 {name=l87 lab=GPAN}
 C {lab_pin.sym} 540 400 0 1 {name=l88 lab=VSS}
-T {switch drive: 3 fins, slow fall keeps one switch on} 500 440 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 780 400 0 0 {name=NGPA4 model=nmos_lvt nfin=3 l=20n}
+T {switch drive: 8 fins, the mux's D and DB order keeps one switch on} 500 440 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 400 0 0 {name=NGPA4 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 800 370 0 1 {name=l91 lab=GPAN}
 C {lab_pin.sym} 760 400 0 0 {name=l92 lab=S5B}
 C {lab_pin.sym} 800 430 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 800 400 0 1 {name=l94 lab=VSS}
-T {select enable: 3 fins} 760 440 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 400 0 0 {name=NGPB1 model=pmos_lvt nfin=12 l=20n}
+T {select enable: 16 fins, static, twice the drive device} 760 440 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 400 0 0 {name=NGPB1 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 1060 430 0 1 {name=l97 lab=GPBP}
 C {lab_pin.sym} 1020 400 0 0 {name=l98 lab=S5B}
 C {lab_pin.sym} 1060 370 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1060 400 0 1 {name=l100 lab=VDD}
-T {select enable: 12 fins} 1020 440 0 0 0.18 0.18 {}
+T {select enable: 24 fins, static, twice the drive device so the stack stays fast} 1020 440 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 1300 400 0 0 {name=NGPB2 model=pmos_lvt nfin=12 l=20n}
 C {lab_pin.sym} 1320 430 0 1 {name=l103 lab=GP}
 C {lab_pin.sym} 1280 400 0 0 {name=l104 lab=D}
 C {lab_pin.sym} 1320 370 0 1 {name=l105 lab=GPBP}
 C {lab_pin.sym} 1320 400 0 1 {name=l106 lab=VDD}
-T {switch drive: 12 fins, fast rise} 1280 440 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 0 600 0 0 {name=NGPB3 model=nmos_lvt nfin=3 l=20n}
+T {switch drive: 12 fins into the 32-fin switch gate} 1280 440 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 0 600 0 0 {name=NGPB3 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 20 570 0 1 {name=l109 lab=GP}
 C {lab_pin.sym} -20 600 0 0 {name=l110 lab=D}
 C {lab_pin.sym} 20 630 0 1 {name=l111 lab=GPBN}
 C {lab_pin.sym} 20 600 0 1 {name=l112 lab=VSS}
-T {switch drive: 3 fins, slow fall keeps one switch on} -20 640 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 260 600 0 0 {name=NGPB4 model=nmos_lvt nfin=3 l=20n}
+T {switch drive: 8 fins, the mux's D and DB order keeps one switch on} -20 640 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 260 600 0 0 {name=NGPB4 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 280 570 0 1 {name=l115 lab=GPBN}
 C {lab_pin.sym} 240 600 0 0 {name=l116 lab=S5}
 C {lab_pin.sym} 280 630 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 280 600 0 1 {name=l118 lab=VSS}
-T {select enable: 3 fins} 240 640 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 520 600 0 0 {name=NGNA1 model=pmos_lvt nfin=12 l=20n}
+T {select enable: 16 fins, static, twice the drive device} 240 640 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 520 600 0 0 {name=NGNA1 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 540 630 0 1 {name=l121 lab=GNAP}
 C {lab_pin.sym} 500 600 0 0 {name=l122 lab=S5}
 C {lab_pin.sym} 540 570 0 1 {name=l123 lab=VDD}
 C {lab_pin.sym} 540 600 0 1 {name=l124 lab=VDD}
-T {select enable: 12 fins} 500 640 0 0 0.18 0.18 {}
+T {select enable: 24 fins, static, twice the drive device so the stack stays fast} 500 640 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 780 600 0 0 {name=NGNA2 model=pmos_lvt nfin=12 l=20n}
 C {lab_pin.sym} 800 630 0 1 {name=l127 lab=GN}
 C {lab_pin.sym} 760 600 0 0 {name=l128 lab=D}
 C {lab_pin.sym} 800 570 0 1 {name=l129 lab=GNAP}
 C {lab_pin.sym} 800 600 0 1 {name=l130 lab=VDD}
-T {switch drive: 12 fins, fast rise} 760 640 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1040 600 0 0 {name=NGNA3 model=nmos_lvt nfin=3 l=20n}
+T {switch drive: 12 fins into the 32-fin switch gate} 760 640 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1040 600 0 0 {name=NGNA3 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 1060 570 0 1 {name=l133 lab=GN}
 C {lab_pin.sym} 1020 600 0 0 {name=l134 lab=D}
 C {lab_pin.sym} 1060 630 0 1 {name=l135 lab=GNAN}
 C {lab_pin.sym} 1060 600 0 1 {name=l136 lab=VSS}
-T {switch drive: 3 fins, slow fall keeps one switch on} 1020 640 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1300 600 0 0 {name=NGNA4 model=nmos_lvt nfin=3 l=20n}
+T {switch drive: 8 fins, the mux's D and DB order keeps one switch on} 1020 640 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1300 600 0 0 {name=NGNA4 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 1320 570 0 1 {name=l139 lab=GNAN}
 C {lab_pin.sym} 1280 600 0 0 {name=l140 lab=S5B}
 C {lab_pin.sym} 1320 630 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 1320 600 0 1 {name=l142 lab=VSS}
-T {select enable: 3 fins} 1280 640 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 0 800 0 0 {name=NGNB1 model=pmos_lvt nfin=12 l=20n}
+T {select enable: 16 fins, static, twice the drive device} 1280 640 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 0 800 0 0 {name=NGNB1 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 20 830 0 1 {name=l145 lab=GNBP}
 C {lab_pin.sym} -20 800 0 0 {name=l146 lab=S5B}
 C {lab_pin.sym} 20 770 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 20 800 0 1 {name=l148 lab=VDD}
-T {select enable: 12 fins} -20 840 0 0 0.18 0.18 {}
+T {select enable: 24 fins, static, twice the drive device so the stack stays fast} -20 840 0 0 0.18 0.18 {}
 C {pmos_lvt.sym} 260 800 0 0 {name=NGNB2 model=pmos_lvt nfin=12 l=20n}
 C {lab_pin.sym} 280 830 0 1 {name=l151 lab=GN}
 C {lab_pin.sym} 240 800 0 0 {name=l152 lab=DB}
 C {lab_pin.sym} 280 770 0 1 {name=l153 lab=GNBP}
 C {lab_pin.sym} 280 800 0 1 {name=l154 lab=VDD}
-T {switch drive: 12 fins, fast rise} 240 840 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 520 800 0 0 {name=NGNB3 model=nmos_lvt nfin=3 l=20n}
+T {switch drive: 12 fins into the 32-fin switch gate} 240 840 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 520 800 0 0 {name=NGNB3 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 540 770 0 1 {name=l157 lab=GN}
 C {lab_pin.sym} 500 800 0 0 {name=l158 lab=DB}
 C {lab_pin.sym} 540 830 0 1 {name=l159 lab=GNBN}
 C {lab_pin.sym} 540 800 0 1 {name=l160 lab=VSS}
-T {switch drive: 3 fins, slow fall keeps one switch on} 500 840 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 780 800 0 0 {name=NGNB4 model=nmos_lvt nfin=3 l=20n}
+T {switch drive: 8 fins, the mux's D and DB order keeps one switch on} 500 840 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 780 800 0 0 {name=NGNB4 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 800 770 0 1 {name=l163 lab=GNBN}
 C {lab_pin.sym} 760 800 0 0 {name=l164 lab=S5}
 C {lab_pin.sym} 800 830 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 800 800 0 1 {name=l166 lab=VSS}
-T {select enable: 3 fins} 760 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1040 800 0 0 {name=NKGP model=pmos_lvt nfin=6 l=20n}
+T {select enable: 16 fins, static, twice the drive device} 760 840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1040 800 0 0 {name=NKGP model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1060 830 0 1 {name=l169 lab=GP}
 C {lab_pin.sym} 1020 800 0 0 {name=l170 lab=GN}
 C {lab_pin.sym} 1060 770 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 1060 800 0 1 {name=l172 lab=VDD}
-T {keeper: 6 fins, outdrives the 3-fin pull-down} 1020 840 0 0 0.18 0.18 {}
-C {pmos_lvt.sym} 1300 800 0 0 {name=NKGN model=pmos_lvt nfin=6 l=20n}
+T {keeper: 3 fins, lifts a gate once the other has fallen} 1020 840 0 0 0.18 0.18 {}
+C {pmos_lvt.sym} 1300 800 0 0 {name=NKGN model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1320 830 0 1 {name=l175 lab=GN}
 C {lab_pin.sym} 1280 800 0 0 {name=l176 lab=GP}
 C {lab_pin.sym} 1320 770 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} 1320 800 0 1 {name=l178 lab=VDD}
-T {keeper: 6 fins, outdrives the 3-fin pull-down} 1280 840 0 0 0.18 0.18 {}
+T {keeper: 3 fins, lifts a gate once the other has fallen} 1280 840 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 0 1000 0 0 {name=NS1 model=nmos_lvt nfin=32 l=20n}
 C {lab_pin.sym} 20 970 0 1 {name=l181 lab=OUTP}
 C {lab_pin.sym} -20 1000 0 0 {name=l182 lab=GP}

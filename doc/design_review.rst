@@ -242,8 +242,8 @@ short runs at ss and ff. Its findings are listed in the following table.
 The trained lane, the fitted model, the offset bench, the wire-load study
 and the published arrangement were read again with ``mux_hold`` rerun at ss
 and ``.ci/run`` rerun on a clean clone. Its findings are listed in the
-following table. T3 to T5 are open in this version, and T4's bench is
-built with its loop still missing two UI at ss.
+following table. T3 and T5 are open in this version, and T4's loop closes
+inside two UI at tt, ss and ff without the slicer's aperture.
 
 .. list-table::
    :header-rows: 1
@@ -295,13 +295,17 @@ built with its loop still missing two UI at ss.
      - ``benches/blocks/mux_hold.py`` searches each data slicer's code
        nearest ±32 mV at the corner, checks the overdrive reached within
        20%, adds 3 mV decisions right after the opposite decision, and
-       loads Y and YB with a ``tap_dac``. Every decision is right, but Y
-       valid plus h2 settling misses two UI at ss: 150.8 ps at
-       ``wload = 2`` (164.8 ps with YB) against 142.9 ps.
-     - ``benches/blocks/mux_hold.py`` (``make mux-hold``), run by hand on
-       the cells of commit 01f4d7e at ss with ``wload = 2`` and of commit
-       faa8cef at every condition (``doc/notes/decision-path-h2-loop.md``);
-       the miss stands on ``signoff/pending`` as ``h2_loop``.
+       loads the DAC drive of each phase with a ``tap_dac``. The DAC now
+       takes H and HB, an unheld mux of its own in ``sel_mux`` whose select
+       latch is transparent while the clock is low, and each input falls a
+       stage before the other rises, so the DAC makes before it breaks.
+     - ``benches/blocks/mux_hold.py`` (``make mux-hold``) run by hand on the
+       present cells: every decision right, and the h2 loop 132.3 ps at ss
+       with ``wload = 2`` and 130.5 ps with ``wload = 1`` against 142.9 ps,
+       122.8 and 125.5 ps at tt and 118.3 ps at ff with ``wload = 2``
+       (``doc/notes/decision-path-h2-loop.md``). Without the slicer's
+       aperture, which the model does not fit yet, so ``h2_loop`` stays on
+       ``signoff/pending``.
    * - T5
      - The lane's energy leaves out the 1:2 stage, the logic and the clock
        sources.

@@ -48,7 +48,7 @@ def lane_front(codes):
     """Termination, bias, CTLE and both phases; with the clocks held low the slicers stay in reset."""
     lines = ["Xterm RXP RXN VCM VDDD VSSD rx_term", bias_block(), "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle"]
     for phase in ("even", "odd"):
-        lines.append(f"X{phase} CP CN VSSD VSSD Y_{phase} YB_{phase} VSSD VSSD "
+        lines.append(f"X{phase} CP CN VSSD VSSD Y_{phase} VSSD VSSD "
                      f"D0_{phase} D1_{phase} D2_{phase} D3_{phase} E0_{phase} E1_{phase} E2_{phase} E3_{phase} "
                      f"{phase_codes(codes)} VSSD VSSD NB_SUM NB_DAC NB_ERR VDDD VSSD rx_phase")
     return "\n".join(lines)

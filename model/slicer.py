@@ -257,7 +257,7 @@ def ramp_deck(input_cm, outputs, plan):
                   "* summer output resistance",
                   f"Rp_{ramp} inp_{ramp} INP_{ramp} {{250*rfac}}", f"Rn_{ramp} inn_{ramp} INN_{ramp} {{250*rfac}}",
                   "* the phase's mux as clock load",
-                  f"Xmux_{ramp} VDDD VSSD VDDD {clock} VSSD VSSD Y_{ramp} YB_{ramp} VDDD VSSD sel_mux",
+                  f"Xmux_{ramp} VDDD VSSD VSSD VDDD VDDD {clock} VSSD VSSD Y_{ramp} H_{ramp} HB_{ramp} VDDD VSSD sel_mux",
                   f"Cy_{ramp} Y_{ramp} VSSD 2f"]
         for name, code, bias in cases:
             tag = f"{name}_{ramp}"

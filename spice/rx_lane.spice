@@ -28,7 +28,7 @@ Xclk     CKP CKN CK0 CK180 VDD VSS                                 clk_buf
 Xdiv     CK0 CK2 CK2B CK1G75 VDD VSS                               clk_div
 
 * even phase on CK0, odd phase on CK180
-Xeven    CP CN CK0 YO YE YEB CK2 CK1G75
+Xeven    CP CN CK0 YO YE CK2 CK1G75
 +        DOUT0 DOUT2 DOUT4 DOUT6 EOUT0 EOUT2 EOUT4 EOUT6
 +        TRIM_EA6 TRIM_EA5 TRIM_EA4 TRIM_EA3 TRIM_EA2 TRIM_EA1 TRIM_EA0
 +        TRIM_EB6 TRIM_EB5 TRIM_EB4 TRIM_EB3 TRIM_EB2 TRIM_EB1 TRIM_EB0
@@ -37,7 +37,7 @@ Xeven    CP CN CK0 YO YE YEB CK2 CK1G75
 +        OS_E5 OS_E4 OS_E3 OS_E2 OS_E1 OS_E0
 +        FP FM NB_SUM NB_DAC NB_ERR VDD VSS
 +        rx_phase
-Xodd     CP CN CK180 YE YO YOB CK2 CK1G75
+Xodd     CP CN CK180 YE YO CK2 CK1G75
 +        DOUT1 DOUT3 DOUT5 DOUT7 EOUT1 EOUT3 EOUT5 EOUT7
 +        TRIM_OA6 TRIM_OA5 TRIM_OA4 TRIM_OA3 TRIM_OA2 TRIM_OA1 TRIM_OA0
 +        TRIM_OB6 TRIM_OB5 TRIM_OB4 TRIM_OB3 TRIM_OB2 TRIM_OB1 TRIM_OB0

@@ -2,7 +2,7 @@
 * rx_phase.spice   one half-rate phase of the receiver lane
 * ============================================================================
 
-.subckt rx_phase INP INN CK SELIN Y YB CK2 CK4
+.subckt rx_phase INP INN CK SELIN Y CK2 CK4
 + D0 D1 D2 D3 E0 E1 E2 E3
 + TA6 TA5 TA4 TA3 TA2 TA1 TA0
 + TB6 TB5 TB4 TB3 TB2 TB1 TB0
@@ -13,7 +13,7 @@
 
 * summer with the direct second tap and the offset DAC
 Xsum     INP INN SP SN NB_SUM VDD VSS                              summer
-Xh2      SP SN Y YB H5 H4 H3 H2 H1 H0 NB_DAC VDD VSS                  tap_dac
+Xh2      SP SN H HB H5 H4 H3 H2 H1 H0 NB_DAC VDD VSS                  tap_dac
 Xos1     SP SN VDD VSS O5 O4 O3 O2 O1 O0 NB_DAC VDD VSS               tap_dac
 Xos2     SP SN VDD VSS O5 O4 O3 O2 O1 O0 NB_DAC VDD VSS               tap_dac
 
@@ -30,12 +30,13 @@ Xla      AQN AQP A AB VDD VSS                                      sr_latch
 Xlb      BQN BQP B BB VDD VSS                                      sr_latch
 Xle      EQN EQP ED EDB VDD VSS                                    sr_latch
 
-* unrolled first tap: the other phase's decision picks a candidate
-Xmux     A B SELIN CK FP FM Y YB VDD VSS                           sel_mux
+* unrolled first tap: the other phase's decision picks a candidate, and
+* H and HB carry the decision to the second-tap DAC ahead of the held Y
+Xmux     A AB B BB SELIN CK FP FM Y H HB VDD VSS                   sel_mux
 
 * The error decision passes a second mux, forced to A, so that it reaches
 * the demux with the same hold timing as the data decision.
-Xmuxe    ED ED VDD CK VDD VSS EY EYB VDD VSS                       sel_mux
+Xmuxe    ED EDB ED EDB VDD CK VDD VSS EY EH EHB VDD VSS            sel_mux
 
 * 1:4 demux of data and error
 Xdmd     Y CK2 CK4 D0 D1 D2 D3 VDD VSS                             demux4

@@ -199,6 +199,17 @@ def test_trim_range_takes_the_smaller_side(plus, minus, smaller):
     assert budget("data_trim_range").missed_by(crossed.data_trim(found, None)) == pytest.approx(95 - smaller)
 
 
+@pytest.mark.parametrize("worst", range(8))
+def test_h2_loop_takes_the_later_dac_input_wherever_it_is(worst):
+    import mux_hold
+    found = {f"mux_hold.{name}": 80.0 + k for k, name in enumerate(mux_hold.DAC_VALID)}
+    found[f"mux_hold.{mux_hold.DAC_VALID[worst]}"] = 110.0
+    found["mux_hold.y_valid_after_sample_ps"] = 130.0
+    found.update({f"summer_dac.h2_settle_{way}_code{code}_ps": 25.0 for way in ("up", "down") for code in (31, 10)})
+    assert crossed.dac_input_valid(found) == 110.0
+    assert budget("h2_loop").value(found, None) == pytest.approx(110.0 + 25.0 + crossed.APERTURE)
+
+
 def test_mux_held_is_measured_from_half_the_corner_supply():
     found = {"mux_hold.even_y_at_next_sample_v": 0.40}
     assert budget("mux_held").value(found, crossed.CORNERS["ff_rc_slow"]) == pytest.approx(32.5)

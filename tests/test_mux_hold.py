@@ -135,6 +135,44 @@ def test_a_trip_at_its_search_limit_fails():
 # Deck and verdict
 # ----------------------------------------------------------------------------
 
+def test_an_operating_point_failed_with_either_exit_runs_again_on_the_sparse_solver(monkeypatch, tmp_path):
+    from lanelib import OP_FAILED, SOLVER
+    for fails_with_exit in (True, False):
+        calls = []
+
+        def run(folder, name, text):
+            calls.append((name, text))
+            (folder / f"{name}.log").write_text(f"Error: {OP_FAILED}, timestep too small\n" if len(calls) == 1
+                                                else "solved\n")
+            if len(calls) == 1 and fails_with_exit:
+                raise SimulationError("ngspice exit code 1")
+            return (folder / f"{name}.log").read_text()
+
+        monkeypatch.setattr(mux_hold, "ngspice", run)
+        text = f"* t\n.option rshunt=1e+12 {SOLVER}\n.end\n"
+        assert mux_hold.solved(tmp_path, "summer_dac", text) == "solved\n"
+        assert [name for name, _ in calls] == ["summer_dac", "summer_dac_sparse"]
+        assert " sparse\n" in calls[1][1] and f" {SOLVER}\n" not in calls[1][1]
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    from lanelib import SOLVER
+    calls = []
+
+    def run(folder, name, text):
+        calls.append(name)
+        (folder / f"{name}.log").write_text("Error: measure tx failed\n")
+        raise SimulationError("ngspice exit code 1")
+
+    monkeypatch.setattr(mux_hold, "ngspice", run)
+    with pytest.raises(SimulationError):
+        mux_hold.solved(tmp_path, "mux_hold", f"* t\n.option rshunt=1e+12 {SOLVER}\n.end\n")
+    assert calls == ["mux_hold"]
+    calls.clear()
+    monkeypatch.setattr(mux_hold, "ngspice", lambda folder, name, text: calls.append(name) or "all fine\n")
+    assert mux_hold.solved(tmp_path, "mux_hold", "* t\n") == "all fine\n" and calls == ["mux_hold"]
+
+
 def test_the_deck_takes_its_codes_from_the_driver():
     text = mux_hold.BENCH.read_text()
     assert ".param code_plus" not in text and ".param trip_plus" not in text
@@ -142,19 +180,33 @@ def test_the_deck_takes_its_codes_from_the_driver():
         assert name in text
 
 
-MUX = {"y_valid_after_sample_ps": 93.1, "y_valid_rise_after_sample_ps": 90.0, "stress_a_y_valid_ps": 95.5,
-       "stress_b_y_valid_ps": 94.0, "yb_valid_rise_after_sample_ps": 95.0, "yb_valid_fall_after_sample_ps": 92.0,
-       "stress_a_yb_valid_ps": 94.5, "stress_b_yb_valid_ps": 93.0, "overdrive_misses": 0, "stress_decision_errors": 0,
-       "even_decision_errors": 0, "odd_decision_errors": 0}
+MUX = {"h_valid_after_sample_ps": 93.1, "h_valid_rise_after_sample_ps": 90.0, "stress_a_h_valid_ps": 95.5,
+       "stress_b_h_valid_ps": 94.0, "hb_valid_rise_after_sample_ps": 95.0, "hb_valid_fall_after_sample_ps": 92.0,
+       "stress_a_hb_valid_ps": 94.5, "stress_b_hb_valid_ps": 93.0, "dac_settled_after_sample_ps": 120.0,
+       "overdrive_misses": 0, "stress_decision_errors": 0, "even_decision_errors": 0, "odd_decision_errors": 0}
 SUMMER = {f"h2_settle_{way}_code{code}_ps": value for (way, code), value in
           zip([("up", 31), ("down", 31), ("up", 10), ("down", 10)], (36.7, 30.0, 20.0, 25.0))}
 
 
-def test_verdict_adds_the_worst_y_and_the_worst_settling():
+def test_verdict_adds_the_worst_dac_input_and_the_worst_settling():
     loop, failures = mux_hold.verdict(MUX, SUMMER)
     assert loop["h2_loop_ps"] == pytest.approx(95.5 + 36.7)
     assert loop["h2_loop_slack_ps"] == pytest.approx(142.857 - 132.2)
     assert failures == []
+
+
+def test_verdict_takes_the_worst_of_h_and_hb_in_either_order():
+    for late, early in (("stress_a_hb_valid_ps", "stress_b_h_valid_ps"),
+                        ("stress_b_h_valid_ps", "stress_a_hb_valid_ps")):
+        loop, _ = mux_hold.verdict({**MUX, late: 101.0, early: 99.0}, SUMMER)
+        assert loop["dac_valid_worst_ps"] == 101.0
+
+
+def test_verdict_takes_the_worst_settling_in_either_order():
+    for late, early in (("h2_settle_up_code10_ps", "h2_settle_down_code31_ps"),
+                        ("h2_settle_down_code31_ps", "h2_settle_up_code10_ps")):
+        loop, _ = mux_hold.verdict(MUX, {**SUMMER, late: 40.0, early: 38.0})
+        assert loop["h2_settle_worst_ps"] == 40.0
 
 
 def test_verdict_fails_on_a_miss_an_error_or_a_long_loop():
@@ -162,15 +214,21 @@ def test_verdict_fails_on_a_miss_an_error_or_a_long_loop():
     assert failures == ["overdrive_misses = 1"]
     _, failures = mux_hold.verdict({**MUX, "stress_decision_errors": 2}, SUMMER)
     assert failures == ["stress_decision_errors = 2"]
-    _, failures = mux_hold.verdict({**MUX, "stress_b_y_valid_ps": 120.0}, SUMMER)
+    _, failures = mux_hold.verdict({**MUX, "stress_b_h_valid_ps": 120.0}, SUMMER)
     assert len(failures) == 1 and "h2 loop" in failures[0]
-    loop, _ = mux_hold.verdict({**MUX, "stress_a_yb_valid_ps": 110.0}, SUMMER)
-    assert loop["y_valid_worst_ps"] == 110.0
+    _, failures = mux_hold.verdict({**MUX, "dac_settled_after_sample_ps": 150.0}, SUMMER)
+    assert len(failures) == 1 and "DAC output settled" in failures[0]
+
+
+def test_the_held_y_no_longer_counts_for_the_loop():
+    loop, failures = mux_hold.verdict({**MUX, "y_valid_after_sample_ps": 130.0}, SUMMER)
+    assert loop["h2_loop_ps"] == pytest.approx(95.5 + 36.7) and failures == []
 
 
 def test_verdict_without_a_figure_fails():
-    with pytest.raises(KeyError):
-        mux_hold.verdict({k: v for k, v in MUX.items() if k != "stress_a_y_valid_ps"}, SUMMER)
+    for name in ("stress_a_h_valid_ps", "dac_settled_after_sample_ps"):
+        with pytest.raises(KeyError):
+            mux_hold.verdict({k: v for k, v in MUX.items() if k != name}, SUMMER)
 
 
 def test_conditions_from_the_command_line():

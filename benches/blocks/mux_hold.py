@@ -365,6 +365,25 @@ def ngspice(folder, name, text):
     return log.read_text(errors="replace")
 
 
+def solved(folder, name, text):
+    """A deck's log, run once more on the sparse solver where its operating point failed under KLU.
+
+    The operating point of mux_hold failed at ff under KLU in gmin and source
+    stepping and passed with the sparse solver. ngspice may stop on it with a
+    non-zero exit or go on and exit with zero, so both count. Any other
+    failure stands.
+    """
+    try:
+        log = ngspice(folder, name, text)
+    except SimulationError:
+        if OP_FAILED not in (folder / f"{name}.log").read_text(errors="replace"):
+            raise
+        log = OP_FAILED
+    if OP_FAILED in log:
+        log = ngspice(folder, f"{name}_sparse", sparse(text))
+    return log
+
+
 def cells(folder):
     netlist = folder / "cells.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -407,16 +426,8 @@ def run_mux_hold(condition, folder, codes):
     given = "\n".join([f".param code_plus  = {plus}", f".param code_minus = {minus}",
                        f".param trip_plus  = {trip_plus / 1e3:.6e}", f".param trip_minus = {trip_minus / 1e3:.6e}"])
     text = assemble(condition, netlist, f"mux_hold at {condition.name}", given, crossed.body(BENCH))
-    try:
-        log = ngspice(folder, "mux_hold", text)
-    except SimulationError:
-        # At ff the operating point failed under KLU in gmin and source
-        # stepping and passed with the sparse solver, so such a run is
-        # repeated with it. Any other failure stands.
-        if OP_FAILED not in (folder / "mux_hold.log").read_text(errors="replace"):
-            raise
-        log = ngspice(folder, "mux_hold_sparse", sparse(text))
-    found = crossed.figures(log, crossed.declared(BENCH.read_text()))
+    log = solved(folder, "mux_hold", text)
+    found = crossed.figures(log, crossed.declared(BENCH.read_text()), crossed.MAY_FAIL["mux_hold"])
     return {name: value * 1e12 if crossed.IN_SECONDS["mux_hold"].fullmatch(name) else value
             for name, value in found.items()}
 
@@ -424,7 +435,7 @@ def run_mux_hold(condition, folder, codes):
 def run_summer(condition, folder):
     netlist = cells(folder)
     text = assemble(condition, netlist, f"summer_dac at {condition.name}", crossed.body(SUMMER_BENCH))
-    log = ngspice(folder, "summer_dac", text)
+    log = solved(folder, "summer_dac", text)
     return crossed.figures(log, crossed.declared(SUMMER_BENCH.read_text()), crossed.MAY_FAIL["summer_dac"])
 
 
@@ -432,10 +443,10 @@ def run_summer(condition, folder):
 # Verdict
 # ----------------------------------------------------------------------------
 
-# Y and YB of each case, since the DAC switches on both
-Y_VALID = ("y_valid_after_sample_ps", "y_valid_rise_after_sample_ps", "stress_a_y_valid_ps", "stress_b_y_valid_ps",
-           "yb_valid_rise_after_sample_ps", "yb_valid_fall_after_sample_ps", "stress_a_yb_valid_ps",
-           "stress_b_yb_valid_ps")
+# H and HB of each case, since the DAC switches on both
+DAC_VALID = ("h_valid_after_sample_ps", "h_valid_rise_after_sample_ps", "stress_a_h_valid_ps", "stress_b_h_valid_ps",
+             "hb_valid_rise_after_sample_ps", "hb_valid_fall_after_sample_ps", "stress_a_hb_valid_ps",
+             "stress_b_hb_valid_ps")
 ZERO = ("overdrive_misses", "stress_decision_errors", "even_decision_errors", "odd_decision_errors")
 
 
@@ -445,13 +456,16 @@ def h2_settling(summer):
 
 def verdict(mux, summer):
     """Loop figures and the failures that make the run fail."""
-    y_valid = max(mux[name] for name in Y_VALID)
+    dac_valid = max(mux[name] for name in DAC_VALID)
     settle = h2_settling(summer)
-    loop = y_valid + settle
+    loop = dac_valid + settle
     failures = [f"{name} = {mux[name]:g}" for name in ZERO if mux[name] != 0]
     if loop > TWO_UI_PS:
         failures.append(f"h2 loop {loop:.1f} ps past {TWO_UI_PS} ps")
-    return {"y_valid_worst_ps": y_valid, "h2_settle_worst_ps": settle, "h2_loop_ps": loop,
+    if mux["dac_settled_after_sample_ps"] > TWO_UI_PS:
+        failures.append(f"DAC output settled {mux['dac_settled_after_sample_ps']:.1f} ps after its sample, "
+                        f"past {TWO_UI_PS} ps")
+    return {"dac_valid_worst_ps": dac_valid, "h2_settle_worst_ps": settle, "h2_loop_ps": loop,
             "h2_loop_slack_ps": TWO_UI_PS - loop}, failures
 
 

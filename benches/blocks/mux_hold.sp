@@ -127,7 +127,7 @@ Xsae    inpe    inne    trpae trnae ck0 qpae qnae vdd 0 slicer
 Xsbe    inpe    inne    trpbe trnbe ck0 qpbe qnbe vdd 0 slicer
 Xrae    qnae    qpae    qae   qbae  vdd 0 sr_latch
 Xrbe    qnbe    qpbe    qbe   qbbe  vdd 0 sr_latch
-Xmuxe   qae     qbe     yo    ck0   force force ye ybe vdd 0 sel_mux
+Xmuxe   qae qbae qbe qbbe yo ck0   force force ye he hbe vdd 0 sel_mux
 
 * ----------------------------------------------------------------------------
 * Odd phase on CK180
@@ -138,10 +138,10 @@ Xsao    inpo    inno    trpao trnao ck180 qpao qnao vdd 0 slicer
 Xsbo    inpo    inno    trpbo trnbo ck180 qpbo qnbo vdd 0 slicer
 Xrao    qnao    qpao    qao   qbao  vdd 0 sr_latch
 Xrbo    qnbo    qpbo    qbo   qbbo  vdd 0 sr_latch
-Xmuxo   qao     qbo     ye    ck180 force force yo ybo vdd 0 sel_mux
+Xmuxo   qao qbao qbo qbbo ye ck180 force force yo ho hbo vdd 0 sel_mux
 
 * ----------------------------------------------------------------------------
-* Loads: each phase's second-tap DAC on Y and YB
+* Loads: each phase's second-tap DAC on H and HB
 * ----------------------------------------------------------------------------
 * Code +31, so that every segment switches with D. The outputs see the
 * summer's 214 ohm legs, returned to its output common mode, and the slicer
@@ -152,8 +152,8 @@ Ntap    nbt     nbt     0       0       nmos_lvt nfin=2 l=20n
 Vsumcm  sumcm   0       {incm}
 Vh5     h5      0       0
 Vh4     h4      0       {vdd}
-Xtape   sope    sone    ye    ybe h5 h4 h4 h4 h4 h4 nbt vdd 0 tap_dac
-Xtapo   sopo    sono    yo    ybo h5 h4 h4 h4 h4 h4 nbt vdd 0 tap_dac
+Xtape   sope    sone    he    hbe h5 h4 h4 h4 h4 h4 nbt vdd 0 tap_dac
+Xtapo   sopo    sono    ho    hbo h5 h4 h4 h4 h4 h4 nbt vdd 0 tap_dac
 Rspe    sope    sumcm   {214*rfac}
 Rsne    sone    sumcm   {214*rfac}
 Rspo    sopo    sumcm   {214*rfac}
@@ -164,10 +164,10 @@ Csne    sone    0       {3.5f*cfac}
 Cspo    sopo    0       {3.5f*cfac}
 Csno    sono    0       {3.5f*cfac}
 
-* Start Y and the DACs' gate nodes in the state of D = 0. The operating point
+* Start Y, H and the DACs' gate nodes in the state of D = 0. The operating point
 * with the DACs in failed at ff under KLU; mux_hold.py repeats such a run with
 * the default solver.
-.nodeset v(ye)=0 v(ybe)={vdd} v(yo)=0 v(ybo)={vdd}
+.nodeset v(ye)=0 v(he)=0 v(hbe)={vdd} v(yo)=0 v(ho)=0 v(hbo)={vdd}
 .nodeset v(xtape.gp)=0 v(xtape.gn)={vdd} v(xtapo.gp)=0 v(xtapo.gn)={vdd}
 
 * ----------------------------------------------------------------------------
@@ -217,9 +217,6 @@ R175    ck175   0       50
 .meas tran clock_to_y_rise_ps  trig v(ck0) val='vdd/2' fall=8 targ v(ye) val='vdd/2' rise=1 td='tclock+7*period'
 .meas tran y_valid_after_sample_ps trig v(ck0) val='vdd/2' rise=7 targ v(ye) val='vdd/2' fall=1 td='tclock+6*period'
 .meas tran y_valid_rise_after_sample_ps trig v(ck0) val='vdd/2' rise=8 targ v(ye) val='vdd/2' rise=1 td='tclock+7*period'
-* YB drives the DAC's other half, so it is timed as well
-.meas tran yb_valid_rise_after_sample_ps trig v(ck0) val='vdd/2' rise=7 targ v(ybe) val='vdd/2' rise=1 td='tclock+6*period'
-.meas tran yb_valid_fall_after_sample_ps trig v(ck0) val='vdd/2' rise=8 targ v(ybe) val='vdd/2' fall=1 td='tclock+7*period'
 .meas tran y_held_after_sample_ps  trig v(ck0) val='vdd/2' rise=6 targ v(ye) val='vdd/2' fall=1 td='tclock+5*period'
 .meas tran select_change_after_next_sample_ps trig v(ck0) val='vdd/2' rise=7 targ v(yo) val='vdd/2' rise=1 td='tclock+6*period'
 
@@ -228,8 +225,6 @@ R175    ck175   0       50
 .meas tran stress_b_clock_to_output_ps trig v(ck0) val='vdd/2' rise=13 targ v(qnbe) val='vdd/2' fall=1 td='tclock+12*period'
 .meas tran stress_a_y_valid_ps trig v(ck0) val='vdd/2' rise=11 targ v(ye) val='vdd/2' fall=1 td='tclock+10*period'
 .meas tran stress_b_y_valid_ps trig v(ck0) val='vdd/2' rise=13 targ v(ye) val='vdd/2' rise=1 td='tclock+12*period'
-.meas tran stress_a_yb_valid_ps trig v(ck0) val='vdd/2' rise=11 targ v(ybe) val='vdd/2' rise=1 td='tclock+10*period'
-.meas tran stress_b_yb_valid_ps trig v(ck0) val='vdd/2' rise=13 targ v(ybe) val='vdd/2' fall=1 td='tclock+12*period'
 
 * capture edges after the even sample of their bits, one of each polarity
 .meas tran capture_after_sample_ps      trig v(ck0) val='vdd/2' rise=6 targ v(ck2) val='vdd/2' cross=7
@@ -258,6 +253,93 @@ let capture_setup = early - ui - tvalid
 let capture_hold = theld - late
 echo "capture_setup_ps = $&capture_setup"
 echo "capture_hold_ps = $&capture_hold"
+
+* DAC inputs: H and HB pass the candidates unheld, and the other candidate
+* may pass first until the DAC select latch takes its new value at the CK
+* fall, so each is timed by its last crossing before the next even sample.
+* The names are echoed in seconds like the .meas figures.
+meas tran ts7 when v(ck0)=$&half rise=7
+meas tran ts8 when v(ck0)=$&half rise=8
+meas tran ts11 when v(ck0)=$&half rise=11
+meas tran ts13 when v(ck0)=$&half rise=13
+let te7 = ts7 + period
+let te8 = ts8 + period
+let te11 = ts11 + period
+let te13 = ts13 + period
+meas tran th7 when v(he)=$&half cross=last from=$&ts7 to=$&te7
+let vth7 = th7 - ts7
+echo "h_valid_after_sample_ps = $&vth7"
+meas tran tb7 when v(hbe)=$&half cross=last from=$&ts7 to=$&te7
+let vtb7 = tb7 - ts7
+echo "hb_valid_rise_after_sample_ps = $&vtb7"
+meas tran th8 when v(he)=$&half cross=last from=$&ts8 to=$&te8
+let vth8 = th8 - ts8
+echo "h_valid_rise_after_sample_ps = $&vth8"
+meas tran tb8 when v(hbe)=$&half cross=last from=$&ts8 to=$&te8
+let vtb8 = tb8 - ts8
+echo "hb_valid_fall_after_sample_ps = $&vtb8"
+meas tran th11 when v(he)=$&half cross=last from=$&ts11 to=$&te11
+let vth11 = th11 - ts11
+echo "stress_a_h_valid_ps = $&vth11"
+meas tran tb11 when v(hbe)=$&half cross=last from=$&ts11 to=$&te11
+let vtb11 = tb11 - ts11
+echo "stress_a_hb_valid_ps = $&vtb11"
+meas tran th13 when v(he)=$&half cross=last from=$&ts13 to=$&te13
+let vth13 = th13 - ts13
+echo "stress_b_h_valid_ps = $&vth13"
+meas tran tb13 when v(hbe)=$&half cross=last from=$&ts13 to=$&te13
+let vtb13 = tb13 - ts13
+echo "stress_b_hb_valid_ps = $&vtb13"
+
+* Second-tap DAC output of the even phase on this bench's summer load. For
+* each even sample from the 4th to the 13th it is the last time before the
+* next even sample that the output lies more than 5% of its full swing from
+* its level there. A band edge that is never crossed leaves its preset time,
+* so the measures tu and tl may fail.
+let dac = v(sope) - v(sone)
+let dmax = -1
+let dmin = 1
+let k = 4
+while k le 14
+  meas tran tk when v(ck0)=$&half rise=$&k
+  meas tran dk find dac at=$&tk
+  if dk gt dmax
+    let dmax = dk
+  end
+  if dk lt dmin
+    let dmin = dk
+  end
+  let k = k + 1
+end
+let band = 0.05*(dmax - dmin)
+let settled = 0
+let k = 4
+while k lt 14
+  let kn = k + 1
+  meas tran tk when v(ck0)=$&half rise=$&k
+  meas tran tn when v(ck0)=$&half rise=$&kn
+  if tn - tk lt 0.9*period
+    echo "Error: even samples $&k and $&kn are not one period apart"
+  end
+  meas tran dn find dac at=$&tn
+  let up = dn + band
+  let down = dn - band
+  let tu = tk
+  let tl = tk
+  meas tran tu when dac=$&up cross=last from=$&tk to=$&tn
+  meas tran tl when dac=$&down cross=last from=$&tk to=$&tn
+  let late = tu - tk
+  if tl - tk gt late
+    let late = tl - tk
+  end
+  if late gt settled
+    let settled = late
+  end
+  let k = k + 1
+end
+let swing = (dmax - dmin)*1000
+echo "dac_swing_mv = $&swing"
+echo "dac_settled_after_sample_ps = $&settled"
 
 let errors = 0
 let k = 4
@@ -382,5 +464,9 @@ while k lt 27
   let k = k + 1
 end
 echo "stress_decision_errors = $&errors"
+
+* Batch mode runs a deck with .meas lines a second time after the control
+* block, which doubled the CPU and repeated the operating point, so it stops here.
+quit
 .endc
 .end

@@ -7,6 +7,8 @@ Bantra block bench summer_dac: summer gain, DAC steps and h2 settling
 .include "../../build/netlists/ctle.spice"
 .include "../../build/netlists/summer.spice"
 .include "../../build/netlists/tap_dac.spice"
+.include "../../build/netlists/sr_latch.spice"
+.include "../../build/netlists/sel_mux.spice"
 .param vdd=0.70
 
 * ----------------------------------------------------------------------------
@@ -56,20 +58,28 @@ Vo1   o1 0 0
 Vo0   o0 0 0
 
 * ----------------------------------------------------------------------------
-* Decision drive, a CMOS stage as at the mux output
+* Decision drive: SR latch and mux as in the lane
 * ----------------------------------------------------------------------------
-Vdin  din1  0 pwl(0 0 100p 0 115p {vdd} 300p {vdd} 315p 0)
-Vdinb dinb1 0 pwl(0 {vdd} 100p {vdd} 115p 0 300p 0 315p {vdd})
+* Two slicer-like output stages pulse the latch's set and reset low, and the
+* mux passes candidate A with its clock held low. Its H and HB drive D and DB.
+* The latch raises one output a stage before the other falls, and that order
+* keeps one DAC switch on through each step: driven by two inverters at once,
+* the same DAC settled in 47 ps at ss with 13% overshoot.
+Vset  set1  0 pwl(0 {vdd} 40p {vdd} 55p 0 300p 0 315p {vdd} 345p {vdd} 360p 0)
+Vrst  rst1  0 pwl(0 0 100p 0 115p {vdd} 145p {vdd} 160p 0)
 * Vdo and Vdob flip D and DB for the operating points and stay at zero in the
 * transient.
-Vdo   din   din1  0
-Vdob  dinb  dinb1 0
-Nd1   d    din  0   0   nmos_lvt nfin=3 l=20n
-Nd2   d    din  vdd vdd pmos_lvt nfin=3 l=20n
-Nd3   db   dinb 0   0   nmos_lvt nfin=3 l=20n
-Nd4   db   dinb vdd vdd pmos_lvt nfin=3 l=20n
-Cd    d    0 0.5f
-Cdb   db   0 0.5f
+Vdo   set   set1  0
+Vdob  rst   rst1  0
+Ns1   sb   set  0   0   nmos_lvt nfin=3 l=20n
+Ns2   sb   set  vdd vdd pmos_lvt nfin=2 l=20n
+Nr1   rb   rst  0   0   nmos_lvt nfin=3 l=20n
+Nr2   rb   rst  vdd vdd pmos_lvt nfin=2 l=20n
+Xlat  sb   rb   qa  qab vdd 0 sr_latch
+Xmux  qa   qab  qa  qab vdd 0 vdd 0 ymux d db vdd 0 sel_mux
+* The operating points failed at ff under KLU without a start near D high.
+.nodeset v(qa)={vdd} v(qab)=0 v(d)={vdd} v(db)=0 v(ymux)={vdd}
+.nodeset v(xmux.select_b)={vdd} v(xmux.select)=0 v(xmux.pick2_a)={vdd} v(xmux.pick2_b)=0
 
 .control
 * Operating point, every code at zero
@@ -94,8 +104,8 @@ foreach s 0 1
     let xd  = (1 - $dd) * $vh
     let xdb = -xd
     alter vh5  dc = $&xs
-    alter vdo  dc = $&xd
-    alter vdob dc = $&xdb
+    alter vdo  dc = $&xdb
+    alter vdob dc = $&xd
     alter vh4  dc = 0
     alter vh3  dc = 0
     alter vh2b dc = 0
@@ -207,7 +217,8 @@ let pole = f3db / 1e9
 echo "sum_gain = $&gain"
 echo "sum_pole_ghz = $&pole"
 
-* h2 settling, D falls near 108 ps and rises near 308 ps
+* h2 settling: at ss D falls near 145 ps and rises near 370 ps, and the
+* falling one of D and DB leads the other by 7 to 20 ps
 let half = $vh / 2
 set half = "$&half"
 foreach code 31 10
@@ -224,8 +235,19 @@ foreach code 31 10
   let vd = v(outp) - v(outn)
   meas tran v_low  find vd at=95p
   meas tran v_high find vd at=295p
-  meas tran td_fall when v(d)=$half fall=1
-  meas tran td_rise when v(d)=$half rise=1
+  * each step is timed from the later of D and DB
+  meas tran td_d_fall  when v(d)=$half fall=1
+  meas tran td_db_rise when v(db)=$half rise=1
+  meas tran td_d_rise  when v(d)=$half rise=1
+  meas tran td_db_fall when v(db)=$half fall=1
+  let td_fall = td_d_fall
+  if td_db_rise gt td_fall
+    let td_fall = td_db_rise
+  end
+  let td_rise = td_d_rise
+  if td_db_fall gt td_rise
+    let td_rise = td_db_fall
+  end
   let band = 0.05 * (v_high - v_low)
   let lev_a = v_high - band
   let lev_b = v_high + band

@@ -96,7 +96,7 @@ Eq     Q VSS s VSS 1
 Bqb    QB VSS V='vdd - V(s)'
 .ends sr_latch
 
-.subckt sel_mux A B SEL CK FP FM Y YB VDD VSS
+.subckt sel_mux A AB B BB SEL CK FP FM Y H HB VDD VSS
 Bsl    VSS sl I='1m*(V(SEL)-V(sl))*(V(CK)>vdd/2)'
 Csl    sl VSS 1f
 Rsl    sl VSS 1g
@@ -105,7 +105,12 @@ Bh     VSS h I='1m*(V(m)-V(h))*(V(CK)<vdd/2)'
 Ch     h VSS 1f
 Rh     h VSS 1g
 Ey     Y VSS h VSS 1
-Byb    YB VSS V='vdd - V(h)'
+* DAC drive: select latched while CK is low, candidates passed unheld
+Bsd    VSS sd I='1m*(V(SEL)-V(sd))*(V(CK)<vdd/2)'
+Csd    sd VSS 1f
+Rsd    sd VSS 1g
+Bd     H VSS V='(V(FP)>vdd/2) ? V(A) : ((V(FM)>vdd/2) ? V(B) : ((V(sd)>vdd/2) ? V(A) : V(B)))'
+Bdb    HB VSS V='vdd - V(H)'
 .ends sel_mux
 
 * ----------------------------------------------------------------------------

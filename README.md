@@ -17,12 +17,15 @@ that the logic found.
 ## 1. Block diagram
 
 The diagram shows one phase. The odd phase is the same on CK180, and each
-phase's mux is selected by the other phase's held decision.
+phase's mux is selected by the other phase's held decision. The second-tap
+DAC takes H and HB, a second mux in `sel_mux` that passes the SR latches
+without a hold stage, so that the second tap settles within two UI.
 
 ```
  RXP/RXN -> rx_term -> ctle -+-> summer(E) --+-> slicer +h1 -> sr_latch -+
-  (pads,     (50 R/leg,      |   ^ tap_dac h2 |-> slicer -h1 -> sr_latch -+-> sel_mux -> d[n] -> demux4 -> DOUT(E)
-   200 fF)    VCM)           |   ^ 2x tap_dac |-> slicer err -> sr_latch -> sel_mux (forced) -> demux4 -> EOUT(E)
+  (pads,     (50 R/leg,      |   ^ tap_dac h2 |-> slicer -h1 -> sr_latch -+-> sel_mux -> Y = d[n] -> demux4 -> DOUT(E)
+   200 fF)    VCM)           |   |            |                             |-> H, HB (unheld) -> tap_dac h2
+                             |   ^ 2x tap_dac |-> slicer err -> sr_latch -> sel_mux (forced) -> demux4 -> EOUT(E)
                              |     offset     ^ trim_dac on each slicer
                              +-> summer(O) ...
  CKP/CKN -> clk_buf -> CK0, CK180 -> clk_div (/2, /4) -> CK1G75 -> rx_ctrl (rx_deser2, prbs7_check, offset_cal,
@@ -107,7 +110,7 @@ make signoff             # every bench at every corner, with the faults
 make crossed             # block benches at the crossed corners, outside CI
 make ctle-choice         # CTLE degeneration scanned on the model at ss, outside CI
 make wire-load           # model, lane and offset bench at ss over four wire loads, outside CI
-make mux-hold            # decision path and h2 loop at ss with wload 1, 2 and 3, tt and ff, outside CI
+make mux-hold            # decision path and h2 loop at ss with wload 1, 2 and 3, tt and ff with 1 and 2, outside CI
 ```
 
 `python3 benches/model.py`, `python3 benches/logic.py` and

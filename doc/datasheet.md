@@ -76,10 +76,18 @@ The even phase samples on the rising edge of CK0 and the odd phase on the
 rising edge of CK180, one UI (71.4 ps) later. The mux of each phase holds its
 select in a latch that is transparent while its own clock is high, so it
 takes the other phase's decision of the previous bit and keeps it while that
-phase resolves the next one. The mux output then passes a hold latch that is
-transparent while its own clock is low. The decision of bit n is therefore
-held from about one clock fall to the next, well past the next same-phase
-sample, and both the second-tap DAC and the demux see it through that window.
+phase resolves the next one. The mux output Y then passes a hold latch that
+is transparent while its own clock is low. The decision of bit n is therefore
+held on Y from about one clock fall to the next, well past the next
+same-phase sample, and the demux and the other phase's select see it through
+that window.
+
+The second-tap DAC does not wait for Y. A second mux in `sel_mux` drives the
+DAC's inputs H and HB from the SR latches with no hold stage, and its select
+latch is transparent while the clock is low. H and HB therefore carry bit n
+from about 106 ps after its sample at ss, or from about 35 ps after the
+clock fall where the select changes, and change after the next same-phase
+sample only once that sample's slicers have resolved (section 4.5).
 
 The demux of both phases captures on CK2 edges that come one divider delay
 after a rising edge of CK0, inside the window where both phases' held
@@ -288,7 +296,10 @@ loaded by 214 Ω. Its outputs are the summing nodes of three `tap_dac` cells,
 one for the second tap and two in parallel on the same code for the offset.
 A `tap_dac` steers binary half-cells of 3.75 µA units so that its total
 current does not depend on the code or on D. With S5 low and D high it lowers
-V(OUTP) − V(OUTN) by the magnitude times one LSB. The two summers with their
+V(OUTP) − V(OUTN) by the magnitude times one LSB. Each 32-fin switch gate is
+driven by a sign-select tristate inverter of 12/8 fins whose static sign
+devices are twice that size, and the order of D and DB keeps one switch on
+through a step (section 4.5). The two summers with their
 DACs draw more than their 2.1 mW budget, because a DAC steered about a
 constant common-mode current draws all its LSB currents at every code.
 
@@ -396,14 +407,34 @@ trip at code 0 and memory with the lane's own bias and clock buffer
 
 ### 4.5 Latches and muxes
 
-The SR latch is a NAND latch sized so that Q falls fast. `sel_mux` holds its
-select in a latch transparent while its own clock is high, selects with an
-AOI22 gate and drives Y from a hold latch transparent while its clock is low.
-The force inputs and the select meet in one OAI21 ahead of the AOI22, so a
-new select reaches the mux node in about 26 ps at ss, and Y moves 20 to 22 ps
-after its own clock falls (schematic, `benches/blocks/mux_hold.sp` run by
-hand on the present `sel_mux`, unchanged since commit 662f09c, before the
-slicer's reset change; `doc/notes/decision-path-junctions.md`).
+The SR latch is a NAND latch. Its set side drives two mux inputs and its
+complement one, and the complement falls within a stage of Q rising.
+`sel_mux` holds its select in a latch transparent while its own clock is
+high, selects with an AOI22 gate and drives Y from a hold latch transparent
+while its clock is low. The force inputs and the select meet in one OAI21
+ahead of the AOI22.
+
+For the second-tap DAC, `sel_mux` has two more AOI22 gates, one on A and B
+for HB and one on their complements for H, and a select latch of their own
+that is transparent while the clock is low. Each DAC input falls one SR-latch
+stage before the other rises, so the DAC turns its new switch on before it
+turns the old one off, and its switch drivers are balanced at 12/8 fins. A
+select latch transparent while the clock is high would change the DAC's
+inputs 20 to 30 ps after the next same-phase sample at ff, while that
+sample's slicers still regenerate. The second-tap loop at each condition is
+given in the following table (schematic, `benches/blocks/mux_hold.py` run by
+hand on the present cells, `doc/notes/decision-path-h2-loop.md`).
+
+| Figure | ss, `wload` 1 | ss, 2 | ss, 3 | tt, 1 | tt, 2 | ff, 1 | ff, 2 |
+|---|---|---|---|---|---|---|---|
+| H or HB valid after its sample, worst case (ps) | 105.0 | 106.3 | 116.8 | 96.0 | 96.4 | 91.2 | 91.4 |
+| h2 settling to 95%, worst step of `summer_dac.sp` (ps) | 25.5 | 26.0 | 27.2 | 26.7 | 29.1 | 25.3 | 26.9 |
+| Loop, against 142.9 ps (ps) | 130.5 | 132.3 | 144.1 | 122.8 | 125.5 | 116.5 | 118.3 |
+| Demux capture setup / hold at the pins (ps) | 55.1 / 4.0 | 52.8 / 6.2 | 45.9 / 13.1 | 39.6 / 23.7 | 39.7 / 23.7 | 30.4 / 35.4 | 30.4 / 35.4 |
+
+The loop leaves out the slicer's aperture, which the model does not fit yet.
+With the 15 ps of aperture and skew that the plan budgets it would take
+147.3 ps at ss with `wload = 2`.
 
 ### 4.6 Clocks and demux
 

@@ -4,118 +4,138 @@
 
 `benches/blocks/mux_hold.py` runs `mux_hold.sp` with each data slicer's trim
 code searched at the corner for a threshold nearest ±32 mV, a real `tap_dac`
-on Y and YB of each phase, and a stress run in which the selected slicer sees
-3 mV of overdrive right after the opposite decision. It adds the worst h2
-settling of `summer_dac.sp` at the same corner and wire load, and holds the
-sum against two UI, 142.9 ps. Every decision was right at every condition, the
-3 mV ones included, and every overdrive was within 20% of its aim. The loop
-closed at tt and ff and missed at ss at every wire load, as the following
-table shows.
+on the DAC drive of each phase, and a stress run in which the selected
+slicer sees 3 mV of overdrive right after the opposite decision. It adds the
+worst h2 settling of `summer_dac.sp` at the same corner and wire load, and
+holds the sum against two UI, 142.9 ps.
 
-| Figure | tt, `wload` 1 | ss, `wload` 1 | ss, `wload` 2 | ss, `wload` 3 | ff, `wload` 1 |
-|---|---|---|---|---|---|
-| Trim code, +h1 / −h1 slicer | +21 / −21 | +20 / −20 | +20 / −20 | +20 / −20 | +22 / −22 |
-| Trip at that code (mV) | 32.55 / −32.55 | 32.09 / −32.13 | 32.36 / −32.37 | 32.12 / −32.10 | 31.60 / −31.60 |
-| Overdrive of the small pattern decisions (mV), aim ∓4 | ∓4.55 | ∓4.09 / ±4.13 | ∓4.36 / ±4.37 | ∓4.12 / ±4.10 | ∓3.60 |
-| Stress decisions wrong, of 9 | 0 | 0 | 0 | 0 | 0 |
-| Slicer clock to output at 3 mV, +h1 / −h1 (ps) | 40.1 / 40.7 | 55.8 / 56.4 | 64.0 / 64.7 | 71.8 / 72.8 | 30.9 / 31.4 |
-| Slicer clock to output at 60 mV (ps) | 34.0 | 46.7 | 54.2 | 61.5 | 26.4 |
-| CK0 fall to Y, fall / rise (ps) | 13.7 / 9.9 | 22.9 / 28.6 | 32.0 / 37.6 | 41.8 / 46.4 | 10.7 / 7.5 |
-| Y valid after its sample, 60 mV, fall / rise (ps) | 85.3 / 82.0 | 94.3 / 100.4 | 103.3 / 109.3 | 112.9 / 117.9 | 82.4 / 79.6 |
-| YB valid after its sample, 60 mV, rise / fall (ps) | 94.9 / 91.5 | 107.3 / 114.3 | 117.3 / 124.1 | 127.8 / 133.8 | 90.1 / 86.9 |
-| Y valid after its sample, 3 mV, +h1 / −h1 (ps) | 85.6 / 81.8 | 110.2 / 101.5 | 119.3 / 111.0 | 127.9 / 120.1 | 82.5 / 79.6 |
-| YB valid after its sample, 3 mV, +h1 / −h1 (ps) | 95.4 / 91.3 | 123.3 / 115.0 | 133.3 / 125.6 | 142.9 / 135.6 | 90.1 / 86.8 |
-| Worst h2 settling, `summer_dac.sp` (ps) | 33.3 | 36.7 | 39.2 | 41.6 | 30.9 |
-| Worst Y valid plus h2 settling (ps) | 119.0 | 146.9 | 158.5 | 169.5 | 113.3 |
-| Worst Y or YB valid plus h2 settling (ps) | 128.7 | 160.0 | 172.4 | 184.5 | 121.0 |
-
-At ss with `wload = 2` the 3 mV decision is right, but Y is valid 119.3 ps
-after its sample, so the loop takes 158.5 ps and misses two UI by 15.6 ps. With
-YB, which drives the other half of the DAC, it misses by 29.6 ps. Even the
-60 mV decisions miss by 5.6 ps on Y alone. The bench's old figure at ss with
-`wload = 1` was 93.1 ps + 36.7 ps = 130 ps, taken from the falling Y of a
-60 mV decision with 1 fF on Y.
-
-These figures come from the slicer with a 3-fin trim tail (commit faa8cef).
-With the trim pair at 6 fins on a 6-fin tail (commit 01f4d7e) the slicer
-decides faster, and at ss with `wload = 2` the 3 mV decision left it 56.4 ps
-after the clock, Y was valid 111.6 ps after its sample and YB 125.6 ps, and
-with 39.2 ps of h2 settling the loop took 150.8 ps on Y and 164.8 ps on YB,
-still past two UI by 7.9 and 21.9 ps. At `wload = 1` the loop took 138.1 ps
-on Y (101.4 + 36.7 ps), inside two UI, and 151.1 ps on YB, and at
-`wload = 3` 166.5 ps on Y and 181.5 ps on YB. Every decision was right, and
-every overdrive was within 20% of its aim.
-
-The odd decisions read at the fixed 175 ps instant count 4 errors at ss with
-`wload` 2 and 3. That read is an early check of the bench and no capture
-instant of the lane (`doc/notes/slicer-memory.md`, section 5). At the CK2
-edges every decision is right.
+On the cells of commit ff3c230 the DAC was driven by Y, the mux output that
+also feeds the demux, and by YB, an inverter after Y. At ss with
+`wload = 2` the 3 mV decision left the slicer 56.4 ps after the clock, Y was
+valid 111.6 ps after its sample and YB 125.6 ps, and with 39.2 ps of h2
+settling the loop took 150.8 ps on Y and 164.8 ps on YB. At `wload = 1` it
+took 138.1 ps on Y and 151.1 ps on YB, and at `wload = 3` 166.5 and
+181.5 ps. Every decision was right.
 
 ## 2. Cause
 
-Three terms add up.
+Four delays add up. The timeline of the 3 mV decision at ss with
+`wload = 2`, from a scratch copy of that run with the internal nodes
+written out, is given in the following table.
 
-The hold latch of `sel_mux` passes its input only after CK falls, 71.4 ps
-after the sample. With a 60 mV input the slicer and the SR latch are done
-before then, so Y is valid at the CK fall plus the output stage's delay. With
-the `tap_dac` on Y and YB, 30 fins of gate on each plus their wire, that delay
-is 32.0 ps to 37.6 ps at ss with `wload = 2`, against 20 ps to 22 ps with 1 fF
-(`doc/notes/decision-path-junctions.md`). It grows by about 9 ps with each
-step of the wire load.
+| Event | Time after the sample (ps) |
+|---|---|
+| Slicer output falls | 56.4 |
+| SR latch output A falls, one stage after its complement rises | 71.4 |
+| Mux node rises through a two-high p stack into 24 fins of gates | 92.1 |
+| Y falls from the hold latch, which opened at the CK fall (71.5 ps) | 111.6 |
+| YB rises from a 4/3-fin inverter into 30 fins of DAC input | 125.6 |
+| DAC switch gate GP falls through the 3-fin pull-down | 159.8 |
 
-With 3 mV of overdrive after the opposite decision, the slicer's output
-falls 64.0 ps after the clock at ss with `wload = 2` and the SR latch follows
-within about 15 ps, after the hold latch has opened. Y then follows the data,
-40 ps after the SR latch, and is valid 119.3 ps after the sample.
+The DAC's switch drivers made the rising gate fast and the falling one slow
+on purpose, so that one switch stays on through a step. Their 3-fin
+pull-down made the falling gate the last event of the loop, 34 ps after YB,
+and `summer_dac.sp` timed its 39.2 ps from D with D and DB switching
+together, so the YB lag came on top.
 
-YB comes from a 4/3-fin inverter after Y and carries the same 30 fins. It
-lags Y by 14 ps to 15 ps at ss with `wload = 2`. The h2 settling of
-`summer_dac.sp` is timed from D with D and DB switching together, so it leaves
-this lag out (`doc/notes/tap_dac-decision-skew.md`).
+## 3. Attempts
 
-The worst h2 settling itself, 36.7 ps to 41.6 ps at ss, already exceeds the
-25 ps that `benches/crossed.py` allots to it.
+Three changes were run. The figures of the following table come from
+`mux_hold.sp` at ss with `wload = 2`. The DAC output figure is the last time
+before the next even sample that the DAC's differential output on the
+bench's own summer load (214 Ω to a fixed common mode and 3.5 fF a leg)
+lies more than 5% of its full swing from its level at that sample, worst of
+the even samples 4 to 13. This load is lighter than the summer's, so that
+figure is lower than the sum with `summer_dac.sp`.
 
-## 3. Fix
+| Attempt | DAC inputs valid, worst (ps) | DAC output settled on the bench load (ps) | Loop with `summer_dac.sp` (ps) | Adopted |
+|---|---|---|---|---|
+| Before (commit ff3c230) | 125.6 | 140.6 | 164.8 | |
+| 1. Parallel clocked stages for Y and YB, 20/14 fins | 134.4 | not run | 173.6 | no |
+| 2. Complementary hold stages from A and its complement | 115.1 to 128.1 | 138.9 to 142.6 | not run | no |
+| 3. DAC mux unheld, its select latched while CK is low | 106.3 | 128.5 | 132.3 | yes |
 
-Not fixed. The loop stays open on `signoff/pending` as `h2_loop`.
+1. YB from a clocked stage of its own, beside Y's, from an inverted copy of
+   the mux node, both stages 20/14 fins (run on the cells of commit
+   faa8cef). The larger stages loaded the mux node, which the AOI22 drives,
+   so the data reached them later, and YB came at 134.4 ps.
+2. H and HB for the DAC from two hold stages fed by two AOI22 gates, one on
+   A and B and one on their complements from the SR latch, with Y left to
+   the demux. Eight sizings were run, with and without a cross-coupled pair
+   between H and HB and a 30 fF capacitor on the DAC's common source. The
+   AOI22 and the hold stage together took 33 to 40 ps after A, and the SR
+   latch gives each complement one stage after the other, so the later of
+   H and HB came at 115.1 to 128.1 ps. Each rising output came first,
+   which turns off the DAC's old switch before the new one turns on. The
+   common source then fell by up to 0.14 V, and its recovery left a tail of
+   about 6% on the output.
+3. The adopted design of section 4.
 
-One attempt was run and not adopted. In `sel_mux`, YB was driven by a
-clocked stage of its own from an inverted copy of the mux node, beside the
-one for Y, so that both move on the CK fall, and both output stages went
-from 14 and 10 fins to 20 and 14. In `mux_hold.sp` at ss with `wload = 2`,
-on the same codes, Y was valid 107.0 and 111.1 ps after its sample at
-60 mV (103.3 and 109.3 before) and 122.1 ps in the 3 mV case (119.3
-before), and YB 134.4 ps (133.3 before). The larger stages load the mux
-node, which the AOI22 drives, so the data reach them later, and the 4-fin
-inverter that fed the YB stage was too small for its 34 fins. With the present settling, Y and YB must
-both be valid within 103.7 ps of the sample at ss with `wload = 2`. That needs
-both of the following.
+## 4. Fix
 
-- The 3 mV decision must reach the hold latch before CK falls, about 8 ps
-  sooner than now, through a faster regeneration of the slicer latch or a
-  faster SR latch.
-- Y and YB must both settle within about 32 ps of the CK fall into the DAC's
-  load, for example from complementary nodes of the hold latch with output
-  stages sized for 30 fins and their wire.
+`sel_mux` now has two outputs. Y keeps its hold latch and feeds the demux
+and the other phase's select, so the capture timing of the demux stays as
+it was. H and HB drive the second-tap DAC straight from two AOI22 gates,
+with no hold stage. H is formed from the complements AB and BB, and HB from
+A and B, so each DAC input falls one SR-latch stage before the other rises.
+The falling input turns on the new switch first, so the DAC's drivers need
+no slow pull-down and were made 12/8 fins with static 24/16-fin sign
+devices. Driven by two inverters at once instead, the same DAC settled in
+47 ps at ss with 13% overshoot.
 
-Alternatively the h2 settling must shrink by the same margin. A change of any
-of these cells needs the block benches and the lane rerun.
+The DAC mux has a select latch of its own that is transparent while its
+clock is low. It takes the other phase's held decision at the CK fall, so
+the DAC inputs change after the next same-phase sample only when A or B
+change, that is, only after a data slicer of that sample has resolved. A
+select latch transparent while the clock is high would have changed the
+DAC's input 20 to 30 ps after the next sample at ff, while that sample's
+slicers were still regenerating. The price is that a new select reaches the
+DAC only about 35 ps after the CK fall, which is the worst case at every
+corner but ss with `wload = 3`. Until then the DAC may pass the other
+candidate, so H and HB are timed by their last crossing before the next
+sample. The SR latch's complement side went from 2 to 4 fins and its
+set side from 6 to 8 fins, so that AB falls within a stage of A rising.
+Without the DAC's 30 fins on Y, Y moved sooner after the CK fall and left
+the demux 1.0 ps of hold at the pins at ss with `wload = 1`. Y's stage went
+from 14/10 to 10/7 fins and the clock inverter that times its fall stayed
+at 5/4 fins, which gives 4.0 ps.
 
-## 4. Run
+`summer_dac.sp` now drives D and DB from an SR latch and a `sel_mux` as in
+the lane, and times each step from the later of D and DB.
 
-Every figure of section 1 comes from `python3 benches/blocks/mux_hold.py ss:2 ss:1
-ss:3 ff:1 tt:1 --folder /work/runs/muxhold_final2`, on the netlists of the
-cells of commit faa8cef. In that run the operating point of the bench failed
-at ff under KLU, in gmin and source stepping. The driver now repeats such a
-run with ngspice's default solver, and ff was run again with it into the same
-folder (`mux_hold_sparse.log`). Each condition has its own folder, such as
-`/work/runs/muxhold_final2/ss_w2`, holding the trip runs (`trips`), the bench
-(`mux_hold`), `summer_dac.sp` (`summer_dac`) and `figures.json`.
+## 5. Results
 
-The attempt of section 3 ran the `mux_hold.sp` deck of the ss, `wload = 2`
-run by hand on the same codes with the changed `sel_mux`, in
-`/work/runs/mh_new_ssw2`.
-The runs on the cells of commit 01f4d7e are `python3 benches/blocks/mux_hold.py
-ss:2 --folder /work/runs/f3/muxhold` and `python3 benches/blocks/mux_hold.py
-ss:1 ss:3 --folder /work/runs/f3/muxhold13`.
+The loop at every condition run is given in the following table
+(schematic, `python3 benches/blocks/mux_hold.py ss:1 ss:2 ss:3 tt:1 tt:2
+ff:1 ff:2 --jobs 7 --folder /work/runs/s21/mh_final`, on the cells of this
+change, with ff at `wload = 1` from `--folder /work/runs/s21/mh_final_ff`,
+where the operating point failed under KLU and the run was repeated on the
+sparse solver). Every decision was right, the stress overdrive was 3 mV at
+every condition, and every overdrive was within 20% of its aim.
+
+| Figure | ss, 1 | ss, 2 | ss, 3 | tt, 1 | tt, 2 | ff, 1 | ff, 2 |
+|---|---|---|---|---|---|---|---|
+| Slicer clock to output at 3 mV (ps) | 48.6 | 57.8 | 69.7 | 34.4 | 39.5 | 26.2 | 29.5 |
+| H or HB valid, worst case (ps) | 105.0 | 106.3 | 116.8 | 96.0 | 96.4 | 91.2 | 91.4 |
+| Worst h2 settling, `summer_dac.sp` (ps) | 25.5 | 26.0 | 27.2 | 26.7 | 29.1 | 25.3 | 26.9 |
+| Loop, against 142.9 ps | 130.5 | 132.3 | 144.1 | 122.8 | 125.5 | 116.5 | 118.3 |
+| DAC output settled on the bench load (ps) | 127.4 | 128.5 | 132.9 | 128.0 | 128.6 | 121.0 | 122.0 |
+| Y valid, 3 mV case (ps) | 106.8 | 116.7 | 129.1 | 85.1 | 85.7 | 82.2 | 82.2 |
+| Demux capture setup / hold at the pins (ps) | 55.1 / 4.0 | 52.8 / 6.2 | 45.9 / 13.1 | 39.6 / 23.7 | 39.7 / 23.7 | 30.4 / 35.4 | 30.4 / 35.4 |
+
+The loop closes inside two UI at tt, ss and ff with `wload` 1 and 2. At ss
+with `wload = 3` it misses by 1.2 ps on the sum, while the DAC output on the
+bench load settles 10 ps inside two UI. At tt and ff the worst case is a new
+select, which waits for the CK fall. The demux's hold margin at the pins is
+smallest at ss with `wload = 1`.
+
+## 6. Runs
+
+The figures of sections 1 and 2 come from `python3
+benches/blocks/mux_hold.py ss:2 --folder /work/runs/s21/base` on the cells of
+commit ff3c230 and a scratch copy of its deck in `/work/runs/s21/mh1`.
+Attempt 1 ran in `/work/runs/mh_new_ssw2`, attempt 2 in
+`/work/runs/s21/proto` (runs p1 to p8), and the sizings of attempt 3 in the
+same folder (runs s2 to v6). The two-inverter drive of section 4 ran in
+`/work/runs/s21/sd2_ss_2`. Runs p1 to p8 and the final cells carry every
+source and drain junction and every wire capacitor.
