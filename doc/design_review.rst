@@ -266,11 +266,13 @@ inside two UI at tt, ss and ff without the slicer's aperture.
        at (datasheet section 4.4). The trim DAC's p mirror (8 fins,
        15 kΩ) and NB_ERR's mirror (26 fins) give the error slicer about
        3.8 mV a code about code 0 and over 200 mV of range.
-     - The model's fit in the sign-off run named in the README prints the
-       data trim step, which ``.ci/run`` holds to 1.5 mV within 10% at tt
-       (``tools/block_values.py``); the offset bench there calibrates all
-       30 seeds at every corner and with ``wload = 2``. The one-device
-       table comes from ``tools/slicer_sensitivity.py`` at tt, ss and ff.
+     - The sign-off run of ``.ci/run`` on a clean clone of commit fc1db94:
+       the model's fit gives a data trim step of 1.529 / 1.859 / 1.363 mV
+       at tt / ss / ff, which ``.ci/run`` holds to 1.5 mV within 10% at tt
+       (``tools/block_values.py``), and the offset bench calibrates all 30
+       seeds at every corner and with ``wload = 2``, with at most 2.92 mV
+       left (2.35 mV with ``wload = 2``). The one-device table comes from
+       ``tools/slicer_sensitivity.py`` at tt, ss and ff.
    * - T2
      - The README's and datasheet's lane, CTLE and termination figures came
        from a run before the present trim DAC, and the ss eye stood as
@@ -300,7 +302,7 @@ inside two UI at tt, ss and ff without the slicer's aperture.
        latch is transparent while the clock is low, and each input falls a
        stage before the other rises, so the DAC makes before it breaks.
      - ``benches/blocks/mux_hold.py`` (``make mux-hold``) run by hand on the
-       present cells: every decision right, and the h2 loop 132.3 ps at ss
+       cells of commit fc1db94: every decision right, and the h2 loop 132.3 ps at ss
        with ``wload = 2`` and 130.5 ps with ``wload = 1`` against 142.9 ps,
        122.8 and 125.5 ps at tt and 118.3 ps at ff with ``wload = 2``
        (``doc/notes/decision-path-h2-loop.md``). Without the slicer's

@@ -38,50 +38,55 @@ without a hold stage, so that the second tap settles within two UI.
 The figures below come from the schematic netlists of every leaf cell or
 from the model fitted to them; no layout exists. Every figure in this table
 comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit 136e3b4 (empty HOME, nothing beside the clone, 8 cores), which ended
+commit fc1db94 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
-rows open on `signoff/pending`, in 1740 s. Later commits change documents
-and the reasons in `signoff/pending` only. The last column names the bench. A short run proves no low error
+rows open on `signoff/pending`, in 1972 s. Later commits change documents,
+the wire-load study's table and plot, and the reasons in `signoff/pending`
+only. The last column names the bench. A short run proves no low error
 rate, so each error count is given with its number of compared bits. Rows
 not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS-7 bit errors / bits compared | 0, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | schematic | lane |
-| Inner eye height, trained codes (mV) | ≥ 40 | 248.7 | 239.3 | 196.3 | schematic | lane |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.43 | 0.15 | 0.25 | schematic | lane |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.4 | 24.8 | 25.9 | schematic | lane |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.314 | 0.290 | 0.343 | schematic | lane |
-| Model against transistors, inner eye (%) | ≤ 20 | 1.14 | 3.54 | 2.84 | model and schematic | lane |
-| Adaptation time from reset (µs) | ≤ 50 | 4.10 | 3.07 | 2.93 | model | model |
-| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.820 | 0.826 | 0.815 | model | model |
-| Model inner eye, trained codes (mV) |  | 251.6 | 247.8 | 201.9 | model | model |
-| Model inner eye, taps at zero (mV) |  | 239.3 | 210.6 | 194.0 | model | model |
-| Data trim step at the slicer input (mV) | 1.5 ± 10% at tt | 1.529 | 1.859 | 1.322 | model | model |
+| Inner eye height, trained codes (mV) | ≥ 40 | 248.1 | 237.3 | 198.6 | schematic | lane |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.36 | −0.14 | 0.44 | schematic | lane |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.5 | 24.8 | 26.2 | schematic | lane |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.295 | 0.351 | schematic | lane |
+| Model against transistors, inner eye (%) | ≤ 20 | 2.25 | 4.46 | 2.51 | model and schematic | lane |
+| Adaptation time from reset (µs) | ≤ 50 | 2.63 | 3.88 | 3.29 | model | model |
+| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.820 | 0.826 | 0.818 | model | model |
+| Model inner eye, trained codes (mV) |  | 253.7 | 247.9 | 203.5 | model | model |
+| Model inner eye, taps at zero (mV) |  | 241.5 | 210.8 | 192.9 | model | model |
+| Data trim step at the slicer input (mV) | 1.5 ± 10% at tt | 1.529 | 1.859 | 1.363 | model | model |
 | CTLE peaking at 7 GHz (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | schematic | ctle |
 | Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | schematic | termination |
-| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 238.6 |  | schematic | lane at ss, wload = 2 |
-| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 2.77 | 2.38 | 2.23 | schematic | offset |
-| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 3.04 |  | schematic | offset at ss, wload = 2 |
-| Published arrangement, textbook reading: model inner eye (mV) |  | 142.2 | 140.2 | 125.9 | model | model |
+| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 236.4 |  | schematic | lane at ss, wload = 2 |
+| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 2.77 | 2.92 | 2.23 | schematic | offset |
+| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 2.35 |  | schematic | offset at ss, wload = 2 |
+| Published arrangement, textbook reading: model inner eye (mV) |  | 140.2 | 140.1 | 128.4 | model | model |
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 
 Every one of the 30 mismatch seeds of the offset bench calibrates at each
-corner, and the worst residual slicer offset is 2.77 mV (3.04 mV with the
+corner, and the worst residual slicer offset is 2.92 mV (2.35 mV with the
 wire loads doubled) against 10 mV. The slicer's input pair builds most of
 the X nodes' difference, so its offset under the specification's mismatch
 is about 25 mV rms, against 50 mV for the former slicer, and its data trim
 step at the slicer input is back at 1.5 mV (datasheet section 4.4). The
-second-tap loop of the decision path misses two UI at ss (`h2_loop` on
-`signoff/pending`). The energy leaves out the 1:2 stage, which the lane
-bench replays in Icarus after the transistor run from the demux outputs
-that it saved. The datasheet (`doc/datasheet.md`) gives every figure with
-its run, the model's fitted blocks, the register map, the comparison with
-the published arrangement, the wire-load study and the crossed corners.
+second-tap DAC takes its own unheld mux, and the second-tap loop closes
+inside two UI at tt, ss and ff with `wload` 1 and 2 when the slicer's
+aperture is left out: 132.3 ps at ss with `wload = 2` against 142.9 ps
+(datasheet section 4.5, `benches/blocks/mux_hold.py` run by hand). With the
+plan's 15 ps of aperture it misses, so `h2_loop` stays on `signoff/pending`.
+The energy leaves out the 1:2 stage, which the lane bench replays in Icarus
+after the transistor run from the demux outputs that it saved. The
+datasheet (`doc/datasheet.md`) gives every figure with its run, the model's
+fitted blocks, the register map, the comparison with the published
+arrangement, the wire-load study and the crossed corners.
 
 In that run each bench held one core, and `.ci/run` printed their wall
-times at its end: a lane 1380 to 1521 s, an offset setting 670 to 746 s, a
-model bench 100 to 114 s, the logic bench 85 s, the faults 1 to 174 s, and
+times at its end: a lane 1532 to 1735 s, an offset setting 767 to 866 s, a
+model bench 108 to 125 s, the logic bench 122 s, the faults 1 to 209 s, and
 the CTLE and termination decks under a second each.
 
 ## 3. Tools

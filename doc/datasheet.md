@@ -85,9 +85,10 @@ that window.
 The second-tap DAC does not wait for Y. A second mux in `sel_mux` drives the
 DAC's inputs H and HB from the SR latches with no hold stage, and its select
 latch is transparent while the clock is low. H and HB therefore carry bit n
-from about 106 ps after its sample at ss, or from about 35 ps after the
-clock fall where the select changes, and change after the next same-phase
-sample only once that sample's slicers have resolved (section 4.5).
+from at most 106.3 ps after its sample at ss with `wload = 2`, and from 20
+to 37 ps after the clock fall where the select changes. After the next
+same-phase sample they change only once one of that sample's data slicers
+has resolved (section 4.5).
 
 The demux of both phases captures on CK2 edges that come one divider delay
 after a rising edge of CK0, inside the window where both phases' held
@@ -176,8 +177,8 @@ Events in the first SETTLE words of every dwell are ignored.
 
 The step changes with the state. ADAPT steps by LEVEL_STEP_ADAPT and
 H2_STEP_ADAPT, 1 LSB at reset, so the lane reaches TRACK about 3 µs after
-PRBS-7 starts on the model at tt (4.10 µs from reset to settled taps in the
-model bench of the sign-off run of commit 136e3b4, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
+PRBS-7 starts on the model at tt (2.63 µs from reset to settled taps in the
+model bench of the sign-off run of commit fc1db94, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
 H2_STEP_TRACK, 1/16 LSB at reset. A sign-sign loop wanders about its
 converged value by an amount that grows with its step. At 1 LSB the levels
 wander by a few codes and the data trims, which carry the difference of the
@@ -418,10 +419,13 @@ For the second-tap DAC, `sel_mux` has two more AOI22 gates, one on A and B
 for HB and one on their complements for H, and a select latch of their own
 that is transparent while the clock is low. Each DAC input falls one SR-latch
 stage before the other rises, so the DAC turns its new switch on before it
-turns the old one off, and its switch drivers are balanced at 12/8 fins. A
-select latch transparent while the clock is high would change the DAC's
-inputs 20 to 30 ps after the next same-phase sample at ff, while that
-sample's slicers still regenerate. The second-tap loop at each condition is
+turns the old one off, and its switch drivers are balanced at 12/8 fins.
+The select latch of Y is not used for the DAC because it is transparent
+while the clock is high. The other phase's Y, which both latches take,
+changes 7.2 ps after the next same-phase sample at ff and 28.3 ps after it
+at ss with `wload = 2`, while that sample's slicers take 29.5 and 57.8 ps to
+resolve a 3 mV input, so through that latch the DAC would switch during
+their regeneration. The second-tap loop at each condition is
 given in the following table (schematic, `benches/blocks/mux_hold.py` run by
 hand on the present cells, `doc/notes/decision-path-h2-loop.md`).
 
@@ -504,45 +508,47 @@ margin of its two sub-eyes. The agreement compares it with the model's inner
 eye on the same codes, pattern and instant.
 
 The figures are listed in the following table (schematic netlists, the lane
-bench of the sign-off run of `.ci/run` on a clean clone of commit 136e3b4).
+bench of the sign-off run of `.ci/run` on a clean clone of commit fc1db94).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
 | PRBS-7 bit errors / bits compared | 0 errors, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | 0 / 416 |
-| Inner eye about the trained thresholds (mV) | ≥ 40 | 248.7 | 239.3 | 196.3 | 238.6 |
-| Eye opening, thresholds aside (mV) |  | 253.8 | 246.3 | 205.5 | 243.6 |
-| Inner eye, even / odd phase (mV) |  | 255.2 / 248.7 | 239.3 / 244.1 | 208.0 / 196.3 | 238.6 / 243.2 |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.43 | 0.15 | 0.25 | 0.09 |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.4 | 24.8 | 25.9 | 24.7 |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.314 | 0.290 | 0.343 | 0.292 |
-| Model inner eye on the same codes (mV) |  | 251.6 | 247.8 | 201.9 | 242.3 |
-| Model against transistors (%) | ≤ 20 | 1.14 | 3.54 | 2.84 | 1.53 |
-| CK0 to sampling instant (UI) | ≤ 0.05 | 0.022 | 0.030 | 0.018 | 0.030 |
-| CK180 after CK0 (UI) |  | 0.9994 | 0.9991 | 0.9997 | 0.9988 |
-| clk_buf insertion delay (ps) |  | 25.8 | 33.1 | 20.9 | 33.5 |
-| Bench CPU, model run and transistor lane (s) |  | 1473 | 1379 | 1519 | 1415 |
+| Inner eye about the trained thresholds (mV) | ≥ 40 | 248.1 | 237.3 | 198.6 | 236.4 |
+| Eye opening, thresholds aside (mV) |  | 252.8 | 245.1 | 205.1 | 245.1 |
+| Inner eye, even / odd phase (mV) |  | 253.2 / 248.1 | 237.3 / 241.8 | 206.3 / 198.6 | 236.4 / 243.6 |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.36 | −0.14 | 0.44 | 0.07 |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.5 | 24.8 | 26.2 | 25.0 |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.295 | 0.351 | 0.297 |
+| Model inner eye on the same codes (mV) |  | 253.7 | 247.9 | 203.5 | 244.2 |
+| Model against transistors (%) | ≤ 20 | 2.25 | 4.46 | 2.51 | 3.32 |
+| CK0 to sampling instant (UI) | ≤ 0.05 | 0.032 | 0.040 | 0.027 | 0.041 |
+| CK180 after CK0 (UI) |  | 0.9994 | 0.9992 | 0.9997 | 0.9990 |
+| clk_buf insertion delay (ps) |  | 26.4 | 34.0 | 21.5 | 34.3 |
+| Bench CPU, model run and transistor lane (s) |  | 1687 | 1543 | 1733 | 1531 |
 
 The eye about the trained thresholds is within 5 to 9 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
-centres. The model agrees with the transistors within 1.1% at tt, 3.5% at
-ss and 2.8% at ff, and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0
+centres. The model agrees with the transistors within 2.3% at tt, 4.5% at
+ss and 2.6% at ff, and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0
 errors (tt, ss, ff, ss with doubled wire loads). Every lane runs on trained
 codes: the calibration on the model ends in ADAPT at every corner, at ss
 with doubled wire loads too. The eye loss with the neighbour's current
 stays under 0.5% at every corner, and the energy at tt, without the 1:2
-stage and the control logic, is 0.314 pJ/bit against 0.85.
+stage and the control logic, is 0.321 pJ/bit against 0.85.
 `doc/eye_tt.png` shows both phases' slicer inputs in the quiet window of
 the tt run of commit 31bd7c6, before the present trim DAC and slicer
 reset.
 
-The slicer of this run (section 4.4) loads the summer with an 8-fin input
-pair where the former one had 4 fins. Against the sign-off run of commit
-f1e7972, on the former slicer and trim DAC, the inner eye moved from
-249.1 / 233.2 / 204.8 mV to 248.7 / 239.3 / 196.3 mV at tt / ss / ff and
-235.5 to 238.6 mV at ss with doubled wire loads, the model's agreement from
-3.14 / 4.89 / 1.16% to 1.14 / 3.54 / 2.84%, and the energy at tt from 0.313
-to 0.314 pJ/bit. Every lane still compared its bits without error. The lane
-keeps its 2 ps step limit (`doc/notes/lane-run-cpu.md`).
+The decision path of this run drives the second-tap DAC from a mux of its
+own (section 4.5). Against the sign-off run of commit 136e3b4, on the former
+decision path, the inner eye moved from 248.7 / 239.3 / 196.3 mV to
+248.1 / 237.3 / 198.6 mV at tt / ss / ff and from 238.6 to 236.4 mV at ss
+with doubled wire loads, the model's agreement from 1.14 / 3.54 / 2.84% to
+2.25 / 4.46 / 2.51%, and the energy at tt from 0.314 to 0.321 pJ/bit, the
+DAC mux and its select latch switching with every bit. Every lane still
+compared its bits without error. The lane bench took 1531 to 1733 CPU s
+against 1379 to 1519 s, and the lane keeps its 2 ps step limit
+(`doc/notes/lane-run-cpu.md`).
 
 ### 5.1 Residual offset after calibration
 
@@ -625,21 +631,21 @@ bench's CPU against the former one, which ran a slicer run through three
 trim codes per seed and two verifying passes.
 
 The figures are listed in the following table (schematic netlists, the offset
-bench of the sign-off run of `.ci/run` on a clean clone of commit 136e3b4).
+bench of the sign-off run of `.ci/run` on a clean clone of commit fc1db94).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
-| Worst residual trip after calibration (mV) | ≤ 10 | 2.77 | 2.38 | 2.23 | 3.04 |
+| Worst residual trip after calibration (mV) | ≤ 10 | 2.77 | 2.92 | 2.23 | 2.35 |
 | Seeds calibrated of 30 |  | 30 | 30 | 30 | 30 |
 | Residuals at the widest loop's reach, lower bounds |  | 0 | 0 | 0 | 0 |
-| Seed of the worst residual |  | 9 | 13 | 23 | 12 |
+| Seed of the worst residual |  | 9 | 12 | 23 | 23 |
 | Calibrations |  | 4 | 4 | 4 | 4 |
-| Runs integrated again |  | 0 | 0 | 1 | 0 |
-| Bench CPU (s) |  | 666 | 709 | 742 | 741 |
+| Runs integrated again |  | 0 | 0 | 0 | 0 |
+| Bench CPU (s) |  | 786 | 763 | 862 | 814 |
 
 Every seed calibrated at tt, ss and ff and at ss with doubled wire loads,
-and the worst residual trip of any slicer of any seed is 2.77, 2.38 and
-2.23 mV at tt, ss and ff and 3.04 mV at ss with doubled wire loads, against
+and the worst residual trip of any slicer of any seed is 2.77, 2.92 and
+2.23 mV at tt, ss and ff and 2.35 mV at ss with doubled wire loads, against
 10 mV: `residual_offset` and `residual_offset_wires` are met. The first
 calibration, on tables that follow the nominal trim gain, left residuals of
 up to 6.6, 6.9 and 5.9 mV at tt, ss and ff, and the later calibrations on
@@ -647,7 +653,7 @@ the corrected tables brought every seed to its final codes. The summer code
 stood at its end stop in 2, 0 and 5 seeds at tt, ss and ff and passed its
 remainder to the trims. The largest data trim code was 36, 32 and 47 of 63
 at tt, ss and ff and the largest error trim code 20, 19 and 17. With the
-trained error codes of the lane (38, 33 and 31, section 6.4, on the model's
+trained error codes of the lane (38, 33 and 29, section 6.4, on the model's
 linear error step), the error trim therefore keeps room for the data level
 and the largest offset at every corner. On the former slicer, with a data
 trim step of 2.85 mV at tt, the sign-off run of commit f1e7972 gave 3.76,
@@ -696,7 +702,7 @@ trims, 1 mV rms of input noise and 0.5 ps rms of clock jitter, and gives
 rate against the sampling instant.
 
 The fitted parameters at each corner are listed in the following table
-(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit 136e3b4).
+(model bench `model` of the sign-off run of `.ci/run` on a clean clone of commit fc1db94).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -705,12 +711,12 @@ The fitted parameters at each corner are listed in the following table
 | Summer gain | 1.81 | 1.55 | 1.84 |
 | h2 LSB (mV) | 1.514 | 1.700 | 1.282 |
 | Offset LSB, two cells (mV) | 3.029 | 3.406 | 2.561 |
-| Data trim step (mV) | 1.529 | 1.859 | 1.322 |
-| Error trim step (mV) | 3.718 | 3.884 | 3.801 |
-| Slicer trip at code 0 (mV) | −0.00 | −0.00 | −0.50 |
-| Slicer memory of the last decision (mV) | −0.06 | 0.04 | 0.37 |
-| clk_buf insertion delay (ps) | 25.8 | 33.1 | 20.9 |
-| CPU time of the fit (s) | 67.4 | 68.4 | 61.9 |
+| Data trim step (mV) | 1.529 | 1.859 | 1.363 |
+| Error trim step (mV) | 3.718 | 3.884 | 4.049 |
+| Slicer trip at code 0 (mV) | −0.00 | −0.00 | −0.00 |
+| Slicer memory of the last decision (mV) | −0.05 | 0.05 | −0.12 |
+| clk_buf insertion delay (ps) | 26.4 | 34.0 | 21.5 |
+| CPU time of the fit (s) | 66.6 | 66.1 | 74.6 |
 
 With the trim DACs as transistors in the ramp deck and the ramps over
 their whole span, the fit took 653 and 671 CPU s at tt and ff in the
@@ -761,8 +767,8 @@ lie far from the thresholds, while the inner eye is set by the samples
 nearest the thresholds, which come from short patterns at lower swing. The
 thresholds are trained on the model, which carries the compression, so they
 sit where the compressed levels put the sub-eye centres. The transistor
-lane's inner eye at ss is 233.2 mV against the 40 mV row, and the model
-agrees with it within 4.9% (section 5).
+lane's inner eye at ss is 237.3 mV against the 40 mV row, and the model
+agrees with it within 4.5% (section 5).
 
 ### 6.4 Margins and training
 
@@ -783,28 +789,28 @@ about the chosen instant where it stays at or below 1e-12. It assumes right
 decisions for the h2 feedback and the mux.
 
 The figures at each corner are listed in the following table (model,
-the sign-off run of `.ci/run` on a clean clone of commit 136e3b4).
+the sign-off run of `.ci/run` on a clean clone of commit fc1db94).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Adaptation time from reset (µs) | ≤ 50 | 4.10 | 3.07 | 2.93 |
-| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.820 | 0.826 | 0.815 |
-| Inner eye, trained codes (mV) |  | 251.6 | 247.8 | 201.9 |
-| Inner eye, taps at zero (mV) |  | 239.3 | 210.6 | 194.0 |
-| Inner eye with the slicer memory (mV) |  | 251.4 | 247.8 | 202.6 |
+| Adaptation time from reset (µs) | ≤ 50 | 2.63 | 3.88 | 3.29 |
+| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.820 | 0.826 | 0.818 |
+| Inner eye, trained codes (mV) |  | 253.7 | 247.9 | 203.5 |
+| Inner eye, taps at zero (mV) |  | 241.5 | 210.8 | 192.9 |
+| Inner eye with the slicer memory (mV) |  | 253.6 | 247.8 | 203.3 |
 | Cursor sum (mV) |  | 217.7 | 222.6 | 191.6 |
 | Pulse amplitude times DC gain (mV) |  | 217.1 | 222.0 | 191.1 |
-| Bit launch to sampling instant (ns) |  | 6.4299 | 6.4327 | 6.4292 |
+| Bit launch to sampling instant (ns) |  | 6.4300 | 6.4327 | 6.4292 |
 | Code TRIM_EA |  | 6 | 12 | 6 |
 | Code TRIM_EB |  | −2 | −8 | −2 |
-| Code TRIM_EE |  | 38 | 33 | 31 |
-| Code TRIM_OA |  | 6 | 12 | 3 |
-| Code TRIM_OB |  | −2 | −8 | −3 |
-| Code TRIM_OE |  | 37 | 32 | 30 |
+| Code TRIM_EE |  | 38 | 33 | 29 |
+| Code TRIM_OA |  | 6 | 12 | 6 |
+| Code TRIM_OB |  | −2 | −8 | −2 |
+| Code TRIM_OE |  | 38 | 32 | 29 |
 | Code H2_E |  | 0 | 0 | 3 |
 | Code H2_O |  | 0 | 0 | 3 |
 | Code OS_E |  | −1 | −1 | −1 |
-| Code OS_O |  | −1 | −1 | 0 |
+| Code OS_O |  | −1 | −1 | −1 |
 
 The error trims follow two data levels in turn, one block of words each
 (`rtl/sslms.sv`): the level after a repeated bit and the level after a
@@ -815,8 +821,8 @@ codes here follow the model's linear error step (section 6.1).
 
 The cursor sum matches the pulse amplitude times the path's DC gain, as it
 must. The DFE does little on this channel. With the taps at zero the model's
-inner eye is 239.3 mV against 251.6 mV adapted at tt, 210.6 against 247.8 mV
-at ss and 194.0 against 201.9 mV at ff, so the adapted taps add 8 to 37 mV.
+inner eye is 241.5 mV against 253.7 mV adapted at tt, 210.8 against 247.9 mV
+at ss and 192.9 against 203.5 mV at ff, so the adapted taps add 11 to 37 mV.
 `doc/bathtub_tt.png`
 shows the bit error rate against the sampling instant and
 `doc/training_tt.png` the codes against time at tt, both from the model bench at tt of the
@@ -833,7 +839,7 @@ listed in the following table (model, ss, a run by hand on the cells as they
 stood at commit 64f0239, which added this section: the slicer's reset at
 1 fin and the binary trim DAC, both before the present ones; the scan has
 not been run again since, and the present setting's inner eye at ss is
-247.8 mV in the sign-off run of commit 136e3b4). Rs and Cs are drawn values before
+247.9 mV in the sign-off run of commit fc1db94). Rs and Cs are drawn values before
 `rfac` and `cfac`.
 
 | Rs (Ω) | Cs (fF) | DC gain (dB) | Peaking (dB) | Inner eye (mV) | Eye, taps at zero (mV) | Timing margin (UI) |
@@ -862,7 +868,7 @@ range has been checked at ff. The choice stands in `signoff/pending`
 The logic bench `logic` (`benches/logic.py`) fits the model at tt, then runs
 `rx_ctrl` in Icarus through cocotb around it in thirteen cases, each
 self-checking. Its cases are listed in the following table, with the result
-of the sign-off run of `.ci/run` on a clean clone of commit 136e3b4 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
+of the sign-off run of `.ci/run` on a clean clone of commit fc1db94 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
 
 | Case | Expectation | Result |
 |---|---|---|
@@ -978,18 +984,18 @@ output.
 ### 7.3 Comparison with Bantra
 
 The model bench prints both readings at every corner. Its figures in the
-sign-off run of `.ci/run` on a clean clone of commit 136e3b4, on the
-present slicer and trim DAC, are listed in the following table (model).
+sign-off run of `.ci/run` on a clean clone of commit fc1db94, on the
+present cells, are listed in the following table (model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bantra inner eye, trained codes (mV) | 251.6 | 247.8 | 201.9 |
-| Bantra timing margin at 1e-12 (UI, estimate) | 0.820 | 0.826 | 0.815 |
-| Textbook reading, inner eye (mV) | 142.2 | 140.2 | 125.9 |
-| Textbook reading, timing margin (UI, estimate) | 0.764 | 0.765 | 0.761 |
-| Textbook reading, c_main / c_post | 0.508 / −0.270 | 0.556 / −0.295 | 0.484 / −0.257 |
-| Pre-cursor reading, inner eye (mV) | 77.6 | 78.1 | 68.6 |
-| Pre-cursor reading, timing margin (UI, estimate) | 0.501 | 0.478 | 0.507 |
+| Bantra inner eye, trained codes (mV) | 253.7 | 247.9 | 203.5 |
+| Bantra timing margin at 1e-12 (UI, estimate) | 0.820 | 0.826 | 0.818 |
+| Textbook reading, inner eye (mV) | 140.2 | 140.1 | 128.4 |
+| Textbook reading, timing margin (UI, estimate) | 0.763 | 0.765 | 0.774 |
+| Textbook reading, c_main / c_post | 0.508 / −0.270 | 0.556 / −0.295 | 0.484 / −0.234 |
+| Pre-cursor reading, inner eye (mV) | 78.9 | 78.1 | 72.1 |
+| Pre-cursor reading, timing margin (UI, estimate) | 0.504 | 0.478 | 0.512 |
 | Pre-cursor reading, DFE tap (mV) | 34.8 | 34.0 | 32.0 |
 
 The three tables that follow, and every other figure of sections 7.1 and
@@ -1122,10 +1128,10 @@ The model runs the published arrangement with the following changes. Items
 ### 7.5 What the comparison shows
 
 The figures of this section come from the runs by hand of section 7.3 on
-the binary trim DAC. In the sign-off run of commit 136e3b4 the textbook
+the binary trim DAC. In the sign-off run of commit fc1db94 the textbook
 reading's eye is about 1.8 times the pre-cursor reading's and its timing
-margin 0.25 to 0.29 UI wider, and Bantra's eye is 1.6 to 1.8 times the
-textbook reading's with 0.05 to 0.06 UI more margin.
+margin 0.26 to 0.29 UI wider, and Bantra's eye is 1.6 to 1.8 times the
+textbook reading's with 0.04 to 0.06 UI more margin.
 
 The textbook reading opens the eye about 1.7 to 1.8 times as wide as the
 pre-cursor reading at every corner (140.3 against 80.7 mV at tt, 141.4
@@ -1169,26 +1175,27 @@ benches, `rx_ctrl` is trained on it, the transistor lane runs on the trained
 codes as in section 5, and the offset bench runs its 30 seeds as in
 section 5.1. The figures are listed in the following table (schematic
 netlists, the study run by hand on the cells and benches of commit
-01f4d7e, run folders `build/wire_load/wload_<w>/lane` and
+fc1db94, run folders `build/wire_load/wload_<w>/lane` and
 `build/wire_load/wload_<w>/offset`, `doc/wire_load.csv`).
 
 | wload | Bit errors / bits | Inner eye, transistors (mV) | Inner eye, model (mV) | Agreement (%) | Worst residual (mV) | Seeds calibrated | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|
-| 1 | 0 / 416 | 239.3 | 247.8 | 3.54 | 2.38 | 30 of 30 | 0.290 |
-| 1.5 | 0 / 416 | 238.6 | 248.0 | 3.94 | 3.06 | 30 of 30 | 0.291 |
-| 2 | 0 / 416 | 238.6 | 242.3 | 1.53 | 3.04 | 30 of 30 | 0.292 |
-| 3 | 13 / 416 | 237.1 | 238.2 | 0.46 | 1.77 | 30 of 30 | 0.293 |
+| 1 | 0 / 416 | 237.3 | 247.9 | 4.46 | 2.92 | 30 of 30 | 0.295 |
+| 1.5 | 0 / 416 | 236.5 | 247.7 | 4.76 | 2.74 | 30 of 30 | 0.297 |
+| 2 | 0 / 416 | 236.4 | 244.2 | 3.32 | 2.35 | 30 of 30 | 0.297 |
+| 3 | 15 / 416 | 241.6 | 234.3 | 3.05 | 1.73 | 30 of 30 | 0.300 |
 
-The inner eye and the residual offset hardly move with the wire load, and
-the model follows the transistors' eye within 4% at every load. At three
-times the wire load the lane made 13 errors in 416 bits with its eye open.
-There the decision path runs out of time at ss: the slicer and its SR latch
-need about the whole high phase of the clock
-(`doc/notes/decision-path-wload3.md`), and `mux_hold` already misses two UI
-for the second tap at `wload = 2` (`doc/notes/decision-path-h2-loop.md`,
-`h2_loop` on `signoff/pending`). The
-rows at twice the wire load are judged at ss with `wload = 2` in the
-sign-off run named in the README, whose figures section 5 gives.
+Every figure at `wload` 1 and 2 equals the sign-off run's at ss and at ss
+with `wload = 2` (section 5), as the benches are the same. The inner eye and
+the residual offset hardly move with the wire load, and the model follows
+the transistors' eye within 5% at every load. At three times the wire load
+the lane made 15 errors in 416 bits with its eye open, against 13 on the
+former decision path (commit 01f4d7e). There the decision path runs out of
+time at ss: the slicer and its SR latch need about the whole high phase of
+the clock (`doc/notes/decision-path-wload3.md`), and the second-tap loop
+takes 144.1 ps against 142.9 ps (section 4.5). The rows at twice the wire
+load are judged at ss with `wload = 2` in the sign-off run named in the
+README, whose figures section 5 gives.
 
 `doc/wire_load.png` shows the inner eye of the model and of the transistors
 and the worst residual offset against the wire load.
@@ -1219,7 +1226,7 @@ commit 64f0239, which added this section: the slicer's reset devices at
 1 fin and the binary trim DAC with 5 kΩ loads, both before the present
 ones (section 4.4). The front-end cells have not changed since, and their
 CTLE peaking and return loss at tt, ss and ff match the sign-off run of
-commit 136e3b4; the
+commit fc1db94; the
 crossings have not been run on the present slicer and trim DAC.
 
 ### 9.1 Front end
@@ -1279,8 +1286,8 @@ The data trims cover their range at every crossing. On this bench's bias
 the error trim range falls short of 185 mV at ff, ff_hot and ss_rc_fast.
 These figures come from the former slicer and trim DAC. On the present
 ones the error trim exceeds 200 mV by code 40 at tt, ss and ff (section
-4.4), and the trained error level sits at 30 to 38 of its 63 codes on the
-model's linear step (model bench of the sign-off run of commit 136e3b4,
+4.4), and the trained error level sits at 29 to 38 of its 63 codes on the
+model's linear step (model bench of the sign-off run of commit fc1db94,
 section 6.4).
 
 ### 9.3 Decision path and clocks
@@ -1373,21 +1380,26 @@ about as much again. The model fits the error trim step at ±6 codes, where
 the transistors' error trim is close to a straight line; above about code
 16 the transistors' error trim grows faster (section 6.1).
 
-The second-tap loop of the decision path misses two UI at ss: `mux_hold`
-with a real `tap_dac` on Y and YB gives 150.8 ps at `wload = 2` on Y
-(164.8 ps on YB) against 142.9 ps, and 138.1 ps on Y but 151.1 ps on YB at
-`wload = 1`, with every decision right (schematic, runs by hand of
-`benches/blocks/mux_hold.py` on the cells of commit 01f4d7e,
-`doc/notes/decision-path-h2-loop.md`, `h2_loop` on `signoff/pending`). At
-three times the wire load the transistor lane makes 13 errors in 416 bits
-at ss (section 8). The lane at 16 Gb/s, the stock flow of the logic and the
+The second-tap loop closes inside two UI at tt, ss and ff with `wload` 1
+and 2 when the slicer's aperture is left out: `mux_hold` gives 132.3 ps at
+ss with `wload = 2` and 130.5 ps with `wload = 1` against 142.9 ps, with
+every decision right (section 4.5, schematic, runs by hand of
+`benches/blocks/mux_hold.py` on the cells of commit fc1db94,
+`doc/notes/decision-path-h2-loop.md`). It misses by 1.2 ps at ss with
+`wload = 3`, and by 4.4 ps at ss with `wload = 2` once the plan's 15 ps of
+aperture and skew are added. The model does not fit the aperture yet, so
+`h2_loop` stays on `signoff/pending`. The demux's hold margin at the pins is
+4.0 ps at ss with `wload = 1`. At three times the wire load the transistor
+lane makes 15 errors in 416 bits at ss (section 8). The lane at 16 Gb/s, the stock flow of the logic and the
 phase sweep are not built. The CTLE setting that the model finds widest at
 ss is not adopted (section 6.5).
 
-The whole of `.ci/run` on a clean clone of commit 136e3b4 took 1740 s on 8
-cores (33 s of packages, build and tests, 1531 s of the specification's rows
-and 175 s of faults), against 1531 s for commit f1e7972 and 8425 s for
-commit ea2e376. The following
+The whole of `.ci/run` on a clean clone of commit fc1db94 took 1972 s on 8
+cores (27 s of packages, build and tests, 1735 s of the specification's rows
+and 209 s of faults), against 1740 s for commit 136e3b4, 1531 s for commit
+f1e7972 and 8425 s for commit ea2e376. The lanes of commit fc1db94 took
+1531 to 1733 CPU s against 1379 to 1519 s on commit 136e3b4. Each `sel_mux`
+now holds 80 transistors where it held 40, and each phase has two. The following
 table gives each bench's CPU at tt before and after (before: runs by hand
 and the sign-off run of commit ea2e376 or 8b0250c; after: the sign-off run
 of commit f1e7972, whose benches each held one core).

@@ -81,17 +81,19 @@ A and B, so each DAC input falls one SR-latch stage before the other rises.
 The falling input turns on the new switch first, so the DAC's drivers need
 no slow pull-down and were made 12/8 fins with static 24/16-fin sign
 devices. Driven by two inverters at once instead, the same DAC settled in
-47 ps at ss with 13% overshoot.
+47 to 50 ps at ss with up to 13% overshoot.
 
 The DAC mux has a select latch of its own that is transparent while its
 clock is low. It takes the other phase's held decision at the CK fall, so
 the DAC inputs change after the next same-phase sample only when A or B
-change, that is, only after a data slicer of that sample has resolved. A
-select latch transparent while the clock is high would have changed the
-DAC's input 20 to 30 ps after the next sample at ff, while that sample's
-slicers were still regenerating. The price is that a new select reaches the
-DAC only about 35 ps after the CK fall, which is the worst case at every
-corner but ss with `wload = 3`. Until then the DAC may pass the other
+change, that is, only after a data slicer of that sample has resolved. Y's
+select latch is transparent while the clock is high, and the other phase's
+Y that it takes changes 7.2 ps after the next same-phase sample at ff and
+28.3 ps after it at ss with `wload = 2`, while that sample's slicers take
+29.5 and 57.8 ps to resolve a 3 mV input. Through that latch the DAC would
+therefore switch while those slicers regenerate. The price is that a new
+select reaches the DAC 20 to 37 ps after the CK fall, which is the worst
+case at every corner but ss with `wload = 3`. Until then the DAC may pass the other
 candidate, so H and HB are timed by their last crossing before the next
 sample. The SR latch's complement side went from 2 to 4 fins and its
 set side from 6 to 8 fins, so that AB falls within a stage of A rising.

@@ -30,3 +30,12 @@ load, where the lane at ss compared its bits with no error in the sign-off
 run. Three times the load is a margin of the study, and its errors are
 recorded in datasheet section 8. Holding it would need a faster latch in the
 slicer or a lighter load on its latch nodes.
+
+## 5. Later runs
+
+The study on commit fc1db94, with the second-tap DAC on its own unheld mux,
+found 15 errors in 416 bits at `wload = 3` with an inner eye of 241.6 mV,
+against 13 on commit 01f4d7e, and none at `wload` 1, 1.5 and 2 (datasheet
+section 8). `mux_hold` at ss with `wload = 3` on that commit decided every
+bit right, with 45.9 ps of capture setup, and its second-tap loop took
+144.1 ps against 142.9 ps (`doc/notes/decision-path-h2-loop.md`).

@@ -5,7 +5,7 @@
 `benches/blocks/summer_dac.sp` drove the DAC's D and DB from two 3-fin
 inverters fed by simultaneous 15 ps ramps and timed each step from D. With
 the DAC's switch drivers at 12/8 fins, its worst step at ss with
-`wload = 2` settled to 95% in 47.1 ps with 13% overshoot, against 26.0 ps
+`wload = 2` settled to 95% in 49.7 ps with 13% overshoot, against 26.0 ps
 when the same DAC is driven from an SR latch and `sel_mux` as in the lane.
 On the former drivers, with a 3-fin pull-down, the bench gave 39.2 ps where
 the lane's order of D and DB, with DB 14 ps behind D, made the step later
