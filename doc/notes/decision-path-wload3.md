@@ -31,7 +31,7 @@ run. Three times the load is a margin of the study, and its errors are
 recorded in datasheet section 8. Holding it would need a faster latch in the
 slicer or a lighter load on its latch nodes.
 
-## 5. Later runs
+## 4. Later runs
 
 The study on commit fc1db94, with the second-tap DAC on its own unheld mux,
 found 15 errors in 416 bits at `wload = 3` with an inner eye of 241.6 mV,
