@@ -376,9 +376,9 @@ def solved(folder, name, text):
     try:
         log = ngspice(folder, name, text)
     except SimulationError:
-        if OP_FAILED not in (folder / f"{name}.log").read_text(errors="replace"):
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        if OP_FAILED not in log:
             raise
-        log = OP_FAILED
     if OP_FAILED in log:
         log = ngspice(folder, f"{name}_sparse", sparse(text))
     return log

@@ -41,8 +41,9 @@ comes from one run: the `signoff run` of `.ci/run` on a clean clone of
 commit fc1db94 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
 rows open on `signoff/pending`, in 1972 s. Later commits change documents,
-the wire-load study's table and plot, and the reasons in `signoff/pending`
-only. The last column names the bench. A short run proves no low error
+the wire-load study's table and plot, the reasons in `signoff/pending`, and
+the wording of one function of `benches/blocks/mux_hold.py` without changing
+what it does. The last column names the bench. A short run proves no low error
 rate, so each error count is given with its number of compared bits. Rows
 not met stand in `signoff/pending`.
 
@@ -76,7 +77,8 @@ step at the slicer input is back at 1.5 mV (datasheet section 4.4). The
 second-tap DAC takes its own unheld mux, and the second-tap loop closes
 inside two UI at tt, ss and ff with `wload` 1 and 2 when the slicer's
 aperture is left out: 132.3 ps at ss with `wload = 2` against 142.9 ps
-(datasheet section 4.5, `benches/blocks/mux_hold.py` run by hand). With the
+(schematic, `benches/blocks/mux_hold.py` run by hand on commit fc1db94,
+datasheet section 4.5). With the
 plan's 15 ps of aperture it misses, so `h2_loop` stays on `signoff/pending`.
 The energy leaves out the 1:2 stage, which the lane bench replays in Icarus
 after the transistor run from the demux outputs that it saved. The

@@ -88,7 +88,8 @@ latch is transparent while the clock is low. H and HB therefore carry bit n
 from at most 106.3 ps after its sample at ss with `wload = 2`, and from 20
 to 37 ps after the clock fall where the select changes. After the next
 same-phase sample they change only once one of that sample's data slicers
-has resolved (section 4.5).
+has resolved (schematic, `benches/blocks/mux_hold.py` run by hand on commit
+fc1db94, section 4.5).
 
 The demux of both phases captures on CK2 edges that come one divider delay
 after a rising edge of CK0, inside the window where both phases' held
