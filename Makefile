@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 XSCHEM  ?= xschem
 
-LEAVES  := rx_term rx_bias ctle summer tap_dac slicer trim_dac sr_latch \
+LEAVES  := rx_term rx_bias ctle summer tap_dac slicer trim_dac trim_dac_err sr_latch \
            sel_mux demux4 clk_div clk_buf
 NETDIR  := build/netlists
 
@@ -37,8 +37,9 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# Some tests read the leaf netlists
 .PHONY: test
-test: $(DEPS)
+test: netlists $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # The whole transistor lane at the typical corner, with its figures
@@ -100,8 +101,9 @@ wire-load: netlists synth $(DEPS)
 # Decision path, outside CI
 # ----------------------------------------------------------------------------
 
-# mux_hold with its trim codes searched at each condition, and the h2 loop
-# against two UI, seven ngspice runs at a time, about 12 minutes in all
+# mux_hold with its trim codes searched at each condition, the slicer's
+# window fitted as the model fits it, and the h2 loop against two UI, seven
+# ngspice runs at a time, about 20 minutes in all
 .PHONY: mux-hold
 mux-hold: netlists
 	$(PYTHON) benches/blocks/mux_hold.py ss:1 ss:2 ss:3 tt:1 tt:2 ff:1 ff:2 --jobs 7 --folder build/mux_hold

@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -17,7 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from lanelib import DEFAULT_CORNERS, ERROR, LEAVES, ROOT, Corner, SimulationError, bench_body, deck, spiceinit
+from lanelib import DEFAULT_CORNERS, ERROR, LEAVES, ROOT, Corner, SimulationError, bench_body, deck, sparse, spiceinit
 
 # ----------------------------------------------------------------------------
 # Corners
@@ -76,6 +77,14 @@ MAY_FAIL = {
     "mux_hold":    {"tu", "tl"},
     "slicer_trim": {"tlr", "tlf", "tlat"},
 }
+
+# slicer_trim runs an operating point for every step of its bisections. At
+# ff under KLU the one at trim code 48 failed in gmin and source stepping,
+# and the point that ngspice then fell back on gave a data trip of 120 mV
+# where the sparse solver gives 63.5 mV with no failed stepping, so the bench
+# runs on the sparse solver and a failed source stepping fails it.
+SPARSE = {"slicer_trim"}
+STEPPING_FAILED = re.compile(r"(?im)^Warning: source stepping failed")
 
 # Some benches set their own supply after the corner's header, and ngspice
 # keeps the last .param, so those lines are dropped.
@@ -178,27 +187,36 @@ class Run:
 def run_driven(crossing, top):
     """mux_hold through its driver, which searches the trim codes at the corner first.
 
-    The figures are read from the bench's log as for every other bench. A
-    run repeated with the default solver leaves its log as
-    mux_hold_sparse.log, which then stands for the bench's log. The CPU
-    time is that of every child process, the driver's trip runs included.
+    The figures are read from the log of this run's last mux_hold deck, which
+    is mux_hold_sparse.log where the operating point was solved again on the
+    sparse solver. The CPU time is that of the driver's own ngspice runs, the
+    trip runs included.
     """
     import mux_hold
     folder = top / crossing.name / "mux_hold"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "mux_hold.log"
+    for stale in (log, folder / "driver.txt", folder / "cpu.txt", folder / "aperture.json"):
+        stale.unlink(missing_ok=True)
     condition = mux_hold.Condition(crossing.name, WLOAD)
-    start, used = time.monotonic(), os.times()
+
+    start = time.monotonic()
     code = 0
-    try:
-        plus, trip_plus, minus, trip_minus, _ = mux_hold.search_codes(condition, folder / "trips")
-        mux_hold.run_mux_hold(condition, folder, (plus, trip_plus, minus, trip_minus))
-    except (OSError, ValueError, SimulationError) as error:
-        (folder / "driver.txt").write_text(f"{error}\n")
-        code = 1
-    sparse = folder / "mux_hold_sparse.log"
-    if sparse.exists():
-        (folder / "mux_hold.log").write_text(sparse.read_text(errors="replace"))
-    now = os.times()
-    cpu = now.children_user + now.children_system - used.children_user - used.children_system
+    with mux_hold.recorded() as runs:
+        try:
+            plus, trip_plus, minus, trip_minus, _ = mux_hold.search_codes(condition, folder / "trips")
+            mux_hold.run_mux_hold(condition, folder, (plus, trip_plus, minus, trip_minus))
+            window = mux_hold.run_aperture(condition, folder / "aperture")
+            (folder / "aperture.json").write_text(json.dumps(window) + "\n")
+        except (OSError, ValueError, SimulationError, mux_hold.FitError) as error:
+            (folder / "driver.txt").write_text(f"{error}\n")
+            code = 1
+
+    # A sparse log left by an earlier run may lie in the folder, so only a log of this run is read.
+    used = [run.log for run in runs if run.log.parent == folder]
+    if used and used[-1] != log:
+        log.write_text(used[-1].read_text(errors="replace"))
+    cpu = sum(run.cpu for run in runs)
     (folder / "cpu.txt").write_text(f"{cpu:.2f} {time.monotonic() - start:.2f} {code}\n")
     return read_run(crossing, "mux_hold", top)
 
@@ -215,7 +233,8 @@ def run_bench(crossing, bench, top):
     corner = Corner(crossing.name, crossing.process, crossing.vdd, crossing.temp, params, header(crossing),
                     netlist, folder)
     path = ROOT / BENCHES[bench]
-    (folder / f"{bench}.sp").write_text(deck(corner, f"{bench} at {crossing.name}", body(path)))
+    text = deck(corner, f"{bench} at {crossing.name}", body(path))
+    (folder / f"{bench}.sp").write_text(sparse(text) if bench in SPARSE else text)
 
     log = folder / f"{bench}.log"
     start = time.monotonic()
@@ -242,10 +261,15 @@ def read_run(crossing, bench, top):
         if int(code) != 0:
             raise SimulationError(f"ngspice exit code {code}")
         path = ROOT / BENCHES[bench]
-        run.figures = figures(log.read_text(errors="replace"), declared(path.read_text()), MAY_FAIL.get(bench, ()))
+        text = log.read_text(errors="replace")
+        if bench in SPARSE and STEPPING_FAILED.search(text):
+            raise SimulationError(f"an operating point failed: {STEPPING_FAILED.search(text)[0]}")
+        run.figures = figures(text, declared(path.read_text()), MAY_FAIL.get(bench, ()))
         if bench in IN_SECONDS:
             run.figures = {name: value * 1e12 if IN_SECONDS[bench].fullmatch(name) else value
                            for name, value in run.figures.items()}
+        if bench in DRIVEN:
+            run.figures.update(json.loads((folder / "aperture.json").read_text()))
     except (OSError, ValueError, SimulationError) as error:
         run.error = f"{error}; see {log}"
     return run
@@ -256,7 +280,6 @@ def read_run(crossing, bench, top):
 # ----------------------------------------------------------------------------
 
 PERIOD   = 142.857    # ps, one half-rate clock period, 2 UI
-APERTURE = 15         # ps, slicer aperture and clock skew of the h2 loop
 
 
 @dataclass(frozen=True)
@@ -284,10 +307,15 @@ def h2_settling(f, corner):
     return max(f[f"summer_dac.h2_settle_{way}_code{code}_ps"] for way in ("up", "down") for code in (31, 10))
 
 
-def dac_input_valid(f):
-    """The later of H and HB, the second-tap DAC's inputs, over the cases of mux_hold."""
+def bench_figures(f, bench):
+    return {name.split(".", 1)[1]: value for name, value in f.items() if name.startswith(f"{bench}.")}
+
+
+def h2_loop(f, corner):
+    """The loop of mux_hold's driver: DAC inputs valid, h2 settling and the slicer window's lead."""
     import mux_hold
-    return max(f[f"mux_hold.{name}"] for name in mux_hold.DAC_VALID)
+    return mux_hold.loop(bench_figures(f, "mux_hold"), bench_figures(f, "summer_dac"),
+                         f["mux_hold.aperture_lead_ps"])["h2_loop_ps"]
 
 
 def capture(f):
@@ -314,8 +342,8 @@ BUDGETS = [
            lambda f, c: f["summer_dac.sum_cm_v"], minimum=0.45),
     Budget("h2_settling",        "Second-tap settling to 95%, worst step",             "ps",
            h2_settling, maximum=25),
-    Budget("h2_loop",            "DAC input valid, h2 settling, aperture and skew",    "ps",
-           lambda f, c: dac_input_valid(f) + h2_settling(f, c) + APERTURE, maximum=PERIOD),
+    Budget("h2_loop",            "DAC inputs valid, h2 settling, slicer window lead",  "ps",
+           h2_loop, maximum=PERIOD),
     Budget("h2_range",           "Second-tap range, 31 LSB",                           "mV",
            lambda f, c: 31 * min(abs(f[f"summer_dac.lsb_s{s}_d{d}_mv"]) for s in (0, 1) for d in (0, 1)),
            minimum=46),

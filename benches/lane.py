@@ -423,20 +423,39 @@ def window_eye(data, sent, arrival, clocks, first, thresholds):
     """
     if len(thresholds) != len(clocks):
         raise SimulationError(f"{len(thresholds)} threshold pairs for {len(clocks)} phases")
+    phases = window_samples(data, sent, arrival, clocks, first)
+    eyes = tuple(eye.inner_eye(*phase, *pair) for phase, pair in zip(phases, thresholds))
+    return WindowEye(min(e.height_mv for e in eyes), min(e.opening_mv for e in eyes), eyes)
+
+
+def window_samples(data, sent, arrival, clocks, first):
+    """Samples at the slicer inputs over the sent bits first .. first + WINDOW_BITS, with each sample's bit and
+    the bit before it, for each clock of clocks."""
     phases, found = [], 0
-    for (clock, plus, minus), pair in zip(clocks, thresholds):
+    for clock, plus, minus in clocks:
         index = np.rint((clock - arrival) / UI).astype(int)
         keep = (index >= first) & (index < first + WINDOW_BITS) & (index >= 1) & (clock < data["t"][-1])
         samples = wave.sample(data["t"], data[plus] - data[minus], clock[keep])
         found += len(samples)
-        phases.append((samples, sent[index[keep]], sent[index[keep] - 1], pair))
+        phases.append((samples, sent[index[keep]], sent[index[keep] - 1]))
     if found != WINDOW_BITS:
         raise SimulationError(f"the eye window from bit {first} holds {found} samples, not {WINDOW_BITS}")
-    eyes = tuple(eye.inner_eye(samples, bits, previous, *pair) for samples, bits, previous, pair in phases)
-    return WindowEye(min(e.height_mv for e in eyes), min(e.opening_mv for e in eyes), eyes)
+    return phases
 
 
-def lane_figures(corner, data, record, sent, start, latency, thresholds):
+def first_tap_figures(phases, thresholds, data_step):
+    """h1 on the lane's own samples against the half-spacing of its trained thresholds, in mV and data steps."""
+    figures = {}
+    for name, (samples, bits, previous), (after_one, after_zero) in zip(("even", "odd"), phases, thresholds):
+        measured = eye.first_tap(samples, bits, previous)
+        placed = (after_one - after_zero) / 2
+        figures[f"h1_{name}_measured_mv"] = measured * 1e3
+        figures[f"h1_{name}_placed_mv"] = placed * 1e3
+        figures[f"h1_{name}_miss_steps"] = abs(measured - placed) / data_step
+    return figures
+
+
+def lane_figures(corner, data, record, sent, start, latency, thresholds, data_step):
     vdd = corner.vdd
     arrival = start + latency
     instants, words = received_words(record, data["t"][-1])
@@ -488,6 +507,10 @@ def lane_figures(corner, data, record, sent, start, latency, thresholds):
     figures["neighbour_eye_height_mv"] = loud.height_mv
     figures["neighbour_eye_opening_mv"] = loud.opening_mv
     figures["eye_loss_pct"] = 100.0 * (quiet.height_mv - loud.height_mv) / quiet.height_mv
+
+    # h1 in the quiet window against the trained data slicers
+    figures.update(first_tap_figures(window_samples(data, sent, arrival, clocks, QUIET_FIRST), thresholds,
+                                     data_step))
 
     # Energy over the quiet window (eight whole words), and the die rail in each window
     rail = data["v(vddd)"] - data["v(vssd)"]
@@ -552,7 +575,8 @@ def main():
     data = wave.read_wrdata(corner.folder / "lane.txt", SAVED + DESER_SAVED, layout="single")
     record = run_deser(model, data, corner.vdd, corner.folder)
     thresholds = tuple(result.thresholds[p] for p in PHASES.values())
-    figures = lane_figures(corner, data, record, sent, START, latency, thresholds)
+    figures = lane_figures(corner, data, record, sent, START, latency, thresholds,
+                           result.params["slicer"]["data_step"])
     figures["agreement_pct"] = agreement(result.eye_height * 1e3, figures["eye_height_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 BIT_RATE = 14e9
 UI = 1.0 / BIT_RATE
-LEAVES = ["rx_term", "rx_bias", "ctle", "summer", "tap_dac", "slicer", "trim_dac",
+LEAVES = ["rx_term", "rx_bias", "ctle", "summer", "tap_dac", "slicer", "trim_dac", "trim_dac_err",
           "sr_latch", "sel_mux", "demux4", "clk_div", "clk_buf"]
 
 # ----------------------------------------------------------------------------
@@ -109,17 +109,22 @@ def run_ngspice(corner, deck, name, expect_end=None):
     log.write_text(done.stdout)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {log}")
-    bad = [line for line in done.stdout.split("\n") if ERROR.search(line)]
+    return checked(done.stdout, name, log, expect_end)
+
+
+def checked(text, name, log, expect_end=None):
+    """A finished run's log; raise on any error, a failed measure or a short run."""
+    bad = [line for line in text.split("\n") if ERROR.search(line)]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()}; see {log}")
-    failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", done.stdout) + re.findall(r"(?i)meas\w*\s+\w+\s+(\w+).*failed", done.stdout)
+    failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", text) + re.findall(r"(?i)meas\w*\s+\w+\s+(\w+).*failed", text)
     if failed:
         raise SimulationError(f"{name}: measure {failed[0]} failed; see {log}")
     if expect_end is not None:
-        ends = [float(value) for value in re.findall(r"(?m)^\s*sim_end\s*=\s*(\S+)", done.stdout)]
+        ends = [float(value) for value in re.findall(r"(?m)^\s*sim_end\s*=\s*(\S+)", text)]
         if not ends or ends[-1] < expect_end * 0.999:
             raise SimulationError(f"{name}: the transient stopped short of {expect_end:.4g} s; see {log}")
-    return done.stdout
+    return text
 
 
 def printed(text, name):

@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lanelib import corner_from_environment  # noqa: E402
-from model import fit, published  # noqa: E402
+from model import fit, published, slicer  # noqa: E402
 from model.bench import check_front_end, load_train, run_model  # noqa: E402
 from model.lane import PHASES  # noqa: E402
 
@@ -42,7 +42,13 @@ def print_figures(result):
               "slicer_trip_mv": params["slicer"]["data_zero"] * 1e3,
               "slicer_memory_mv": params["slicer"]["data_hysteresis"] * 1e3,
               "error_slicer_memory_mv": params["slicer"]["error_hysteresis"] * 1e3,
-              "clk_buf_delay_ps": params["clock"]["insertion_delay"] * 1e12, "fit_cpu_s": params["fit_cpu_s"]}
+              "clk_buf_delay_ps": params["clock"]["insertion_delay"] * 1e12,
+              "aperture_lead_ps": params["slicer"]["aperture"]["lead"] * 1e12,
+              "aperture_width_ps": params["slicer"]["aperture"]["width"] * 1e12,
+              "aperture_centre_ps": params["slicer"]["aperture"]["centre"] * 1e12,
+              "fit_cpu_s": params["fit_cpu_s"]}
+    fitted.update({f"error_trip_code_{'m' if code < 0 else 'p'}{abs(code)}_mv": slicer.threshold(params, code, True) * 1e3
+                   for code, _ in params["slicer"]["error_table"]})
     for name, value in fitted.items():
         print(f"{name} = {value:.6g}")
     for name, value in result.codes.items():

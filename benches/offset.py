@@ -32,8 +32,10 @@ from model.fit import cpu_seconds  # noqa: E402
 
 SIGMA        = 10e-3      # V, threshold offset of every device
 SEEDS        = range(1, 31)
+# Trim DAC cell of each kind of slicer
+TRIM_CELLS   = {"data": "trim_dac", "error": "trim_dac_err"}
 # Cells whose every transistor takes a draw, by their instance in the deck
-DRAWN_CELLS  = ("ctle", "summer", "tap_dac", "slicer", "trim_dac")
+DRAWN_CELLS  = ("ctle", "summer", "tap_dac", "slicer") + tuple(TRIM_CELLS.values())
 
 # ----------------------------------------------------------------------------
 # Tracking loop
@@ -98,6 +100,11 @@ WORKERS      = 1
 SLOTS        = ("a", "b", "e")
 PHASES       = ("e", "o")
 SLICERS      = tuple(phase + slot for phase in PHASES for slot in SLOTS)
+
+
+def kind(name):
+    """The kind of a slicer, data or error, from the second letter of its name."""
+    return "error" if name[1] == "e" else "data"
 
 
 class OffsetError(RuntimeError):
@@ -192,16 +199,16 @@ def static_instances():
     for phase in PHASES:
         found += [(f"xsum_{phase}", "summer"), (f"xh2_{phase}", "tap_dac"), (f"xos1_{phase}", "tap_dac"),
                   (f"xos2_{phase}", "tap_dac")]
-        found += [(f"xt_{phase}{slot}", "trim_dac") for slot in SLOTS]
+        found += [(f"xt_{phase}{slot}", TRIM_CELLS[kind(phase + slot)]) for slot in SLOTS]
     return found
 
 
 def front_instances():
-    return [(instance, cell) for instance, cell in static_instances() if cell != "trim_dac"]
+    return [(instance, cell) for instance, cell in static_instances() if cell not in TRIM_CELLS.values()]
 
 
 def trim_instances():
-    return [(instance, cell) for instance, cell in static_instances() if cell == "trim_dac"]
+    return [(instance, cell) for instance, cell in static_instances() if cell in TRIM_CELLS.values()]
 
 
 def slicer_instances():
@@ -241,12 +248,12 @@ def front_deck(states, vdd):
 
 
 def trim_deck(states, vdd):
-    """The six trim DACs on their bias lines, each at its own state."""
+    """The six trim DACs, each of its slicer's kind on that kind's bias line, each at its own state."""
     lines = BIAS + pin_lines({f"trim_{name}": states[f"trim_{name}"] for name in SLICERS}, vdd)
     for name in SLICERS:
-        bias = "NB_ERR" if name[1] == "e" else "NB_DAC"
+        bias = "NB_ERR" if kind(name) == "error" else "NB_DAC"
         trim = " ".join(f"trim_{name}{k}" for k in range(6, -1, -1))
-        lines.append(f"Xt_{name} TP_{name} TN_{name} {trim} {bias} VDDD VSSD trim_dac")
+        lines.append(f"Xt_{name} TP_{name} TN_{name} {trim} {bias} VDDD VSSD {TRIM_CELLS[kind(name)]}")
     return lines
 
 
@@ -352,25 +359,27 @@ def resistance(value, rfac):
     return float(found[1]) * SUFFIX.get(found[2], 1.0) * rfac
 
 
-def trim_dac_lines(netlist_text):
-    """Each element line of the trim_dac subcircuit, as lower-case words."""
-    body = re.search(r"(?ims)^\.subckt\s+trim_dac\b.*?^\.ends", netlist_text)
+def trim_dac_lines(netlist_text, cell):
+    """Each element line of a trim DAC subcircuit (trim_dac or trim_dac_err), as lower-case words."""
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist_text)
     if not body:
-        raise OffsetError("no subcircuit trim_dac in the netlist")
+        raise OffsetError(f"no subcircuit {cell} in the netlist")
     return [line.lower().split() for line in body[0].split("\n")[1:-1] if line.strip()]
 
 
-def between(lines, kind, a, b):
-    """The one value of the element of a kind (r or c) between nodes a and b."""
-    found = [words[3] for words in lines if len(words) >= 4 and words[0][0] == kind and {words[1], words[2]} == {a, b}]
+def between(lines, cell, element, a, b):
+    """The one value of the element of a type (r or c) between nodes a and b."""
+    found = [words[3] for words in lines
+             if len(words) >= 4 and words[0][0] == element and {words[1], words[2]} == {a, b}]
     if len(found) != 1:
-        raise OffsetError(f"trim_dac: {len(found)} {'resistors' if kind == 'r' else 'capacitors'} between {a} and {b}")
+        raise OffsetError(f"{cell}: {len(found)} {'resistors' if element == 'r' else 'capacitors'} "
+                          f"between {a} and {b}")
     return found[0]
 
 
-def trim_cells(netlist_text):
-    """Cells of the trim DAC: degeneration node, resistor value, home (trp or trn) and control; and its loads."""
-    lines = trim_dac_lines(netlist_text)
+def trim_cells(netlist_text, cell):
+    """Cells of a trim DAC: degeneration node, resistor value, home (trp or trn) and control; and its loads."""
+    lines = trim_dac_lines(netlist_text, cell)
     transistors = [words[:6] for words in lines if words[0][0] == "n" and len(words) >= 6]
     cells = []
     for name, drain, gate, source, _, model in transistors:
@@ -379,24 +388,39 @@ def trim_cells(netlist_text):
         homes = [words for words in transistors if words[5] == "pmos_lvt" and words[1] == drain
                  and words[3] in ("trp", "trn")]
         if len(homes) != 1:
-            raise OffsetError(f"trim_dac: cell {name} has {len(homes)} home switches")
+            raise OffsetError(f"{cell}: cell {name} has {len(homes)} home switches")
         control = homes[0][2]
         if not re.fullmatch(r"c[0-5]|t[1-7]", control):
-            raise OffsetError(f"trim_dac: cell {name} is steered by {control}, not a code bit or a segment line")
-        cells.append({"cell": name, "node": source, "value": between(lines, "r", source, "vss"),
+            raise OffsetError(f"{cell}: cell {name} is steered by {control}, not a code bit or a segment line")
+        cells.append({"cell": name, "node": source, "value": between(lines, cell, "r", source, "vss"),
                       "home": homes[0][3], "control": control})
     if not cells:
-        raise OffsetError("trim_dac holds no current cell")
-    return cells, {node: between(lines, "r", "vdd", node) for node in ("trp", "trn")}
+        raise OffsetError(f"{cell} holds no current cell")
+    return cells, {node: between(lines, cell, "r", "vdd", node) for node in ("trp", "trn")}
 
 
-def trim_lines(netlist_text):
-    """The trim DAC's load resistor and decap on each output, as SPICE expressions; TRP and TRN must match."""
-    lines = trim_dac_lines(netlist_text)
-    found = {(node, kind): between(lines, kind, "vdd", node).strip("'") for node in ("trp", "trn") for kind in "rc"}
+def trim_lines(netlist_text, cell):
+    """A trim DAC's load resistor and decap on each output, as SPICE expressions; TRP and TRN must match."""
+    lines = trim_dac_lines(netlist_text, cell)
+    found = {(node, element): between(lines, cell, element, "vdd", node).strip("'")
+             for node in ("trp", "trn") for element in "rc"}
     if found["trp", "r"] != found["trn", "r"] or found["trp", "c"] != found["trn", "c"]:
-        raise OffsetError("trim_dac: TRP and TRN have different loads")
+        raise OffsetError(f"{cell}: TRP and TRN have different loads")
     return {"load": found["trp", "r"], "decap": found["trp", "c"]}
+
+
+def trim_dacs(netlist_text):
+    """Each kind's trim DAC: its cells, its loads, and the load and decap that the slicer runs put behind it."""
+    found = {}
+    for sort, cell in TRIM_CELLS.items():
+        cells, loads = trim_cells(netlist_text, cell)
+        found[sort] = {"cells": cells, "loads": loads, "line": trim_lines(netlist_text, cell)}
+    return found
+
+
+def slicer_lines(dacs):
+    """The load and decap behind each slicer's trim levels, those of its own kind of trim DAC."""
+    return {name: dacs[kind(name)]["line"] for name in SLICERS}
 
 
 def control_set(control, magnitude):
@@ -422,7 +446,11 @@ def trim_output(zero, cells, loads, code):
 
 
 def trim_outputs(levels, name, cells, loads, rfac):
-    """(TRP, TRN) of one trim DAC at codes -63 to 63, from the node levels of its operating point at code 0."""
+    """(TRP, TRN) of one trim DAC at codes -63 to 63, from the node levels of its operating point at code 0.
+
+    cells and loads must be those of the DAC's own kind (trim_dacs), since
+    the two kinds' loads differ.
+    """
     load = {node: resistance(value, rfac) for node, value in loads.items()}
     own = [dict(cell, current=levels[f"xt_{name}.{cell['node']}"] / resistance(cell["value"], rfac)) for cell in cells]
     start = {"trp": levels[f"tp_{name}"], "trn": levels[f"tn_{name}"]}
@@ -444,7 +472,8 @@ def library_deck(state, vdd):
     """One trim DAC of each kind, data on NB_DAC and error on NB_ERR, at one state."""
     pins = " ".join(f"trim_l{k}" for k in range(6, -1, -1))
     return BIAS + pin_lines({"trim_l": state}, vdd) + [
-        f"Xl_d TP_d TN_d {pins} NB_DAC VDDD VSSD trim_dac", f"Xl_e TP_e TN_e {pins} NB_ERR VDDD VSSD trim_dac"]
+        f"Xl_d TP_d TN_d {pins} NB_DAC VDDD VSSD {TRIM_CELLS['data']}",
+        f"Xl_e TP_e TN_e {pins} NB_ERR VDDD VSSD {TRIM_CELLS['error']}"]
 
 
 def library_state(levels):
@@ -461,7 +490,7 @@ def trim_guess(library, own, codes):
     """Trim-deck node levels at each DAC's code: the seed's own at code 0, each DAC moved as the library's."""
     guess = {node: level for node, level in own.items() if not node.startswith("trim_")}
     for name in SLICERS:
-        states = library["data" if name[1] != "e" else "error"]
+        states = library[kind(name)]
         sign, magnitude = sign_magnitude(codes[f"trim_{name}"])
         base, signed, zero = states[(sign, SEGMENT * (magnitude // SEGMENT))], states[(sign, 0)], states[(0, 0)]
         for node, level in base.items():
@@ -525,54 +554,55 @@ def gate_source(name, timeline, delay):
     return f"V{name} {name} 0 {pwl(points)}"
 
 
-def slicer_deck(timeline, values, line, names=SLICERS):
+def slicer_deck(timeline, values, lines, names=SLICERS):
     """Slicers, each on the summer's and its trim DAC's Thevenin levels, with its own loop.
 
     levels of a segment hold, per slicer x: in_x (differential level at the
     summer output), cm_x (its common mode), tp_x and tn_x (the trim DAC's
     output levels). The summer output is a source behind its 214 ohm loads,
-    and each trim level a source behind the DAC's own load and decap (line,
-    from trim_lines), so the kickback meets the impedance of the lane. The
-    clock and loop sources are the same whichever slicers the deck holds,
-    and so is every time point: a slicer's trip in a deck of its own came
-    out the same to all seven printed digits as beside the other five.
+    and each trim level a source behind the load and decap of that slicer's
+    own kind of DAC (lines[x], from trim_lines), so the kickback meets the
+    impedance of the lane. The clock and loop sources are the same whichever
+    slicers the deck holds, and so is every time point: a slicer's trip in a
+    deck of its own came out the same to all seven printed digits as beside
+    the other five.
     """
     end = timeline[-1]["end"]
-    lines = ["Vdd VDDD 0 {vdd}", "Vss VSSD 0 0", INTEGRATION,
-             "* bench clocks, CK180 half a period after CK0",
-             f"Vck_e CKS_e 0 PULSE(0 {{vdd}} {FIRST_EDGE:.4e} 20p 20p {PERIOD / 2 - 20e-12:.4e} {PERIOD:.6e})",
-             f"Vck_o CKS_o 0 PULSE(0 {{vdd}} {FIRST_EDGE + PERIOD / 2:.4e} 20p 20p {PERIOD / 2 - 20e-12:.4e} "
-             f"{PERIOD:.6e})",
-             gate_source("g_e", timeline, 0.0), gate_source("g_o", timeline, PERIOD / 2)]
+    deck_lines = ["Vdd VDDD 0 {vdd}", "Vss VSSD 0 0", INTEGRATION,
+                  "* bench clocks, CK180 half a period after CK0",
+                  f"Vck_e CKS_e 0 PULSE(0 {{vdd}} {FIRST_EDGE:.4e} 20p 20p {PERIOD / 2 - 20e-12:.4e} {PERIOD:.6e})",
+                  f"Vck_o CKS_o 0 PULSE(0 {{vdd}} {FIRST_EDGE + PERIOD / 2:.4e} 20p 20p {PERIOD / 2 - 20e-12:.4e} "
+                  f"{PERIOD:.6e})",
+                  gate_source("g_e", timeline, 0.0), gate_source("g_o", timeline, PERIOD / 2)]
     for name in names:
-        phase = name[0]
-        lines += [f"* slicer {name}",
-                  stepped(f"in_{name}", f"IN_{name}", timeline, f"in_{name}"),
-                  stepped(f"cm_{name}", f"CM_{name}", timeline, f"cm_{name}"),
-                  stepped(f"tp_{name}", f"TPS_{name}", timeline, f"tp_{name}"),
-                  stepped(f"tn_{name}", f"TNS_{name}", timeline, f"tn_{name}"),
-                  # the loop's level s_x adds to the summer output at this slicer
-                  f"Bp_{name} SPS_{name} 0 V = v(CM_{name}) + 0.5 * (v(IN_{name}) + v(S_{name}))",
-                  f"Bn_{name} SNS_{name} 0 V = v(CM_{name}) - 0.5 * (v(IN_{name}) + v(S_{name}))",
-                  f"Rp_{name} SPS_{name} INP_{name} {{214*rfac}}",
-                  f"Rn_{name} SNS_{name} INN_{name} {{214*rfac}}",
-                  f"Rtp_{name} TPS_{name} TP_{name} {{{line['load']}}}",
-                  f"Rtn_{name} TNS_{name} TN_{name} {{{line['load']}}}",
-                  f"Ctp_{name} TP_{name} VDDD {{{line['decap']}}}",
-                  f"Ctn_{name} TN_{name} VDDD {{{line['decap']}}}",
-                  f"Xs_{name} INP_{name} INN_{name} TP_{name} TN_{name} CK_{name} QP_{name} QN_{name} "
-                  f"VDDD VSSD slicer",
-                  f"Xr_{name} QN_{name} QP_{name} Q_{name} QB_{name} VDDD VSSD sr_latch",
-                  f"Nlp_{name} L_{name} Q_{name} VDDD VDDD pmos_lvt nfin=2 l=20n",
-                  f"Nln_{name} L_{name} Q_{name} VSSD VSSD nmos_lvt nfin=2 l=20n",
-                  f"Nbp_{name} CKB_{name} CKS_{phase} VDDD VDDD pmos_lvt nfin=4 l=20n",
-                  f"Nbn_{name} CKB_{name} CKS_{phase} VSSD VSSD nmos_lvt nfin=4 l=20n",
-                  f"Ncp_{name} CK_{name} CKB_{name} VDDD VDDD pmos_lvt nfin=8 l=20n",
-                  f"Ncn_{name} CK_{name} CKB_{name} VSSD VSSD nmos_lvt nfin=8 l=20n",
-                  f"Cck_{name} CK_{name} VSSD 2f",
-                  f"Cs_{name} S_{name} 0 {LOOP_CAP}",
-                  f"Bs_{name} 0 S_{name} I = {-LOOP_CAP / (GATE_WIDTH + 2e-12):.6g} * v(g_{phase}) * "
-                  f"tanh((v(Q_{name}) - {{vdd/2}}) / {DECISION_BAND})"]
+        phase, line = name[0], lines[name]
+        deck_lines += [f"* slicer {name}",
+                       stepped(f"in_{name}", f"IN_{name}", timeline, f"in_{name}"),
+                       stepped(f"cm_{name}", f"CM_{name}", timeline, f"cm_{name}"),
+                       stepped(f"tp_{name}", f"TPS_{name}", timeline, f"tp_{name}"),
+                       stepped(f"tn_{name}", f"TNS_{name}", timeline, f"tn_{name}"),
+                       # the loop's level s_x adds to the summer output at this slicer
+                       f"Bp_{name} SPS_{name} 0 V = v(CM_{name}) + 0.5 * (v(IN_{name}) + v(S_{name}))",
+                       f"Bn_{name} SNS_{name} 0 V = v(CM_{name}) - 0.5 * (v(IN_{name}) + v(S_{name}))",
+                       f"Rp_{name} SPS_{name} INP_{name} {{214*rfac}}",
+                       f"Rn_{name} SNS_{name} INN_{name} {{214*rfac}}",
+                       f"Rtp_{name} TPS_{name} TP_{name} {{{line['load']}}}",
+                       f"Rtn_{name} TNS_{name} TN_{name} {{{line['load']}}}",
+                       f"Ctp_{name} TP_{name} VDDD {{{line['decap']}}}",
+                       f"Ctn_{name} TN_{name} VDDD {{{line['decap']}}}",
+                       f"Xs_{name} INP_{name} INN_{name} TP_{name} TN_{name} CK_{name} QP_{name} QN_{name} "
+                       f"VDDD VSSD slicer",
+                       f"Xr_{name} QN_{name} QP_{name} Q_{name} QB_{name} VDDD VSSD sr_latch",
+                       f"Nlp_{name} L_{name} Q_{name} VDDD VDDD pmos_lvt nfin=2 l=20n",
+                       f"Nln_{name} L_{name} Q_{name} VSSD VSSD nmos_lvt nfin=2 l=20n",
+                       f"Nbp_{name} CKB_{name} CKS_{phase} VDDD VDDD pmos_lvt nfin=4 l=20n",
+                       f"Nbn_{name} CKB_{name} CKS_{phase} VSSD VSSD nmos_lvt nfin=4 l=20n",
+                       f"Ncp_{name} CK_{name} CKB_{name} VDDD VDDD pmos_lvt nfin=8 l=20n",
+                       f"Ncn_{name} CK_{name} CKB_{name} VSSD VSSD nmos_lvt nfin=8 l=20n",
+                       f"Cck_{name} CK_{name} VSSD 2f",
+                       f"Cs_{name} S_{name} 0 {LOOP_CAP}",
+                       f"Bs_{name} 0 S_{name} I = {-LOOP_CAP / (GATE_WIDTH + 2e-12):.6g} * v(g_{phase}) * "
+                       f"tanh((v(Q_{name}) - {{vdd/2}}) / {DECISION_BAND})"]
     control = [".control", "set noaskquit"]
     control += [f"alter @{device}[delvtrand]={value:.6e}" for device, value in values.items()]
     control += [f"tran 1p {end:.6e} 0 {MAX_STEP}", "let sim_end = time[length(time)-1]", "print sim_end"]
@@ -584,7 +614,7 @@ def slicer_deck(timeline, values, line, names=SLICERS):
             control += [f"meas tran w{index}_{k}_{name} find v(s_{name}) at={time + delay + GATE_WIDTH + 6e-12:.6e}"
                         for k, (time, _) in enumerate(entry["windows"])]
     control.append(".endc")
-    return "\n".join(lines + control)
+    return "\n".join(deck_lines + control)
 
 
 def tracked(text, count, names=SLICERS):
@@ -629,13 +659,13 @@ def run_rules(corner, title, body, name, end, rules):
                   f"'{rules[index + 1][0]}' {rules[index + 1][1]}")
 
 
-def measure(corner, values, line, name, title, levels, ladder, starts):
+def measure(corner, values, lines, name, title, levels, ladder, starts):
     """Trip (V) of each slicer in starts, about the input level, and the slicers still at the reach of the last loop.
 
-    levels[x] holds slicer x's in, cm, tp and tn (V). Each loop starts at
-    the input level plus starts[x]. A slicer whose loop never turned after
-    its first decision runs again from where it ended with the next loop of
-    the ladder.
+    levels[x] holds slicer x's in, cm, tp and tn (V), and lines[x] the load
+    and decap behind its tp and tn. Each loop starts at the input level plus
+    starts[x]. A slicer whose loop never turned after its first decision
+    runs again from where it ended with the next loop of the ladder.
     """
     found = {}
     offsets = dict(starts)
@@ -646,7 +676,7 @@ def measure(corner, values, line, name, title, levels, ladder, starts):
         timeline = plan([(segment, *loop)])
         own = only(values, [(f"xs_{slicer}", "slicer") for slicer in pending])
         run = name if index == 0 else f"{name}_w{index}"
-        text = run_rules(corner, title, slicer_deck(timeline, own, line, pending), run, timeline[-1]["end"],
+        text = run_rules(corner, title, slicer_deck(timeline, own, lines, pending), run, timeline[-1]["end"],
                          SLICER_RULES)
         ends = tracked(text, 1, pending)[0]
         levels_after = decisions(text, timeline, pending)[0]
@@ -679,10 +709,6 @@ PROBED       = {"n2": "n3", "n5": "n6", "n7": "n8", "np1": "np2", "np3": "np4"}
 PROBE        = 20e-3
 
 
-def kind(name):
-    return "error" if name[1] == "e" else "data"
-
-
 def nominal_front(corner, index):
     """Front-end node levels without mismatch at one of the STATES."""
     return operating_point(corner, f"front end without mismatch, state {index}",
@@ -701,7 +727,7 @@ def nominal_library(corner, index):
                                          library_deck(TRIM_STATES[index], corner.vdd), {}, {}, f"library_{index:02d}"))
 
 
-def nominal_slicer(corner, cells, loads, line, nominal):
+def nominal_slicer(corner, dacs, nominal):
     """Trim gain and trip at code 0 of a slicer without mismatch, and the trip's move per volt of each PROBED draw.
 
     gain holds the trip per trim level (V/V) for each kind of trim DAC and
@@ -710,21 +736,24 @@ def nominal_slicer(corner, cells, loads, line, nominal):
     of each PROBED pair. One run holds each
     kind's DAC at code 0 and at its gain code of each sign, and each probed
     draw alone at code 0 of the data DAC. The slicers are alike without
-    mismatch, so each may stand for either kind.
+    mismatch, so each may stand for either kind, on the levels of that kind's
+    DAC (xt_ea or xt_ee at code 0) and behind its load and decap.
     """
     front, trims = nominal["front"][0], nominal["trims"]
     rfac = corner.params["rfac"]
-    outputs = {name: trim_outputs(trims, name, cells, loads, rfac) for name in ("ea", "ee")}
+    outputs = {sort: trim_outputs(trims, name, dacs[sort]["cells"], dacs[sort]["loads"], rfac)
+               for sort, name in (("data", "ea"), ("error", "ee"))}
     slots = {"ea": ("data", 0), "eb": ("data", GAIN_CODES["data"]), "ee": ("data", -GAIN_CODES["data"]),
              "oa": ("error", 0), "ob": ("error", GAIN_CODES["error"]), "oe": ("error", -GAIN_CODES["error"])}
     slots.update({f"e{device}": ("data", 0) for device in PROBED})
-    levels = {}
+    levels, lines = {}, {}
     for slot, (sort, code) in slots.items():
-        tp, tn = outputs["ea" if sort == "data" else "ee"][code]
+        tp, tn = outputs[sort][code]
         phase = slot[0]
         levels[slot] = {"in": 0.0, "cm": (front[f"sp_{phase}"] + front[f"sn_{phase}"]) / 2, "tp": tp, "tn": tn}
+        lines[slot] = dacs[sort]["line"]
     probes = {f"n.xs_e{device}.{device}": PROBE for device in PROBED}
-    trips, bounded = measure(corner, probes, line, "slicer", "slicer without mismatch", levels, GAIN_LADDER,
+    trips, bounded = measure(corner, probes, lines, "slicer", "slicer without mismatch", levels, GAIN_LADDER,
                              {slot: 0.0 for slot in slots})
     if bounded:
         raise OffsetError(f"the run without mismatch ended at its reach in {' '.join(sorted(bounded))}")
@@ -779,7 +808,7 @@ def slicer_levels(front, trims):
     return levels
 
 
-def characterise(corner, values, seed, cells, loads, line, nominal, slicer):
+def characterise(corner, values, seed, dacs, nominal, slicer):
     """A seed's tables: the summer output at every offset code, trim levels and trips at every trim code (V).
 
     The trip at code 0 is measured, and the trip at other codes follows the
@@ -804,8 +833,8 @@ def characterise(corner, values, seed, cells, loads, line, nominal, slicer):
     for name in SLICERS:
         levels[name]["in"] = 0.0
     starts = {name: zero_start(slicer, values, name, levels[name]["tp"] - levels[name]["tn"]) for name in SLICERS}
-    zero, bounded = measure(corner, values, line, f"zero_{seed:02d}", f"slicer trips at code 0, seed {seed}", levels,
-                            ZERO_LADDER, starts)
+    zero, bounded = measure(corner, values, slicer_lines(dacs), f"zero_{seed:02d}",
+                            f"slicer trips at code 0, seed {seed}", levels, ZERO_LADDER, starts)
     if bounded:
         raise OffsetError(f"seed {seed}: trip at code 0 beyond every loop's reach in {' '.join(sorted(bounded))}")
 
@@ -815,7 +844,8 @@ def characterise(corner, values, seed, cells, loads, line, nominal, slicer):
         summer = [levels_at[f"sp_{phase}"] - levels_at[f"sn_{phase}"] for levels_at in fronts]
         table["summer"][phase] = [float(superposed(summer, code)) for code in range(-31, 32)]
     for name in SLICERS:
-        outputs = trim_outputs(trims, name, cells, loads, rfac)
+        dac = dacs[kind(name)]
+        outputs = trim_outputs(trims, name, dac["cells"], dac["loads"], rfac)
         table["level"][name] = [float(tp - tn) for tp, tn in (outputs[code] for code in range(-63, 64))]
         table["zero"][name] = {"trip": float(zero[name]), "level": table["level"][name][63]}
         table["gain"][name] = dict(slicer["gain"][kind(name)])
@@ -824,7 +854,7 @@ def characterise(corner, values, seed, cells, loads, line, nominal, slicer):
     return {"table": table, "own": {"fronts": fronts, "trims": trims}}
 
 
-def verify(corner, values, seed, codes, line, own, library, name, ladder, earlier=()):
+def verify(corner, values, seed, codes, lines, own, library, name, ladder, earlier=()):
     """Residual trips (V) at the codes found, with the summer output and levels.
 
     The summer output and the trim levels come from operating points at
@@ -851,7 +881,7 @@ def verify(corner, values, seed, codes, line, own, library, name, ladder, earlie
                 break
     again = [slicer for slicer in SLICERS if slicer not in residual]
     if again:
-        found, beyond = measure(corner, values, line, f"{name}_{seed:02d}", f"residual trips, seed {seed}", levels,
+        found, beyond = measure(corner, values, lines, f"{name}_{seed:02d}", f"residual trips, seed {seed}", levels,
                                 ladder, {slicer: 0.0 for slicer in again})
         residual.update(found)
         bounded |= beyond
@@ -1033,9 +1063,12 @@ def main():
     print(f"draws = {len(groups)}")
     print(f"sigma_mv = {SIGMA * 1e3:g}")
 
-    trims, loads = trim_cells(netlist)
-    line = trim_lines(netlist)
-    print(f"trim_cells = {len(trims)}")
+    dacs = trim_dacs(netlist)
+    lines = slicer_lines(dacs)
+    print(f"trim_cells = {len(dacs['data']['cells'])}")
+    print(f"error_trim_cells = {len(dacs['error']['cells'])}")
+    print("trim loads: " + " ".join(f"{sort}={resistance(dac['loads']['trp'], corner.params['rfac']) / 1e3:g}k"
+                                    for sort, dac in dacs.items()))
     drawn = {seed: draws(groups, seed) for seed in seeds}
 
     # operating points and trim gain without mismatch
@@ -1045,13 +1078,13 @@ def main():
     nominal = {"front": levels[:len(STATES)], "trims": levels[len(STATES)]}
     library = {sort: {state: found[sort] for state, found in zip(TRIM_STATES, levels[len(STATES) + 1:])}
                for sort in ("data", "error")}
-    slicer = per_seed([(nominal_slicer, (alone, trims, loads, line, nominal))])[0]
+    slicer = per_seed([(nominal_slicer, (alone, dacs, nominal))])[0]
     print("nominal trim gain: " + " ".join(f"{sort}_{side}={value:+.3f}" for sort, sides in slicer["gain"].items()
                                            for side, value in sides.items()))
     print("trip move per draw: " + " ".join(f"{device}={move:+.2f}" for device, move in slicer["move"].items()))
 
-    characterised = per_seed([(characterise, (seed_corner(corner, seed), drawn[seed], seed, trims, loads, line,
-                                              nominal, slicer)) for seed in seeds])
+    characterised = per_seed([(characterise, (seed_corner(corner, seed), drawn[seed], seed, dacs, nominal, slicer))
+                              for seed in seeds])
     tables = [entry["table"] for entry in characterised]
     own = {entry["table"]["seed"]: entry["own"] for entry in characterised}
 
@@ -1065,7 +1098,7 @@ def main():
             seed, earlier = entry["seed"], checks[entry["seed"]]
             if earlier and earlier[-1]["codes"] == entry["codes"]:
                 continue
-            jobs.append((verify, (seed_corner(corner, seed), drawn[seed], seed, entry["codes"], line, own[seed],
+            jobs.append((verify, (seed_corner(corner, seed), drawn[seed], seed, entry["codes"], lines, own[seed],
                                   library, f"pass{calibration}", FIRST_LADDER, earlier)))
         if not jobs:
             break

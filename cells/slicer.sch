@@ -32,24 +32,24 @@ C {lab_pin.sym} 500 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 540 30 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 540 0 0 1 {name=l16 lab=VSS}
 T {input pair: 8 fins, matched to N2} 500 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 780 0 0 0 {name=N4 model=nmos_lvt nfin=6 l=20n}
+C {nmos_lvt.sym} 780 0 0 0 {name=N4 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 800 -30 0 1 {name=l19 lab=TRIM_TAIL}
 C {lab_pin.sym} 760 0 0 0 {name=l20 lab=CK}
 C {lab_pin.sym} 800 30 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 800 0 0 1 {name=l22 lab=VSS}
-T {trim tail: own 6 fins, enough current for the error slicer's 200 mV of trim} 760 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1040 0 0 0 {name=N5 model=nmos_lvt nfin=6 l=20n}
+T {trim tail: 4 fins, a replica of N1, so the trip follows the trim linearly to 185 mV} 760 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1040 0 0 0 {name=N5 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 1060 -30 0 1 {name=l25 lab=XN}
 C {lab_pin.sym} 1020 0 0 0 {name=l26 lab=TRP}
 C {lab_pin.sym} 1060 30 0 1 {name=l27 lab=TRIM_TAIL}
 C {lab_pin.sym} 1060 0 0 1 {name=l28 lab=VSS}
-T {trim pair: 6 fins, 1.0 mV of trip per mV of trim about code 0} 1020 40 0 0 0.18 0.18 {}
-C {nmos_lvt.sym} 1300 0 0 0 {name=N6 model=nmos_lvt nfin=6 l=20n}
+T {trim pair: 8 fins, a replica of N2, 1.0 mV of trip per mV of trim} 1020 40 0 0 0.18 0.18 {}
+C {nmos_lvt.sym} 1300 0 0 0 {name=N6 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 1320 -30 0 1 {name=l31 lab=XP}
 C {lab_pin.sym} 1280 0 0 0 {name=l32 lab=TRN}
 C {lab_pin.sym} 1320 30 0 1 {name=l33 lab=TRIM_TAIL}
 C {lab_pin.sym} 1320 0 0 1 {name=l34 lab=VSS}
-T {trim pair: 6 fins, matched to N5} 1280 40 0 0 0.18 0.18 {}
+T {trim pair: 8 fins, matched to N5} 1280 40 0 0 0.18 0.18 {}
 C {nmos_lvt.sym} 0 200 0 0 {name=N7 model=nmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 20 170 0 1 {name=l37 lab=OUTN}
 C {lab_pin.sym} -20 200 0 0 {name=l38 lab=OUTP}

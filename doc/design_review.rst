@@ -327,3 +327,85 @@ inside two UI at tt, ss and ff without the slicer's aperture.
        and its own (datasheet section 11).
      - The sign-off run of ``.ci/run`` on a clean clone of commit f1e7972:
        1531 s, 18 of 22 rows met as on ea2e376, 3 of 3 faults caught.
+
+5. Review of the resized slicer and the decision-path bench
+-----------------------------------------------------------
+
+The resized slicer, its trim DAC, ``sel_mux``, ``mux_hold`` and the level
+path of the logic were read again, with an operating point of the trim DACs
+at tt and ``.ci/run`` rerun on a clean clone of commit ff3c230. Its findings
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - ``sel_mux`` moves Y on its own CK fall, and with a real ``tap_dac``
+       on Y and YB the second-tap loop took 150.8 ps on Y and 164.8 ps on
+       YB at ss with ``wload = 2`` against 142.9 ps.
+     - Serious
+     - The DAC takes H and HB, an unheld mux of its own in ``sel_mux``
+       whose select latch is transparent while the clock is low; each
+       input falls one SR-latch stage before the other rises, so the DAC
+       makes before it breaks (``doc/notes/decision-path-h2-loop.md``,
+       three attempts).
+     - ``benches/blocks/mux_hold.py`` (``make mux-hold``) run by hand on
+       the final cells: the loop is 128.0 / 131.4 ps at ss, 120.1 /
+       122.9 ps at tt and 114.9 / 116.7 ps at ff with ``wload`` 1 / 2, every
+       decision right (datasheet section 4.5). At ss with ``wload = 3`` it
+       misses by 0.5 ps.
+   * - S2
+     - The loop was judged by three formulas: Y valid plus settling in
+       ``mux_hold.py``, a fixed 15 ps more in ``crossed.py``, and 15 ps of
+       aperture and skew in the plan.
+     - Serious
+     - One function, ``loop()`` in ``benches/blocks/mux_hold.py``, judges
+       the loop in both benches: the later DAC input over every case and
+       overdrive, plus the worst h2 settling of ``summer_dac.sp``, plus the
+       lead of the slicer's window over its clock crossing, which
+       ``model/aperture.py`` fits for the model and for both benches.
+     - Unit tests in ``tests/test_mux_hold.py`` and
+       ``tests/test_crossed.py`` change each term alone and take the worst
+       in either order; ``tests/test_model_aperture.py`` reads known
+       windows. The model bench prints the window at every corner.
+   * - S3
+     - The logic forms h1 from two error trim codes times GAIN_K, but the
+       error trim bent upward past code 16 and GAIN_K was fixed while the
+       fitted step ratio moved from 2.09 to 2.88 over the corners.
+     - Serious
+     - The slicer's trim pair is a replica of its input pair, so the trip
+       follows the trim, and the error DAC is the data DAC with 2.5 times
+       its load on a line of the same density, so the step ratio is a
+       resistor ratio; GAIN_K resets to 164 (2.5625). The model fits the
+       error trim as a table of trips at codes −16 to 56
+       (``doc/notes/slicer-error-trim-linearity.md``).
+     - ``benches/blocks/slicer_trim.sp`` on the lane's bias against the
+       model's table at tt, ss and ff (datasheet section 6.1), and the lane
+       bench's h1 on its own waveforms against the half-spacing of its
+       trained thresholds at every corner in the sign-off run.
+   * - S4
+     - The error trim DAC drew 38.2 µW against 30 µW, and
+       ``slicer_trim.sp`` biased it at another density than the lane.
+     - Moderate
+     - NB_ERR runs at NB_DAC's density and the error DAC's step comes from
+       its loads, so it draws what a data DAC draws; ``rx_bias`` lost the
+       mirror branch that made NB_ERR.
+     - ``benches/blocks/slicer_trim.sp`` biased from ``rx_bias`` at tt, ss
+       and ff prints both DACs' power (datasheet section 9.2).
+   * - S5
+     - ``crossed.py`` copied any ``mux_hold_sparse.log`` in its reused
+       folder over the fresh log, and its CPU time mixed in the other
+       worker's children.
+     - Moderate
+     - The driven run deletes the old log first and reads only a log that
+       this run wrote; each ngspice child is timed by its own process.
+     - ``tests/test_crossed.py``: a stale fallback log with other figures
+       beside a good run is not read, and the CPU time is that of the
+       driver's own runs while another thread spends CPU in a child.
+

@@ -131,3 +131,25 @@ def inner_eye(samples, bits, prev_bits, threshold_after_one, threshold_after_zer
     if after_one.margin_mv <= after_zero.margin_mv:
         return InnerEye(2 * after_one.margin_mv, opening, 1, after_one, after_zero)
     return InnerEye(2 * after_zero.margin_mv, opening, 0, after_one, after_zero)
+
+
+# ----------------------------------------------------------------------------
+# First tap
+# ----------------------------------------------------------------------------
+
+def first_tap(samples, bits, prev_bits):
+    """h1 (V): half the difference of the mean sample after a 1 and after a 0, for the same current bit.
+
+    The halves for a current 1 and a current 0 are averaged, so the main
+    cursor cancels in each and neither bit's group outweighs the other.
+    """
+    samples = _samples(samples)
+    bits = _bits(bits, samples.size, "bits")
+    prev_bits = _bits(prev_bits, samples.size, "previous bits")
+    halves = []
+    for bit in (1, 0):
+        groups = [samples[(bits == bit) & (prev_bits == before)] for before in (1, 0)]
+        if min(group.size for group in groups) == 0:
+            raise EyeError(f"no sample of a current {bit} after a {'1' if groups[0].size == 0 else '0'}")
+        halves.append((groups[0].mean() - groups[1].mean()) / 2)
+    return float(np.mean(halves))

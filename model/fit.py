@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 
-from model import channel, clock, ctle, frontend, slicer, summer, tap_dac, termination
+from model import aperture, channel, clock, ctle, frontend, slicer, summer, tap_dac, termination
 
 
 def fit_corner(corner):
@@ -16,6 +16,8 @@ def fit_corner(corner):
     params, ac = fit_front_end(corner)
     trips, insertion_delay = slicer.measure(corner, params["summer"]["output_cm"])
     params["slicer"] = slicer.fit(trips)
+    params["slicer"]["error_table"] = slicer.error_table(corner, params["summer"]["output_cm"])
+    params["slicer"]["aperture"] = aperture.measure(corner, params["summer"]["output_cm"], insertion_delay)
     params["clock"] = clock.check(insertion_delay)
 
     params["chain"] = chain_error(params, ac)

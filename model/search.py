@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from model import slicer as slicer_model
 from model import stateye
 from model.lane import CODE_NAMES, PHASES
 from model.spice import UI
@@ -41,7 +42,7 @@ def direct_codes(path, params, latency):
                 middle = (ones.min() + zeros.max()) / 2
                 codes[f"trim_{name}{slot}"] = _code(middle - slicer["data_zero"], slicer["data_step"], 63)
             level = values[bits == 1].mean()
-            codes[f"trim_{name}e"] = _code(level - slicer["error_zero"], slicer["error_step"], 63)
+            codes[f"trim_{name}e"] = slicer_model.code_for(params, level, error=True)
     return codes
 
 

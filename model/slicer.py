@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 
 import numpy as np
 
@@ -146,13 +147,19 @@ CAPACITANCE_AT = 1e9           # Hz, the whole capacitance
 SWITCH_AT      = 10 ** 10.5    # Hz, the part behind the switches
 
 
-def trim_outputs(corner):
-    """Each trim DAC of the ramps, by (code, bias line): the Thevenin form of TRP and TRN."""
-    dacs = sorted({(code, bias) for _, _, _, cases in RAMPS for _, code, bias in cases})
+# each bias line's trim DAC cell
+DAC_CELL = {"NB_DAC": "trim_dac", "NB_ERR": "trim_dac_err"}
+
+
+def trim_outputs(corner, dacs=None, name="trim"):
+    """Each trim DAC, by (code, bias line), those of the ramps unless given: the Thevenin form of TRP and TRN."""
+    if dacs is None:
+        dacs = {(code, bias) for _, _, _, cases in RAMPS for _, code, bias in cases}
+    dacs = sorted(dacs)
     lines = [supplies(), bias_block()]
     for code, bias in dacs:
         tag = dac_tag(code, bias)
-        lines += [f"Xt_{tag} tp_{tag} tn_{tag} {levels(code, 7)} {bias} VDDD VSSD trim_dac",
+        lines += [f"Xt_{tag} tp_{tag} tn_{tag} {levels(code, 7)} {bias} VDDD VSSD {DAC_CELL[bias]}",
                   f"Iac_tp_{tag} 0 tp_{tag} dc 0 ac 1", f"Iac_tn_{tag} 0 tn_{tag} dc 0 ac 0"]
     nodes = [f"{output}_{dac_tag(code, bias)}" for code, bias in dacs for output in ("tp", "tn")]
     columns = " ".join(f"real(v({node})) imag(v({node}))" for node in nodes)
@@ -161,13 +168,13 @@ def trim_outputs(corner):
     # took 37 s in source stepping. keepopinfo keeps each run's operating
     # point as a plot, and the levels come from the first.
     lines += [".option keepopinfo", ".control", "set wr_singlescale",
-              "ac dec 10 1e7 1e11", "wrdata trim_tp.txt " + columns,
+              "ac dec 10 1e7 1e11", f"wrdata {name}_tp.txt " + columns,
               "print " + " ".join(f"op1.v({node})" for node in nodes),
               *(f"alter @iac_{output}_{dac_tag(code, bias)}[acmag] = {int(output == 'tn')}"
                 for code, bias in dacs for output in ("tp", "tn")),
-              "ac dec 10 1e7 1e11", "wrdata trim_tn.txt " + columns, ".endc"]
-    text = run(corner, "trim DAC outputs at the slicers' codes", "\n".join(lines), "trim_outputs")
-    driven = {output: complex_columns(corner.folder / f"trim_{output}.txt", nodes) for output in ("tp", "tn")}
+              "ac dec 10 1e7 1e11", f"wrdata {name}_tn.txt " + columns, ".endc"]
+    text = run(corner, "trim DAC outputs at the slicers' codes", "\n".join(lines), f"{name}_outputs")
+    driven = {output: complex_columns(corner.folder / f"{name}_{output}.txt", nodes) for output in ("tp", "tn")}
     found = {}
     for code, bias in dacs:
         found[code, bias] = {}
@@ -365,11 +372,138 @@ def fit(trips):
 
 
 def threshold(params, code, error=False):
-    """Trip point (V at the slicer input) of a data or error slicer at a trim code, between its two memories."""
+    """Trip point (V at the slicer input) of a data or error slicer at a trim code, between its two memories.
+
+    The error slicer follows its table of trips where the fit holds one,
+    straight on from its end segments beyond it.
+    """
     slicer = params["slicer"]
+    if error and "error_table" in slicer:
+        codes, trips = table_columns(slicer["error_table"])
+        return float(extended(code, codes, trips))
     if error:
         return slicer["error_zero"] + code * slicer["error_step"]
     return slicer["data_zero"] + code * slicer["data_step"]
+
+
+def code_for(params, level, error=False):
+    """The nearest trim code (-63 to 63) whose trip lies at a level (V at the slicer input)."""
+    slicer = params["slicer"]
+    if error and "error_table" in slicer:
+        codes, trips = table_columns(slicer["error_table"])
+        value = extended(level, trips, codes)
+    elif error:
+        value = (level - slicer["error_zero"]) / slicer["error_step"]
+    else:
+        value = (level - slicer["data_zero"]) / slicer["data_step"]
+    return int(np.clip(round(float(value)), -63, 63))
+
+
+def table_columns(table):
+    codes, trips = (np.array(column, dtype=float) for column in zip(*table))
+    if len(codes) < 2 or np.any(np.diff(codes) <= 0) or np.any(np.diff(trips) <= 0):
+        raise FitError("the error trim table does not rise with the code")
+    return codes, trips
+
+
+def extended(x, xs, ys):
+    """Piecewise-linear through the points, straight on from the end segments."""
+    if x < xs[0]:
+        return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+    if x > xs[-1]:
+        return ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    return np.interp(x, xs, ys)
+
+
+# ----------------------------------------------------------------------------
+# Error trim table
+# ----------------------------------------------------------------------------
+# The error slicer's level sits near 130 mV and its calibration adds up to
+# about 20 codes either way, so the table spans the codes that both use. Each
+# trip is bisected on a static input, read from the SR latch after the third
+# clock edge as in slicer_trim.sp, all codes at once, each slicer with a clock
+# chain of its own. With one first inverter for all ten slicers, as
+# slicer_trim.sp has for its two, the slow clock edge put the trips 1.7 to
+# 4.5% below slicer_trim.sp at codes 16 to 40. The trim DACs stand in as
+# their Thevenin forms on the lane's bias, which gave the trips of real DACs
+# within 0.1 mV in a fifth of the time.
+TABLE_CODES  = (-16, -8, 0, 8, 16, 24, 32, 40, 48, 56)
+TABLE_STEPS  = 14
+TABLE_SPAN   = (2.5e-3, 6.5e-3)   # V a code, about the error step at every corner
+TABLE_MARGIN = 0.012              # V beyond either end of each span
+TABLE_READ   = 130e-12            # after the third clock rise
+TABLE_RUN    = 540e-12
+
+
+def table_spans():
+    """Bisection limits (V) of each code's trip."""
+    spans = {}
+    for code in TABLE_CODES:
+        ends = sorted((code * TABLE_SPAN[0], code * TABLE_SPAN[1]))
+        spans[code] = (ends[0] - TABLE_MARGIN, ends[1] + TABLE_MARGIN)
+    return spans
+
+
+def table_deck(input_cm, outputs, spans):
+    """Every code's error slicer on its own input and clock chain, bisected together."""
+    lines = [supplies(), f"Vcm cm 0 {input_cm:.4f}",
+             f"Vck cks 0 PULSE(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})"]
+    control = [".control", "set noaskquit", "op", "let supply = v(vddd)", 'set supply = "$&supply"', "setplot const",
+               "let half = $supply/2"]
+    for k, code in enumerate(TABLE_CODES):
+        tag = f"table_{k}"
+        lines += [f"Nck1_{k} ckb{k} cks VDDD VDDD pmos_lvt nfin=4 l=20n",
+                  f"Nck2_{k} ckb{k} cks VSSD VSSD nmos_lvt nfin=4 l=20n",
+                  f"Nck3_{k} ck{k} ckb{k} VDDD VDDD pmos_lvt nfin=8 l=20n",
+                  f"Nck4_{k} ck{k} ckb{k} VSSD VSSD nmos_lvt nfin=8 l=20n", f"Cck{k} ck{k} VSSD 2f",
+                  f"Vin{k} d{k} 0 0", f"Ep{k} inp{k} cm d{k} 0 0.5", f"En{k} inn{k} cm d{k} 0 -0.5",
+                  f"Rp{k} inp{k} INP{k} {{250*rfac}}", f"Rn{k} inn{k} INN{k} {{250*rfac}}",
+                  f"Xs{k} INP{k} INN{k} TP_{tag} TN_{tag} ck{k} QP{k} QN{k} VDDD VSSD slicer",
+                  *thevenin(tag, "tp", outputs[code, "NB_ERR"]["tp"]),
+                  *thevenin(tag, "tn", outputs[code, "NB_ERR"]["tn"]),
+                  f"Xl{k} QN{k} QP{k} Q{k} QB{k} VDDD VSSD sr_latch",
+                  f"Nq{k}a lq{k} Q{k} VDDD VDDD pmos_lvt nfin=2 l=20n", f"Nq{k}b lq{k} Q{k} VSSD VSSD nmos_lvt nfin=2 l=20n"]
+        control += [f"let lo{k} = {spans[code][0]:.6g}", f"let hi{k} = {spans[code][1]:.6g}"]
+    control += ["let n = 0", f"while n lt {TABLE_STEPS}", "  setplot const"]
+    for k in range(len(TABLE_CODES)):
+        control += [f"  let mid{k} = (lo{k}+hi{k})/2", f"  alter vin{k} dc = $&mid{k}"]
+    control += [f"  tran 1p {TABLE_RUN:.6e}"]
+    for k in range(len(TABLE_CODES)):
+        control += [f"  meas tran edge{k} when v(ck{k})=$&half rise=3", f"  let at{k} = edge{k} + {TABLE_READ:.6e}",
+                    f"  meas tran q{k} find v(q{k}) at=$&at{k}", f"  let one{k} = q{k} gt half",
+                    f'  set one{k} = "$&one{k}"']
+    control += ["  set run = $curplot", "  setplot const", "  destroy $run"]
+    for k in range(len(TABLE_CODES)):
+        control += [f"  if $one{k} gt 0.5", f"    let hi{k} = mid{k}", "  else", f"    let lo{k} = mid{k}", "  end"]
+    control += ["  let n = n + 1", "end"]
+    control += [f'echo "table_trip_{k} = $&lo{k} $&hi{k}"' for k in range(len(TABLE_CODES))]
+    control += ["quit", ".endc"]
+    return "\n".join(lines + control)
+
+
+def read_table(text, spans):
+    """[code, trip] of each code from the bisection's last bracket; a trip at a limit of its span fails."""
+    table = []
+    for k, code in enumerate(TABLE_CODES):
+        found = re.findall(rf"(?m)^table_trip_{k} = (\S+) (\S+)\s*$", text)
+        if not found:
+            raise FitError(f"error trim table: no trip printed for code {code}")
+        low, high = (float(value) for value in found[-1])
+        step = (spans[code][1] - spans[code][0]) / 2 ** TABLE_STEPS
+        if not (spans[code][0] + 2 * step < low <= high < spans[code][1] - 2 * step):
+            raise FitError(f"error trim table: code {code} trips at the end of its span, "
+                           f"{spans[code][0] * 1e3:.1f} to {spans[code][1] * 1e3:.1f} mV")
+        table.append([code, (low + high) / 2])
+    table_columns(table)
+    return table
+
+
+def error_table(corner, input_cm):
+    """The error slicer's trip (V) against its trim code over TABLE_CODES, on the lane's bias."""
+    outputs = trim_outputs(corner, {(code, "NB_ERR") for code in TABLE_CODES}, name="table")
+    spans = table_spans()
+    text = run(corner, "error trim table", table_deck(input_cm, outputs, spans), "error_table")
+    return read_table(text, spans)
 
 
 def hysteresis(params, error=False):

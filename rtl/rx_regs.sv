@@ -140,7 +140,7 @@ module rx_regs (
             level_block      <= 8'd32;
             h2_block         <= 8'd32;
             dwell            <= 8'd32;
-            gain_k           <= 8'd136;
+            gain_k           <= 8'd175;
             settled_updates  <= 8'd16;
             lock_bits        <= 10'd64;
             loss_window      <= 8'd64;

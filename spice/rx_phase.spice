@@ -23,7 +23,7 @@ Xta      TAP TAN TA6 TA5 TA4 TA3 TA2 TA1 TA0 NB_DAC VDD VSS                    t
 Xsb      SP SN TBP TBN CK BQP BQN VDD VSS                          slicer
 Xtb      TBP TBN TB6 TB5 TB4 TB3 TB2 TB1 TB0 NB_DAC VDD VSS                    trim_dac
 Xse      SP SN TEP TEN CK EQP EQN VDD VSS                          slicer
-Xte      TEP TEN TE6 TE5 TE4 TE3 TE2 TE1 TE0 NB_ERR VDD VSS                    trim_dac
+Xte      TEP TEN TE6 TE5 TE4 TE3 TE2 TE1 TE0 NB_ERR VDD VSS                    trim_dac_err
 
 * decisions held for two UI
 Xla      AQN AQP A AB VDD VSS                                      sr_latch

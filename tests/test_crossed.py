@@ -2,15 +2,19 @@
 # test_crossed.py   Tests of the crossed-corner log reading and budgets
 # ============================================================================
 
+import os
+import subprocess
 import sys
+import threading
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import crossed
-from lanelib import ROOT, SimulationError
+from lanelib import ROOT, SOLVER, SimulationError
 
 BENCH = """\
 Bantra bench probe
@@ -149,6 +153,7 @@ def mux_run(tmp_path, monkeypatch, cpu="178.20 90.00 0"):
     folder = tmp_path / "ss_cold" / "mux_hold"
     folder.mkdir(parents=True)
     (folder / "mux_hold.log").write_text(MUX_LOG)
+    (folder / "aperture.json").write_text('{"aperture_lead_ps": -1.25}\n')
     (folder / "cpu.txt").write_text(cpu + "\n")
     return crossed.read_run(crossed.CORNERS["ss_cold"], "mux_hold", tmp_path)
 
@@ -158,7 +163,15 @@ def test_mux_hold_seconds_become_picoseconds(tmp_path, monkeypatch):
     assert run.error == ""
     assert run.figures["y_valid_after_sample_ps"] == pytest.approx(85.15269)
     assert run.figures["even_decision_errors"] == 0
+    assert run.figures["aperture_lead_ps"] == -1.25
     assert run.cpu == pytest.approx(178.2)
+
+
+def test_mux_hold_without_its_window_fails(tmp_path, monkeypatch):
+    mux_run(tmp_path, monkeypatch)
+    (tmp_path / "ss_cold" / "mux_hold" / "aperture.json").unlink()
+    run = crossed.read_run(crossed.CORNERS["ss_cold"], "mux_hold", tmp_path)
+    assert "aperture.json" in run.error
 
 
 def test_ngspice_exit_code_fails_the_run(tmp_path, monkeypatch):
@@ -205,9 +218,28 @@ def test_h2_loop_takes_the_later_dac_input_wherever_it_is(worst):
     found = {f"mux_hold.{name}": 80.0 + k for k, name in enumerate(mux_hold.DAC_VALID)}
     found[f"mux_hold.{mux_hold.DAC_VALID[worst]}"] = 110.0
     found["mux_hold.y_valid_after_sample_ps"] = 130.0
+    found["mux_hold.aperture_lead_ps"] = -1.5
     found.update({f"summer_dac.h2_settle_{way}_code{code}_ps": 25.0 for way in ("up", "down") for code in (31, 10)})
-    assert crossed.dac_input_valid(found) == 110.0
-    assert budget("h2_loop").value(found, None) == pytest.approx(110.0 + 25.0 + crossed.APERTURE)
+    assert budget("h2_loop").value(found, None) == pytest.approx(110.0 + 25.0 - 1.5)
+
+
+def test_h2_loop_is_the_driver_loop():
+    import mux_hold
+    mux = {name: 90.0 + k for k, name in enumerate(mux_hold.DAC_VALID)}
+    summer = {f"h2_settle_{way}_code{code}_ps": 20.0 + k
+              for k, (way, code) in enumerate((w, c) for w in ("up", "down") for c in (31, 10))}
+    found = {**{f"mux_hold.{k}": v for k, v in mux.items()}, **{f"summer_dac.{k}": v for k, v in summer.items()},
+             "mux_hold.aperture_lead_ps": 3.0}
+    assert budget("h2_loop").value(found, None) == pytest.approx(mux_hold.loop(mux, summer, 3.0)["h2_loop_ps"])
+    assert budget("h2_loop").value(found, None) == pytest.approx(97.0 + 23.0 + 3.0)
+
+
+def test_h2_loop_without_the_window_lead_fails():
+    import mux_hold
+    found = {f"mux_hold.{name}": 90.0 for name in mux_hold.DAC_VALID}
+    found.update({f"summer_dac.h2_settle_{way}_code{code}_ps": 25.0 for way in ("up", "down") for code in (31, 10)})
+    with pytest.raises(KeyError):
+        budget("h2_loop").value(found, None)
 
 
 def test_mux_held_is_measured_from_half_the_corner_supply():
@@ -254,18 +286,159 @@ def test_mux_hold_runs_through_its_driver_and_a_failed_search_fails(monkeypatch,
     assert "no bracket" in (tmp_path / "ss" / "mux_hold" / "driver.txt").read_text()
 
 
-def test_a_run_repeated_with_the_default_solver_stands_for_the_log(monkeypatch, tmp_path):
+class Spice:
+    """Stand-in for ngspice that prints each deck's given log, exits with its code and spends its CPU time."""
+
+    def __init__(self, decks):
+        self.decks = decks    # deck name: (log, exit code, CPU seconds)
+        self.running = {}
+
+    def popen(self, args, cwd, env, stdout, stderr):
+        text, code, cpu = self.decks[Path(args[-1]).stem]
+        stdout.write(text)
+        pid = 900000 + len(self.running)
+        self.running[pid] = code, cpu
+        return SimpleNamespace(pid=pid, returncode=None)
+
+    def wait4(self, pid, options):
+        code, cpu = self.running.pop(pid)
+        return pid, code << 8, SimpleNamespace(ru_utime=0.75 * cpu, ru_stime=0.25 * cpu)
+
+
+MUX_DECK = f"* mux_hold\n.option rshunt=1e+12 {SOLVER}\n.end\n"
+STALE_LOG = "y_valid_after_sample_ps = 9.9e-11\neven_decision_errors = 7\n"
+
+
+def driven(monkeypatch, tmp_path, decks, during_search=lambda: None):
+    """mux_hold at ss through crossed.run_bench, its driver's ngspice runs played by Spice."""
     sys.path.insert(0, str(ROOT / "benches" / "blocks"))
     import mux_hold
-    monkeypatch.setattr(mux_hold, "search_codes", lambda condition, folder: (20, 32.1, 20, -32.1, {}))
+    bench = tmp_path / "mux.sp"
+    bench.write_text("* mux\n.meas tran y_valid_after_sample_ps trig v(a) val=1 rise=1 targ v(b) val=1 rise=1\n"
+                     ".control\necho \"even_decision_errors = $&errors\"\n.endc\n")
+    monkeypatch.setitem(crossed.BENCHES, "mux_hold", str(bench))
+    spice = Spice(decks)
+    monkeypatch.setattr(mux_hold.subprocess, "Popen", spice.popen)
+    monkeypatch.setattr(mux_hold.os, "wait4", spice.wait4)
 
-    def bench(condition, folder, codes):
+    def search(condition, folder):
+        mux_hold.ngspice(folder, "trips_0", "* trips\n")
+        during_search()
+        return 20, 32.1, 20, -32.1, {}
+
+    def run(condition, folder, codes):
         assert codes == (20, 32.1, 20, -32.1)
-        (folder / "mux_hold.log").write_text("Transient op failed\n")
-        (folder / "mux_hold_sparse.log").write_text("solved\n")
+        mux_hold.solved(folder, "mux_hold", MUX_DECK)
+        return {}
 
-    monkeypatch.setattr(mux_hold, "run_mux_hold", bench)
-    (tmp_path / "ff" / "mux_hold").mkdir(parents=True)
-    crossed.run_bench(crossed.CORNERS["ff"], "mux_hold", tmp_path)
-    assert (tmp_path / "ff" / "mux_hold" / "mux_hold.log").read_text() == "solved\n"
-    assert (tmp_path / "ff" / "mux_hold" / "cpu.txt").read_text().split()[2] == "0"
+    monkeypatch.setattr(mux_hold, "search_codes", search)
+    monkeypatch.setattr(mux_hold, "run_mux_hold", run)
+    monkeypatch.setattr(mux_hold, "run_aperture", lambda condition, folder: {"aperture_lead_ps": -1.25})
+    return crossed.run_bench(crossed.CORNERS["ss"], "mux_hold", tmp_path), tmp_path / "ss" / "mux_hold"
+
+
+def test_a_run_repeated_on_the_sparse_solver_gives_the_figures(monkeypatch, tmp_path):
+    run, folder = driven(monkeypatch, tmp_path, {"trips_0": ("", 0, 1.0),
+                                                 "mux_hold": ("Transient op failed\n", 1, 2.0),
+                                                 "mux_hold_sparse": (MUX_LOG, 0, 3.0)})
+    assert run.error == ""
+    assert run.figures["y_valid_after_sample_ps"] == pytest.approx(85.15269)
+    assert (folder / "mux_hold.log").read_text() == MUX_LOG
+    assert (folder / "cpu.txt").read_text().split()[::2] == ["6.00", "0"]
+
+
+def test_a_stale_sparse_log_is_not_read(monkeypatch, tmp_path):
+    folder = tmp_path / "ss" / "mux_hold"
+    folder.mkdir(parents=True)
+    (folder / "mux_hold_sparse.log").write_text(STALE_LOG)
+    (folder / "driver.txt").write_text("no bracket\n")
+    run, _ = driven(monkeypatch, tmp_path, {"trips_0": ("", 0, 1.0), "mux_hold": (MUX_LOG, 0, 2.0)})
+    assert run.error == ""
+    assert run.figures["y_valid_after_sample_ps"] == pytest.approx(85.15269)
+    assert run.figures["even_decision_errors"] == 0
+    assert (folder / "mux_hold.log").read_text() == MUX_LOG
+    assert not (folder / "driver.txt").exists()
+
+
+def test_a_fresh_log_short_of_a_figure_fails_beside_a_whole_stale_one(monkeypatch, tmp_path):
+    folder = tmp_path / "ss" / "mux_hold"
+    folder.mkdir(parents=True)
+    (folder / "mux_hold_sparse.log").write_text(MUX_LOG)
+    run, _ = driven(monkeypatch, tmp_path, {"trips_0": ("", 0, 1.0),
+                                            "mux_hold": ("even_decision_errors = 0\n", 0, 2.0)})
+    assert "y_valid_after_sample_ps" in run.error
+
+
+def test_a_failed_search_leaves_no_log_of_an_earlier_run(monkeypatch, tmp_path):
+    folder = tmp_path / "ss" / "mux_hold"
+    folder.mkdir(parents=True)
+    (folder / "mux_hold.log").write_text(MUX_LOG)
+    (folder / "cpu.txt").write_text("178.20 90.00 0\n")
+    run, _ = driven(monkeypatch, tmp_path, {"trips_0": ("", 1, 1.0)})
+    assert "exit code 1" in run.error
+    assert not (folder / "mux_hold.log").exists()
+    assert (folder / "cpu.txt").read_text().split()[::2] == ["1.00", "1"]
+
+
+def test_cpu_is_that_of_the_driver_runs_alone(monkeypatch, tmp_path):
+    burn = [sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                                  "while time.process_time() < end:\n    pass\n"]
+    popen = subprocess.Popen
+    used = []
+
+    def another_thread():
+        before = os.times()
+        worker = threading.Thread(target=lambda: popen(burn).wait())
+        worker.start()
+        worker.join()
+        after = os.times()
+        used.append(after.children_user + after.children_system - before.children_user - before.children_system)
+
+    run, folder = driven(monkeypatch, tmp_path, {"trips_0": ("", 0, 2.5), "mux_hold": (MUX_LOG, 0, 4.25)},
+                         during_search=another_thread)
+    assert run.error == ""
+    assert used[0] > 0.1
+    assert run.cpu == pytest.approx(6.75)
+    assert (folder / "cpu.txt").read_text().split()[0] == "6.75"
+
+
+# ----------------------------------------------------------------------------
+# Operating points of slicer_trim
+# ----------------------------------------------------------------------------
+
+TRIM_LOG = "trip_dac_mv_p63 = 94.1\nslicer_power_uw = 30.2\n"
+
+
+def trim_run(tmp_path, monkeypatch, log):
+    bench = tmp_path / "trim.sp"
+    bench.write_text('* trim\n.control\necho "trip_dac_mv_p63 = $&t"\necho "slicer_power_uw = $&p"\n.endc\n')
+    monkeypatch.setitem(crossed.BENCHES, "slicer_trim", str(bench))
+    folder = tmp_path / "ff" / "slicer_trim"
+    folder.mkdir(parents=True)
+    (folder / "slicer_trim.log").write_text(log)
+    (folder / "cpu.txt").write_text("10.0 10.0 0\n")
+    return crossed.read_run(crossed.CORNERS["ff"], "slicer_trim", tmp_path)
+
+
+def test_slicer_trim_reads_its_figures(tmp_path, monkeypatch):
+    run = trim_run(tmp_path, monkeypatch, TRIM_LOG)
+    assert run.error == "" and run.figures["trip_dac_mv_p63"] == pytest.approx(94.1)
+
+
+def test_a_failed_source_stepping_fails_slicer_trim(tmp_path, monkeypatch):
+    run = trim_run(tmp_path, monkeypatch, "Warning: source stepping failed\n" + TRIM_LOG)
+    assert "operating point failed" in run.error
+
+
+def test_slicer_trim_runs_on_the_sparse_solver(tmp_path, monkeypatch):
+    seen = {}
+
+    def popen(args, cwd, env, stdout, stderr):
+        seen["deck"] = (Path(cwd) / args[-1]).read_text()
+        stdout.write(TRIM_LOG)
+        return SimpleNamespace(pid=123456, returncode=None)
+
+    monkeypatch.setattr(crossed.subprocess, "Popen", popen)
+    monkeypatch.setattr(crossed.os, "wait4", lambda pid, options: (pid, 0, SimpleNamespace(ru_utime=1.0, ru_stime=0.0)))
+    crossed.run_bench(crossed.CORNERS["ff"], "slicer_trim", tmp_path)
+    assert " sparse\n" in seen["deck"] and f" {SOLVER}\n" not in seen["deck"]

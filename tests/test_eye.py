@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from measure import eye
 from measure.eye import EyeError, inner_eye, plain_eye
 
 H1 = 0.030
@@ -172,3 +173,37 @@ def test_inner_eye_bad_thresholds(high, low):
     samples, bits, previous = groups(WIDE, NARROW)
     with pytest.raises(EyeError, match="threshold"):
         inner_eye(samples, bits, previous, high, low)
+
+
+# ----------------------------------------------------------------------------
+# First tap
+# ----------------------------------------------------------------------------
+
+def pulse_samples(h0, h1, h2, count=64, seed=3):
+    bits = np.random.default_rng(seed).integers(0, 2, count)
+    symbols = 2.0 * bits - 1
+    samples = h0 * symbols + h1 * np.roll(symbols, 1) + h2 * np.roll(symbols, 2)
+    return samples[2:], bits[2:], np.roll(bits, 1)[2:]
+
+
+def test_first_tap_of_a_known_pulse():
+    samples, bits, previous = pulse_samples(0.12, 0.030, 0.0)
+    assert eye.first_tap(samples, bits, previous) == pytest.approx(0.030)
+
+
+def test_first_tap_keeps_its_sign_and_ignores_the_main_cursor():
+    samples, bits, previous = pulse_samples(0.20, -0.015, 0.0)
+    assert eye.first_tap(samples, bits, previous) == pytest.approx(-0.015)
+
+
+def test_first_tap_with_a_second_tap_stays_near_h1():
+    samples, bits, previous = pulse_samples(0.12, 0.030, 0.010, count=4096)
+    assert eye.first_tap(samples, bits, previous) == pytest.approx(0.030, abs=0.002)
+
+
+def test_first_tap_without_a_group_fails():
+    samples = np.array([0.1, 0.12, -0.1, -0.08])
+    with pytest.raises(eye.EyeError):
+        eye.first_tap(samples, [1, 1, 0, 0], [1, 1, 1, 1])
+    with pytest.raises(eye.EyeError):
+        eye.first_tap(samples, [1, 1, 0, 2], [1, 0, 1, 0])

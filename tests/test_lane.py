@@ -411,3 +411,29 @@ def test_a_deck_moves_from_klu_to_the_sparse_solver_once():
     assert moved.replace(" sparse\n", f" {SOLVER}\n") == text
     with pytest.raises(ValueError):
         sparse("* t\nR1 a 0 1k\n.end\n")
+
+
+def first_tap_phase(h1, seed):
+    bits = np.random.default_rng(seed).integers(0, 2, 66)
+    symbols = 2.0 * bits - 1
+    samples = 0.1 * symbols + h1 * np.roll(symbols, 1)
+    return samples[2:], bits[2:], np.roll(bits, 1)[2:]
+
+
+def test_first_tap_figures_against_the_placed_thresholds():
+    phases = (first_tap_phase(0.030, 1), first_tap_phase(0.020, 2))
+    thresholds = ((0.031, -0.029), (0.026, -0.026))
+    found = lane.first_tap_figures(phases, thresholds, 1.5e-3)
+    assert found["h1_even_measured_mv"] == pytest.approx(30.0)
+    assert found["h1_even_placed_mv"] == pytest.approx(30.0)
+    assert found["h1_even_miss_steps"] == pytest.approx(0.0, abs=1e-9)
+    assert found["h1_odd_measured_mv"] == pytest.approx(20.0)
+    assert found["h1_odd_placed_mv"] == pytest.approx(26.0)
+    assert found["h1_odd_miss_steps"] == pytest.approx(4.0)
+
+
+def test_thresholds_swapped_show_as_a_miss():
+    phases = (first_tap_phase(0.030, 1), first_tap_phase(0.030, 2))
+    found = lane.first_tap_figures(phases, ((-0.030, 0.030), (0.030, -0.030)), 1.5e-3)
+    assert found["h1_even_miss_steps"] == pytest.approx(40.0)
+    assert found["h1_odd_miss_steps"] == pytest.approx(0.0, abs=1e-9)

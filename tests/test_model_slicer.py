@@ -282,3 +282,88 @@ def test_measure_runs_the_whole_span_after_a_missed_window(monkeypatch, tmp_path
     with pytest.raises(FitError, match="garbled"):
         slicer.measure(Corner(tmp_path), 0.5)
     assert len(plans) == 1
+
+
+# ----------------------------------------------------------------------------
+# Error trim table
+# ----------------------------------------------------------------------------
+
+TABLE = [[-16, -0.060], [0, 0.0], [16, 0.058], [32, 0.120], [48, 0.186]]
+
+
+def table_params():
+    return {"slicer": {"data_step": 1.5e-3, "data_zero": 0.0, "error_step": 3.7e-3, "error_zero": 0.0,
+                       "error_table": TABLE}}
+
+
+def test_error_threshold_follows_the_table_between_its_codes():
+    params = table_params()
+    assert slicer.threshold(params, 32, error=True) == pytest.approx(0.120)
+    assert slicer.threshold(params, 40, error=True) == pytest.approx(0.153)
+    assert slicer.threshold(params, -8, error=True) == pytest.approx(-0.030)
+
+
+def test_error_threshold_goes_straight_on_beyond_the_table():
+    params = table_params()
+    assert slicer.threshold(params, 56, error=True) == pytest.approx(0.186 + 8 * 0.066 / 16)
+    assert slicer.threshold(params, -24, error=True) == pytest.approx(-0.060 - 8 * 0.060 / 16)
+
+
+def test_data_threshold_ignores_the_error_table():
+    assert slicer.threshold(table_params(), 10) == pytest.approx(0.015)
+
+
+def test_code_for_inverts_the_table_and_the_data_step():
+    params = table_params()
+    assert slicer.code_for(params, 0.153, error=True) == 40
+    assert slicer.code_for(params, -0.030, error=True) == -8
+    assert slicer.code_for(params, 0.0301, error=False) == 20
+    assert slicer.code_for(params, 1.0, error=True) == 63
+
+
+@pytest.mark.parametrize("table", [[[0, 0.0], [16, 0.058], [8, 0.03]], [[0, 0.0], [16, 0.058], [32, 0.05]],
+                                   [[0, 0.0]]])
+def test_a_table_that_does_not_rise_fails(table):
+    with pytest.raises(FitError):
+        slicer.threshold({"slicer": {"error_table": table}}, 4, error=True)
+
+
+def spans():
+    return slicer.table_spans()
+
+
+def printed_table(trips):
+    return "".join(f"table_trip_{k} = {trip - 1e-6:.9e} {trip + 1e-6:.9e}\n" for k, trip in enumerate(trips))
+
+
+def test_table_is_read_from_the_last_brackets():
+    trips = [code * 3.8e-3 for code in slicer.TABLE_CODES]
+    early = printed_table([trip + 0.005 for trip in trips])
+    table = slicer.read_table(early + printed_table(trips), spans())
+    assert [code for code, _ in table] == list(slicer.TABLE_CODES)
+    assert [trip for _, trip in table] == pytest.approx(trips)
+
+
+def test_table_with_a_missing_or_garbled_trip_fails():
+    trips = [code * 3.8e-3 for code in slicer.TABLE_CODES]
+    text = printed_table(trips)
+    with pytest.raises(FitError):
+        slicer.read_table(text.replace("table_trip_3 ", "table_trip_x "), spans())
+    with pytest.raises(FitError):
+        slicer.read_table(text.replace("table_trip_4 = ", "table_trip_4 = nan "), spans())
+
+
+def test_a_trip_at_the_end_of_its_span_fails():
+    trips = [code * 3.8e-3 for code in slicer.TABLE_CODES]
+    trips[8] = spans()[48][1] - 1e-6
+    with pytest.raises(FitError):
+        slicer.read_table(printed_table(trips), spans())
+
+
+def test_spans_bracket_every_corner_step_of_either_sign():
+    found = slicer.table_spans()
+    for code in slicer.TABLE_CODES:
+        low, high = found[code]
+        for step in (3.5e-3, 4.0e-3, 4.7e-3):
+            assert low < code * step < high
+    assert found[-16][0] < found[-16][1] < 0 < found[16][0]

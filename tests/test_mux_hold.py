@@ -188,47 +188,72 @@ SUMMER = {f"h2_settle_{way}_code{code}_ps": value for (way, code), value in
           zip([("up", 31), ("down", 31), ("up", 10), ("down", 10)], (36.7, 30.0, 20.0, 25.0))}
 
 
-def test_verdict_adds_the_worst_dac_input_and_the_worst_settling():
-    loop, failures = mux_hold.verdict(MUX, SUMMER)
-    assert loop["h2_loop_ps"] == pytest.approx(95.5 + 36.7)
-    assert loop["h2_loop_slack_ps"] == pytest.approx(142.857 - 132.2)
+LEAD = 2.5
+
+
+def test_verdict_adds_the_worst_dac_input_the_worst_settling_and_the_window_lead():
+    loop, failures = mux_hold.verdict(MUX, SUMMER, LEAD)
+    assert loop["h2_loop_ps"] == pytest.approx(95.5 + 36.7 + 2.5)
+    assert loop["h2_loop_slack_ps"] == pytest.approx(142.857 - 134.7)
+    assert failures == []
+
+
+def test_each_term_moves_the_loop_alone():
+    base = mux_hold.loop(MUX, SUMMER, LEAD)["h2_loop_ps"]
+    assert mux_hold.loop({**MUX, "hb_valid_fall_after_sample_ps": 105.5}, SUMMER, LEAD)["h2_loop_ps"] == \
+        pytest.approx(base + 10.0)
+    assert mux_hold.loop(MUX, {**SUMMER, "h2_settle_down_code10_ps": 46.7}, LEAD)["h2_loop_ps"] == \
+        pytest.approx(base + 10.0)
+    assert mux_hold.loop(MUX, SUMMER, LEAD + 10.0)["h2_loop_ps"] == pytest.approx(base + 10.0)
+
+
+def test_a_window_that_starts_after_the_crossing_shortens_the_loop():
+    early = mux_hold.loop(MUX, SUMMER, 3.0)["h2_loop_ps"]
+    late = mux_hold.loop(MUX, SUMMER, -3.0)["h2_loop_ps"]
+    assert early - late == pytest.approx(6.0)
+
+
+def test_the_loop_fails_by_its_lead_alone():
+    _, failures = mux_hold.verdict(MUX, SUMMER, 142.857 - 132.2 + 0.5)
+    assert len(failures) == 1 and "h2 loop" in failures[0]
+    _, failures = mux_hold.verdict(MUX, SUMMER, 142.857 - 132.2 - 0.5)
     assert failures == []
 
 
 def test_verdict_takes_the_worst_of_h_and_hb_in_either_order():
     for late, early in (("stress_a_hb_valid_ps", "stress_b_h_valid_ps"),
                         ("stress_b_h_valid_ps", "stress_a_hb_valid_ps")):
-        loop, _ = mux_hold.verdict({**MUX, late: 101.0, early: 99.0}, SUMMER)
+        loop, _ = mux_hold.verdict({**MUX, late: 101.0, early: 99.0}, SUMMER, LEAD)
         assert loop["dac_valid_worst_ps"] == 101.0
 
 
 def test_verdict_takes_the_worst_settling_in_either_order():
     for late, early in (("h2_settle_up_code10_ps", "h2_settle_down_code31_ps"),
                         ("h2_settle_down_code31_ps", "h2_settle_up_code10_ps")):
-        loop, _ = mux_hold.verdict(MUX, {**SUMMER, late: 40.0, early: 38.0})
+        loop, _ = mux_hold.verdict(MUX, {**SUMMER, late: 40.0, early: 38.0}, LEAD)
         assert loop["h2_settle_worst_ps"] == 40.0
 
 
 def test_verdict_fails_on_a_miss_an_error_or_a_long_loop():
-    _, failures = mux_hold.verdict({**MUX, "overdrive_misses": 1}, SUMMER)
+    _, failures = mux_hold.verdict({**MUX, "overdrive_misses": 1}, SUMMER, LEAD)
     assert failures == ["overdrive_misses = 1"]
-    _, failures = mux_hold.verdict({**MUX, "stress_decision_errors": 2}, SUMMER)
+    _, failures = mux_hold.verdict({**MUX, "stress_decision_errors": 2}, SUMMER, LEAD)
     assert failures == ["stress_decision_errors = 2"]
-    _, failures = mux_hold.verdict({**MUX, "stress_b_h_valid_ps": 120.0}, SUMMER)
+    _, failures = mux_hold.verdict({**MUX, "stress_b_h_valid_ps": 120.0}, SUMMER, LEAD)
     assert len(failures) == 1 and "h2 loop" in failures[0]
-    _, failures = mux_hold.verdict({**MUX, "dac_settled_after_sample_ps": 150.0}, SUMMER)
+    _, failures = mux_hold.verdict({**MUX, "dac_settled_after_sample_ps": 150.0}, SUMMER, LEAD)
     assert len(failures) == 1 and "DAC output settled" in failures[0]
 
 
 def test_the_held_y_no_longer_counts_for_the_loop():
-    loop, failures = mux_hold.verdict({**MUX, "y_valid_after_sample_ps": 130.0}, SUMMER)
-    assert loop["h2_loop_ps"] == pytest.approx(95.5 + 36.7) and failures == []
+    loop, failures = mux_hold.verdict({**MUX, "y_valid_after_sample_ps": 130.0}, SUMMER, LEAD)
+    assert loop["h2_loop_ps"] == pytest.approx(95.5 + 36.7 + LEAD) and failures == []
 
 
 def test_verdict_without_a_figure_fails():
     for name in ("stress_a_h_valid_ps", "dac_settled_after_sample_ps"):
         with pytest.raises(KeyError):
-            mux_hold.verdict({k: v for k, v in MUX.items() if k != name}, SUMMER)
+            mux_hold.verdict({k: v for k, v in MUX.items() if k != name}, SUMMER, LEAD)
 
 
 def test_conditions_from_the_command_line():

@@ -59,6 +59,32 @@ def test_a_cell_missing_or_empty_fails():
         offset.cell_devices(".subckt bad A\nN1 A B\n.ends\n")
 
 
+def test_the_error_dacs_take_their_own_cell_and_draw_as_the_data_cell_would():
+    netlist = SMALL_DAC + SMALL_ERROR_DAC + "".join(NETLIST.replace(" pair ", f" {cell} ")
+                                                    for cell in ("ctle", "summer", "tap_dac", "slicer"))
+    cells = offset.cell_devices(netlist)
+    instances = offset.static_instances() + offset.slicer_instances()
+    trims = {instance: cell for instance, cell in instances if cell.startswith("trim_dac")}
+    assert trims == {"xt_ea": "trim_dac", "xt_eb": "trim_dac", "xt_ee": "trim_dac_err",
+                     "xt_oa": "trim_dac", "xt_ob": "trim_dac", "xt_oe": "trim_dac_err"}
+    assert offset.trim_instances() == list(trims.items())
+    assert set(offset.DRAWN_CELLS) == {cell for _, cell in instances}
+    # the copy draws in the place and order of trim_dac
+    before = [(instance, "trim_dac" if cell == "trim_dac_err" else cell) for instance, cell in instances]
+    groups = offset.draw_groups(cells, instances)
+    assert groups == offset.draw_groups(cells, before)
+    values = offset.draws(groups, seed=4)
+    assert values == offset.draws(offset.draw_groups(cells, before), seed=4)
+    assert "n.xt_ee.npa0" in values and values["n.xt_ee.npa0"] != values["n.xt_ea.npa0"]
+
+
+def test_a_netlist_without_the_error_dac_fails_on_its_draws():
+    cells = offset.cell_devices(SMALL_DAC + "".join(NETLIST.replace(" pair ", f" {cell} ")
+                                                    for cell in ("ctle", "summer", "tap_dac", "slicer")))
+    with pytest.raises(offset.OffsetError, match="no subcircuit trim_dac_err"):
+        offset.draw_groups(cells, offset.static_instances() + offset.slicer_instances())
+
+
 def test_only_keeps_the_instances_asked_for():
     values = {"n.xs_ea.n1": 1.0, "n.xsum_e.n1": 2.0, "n.xs_eab.n1": 3.0}
     assert offset.only(values, [("xs_ea", "slicer")]) == {"n.xs_ea.n1": 1.0}
@@ -116,6 +142,20 @@ R3 VDD TRN '5k*rfac' m=1
 .ends
 """
 
+# The error slicer's copy of it, on loads of 2.5 times the data one's
+SMALL_ERROR_DAC = SMALL_DAC.replace(".subckt trim_dac ", ".subckt trim_dac_err ").replace("'5k*rfac'", "'12.5k*rfac'")
+
+
+def decapped(dac):
+    return dac.replace(".ends", "C2 TRP VDD '40f*cfac' m=1\nC3 TRN VDD '40f*cfac' m=1\n.ends")
+
+
+def every_slicer(line):
+    return {name: line for name in offset.SLICERS}
+
+
+LINES = every_slicer({"load": "9k", "decap": "40f"})
+
 
 def test_resistance_reads_a_value_times_rfac():
     assert offset.resistance("'1.28meg*rfac'", 1.15) == pytest.approx(1.472e6)
@@ -127,7 +167,7 @@ def test_resistance_reads_a_value_times_rfac():
 
 
 def test_trim_cells_reads_each_cells_home_control_and_resistor():
-    cells, loads = offset.trim_cells(SMALL_DAC)
+    cells, loads = offset.trim_cells(SMALL_DAC, "trim_dac")
     assert [(cell["node"], cell["home"], cell["control"]) for cell in cells] == [
         ("ua0", "trp", "c0"), ("ub0", "trn", "c0"), ("uat1", "trp", "t1"), ("ubt2", "trn", "t2")]
     assert cells[2]["value"] == "'160k*rfac'"
@@ -136,41 +176,73 @@ def test_trim_cells_reads_each_cells_home_control_and_resistor():
 
 def test_trim_cells_fails_on_a_missing_or_garbled_dac():
     with pytest.raises(offset.OffsetError):
-        offset.trim_cells(SMALL_DAC.replace("trim_dac", "other_dac"))
+        offset.trim_cells(SMALL_DAC.replace("trim_dac", "other_dac"), "trim_dac")
     # a cell without its home switch
     with pytest.raises(offset.OffsetError):
-        offset.trim_cells(SMALL_DAC.replace("NPB0 B0 C0 TRN", "NPB0 B9 C0 TRN"))
+        offset.trim_cells(SMALL_DAC.replace("NPB0 B0 C0 TRN", "NPB0 B9 C0 TRN"), "trim_dac")
     # a cell steered by a line that is no code bit or segment
     with pytest.raises(offset.OffsetError):
-        offset.trim_cells(SMALL_DAC.replace("NPAT1 AT1 T1 TRP", "NPAT1 AT1 X1 TRP"))
+        offset.trim_cells(SMALL_DAC.replace("NPAT1 AT1 T1 TRP", "NPAT1 AT1 X1 TRP"), "trim_dac")
     # a second load on TRP
-    with pytest.raises(offset.OffsetError):
-        offset.trim_cells(SMALL_DAC.replace("R3 VDD TRN", "R3 VDD TRP"))
+    with pytest.raises(offset.OffsetError, match="trim_dac_err: 2 resistors"):
+        offset.trim_cells(SMALL_ERROR_DAC.replace("R3 VDD TRN", "R3 VDD TRP"), "trim_dac_err")
+
+
+def test_each_name_finds_its_own_subcircuit():
+    for netlist in (SMALL_DAC + SMALL_ERROR_DAC, SMALL_ERROR_DAC + SMALL_DAC):
+        assert offset.trim_cells(netlist, "trim_dac")[1]["trp"] == "'5k*rfac'"
+        assert offset.trim_cells(netlist, "trim_dac_err")[1]["trp"] == "'12.5k*rfac'"
+    with pytest.raises(offset.OffsetError, match="no subcircuit trim_dac in"):
+        offset.trim_cells(SMALL_ERROR_DAC, "trim_dac")
 
 
 def test_trim_lines_reads_the_load_and_decap_that_the_slicer_run_puts_behind_each_level():
-    dac = SMALL_DAC.replace(".ends", "C2 TRP VDD '40f*cfac' m=1\nC3 TRN VDD '40f*cfac' m=1\n.ends")
-    line = offset.trim_lines(dac.replace("'5k*rfac'", "'7.5k*rfac'"))
+    line = offset.trim_lines(decapped(SMALL_DAC).replace("'5k*rfac'", "'7.5k*rfac'"), "trim_dac")
     assert line == {"load": "7.5k*rfac", "decap": "40f*cfac"}
     timeline = offset.plan([({f"{key}_{name}": 0.5 for key in ("in", "cm", "tp", "tn") for name in offset.SLICERS},
                              0.01, 3)])
-    body = offset.slicer_deck(timeline, {}, line)
+    body = offset.slicer_deck(timeline, {}, every_slicer(line))
     assert "Rtp_ea TPS_ea TP_ea {7.5k*rfac}" in body and "Ctn_oe TN_oe VDDD {40f*cfac}" in body
 
 
+def test_each_slicer_sits_behind_the_load_and_decap_of_its_own_kind_of_dac():
+    dacs = offset.trim_dacs(decapped(SMALL_DAC) + decapped(SMALL_ERROR_DAC).replace("40f", "30f"))
+    assert dacs["data"]["line"] == {"load": "5k*rfac", "decap": "40f*cfac"}
+    assert dacs["error"]["line"] == {"load": "12.5k*rfac", "decap": "30f*cfac"}
+    lines = offset.slicer_lines(dacs)
+    timeline = offset.plan([({f"{key}_{name}": 0.5 for key in ("in", "cm", "tp", "tn") for name in offset.SLICERS},
+                             0.01, 3)])
+    body = offset.slicer_deck(timeline, {}, lines)
+    for name in offset.SLICERS:
+        load, decap = ("12.5k", "30f") if name[1] == "e" else ("5k", "40f")
+        assert f"Rtn_{name} TNS_{name} TN_{name} {{{load}*rfac}}" in body
+        assert f"Ctp_{name} TP_{name} VDDD {{{decap}*cfac}}" in body
+    with pytest.raises(KeyError):
+        offset.slicer_deck(timeline, {}, {"ea": lines["ea"]}, ["ea", "ee"])
+
+
 def test_trim_lines_fails_on_a_missing_or_unequal_load():
-    dac = SMALL_DAC.replace(".ends", "C2 TRP VDD '40f*cfac' m=1\nC3 TRN VDD '40f*cfac' m=1\n.ends")
+    dac = decapped(SMALL_DAC)
     with pytest.raises(offset.OffsetError):
-        offset.trim_lines(SMALL_DAC)
+        offset.trim_lines(SMALL_DAC, "trim_dac")
     with pytest.raises(offset.OffsetError):
-        offset.trim_lines(dac.replace("R3 VDD TRN '5k*rfac'", "R3 VDD TRN '6k*rfac'"))
+        offset.trim_lines(dac.replace("R3 VDD TRN '5k*rfac'", "R3 VDD TRN '6k*rfac'"), "trim_dac")
     with pytest.raises(offset.OffsetError):
-        offset.trim_lines(dac.replace("trim_dac", "other_dac"))
+        offset.trim_lines(dac.replace("trim_dac", "other_dac"), "trim_dac")
+    with pytest.raises(offset.OffsetError, match="trim_dac_err: 0 capacitors"):
+        offset.trim_lines(decapped(SMALL_DAC) + SMALL_ERROR_DAC, "trim_dac_err")
+
+
+def test_a_netlist_without_the_error_dac_fails():
+    with pytest.raises(offset.OffsetError, match="no subcircuit trim_dac_err in the netlist"):
+        offset.trim_dacs(decapped(SMALL_DAC))
+    with pytest.raises(offset.OffsetError, match="no subcircuit trim_dac in the netlist"):
+        offset.trim_dacs(decapped(SMALL_ERROR_DAC))
 
 
 def unequal_cells():
     """The small DAC's cells with currents 1.0, 1.1 (bit 0) and 8.0, 8.4 (segments) uA."""
-    cells, _ = offset.trim_cells(SMALL_DAC)
+    cells, _ = offset.trim_cells(SMALL_DAC, "trim_dac")
     for cell, current in zip(cells, (1.0e-6, 1.1e-6, 8.0e-6, 8.4e-6)):
         cell["current"] = current
     return cells
@@ -269,8 +341,11 @@ def test_the_front_end_and_trim_decks_split_the_static_instances():
     for instance, cell in offset.front_instances():
         assert f"\n{instance.capitalize()} " in front and f" {cell}" in front
         assert f"\n{instance.capitalize()} " not in trims
-    for instance, _ in offset.trim_instances():
+    for instance, cell in offset.trim_instances():
         assert f"\n{instance.capitalize()} " in trims and f"\n{instance.capitalize()} " not in front
+        bias = "NB_ERR" if instance[4] == "e" else "NB_DAC"
+        assert trims.split(f"\n{instance.capitalize()} ")[1].split("\n")[0].endswith(f" {bias} VDDD VSSD {cell}")
+    assert [cell for _, cell in offset.trim_instances()].count("trim_dac_err") == 2
     assert "Vos_e2 os_e2 0 0.7" in front and "Vos_o2 os_o2 0 0.7" in front
     assert "Xt_ee TP_ee TN_ee" in trims and "NB_ERR VDDD" in trims.split("Xt_ee")[1].split("\n")[0]
     assert len(offset.front_instances()) + len(offset.trim_instances()) == len(offset.static_instances())
@@ -338,7 +413,7 @@ def test_decisions_read_each_window_and_a_missing_one_fails():
 
 
 def test_each_window_is_read_after_it_closes_and_before_the_next():
-    line = {"load": "9k*rfac", "decap": "40f*cfac"}
+    line = every_slicer({"load": "9k*rfac", "decap": "40f*cfac"})
     timeline = offset.plan([(full_levels(), 0.01, 4)])
     deck = offset.slicer_deck(timeline, {}, line)
     for name, delay in (("ea", 0.0), ("oa", offset.PERIOD / 2)):
@@ -392,7 +467,7 @@ def full_levels(level=0.5):
 
 
 def test_a_deck_of_some_slicers_keeps_the_clocks_and_loop_windows():
-    line = {"load": "9k*rfac", "decap": "40f*cfac"}
+    line = every_slicer({"load": "9k*rfac", "decap": "40f*cfac"})
     timeline = offset.plan([(full_levels(), 0.01, 3)])
     values = {"n.xs_eb.n7": 0.01, "n.xs_oe.n8": -0.02}
     whole = offset.slicer_deck(timeline, values, line)
@@ -653,7 +728,7 @@ def test_a_failed_operating_point_runs_again_with_the_sparse_solver(monkeypatch,
 def test_the_slicer_run_takes_its_rule_and_step():
     timeline = offset.plan([({f"{key}_{name}": 0.5 for key in ("in", "cm", "tp", "tn") for name in offset.SLICERS},
                              0.01, 3)])
-    body = offset.slicer_deck(timeline, {}, {"load": "5k*rfac", "decap": "40f*cfac"})
+    body = offset.slicer_deck(timeline, {}, every_slicer({"load": "5k*rfac", "decap": "40f*cfac"}))
     rule, step = offset.SLICER_RULES[2]
     text = body.replace(offset.INTEGRATION, rule, 1).replace(offset.MAX_STEP, step)
     assert f"0 {step}\n" in text and rule in text
@@ -704,7 +779,7 @@ def test_a_loop_at_its_reach_runs_again_from_there_with_the_next(monkeypatch):
     trips = {"ea": 0.012, "eb": -0.150, "ee": 0.300, "oa": 0.0005}
     decks = fake_slicers(monkeypatch, trips, wrong_first=("oa",))
     ladder = (offset.FIRST_LOOP, offset.WIDE_LOOP)
-    found, bounded = offset.measure(None, {}, {"load": "9k", "decap": "40f"}, "run", "t", LEVELS, ladder,
+    found, bounded = offset.measure(None, {}, LINES, "run", "t", LEVELS, ladder,
                                     {"ea": 0.010, "eb": 0.0, "ee": 0.0, "oa": 0.0})
     resolution = last_step(offset.FIRST_LOOP) * 2
     assert found["ea"] == pytest.approx(0.012, abs=resolution)
@@ -722,7 +797,7 @@ def test_a_loop_at_its_reach_runs_again_from_there_with_the_next(monkeypatch):
 def test_a_wrong_first_decision_beyond_the_way_back_runs_again(monkeypatch):
     offset.widened.clear()
     decks = fake_slicers(monkeypatch, {"ob": 0.004}, wrong_first=("ob",))
-    found, bounded = offset.measure(None, {}, {"load": "9k", "decap": "40f"}, "run", "t", LEVELS,
+    found, bounded = offset.measure(None, {}, LINES, "run", "t", LEVELS,
                                     (offset.FIRST_LOOP, offset.WIDER_LOOP), {"ob": 0.0})
     assert len(decks) == 2 and not bounded
     assert found["ob"] == pytest.approx(0.004, abs=2 * last_step(offset.WIDER_LOOP))
@@ -732,7 +807,7 @@ def test_a_wrong_first_decision_beyond_the_way_back_runs_again(monkeypatch):
 def test_the_loop_starts_at_the_input_level_plus_its_start(monkeypatch):
     decks = fake_slicers(monkeypatch, {"oa": 0.0231})
     levels = dict(LEVELS, oa=dict(LEVELS["oa"], **{"in": 0.020}))
-    found, _ = offset.measure(None, {}, {"load": "9k", "decap": "40f"}, "run", "t", levels, (offset.FIRST_LOOP,),
+    found, _ = offset.measure(None, {}, LINES, "run", "t", levels, (offset.FIRST_LOOP,),
                               {"oa": 0.003})
     assert "Vin_oa IN_oa 0 pwl(0.000000e+00 0.023)" in decks[0]
     assert found["oa"] == pytest.approx(0.0031, abs=2 * last_step(offset.FIRST_LOOP))
@@ -764,7 +839,7 @@ def test_a_slicer_keeps_an_earlier_residual_only_while_its_levels_stay(monkeypat
     older["basis"]["oe"]["tn"] += 1e-3
     newer["basis"]["ea"]["cm"] += 1e-3
     corner = Corner("tt", "tt", 0.7, 25, {}, "", None, None)
-    check = offset.verify(corner, {}, 1, codes, {"load": "9k", "decap": "40f"}, own, library, "final",
+    check = offset.verify(corner, {}, 1, codes, LINES, own, library, "final",
                           (offset.FIRST_LOOP,), [older, newer])
     assert check["again"] == ["oe"]
     # a loop measured again starts at the summer output
@@ -776,16 +851,16 @@ def test_a_slicer_keeps_an_earlier_residual_only_while_its_levels_stay(monkeypat
     assert check["bounded"] == [] and len(decks) == 1
     assert check["basis"]["ob"] == newer["basis"]["ob"] and check["basis"]["oe"] == levels["oe"]
     assert check["summer"] == pytest.approx({"e": 0.02, "o": -0.02})
-    every = offset.verify(corner, {}, 1, codes, {"load": "9k", "decap": "40f"}, own, library, "first",
+    every = offset.verify(corner, {}, 1, codes, LINES, own, library, "first",
                           (offset.FIRST_LOOP,))
     assert every["again"] == list(offset.SLICERS) and len(decks) == 2
 
 
 def test_the_slicer_without_mismatch_gives_gains_zero_trips_and_moves(monkeypatch, tmp_path):
     trims = {f"t{side}_{name}": 0.65 for name in offset.SLICERS for side in "pn"}
-    cells, loads = offset.trim_cells(SMALL_DAC)
+    dacs = offset.trim_dacs(decapped(SMALL_DAC) + decapped(SMALL_ERROR_DAC))
     for name in ("ea", "ee"):
-        for k, cell in enumerate(cells):
+        for k, cell in enumerate(dacs[offset.kind(name)]["cells"]):
             trims[f"xt_{name}.{cell['node']}"] = 0.1 * (1 + k / 10)
     trims["tp_ee"] = 0.652
     corner = Corner("tt", "tt", 0.7, 25, {"rfac": 1.0}, "", tmp_path / "cells.spice", tmp_path)
@@ -805,24 +880,35 @@ def test_the_slicer_without_mismatch_gives_gains_zero_trips_and_moves(monkeypatc
             found[f"e{device}"] += move[device] * values[f"n.xs_e{device}.{device}"]
         return found
 
-    def run(corner, values, line, name, title, levels, ladder, starts):
-        assert set(starts) == set(levels) and all(values[key] == offset.PROBE for key in values)
+    handed = {}
+
+    def run(corner, values, lines, name, title, levels, ladder, starts):
+        assert set(starts) == set(levels) == set(lines) and all(values[key] == offset.PROBE for key in values)
+        handed.update(levels=levels, lines=lines)
         return trips(levels, values), set()
     monkeypatch.setattr(offset, "measure", run)
-    found = offset.nominal_slicer(corner, cells, loads, {"load": "5k", "decap": "40f"}, nominal)
+    found = offset.nominal_slicer(corner, dacs, nominal)
     assert found["gain"]["data"] == pytest.approx({"positive": -2.0, "negative": -2.5})
     assert found["gain"]["error"] == pytest.approx({"positive": -1.5, "negative": -3.0})
     assert found["zero"]["data"] == pytest.approx({"trip": 0.004, "level": 0.0})
     assert found["zero"]["error"] == pytest.approx({"trip": 0.004, "level": 0.002})
     assert found["move"] == pytest.approx(move)
 
+    # the error slots take xt_ee's levels, moved on its 12.5 kohm loads and behind them
+    for slot, line in handed["lines"].items():
+        assert line == dacs["error" if slot[0] == "o" else "data"]["line"]
+    moved = 12.5e3 * 0.11 / 1.28e6
+    assert (handed["levels"]["ob"]["tp"], handed["levels"]["ob"]["tn"]) == pytest.approx((0.652 - moved, 0.65 + moved))
+    moved = 5e3 * 0.13 / 160e3
+    assert (handed["levels"]["eb"]["tp"], handed["levels"]["eb"]["tn"]) == pytest.approx((0.65 - moved, 0.65 + moved))
+
     monkeypatch.setattr(offset, "measure", lambda *args: (trips(args[5], args[1]), {"eb"}))
     with pytest.raises(offset.OffsetError):
-        offset.nominal_slicer(corner, cells, loads, {"load": "5k", "decap": "40f"}, nominal)
+        offset.nominal_slicer(corner, dacs, nominal)
     gain["ob"] = 1.5
     monkeypatch.setattr(offset, "measure", run)
     with pytest.raises(offset.OffsetError):
-        offset.nominal_slicer(corner, cells, loads, {"load": "5k", "decap": "40f"}, nominal)
+        offset.nominal_slicer(corner, dacs, nominal)
 
 
 def test_the_start_of_the_trip_at_code_0_follows_the_draws_and_the_trim_level():
@@ -861,7 +947,10 @@ def test_the_library_gives_each_kind_at_each_state():
     with pytest.raises(KeyError):
         offset.library_state({"xl_d.t1": 0.0})
     deck = "\n".join(offset.library_deck((1, 13), 0.7))
-    assert "Xl_d TP_d TN_d trim_l6 trim_l5" in deck and " NB_ERR VDDD VSSD trim_dac" in deck
+    kinds = {line.split()[0]: line.split()[-3:] for line in offset.library_deck((1, 13), 0.7) if line.startswith("Xl_")}
+    assert "Xl_d TP_d TN_d trim_l6 trim_l5" in deck
+    assert kinds == {"Xl_d": ["VDDD", "VSSD", "trim_dac"], "Xl_e": ["VDDD", "VSSD", "trim_dac_err"]}
+    assert "trim_l0 NB_DAC VDDD" in deck and "trim_l0 NB_ERR VDDD" in deck
     assert "Vtrim_l6 trim_l6 0 0.7" in deck and "Vtrim_l3 trim_l3 0 0.7" in deck and "Vtrim_l1 trim_l1 0 0" in deck
 
 
@@ -885,7 +974,7 @@ def test_the_trim_guess_builds_each_code_from_its_segments_and_bits():
 
 
 def test_trim_outputs_read_each_cells_current_from_its_resistor():
-    cells, loads = offset.trim_cells(SMALL_DAC)
+    cells, loads = offset.trim_cells(SMALL_DAC, "trim_dac")
     levels = {"tp_ea": 0.600, "tn_ea": 0.598, "xt_ea.ua0": 1.28, "xt_ea.ub0": 1.408, "xt_ea.uat1": 1.28,
               "xt_ea.ubt2": 1.344}
     outputs = offset.trim_outputs(levels, "ea", cells, loads, 1.0)
@@ -894,6 +983,27 @@ def test_trim_outputs_read_each_cells_current_from_its_resistor():
     assert outputs[-1] == pytest.approx((0.600 + 5e3 * 1.0e-6, 0.598 - 5e3 * 1.0e-6))
     with pytest.raises(KeyError):
         offset.trim_outputs({"tp_ea": 0.6, "tn_ea": 0.6}, "ea", cells, loads, 1.0)
+
+
+@pytest.mark.parametrize("error_load, ratio", [("12.5k", 2.5), ("2k", 0.4)])
+@pytest.mark.parametrize("error_first", [False, True])
+def test_each_kind_moves_its_outputs_on_its_own_loads(error_load, ratio, error_first):
+    error = decapped(SMALL_ERROR_DAC.replace("'12.5k*rfac'", f"'{error_load}*rfac'"))
+    dacs = offset.trim_dacs(error + decapped(SMALL_DAC) if error_first else decapped(SMALL_DAC) + error)
+    assert dacs["data"]["loads"] == {"trp": "'5k*rfac'", "trn": "'5k*rfac'"}
+    assert dacs["error"]["loads"] == {"trp": f"'{error_load}*rfac'", "trn": f"'{error_load}*rfac'"}
+    # the same cell currents in both: 1.0, 1.1, 8.0 and 8.4 uA
+    levels = {}
+    for name in ("ea", "ee"):
+        levels.update({f"tp_{name}": 0.600, f"tn_{name}": 0.598, f"xt_{name}.ua0": 1.28, f"xt_{name}.ub0": 1.408,
+                       f"xt_{name}.uat1": 1.28, f"xt_{name}.ubt2": 1.344})
+    data = offset.trim_outputs(levels, "ea", dacs["data"]["cells"], dacs["data"]["loads"], 1.1)
+    found = offset.trim_outputs(levels, "ee", dacs["error"]["cells"], dacs["error"]["loads"], 1.1)
+    assert data[1] == pytest.approx((0.600 - 5e3 * 1.1e-6, 0.598 + 5e3 * 1.1e-6))
+    for code in (1, -1, 8, 17, -17, 63, -63):
+        for side, zero in enumerate((0.600, 0.598)):
+            assert abs(data[code][side] - zero) > 1e-4 or code == 8
+            assert found[code][side] - zero == pytest.approx(ratio * (data[code][side] - zero), abs=1e-12)
 
 
 # ----------------------------------------------------------------------------

@@ -67,3 +67,13 @@ def test_every_device_and_range_code_has_a_slicer_with_its_start():
     assert found["e_data63"] == ("data", 63, pytest.approx(63 * 1.5e-3))
     assert found["e_error32"] == ("error", 32, pytest.approx(32 * 3.9e-3))
     assert found["e_eminus"] == ("error", -1, 0.0)
+
+
+def test_each_slicer_sits_behind_its_own_kind_of_trim_dac():
+    dacs = {"data": {"line": {"load": "9k*rfac", "decap": "20f"}},
+            "error": {"line": {"load": "22.5k*rfac", "decap": "20f"}}}
+    found = sensitivity.slot_lines(sensitivity.slots(["n1"]), dacs)
+    for name in ("e_nominal", "e_plus", "e_minus", "e_data63", "e_n1"):
+        assert found[name]["load"] == "9k*rfac"
+    for name in ("e_error", "e_eplus", "e_eminus", "e_error16", "e_error63"):
+        assert found[name]["load"] == "22.5k*rfac"

@@ -9,8 +9,10 @@
 # them. Further slicers sit at data and error trim codes up to 63 for the
 # trim range. The offset bench's tracking loop finds each trip, and the table
 # gives each device's move of the trip and the root sum of squares, which is
-# the slicer's offset for 10 mV on every device. Two slicers more sit at data
-# trim codes +1 and -1, so that the table also gives the trim step there.
+# the slicer's offset for 10 mV on every device. Slicers at data and at error
+# trim codes +1 and -1 give the two trim steps. Each slicer sits on the
+# levels of its own kind of trim DAC (trim_dac or trim_dac_err), behind that
+# DAC's load and decap.
 #
 #   LANE_CORNER=tt BENCH_DIR=build/sensitivity/tt python3 tools/slicer_sensitivity.py
 #
@@ -33,7 +35,9 @@ from lanelib import SimulationError, corner_from_environment  # noqa: E402
 DRAW     = 10e-3                  # V on one device, the specification's sigma
 LADDER   = ((40e-3, 13), (110e-3, 14))
 # Trim codes at which the trip gives the trim range, each loop starting
-# where a straight line at the nominal step puts it
+# where a straight line at the nominal step puts it. The error step is
+# 3.8 mV at code 1 at tt, but the trip per code grows to 3.9 mV by code 48,
+# so 3.9 mV starts each range code within 2 mV of its trip there.
 RANGE_CODES = (16, 32, 48, 63)
 DATA_STEP   = 1.5e-3
 ERROR_STEP  = 3.9e-3
@@ -64,6 +68,11 @@ def slots(devices):
     found.update({f"e_error{code}": ("error", code, code * ERROR_STEP) for code in RANGE_CODES})
     found.update({slot(device): ("data", 0, 0.0) for device in devices})
     return found
+
+
+def slot_lines(found, dacs):
+    """The load and decap behind each slicer's trim levels, those of its own kind of trim DAC."""
+    return {name: dacs[sort]["line"] for name, (sort, _, _) in found.items()}
 
 
 def moves(trips, devices):
@@ -98,25 +107,27 @@ def main():
     corner = corner_from_environment()
     netlist = corner.netlist.read_text()
     devices = slicer_devices(netlist)
-    cells, loads = offset.trim_cells(netlist)
-    line = offset.trim_lines(netlist)
+    dacs = offset.trim_dacs(netlist)
     alone = offset.run_corner(corner, "nominal")
     front = offset.nominal_front(alone, 0)
     trims = offset.nominal_trims(alone)
-    outputs = offset.trim_outputs(trims, "ea", cells, loads, corner.params["rfac"])
-    errors = offset.trim_outputs(trims, "ee", cells, loads, corner.params["rfac"])
     cm = (front["sp_e"] + front["sn_e"]) / 2
 
-    def level(code, table=outputs):
-        tp, tn = table[code]
+    # trim levels of each kind
+    outputs = {sort: offset.trim_outputs(trims, name, dacs[sort]["cells"], dacs[sort]["loads"],
+                                         corner.params["rfac"])
+               for sort, name in (("data", "ea"), ("error", "ee"))}
+
+    def level(sort, code):
+        tp, tn = outputs[sort][code]
         return {"in": 0.0, "cm": cm, "tp": tp, "tn": tn}
 
     codes = slots(devices)
-    levels = {name: level(code, errors if sort == "error" else outputs) for name, (sort, code, _) in codes.items()}
+    levels = {name: level(sort, code) for name, (sort, code, _) in codes.items()}
     starts = {name: start for name, (_, _, start) in codes.items()}
     values = {f"n.xs_{slot(device)}.{device}": DRAW for device in devices}
-    trips, bounded = offset.measure(alone, values, line, "sensitivity", "slicer, one device drawn at a time",
-                                    levels, LADDER, starts)
+    trips, bounded = offset.measure(alone, values, slot_lines(codes, dacs), "sensitivity",
+                                    "slicer, one device drawn at a time", levels, LADDER, starts)
     for name in sorted(bounded):
         # a trip beyond every loop's reach is a lower bound of the trim there
         if not name.startswith(("e_data", "e_error")) or name in ("e_error",):

@@ -11,14 +11,18 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
-from threading import Semaphore
+from threading import Semaphore, local
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import crossed  # noqa: E402
-from lanelib import LEAVES, OP_FAILED, ROOT, SimulationError, deck, sparse, spiceinit  # noqa: E402
+from lanelib import LEAVES, OP_FAILED, ROOT, SimulationError, checked, deck, sparse, spiceinit  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model import aperture  # noqa: E402
+from model.spice import FitError  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -28,6 +32,7 @@ H1_MV        = 32.0       # each data slicer's threshold, +h1 and -h1
 FIRST_CODE   = 16         # first trim magnitude tried, near half the target at every corner
 MAX_SEARCHES = 4          # trip runs before the search gives up
 TWO_UI_PS    = 142.857    # second-tap loop, two UI at 14 Gb/s
+INPUT_CM     = 0.50       # V, slicer input common mode, as in mux_hold.sp
 
 # The first level search bisects between these limits (V), the later ones
 # about the trip that the earlier ones predict. A trip within two bisection
@@ -349,6 +354,25 @@ def header(condition):
 # at most this many ngspice runs at once, set from the command line
 LIMIT = Semaphore(3)
 
+# ngspice runs of each thread, kept while the thread is inside recorded()
+KEPT = local()
+
+
+@dataclass(frozen=True)
+class Child:
+    log: Path
+    cpu: float    # s, user and system time of this ngspice process alone
+
+
+@contextmanager
+def recorded():
+    """The ngspice runs that this thread makes inside the block, in their order."""
+    KEPT.runs = []
+    try:
+        yield KEPT.runs
+    finally:
+        KEPT.runs = None
+
 
 def ngspice(folder, name, text):
     """Run one deck in its folder and return its log; raise on a non-zero exit or a short log."""
@@ -357,11 +381,16 @@ def ngspice(folder, name, text):
     log = folder / f"{name}.log"
     start = time.monotonic()
     with LIMIT, log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=spiceinit(folder),
-                              stdout=output, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=spiceinit(folder),
+                                   stdout=output, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, which os.times would mix with other threads' children
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     (folder / f"{name}.time").write_text(f"{time.monotonic() - start:.1f}\n")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {log}")
+    if getattr(KEPT, "runs", None) is not None:
+        KEPT.runs.append(Child(log, usage.ru_utime + usage.ru_stime))
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {process.returncode}; see {log}")
     return log.read_text(errors="replace")
 
 
@@ -432,6 +461,19 @@ def run_mux_hold(condition, folder, codes):
             for name, value in found.items()}
 
 
+def run_aperture(condition, folder):
+    """The lead of the slicer's window over its clock crossing (ps), fitted as the model fits it."""
+    netlist = cells(folder)
+    corner = crossed.Corner(condition.name, condition.crossing.process, condition.crossing.vdd,
+                            condition.crossing.temp, {}, header(condition), netlist, folder)
+
+    def runner(corner, title, body, name, expect_end=None):
+        return checked(solved(folder, name, deck(corner, title, body)), name, folder / f"{name}.log", expect_end)
+
+    found = aperture.measure(corner, INPUT_CM, runner=runner)
+    return {f"aperture_{name}_ps": value * 1e12 for name, value in found.items()}
+
+
 def run_summer(condition, folder):
     netlist = cells(folder)
     text = assemble(condition, netlist, f"summer_dac at {condition.name}", crossed.body(SUMMER_BENCH))
@@ -454,19 +496,26 @@ def h2_settling(summer):
     return max(summer[f"h2_settle_{way}_code{code}_ps"] for way in ("up", "down") for code in (31, 10))
 
 
-def verdict(mux, summer):
-    """Loop figures and the failures that make the run fail."""
+def loop(mux, summer, lead):
+    """The second-tap loop (ps): the later DAC input of every case and overdrive, the worst h2 settling to
+    95%, and the lead of the next sample's window over its clock crossing."""
     dac_valid = max(mux[name] for name in DAC_VALID)
     settle = h2_settling(summer)
-    loop = dac_valid + settle
+    total = dac_valid + settle + lead
+    return {"dac_valid_worst_ps": dac_valid, "h2_settle_worst_ps": settle, "aperture_lead_ps": lead,
+            "h2_loop_ps": total, "h2_loop_slack_ps": TWO_UI_PS - total}
+
+
+def verdict(mux, summer, lead):
+    """Loop figures and the failures that make the run fail."""
+    terms = loop(mux, summer, lead)
     failures = [f"{name} = {mux[name]:g}" for name in ZERO if mux[name] != 0]
-    if loop > TWO_UI_PS:
-        failures.append(f"h2 loop {loop:.1f} ps past {TWO_UI_PS} ps")
+    if terms["h2_loop_ps"] > TWO_UI_PS:
+        failures.append(f"h2 loop {terms['h2_loop_ps']:.1f} ps past {TWO_UI_PS} ps")
     if mux["dac_settled_after_sample_ps"] > TWO_UI_PS:
         failures.append(f"DAC output settled {mux['dac_settled_after_sample_ps']:.1f} ps after its sample, "
                         f"past {TWO_UI_PS} ps")
-    return {"dac_valid_worst_ps": dac_valid, "h2_settle_worst_ps": settle, "h2_loop_ps": loop,
-            "h2_loop_slack_ps": TWO_UI_PS - loop}, failures
+    return terms, failures
 
 
 @dataclass
@@ -482,18 +531,19 @@ def run_condition(condition, top):
     folder = top / condition.name
     result = Result(condition, folder)
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=3) as pool:
             summer = pool.submit(run_summer, condition, folder / "summer_dac")
+            window = pool.submit(run_aperture, condition, folder / "aperture")
             plus, trip_plus, minus, trip_minus, trips = search_codes(condition, folder / "trips")
             mux = run_mux_hold(condition, folder / "mux_hold", (plus, trip_plus, minus, trip_minus))
-            summer = summer.result()
-        loop, result.failures = verdict(mux, summer)
+            summer, window = summer.result(), window.result()
+        terms, result.failures = verdict(mux, summer, window["aperture_lead_ps"])
         result.figures = {"code_plus": plus, "trip_plus_mv": trip_plus, "code_minus": -minus,
-                          "trip_minus_mv": trip_minus, **mux, **loop,
+                          "trip_minus_mv": trip_minus, **mux, **window, **terms,
                           **{name: value for name, value in summer.items() if name.startswith("h2_settle")},
                           "trips_searched": {side: {str(m): t for m, t in sorted(found.items())}
                                              for side, found in trips.items()}}
-    except (OSError, ValueError, SimulationError) as error:
+    except (OSError, ValueError, SimulationError, FitError) as error:
         result.error = str(error)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "figures.json").write_text(json.dumps({"figures": result.figures, "failures": result.failures,

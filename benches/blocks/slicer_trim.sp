@@ -1,6 +1,8 @@
 * slicer_trim.sp   slicer and trim DAC: trip points, delay, power
 .include "../../build/netlists/slicer.spice"
 .include "../../build/netlists/trim_dac.spice"
+.include "../../build/netlists/trim_dac_err.spice"
+.include "../../build/netlists/rx_bias.spice"
 .include "../../build/netlists/sr_latch.spice"
 
 * ----------------------------------------------------------------------------
@@ -9,8 +11,7 @@
 .param period  = 142.857p
 .param incm    = 0.50
 .param rsource = 250
-.param density_dac = 5u
-.param density_err = 8u
+.param iref    = 25u
 .param ckfins      = 8
 .param ckload      = 2f
 
@@ -24,11 +25,9 @@ Vdac    vdd     vdd_dac 0
 Vsle    vdd     vdd_sle 0
 Vdace   vdd     vdd_dace 0
 
-* Diodes standing in for NB_DAC and NB_ERR of the bias cell
-Inb     vdd     nb      {2*density_dac}
-Ndac    nb      nb      0       0       nmos_lvt nfin=2 l=20n
-Inbe    vdd     nbe     {2*density_err}
-Nerr    nbe     nbe     0       0       nmos_lvt nfin=2 l=20n
+* NB_DAC and NB_ERR from the lane's bias cell
+Iref    vdd     iref    {iref}
+Xbias   iref    nb_ctle nb_sum  nb      nbe     vdd     0       rx_bias
 
 * ----------------------------------------------------------------------------
 * Clock: 7 GHz through two inverters, about 15 ps edges (10 to 90%)
@@ -64,7 +63,7 @@ Ripe    sipe    inpe    {rsource*rfac}
 Rine    sine    inne    {rsource*rfac}
 
 * ----------------------------------------------------------------------------
-* Data slicer on NB_DAC and error slicer on NB_ERR, same cells and code
+* Data slicer on NB_DAC and error slicer on NB_ERR, same code
 * ----------------------------------------------------------------------------
 Vc6     c6      0       0
 Vc5     c5      0       0
@@ -76,7 +75,7 @@ Vc0     c0      0       0
 Xdac    trp     trn     c6 c5 c4 c3 c2 c1 c0 nb  vdd_dac  0 trim_dac
 Xsl     inp     inn     trp trn ck qp qn vdd_sl 0 slicer
 Xsr     qn      qp      q qb vdd 0 sr_latch
-Xdace   trpe    trne    c6 c5 c4 c3 c2 c1 c0 nbe vdd_dace 0 trim_dac
+Xdace   trpe    trne    c6 c5 c4 c3 c2 c1 c0 nbe vdd_dace 0 trim_dac_err
 Xsle    inpe    inne    trpe trne cke qpe qne vdd_sle 0 slicer
 Xsre    qne     qpe     qe qbe vdd 0 sr_latch
 
@@ -102,7 +101,7 @@ let half = vddv/2
 
 * trip points: bisection on a static input, decision read from the SR latch
 * after the third edge
-foreach code 0 1 -1 2 -2 32 -32 63 -63
+foreach code 0 1 -1 2 -2 16 32 -32 40 48 63 -63
   setplot const
   let c = $code
   let m = abs(c)

@@ -117,7 +117,7 @@ make signoff             # every bench at every corner, with the faults
 make crossed             # block benches at the crossed corners, outside CI
 make ctle-choice         # CTLE degeneration scanned on the model at ss, outside CI
 make wire-load           # model, lane and offset bench at ss over four wire loads, outside CI
-make mux-hold            # decision path and h2 loop at ss with wload 1, 2 and 3, tt and ff with 1 and 2, outside CI
+make mux-hold            # decision path, slicer window and h2 loop at ss with wload 1, 2 and 3, tt and ff with 1 and 2, outside CI
 ```
 
 `python3 benches/model.py`, `python3 benches/logic.py` and

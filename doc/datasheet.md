@@ -236,7 +236,7 @@ The registers are listed in the following table.
 | 0x09 | LEVEL_BLOCK | 7:0 | 8 | 32 | rw | Events in each vote of a level loop |
 | 0x09 | H2_BLOCK | 15:8 | 8 | 32 | rw | Events in each vote of an h2 loop |
 | 0x0A | DWELL | 7:0 | 8 | 32 | rw | Words that the error slicer stays on one level before it switches to the other |
-| 0x0B | GAIN_K | 7:0 | 8 | 136 | rw | K, data trim LSB per error trim LSB, unsigned in units of 1/64 (136 is 2.125) |
+| 0x0B | GAIN_K | 7:0 | 8 | 175 | rw | K, data trim LSB per error trim LSB, unsigned in units of 1/64 (175 is 2.734) |
 | 0x0C | SETTLED_UPDATES | 7:0 | 8 | 16 | rw | Window of the settled test, in votes of the even phase's h2 loop |
 | 0x0D | LOCK_BITS | 9:0 | 10 | 64 | rw | Error-free bits from a non-zero history needed for PRBS-7 lock, counted in whole words |
 | 0x0E | LOSS_WINDOW | 7:0 | 8 | 64 | rw | Window of the loss-of-lock test, in words |
@@ -279,10 +279,11 @@ are rerun by `signoff run` at every corner.
 
 `rx_term` has 50 Ω (times `rfac`) per leg to VCM and 200 fF per leg for pad
 and ESD. VCM comes from a 2.8 kΩ and 7.2 kΩ divider with 2 pF of decap.
-`rx_bias` sinks IREF in a 5-fin diode, so NB_CTLE, NB_SUM and NB_DAC are the
-gate voltage of a diode at 5 µA per fin, each through 10 kΩ and 2 pF. NB_ERR
-comes from a 1-fin diode fed by a PMOS mirror of 20 fins against a 6-fin
-diode, for the error slicer's trim DAC.
+`rx_bias` sinks IREF in a 5-fin diode, so NB_CTLE, NB_SUM, NB_DAC and
+NB_ERR are the gate voltage of a diode at 5 µA per fin, each through 10 kΩ
+and 2 pF. NB_ERR feeds the error slicers' trim DACs on a line of its own, so
+that their kickback stays off the data DACs' line, at the same density, so
+that both kinds of trim DAC run their cells at one current.
 
 ### 4.2 CTLE
 
@@ -308,16 +309,16 @@ constant common-mode current draws all its LSB currents at every code.
 ### 4.4 Slicers and trim DACs
 
 The slicer is a StrongARM latch with an 8-fin input pair on a 4-fin tail and
-a 6-fin trim pair on a 6-fin tail of its own, so that the trim gain does not
-follow the input common mode (`doc/notes/slicer-trim-tail.md`). The input
-pair works at low overdrive, so it builds most of the X nodes' difference
-before the 6-fin latch n pair conducts. The trim pair has a gain of about 1
-about code 0, and its tail carries enough current for the error slicer's
-range (`doc/notes/slicer-trim-range.md`). Two inverters on
-each output isolate it from the SR latch. The output nodes reset through
-2-fin PMOS devices and the internal nodes through 3-fin ones, so that the
-output that fell in the last evaluation is back at VDD before the next one
-at ss with up to three times the wire load (`doc/notes/slicer-memory.md`).
+a trim pair that is a replica of it, 8 fins on a 4-fin tail of its own. The
+input pair works at low overdrive, so it builds most of the X nodes'
+difference before the 6-fin latch n pair conducts. Because both pairs
+compress alike, the trip follows the trim DAC's output difference with a
+gain of about 1 far beyond the error slicer's level
+(`doc/notes/slicer-error-trim-linearity.md`). Two inverters on each output
+isolate it from the SR latch. The output nodes reset through 2-fin PMOS
+devices and the internal nodes through 3-fin ones, so that the output that
+fell in the last evaluation is back at VDD before the next one at ss with up
+to three times the wire load (`doc/notes/slicer-memory.md`).
 
 Three ways of trimming were weighed. A trim that injects current into the X
 nodes leaves the slicer at about 15 mV rms, but at an error step of 3.5 mV
@@ -325,56 +326,44 @@ each code needs about 1.1 µA into an X node at tt (2 µA moved the trip by
 6.4 mV), so the error DAC would draw about 70 µA at full scale, 48 µW
 against its 30 µW budget (schematic, scratch runs of
 `tools/slicer_sensitivity.py` at tt on the variants of
-`doc/notes/slicer-trim-pair-current.md`). A preamplifier draws static current that the slicer's 40 µW
-does not leave at 7 GHz. A trim pair at a fraction of the input pair's
-current was built. Its gain must stay near 1, because the trim DAC's output
-can fall by only about 200 mV below VDD before its current cells lose their
-drain voltage (`doc/notes/trim_dac-headroom.md`), and the error slicer needs
-about 220 mV of trim at its input. Its tail current must reach the error
-slicer's range, since a trim pair moves the trip by at most its tail current
-over the input pair's gm. The variants that were run are listed in
-`doc/notes/slicer-trim-pair-current.md` and `doc/notes/slicer-trim-range.md`.
+`doc/notes/slicer-trim-pair-current.md`). A preamplifier draws static
+current that the slicer's 40 µW does not leave at 7 GHz. A trim pair was
+built. Its gain must stay near 1, because the trim DAC's output can fall by
+only about 200 mV below VDD before its current cells lose their drain
+voltage (`doc/notes/trim_dac-headroom.md`), and the error slicer needs about
+190 mV of trim at its input. A trim pair that can steer more current than
+the input pair bends the trip upward and at last leaves the slicer without a
+trip, and one that steers less bends it downward and ends its range, so the
+trim pair is a replica of the input pair. The variants that were run are
+listed in `doc/notes/slicer-trim-pair-current.md`,
+`doc/notes/slicer-trim-range.md` and
+`doc/notes/slicer-error-trim-linearity.md`.
 
 The following table lists the trip's move for +10 mV of `delvtrand` on one
 device at a time, in a slicer on the summer's and data trim DAC's levels at
 code 0 (`tools/slicer_sensitivity.py`, schematic netlists, run by hand at
-each corner on the cells of commit faa8cef). Devices that move the trip by less
-than 0.1 mV at every corner are left out. The root sum of squares is the
-slicer's offset for 10 mV on every device, against 49.7 mV at tt for the
-former slicer with a 4-fin input pair on a 6-fin tail, a 2-fin latch n pair
-and an 8-fin trim pair on a 12-fin tail.
+each corner on the present cells). Devices that move the trip by less than
+0.1 mV at every corner are left out. The root sum of squares is the slicer's
+offset for 10 mV on every device, against 49.7 mV at tt for the first slicer
+built and 25.1 mV for the one before the replica trim pair.
 
 | Device | Role | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|---|
-| N2, N3 | input pair | −10.02, +10.02 | −10.13, +10.01 | −10.02, +10.02 |
-| N7, N8 | latch n pair | −10.80, +10.80 | −10.93, +10.81 | −12.09, +12.09 |
-| N5, N6 | trim pair | −9.90, +9.91 | −10.82, +10.70 | −9.63, +9.64 |
-| NP1, NP2 | latch p pair | +0.62, −0.62 | +0.87, −0.82 | +0.67, −0.67 |
-| NP3, NP4 | output reset | −0.23, +0.23 | −0.31, +0.18 | −0.26, +0.26 |
-| NP5, NP6 | X-node reset | 0.00, 0.00 | +0.16, −0.27 | 0.00, 0.00 |
-| NP7, NP8 | output buffer | +0.12, −0.12 | 0.00, −0.12 | +0.12, −0.12 |
-| Root sum of squares | | 25.12 | 25.93 | 26.07 |
+| N2, N3 | input pair | −10.02, +10.02 | −10.08, +10.00 | −10.02, +10.02 |
+| N7, N8 | latch n pair | −9.47, +9.47 | −9.77, +9.68 | −10.54, +10.55 |
+| N5, N6 | trim pair | −9.27, +9.27 | −9.94, +9.86 | −8.96, +8.97 |
+| NP1, NP2 | latch p pair | +0.42, −0.47 | +0.68, −0.57 | +0.47, −0.47 |
+| NP3, NP4 | output reset | −0.17, +0.17 | −0.26, +0.16 | −0.23, +0.23 |
+| NP6 | X-node reset | 0.00 | −0.11 | 0.00 |
+| NP7, NP8 | output buffer | +0.05, −0.06 | +0.02, −0.10 | +0.06, −0.05 |
+| Root sum of squares | | 23.50 | 24.25 | 24.17 |
 
-The slicer's offset is therefore about 25 mV rms, where about 20 mV was
+The slicer's offset is therefore about 24 mV rms, where about 20 mV was
 aimed at and the plan counted 15 mV. The input pair and the trim pair each
-bring 14 mV rms, and the latch n pair as much again. The following table
-lists the trim steps at code ±1 and the trips at higher codes from the same
-runs. The model's fit gives the lane's own steps in section 6.1.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Data trim step at code ±1 (mV) | 1.53 | 1.88 | 1.32 |
-| Data trip at codes 32 and 63 (mV) | 50.0, 105.1 | 62.7, 139.9 | 43.5, 89.1 |
-| Error trim step at code ±1 (mV) | 3.83 | 3.89 | 4.03 |
-| Error trip at codes 16 and 32 (mV) | 63.3, 145.2 | 65.6, 152.5 | 66.5, 153.0 |
-
-The data trim lies above a straight line through its step at code ±1 by 9%,
-18% and 7% at code 63 at tt, ss and ff, and the offset bench measures each
-code that it uses (section 5.1). The error
-trim grows faster than a straight line beyond about code 16, where the trim
-pair takes most of its tail current, and at code 48 it exceeds every input
-that the loops reach (about 400 mV), so the error slicer's data level of
-about 130 mV plus its offset lies within its codes at every corner.
+bring 14 mV rms, and the latch n pair as much again. The trips of both
+slicer kinds at each code, measured on the lane's own bias by
+`benches/blocks/slicer_trim.sp`, are given in section 9.2, and the model's
+fit gives the lane's own steps and error trip table in section 6.1.
 
 The trim DAC is a constant common-mode
 sign-magnitude current DAC into 9 kΩ loads, monotonic by construction

@@ -1,4 +1,4 @@
-# Decision path: second-tap loop past two UI at ss
+# Decision path: second-tap loop past two UI at ss, and one formula for it
 
 ## 1. Failure
 
@@ -109,8 +109,8 @@ the lane, and times each step from the later of D and DB.
 
 The loop at every condition run is given in the following table
 (schematic, `python3 benches/blocks/mux_hold.py ss:1 ss:2 ss:3 tt:1 tt:2
-ff:1 ff:2 --jobs 7 --folder /work/runs/s21/mh_final`, on the cells of this
-change, with ff at `wload = 1` from `--folder /work/runs/s21/mh_final_ff`,
+ff:1 ff:2 --jobs 7 --folder /work/runs/s21/mh_final`, on the cells of
+commit fc1db94, with ff at `wload = 1` from `--folder /work/runs/s21/mh_final_ff`,
 where the operating point failed under KLU and the run was repeated on the
 sparse solver). Every decision was right, the stress overdrive was 3 mV at
 every condition, and every overdrive was within 20% of its aim.
@@ -131,7 +131,53 @@ bench load settles 10 ps inside two UI. At tt and ff the worst case is a new
 select, which waits for the CK fall. The demux's hold margin at the pins is
 smallest at ss with `wload = 1`.
 
-## 6. Runs
+## 6. One formula, with the slicer's window
+
+The loop was judged three ways: `mux_hold.py` added the DAC input valid and
+the h2 settling, `crossed.py` added a fixed 15 ps of aperture and skew to
+them, and the plan budgeted 15 ps. Both benches now call one function,
+`loop()` in `benches/blocks/mux_hold.py`: the later of H and HB over every
+case of `mux_hold.sp` (both polarities at about 60 mV and the 3 mV decisions
+right after an opposite one), plus the worst h2 settling to 95% of
+`summer_dac.sp` at the same corner and wire load, plus the lead of the
+slicer's window over its clock crossing, against 142.9 ps.
+
+The window comes from `model/aperture.py`, the same fit that the model makes
+at each corner. Three slicers on the lane's clock buffer see an input that
+steps from +a to −b one picosecond later each cycle, with b / (a + b) at 5%,
+50% and 95%, and the step time at which each decision flips is the point of
+the window that holds that share of the weight. The feedback must have
+settled where the next sample's window begins, so the loop counts the lead
+of the 5% point over the clock's crossing at VDD/2. The window starts 1.5 to
+3.5 ps after the crossing at every condition, so the lead is negative, and
+it is 6 to 15 ps wide. The plan's 15 ps of aperture and skew is not added:
+the next sample's clock is the same clock edge, one period later, so there
+is no skew between them, and the window is measured.
+
+The slicer changed with this step. Its trim pair became a replica of its
+input pair (`slicer-error-trim-linearity.md`), which drew 2 fewer tail fins
+and slowed the 3 mV decision at ss with `wload = 2` from 57.8 to 61.7 ps.
+The loop on the final cells is given in the following table (schematic,
+`python3 benches/blocks/mux_hold.py ss:1 ss:2 ss:3 tt:1 tt:2 ff:1 ff:2
+--jobs 5 --folder /work/runs/s22/mux_final`). Every decision was right and
+every overdrive was within 20% of its aim.
+
+| Figure | ss, 1 | ss, 2 | ss, 3 | tt, 1 | tt, 2 | ff, 1 | ff, 2 |
+|---|---|---|---|---|---|---|---|
+| Slicer clock to output at 3 mV (ps) | 53.1 | 62.6 | 73.7 | 37.7 | 43.0 | 29.0 | 32.5 |
+| H or HB valid, worst case (ps) | 105.0 | 107.9 | 119.6 | 95.9 | 96.3 | 91.1 | 91.3 |
+| Worst h2 settling, `summer_dac.sp` (ps) | 25.5 | 26.0 | 27.2 | 26.7 | 29.1 | 25.3 | 26.9 |
+| Window lead over the clock crossing (ps) | −2.5 | −2.5 | −3.5 | −2.5 | −2.5 | −1.5 | −1.5 |
+| Window width, 5% to 95% (ps) | 11.0 | 13.0 | 15.0 | 8.0 | 9.0 | 6.0 | 7.0 |
+| Loop, against 142.9 ps | 128.0 | 131.4 | 143.3 | 120.1 | 122.9 | 114.9 | 116.7 |
+| DAC output settled on the bench load (ps) | 125.6 | 128.3 | 134.6 | 129.6 | 128.4 | 120.4 | 122.0 |
+
+The loop closes inside two UI at tt, ss and ff with `wload` 1 and 2, with
+11.4 ps to spare at ss with `wload = 2`. At ss with `wload = 3` it misses by
+0.5 ps. The window is read on a 1 ps grid, so each of its points is known
+to ±0.5 ps.
+
+## 7. Runs
 
 The figures of sections 1 and 2 come from `python3
 benches/blocks/mux_hold.py ss:2 --folder /work/runs/s21/base` on the cells of
