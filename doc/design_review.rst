@@ -243,7 +243,7 @@ The trained lane, the fitted model, the offset bench, the wire-load study
 and the published arrangement were read again with ``mux_hold`` rerun at ss
 and ``.ci/run`` rerun on a clean clone. Its findings are listed in the
 following table. T3 and T5 are open in this version, and T4's loop closes
-inside two UI at tt, ss and ff without the slicer's aperture.
+inside two UI at tt, ss and ff with the slicer's window (S1 and S2 below).
 
 .. list-table::
    :header-rows: 1
@@ -260,18 +260,18 @@ inside two UI at tt, ss and ff without the slicer's aperture.
        2.52 mV at tt / ss / ff against the specified 1.5 mV.
      - Serious
      - The input pair has 8 fins on a 4-fin tail and works at low
-       overdrive, the trim pair has 6 fins on a 6-fin tail of its own with
-       a gain of about 1, and the latch n pair has 6 fins. The offset for
-       10 mV on every device is 25.1 mV rms at tt, above the 20 mV aimed
-       at (datasheet section 4.4). The trim DAC's p mirror (8 fins,
-       15 kΩ) and NB_ERR's mirror (26 fins) give the error slicer about
-       3.8 mV a code about code 0 and over 200 mV of range.
-     - The sign-off run of ``.ci/run`` on a clean clone of commit fc1db94:
-       the model's fit gives a data trim step of 1.529 / 1.859 / 1.363 mV
+       overdrive, the trim pair is a replica of it on a tail of its own
+       with a gain of about 1, and the latch n pair has 6 fins. The offset
+       for 10 mV on every device is 23.5 mV rms at tt, above the 20 mV
+       aimed at (datasheet section 4.4). The error slicer's own DAC, with
+       2.5 times the data DAC's load, gives it about 4 mV a code and over
+       240 mV of range.
+     - The sign-off run of ``.ci/run`` on a clean clone of commit 47b2b78:
+       the model's fit gives a data trim step of 1.487 / 1.777 / 1.281 mV
        at tt / ss / ff, which ``.ci/run`` holds to 1.5 mV within 10% at tt
        (``tools/block_values.py``), and the offset bench calibrates all 30
-       seeds at every corner and with ``wload = 2``, with at most 2.92 mV
-       left (2.35 mV with ``wload = 2``). The one-device table comes from
+       seeds at every corner and with ``wload = 2``, with at most 2.94 mV
+       left (3.51 mV with ``wload = 2``). The one-device table comes from
        ``tools/slicer_sensitivity.py`` at tt, ss and ff.
    * - T2
      - The README's and datasheet's lane, CTLE and termination figures came
@@ -302,12 +302,9 @@ inside two UI at tt, ss and ff without the slicer's aperture.
        latch is transparent while the clock is low, and each input falls a
        stage before the other rises, so the DAC makes before it breaks.
      - ``benches/blocks/mux_hold.py`` (``make mux-hold``) run by hand on the
-       cells of commit fc1db94: every decision right, and the h2 loop 132.3 ps at ss
-       with ``wload = 2`` and 130.5 ps with ``wload = 1`` against 142.9 ps,
-       122.8 and 125.5 ps at tt and 118.3 ps at ff with ``wload = 2``
-       (``doc/notes/decision-path-h2-loop.md``). Without the slicer's
-       aperture, which the model does not fit yet, so ``h2_loop`` stays on
-       ``signoff/pending``.
+       cells of commit 47b2b78: every decision right, and the h2 loop with
+       the slicer's window 131.4 ps at ss with ``wload = 2`` against
+       142.9 ps (S1 below, ``doc/notes/decision-path-h2-loop.md``).
    * - T5
      - The lane's energy leaves out the 1:2 stage, the logic and the clock
        sources.
@@ -382,13 +379,19 @@ are listed in the following table.
      - The slicer's trim pair is a replica of its input pair, so the trip
        follows the trim, and the error DAC is the data DAC with 2.5 times
        its load on a line of the same density, so the step ratio is a
-       resistor ratio; GAIN_K resets to 164 (2.5625). The model fits the
+       resistor ratio; GAIN_K resets to 175 (2.734), the ratio of the error
+       trip's slope about the level to the data step. The model fits the
        error trim as a table of trips at codes −16 to 56
        (``doc/notes/slicer-error-trim-linearity.md``).
      - ``benches/blocks/slicer_trim.sp`` on the lane's bias against the
-       model's table at tt, ss and ff (datasheet section 6.1), and the lane
+       model's table at tt, ss and ff: within 1.4% at codes 16, 32 and 40
+       at the same input common mode, by hand on the cells of commit
+       47b2b78 (datasheet section 6.1). The lane
        bench's h1 on its own waveforms against the half-spacing of its
-       trained thresholds at every corner in the sign-off run.
+       trained thresholds, in the sign-off run of commit 47b2b78: within
+       1.77 data steps at tt, ss and ss with ``wload = 2`` and in the odd
+       phase at ff; the even phase at ff misses by 2.19 steps and stands in
+       ``signoff/pending`` as ``h1_placement``.
    * - S4
      - The error trim DAC drew 38.2 µW against 30 µW, and
        ``slicer_trim.sp`` biased it at another density than the lane.

@@ -38,57 +38,63 @@ without a hold stage, so that the second tap settles within two UI.
 The figures below come from the schematic netlists of every leaf cell or
 from the model fitted to them; no layout exists. Every figure in this table
 comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit fc1db94 (empty HOME, nothing beside the clone, 8 cores), which ended
+commit 47b2b78 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
-rows open on `signoff/pending`, in 1972 s. Later commits change documents,
-the wire-load study's table and plot, the reasons in `signoff/pending`, and
-the wording of one function of `benches/blocks/mux_hold.py` without changing
-what it does. The last column names the bench. A short run proves no low error
-rate, so each error count is given with its number of compared bits. Rows
-not met stand in `signoff/pending`.
+rows open on `signoff/pending`, in 1845 s. Later commits change documents
+and the reasons in `signoff/pending`, and add the `h1_placement` item to it,
+without changing a cell, a bench or the logic. The last column names the
+bench. A short run proves no low error rate, so each error count is given
+with its number of compared bits. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS-7 bit errors / bits compared | 0, 250 bits | 0 / 400 | 0 / 416 | 0 / 400 | schematic | lane |
-| Inner eye height, trained codes (mV) | ≥ 40 | 248.1 | 237.3 | 198.6 | schematic | lane |
-| Eye loss with the neighbour on (%) | ≤ 25 | 0.36 | −0.14 | 0.44 | schematic | lane |
-| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.5 | 24.8 | 26.2 | schematic | lane |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.295 | 0.351 | schematic | lane |
-| Model against transistors, inner eye (%) | ≤ 20 | 2.25 | 4.46 | 2.51 | model and schematic | lane |
-| Adaptation time from reset (µs) | ≤ 50 | 2.63 | 3.88 | 3.29 | model | model |
-| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.820 | 0.826 | 0.818 | model | model |
-| Model inner eye, trained codes (mV) |  | 253.7 | 247.9 | 203.5 | model | model |
-| Model inner eye, taps at zero (mV) |  | 241.5 | 210.8 | 192.9 | model | model |
-| Data trim step at the slicer input (mV) | 1.5 ± 10% at tt | 1.529 | 1.859 | 1.363 | model | model |
+| Inner eye height, trained codes (mV) | ≥ 40 | 247.8 | 242.9 | 203.8 | schematic | lane |
+| Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | schematic | lane |
+| Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | schematic | lane |
+| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.294 | 0.350 | schematic | lane |
+| Model against transistors, inner eye (%) | ≤ 20 | 1.91 | 0.07 | 2.94 | model and schematic | lane |
+| Adaptation time from reset (µs) | ≤ 50 | 3.36 | 4.83 | 3.44 | model | model |
+| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.816 | 0.825 | 0.819 | model | model |
+| Model inner eye, trained codes (mV) |  | 252.5 | 243.1 | 209.8 | model | model |
+| Model inner eye, taps at zero (mV) |  | 240.7 | 211.1 | 191.3 | model | model |
+| Data trim step at the slicer input (mV) | 1.5 ± 10% at tt | 1.487 | 1.777 | 1.281 | model | model |
+| h1 on the lane's waveforms, even / odd phase (mV) |  | 5.75 / 6.97 | 12.84 / 14.48 | 6.16 / 7.56 | schematic | lane |
+| h1 placed, half-spacing of the trained thresholds (mV) |  | 7.44 | 15.99 | 8.97 | model codes | lane |
+| h1 miss, even / odd phase (data steps, ≤ 2) |  | 1.13 / 0.32 | 1.77 / 0.85 | 2.19 / 1.10 | model and schematic | lane |
 | CTLE peaking at 7 GHz (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | schematic | ctle |
 | Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | schematic | termination |
-| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 236.4 |  | schematic | lane at ss, wload = 2 |
-| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 2.77 | 2.92 | 2.23 | schematic | offset |
-| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 2.35 |  | schematic | offset at ss, wload = 2 |
-| Published arrangement, textbook reading: model inner eye (mV) |  | 140.2 | 140.1 | 128.4 | model | model |
+| Inner eye, wire loads doubled (mV) | ≥ 40 |  | 242.5 |  | schematic | lane at ss, wload = 2 |
+| Residual slicer offset after calibration, worst of 30 seeds (mV) | ≤ 10 | 2.77 | 2.76 | 2.94 | schematic | offset |
+| Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 3.51 |  | schematic | offset at ss, wload = 2 |
+| Published arrangement, textbook reading: model inner eye (mV) |  | 140.9 | 140.4 | 128.3 | model | model |
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 
 Every one of the 30 mismatch seeds of the offset bench calibrates at each
-corner, and the worst residual slicer offset is 2.92 mV (2.35 mV with the
-wire loads doubled) against 10 mV. The slicer's input pair builds most of
-the X nodes' difference, so its offset under the specification's mismatch
-is about 25 mV rms, against 50 mV for the former slicer, and its data trim
-step at the slicer input is back at 1.5 mV (datasheet section 4.4). The
-second-tap DAC takes its own unheld mux, and the second-tap loop closes
-inside two UI at tt, ss and ff with `wload` 1 and 2 when the slicer's
-aperture is left out: 132.3 ps at ss with `wload = 2` against 142.9 ps
-(schematic, `benches/blocks/mux_hold.py` run by hand on commit fc1db94,
-datasheet section 4.5). With the
-plan's 15 ps of aperture it misses, so `h2_loop` stays on `signoff/pending`.
-The energy leaves out the 1:2 stage, which the lane bench replays in Icarus
-after the transistor run from the demux outputs that it saved. The
-datasheet (`doc/datasheet.md`) gives every figure with its run, the model's
-fitted blocks, the register map, the comparison with the published
-arrangement, the wire-load study and the crossed corners.
+corner, and the worst residual slicer offset is 2.94 mV (3.51 mV with the
+wire loads doubled) against 10 mV. The slicer's trim pair is a replica of
+its input pair, so the trip follows the trim, and the error slicer's trim
+DAC is the data DAC with 2.5 times its load on the same bias density, so
+the error step keeps one ratio to the data step (datasheet section 4.4).
+The logic forms h1 from the error slicer's level codes with that ratio, and
+the lane bench measures h1 on its own summer output against the
+half-spacing of the thresholds that training placed. They agree within two
+data steps at tt and ss and in the odd phase at ff, and the even phase at
+ff misses by 2.19 steps, which stands in `signoff/pending` as
+`h1_placement`. The second-tap loop, judged by one function with the
+slicer's window that the model fits, closes inside two UI at tt, ss and ff
+with `wload` 1 and 2: 131.4 ps at ss with `wload = 2` against 142.9 ps
+(schematic, `benches/blocks/mux_hold.py` run by hand on the cells of commit
+47b2b78, datasheet section 4.5). The energy leaves out the 1:2 stage, which
+the lane bench replays in Icarus after the transistor run from the demux
+outputs that it saved. The datasheet (`doc/datasheet.md`) gives every
+figure with its run, the model's fitted blocks, the register map, the
+comparison with the published arrangement, the wire-load study and the
+crossed corners.
 
 In that run each bench held one core, and `.ci/run` printed their wall
-times at its end: a lane 1532 to 1735 s, an offset setting 767 to 866 s, a
-model bench 108 to 125 s, the logic bench 122 s, the faults 1 to 209 s, and
+times at its end: a lane 1164 to 1374 s, an offset setting 527 to 627 s, a
+model bench 212 to 233 s, the logic bench 212 s, the faults 1 to 423 s, and
 the CTLE and termination decks under a second each.
 
 ## 3. Tools

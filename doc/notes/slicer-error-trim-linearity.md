@@ -79,8 +79,13 @@ the datasheet). The data trip at code 63 fell from 108.7 to 94.1 mV at tt,
 because the replica pair at the data DAC's higher common mode compresses
 its last codes. That covers three sigma of slicer offset and h1 (64 mV).
 
-## 4. Run
+## 4. Runs
 
-The scratch bisection bench (one real trim DAC, slicer, SR latch and load
-for each code, on `rx_bias`) at tt, ss and ff, run by hand on scratch
-netlists before the change was made in the schematics.
+The variants ran on a scratch bisection bench (one real trim DAC, slicer,
+SR latch and load for each code, on `rx_bias`) at tt, ss and ff, on scratch
+netlists before the change was made in the schematics, in
+`/work/runs/s22/trip`. The final cells ran through `python3
+benches/crossed.py --corners tt,ss,ff --benches slicer_trim --folder
+/work/runs/s22/trim_final2`, and `tools/slicer_sensitivity.py` ran at each
+corner. The lane, offset, model and logic benches of the sign-off run of
+commit 47b2b78 ran on these cells.
