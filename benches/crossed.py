@@ -304,7 +304,8 @@ class Budget:
 
 
 def h2_settling(f, corner):
-    return max(f[f"summer_dac.h2_settle_{way}_code{code}_ps"] for way in ("up", "down") for code in (31, 10))
+    import mux_hold
+    return mux_hold.h2_settling(bench_figures(f, "summer_dac"))
 
 
 def bench_figures(f, bench):

@@ -24,7 +24,7 @@ def direct_codes(path, params, latency):
     bit two before, each data slicer sits at the middle of its sub-eye, and
     the error slicer at the mean level of the ones. The offset DACs stay at 0.
     """
-    slicer, dac = params["slicer"], params["tap_dac"]
+    dac = params["tap_dac"]
     codes = {name: 0 for name in CODE_NAMES}
     for _ in range(ROUNDS):
         samples = stateye.prbs_samples(path, params, codes, latency)
@@ -40,7 +40,7 @@ def direct_codes(path, params, latency):
                 group = previous == after
                 ones, zeros = values[group & (bits == 1)], values[group & (bits == 0)]
                 middle = (ones.min() + zeros.max()) / 2
-                codes[f"trim_{name}{slot}"] = _code(middle - slicer["data_zero"], slicer["data_step"], 63)
+                codes[f"trim_{name}{slot}"] = slicer_model.code_for(params, middle)
             level = values[bits == 1].mean()
             codes[f"trim_{name}e"] = slicer_model.code_for(params, level, error=True)
     return codes

@@ -35,9 +35,10 @@ from lanelib import SimulationError, corner_from_environment  # noqa: E402
 DRAW     = 10e-3                  # V on one device, the specification's sigma
 LADDER   = ((40e-3, 13), (110e-3, 14))
 # Trim codes at which the trip gives the trim range, each loop starting
-# where a straight line at the nominal step puts it. The error step is
-# 3.8 mV at code 1 at tt, but the trip per code grows to 3.9 mV by code 48,
-# so 3.9 mV starts each range code within 2 mV of its trip there.
+# where a straight line at the nominal step puts it. The error trip per code
+# grows from about 4.0 mV at code 1 to 4.1 mV at code 63 at tt, so a line at
+# 3.9 mV starts each range code within 16 mV of its trip, inside the first
+# loop's reach.
 RANGE_CODES = (16, 32, 48, 63)
 DATA_STEP   = 1.5e-3
 ERROR_STEP  = 3.9e-3
