@@ -342,7 +342,7 @@ listed in `doc/notes/slicer-trim-pair-current.md`,
 The following table lists the trip's move for +10 mV of `delvtrand` on one
 device at a time, in a slicer on the summer's and data trim DAC's levels at
 code 0 (`tools/slicer_sensitivity.py`, schematic netlists, run by hand at
-each corner on the present cells). Devices that move the trip by less than
+each corner on the cells of commit 47b2b78). Devices that move the trip by less than
 0.1 mV at every corner are left out. The root sum of squares is the slicer's
 offset for 10 mV on every device, against 49.7 mV at tt for the first slicer
 built and 25.1 mV for the one before the replica trim pair.
@@ -576,7 +576,8 @@ and slicer.
 
 The placed h1 agrees with the lane's own within two data steps at tt and ss
 and in the odd phase at ff. The even phase at ff misses by 2.19 steps, 2.8
-mV, and stands in `signoff/pending` as `h1_placement`. The model places one
+mV, and stands in `signoff/pending` as `h1_placement`
+(`doc/notes/h1-placement-even-phase.md`). The model places one
 h1 in both phases, while on transistors the even phase's h1 lies 1.2 to 1.7
 mV below the odd phase's at every corner, and the model's h1 lies above
 both. The error slicer's trim now follows a table that the model fits, and

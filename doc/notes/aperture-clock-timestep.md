@@ -1,0 +1,25 @@
+# aperture: clock run stopped on a timestep too small
+
+## 1. Failure
+
+`benches/blocks/mux_hold.py` at tt with `wload = 2` failed in the slicer
+window's clock run: ngspice stopped at 2.603 ns with "Timestep too small ...
+trouble with node ck180", short of the run's 3.09 ns (run folder
+`/work/runs/s22/mux1/tt_w2/aperture`). The other five conditions ran.
+
+## 2. Cause
+
+`model/aperture.py` limited the transient step to 0.5 ps, against 1 ps in
+the slicer ramp that drives the same `clk_buf`. Copies of the failed deck run
+by hand stopped at the same time with the 0.5 ps limit and ran to the end
+with a 1 ps limit or with `method=gear`.
+
+## 3. Fix
+
+The step limit is 1 ps, as in the slicer ramp. The window's points lie on a
+1 ps grid of step times, which the limit does not coarsen. All seven
+conditions of `make mux-hold` then ran through (`/work/runs/s22/mux_final`).
+
+## 4. Run
+
+The failed deck and its two copies in `/work/runs/s22/aptest`, by hand.
