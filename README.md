@@ -41,8 +41,12 @@ comes from one run: the `signoff run` of `.ci/run` on a clean clone of
 commit 47b2b78 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
 rows open on `signoff/pending`, in 1845 s. Later commits change documents
-and the reasons in `signoff/pending`, and add the `h1_placement` item to it,
-without changing a cell, a bench or the logic. The last column names the
+and the reasons in `signoff/pending`, add the `h1_placement` item to it,
+and let the model's stand-in search and `benches/crossed.py` call the code
+conversion and the h2 settling that the model and `mux_hold` already had,
+without changing a cell, a bench's figures or the logic. `.ci/run` on a
+clean clone of commit 2bc9b76, which holds them all, ended the same way
+after 1966 s and reproduced every figure of that run exactly. The last column names the
 bench. A short run proves no low error rate, so each error count is given
 with its number of compared bits. Rows not met stand in `signoff/pending`.
 

@@ -1454,7 +1454,10 @@ commit fc1db94 (section 8). The lane at 16 Gb/s, the stock flow of the logic
 and the phase sweep are not built. The CTLE setting that the model finds
 widest at ss is not adopted (section 6.5).
 
-The whole of `.ci/run` on a clean clone of commit 47b2b78 took 1845 s on 8
+`.ci/run` on a clean clone of commit 2bc9b76, whose later commits change
+documents, the pending reasons and two helper calls, took 1966 s and
+reproduced every figure of the run of commit 47b2b78 exactly. The whole of
+`.ci/run` on a clean clone of commit 47b2b78 took 1845 s on 8
 cores (23 s of packages, build and tests, and 1822 s of sign-off, of which
 1393 s were the specification's rows and 424 s the faults), against 1972 s
 for commit fc1db94, 1740 s for commit 136e3b4, 1531 s for commit f1e7972
