@@ -48,6 +48,12 @@ lane: netlists synth $(DEPS)
 	@mkdir -p build/lane/tt
 	set -o pipefail; LANE_CORNER=tt $(PYTHON) benches/lane.py | tee build/lane/tt/figures.txt
 
+# The same lane at 16 Gb/s with 8 GHz bench clocks, on the model refitted at that rate
+.PHONY: lane16
+lane16: netlists synth $(DEPS)
+	@mkdir -p build/lane16/tt
+	set -o pipefail; LANE_CORNER=tt BENCH_DIR=build/lane16/tt $(PYTHON) benches/lane16.py | tee build/lane16/tt/figures.txt
+
 .PHONY: plots
 plots: $(DEPS)
 	$(PYTHON) tools/plot_channel.py
@@ -107,3 +113,25 @@ wire-load: netlists synth $(DEPS)
 .PHONY: mux-hold
 mux-hold: netlists
 	$(PYTHON) benches/blocks/mux_hold.py ss:1 ss:2 ss:3 tt:1 tt:2 ff:1 ff:2 --jobs 7 --folder build/mux_hold
+
+# ----------------------------------------------------------------------------
+# Model against the transistor lane, outside CI
+# ----------------------------------------------------------------------------
+
+# One model run at ss (about 250 CPU seconds), then short transistor lanes
+# holding the quiet eye window only (about 770 CPU seconds each),
+# SCAN_WORKERS single-threaded runs at a time. forced-tap runs h2 at +31 and
+# -31 and the first-tap thresholds twice as far apart, three lanes and about
+# 43 CPU minutes; phase-sweep moves the sampling clock by -0.3 to +0.3 UI,
+# seven lanes and about 1.6 CPU hours, and plots doc/phase_sweep.png. A
+# failed run or, in forced-tap, a model eye more than 20% off the
+# transistors' makes the target fail.
+SCAN_WORKERS ?= 4
+
+.PHONY: forced-tap phase-sweep
+forced-tap: netlists $(DEPS)
+	$(PYTHON) benches/lane_scan.py forced-tap --workers $(SCAN_WORKERS) --out build/scan/forced-tap
+
+phase-sweep: netlists $(DEPS)
+	$(PYTHON) benches/lane_scan.py phase-sweep --workers $(SCAN_WORKERS) --out build/scan/phase-sweep
+	$(PYTHON) tools/plot_phase_sweep.py build/scan/phase-sweep/phase_sweep.json doc/phase_sweep.png

@@ -43,7 +43,27 @@ let half = 0.5 * (v(outp) - v(outn))
 set half = "$&half"
 alter vbits dc = 0
 
-tran 1p 12n
+* The transient window comes from the group delay at 1 MHz, taken as the
+* phase turn over a 200 kHz step, which reads delays up to 2.5 us without a
+* wrap. An RC-limited line reaches half swing at about 1.15 times this delay,
+* so the window holds one and a half of it and 2 ns beyond the source's edge.
+ac lin 3 1meg 1.2meg
+let vd = v(outp) - v(outn)
+let turn = vd[2] / vd[0]
+let delay = -ph(turn) / (2 * pi * real(frequency[2] - frequency[0]))
+let delay_ns = delay / 1n
+echo "group_delay_ns = $&delay_ns"
+if delay le 0
+  echo "Error: the channel's group delay is not positive"
+end
+let window = 1.02n + 1.5 * delay + 2n
+let window_ns = window / 1n
+echo "window_ns = $&window_ns"
+set window = "$&window"
+
+tran 1p $window
+let sim_end = time[length(time)-1]
+print sim_end
 let vd = v(outp) - v(outn)
 meas tran tsource when v(bits)=0.5 rise=1
 meas tran tfar when vd=$half rise=1

@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -85,9 +86,41 @@ def includes(*names):
 # Channel flight delay
 # ----------------------------------------------------------------------------
 
+CHANNEL_BENCH = ROOT / "benches/channel.sp"
+
+
 def channel_delay(corner):
-    text = run_ngspice(corner, deck(corner, "channel flight delay", bench_body(ROOT / "benches/channel.sp")), "channel")
-    return printed(text, "flight_delay_ns") * 1e-9
+    return flight_delay(corner, CHANNEL_BENCH)
+
+
+def flight_delay(corner, bench, name="channel"):
+    """Flight delay (s) of the channel of a bench deck written as benches/channel.sp is."""
+    text = run_ngspice(corner, deck(corner, "channel flight delay", bench_body(bench)), name)
+    return read_flight(text, name)
+
+
+def read_flight(text, name="channel"):
+    """Flight delay (s) from the log of a channel run, checked against its own window."""
+    values = {}
+    for key in ("group_delay_ns", "window_ns", "flight_delay_ns", "sim_end"):
+        found = re.findall(rf"(?m)^{key} = (\S+)\s*$", text)
+        if not found:
+            raise SimulationError(f"{name}: no {key} in the log")
+        try:
+            values[key] = float(found[-1])
+        except ValueError:
+            raise SimulationError(f"{name}: {key} = {found[-1]} is not a number") from None
+    window = values["window_ns"] * 1e-9
+    flight = values["flight_delay_ns"] * 1e-9
+    if not values["group_delay_ns"] > 0:
+        raise SimulationError(f"{name}: the group delay of {values['group_delay_ns']:.4g} ns is not positive")
+    if values["sim_end"] < window * 0.999:
+        raise SimulationError(f"{name}: the transient stopped at {values['sim_end'] * 1e9:.4g} ns, short of its "
+                              f"{values['window_ns']:.4g} ns window")
+    if not 0 < flight < window:
+        raise SimulationError(f"{name}: a flight delay of {values['flight_delay_ns']:.4g} ns lies outside its "
+                              f"{values['window_ns']:.4g} ns window")
+    return flight
 
 
 # ----------------------------------------------------------------------------
@@ -215,7 +248,7 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, neighbour_o
         f"Vboard VDDB 0 pwl(0 0 {POWER_UP} {{vdd}})",
         f"Xpkg VDDB 0 VDDD VSSD package neighbour=1 start={neighbour_on:.6e}",
         f"Iref VDDD IREF pwl(0 0 {POWER_UP} {IREF})", "Ciref IREF VSSD 50f",
-        "* bench clock, 7 GHz from 50 ohm with 20 ps edges",
+        f"* bench clock, {0.5e-9 / UI:g} GHz from 50 ohm with {CLOCK_EDGE * 1e12:g} ps edges",
         clock_card("Bckp", "CKP_S", low, high, delay),
         clock_card("Bckn", "CKN_S", high, low, delay),
         "Rckp CKP_S CKP 50", "Rckn CKN_S CKN 50",
@@ -541,12 +574,14 @@ def main():
     corner = corner_from_environment()
 
     # the model run of this corner: block fits, sampling instant and the codes that rx_ctrl found
+    print(f"bit_rate_gbps = {BIT_RATE * 1e-9:.6g}")
     result = run_model(corner)
     latency, buffer_delay, codes = result.latency, result.clock_delay, result.codes
     print(f"clk_buf_delay_ps = {buffer_delay * 1e12:.3f}")
     print(f"latency_ns = {latency * 1e9:.4f}")
     print(f"model_eye_height_mv = {result.eye_height * 1e3:.3f}")
     print(f"model_adapt_time_us = {result.figures['adapt_time_us']:.4g}")
+    print(f"model_timing_margin_ui = {result.figures['timing_margin_ui']:.4g}")
     for phase, p in PHASES.items():
         after_one, after_zero = result.thresholds[p]
         print(f"threshold_{p}_after_one_mv = {after_one * 1e3:.4f}")

@@ -12,10 +12,38 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-BIT_RATE = 14e9
-UI = 1.0 / BIT_RATE
 LEAVES = ["rx_term", "rx_bias", "ctle", "summer", "tap_dac", "slicer", "trim_dac", "trim_dac_err",
           "sr_latch", "sel_mux", "demux4", "clk_div", "clk_buf"]
+
+# ----------------------------------------------------------------------------
+# Bit rate
+# ----------------------------------------------------------------------------
+
+# A rate outside 1 to 100 Gb/s is taken as a unit mistake, such as 16 for 16e9
+RATE_RANGE = (1e9, 100e9)
+
+
+class RateError(ValueError):
+    """A bit rate that the benches can't run at."""
+
+
+def bit_rate(text=None):
+    """The bit rate (b/s) given as text, by default LANE_BIT_RATE or 14 Gb/s."""
+    if text is None:
+        text = os.environ.get("LANE_BIT_RATE", "14e9")
+    try:
+        rate = float(text)
+    except (TypeError, ValueError):
+        raise RateError(f"LANE_BIT_RATE = {text!r} is not a number of bits per second") from None
+    if not RATE_RANGE[0] <= rate <= RATE_RANGE[1]:
+        raise RateError(f"LANE_BIT_RATE = {text!r} lies outside {RATE_RANGE[0]:.0e} to {RATE_RANGE[1]:.0e} "
+                        "bits per second")
+    return rate
+
+
+# Read once, at the first import
+BIT_RATE = bit_rate()
+UI       = 1.0 / BIT_RATE
 
 # ----------------------------------------------------------------------------
 # Corner
@@ -132,7 +160,10 @@ def printed(text, name):
     found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
     if not found:
         raise SimulationError(f"no value printed for {name}")
-    return float(found[-1])
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"{name} = {found[-1]} is not a number") from None
 
 
 def bench_body(path):

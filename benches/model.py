@@ -27,8 +27,10 @@ from model.lane import PHASES  # noqa: E402
 
 def print_figures(result):
     params = result.params
-    for name in ("adapt_time_us", "adapted", "timing_margin_ui", "eye_height_mv", "eye_taps_zero_mv", "eye_slicer_memory_mv",
-                 "cursor_sum_mv", "dc_gain_pulse_mv", "latency_ns"):
+    for name in ("adapt_time_us", "adapted", "timing_margin_ui", "timing_margin_instant_ui", "eye_height_mv",
+                 "eye_height_instant_mv", "eye_taps_zero_mv", "eye_slicer_memory_mv", "late_overdrive_even_uv",
+                 "late_overdrive_odd_uv", "wrong_decisions", "lost_decisions", "cursor_sum_mv", "dc_gain_pulse_mv",
+                 "latency_ns"):
         print(f"{name} = {result.figures[name]:.6g}")
     for phase in PHASES:
         after_one, after_zero = result.thresholds[phase]
@@ -47,6 +49,19 @@ def print_figures(result):
               "aperture_width_ps": params["slicer"]["aperture"]["width"] * 1e12,
               "aperture_centre_ps": params["slicer"]["aperture"]["centre"] * 1e12,
               "fit_cpu_s": params["fit_cpu_s"]}
+    feedback = params["feedback"]
+    for way in ("rise", "fall"):
+        for stage in ("slicer", "dac_input"):
+            fitted[f"{stage}_t0_{way}_ps"] = feedback[stage][way]["t0"] * 1e12
+            fitted[f"{stage}_tau_{way}_ps"] = feedback[stage][way]["tau"] * 1e12
+            fitted[f"{stage}_residual_{way}_ps"] = feedback[stage][way]["residual"] * 1e12
+        fitted[f"select_to_dac_{way}_ps"] = feedback["select_to_dac"][way] * 1e12
+        fitted[f"y_release_{way}_ps"] = feedback["release"][way] * 1e12
+        fitted[f"latch_to_y_{way}_ps"] = feedback["latch_to_y"][way] * 1e12
+        fitted[f"h2_step_settle_{way}_ps"] = feedback["settle"][way] * 1e12
+    fitted.update({"slicer_reset_ps": feedback["reset"] * 1e12, "demux_capture_ps": feedback["capture"] * 1e12,
+                   "latch_delay_ps": feedback["latch"] * 1e12,
+                   "unresolved_decisions": sum(point["unresolved"] for point in feedback["points"])})
     fitted.update({f"error_trip_code_{'m' if code < 0 else 'p'}{abs(code)}_mv": slicer.threshold(params, code, True) * 1e3
                    for code, _ in params["slicer"]["error_table"]})
     for name, value in fitted.items():

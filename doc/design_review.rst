@@ -59,9 +59,11 @@ The findings of the first review are listed in the following table.
        a word and 32 bits of settling, a quiet window of 128 bits, 126 bits
        for the neighbour's current to start, its window of 128 bits, and
        56 UI of demux and 1:2 stage behind the slicers.
-     - ``benches/channel.sp`` prints ``flight_delay_ns``. The lane bench
-       prints ``channel_delay_ns``, ``first_compared_bit_ns`` and
-       ``bits_compared``.
+     - ``benches/channel.sp`` prints ``flight_delay_ns``, and sizes its own
+       transient window from the channel's group delay, so a longer channel
+       no longer stops on a failed measure (``tests/test_channel_delay.py``
+       with 40 ns lines). The lane bench prints ``channel_delay_ns``,
+       ``first_compared_bit_ns`` and ``bits_compared``.
    * - 4
      - The slicer aperture is referred to the slicer clock pin while the lane's
        clock passes ``clk_buf`` first, 40 ps late at ss and 27 ps at ff.
@@ -70,8 +72,9 @@ The findings of the first review are listed in the following table.
        and the bench clock phase refers to CKP/CKN.
      - ``benches/clk_buf.sp`` at each corner. The lane bench prints
        ``clock_to_sample_ui``, the distance between the CK0 crossing at a
-       slicer and the sampling instant. The phase sweep at ss is pending
-       (``phase_sweep``).
+       slicer and the sampling instant. ``make phase-sweep`` at ss, run by
+       hand: the transistors' eye peaks 0.006 UI before the chosen instant
+       and the model's 0.021 UI after it (datasheet section 6.8).
    * - 5
      - Calibration on a live PRBS line converges to arbitrary codes with no
        error reported.
@@ -242,8 +245,8 @@ short runs at ss and ff. Its findings are listed in the following table.
 The trained lane, the fitted model, the offset bench, the wire-load study
 and the published arrangement were read again with ``mux_hold`` rerun at ss
 and ``.ci/run`` rerun on a clean clone. Its findings are listed in the
-following table. T3 and T5 are open in this version, and T4's loop closes
-inside two UI at tt, ss and ff with the slicer's window (S1 and S2 below).
+following table. T5 is open in this version, and T4's loop closes inside
+two UI at tt, ss and ff with the slicer's window (S1 and S2 below).
 
 .. list-table::
    :header-rows: 1
@@ -287,9 +290,25 @@ inside two UI at tt, ss and ff with the slicer's window (S1 and S2 below).
    * - T3
      - The model's decision feedback is instant and always right.
      - Serious
-     - Open.
-     - Open: ``phase_sweep`` in ``signoff/pending`` (the sampling phase
-       swept by ±0.3 UI at ss on transistors against the model).
+     - ``model/decision.py`` fits the decision path at every corner from
+       three transistor runs of slicers, SR latches, ``sel_mux``,
+       ``tap_dac`` and a ``summer``: the slicer's delay and the DAC input's
+       delay against overdrive from 1 to 60 mV, the select and Y timing, the
+       demux capture edge and the DAC's step at the summer output.
+       ``model/stateye.py`` runs the model's own decisions through it: the
+       second tap turns when each decision reaches H, earlier turns still
+       settle, a slicer past its deadline keeps its last decision, and the
+       eye and the bathtub count a decision within its late overdrive as
+       wrong. The timing margin and the inner eye come from it, with the
+       instant figures beside them (datasheet sections 6.4 and 6.7).
+     - The sign-off run of ``.ci/run`` on a clean clone of commit
+       SIGNOFF_COMMIT (model bench at tt, ss and ff). ``make forced-tap``
+       at ss, run by hand: the model within 4.2%, 5.6% and 4.2% of the
+       transistors with h2 at +31, at −31 and with the first-tap thresholds
+       twice as far apart. ``make phase-sweep`` at ss, run by hand: every
+       step from −0.3 to +0.3 UI within 9.8%, both eyes peaking at the
+       chosen instant, the parabola peaks at −0.006 and +0.021 UI (datasheet
+       section 6.8, ``doc/phase_sweep.png``).
    * - T4
      - ``mux_hold`` no longer tests a decision near threshold, and its Y is
        loaded by 1 fF.

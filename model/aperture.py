@@ -78,7 +78,9 @@ def aperture_deck(input_cm, crossings):
               f"Xt_o TP_o TN_o {levels(0, 7)} NB_DAC VDDD VSSD trim_dac"]
     lines += [f"Xs_o{k} INP_o INN_o TP_o TN_o CK180 QP_o{k} QN_o{k} VDDD VSSD slicer" for k in range(3)]
     saved = ["v(ck0)"] + [f"v(q_{name})" for name in FRACTIONS]
-    lines += [f".tran {STEP_EDGE} {end:.6e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
+    # With the trapezoidal rule the run at tt stopped on a timestep too small
+    # at a CK180 edge after a 23 fs shift of the step times; Gear ran through.
+    lines += [".option method=gear", f".tran {STEP_EDGE} {end:.6e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(saved), "run", "wrdata slicer_aperture.txt " + " ".join(saved),
               "let sim_end = time[length(time)-1]", "print sim_end", "quit", ".endc"]
     return "\n".join(lines), saved, end

@@ -20,7 +20,7 @@ from model.spice import UI, includes, read_columns, run, supplies
 # ----------------------------------------------------------------------------
 
 SEED         = 1
-TRAIN_WORDS  = 50000      # 57 us of line time at 875 MHz words
+TRAIN_WORDS  = 50000      # 800 000 line bits, 57 us at 14 Gb/s and 50 us at 16 Gb/s
 NOISE        = 1e-3       # V rms at the pads
 JITTER       = 0.5e-12    # s rms on the sampling clock
 SCAN_UI      = 1.0        # bathtub span about the chosen instant
@@ -56,9 +56,15 @@ def load_train():
 
 
 def figures_for(path, params, codes, latency):
-    """Eye, cursor and timing figures of the model on a set of codes."""
+    """Eye, cursor and timing figures of the model on a set of codes.
+
+    The eyes and the bathtub take the second tap in time from the model's
+    own decisions; the instant figures take it as a settled shift from the
+    sent bits, beside them.
+    """
     noise = NOISE * path.noise_gain
     eye, _ = stateye.model_eye(path, params, codes, latency)
+    instant, _ = stateye.model_eye(path, params, codes, latency, timed=False)
     with_memory, _ = stateye.model_eye(path, params, codes, latency, memory=True)
     flat = dict(codes)
     for name in PHASES:
@@ -68,11 +74,17 @@ def figures_for(path, params, codes, latency):
     taps_zero, _ = stateye.model_eye(path, params, flat, latency, h2_on=False)
     instants, rates = stateye.bathtub(path, params, codes, latency, noise, JITTER, span_ui=SCAN_UI)
     width, _ = stateye.open_interval(instants, rates, latency)
+    _, instant_rates = stateye.bathtub(path, params, codes, latency, noise, JITTER, span_ui=SCAN_UI, timed=False)
+    instant_width, _ = stateye.open_interval(instants, instant_rates, latency)
+    timed = stateye.timed_samples(path, params, codes, latency)
     cursors = path.cursors(latency)
-    return {"eye_height_mv": eye.height * 1e3, "eye_taps_zero_mv": taps_zero.height * 1e3,
-            "eye_slicer_memory_mv": with_memory.height * 1e3,
-            "timing_margin_ui": width / UI, "cursor_sum_mv": float(cursors.sum()) * 1e3,
-            "dc_gain_pulse_mv": path.dc_gain * 1e3, "latency_ns": latency * 1e9}, (instants, rates)
+    return {"eye_height_mv": eye.height * 1e3, "eye_height_instant_mv": instant.height * 1e3,
+            "eye_taps_zero_mv": taps_zero.height * 1e3, "eye_slicer_memory_mv": with_memory.height * 1e3,
+            "timing_margin_ui": width / UI, "timing_margin_instant_ui": instant_width / UI,
+            "late_overdrive_even_uv": timed.late[0] * 1e6, "late_overdrive_odd_uv": timed.late[1] * 1e6,
+            "wrong_decisions": timed.wrong, "lost_decisions": timed.lost,
+            "cursor_sum_mv": float(cursors.sum()) * 1e3,
+            "dc_gain_pulse_mv": path.dc_gain * 1e3, "latency_ns": latency * 1e9}, (instants, rates, instant_rates)
 
 
 def adaptation(trained, codes, words):
@@ -107,10 +119,10 @@ def run_model(corner, folder=None, seed=SEED, words=TRAIN_WORDS, train=None):
     result = ModelResult(params, codes, latency, params["clock"]["insertion_delay"],
                          {name: (limits[name + "a"], limits[name + "b"]) for name in PHASES},
                          figures["eye_height_mv"] * 1e-3, figures, trained)
-    instants, rates = bathtub
+    instants, rates, instant_rates = bathtub
     record = {"corner": corner.name, "seed": seed, "words": words, "latency": latency, "instants": list(instants),
-              "rates": list(rates), "target": stateye.TARGET_BER, "noise_v": NOISE, "jitter_s": JITTER,
-              "figures": figures, "codes": codes}
+              "rates": list(rates), "instant_rates": list(instant_rates), "target": stateye.TARGET_BER,
+              "noise_v": NOISE, "jitter_s": JITTER, "figures": figures, "codes": codes}
     (folder / "bathtub.json").write_text(json.dumps(record))
     return result
 

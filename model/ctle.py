@@ -6,11 +6,12 @@ import numpy as np
 
 from model.compress import OddCurve, fit_odd
 from model.linear import RationalFit, rational_fit
-from model.spice import FitError
+from model.spice import UI, FitError
 
 ZEROS    = 2
 POLES    = 3
 FIT_SPAN = 30e9
+NYQUIST  = 0.5 / UI       # peaking is read at half the bit rate
 
 
 def fit(ac, dc):
@@ -27,7 +28,7 @@ def fit(ac, dc):
     linear.gain = slope
     curve, curve_error = fit_odd(slope * x, y)
 
-    gain_db = 20 * np.log10(np.abs(linear(np.array([1e6, 7e9]))))
+    gain_db = 20 * np.log10(np.abs(linear(np.array([1e6, NYQUIST]))))
     return {"linear": linear.as_dict(), "fit_error": error,
             "compression": curve.as_dict(), "compression_error": curve_error,
             "peaking_db": float(gain_db[1] - gain_db[0]), "dc_gain_db": float(gain_db[0]),

@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 
-from model import aperture, channel, clock, ctle, frontend, slicer, summer, tap_dac, termination
+from model import aperture, channel, clock, ctle, decision, frontend, slicer, summer, tap_dac, termination
 
 
 def fit_corner(corner):
@@ -19,6 +19,7 @@ def fit_corner(corner):
     params["slicer"]["error_table"] = slicer.error_table(corner, params["summer"]["output_cm"])
     params["slicer"]["aperture"] = aperture.measure(corner, params["summer"]["output_cm"], insertion_delay)
     params["clock"] = clock.check(insertion_delay)
+    params["feedback"] = decision.measure(corner, params)
 
     params["chain"] = chain_error(params, ac)
     params["fit_cpu_s"] = cpu_seconds() - started

@@ -14,7 +14,7 @@ KERNEL_UI    = 3           # summer load memory, covers its slow pole-zero pair
 PRE_CURSORS  = 3
 POST_CURSORS = 100
 FINE_STEP    = 0.25e-12
-NOISE_BAND   = 7e9         # input noise is white up to half the bit rate
+NOISE_BAND   = 0.5 / UI    # input noise is white up to half the bit rate
 
 
 class Path:
@@ -33,14 +33,14 @@ class Path:
         self.load = summer.dynamics(params)
 
         # pulse of one unit level at the linear CTLE output, launched at t = 0
-        self.t, self.ctle_pulse = pulse_from_response(f, self.pad * self.ctle_linear(f), edge=DRIVER_EDGE,
+        self.t, self.ctle_pulse = pulse_from_response(f, self.pad * self.ctle_linear(f), width=UI, edge=DRIVER_EDGE,
                                                       step=FINE_STEP)
         self.kernel = load_kernel(self.load, self.dt, KERNEL_UI * OVERSAMPLE)
         self.summer_gain = float(self.pair.slope(0.0) * self.output.slope(0.0))
 
         # linear path to the summer output, for cursors and the DC gain
         linear = self.pad * self.ctle_linear(f) * self.load(f) * self.summer_gain
-        _, self.linear_pulse = pulse_from_response(f, linear, edge=DRIVER_EDGE, step=FINE_STEP)
+        _, self.linear_pulse = pulse_from_response(f, linear, width=UI, edge=DRIVER_EDGE, step=FINE_STEP)
         self.dc_gain = float(abs(self.pad[0] * self.ctle_linear(np.array([0.0]))[0]) * self.summer_gain)
         band = f <= NOISE_BAND
         self.noise_gain = float(np.sqrt(np.mean(np.abs(self.ctle_linear(f[band]) * self.load(f[band])) ** 2))

@@ -431,7 +431,7 @@ TABLE_CODES  = (-16, -8, 0, 8, 16, 24, 32, 40, 48, 56)
 TABLE_STEPS  = 14
 TABLE_SPAN   = (2.5e-3, 6.5e-3)   # V a code, about the error step at every corner
 TABLE_MARGIN = 0.012              # V beyond either end of each span
-TABLE_READ   = 130e-12            # after the third clock rise
+TABLE_READ   = PERIOD - 13e-12    # after the third clock rise, before the fourth
 TABLE_RUN    = 540e-12
 
 

@@ -32,7 +32,13 @@ def main():
     run = args.run or args.record.parent.name
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.semilogy(phase, np.maximum(rates, 1e-40), color="tab:blue", label="model estimate")
+    axes.semilogy(phase, np.maximum(rates, 1e-40), color="tab:blue", label="model, feedback in time")
+    if "instant_rates" in record:
+        instant = np.asarray(record["instant_rates"], dtype=float)
+        if instant.shape != rates.shape or not np.all(np.isfinite(instant)):
+            raise SystemExit(f"{args.record}: the instant bathtub does not match")
+        axes.semilogy(phase, np.maximum(instant, 1e-40), color="tab:grey", linestyle=":",
+                      label="model, instant feedback")
     axes.axhline(record["target"], color="tab:red", linestyle="--", linewidth=1, label="1e-12")
     axes.axvline(0.0, color="grey", linewidth=0.8)
     axes.set_ylim(1e-40, 1)

@@ -6,6 +6,7 @@ import functools
 import json
 import os
 import traceback
+from fractions import Fraction
 from pathlib import Path
 
 import cocotb
@@ -14,16 +15,19 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
 from measure.prbs import prbs7
+from model.spice import UI
 from model.train import CODE_PINS, FORCE_PINS, code_from_pins
 
 # ----------------------------------------------------------------------------
 # Timing and registers
 # ----------------------------------------------------------------------------
 
-# Exactly seven CK1G75 periods in 4 ns: each edge is rounded to the 1 ps
-# grid, so single periods are 571 or 572 ps and the mean is 571.43 ps.
-GRID_PS      = 4000
-GRID_CYCLES  = 7
+# CK1G75 runs at 8 UI. Exactly GRID_CYCLES of its periods last GRID_PS, and
+# each edge is rounded to the 1 ps grid, so at 14 Gb/s seven periods take
+# 4 ns, single periods are 571 or 572 ps and the mean is 571.43 ps.
+WORD_CLOCK   = Fraction(8 * UI * 1e12).limit_denominator(1000)
+GRID_PS      = WORD_CLOCK.numerator
+GRID_CYCLES  = WORD_CLOCK.denominator
 LAUNCH_PS    = 60         # DOUT and EOUT after CK1G75 rises, as the demux launches them
 RESET_CYCLES = 8
 

@@ -123,16 +123,21 @@ typical corner by hand, or at the corner that `signoff` hands it.
 make netlists synth      # leaf netlists, and rx_deser2 and rx_ctrl on ASAP7 cells
 make test                # tests of the measurement code, the model and the tools
 make lane                # model fit, training and the transistor lane at tt
+make lane16              # the same at 16 Gb/s with 8 GHz bench clocks, at tt
 make signoff             # every bench at every corner, with the faults
 make crossed             # block benches at the crossed corners, outside CI
 make ctle-choice         # CTLE degeneration scanned on the model at ss, outside CI
 make wire-load           # model, lane and offset bench at ss over four wire loads, outside CI
 make mux-hold            # decision path, slicer window and h2 loop at ss with wload 1, 2 and 3, tt and ff with 1 and 2, outside CI
+make forced-tap          # model against short transistor lanes at ss, h2 at +31 and -31 and h1 doubled, outside CI
+make phase-sweep         # the same over sampling phases from -0.3 to +0.3 UI, with doc/phase_sweep.png, outside CI
 ```
 
 `python3 benches/model.py`, `python3 benches/logic.py` and
 `python3 benches/offset.py` run the model, logic and offset benches alone (`LANE_CORNER=ss` or `ff` picks another corner, and
-`BENCH_DIR` a run folder). `python3 tools/slicer_sensitivity.py` gives the
+`BENCH_DIR` a run folder). `LANE_BIT_RATE` sets the bit rate of the lane
+and model benches (14e9 by default), which `benches/lane16.py` sets to 16e9.
+`python3 tools/slicer_sensitivity.py` gives the
 slicer's trip move for 10 mV on each device and its trim range at a corner.
 `.ci/run` builds everything from source, runs `make test`, runs `signoff
 run` on each configuration in `signoff/`, and prints the time of each bench
@@ -150,7 +155,7 @@ The project's folders are listed in the following table.
 | `spice/` | hand-written levels above the leaves (`rx_phase`, `rx_lane`), channel, driver and package |
 | `rtl/` | SystemVerilog control logic, top `rx_ctrl` |
 | `model/` | Python model of the lane, one file a block, with its fit, statistical eye and training |
-| `benches/` | ngspice decks and the command benches (`model`, `logic`, `offset`, `lane`, `crossed`), with the cocotb tests in `benches/cocotb/` |
+| `benches/` | ngspice decks and the command benches (`model`, `logic`, `offset`, `lane`, `lane16`, `lane_scan`, `crossed`), with the cocotb tests in `benches/cocotb/` |
 | `measure/` | measurement code of the benches (PRBS comparison, eye, delay, energy, ripple) |
 | `tests/` | tests of the measurement code, the model and the tools, with their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `tools/` | plots, the CTLE scan, the wire-load study, the slicer's one-device table and the check of the data trim step |

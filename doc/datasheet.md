@@ -731,6 +731,7 @@ following table.
 | Slicers with trim | `slicer.py` | trips of data and error slicers at ±12 and ±6 codes on slow ramps through windows about the expected trips, rising after zeros and falling after ones, each trim DAC in its Thevenin form (level from an operating point, resistance and capacitance from two AC runs), clocked by `clk_buf` with the lane's bias: trim steps, trip at code 0 and the memory of the last decision; and the error slicer's trips at codes −16 to 56 in steps of 8, bisected on a static input as in `slicer_trim.sp`, as a table that the model interpolates |
 | Slicer window | `aperture.py` | three slicers on `clk_buf` whose input steps from +a to −b one picosecond later each cycle, with b / (a + b) at 5%, 50% and 95%: the start, centre and end of the window over which the slicer weighs its input, about the CK0 crossing |
 | Clock buffer | `clock.py` | the insertion delay of `clk_buf` in the same run, from the bench clock to CK180 |
+| Decision path in time | `decision.py` | slicer, SR latch, `sel_mux` and `tap_dac` on a CK0 made by the last stages of `clk_buf`: the delay to the slicer output and to the DAC input against overdrive, the select and Y timing, the demux capture edge and the DAC's step at a `summer` output (section 6.7) |
 
 `model/path.py` chains the blocks from the driver level to the summer output
 at a chosen sampling instant: a linear pulse through channel, pads and the
@@ -850,8 +851,10 @@ trained codes fixed, the bit error rate of both phases is computed against
 the sampling instant from the PRBS-7 samples with 1 mV rms of noise at the
 pads (carried through the path's gain) and 0.5 ps rms of clock jitter
 (through each sample's slope), and the margin is the width of the interval
-about the chosen instant where it stays at or below 1e-12. It assumes right
-decisions for the h2 feedback and the mux.
+about the chosen instant where it stays at or below 1e-12. The h2 feedback
+and the mux follow the model's own decisions in time (section 6.7), and the
+same figures with an instant h2 feedback from the sent bits stand beside
+them.
 
 The figures at each corner are listed in the following table (model,
 the sign-off run of `.ci/run` on a clean clone of commit 47b2b78).
@@ -950,6 +953,119 @@ of the sign-off run of `.ci/run` on a clean clone of commit 47b2b78 (`failures =
 | all_zero_words | all-zero words give no lock and NO_DATA, while PRBS-7 locks | pass |
 | timeout_bias, timeout_cal, timeout_adapt, timeout_track | each state's time-out ends on its own cause (1, 2, 5, 6) | pass, each |
 | adaptation | from reset, every tap within 2 LSB of its final code within 50 µs and held 10 µs, h2 and the data thresholds near the model's own h2 and ±h1 | pass |
+
+### 6.7 Decision feedback in time
+
+The statistical eye, the bathtub and the timing margin take the second tap
+from the model's own decisions, at the time that each reaches the DAC, with
+the turns of earlier decisions still settling. `model/decision.py` fits the
+decision path at every corner from three transistor runs of its cells, and
+`model/stateye.py` runs the decisions of a periodic PRBS-7 through it, twice
+over from a rested lane, and judges the second pass.
+
+The three runs share one clock. CK0 comes from the last three stages of
+`clk_buf`, driven by a 20 ps ramp, and carries three slicers, their muxes and
+the divider, as on a lane phase. Two runs hold three slicers each at code 0,
+with their inputs 1, 4 and 16 mV and 2, 8 and 60 mV past the trip that the
+slicer fit found, turning every cycle, each through an SR latch and a
+`sel_mux` with its select held into a `tap_dac` at +31. The third run holds a
+slicer at 60 mV whose mux drives the `tap_dac` of a `summer` on pads and CTLE
+at rest, a mux with fixed candidates whose select turns while CK0 is high,
+and an SR latch set just after CK0 falls, so that Y is open when its
+candidate moves. The fitted quantities are listed in the following table.
+
+| Quantity | Definition |
+|---|---|
+| Slicer delay law | CK0 crossing to the first slicer output's fall, t0 + tau ln(60 mV / overdrive), for rising and falling decisions, with the bench's own trip error as a third fitted term |
+| DAC input delay law | CK0 crossing to the later crossing of H and HB through a held select, in the same form |
+| Select to DAC input | CK0 crossing to the later of H and HB when only the select turns, which takes effect at the CK0 fall |
+| Y release | CK0 crossing to Y's crossing when the candidates have long settled, at the CK0 fall |
+| Latch and latch to Y | slicer output to the later SR latch output, and latch output to Y while Y is open |
+| Slicer reset | CK0 rise to CK0 fall, after which an unresolved slicer resets |
+| Demux capture | CK0 crossing to the CK2 edge that the divider makes from it |
+| DAC step | the summer output's response to each turn of H at +31, scaled from 0 to 1, from 20 ps before to 140 ps after the crossing of H |
+
+In the sampler, a data slicer takes its decision when its slicer delay at its
+overdrive meets the deadline of its phase. The deadline is the earliest of
+the slicer reset, the demux capture less the slicer-to-Y delay, and two UI
+less that delay, when the other phase's select latch closes. An even decision
+is captured on the CK2 edge after the next CK0 rise. An odd decision is
+captured on the first CK2 edge after its Y moves, which comes a UI plus the
+capture delay after its clock, so the odd phase has the earlier deadline. A
+slicer that misses it leaves its latch at the last decision, and that
+decision counts as lost. H follows the candidate that the DAC select latch
+holds, which keeps the decision of three bits before until CK0 falls, so H
+can pass the other candidate first. Each turn of H adds the DAC step, scaled
+by the turn's level difference, to the summer output, and the slicer sees it
+at its window's centre (section 6.1). The inner eye subtracts from each
+margin the overdrive below which a decision misses its deadline, and the
+bathtub counts as an error every noisy decision that lands within that
+overdrive of its threshold.
+
+### 6.8 Model against the transistor lane where the feedback is large
+
+Two make targets compare the model with the transistor lane at ss where
+the decision feedback matters most. Each takes one model run for the trained
+codes, the sampling instant and the thresholds, then runs short transistor
+lanes that hold the flight, the settling bits, the quiet eye window of
+128 bits and the pipeline (`benches/lane_scan.py`, four lanes at a time). Each
+eye is the worse phase's inner eye about the thresholds that the case's own
+codes give, and the model's eye comes from the feedback in time on exactly
+the codes that the lane ran. The model must agree within 20% of the
+transistors' eye.
+
+`make forced-tap` forces the second tap to +31 and to −31 codes in both
+phases, and separately moves each phase's two data thresholds to twice the
+trained half-spacing about their centre (trim codes 20 and −16 for 11 and −7).
+The results are listed in the following table (schematic and model, ss, run
+by hand, see below).
+
+| Case | Transistor eye, worse (even / odd) (mV) | Model eye, worse (even / odd) (mV) | Agreement |
+|---|---|---|---|
+| h2 at +31 | 137.98 (137.98 / 139.84) | 132.14 (133.74 / 132.14) | 4.2% |
+| h2 at −31 | 137.02 (137.02 / 140.29) | 144.63 (146.23 / 144.63) | 5.6% |
+| Thresholds twice as far apart | 210.91 (210.91 / 214.50) | 219.84 (221.44 / 219.84) | 4.2% |
+
+With the instant feedback the model gives 137.55 and 146.26 mV for h2 at +31
+and −31. The feedback in time costs 5.4 mV at +31, where the DAC's residue
+two UI after its turn adds to the bit's own second cursor, and 1.6 mV at −31,
+which is the odd phase's late overdrive on both sides of the eye. The
+transistors' two eyes differ by 1 mV, while the model's differ by 12.5 mV
+(8.7 mV with the instant feedback). The model's linear second cursor is
+0.2 mV at ss and its DAC steps for D high and D low agree within 0.02%, so
+neither explains the difference, and its cause was not traced.
+
+`make phase-sweep` moves the sampling clock by −0.3 to +0.3 UI in steps of
+0.1 UI on the trained codes, and plots the margin scan in
+`doc/phase_sweep.png`. The results are listed in the following table
+(schematic and model, ss, the same kind of run). The CK0 column gives the
+measured mean phase of the CK0 rises in the window against the model's
+instant.
+
+| Shift (UI) | CK0 (UI) | Transistor eye (mV) | Model eye (mV) | Agreement |
+|---|---|---|---|---|
+| −0.3 | −0.271 | 122.15 | 116.44 | 4.7% |
+| −0.2 | −0.171 | 181.31 | 174.59 | 3.7% |
+| −0.1 | −0.070 | 224.48 | 216.96 | 3.4% |
+| 0 | +0.029 | 242.89 | 241.44 | 0.6% |
+| +0.1 | +0.129 | 219.84 | 231.20 | 5.2% |
+| +0.2 | +0.229 | 181.22 | 192.96 | 6.5% |
+| +0.3 | +0.329 | 121.67 | 133.65 | 9.8% |
+
+Both eyes peak at the chosen instant. A parabola through the three largest
+points puts the transistors' peak at −0.006 UI (242.95 mV) and the model's at
++0.021 UI (242.17 mV), so the sampling phase that the model hands to the lane
+lies within 0.03 UI of the transistors' best. The model falls off more
+slowly on the late side, by up to 12 mV at +0.3 UI, and every step agrees
+within 10%.
+
+Both targets ran by hand, one after the other, on the cells of commit
+26fba3c with the model of the commit that adds this section, except that
+the slicer window's deck still integrated with the trapezoidal rule (its
+window moves by 0.1 ps with Gear at tt, section 6.1). The forced-tap target
+took 2831 CPU s and the sweep 5787 CPU s; each short lane took about 760
+CPU s. The results stand in `/work/runs/s23/scan` of the machine that ran
+them, and the PNG is committed.
 
 ## 7. Published arrangement
 

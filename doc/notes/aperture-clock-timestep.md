@@ -23,3 +23,15 @@ conditions of `make mux-hold` then ran through (`/work/runs/s22/mux_final`).
 ## 4. Run
 
 The failed deck and its two copies in `/work/runs/s22/aptest`, by hand.
+
+## 5. Second failure
+
+The model bench at tt with `wload = 1` stopped in the same deck: "Timestep
+too small ... trouble with node ck180" at 5.886 ns, on the 1 ps limit (run
+folder `/work/runs/s23/model/bench_tt`, by hand). Its step times lay 23 fs
+from those of the sign-off run of commit 2bc9b76, which ran through, because
+the slicer ramp's insertion delay came out that much different. The same deck
+with Gear integration ran to its end, and its window lay within 0.1 ps of the
+sign-off run's (start 1.57, centre 5.57 and end 9.57 ps against 1.66, 5.66 and
+9.66 ps; `/work/runs/s23/aptest`). The deck now integrates with Gear, as the
+lane deck does.
