@@ -8,6 +8,7 @@ import numpy as np
 
 from measure import wave
 from model.spice import UI, FitError, bias_block, read_columns, run, supplies
+from lanelib import OP_FAILED, SOLVER, SimulationError, deck, run_ngspice, sparse  # noqa: E402 (model.spice finds it)
 
 PERIOD        = 2 * UI
 # three slicers on CK0 in each deck, as on a lane phase
@@ -182,8 +183,8 @@ def overdrive_deck(overdrives, zero, memory, input_cm):
              "Xt TP TN VSSD VSSD VSSD VSSD VSSD VSSD VSSD NB_DAC VDDD VSSD trim_dac"]
     for name, overdrive in zip(names, overdrives):
         lines += slicer_chain(name, input_levels(zero, memory, overdrive, alternating()))
-    deck, end = finish(lines, saved_nodes(names), "decision_overdrive")
-    return deck, names, end
+    text, end = finish(lines, saved_nodes(names), "decision_overdrive")
+    return text, names, end
 
 
 def timing_deck(zero, memory, input_cm):
@@ -198,8 +199,8 @@ def timing_deck(zero, memory, input_cm):
              *select_chain("s"), *late_chain("l")]
     for k in range(2):
         lines.append(f"Xidle{k} cm cm TP TN CK0 QPI{k} QNI{k} VDDD VSSD slicer")
-    deck, end = finish(lines, saved_nodes(["t"], select=["s"], late=["l"], summer=True), "decision_timing")
-    return deck, end
+    text, end = finish(lines, saved_nodes(["t"], select=["s"], late=["l"], summer=True), "decision_timing")
+    return text, end
 
 
 # ----------------------------------------------------------------------------
@@ -437,6 +438,23 @@ def settle_time(shape, times=STEP_TIMES):
     return float(times[outside[-1] + 1])
 
 
+def run_deck(corner, title, body, name, end, runner=run):
+    """One run, and once more on the sparse solver when its operating point fails under KLU.
+
+    With the tap DAC's sign reversed the overdrive run at ss failed its
+    operating point under KLU through gmin and source stepping, and the
+    sparse solver found it by gmin stepping.
+    """
+    try:
+        return runner(corner, title, body, name, expect_end=end)
+    except SimulationError:
+        log = corner.folder / f"{name}.log"
+        if not (log.exists() and OP_FAILED in log.read_text(errors="replace")):
+            raise
+    print(f"{name}: operating point failed under {SOLVER}, run again with the sparse solver")
+    return run_ngspice(corner, sparse(deck(corner, title, body)), name, end)
+
+
 def measure(corner, params, runner=run):
     """Decision delays against overdrive, the select and Y timing, the capture edge and the DAC step."""
     slicer = params["slicer"]
@@ -444,17 +462,17 @@ def measure(corner, params, runner=run):
     input_cm = params["summer"]["output_cm"]
     points, resets = [], []
     for k, overdrives in enumerate(OVERDRIVES):
-        deck, names, end = overdrive_deck(overdrives, zero, memory, input_cm)
-        runner(corner, f"decision path, overdrives {k}", deck.replace("decision_overdrive.txt",
-                                                                      f"decision_overdrive{k}.txt"),
-               f"decision_overdrive{k}", expect_end=end)
+        body, names, end = overdrive_deck(overdrives, zero, memory, input_cm)
+        run_deck(corner, f"decision path, overdrives {k}",
+                 body.replace("decision_overdrive.txt", f"decision_overdrive{k}.txt"), f"decision_overdrive{k}", end,
+                 runner)
         data = read_columns(corner.folder / f"decision_overdrive{k}.txt", saved_nodes(names))
         found, reset = read_overdrives(data, corner.vdd, names, overdrives)
         points += found
         resets.append(reset)
 
-    deck, end = timing_deck(zero, memory, input_cm)
-    runner(corner, "decision path, DAC step, select and late candidate", deck, "decision_timing", expect_end=end)
+    body, end = timing_deck(zero, memory, input_cm)
+    run_deck(corner, "decision path, DAC step, select and late candidate", body, "decision_timing", end, runner)
     data = read_columns(corner.folder / "decision_timing.txt",
                         saved_nodes(["t"], select=["s"], late=["l"], summer=True))
     rises, falls = clock_rises(data, corner.vdd)

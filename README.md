@@ -38,15 +38,15 @@ without a hold stage, so that the second tap settles within two UI.
 The figures below come from the schematic netlists of every leaf cell or
 from the model fitted to them; no layout exists. Every figure in this table
 comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit 47b2b78 (empty HOME, nothing beside the clone, 8 cores), which ended
-SIGNOFF OPEN with 18 of 22 rows met, 3 of 3 faults caught and the four flow
-rows open on `signoff/pending`, in 1845 s. Later commits change documents
-and the reasons in `signoff/pending`, add the `h1_placement` item to it,
-and let the model's stand-in search and `benches/crossed.py` call the code
-conversion and the h2 settling that the model and `mux_hold` already had,
-without changing a cell, a bench's figures or the logic. `.ci/run` on a
-clean clone of commit 2bc9b76, which holds them all, ended the same way
-after 1966 s and reproduced every figure of that run exactly. The last column names the
+commit 7d03c19 (empty HOME, nothing beside the clone, 8 cores), in 3106 s.
+Its rows came out as listed, with the four flow rows open on
+`signoff/pending`, but the fault `tap_dac_sign_backwards` was not caught,
+because two of its model runs stopped on an operating point that KLU could
+not find (`doc/notes/decision-klu-operating-point.md`). The next commit runs
+such a deck once more on the sparse solver and changes nothing else that a
+bench prints. The cells are those of commit 47b2b78, and every transistor
+figure of the 14 Gb/s lanes is the same as in its sign-off run; the model's
+eye and margin now take the second tap in time. The last column names the
 bench. A short run proves no low error rate, so each error count is given
 with its number of compared bits. Rows not met stand in `signoff/pending`.
 
@@ -57,11 +57,13 @@ with its number of compared bits. Rows not met stand in `signoff/pending`.
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | schematic | lane |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | schematic | lane |
 | Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.294 | 0.350 | schematic | lane |
-| Model against transistors, inner eye (%) | ≤ 20 | 1.91 | 0.07 | 2.94 | model and schematic | lane |
+| Model against transistors, inner eye (%) | ≤ 20 | 1.89 | 0.60 | 2.93 | model and schematic | lane |
 | Adaptation time from reset (µs) | ≤ 50 | 3.36 | 4.83 | 3.44 | model | model |
-| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.816 | 0.825 | 0.819 | model | model |
-| Model inner eye, trained codes (mV) |  | 252.5 | 243.1 | 209.8 | model | model |
-| Model inner eye, taps at zero (mV) |  | 240.7 | 211.1 | 191.3 | model | model |
+| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.816 | 0.823 | 0.819 | model | model |
+| Timing margin with an instant h2 feedback (UI) |  | 0.816 | 0.825 | 0.819 | model | model |
+| Model inner eye, trained codes (mV) |  | 252.5 | 241.4 | 209.8 | model | model |
+| Model inner eye with an instant h2 feedback (mV) |  | 252.5 | 243.1 | 209.8 | model | model |
+| Model inner eye, taps at zero (mV) |  | 240.7 | 209.5 | 191.3 | model | model |
 | Data trim step at the slicer input (mV) | 1.5 ± 10% at tt | 1.487 | 1.777 | 1.281 | model | model |
 | h1 on the lane's waveforms, even / odd phase (mV) |  | 5.75 / 6.97 | 12.84 / 14.48 | 6.16 / 7.56 | schematic | lane |
 | h1 placed, half-spacing of the trained thresholds (mV) |  | 7.44 | 15.99 | 8.97 | model codes | lane |
@@ -73,6 +75,7 @@ with its number of compared bits. Rows not met stand in `signoff/pending`.
 | Residual slicer offset, wire loads doubled (mV) | ≤ 10 |  | 3.51 |  | schematic | offset at ss, wload = 2 |
 | Published arrangement, textbook reading: model inner eye (mV) |  | 140.9 | 140.4 | 128.3 | model | model |
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
+| 16 Gb/s stretch: bit errors / bits compared, inner eye (mV) | 0 errors, 250 bits | 0 / 416, 232.7 |  |  | schematic | lane16 |
 
 Every one of the 30 mismatch seeds of the offset bench calibrates at each
 corner, and the worst residual slicer offset is 2.94 mV (3.51 mV with the
@@ -89,17 +92,29 @@ ff misses by 2.19 steps, which stands in `signoff/pending` as
 slicer's window that the model fits, closes inside two UI at tt, ss and ff
 with `wload` 1 and 2: 131.4 ps at ss with `wload = 2` against 142.9 ps
 (schematic, `benches/blocks/mux_hold.py` run by hand on the cells of commit
-47b2b78, datasheet section 4.5). The energy leaves out the 1:2 stage, which
+47b2b78, datasheet section 4.5). The model's eye, bathtub and timing margin
+take the second tap from the model's own decisions at the time each reaches
+the DAC, from delays, select timing, demux capture and DAC step that the
+model fits on transistor runs at every corner (datasheet section 6.7). At
+ss it costs 1.6 mV of eye, because an odd decision needs 0.8 mV of overdrive
+to reach its demux capture in time. Run by hand at ss, the model agreed with
+short transistor lanes within 5.6% with the second tap forced to +31 and
+−31 and with the first-tap thresholds twice as far apart, and within 9.8%
+over sampling phases from −0.3 to +0.3 UI, where both eyes peak at the
+chosen instant (datasheet section 6.8, `doc/phase_sweep.png`). At 16 Gb/s
+the lane at tt makes no error in 416 bits with a 232.7 mV eye (datasheet
+section 5.2). The energy leaves out the 1:2 stage, which
 the lane bench replays in Icarus after the transistor run from the demux
 outputs that it saved. The datasheet (`doc/datasheet.md`) gives every
 figure with its run, the model's fitted blocks, the register map, the
 comparison with the published arrangement, the wire-load study and the
 crossed corners.
 
-In that run each bench held one core, and `.ci/run` printed their wall
-times at its end: a lane 1164 to 1374 s, an offset setting 527 to 627 s, a
-model bench 212 to 233 s, the logic bench 212 s, the faults 1 to 423 s, and
-the CTLE and termination decks under a second each.
+In that run each bench held one core, with more benches than cores, and
+`.ci/run` printed their wall times at its end: a lane 1729 to 2129 s, the
+16 Gb/s lane 1918 s, an offset setting 797 to 969 s, a model bench 472 to
+513 s, the logic bench 474 s, the faults 1 to 464 s, and the CTLE and
+termination decks under a second each.
 
 ## 3. Tools
 

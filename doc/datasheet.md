@@ -179,7 +179,7 @@ Events in the first SETTLE words of every dwell are ignored.
 The step changes with the state. ADAPT steps by LEVEL_STEP_ADAPT and
 H2_STEP_ADAPT, 1 LSB at reset, so the lane reaches TRACK about 3 µs after
 PRBS-7 starts on the model at tt (3.36 µs from reset to settled taps in the
-model bench of the sign-off run of commit 47b2b78, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
+model bench of the sign-off run of commit 7d03c19, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
 H2_STEP_TRACK, 1/16 LSB at reset. A sign-sign loop wanders about its
 converged value by an amount that grows with its step. At 1 LSB the levels
 wander by a few codes and the data trims, which carry the difference of the
@@ -537,7 +537,9 @@ margin of its two sub-eyes. The agreement compares it with the model's inner
 eye on the same codes, pattern and instant.
 
 The figures are listed in the following table (schematic netlists, the lane
-bench of the sign-off run of `.ci/run` on a clean clone of commit 47b2b78).
+bench of the sign-off run of `.ci/run` on a clean clone of commit 7d03c19,
+whose transistor figures are those of the run of commit 47b2b78 on the same
+cells).
 h1 on the lane's waveforms is half the difference of the mean summer output
 at the sampling instant after a 1 and after a 0, for the same current bit,
 over the quiet window, and h1 placed is half the spacing of the trip points
@@ -553,15 +555,15 @@ that the trained codes give the two data slicers (`measure/eye.py`,
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | 0.55 |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | 25.0 |
 | Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.294 | 0.350 | 0.296 |
-| Model inner eye on the same codes (mV) |  | 252.5 | 243.1 | 209.8 | 241.3 |
-| Model against transistors (%) | ≤ 20 | 1.91 | 0.07 | 2.94 | 0.47 |
+| Model inner eye on the same codes (mV) |  | 252.5 | 241.4 | 209.8 | 218.7 |
+| Model against transistors (%) | ≤ 20 | 1.89 | 0.60 | 2.93 | 9.82 |
 | h1 on the lane's waveforms, even / odd phase (mV) |  | 5.75 / 6.97 | 12.84 / 14.48 | 6.16 / 7.56 | 13.12 / 14.76 |
 | h1 placed by the trained thresholds (mV) |  | 7.44 | 15.99 | 8.97 | 15.99 |
 | h1 miss, even / odd phase (data steps) | ≤ 2 | 1.13 / 0.32 | 1.77 / 0.85 | 2.19 / 1.10 | 1.61 / 0.69 |
 | CK0 to sampling instant (UI) | ≤ 0.05 | 0.034 | 0.042 | 0.029 | 0.042 |
 | CK180 after CK0 (UI) |  | 0.9994 | 0.9989 | 0.9998 | 0.9989 |
 | clk_buf insertion delay (ps) |  | 26.3 | 33.9 | 21.4 | 34.2 |
-| Bench CPU, model run and transistor lane (s) |  | 1300 | 1192 | 1368 | 1162 |
+| Bench CPU, model run and transistor lane (s) |  | 2047 | 1932 | 2127 | 1728 |
 
 The eye about the trained thresholds is within 2 to 6 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
@@ -672,7 +674,8 @@ bench's CPU against the former one, which ran a slicer run through three
 trim codes per seed and two verifying passes.
 
 The figures are listed in the following table (schematic netlists, the offset
-bench of the sign-off run of `.ci/run` on a clean clone of commit 47b2b78).
+bench of the sign-off run of `.ci/run` on a clean clone of commit 7d03c19,
+whose figures are those of the run of commit 47b2b78 on the same cells).
 Each error slicer sits behind its own `trim_dac_err` with its own loads.
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
@@ -711,6 +714,39 @@ end stop (`doc/notes/trim_dac-segment-four.md`,
 slicer loops at a 2 ps step, which moved trips by up to 24 mV at ff
 (`doc/notes/offset-bench-time-step.md`).
 
+### 5.2 Lane at 16 Gb/s
+
+The stretch bench `lane16` (`benches/lane16.py`) runs the lane bench at
+16 Gb/s at tt: it sets `LANE_BIT_RATE` to 16e9 before anything reads the
+rate, so the model is refitted with 125 ps clock periods, `rx_ctrl` is
+trained on it with its word clock at 8 UI, and the transistor lane runs with
+8 GHz bench clocks on the codes found. The cells are those of the 14 Gb/s
+lane. The figures are listed in the following table (schematic and model, the
+sign-off run of `.ci/run` on a clean clone of commit 7d03c19, beside the
+lane bench at tt of the same run).
+
+| Figure | 16 Gb/s | 14 Gb/s |
+|---|---|---|
+| PRBS-7 bit errors / bits compared | 0 / 416 | 0 / 400 |
+| Inner eye about the trained thresholds (mV) | 232.7 | 247.8 |
+| Inner eye, even / odd phase (mV) | 232.7 / 234.5 | 249.8 / 247.8 |
+| Eye loss with the neighbour on (%) | −0.23 | 0.38 |
+| Die rail ripple with the neighbour on (mVpp) | 25.7 | 25.8 |
+| Lane energy (pJ/bit) | 0.286 | 0.321 |
+| Model inner eye (mV) | 238.5 | 252.5 |
+| Model against transistors (%) | 2.48 | 1.89 |
+| Model adaptation time from reset (µs) | 3.39 | 3.36 |
+| Model timing margin at 1e-12 (UI) | 0.802 | 0.816 |
+| h1 miss, even / odd phase (data steps) | 2.80 / 1.73 | 1.13 / 0.32 |
+| CK0 to sampling instant (UI) | 0.040 | 0.034 |
+| Bench CPU (s) | 1916 | 2047 |
+
+The lane keeps 233 mV of inner eye at 16 Gb/s, 15 mV less than at 14 Gb/s,
+and the stretch row `rate_stretch` is met on this run. The energy per bit is
+lower because the same bias currents carry more bits. The even phase's h1
+misses its placement by 2.8 data steps, as it does by 2.2 steps at ff at
+14 Gb/s (`h1_placement`, section 5).
+
 ## 6. Model
 
 ### 6.1 Fitted blocks
@@ -745,7 +781,7 @@ rate against the sampling instant.
 
 The fitted parameters at each corner are listed in the following table
 (model bench `model` of the sign-off run of `.ci/run` on a clean clone of
-commit 47b2b78). The fit takes the summer's own output common mode as the
+commit 7d03c19). The fit takes the summer's own output common mode as the
 slicers' input common mode.
 
 | Figure | tt | ss | ff |
@@ -761,9 +797,9 @@ slicers' input common mode.
 | Error trip at codes 16, 32 and 40, table (mV) | 62.2, 125.2, 157.4 | 73.6, 150.6, 191.9 | 54.7, 109.0, 135.8 |
 | Slicer trip at code 0 (mV) | 0.49 | −0.00 | −0.00 |
 | Slicer memory of the last decision (mV) | −0.55 | 0.05 | −0.12 |
-| Slicer window start, centre and end after CK0 (ps) | 1.7, 5.7, 9.7 | 2.7, 8.7, 14.7 | 1.6, 3.6, 6.6 |
+| Slicer window start, centre and end after CK0 (ps) | 1.6, 5.6, 9.6 | 2.6, 8.6, 14.6 | 1.5, 4.5, 6.5 |
 | clk_buf insertion delay (ps) | 26.3 | 33.9 | 21.4 |
-| CPU time of the fit (s) | 192.6 | 174.4 | 188.6 |
+| CPU time of the fit (s) | 406.1 | 429.4 | 450.8 |
 
 With the trim DACs as transistors in the ramp deck and the ramps over
 their whole span, the fit took 653 and 671 CPU s at tt and ff in the
@@ -857,15 +893,17 @@ same figures with an instant h2 feedback from the sent bits stand beside
 them.
 
 The figures at each corner are listed in the following table (model,
-the sign-off run of `.ci/run` on a clean clone of commit 47b2b78).
+the sign-off run of `.ci/run` on a clean clone of commit 7d03c19).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Adaptation time from reset (µs) | ≤ 50 | 3.36 | 4.83 | 3.44 |
-| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.816 | 0.825 | 0.819 |
-| Inner eye, trained codes (mV) |  | 252.5 | 243.1 | 209.8 |
-| Inner eye, taps at zero (mV) |  | 240.7 | 211.1 | 191.3 |
-| Inner eye with the slicer memory (mV) |  | 251.4 | 243.2 | 209.5 |
+| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.816 | 0.823 | 0.819 |
+| Timing margin, instant h2 feedback (UI) |  | 0.816 | 0.825 | 0.819 |
+| Inner eye, trained codes (mV) |  | 252.5 | 241.4 | 209.8 |
+| Inner eye, instant h2 feedback (mV) |  | 252.5 | 243.1 | 209.8 |
+| Inner eye, taps at zero (mV) |  | 240.7 | 209.5 | 191.3 |
+| Inner eye with the slicer memory (mV) |  | 251.4 | 241.5 | 209.5 |
 | Cursor sum (mV) |  | 217.7 | 222.6 | 191.6 |
 | Pulse amplitude times DC gain (mV) |  | 217.1 | 222.0 | 191.1 |
 | Bit launch to sampling instant (ns) |  | 6.4300 | 6.4327 | 6.4270 |
@@ -890,14 +928,16 @@ GAIN_K (section 4.4).
 
 The cursor sum matches the pulse amplitude times the path's DC gain, as it
 must. The DFE does little on this channel. With the taps at zero the model's
-inner eye is 240.7 mV against 252.5 mV adapted at tt, 211.1 against 243.1 mV
+inner eye is 240.7 mV against 252.5 mV adapted at tt, 209.5 against 241.4 mV
 at ss and 191.3 against 209.8 mV at ff, so the adapted taps add 12 to 32 mV.
 The adaptation took 3.4 to 4.8 µs against 2.6 to 3.9 µs in the run of commit
 fc1db94, with the larger GAIN_K and the error table in the model.
-`doc/bathtub_tt.png`
-shows the bit error rate against the sampling instant and
-`doc/training_tt.png` the codes against time at tt, both from the model bench at tt of the
-sign-off run of commit 8b0250c, on the former slicer and trim DAC.
+`doc/bathtub_tt.png` shows the bit error rate against the sampling instant
+at tt with the feedback in time and with the instant feedback, which lie on
+one another there (model bench at tt of the sign-off run of commit 7d03c19).
+`doc/training_tt.png` shows the codes against time at tt from the model bench
+at tt of the sign-off run of commit 8b0250c, on the former slicer and trim
+DAC.
 
 ### 6.5 CTLE setting on the model
 
@@ -910,7 +950,7 @@ listed in the following table (model, ss, a run by hand on the cells as they
 stood at commit 64f0239, which added this section: the slicer's reset at
 1 fin and the binary trim DAC, both before the present ones; the scan has
 not been run again since, and the present setting's inner eye at ss is
-243.1 mV in the sign-off run of commit 47b2b78). Rs and Cs are drawn values before
+241.4 mV in the sign-off run of commit 7d03c19). Rs and Cs are drawn values before
 `rfac` and `cfac`.
 
 | Rs (Ω) | Cs (fF) | DC gain (dB) | Peaking (dB) | Inner eye (mV) | Eye, taps at zero (mV) | Timing margin (UI) |
@@ -939,7 +979,7 @@ range has been checked at ff. The choice stands in `signoff/pending`
 The logic bench `logic` (`benches/logic.py`) fits the model at tt, then runs
 `rx_ctrl` in Icarus through cocotb around it in thirteen cases, each
 self-checking. Its cases are listed in the following table, with the result
-of the sign-off run of `.ci/run` on a clean clone of commit 47b2b78 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
+of the sign-off run of `.ci/run` on a clean clone of commit 7d03c19 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
 
 | Case | Expectation | Result |
 |---|---|---|
@@ -1002,6 +1042,58 @@ margin the overdrive below which a decision misses its deadline, and the
 bathtub counts as an error every noisy decision that lands within that
 overdrive of its threshold.
 
+The fitted decision path at each corner is listed in the following table
+(model bench `model` of the sign-off run of `.ci/run` on a clean clone of
+commit 7d03c19). Delays run from the CK0 crossing, and the late overdrive is
+the least overdrive with which a decision still meets its phase's deadline.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Slicer delay at 60 mV, rising / falling (ps) | 30.4 / 29.4 | 42.6 / 41.6 | 23.5 / 22.8 |
+| Slicer tau, rising / falling (ps) | 2.13 / 2.34 | 3.00 / 2.95 | 1.62 / 1.56 |
+| Largest residual of the slicer law, rising / falling (ps) | 0.28 / 0.57 | 0.39 / 0.32 | 0.24 / 0.17 |
+| DAC input delay at 60 mV, rising / falling (ps) | 72.6 / 61.4 | 99.5 / 84.6 | 57.3 / 48.1 |
+| Select to DAC input, rising / falling (ps) | 93.1 / 93.5 | 101.0 / 103.4 | 88.6 / 88.5 |
+| Y release, rising / falling (ps) | 78.0 / 82.2 | 81.3 / 87.2 | 76.2 / 79.5 |
+| Slicer output to latch output (ps) | 28.7 | 38.4 | 23.3 |
+| Latch output to Y while open, rising / falling (ps) | 13.2 / 26.7 | 19.1 / 36.2 | 9.9 / 20.9 |
+| Slicer reset after the CK0 rise (ps) | 68.8 | 68.2 | 69.1 |
+| CK0 rise to CK2 edge (ps) | 41.5 | 58.7 | 31.6 |
+| DAC step settled to 5%, rising / falling (ps) | 17 / 15 | 24 / 22 | 13 / 26 |
+| Late overdrive, even / odd phase (µV) | 0.00285 / 0.356 | 11.8 / 812 | 3.76e-08 / 2.14e-05 |
+| Decisions not taken in the fit's runs | 1 | 0 | 0 |
+
+The slicer takes 23 to 43 ps at 60 mV and adds 1.6 to 3.0 ps for every
+factor of e less overdrive, so 1 mV costs 6 to 12 ps more than 60 mV. The
+select reaches the DAC input 89 to 103 ps after the clock, and the DAC step
+settles within 26 ps of it, so at ss the second tap has settled by about
+127 ps against the next sample's window centre 151 ps after the clock. The
+even phase's deadline is the slicer's reset, 68 to 69 ps after the rise. The
+odd phase's is its demux capture: the CK2 edge comes 32 to 59 ps after the
+next CK0 rise, while Y follows a late slicer by 44 to 75 ps in its slower
+direction, which leaves the
+slicer 55 to 59 ps. At ss this gives the odd phase a late overdrive of
+0.8 mV, while at tt and ff it is below 1 µV.
+
+The model's eye and timing margin with the feedback in time and with the
+instant feedback are listed in the following table (the same run).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Inner eye, feedback in time / instant (mV) | 252.5 / 252.5 | 241.4 / 243.1 | 209.8 / 209.8 |
+| Timing margin, feedback in time / instant (UI) | 0.816 / 0.816 | 0.823 / 0.825 | 0.819 / 0.819 |
+| Wrong / lost decisions without noise | 0 / 0 | 0 / 0 | 0 / 0 |
+| Fit CPU (s) | 406.1 | 429.4 | 450.8 |
+| Bench CPU (s) | 471.5 | 486.9 | 511.3 |
+
+The feedback in time changes the trained eye by at most 0.04 mV at tt and
+ff and by
+1.6 mV at ss, which is twice the odd phase's late overdrive, and the timing
+margin by at most 0.003 UI. The trained h2 codes are 0 to 3, so the DAC's
+residue is small. Where the second tap is large, its residue costs more
+(section 6.8). The three decision runs add about 130 CPU s to the fit of
+each corner in runs by hand, and about 230 s under the sign-off run's load.
+
 ### 6.8 Model against the transistor lane where the feedback is large
 
 Two make targets compare the model with the transistor lane at ss where
@@ -1059,10 +1151,11 @@ lies within 0.03 UI of the transistors' best. The model falls off more
 slowly on the late side, by up to 12 mV at +0.3 UI, and every step agrees
 within 10%.
 
-Both targets ran by hand, one after the other, on the cells of commit
-26fba3c with the model of the commit that adds this section, except that
-the slicer window's deck still integrated with the trapezoidal rule (its
-window moves by 0.1 ps with Gear at tt, section 6.1). The forced-tap target
+Both targets ran by hand, side by side, on the cells of commit 26fba3c with
+the model of commit 7d03c19, except that the slicer window's deck still
+integrated with the trapezoidal rule (its window moved by 0.1 to 0.9 ps
+with Gear, `doc/notes/aperture-clock-timestep.md`) and the error table was
+read 0.14 ps later in its held cycle. The forced-tap target
 took 2831 CPU s and the sweep 5787 CPU s; each short lane took about 760
 CPU s. The results stand in `/work/runs/s23/scan` of the machine that ran
 them, and the PNG is committed.
@@ -1168,13 +1261,15 @@ output.
 ### 7.3 Comparison with Bantra
 
 The model bench prints both readings at every corner. Its figures in the
-sign-off run of `.ci/run` on a clean clone of commit 47b2b78, on the
-present cells, are listed in the following table (model).
+sign-off run of `.ci/run` on a clean clone of commit 7d03c19, on the
+present cells, are listed in the following table (model). Only Bantra's own
+eye and margin differ from the run of commit 47b2b78, because they take the
+second tap in time.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bantra inner eye, trained codes (mV) | 252.5 | 243.1 | 209.8 |
-| Bantra timing margin at 1e-12 (UI, estimate) | 0.816 | 0.825 | 0.819 |
+| Bantra inner eye, trained codes (mV) | 252.5 | 241.4 | 209.8 |
+| Bantra timing margin at 1e-12 (UI, estimate) | 0.816 | 0.823 | 0.819 |
 | Textbook reading, inner eye (mV) | 140.9 | 140.4 | 128.3 |
 | Textbook reading, timing margin (UI, estimate) | 0.769 | 0.766 | 0.766 |
 | Textbook reading, c_main / c_post | 0.508 / −0.254 | 0.556 / −0.295 | 0.484 / −0.249 |
@@ -1382,7 +1477,13 @@ time at ss: the slicer and its SR latch need about the whole high phase of
 the clock (`doc/notes/decision-path-wload3.md`), and the second-tap loop
 takes 144.1 ps against 142.9 ps (section 4.5). The rows at twice the wire
 load are judged at ss with `wload = 2` in the sign-off run named in the
-README, whose figures section 5 gives.
+README, whose figures section 5 gives. In that run the model's eye at ss
+with `wload = 2` is 218.7 mV against 241.3 mV with the former instant
+feedback, 9.8% below the transistors' 242.5 mV. Its slicer needs 50 ps at
+60 mV against 43 ps with `wload = 1`, so an odd decision must now clear its
+threshold by 11.3 mV to reach the demux capture in time (section 6.7), which
+is the same shortage of time that made the errors at three times the wire
+load.
 
 `doc/wire_load.png` shows the inner eye of the model and of the transistors
 and the worst residual offset against the wire load.
@@ -1561,17 +1662,26 @@ and ff (`data_trim_range`, section 4.4).
 The second-tap loop, judged by one function with the slicer's window that
 the model fits, closes inside two UI at tt, ss and ff with `wload` 1 and 2,
 131.4 ps at worst at ss with `wload = 2` (section 4.5), and misses by 0.5 ps
-at ss with `wload = 3`. The model still takes its decision feedback as
-instant. The placed h1 agrees with the lane's own within two data steps
-except in the even phase at ff, 2.19 steps (`h1_placement`, section 5). The
-demux's hold margin at the pins is 4.3 ps at ss with `wload = 1`. At three
-times the wire load the transistor lane made 15 errors in 416 bits at ss on
-commit fc1db94 (section 8). The lane at 16 Gb/s, the stock flow of the logic
-and the phase sweep are not built. The CTLE setting that the model finds
-widest at ss is not adopted (section 6.5).
+at ss with `wload = 3`. The model takes its decision feedback in time
+(section 6.7), and at ss with doubled wire loads it finds that an odd
+decision needs 11.3 mV of overdrive to reach the demux capture (section 8).
+The placed h1 agrees with the lane's own within two data steps except in the
+even phase at ff, 2.19 steps, and at 16 Gb/s, 2.80 steps (`h1_placement`,
+sections 5 and 5.2). The demux's hold margin at the pins is 4.3 ps at ss
+with `wload = 1`. At three times the wire load the transistor lane made 15
+errors in 416 bits at ss on commit fc1db94 (section 8). The stock flow of
+the logic is not built. The CTLE setting that the model finds widest at ss
+is not adopted (section 6.5).
 
-`.ci/run` on a clean clone of commit 2bc9b76, whose later commits change
-documents, the pending reasons and two helper calls, took 1966 s and
+`.ci/run` on a clean clone of commit 7d03c19 took 3106 s on 8 cores (45 s
+of packages, build and tests, and 3061 s of sign-off), with more benches
+than cores: the model fit now takes 406 to 451 CPU s under that load for
+the decision path, and the 16 Gb/s lane runs beside the four 14 Gb/s lanes.
+Its fault `tap_dac_sign_backwards` was not caught, because two of its model
+runs stopped on an operating point that KLU could not find
+(`doc/notes/decision-klu-operating-point.md`), which the next commit
+mends. `.ci/run` on a clean clone of commit 2bc9b76, whose later commits
+change documents, the pending reasons and two helper calls, took 1966 s and
 reproduced every figure of the run of commit 47b2b78 exactly. The whole of
 `.ci/run` on a clean clone of commit 47b2b78 took 1845 s on 8
 cores (23 s of packages, build and tests, and 1822 s of sign-off, of which

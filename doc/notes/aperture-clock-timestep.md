@@ -34,4 +34,6 @@ the slicer ramp's insertion delay came out that much different. The same deck
 with Gear integration ran to its end, and its window lay within 0.1 ps of the
 sign-off run's (start 1.57, centre 5.57 and end 9.57 ps against 1.66, 5.66 and
 9.66 ps; `/work/runs/s23/aptest`). The deck now integrates with Gear, as the
-lane deck does.
+lane deck does. In the sign-off run of commit 7d03c19 the window's start moved
+by 0.1 ps at tt, ss and ff against the run of commit 2bc9b76, and its centre
+by 0.1 ps at tt and ss and by 0.9 ps at ff (3.64 to 4.55 ps).

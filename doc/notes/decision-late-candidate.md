@@ -22,6 +22,9 @@ the later output turns after the fall and Y follows it before the next rise.
 The window of each cycle starts at the measured fall instead of a half period
 after the rise.
 
+A first run of `benches/lane16.py`, made while the latch was set 5 ps after
+the source edge, stopped in the same reading at 16 Gb/s.
+
 ## 4. Run
 
 `model/decision.py` by hand at ss (`/work/runs/s23/model/ss`), then the model
