@@ -302,7 +302,7 @@ two UI at tt, ss and ff with the slicer's window (S1 and S2 below).
        wrong. The timing margin and the inner eye come from it, with the
        instant figures beside them (datasheet sections 6.4 and 6.7).
      - The sign-off run of ``.ci/run`` on a clean clone of commit
-       7d03c19 (model bench at tt, ss and ff). ``make forced-tap``
+       0cfa713 (model bench at tt, ss and ff). ``make forced-tap``
        at ss, run by hand: the model within 4.2%, 5.6% and 4.2% of the
        transistors with h2 at +31, at −31 and with the first-tap thresholds
        twice as far apart. ``make phase-sweep`` at ss, run by hand: every

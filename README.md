@@ -38,17 +38,16 @@ without a hold stage, so that the second tap settles within two UI.
 The figures below come from the schematic netlists of every leaf cell or
 from the model fitted to them; no layout exists. Every figure in this table
 comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit 7d03c19 (empty HOME, nothing beside the clone, 8 cores), in 3106 s.
-Its rows came out as listed, with the four flow rows open on
-`signoff/pending`, but the fault `tap_dac_sign_backwards` was not caught,
-because two of its model runs stopped on an operating point that KLU could
-not find (`doc/notes/decision-klu-operating-point.md`). The next commit runs
-such a deck once more on the sparse solver and changes nothing else that a
-bench prints. The cells are those of commit 47b2b78, and every transistor
-figure of the 14 Gb/s lanes is the same as in its sign-off run; the model's
-eye and margin now take the second tap in time. The last column names the
-bench. A short run proves no low error rate, so each error count is given
-with its number of compared bits. Rows not met stand in `signoff/pending`.
+commit 0cfa713 (empty HOME, nothing beside the clone, 8 cores), which ended
+SIGNOFF OPEN with 18 of 22 rows met, both stretch rows met, 3 of 3 faults
+caught and the four flow rows open on `signoff/pending`, in 2551 s. The
+commit after it changes only documents, the pending reasons and the bathtub
+plot, redrawn from that run. The cells are those of commit 47b2b78, and
+every transistor figure of the 14 Gb/s lanes is the same as in its sign-off
+run; the model's eye and margin now take the second tap in time. The last
+column names the bench. A short run proves no low error rate, so each error
+count is given with its number of compared bits. Rows not met stand in
+`signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -110,11 +109,10 @@ figure with its run, the model's fitted blocks, the register map, the
 comparison with the published arrangement, the wire-load study and the
 crossed corners.
 
-In that run each bench held one core, with more benches than cores, and
-`.ci/run` printed their wall times at its end: a lane 1729 to 2129 s, the
-16 Gb/s lane 1918 s, an offset setting 797 to 969 s, a model bench 472 to
-513 s, the logic bench 474 s, the faults 1 to 464 s, and the CTLE and
-termination decks under a second each.
+In that run each bench held one core, and `.ci/run` printed their wall
+times at its end: a lane 1330 to 1510 s, the 16 Gb/s lane 1326 s, an offset
+setting 544 to 631 s, a model bench 292 to 319 s, the logic bench 290 s, the
+faults 1 to 622 s, and the CTLE and termination decks under a second each.
 
 ## 3. Tools
 

@@ -179,7 +179,7 @@ Events in the first SETTLE words of every dwell are ignored.
 The step changes with the state. ADAPT steps by LEVEL_STEP_ADAPT and
 H2_STEP_ADAPT, 1 LSB at reset, so the lane reaches TRACK about 3 µs after
 PRBS-7 starts on the model at tt (3.36 µs from reset to settled taps in the
-model bench of the sign-off run of commit 7d03c19, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
+model bench of the sign-off run of commit 0cfa713, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
 H2_STEP_TRACK, 1/16 LSB at reset. A sign-sign loop wanders about its
 converged value by an amount that grows with its step. At 1 LSB the levels
 wander by a few codes and the data trims, which carry the difference of the
@@ -537,7 +537,7 @@ margin of its two sub-eyes. The agreement compares it with the model's inner
 eye on the same codes, pattern and instant.
 
 The figures are listed in the following table (schematic netlists, the lane
-bench of the sign-off run of `.ci/run` on a clean clone of commit 7d03c19,
+bench of the sign-off run of `.ci/run` on a clean clone of commit 0cfa713,
 whose transistor figures are those of the run of commit 47b2b78 on the same
 cells).
 h1 on the lane's waveforms is half the difference of the mean summer output
@@ -563,7 +563,7 @@ that the trained codes give the two data slicers (`measure/eye.py`,
 | CK0 to sampling instant (UI) | ≤ 0.05 | 0.034 | 0.042 | 0.029 | 0.042 |
 | CK180 after CK0 (UI) |  | 0.9994 | 0.9989 | 0.9998 | 0.9989 |
 | clk_buf insertion delay (ps) |  | 26.3 | 33.9 | 21.4 | 34.2 |
-| Bench CPU, model run and transistor lane (s) |  | 2047 | 1932 | 2127 | 1728 |
+| Bench CPU, model run and transistor lane (s) |  | 1437 | 1352 | 1509 | 1329 |
 
 The eye about the trained thresholds is within 2 to 6 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
@@ -674,7 +674,7 @@ bench's CPU against the former one, which ran a slicer run through three
 trim codes per seed and two verifying passes.
 
 The figures are listed in the following table (schematic netlists, the offset
-bench of the sign-off run of `.ci/run` on a clean clone of commit 7d03c19,
+bench of the sign-off run of `.ci/run` on a clean clone of commit 0cfa713,
 whose figures are those of the run of commit 47b2b78 on the same cells).
 Each error slicer sits behind its own `trim_dac_err` with its own loads.
 
@@ -722,7 +722,7 @@ rate, so the model is refitted with 125 ps clock periods, `rx_ctrl` is
 trained on it with its word clock at 8 UI, and the transistor lane runs with
 8 GHz bench clocks on the codes found. The cells are those of the 14 Gb/s
 lane. The figures are listed in the following table (schematic and model, the
-sign-off run of `.ci/run` on a clean clone of commit 7d03c19, beside the
+sign-off run of `.ci/run` on a clean clone of commit 0cfa713, beside the
 lane bench at tt of the same run).
 
 | Figure | 16 Gb/s | 14 Gb/s |
@@ -739,7 +739,7 @@ lane bench at tt of the same run).
 | Model timing margin at 1e-12 (UI) | 0.802 | 0.816 |
 | h1 miss, even / odd phase (data steps) | 2.80 / 1.73 | 1.13 / 0.32 |
 | CK0 to sampling instant (UI) | 0.040 | 0.034 |
-| Bench CPU (s) | 1916 | 2047 |
+| Bench CPU (s) | 1325 | 1437 |
 
 The lane keeps 233 mV of inner eye at 16 Gb/s, 15 mV less than at 14 Gb/s,
 and the stretch row `rate_stretch` is met on this run. The energy per bit is
@@ -781,7 +781,7 @@ rate against the sampling instant.
 
 The fitted parameters at each corner are listed in the following table
 (model bench `model` of the sign-off run of `.ci/run` on a clean clone of
-commit 7d03c19). The fit takes the summer's own output common mode as the
+commit 0cfa713). The fit takes the summer's own output common mode as the
 slicers' input common mode.
 
 | Figure | tt | ss | ff |
@@ -799,7 +799,7 @@ slicers' input common mode.
 | Slicer memory of the last decision (mV) | −0.55 | 0.05 | −0.12 |
 | Slicer window start, centre and end after CK0 (ps) | 1.6, 5.6, 9.6 | 2.6, 8.6, 14.6 | 1.5, 4.5, 6.5 |
 | clk_buf insertion delay (ps) | 26.3 | 33.9 | 21.4 |
-| CPU time of the fit (s) | 406.1 | 429.4 | 450.8 |
+| CPU time of the fit (s) | 252.7 | 261.2 | 281.2 |
 
 With the trim DACs as transistors in the ramp deck and the ramps over
 their whole span, the fit took 653 and 671 CPU s at tt and ff in the
@@ -893,7 +893,7 @@ same figures with an instant h2 feedback from the sent bits stand beside
 them.
 
 The figures at each corner are listed in the following table (model,
-the sign-off run of `.ci/run` on a clean clone of commit 7d03c19).
+the sign-off run of `.ci/run` on a clean clone of commit 0cfa713).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -934,7 +934,7 @@ The adaptation took 3.4 to 4.8 µs against 2.6 to 3.9 µs in the run of commit
 fc1db94, with the larger GAIN_K and the error table in the model.
 `doc/bathtub_tt.png` shows the bit error rate against the sampling instant
 at tt with the feedback in time and with the instant feedback, which lie on
-one another there (model bench at tt of the sign-off run of commit 7d03c19).
+one another there (model bench at tt of the sign-off run of commit 0cfa713).
 `doc/training_tt.png` shows the codes against time at tt from the model bench
 at tt of the sign-off run of commit 8b0250c, on the former slicer and trim
 DAC.
@@ -950,7 +950,7 @@ listed in the following table (model, ss, a run by hand on the cells as they
 stood at commit 64f0239, which added this section: the slicer's reset at
 1 fin and the binary trim DAC, both before the present ones; the scan has
 not been run again since, and the present setting's inner eye at ss is
-241.4 mV in the sign-off run of commit 7d03c19). Rs and Cs are drawn values before
+241.4 mV in the sign-off run of commit 0cfa713). Rs and Cs are drawn values before
 `rfac` and `cfac`.
 
 | Rs (Ω) | Cs (fF) | DC gain (dB) | Peaking (dB) | Inner eye (mV) | Eye, taps at zero (mV) | Timing margin (UI) |
@@ -979,7 +979,7 @@ range has been checked at ff. The choice stands in `signoff/pending`
 The logic bench `logic` (`benches/logic.py`) fits the model at tt, then runs
 `rx_ctrl` in Icarus through cocotb around it in thirteen cases, each
 self-checking. Its cases are listed in the following table, with the result
-of the sign-off run of `.ci/run` on a clean clone of commit 7d03c19 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
+of the sign-off run of `.ci/run` on a clean clone of commit 0cfa713 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
 
 | Case | Expectation | Result |
 |---|---|---|
@@ -1044,7 +1044,7 @@ overdrive of its threshold.
 
 The fitted decision path at each corner is listed in the following table
 (model bench `model` of the sign-off run of `.ci/run` on a clean clone of
-commit 7d03c19). Delays run from the CK0 crossing, and the late overdrive is
+commit 0cfa713). Delays run from the CK0 crossing, and the late overdrive is
 the least overdrive with which a decision still meets its phase's deadline.
 
 | Figure | tt | ss | ff |
@@ -1083,8 +1083,8 @@ instant feedback are listed in the following table (the same run).
 | Inner eye, feedback in time / instant (mV) | 252.5 / 252.5 | 241.4 / 243.1 | 209.8 / 209.8 |
 | Timing margin, feedback in time / instant (UI) | 0.816 / 0.816 | 0.823 / 0.825 | 0.819 / 0.819 |
 | Wrong / lost decisions without noise | 0 / 0 | 0 / 0 | 0 / 0 |
-| Fit CPU (s) | 406.1 | 429.4 | 450.8 |
-| Bench CPU (s) | 471.5 | 486.9 | 511.3 |
+| Fit CPU (s) | 252.7 | 261.2 | 281.2 |
+| Bench CPU (s) | 291.9 | 300.0 | 318.8 |
 
 The feedback in time changes the trained eye by at most 0.04 mV at tt and
 ff and by
@@ -1092,7 +1092,8 @@ ff and by
 margin by at most 0.003 UI. The trained h2 codes are 0 to 3, so the DAC's
 residue is small. Where the second tap is large, its residue costs more
 (section 6.8). The three decision runs add about 130 CPU s to the fit of
-each corner in runs by hand, and about 230 s under the sign-off run's load.
+each corner in runs by hand, and the fit of the sign-off run took 65 to 92
+CPU s more than in the run of commit 2bc9b76.
 
 ### 6.8 Model against the transistor lane where the feedback is large
 
@@ -1261,7 +1262,7 @@ output.
 ### 7.3 Comparison with Bantra
 
 The model bench prints both readings at every corner. Its figures in the
-sign-off run of `.ci/run` on a clean clone of commit 7d03c19, on the
+sign-off run of `.ci/run` on a clean clone of commit 0cfa713, on the
 present cells, are listed in the following table (model). Only Bantra's own
 eye and margin differ from the run of commit 47b2b78, because they take the
 second tap in time.
@@ -1673,14 +1674,18 @@ errors in 416 bits at ss on commit fc1db94 (section 8). The stock flow of
 the logic is not built. The CTLE setting that the model finds widest at ss
 is not adopted (section 6.5).
 
-`.ci/run` on a clean clone of commit 7d03c19 took 3106 s on 8 cores (45 s
-of packages, build and tests, and 3061 s of sign-off), with more benches
-than cores: the model fit now takes 406 to 451 CPU s under that load for
-the decision path, and the 16 Gb/s lane runs beside the four 14 Gb/s lanes.
-Its fault `tap_dac_sign_backwards` was not caught, because two of its model
-runs stopped on an operating point that KLU could not find
-(`doc/notes/decision-klu-operating-point.md`), which the next commit
-mends. `.ci/run` on a clean clone of commit 2bc9b76, whose later commits
+`.ci/run` on a clean clone of commit 0cfa713 took 2551 s on 8 cores (32 s
+of packages, build and tests, and 2518 s of sign-off, of which 1895 s were
+the specification's rows and 623 s the faults), ending SIGNOFF OPEN with 18
+of 22 rows met, both stretch rows met and 3 of 3 faults caught. The run of
+commit 7d03c19, one commit earlier, gave every figure the same, took 3106 s
+with more benches waiting for cores, and missed the fault
+`tap_dac_sign_backwards`, because two of its model runs stopped on an
+operating point that KLU could not find
+(`doc/notes/decision-klu-operating-point.md`); commit 0cfa713 runs such a
+deck once more on the sparse solver. The model fit takes 253 to 281 CPU s,
+65 to 92 more than before for the decision path, and the 16 Gb/s lane runs
+beside the four 14 Gb/s lanes. `.ci/run` on a clean clone of commit 2bc9b76, whose later commits
 change documents, the pending reasons and two helper calls, took 1966 s and
 reproduced every figure of the run of commit 47b2b78 exactly. The whole of
 `.ci/run` on a clean clone of commit 47b2b78 took 1845 s on 8
