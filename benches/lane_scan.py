@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from lane import (DESER_SAVED, PHASES, PIPELINE_UI, QUIET_FIRST, SAVED, START, WINDOW_BITS, bias_levels,  # noqa: E402
                   bias_start, lane_deck, sampling_distance, sent_pattern, window_eye)
+from lane import agreement as lane_agreement  # noqa: E402
 from lanelib import ROOT, UI, SimulationError, corner_from_environment, deck, run_ngspice  # noqa: E402
 from measure import wave  # noqa: E402
 from model import slicer  # noqa: E402
@@ -105,7 +106,7 @@ def agreement(model_mv, transistor_mv):
     """Model eye against the transistors' in percent of the transistors' eye, either sign; None for a closed eye."""
     if not transistor_mv > 0:
         return None
-    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
+    return lane_agreement(model_mv, transistor_mv)
 
 
 def verdict(model_mv, transistor_mv, limit=LIMIT_PCT):

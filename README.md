@@ -41,8 +41,11 @@ comes from one run: the `signoff run` of `.ci/run` on a clean clone of
 commit 0cfa713 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, both stretch rows met, 3 of 3 faults
 caught and the four flow rows open on `signoff/pending`, in 2551 s. The
-commit after it changes only documents, the pending reasons and the bathtub
-plot, redrawn from that run. The cells are those of commit 47b2b78, and
+commits after it change only documents, the pending reasons, the bathtub
+plot, redrawn from that run, and the call through which
+`benches/lane_scan.py`, which CI does not run, takes its agreement figure.
+`.ci/run` on a clean clone of commit 0a5532a, the first of them, ended the
+same way after 2980 s with every figure the same. The cells are those of commit 47b2b78, and
 every transistor figure of the 14 Gb/s lanes is the same as in its sign-off
 run; the model's eye and margin now take the second tap in time. The last
 column names the bench. A short run proves no low error rate, so each error
