@@ -27,8 +27,10 @@ from measure import eye, power, prbs, stimulus, wave
 # The project root goes ahead of this folder, so that "model" is the package
 # and not the model bench script beside this one.
 sys.path.insert(0, str(ROOT))
-from model.bench import run_model  # noqa: E402
+from model import tap_dac  # noqa: E402
+from model.bench import model_sequence, run_model  # noqa: E402
 from model.fit import cpu_seconds  # noqa: E402
+from model.path import Path as SignalPath  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run sizing
@@ -42,6 +44,11 @@ QUIET_FIRST  = 32         # first sent bit of the quiet window, behind the first
 # quiet one, two PRBS-7 periods later; the neighbour starts right after the
 # quiet window, and the package settles well within the 126 bits between.
 NOISY_FIRST  = QUIET_FIRST + 2 * 127
+# The cursors of each phase are fitted on every settled sample from the quiet
+# window to the end of the neighbour's: 191 a phase, which hold each of the
+# 127 positions of the PRBS-7 at least once in either phase.
+FIT_FIRST    = QUIET_FIRST
+FIT_BITS     = NOISY_FIRST + WINDOW_BITS - QUIET_FIRST
 PIPELINE_UI  = 40         # demux, 1:2 stage and word reading behind the slicers, with a word spare
 WORD_BITS    = 16
 IREF         = 25e-6
@@ -461,34 +468,72 @@ def window_eye(data, sent, arrival, clocks, first, thresholds):
     return WindowEye(min(e.height_mv for e in eyes), min(e.opening_mv for e in eyes), eyes)
 
 
-def window_samples(data, sent, arrival, clocks, first):
-    """Samples at the slicer inputs over the sent bits first .. first + WINDOW_BITS, with each sample's bit and
-    the bit before it, for each clock of clocks."""
+def phase_samples(data, sent, arrival, clocks, first, count=WINDOW_BITS):
+    """Samples at the slicer inputs over the sent bits first .. first + count, with each sample's index
+    into the sent bits, for each clock of clocks."""
     phases, found = [], 0
     for clock, plus, minus in clocks:
         index = np.rint((clock - arrival) / UI).astype(int)
-        keep = (index >= first) & (index < first + WINDOW_BITS) & (index >= 1) & (clock < data["t"][-1])
+        keep = (index >= first) & (index < first + count) & (index >= 1) & (clock < data["t"][-1])
         samples = wave.sample(data["t"], data[plus] - data[minus], clock[keep])
         found += len(samples)
-        phases.append((samples, sent[index[keep]], sent[index[keep] - 1]))
-    if found != WINDOW_BITS:
-        raise SimulationError(f"the eye window from bit {first} holds {found} samples, not {WINDOW_BITS}")
+        phases.append((samples, index[keep]))
+    if found != count:
+        raise SimulationError(f"the window of {count} bits from bit {first} holds {found} samples")
     return phases
 
 
-def first_tap_figures(phases, thresholds, data_step):
-    """h1 on the lane's own samples against the half-spacing of its trained thresholds, in mV and data steps."""
-    figures = {}
-    for name, (samples, bits, previous), (after_one, after_zero) in zip(("even", "odd"), phases, thresholds):
-        measured = eye.first_tap(samples, bits, previous)
+def window_samples(data, sent, arrival, clocks, first):
+    """Samples at the slicer inputs over the sent bits first .. first + WINDOW_BITS, with each sample's bit and
+    the bit before it, for each clock of clocks."""
+    return [(samples, sent[index], sent[index - 1])
+            for samples, index in phase_samples(data, sent, arrival, clocks, first)]
+
+
+def model_samples(params, codes, sent, latency):
+    """The model's summer output at each sent bit from an idle line, with its second-tap and offset DACs
+    at the codes and fed by the sent bits."""
+    levels = 2.0 * np.asarray(sent, dtype=float) - 1.0
+    before = np.concatenate([[0, 0], sent[:-2]])
+    shift = np.zeros(levels.size)
+    for p, name in enumerate(PHASES.values()):
+        mine = np.arange(levels.size) % 2 == p
+        high = tap_dac.h2_shift(params, codes[f"h2_{name}"], 1)
+        low = tap_dac.h2_shift(params, codes[f"h2_{name}"], 0)
+        shift[mine] = tap_dac.offset_shift(params, codes[f"os_{name}"]) + np.where(before[mine] == 1, high, low)
+    return model_sequence(SignalPath(params), levels, latency, shift)
+
+
+def first_tap_figures(phases, sent, thresholds, data_step, model=None):
+    """Cursors fitted on each phase's samples and the sent bits, h1 against the half-spacing of the
+    trained thresholds in mV and data steps, and the same fit on the model's samples where given.
+
+    phases holds (samples, index into sent) for each phase, model the
+    model's sample at every sent bit.
+    """
+    figures, fitted = {}, []
+    for name, (samples, index), (after_one, after_zero) in zip(PHASES, phases, thresholds):
+        found = eye.fit_cursors(samples, sent, index)
         placed = (after_one - after_zero) / 2
-        figures[f"h1_{name}_measured_mv"] = measured * 1e3
+        fitted.append(found.h1)
+        figures[f"h1_{name}_measured_mv"] = found.h1 * 1e3
         figures[f"h1_{name}_placed_mv"] = placed * 1e3
-        figures[f"h1_{name}_miss_steps"] = abs(measured - placed) / data_step
+        figures[f"h1_{name}_miss_steps"] = abs(found.h1 - placed) / data_step
+        figures[f"h2_{name}_measured_mv"] = found.h2 * 1e3
+        figures[f"main_{name}_measured_mv"] = found.main * 1e3
+        figures[f"precursor_{name}_measured_mv"] = found.precursor() * 1e3
+        figures[f"tail_{name}_measured_mv"] = found.tail() * 1e3
+        figures[f"fit_{name}_residual_mv"] = found.residual_rms * 1e3
+        figures[f"fit_{name}_samples"] = found.samples
+        if model is not None:
+            own = eye.fit_cursors(np.asarray(model)[index], sent, index)
+            figures[f"h1_{name}_model_mv"] = own.h1 * 1e3
+            figures[f"h2_{name}_model_mv"] = own.h2 * 1e3
+    figures["h1_phase_split_steps"] = abs(fitted[0] - fitted[1]) / data_step
     return figures
 
 
-def lane_figures(corner, data, record, sent, start, latency, thresholds, data_step):
+def lane_figures(corner, data, record, sent, start, latency, thresholds, data_step, model=None):
     vdd = corner.vdd
     arrival = start + latency
     instants, words = received_words(record, data["t"][-1])
@@ -541,9 +586,9 @@ def lane_figures(corner, data, record, sent, start, latency, thresholds, data_st
     figures["neighbour_eye_opening_mv"] = loud.opening_mv
     figures["eye_loss_pct"] = 100.0 * (quiet.height_mv - loud.height_mv) / quiet.height_mv
 
-    # h1 in the quiet window against the trained data slicers
-    figures.update(first_tap_figures(window_samples(data, sent, arrival, clocks, QUIET_FIRST), thresholds,
-                                     data_step))
+    # Cursors of each phase on every settled sample, h1 against the trained data slicers
+    figures.update(first_tap_figures(phase_samples(data, sent, arrival, clocks, FIT_FIRST, FIT_BITS), sent,
+                                     thresholds, data_step, model))
 
     # Energy over the quiet window (eight whole words), and the die rail in each window
     rail = data["v(vddd)"] - data["v(vssd)"]
@@ -611,7 +656,8 @@ def main():
     record = run_deser(model, data, corner.vdd, corner.folder)
     thresholds = tuple(result.thresholds[p] for p in PHASES.values())
     figures = lane_figures(corner, data, record, sent, START, latency, thresholds,
-                           result.params["slicer"]["data_step"])
+                           result.params["slicer"]["data_step"],
+                           model_samples(result.params, codes, sent, result.latency))
     figures["agreement_pct"] = agreement(result.eye_height * 1e3, figures["eye_height_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -134,22 +134,83 @@ def inner_eye(samples, bits, prev_bits, threshold_after_one, threshold_after_zer
 
 
 # ----------------------------------------------------------------------------
-# First tap
+# Cursors fitted on the sent bits
 # ----------------------------------------------------------------------------
 
-def first_tap(samples, bits, prev_bits):
-    """h1 (V): half the difference of the mean sample after a 1 and after a 0, for the same current bit.
+PRE_CURSORS          = 1
+POST_CURSORS         = 12
+SAMPLES_PER_UNKNOWN  = 4      # least samples for each fitted cursor and the offset
+MAX_CONDITION        = 3.0    # largest ratio of the bit matrix's singular values
 
-    The halves for a current 1 and a current 0 are averaged, so the main
-    cursor cancels in each and neither bit's group outweighs the other.
+
+@dataclass(frozen=True)
+class Cursors:
+    """Cursors of one phase's samples, fitted by least squares on the sent bits, in volts.
+
+    cursors[k] belongs to bit n - k for k from -pre to post, and offset is
+    the samples' mean shift. residual_rms is the part of the samples that
+    the fit leaves, and condition the ratio of the largest to the smallest
+    singular value of the bit matrix.
+    """
+    cursors: dict
+    offset: float
+    residual_rms: float
+    condition: float
+    samples: int
+
+    @property
+    def main(self):
+        return self.cursors[0]
+
+    @property
+    def h1(self):
+        return self.cursors[1]
+
+    @property
+    def h2(self):
+        return self.cursors[2]
+
+    def tail(self, first=3):
+        """Signed sum of the post-cursors from first on."""
+        return float(sum(value for k, value in self.cursors.items() if k >= first))
+
+    def precursor(self):
+        return float(sum(value for k, value in self.cursors.items() if k < 0))
+
+
+def fit_cursors(samples, sent, index, pre=PRE_CURSORS, post=POST_CURSORS):
+    """Cursors of samples (V) taken at the sent bits index, as levels of +1 and -1 of the sent bits.
+
+    sent holds every sent bit, and each index must have pre bits after it
+    and post bits before it in sent. The fit fails on a window with fewer
+    than SAMPLES_PER_UNKNOWN samples for each unknown or a bit matrix whose
+    condition exceeds MAX_CONDITION.
     """
     samples = _samples(samples)
-    bits = _bits(bits, samples.size, "bits")
-    prev_bits = _bits(prev_bits, samples.size, "previous bits")
-    halves = []
-    for bit in (1, 0):
-        groups = [samples[(bits == bit) & (prev_bits == before)] for before in (1, 0)]
-        if min(group.size for group in groups) == 0:
-            raise EyeError(f"no sample of a current {bit} after a {'1' if groups[0].size == 0 else '0'}")
-        halves.append((groups[0].mean() - groups[1].mean()) / 2)
-    return float(np.mean(halves))
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or sent.dtype.kind not in "biuf" or not np.all(np.isin(sent, (0, 1))):
+        raise EyeError("sent bits must be a 1-D sequence of 0 and 1")
+    index = np.asarray(index)
+    if index.shape != samples.shape or index.dtype.kind not in "iu":
+        raise EyeError(f"bit indices of shape {index.shape} and kind {index.dtype.kind!r} for {samples.size} samples")
+    if pre < 0 or post < 2:
+        raise EyeError(f"a fit of {pre} pre-cursors and {post} post-cursors holds no h2")
+    if index.min() - post < 0 or index.max() + pre >= sent.size:
+        raise EyeError(f"bits {index.min() - post} to {index.max() + pre} reach outside the {sent.size} sent bits")
+
+    offsets = np.arange(-pre, post + 1)
+    unknowns = offsets.size + 1
+    if samples.size < SAMPLES_PER_UNKNOWN * unknowns:
+        raise EyeError(f"{samples.size} samples for {unknowns} unknowns: the fit needs "
+                       f"{SAMPLES_PER_UNKNOWN * unknowns}")
+    levels = 2.0 * sent.astype(float) - 1.0
+    matrix = np.column_stack([levels[index - k] for k in offsets] + [np.ones(samples.size)])
+    singular = np.linalg.svd(matrix, compute_uv=False)
+    condition = float(singular[0] / singular[-1]) if singular[-1] > 0 else np.inf
+    if not condition <= MAX_CONDITION:
+        raise EyeError(f"the bits of this window give a condition of {condition:.3g}, over {MAX_CONDITION}")
+    solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+    residual = samples - matrix @ solution
+    return Cursors(cursors={int(k): float(value) for k, value in zip(offsets, solution[:-1])},
+                   offset=float(solution[-1]), residual_rms=float(np.sqrt(np.mean(residual ** 2))),
+                   condition=condition, samples=int(samples.size))

@@ -160,12 +160,16 @@ def front_end_run(corner, bits, flight):
     return data["t"], data["v(xeven.sp)"] - data["v(xeven.sn)"], data["v(xodd.sp)"] - data["v(xodd.sn)"]
 
 
-def model_sequence(path, levels, latency):
-    """Summer output of the model (no DAC, no noise) at each bit of a sequence that starts idle."""
+def model_sequence(path, levels, latency, shift=0.0):
+    """Summer output of the model (no noise) at each bit of a sequence that starts idle.
+
+    shift (V, one value or one for each bit) is what the DACs add ahead of
+    the summer's output curve; none by default.
+    """
     padded = np.concatenate([np.zeros(len(path.offsets)), levels, np.zeros(len(path.offsets))])
     index = len(path.offsets) + np.arange(len(levels))[:, None] - path.offsets[None, :]
     now, _ = path.summer_samples(padded[index], path.table(latency))
-    return path.output(now)
+    return path.output(now + shift)
 
 
 def validate(corner, params, codes, latency):

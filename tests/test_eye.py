@@ -176,34 +176,83 @@ def test_inner_eye_bad_thresholds(high, low):
 
 
 # ----------------------------------------------------------------------------
-# First tap
+# Cursors fitted on the sent bits
 # ----------------------------------------------------------------------------
 
-def pulse_samples(h0, h1, h2, count=64, seed=3):
-    bits = np.random.default_rng(seed).integers(0, 2, count)
-    symbols = 2.0 * bits - 1
-    samples = h0 * symbols + h1 * np.roll(symbols, 1) + h2 * np.roll(symbols, 2)
-    return samples[2:], bits[2:], np.roll(bits, 1)[2:]
+MAIN = 0.168
+TAIL = {3: 6e-3, 4: 4.5e-3, 5: 3.5e-3, 6: 2.5e-3, 7: 2.0e-3, 8: 1.5e-3, 9: 1.0e-3, 10: 0.8e-3}
 
 
-def test_first_tap_of_a_known_pulse():
-    samples, bits, previous = pulse_samples(0.12, 0.030, 0.0)
-    assert eye.first_tap(samples, bits, previous) == pytest.approx(0.030)
+def pulse(h1, h2=0.0, pre=0.0):
+    return {-1: pre, 0: MAIN, 1: h1, 2: h2, **TAIL}
 
 
-def test_first_tap_keeps_its_sign_and_ignores_the_main_cursor():
-    samples, bits, previous = pulse_samples(0.20, -0.015, 0.0)
-    assert eye.first_tap(samples, bits, previous) == pytest.approx(-0.015)
+def linear_samples(sent, index, cursors, offset=0.0):
+    levels = 2.0 * np.asarray(sent, dtype=float) - 1
+    return offset + sum(value * levels[index - k] for k, value in cursors.items())
 
 
-def test_first_tap_with_a_second_tap_stays_near_h1():
-    samples, bits, previous = pulse_samples(0.12, 0.030, 0.010, count=4096)
-    assert eye.first_tap(samples, bits, previous) == pytest.approx(0.030, abs=0.002)
+def random_bits(count, seed=3):
+    return np.random.default_rng(seed).integers(0, 2, count)
 
 
-def test_first_tap_without_a_group_fails():
-    samples = np.array([0.1, 0.12, -0.1, -0.08])
+def test_fit_reads_back_every_cursor_and_the_offset():
+    sent = random_bits(400)
+    index = np.arange(20, 380)
+    cursors = pulse(0.0074, -0.002, 0.004)
+    found = eye.fit_cursors(linear_samples(sent, index, cursors, offset=0.003), sent, index)
+    for k, value in cursors.items():
+        assert found.cursors[k] == pytest.approx(value, abs=1e-9)
+    assert found.main == pytest.approx(MAIN) and found.h1 == pytest.approx(0.0074)
+    assert found.h2 == pytest.approx(-0.002) and found.precursor() == pytest.approx(0.004)
+    assert found.tail() == pytest.approx(sum(TAIL.values()))
+    assert found.offset == pytest.approx(0.003) and found.residual_rms < 1e-9
+    assert found.cursors[11] == pytest.approx(0.0, abs=1e-9) and found.samples == index.size
+
+
+def test_fit_keeps_the_sign_of_h1_and_tells_it_from_the_precursor():
+    sent = random_bits(400, seed=5)
+    index = np.arange(20, 380)
+    found = eye.fit_cursors(linear_samples(sent, index, pulse(-0.015, pre=0.006)), sent, index)
+    assert found.h1 == pytest.approx(-0.015) and found.cursors[-1] == pytest.approx(0.006)
+
+
+def test_fit_needs_enough_samples_for_its_unknowns():
+    sent = random_bits(400)
+    index = np.arange(20, 20 + 2 * 59, 2)    # 59 samples for 15 unknowns
+    with pytest.raises(eye.EyeError, match="unknowns"):
+        eye.fit_cursors(linear_samples(sent, index, pulse(0.0074)), sent, index)
+    index = np.arange(20, 20 + 2 * 60, 2)
+    assert eye.fit_cursors(linear_samples(sent, index, pulse(0.0074)), sent, index).h1 == pytest.approx(0.0074)
+
+
+def test_fit_fails_on_bits_that_do_not_tell_the_cursors_apart():
+    sent = np.tile([1, 1, 0, 0], 100)
+    index = np.arange(20, 380)
+    with pytest.raises(eye.EyeError, match="condition"):
+        eye.fit_cursors(linear_samples(sent, index, pulse(0.0074)), sent, index)
+
+
+@pytest.mark.parametrize("first, last", [(5, 200), (20, 400)])
+def test_fit_fails_where_its_bits_leave_the_sent_ones(first, last):
+    sent = random_bits(400)
+    index = np.arange(first, last)
+    samples = np.zeros(index.size)
+    with pytest.raises(eye.EyeError, match="outside"):
+        eye.fit_cursors(samples, sent, index)
+
+
+def test_fit_fails_on_garbled_input():
+    sent = random_bits(400)
+    index = np.arange(20, 380)
+    samples = linear_samples(sent, index, pulse(0.0074))
     with pytest.raises(eye.EyeError):
-        eye.first_tap(samples, [1, 1, 0, 0], [1, 1, 1, 1])
+        eye.fit_cursors(samples[:-1], sent, index)
     with pytest.raises(eye.EyeError):
-        eye.first_tap(samples, [1, 1, 0, 2], [1, 0, 1, 0])
+        eye.fit_cursors(samples, np.where(sent == 1, 2, 0), index)
+    with pytest.raises(eye.EyeError):
+        eye.fit_cursors(samples, sent, index.astype(float))
+    with pytest.raises(eye.EyeError):
+        eye.fit_cursors(np.where(index == 100, np.nan, samples), sent, index)
+    with pytest.raises(eye.EyeError, match="volts"):
+        eye.fit_cursors(samples * 1e3, sent, index)

@@ -413,27 +413,123 @@ def test_a_deck_moves_from_klu_to_the_sparse_solver_once():
         sparse("* t\nR1 a 0 1k\n.end\n")
 
 
-def first_tap_phase(h1, seed):
-    bits = np.random.default_rng(seed).integers(0, 2, 66)
-    symbols = 2.0 * bits - 1
-    samples = 0.1 * symbols + h1 * np.roll(symbols, 1)
-    return samples[2:], bits[2:], np.roll(bits, 1)[2:]
+# ----------------------------------------------------------------------------
+# Cursors of each phase on the lane's own window
+# ----------------------------------------------------------------------------
+
+MAIN = 0.168
+TAIL = {3: 6e-3, 4: 4.5e-3, 5: 3.5e-3, 6: 2.5e-3, 7: 2.0e-3, 8: 1.5e-3, 9: 1.0e-3, 10: 0.8e-3}
+LATENCY = 6.6e-9
+ARRIVAL = lane.START + LATENCY
 
 
-def test_first_tap_figures_against_the_placed_thresholds():
-    phases = (first_tap_phase(0.030, 1), first_tap_phase(0.020, 2))
-    thresholds = ((0.031, -0.029), (0.026, -0.026))
-    found = lane.first_tap_figures(phases, thresholds, 1.5e-3)
-    assert found["h1_even_measured_mv"] == pytest.approx(30.0)
-    assert found["h1_even_placed_mv"] == pytest.approx(30.0)
-    assert found["h1_even_miss_steps"] == pytest.approx(0.0, abs=1e-9)
-    assert found["h1_odd_measured_mv"] == pytest.approx(20.0)
-    assert found["h1_odd_placed_mv"] == pytest.approx(26.0)
-    assert found["h1_odd_miss_steps"] == pytest.approx(4.0)
+def phase_pulses(h1_even, h1_odd):
+    return [{0: MAIN, 1: h1, **TAIL} for h1 in (h1_even, h1_odd)]
 
 
-def test_thresholds_swapped_show_as_a_miss():
-    phases = (first_tap_phase(0.030, 1), first_tap_phase(0.030, 2))
-    found = lane.first_tap_figures(phases, ((-0.030, 0.030), (0.030, -0.030)), 1.5e-3)
-    assert found["h1_even_miss_steps"] == pytest.approx(40.0)
-    assert found["h1_odd_miss_steps"] == pytest.approx(0.0, abs=1e-9)
+def lane_record(pulses):
+    """Slicer inputs of both phases held flat across each bit's sampling instant, with CK0 and CK180
+    on the instants of the even and odd bits."""
+    sent = lane.sent_pattern(LATENCY)
+    levels = 2.0 * sent - 1
+    count = sent.size
+    values = np.zeros(count)
+    for n in range(max(TAIL) + 1, count):
+        values[n] = sum(value * levels[n - k] for k, value in pulses[n % 2].items())
+    instants = ARRIVAL + np.arange(count) * UI
+    t = np.concatenate([[0.0], np.ravel(np.column_stack([instants - 0.4 * UI, instants + 0.4 * UI]))])
+    held = np.concatenate([[0.0], np.repeat(values, 2)])
+    data = {"t": t, "v(xlane.xeven.sp)": held, "v(xlane.xeven.sn)": np.zeros_like(t),
+            "v(xlane.xodd.sp)": held, "v(xlane.xodd.sn)": np.zeros_like(t)}
+    clocks = ((instants[0::2], "v(xlane.xeven.sp)", "v(xlane.xeven.sn)"),
+              (instants[1::2], "v(xlane.xodd.sp)", "v(xlane.xodd.sn)"))
+    return data, sent, clocks, values
+
+
+def mean_first_tap(samples, bits, previous):
+    """Half the difference of the mean sample after a 1 and after a 0, the two current bits averaged."""
+    halves = [(samples[(bits == b) & (previous == 1)].mean() - samples[(bits == b) & (previous == 0)].mean()) / 2
+              for b in (1, 0)]
+    return float(np.mean(halves))
+
+
+def fitted(pulses, thresholds=((0.0, 0.0), (0.0, 0.0)), model=None):
+    data, sent, clocks, values = lane_record(pulses)
+    phases = lane.phase_samples(data, sent, ARRIVAL, clocks, lane.FIT_FIRST, lane.FIT_BITS)
+    return lane.first_tap_figures(phases, sent, thresholds, 1.5e-3, model), data, sent, clocks
+
+
+def test_phases_alike_give_one_h1_where_the_mean_splits():
+    figures, data, sent, clocks = fitted(phase_pulses(7.44e-3, 7.44e-3))
+    assert figures["h1_even_measured_mv"] == pytest.approx(7.44, abs=0.1)
+    assert figures["h1_odd_measured_mv"] == pytest.approx(7.44, abs=0.1)
+    assert figures["h1_phase_split_steps"] < 0.1 / 1.5
+    assert figures["fit_even_samples"] + figures["fit_odd_samples"] == lane.FIT_BITS
+    assert figures["main_even_measured_mv"] == pytest.approx(168.0, abs=0.1)
+    assert figures["tail_odd_measured_mv"] == pytest.approx(1e3 * sum(TAIL.values()), abs=0.1)
+
+    # the quiet window alone sees 64 of the 127 positions in each phase, and
+    # a mean after a 1 against after a 0 there takes in the tail
+    quiet = lane.window_samples(data, sent, ARRIVAL, clocks, lane.QUIET_FIRST)
+    means = [1e3 * mean_first_tap(*phase) for phase in quiet]
+    assert means[0] == pytest.approx(6.70, abs=0.02) and means[1] == pytest.approx(7.89, abs=0.02)
+
+
+@pytest.mark.parametrize("h1_even, h1_odd", [(6.0e-3, 9.0e-3), (9.0e-3, 6.0e-3)])
+def test_phases_unequal_in_both_orders(h1_even, h1_odd):
+    thresholds = ((0.0075, -0.0075), (0.0075, -0.0075))
+    figures, *_ = fitted(phase_pulses(h1_even, h1_odd), thresholds)
+    assert figures["h1_even_measured_mv"] == pytest.approx(1e3 * h1_even, abs=0.05)
+    assert figures["h1_odd_measured_mv"] == pytest.approx(1e3 * h1_odd, abs=0.05)
+    assert figures["h1_even_placed_mv"] == pytest.approx(7.5)
+    assert figures["h1_even_miss_steps"] == pytest.approx(1.0, abs=0.05)
+    assert figures["h1_odd_miss_steps"] == pytest.approx(1.0, abs=0.05)
+    assert figures["h1_phase_split_steps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_placed_thresholds_against_the_fit():
+    thresholds = ((0.0105, -0.0045), (-0.0074, 0.0074))
+    figures, *_ = fitted(phase_pulses(7.44e-3, 7.44e-3), thresholds)
+    assert figures["h1_even_placed_mv"] == pytest.approx(7.5)
+    assert figures["h1_even_miss_steps"] == pytest.approx(0.06 / 1.5, abs=0.05)
+    assert figures["h1_odd_placed_mv"] == pytest.approx(-7.4)
+    assert figures["h1_odd_miss_steps"] == pytest.approx(14.84 / 1.5, abs=0.05)
+
+
+def test_model_samples_get_the_same_fit():
+    _, _, sent, _ = fitted(phase_pulses(7.44e-3, 7.44e-3))
+    levels = 2.0 * sent - 1
+    model = 0.15 * levels + 0.011 * np.roll(levels, 1) - 0.003 * np.roll(levels, 2)
+    model[:2] = 0.0
+    figures, *_ = fitted(phase_pulses(7.44e-3, 7.44e-3), model=model)
+    for name in ("even", "odd"):
+        assert figures[f"h1_{name}_model_mv"] == pytest.approx(11.0, abs=1e-6)
+        assert figures[f"h2_{name}_model_mv"] == pytest.approx(-3.0, abs=1e-6)
+        assert figures[f"h1_{name}_measured_mv"] == pytest.approx(7.44, abs=0.1)
+
+
+def test_a_window_too_short_for_the_fit_fails():
+    data, sent, clocks, _ = lane_record(phase_pulses(7.44e-3, 7.44e-3))
+    short = lane.phase_samples(data, sent, ARRIVAL, clocks, lane.QUIET_FIRST, 100)
+    with pytest.raises(lane.eye.EyeError, match="unknowns"):
+        lane.first_tap_figures(short, sent, ((0.0, 0.0), (0.0, 0.0)), 1.5e-3)
+
+
+def test_a_window_short_of_its_samples_fails():
+    data, sent, clocks, _ = lane_record(phase_pulses(7.44e-3, 7.44e-3))
+    cut = ((clocks[0][0][:100], *clocks[0][1:]), clocks[1])
+    with pytest.raises(SimulationError, match="holds"):
+        lane.phase_samples(data, sent, ARRIVAL, cut, lane.FIT_FIRST, lane.FIT_BITS)
+
+
+def test_model_samples_feed_each_phase_its_own_dacs(monkeypatch):
+    monkeypatch.setattr(lane, "SignalPath", lambda params: None)
+    monkeypatch.setattr(lane, "model_sequence", lambda path, levels, latency, shift: shift)
+    params = {"tap_dac": {"h2_lsb": 1e-3, "h2_lsb_d_low": 2e-3, "offset_lsb": 3e-3}}
+    codes = {"h2_e": 2, "h2_o": -1, "os_e": 1, "os_o": 0}
+    sent = np.array([1, 0, 0, 1, 1, 1, 0, 0])
+    shift = lane.model_samples(params, codes, sent, 0.0)
+    # even bits: offset -3 mV, h2 -2 mV after a 1 two bits before and +4 mV after a 0
+    # odd bits: no offset, h2 +1 mV after a 1 and -2 mV after a 0
+    expected = [-3e-3 + 4e-3, -2e-3, -3e-3 - 2e-3, -2e-3, -3e-3 + 4e-3, 1e-3, -3e-3 - 2e-3, 1e-3]
+    assert shift == pytest.approx(expected)
