@@ -158,7 +158,10 @@ slicer's trip move for 10 mV on each device and its trim range at a corner.
 `.ci/run` builds everything from source, runs `make test`, runs `signoff
 run` on each configuration in `signoff/`, and prints the time of each bench
 and fault run (longest first), the model's data trim step against its
-1.5 mV at tt (`tools/block_values.py`, which fails the run on a miss),
+1.5 mV at tt and each lane run's fitted h1 against the h1 that its trained
+thresholds place, within two data steps in each phase
+(`tools/block_values.py`, which fails the run on a miss that
+`signoff/pending` does not list),
 `signoff/pending`, and its own run time.
 
 ## 5. Layout of the project

@@ -413,9 +413,15 @@ within 3.0% up to code 40 and within 5.1% at code 48 at every corner.
 GAIN_K resets to the mean of the three slopes, 175 (2.734), which places
 h1 within 6% at every corner. The data trip at code 63 is 94.1 mV at tt,
 short of the 95 mV of 63 steps of 1.5 mV, because the replica pair at the
-data DAC's higher common mode compresses the last codes. The 64 mV that
-three sigma of offset and h1 need is covered at every corner, and the miss
-stands in `signoff/pending` as `data_trim_range`. The model fits the error
+data DAC's higher common mode compresses the last codes. The summer code
+takes the mean trip of the two data slicers, so each data trim carries half
+the difference of two slicer offsets and h1. At the slicer's measured
+offset of 23.5 / 24.3 / 24.2 mV rms (the table above), half the difference
+has 16.6 / 17.1 / 17.1 mV rms, and three times that plus the h1 placed in
+the lane (7.4 / 16.0 / 9.0 mV) is 57.3 / 67.4 / 60.2 mV at tt / ss / ff,
+against 94.1 / 107.0 / 83.2 mV at code 63. The range needed is therefore
+covered at every corner, with the least room at ff, and the miss against
+63 steps of 1.5 mV stands in `signoff/pending` as `data_trim_range`. The model fits the error
 trim as a table of trips at codes −16 to 56 (section 6.1).
 
 ### 4.5 Latches and muxes
