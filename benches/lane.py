@@ -506,7 +506,8 @@ def model_samples(params, codes, sent, latency):
 
 def first_tap_figures(phases, sent, thresholds, data_step, model=None):
     """Cursors fitted on each phase's samples and the sent bits, h1 against the half-spacing of the
-    trained thresholds in mV and data steps, and the same fit on the model's samples where given.
+    trained thresholds in mV and data steps, the h1 that the logic's data levels read, and the same
+    on the model's samples where given.
 
     phases holds (samples, index into sent) for each phase, model the
     model's sample at every sent bit.
@@ -519,6 +520,7 @@ def first_tap_figures(phases, sent, thresholds, data_step, model=None):
         figures[f"h1_{name}_measured_mv"] = found.h1 * 1e3
         figures[f"h1_{name}_placed_mv"] = placed * 1e3
         figures[f"h1_{name}_miss_steps"] = abs(found.h1 - placed) / data_step
+        figures[f"h1_{name}_level_mv"] = eye.level_h1(samples, sent, index) * 1e3
         figures[f"h2_{name}_measured_mv"] = found.h2 * 1e3
         figures[f"main_{name}_measured_mv"] = found.main * 1e3
         figures[f"precursor_{name}_measured_mv"] = found.precursor() * 1e3
@@ -529,6 +531,7 @@ def first_tap_figures(phases, sent, thresholds, data_step, model=None):
             own = eye.fit_cursors(np.asarray(model)[index], sent, index)
             figures[f"h1_{name}_model_mv"] = own.h1 * 1e3
             figures[f"h2_{name}_model_mv"] = own.h2 * 1e3
+            figures[f"h1_{name}_level_model_mv"] = eye.level_h1(np.asarray(model)[index], sent, index) * 1e3
     figures["h1_phase_split_steps"] = abs(fitted[0] - fitted[1]) / data_step
     return figures
 

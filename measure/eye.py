@@ -214,3 +214,33 @@ def fit_cursors(samples, sent, index, pre=PRE_CURSORS, post=POST_CURSORS):
     return Cursors(cursors={int(k): float(value) for k, value in zip(offsets, solution[:-1])},
                    offset=float(solution[-1]), residual_rms=float(np.sqrt(np.mean(residual ** 2))),
                    condition=condition, samples=int(samples.size))
+
+
+# ----------------------------------------------------------------------------
+# h1 from the data level after a one and after a zero
+# ----------------------------------------------------------------------------
+
+LEAST_LEVEL_SAMPLES = 16     # least samples in each of the two groups of a median
+
+
+def level_h1(samples, sent, index):
+    """Half the difference of the median sample after a one and after a zero, both for a current one (V).
+
+    Sign-sign LMS of the data levels level_11 and level_10 settles at these
+    medians, so this is the h1 that the logic reads from a phase's samples.
+    """
+    samples = _samples(samples)
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or sent.dtype.kind not in "biuf" or not np.all(np.isin(sent, (0, 1))):
+        raise EyeError("sent bits must be a 1-D sequence of 0 and 1")
+    index = np.asarray(index)
+    if index.shape != samples.shape or index.dtype.kind not in "iu":
+        raise EyeError(f"bit indices of shape {index.shape} and kind {index.dtype.kind!r} for {samples.size} samples")
+    if index.min() < 1 or index.max() >= sent.size:
+        raise EyeError(f"bits {index.min() - 1} to {index.max()} reach outside the {sent.size} sent bits")
+    current, previous = sent[index] == 1, sent[index - 1] == 1
+    groups = [samples[current & previous], samples[current & ~previous]]
+    for group, name in zip(groups, ("after a one", "after a zero")):
+        if group.size < LEAST_LEVEL_SAMPLES:
+            raise EyeError(f"{group.size} samples of a one {name}: the median needs {LEAST_LEVEL_SAMPLES}")
+    return float(np.median(groups[0]) - np.median(groups[1])) / 2

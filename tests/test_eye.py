@@ -256,3 +256,64 @@ def test_fit_fails_on_garbled_input():
         eye.fit_cursors(np.where(index == 100, np.nan, samples), sent, index)
     with pytest.raises(eye.EyeError, match="volts"):
         eye.fit_cursors(samples * 1e3, sent, index)
+
+
+# ----------------------------------------------------------------------------
+# h1 from the data levels
+# ----------------------------------------------------------------------------
+
+def level_case(after_one, after_zero, zeros=(-0.5,)):
+    """Samples of a one after a one, of a one after a zero and of zeros, each group from its own list."""
+    groups = [(1, 1, after_one), (0, 1, after_zero), (1, 0, zeros), (0, 0, zeros)]
+    sent, samples, index = [0], [], []
+    for previous, current, values in groups:
+        for value in values * 20:
+            sent += [previous, current]
+            samples.append(value)
+            index.append(len(sent) - 1)
+    return np.array(samples), np.array(sent), np.array(index)
+
+
+def test_level_h1_is_half_the_median_difference():
+    samples, sent, index = level_case([0.170, 0.175, 0.300], [0.160, 0.161, 0.100])
+    assert eye.level_h1(samples, sent, index) == pytest.approx((0.175 - 0.160) / 2)
+
+
+def test_level_h1_keeps_its_sign_in_both_orders():
+    for high, low, expected in (([0.180], [0.160], 0.010), ([0.160], [0.180], -0.010)):
+        samples, sent, index = level_case(high, low)
+        assert eye.level_h1(samples, sent, index) == pytest.approx(expected)
+
+
+def test_level_h1_reads_the_median_not_the_mean():
+    # a linear pulse with a tail: the medians of a short window differ from the fitted h1
+    sent = random_bits(400, seed=7)
+    index = np.arange(20, 380)
+    samples = linear_samples(sent, index, pulse(0.0074))
+    ones = sent[index] == 1
+    after = sent[index - 1] == 1
+    expected = (np.median(samples[ones & after]) - np.median(samples[ones & ~after])) / 2
+    assert eye.level_h1(samples, sent, index) == pytest.approx(expected)
+    assert eye.level_h1(samples + 0.5 * (~ones), sent, index) == pytest.approx(expected)
+
+
+def test_level_h1_needs_both_groups():
+    samples, sent, index = level_case([0.170], [0.160])
+    keep = ~((sent[index] == 1) & (sent[index - 1] == 0))
+    keep[np.flatnonzero(~keep)[:5]] = True
+    with pytest.raises(eye.EyeError, match="after a zero"):
+        eye.level_h1(samples[keep], sent, index[keep])
+
+
+def test_level_h1_fails_on_garbled_input():
+    samples, sent, index = level_case([0.170], [0.160])
+    with pytest.raises(eye.EyeError):
+        eye.level_h1(samples[:-1], sent, index)
+    with pytest.raises(eye.EyeError):
+        eye.level_h1(samples, np.where(sent == 1, 2, 0), index)
+    with pytest.raises(eye.EyeError, match="outside"):
+        eye.level_h1(samples, sent, index - index.min())
+    with pytest.raises(eye.EyeError):
+        eye.level_h1(np.where(index == index[3], np.nan, samples), sent, index)
+    with pytest.raises(eye.EyeError, match="volts"):
+        eye.level_h1(samples * 1e3, sent, index)

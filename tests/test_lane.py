@@ -501,11 +501,29 @@ def test_model_samples_get_the_same_fit():
     levels = 2.0 * sent - 1
     model = 0.15 * levels + 0.011 * np.roll(levels, 1) - 0.003 * np.roll(levels, 2)
     model[:2] = 0.0
-    figures, *_ = fitted(phase_pulses(7.44e-3, 7.44e-3), model=model)
+    figures, data, _, clocks = fitted(phase_pulses(7.44e-3, 7.44e-3), model=model)
+    phases = lane.phase_samples(data, sent, ARRIVAL, clocks, lane.FIT_FIRST, lane.FIT_BITS)
+    for (_, index), name in zip(phases, ("even", "odd")):
+        ones, after = sent[index] == 1, sent[index - 1] == 1
+        median = (np.median(model[index][ones & after]) - np.median(model[index][ones & ~after])) / 2
+        assert figures[f"h1_{name}_level_model_mv"] == pytest.approx(1e3 * median, abs=1e-9)
     for name in ("even", "odd"):
         assert figures[f"h1_{name}_model_mv"] == pytest.approx(11.0, abs=1e-6)
         assert figures[f"h2_{name}_model_mv"] == pytest.approx(-3.0, abs=1e-6)
+        # h2 moves the medians by up to its 3 mV
+        assert figures[f"h1_{name}_level_model_mv"] == pytest.approx(11.0, abs=3.0)
         assert figures[f"h1_{name}_measured_mv"] == pytest.approx(7.44, abs=0.1)
+
+
+@pytest.mark.parametrize("h1_even, h1_odd", [(6.0e-3, 9.0e-3), (9.0e-3, 6.0e-3)])
+def test_level_h1_of_each_phase_is_its_median_difference(h1_even, h1_odd):
+    figures, data, sent, clocks = fitted(phase_pulses(h1_even, h1_odd))
+    phases = lane.phase_samples(data, sent, ARRIVAL, clocks, lane.FIT_FIRST, lane.FIT_BITS)
+    for name, (samples, index), h1 in zip(("even", "odd"), phases, (h1_even, h1_odd)):
+        ones, after = sent[index] == 1, sent[index - 1] == 1
+        median = (np.median(samples[ones & after]) - np.median(samples[ones & ~after])) / 2
+        assert figures[f"h1_{name}_level_mv"] == pytest.approx(1e3 * median, abs=1e-9)
+        assert figures[f"h1_{name}_level_mv"] == pytest.approx(1e3 * h1, abs=2.0)
 
 
 def test_a_window_too_short_for_the_fit_fails():
