@@ -64,8 +64,8 @@ BENCHES = {
     "termination": "benches/termination.sp",
 }
 
-# The band edges past the final level of the h2 step are crossed only on
-# overshoot, so the bench expects those measures to fail. The slicer's delay
+# The band edge past the final level of each h2 step is crossed only on
+# overshoot, so the bench expects that measure to fail. The slicer's delay
 # runs alternate the input by 1 mV about the trip at code 0; with the reset
 # devices at 1 fin the slicer repeated its last decision at most corners, so
 # Q never moved and both of its edge measures and tlat failed. With 2 and 3
@@ -73,7 +73,7 @@ BENCHES = {
 # they stay allowed to fail, since no budget rests on them. The band edges of
 # mux_hold's DAC output are crossed only after samples where it moves.
 MAY_FAIL = {
-    "summer_dac":  {"ta", "tb", "tc", "tdd"},
+    "summer_dac":  {"ta"},
     "mux_hold":    {"tu", "tl"},
     "slicer_trim": {"tlr", "tlf", "tlat"},
 }
@@ -313,7 +313,8 @@ def bench_figures(f, bench):
 
 
 def h2_loop(f, corner):
-    """The loop of mux_hold's driver: DAC inputs valid, h2 settling and the slicer window's lead."""
+    """The loop of mux_hold's driver: the later of the DAC output settled on the summer node and the DAC
+    inputs valid plus h2 settling, with the slicer window's lead."""
     import mux_hold
     return mux_hold.loop(bench_figures(f, "mux_hold"), bench_figures(f, "summer_dac"),
                          f["mux_hold.aperture_lead_ps"])["h2_loop_ps"]
@@ -343,7 +344,7 @@ BUDGETS = [
            lambda f, c: f["summer_dac.sum_cm_v"], minimum=0.45),
     Budget("h2_settling",        "Second-tap settling to 95%, worst step",             "ps",
            h2_settling, maximum=25),
-    Budget("h2_loop",            "DAC inputs valid, h2 settling, slicer window lead",  "ps",
+    Budget("h2_loop",            "DAC settled or inputs plus settling, window lead",   "ps",
            h2_loop, maximum=PERIOD),
     Budget("h2_range",           "Second-tap range, 31 LSB",                           "mV",
            lambda f, c: 31 * min(abs(f[f"summer_dac.lsb_s{s}_d{d}_mv"]) for s in (0, 1) for d in (0, 1)),

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -135,6 +136,13 @@ def test_failed_measure_fails_unless_expected():
     assert read(LOG + failed, may_fail={"tb"}) == pytest.approx(KNOWN)
 
 
+@pytest.mark.parametrize("bench, needed", [("summer_dac", "tnear"), ("mux_hold", "tk")])
+def test_only_measures_of_the_deck_may_fail(bench, needed):
+    measured = set(re.findall(r"(?im)^\s*meas\s+tran\s+(\w+)", (ROOT / crossed.BENCHES[bench]).read_text()))
+    assert crossed.MAY_FAIL[bench] and crossed.MAY_FAIL[bench] <= measured
+    assert needed in measured and needed not in crossed.MAY_FAIL[bench]
+
+
 # ----------------------------------------------------------------------------
 # Runs read back
 # ----------------------------------------------------------------------------
@@ -197,9 +205,10 @@ def test_shortfall_of_minimum_and_maximum():
     assert budget("h2_settling").missed_by(24.0) is None
 
 
-@pytest.mark.parametrize("worst", range(4))
+@pytest.mark.parametrize("worst", range(8))
 def test_h2_settling_takes_the_slowest_step_wherever_it_is(worst):
-    names = [f"summer_dac.h2_settle_{way}_code{code}_ps" for way in ("up", "down") for code in (31, 10)]
+    import mux_hold
+    names = [f"summer_dac.{name}" for name in mux_hold.SETTLING]
     found = {name: 20.0 + k for k, name in enumerate(names)}
     found[names[worst]] = 40.0
     assert crossed.h2_settling(found, None) == 40.0
@@ -219,25 +228,32 @@ def test_h2_loop_takes_the_later_dac_input_wherever_it_is(worst):
     found[f"mux_hold.{mux_hold.DAC_VALID[worst]}"] = 110.0
     found["mux_hold.y_valid_after_sample_ps"] = 130.0
     found["mux_hold.aperture_lead_ps"] = -1.5
-    found.update({f"summer_dac.h2_settle_{way}_code{code}_ps": 25.0 for way in ("up", "down") for code in (31, 10)})
+    found.update({f"mux_hold.{name}": 120.0 for name in mux_hold.DAC_SETTLED})
+    found.update({f"summer_dac.{name}": 25.0 for name in mux_hold.SETTLING})
     assert budget("h2_loop").value(found, None) == pytest.approx(110.0 + 25.0 - 1.5)
 
 
-def test_h2_loop_is_the_driver_loop():
+@pytest.mark.parametrize("direct, total", [(110.0, 97.0 + 27.0 + 3.0), (131.0, 131.0 + 3.0)])
+def test_h2_loop_is_the_driver_loop(direct, total):
     import mux_hold
     mux = {name: 90.0 + k for k, name in enumerate(mux_hold.DAC_VALID)}
-    summer = {f"h2_settle_{way}_code{code}_ps": 20.0 + k
-              for k, (way, code) in enumerate((w, c) for w in ("up", "down") for c in (31, 10))}
+    mux.update({name: direct - k for k, name in enumerate(mux_hold.DAC_SETTLED)})
+    summer = {name: 20.0 + k for k, name in enumerate(mux_hold.SETTLING)}
     found = {**{f"mux_hold.{k}": v for k, v in mux.items()}, **{f"summer_dac.{k}": v for k, v in summer.items()},
              "mux_hold.aperture_lead_ps": 3.0}
     assert budget("h2_loop").value(found, None) == pytest.approx(mux_hold.loop(mux, summer, 3.0)["h2_loop_ps"])
-    assert budget("h2_loop").value(found, None) == pytest.approx(97.0 + 23.0 + 3.0)
+    assert budget("h2_loop").value(found, None) == pytest.approx(total)
 
 
-def test_h2_loop_without_the_window_lead_fails():
+def test_h2_loop_without_the_window_lead_or_a_direct_figure_fails():
     import mux_hold
-    found = {f"mux_hold.{name}": 90.0 for name in mux_hold.DAC_VALID}
-    found.update({f"summer_dac.h2_settle_{way}_code{code}_ps": 25.0 for way in ("up", "down") for code in (31, 10)})
+    found = {f"mux_hold.{name}": 90.0 for name in mux_hold.DAC_VALID + mux_hold.DAC_SETTLED}
+    found.update({f"summer_dac.{name}": 25.0 for name in mux_hold.SETTLING})
+    with pytest.raises(KeyError):
+        budget("h2_loop").value(found, None)
+    found["mux_hold.aperture_lead_ps"] = -1.5
+    assert budget("h2_loop").value(found, None) == pytest.approx(90.0 + 25.0 - 1.5)
+    del found["mux_hold.odd_dac_settled_after_sample_ps"]
     with pytest.raises(KeyError):
         budget("h2_loop").value(found, None)
 

@@ -3,6 +3,9 @@
 # ============================================================================
 
 import argparse
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
+import lanelib  # noqa: E402
 import mux_hold  # noqa: E402
 from lanelib import SimulationError  # noqa: E402
 
@@ -183,9 +187,10 @@ def test_the_deck_takes_its_codes_from_the_driver():
 MUX = {"h_valid_after_sample_ps": 93.1, "h_valid_rise_after_sample_ps": 90.0, "stress_a_h_valid_ps": 95.5,
        "stress_b_h_valid_ps": 94.0, "hb_valid_rise_after_sample_ps": 95.0, "hb_valid_fall_after_sample_ps": 92.0,
        "stress_a_hb_valid_ps": 94.5, "stress_b_hb_valid_ps": 93.0, "dac_settled_after_sample_ps": 120.0,
-       "overdrive_misses": 0, "stress_decision_errors": 0, "even_decision_errors": 0, "odd_decision_errors": 0}
+       "odd_dac_settled_after_sample_ps": 118.0, "overdrive_misses": 0, "stress_decision_errors": 0, "even_decision_errors": 0, "odd_decision_errors": 0}
 SUMMER = {f"h2_settle_{way}_code{code}_ps": value for (way, code), value in
-          zip([("up", 31), ("down", 31), ("up", 10), ("down", 10)], (36.7, 30.0, 20.0, 25.0))}
+          zip([("up", 31), ("down", 31), ("up", 10), ("down", 10), ("select_up", 31), ("select_down", 31),
+               ("select_up", 10), ("select_down", 10)], (36.7, 30.0, 20.0, 25.0, 33.0, 31.0, 22.0, 24.0))}
 
 
 LEAD = 2.5
@@ -251,9 +256,256 @@ def test_the_held_y_no_longer_counts_for_the_loop():
 
 
 def test_verdict_without_a_figure_fails():
-    for name in ("stress_a_h_valid_ps", "dac_settled_after_sample_ps"):
+    for name in ("stress_a_h_valid_ps", "dac_settled_after_sample_ps", "odd_dac_settled_after_sample_ps"):
         with pytest.raises(KeyError):
             mux_hold.verdict({k: v for k, v in MUX.items() if k != name}, SUMMER, LEAD)
+    for name in ("h2_settle_select_up_code31_ps", "h2_settle_select_down_code10_ps"):
+        with pytest.raises(KeyError):
+            mux_hold.verdict(MUX, {k: v for k, v in SUMMER.items() if k != name}, LEAD)
+
+
+def test_the_sum_decides_while_the_dac_output_settles_sooner():
+    loop, failures = mux_hold.verdict(MUX, SUMMER, LEAD)
+    assert loop["h2_sum_ps"] == pytest.approx(95.5 + 36.7)
+    assert loop["dac_settled_worst_ps"] == 120.0
+    assert loop["h2_loop_decided_by"] == mux_hold.SUM
+    assert failures == []
+
+
+def test_the_direct_figure_decides_once_it_exceeds_the_sum():
+    mux = {**MUX, "dac_settled_after_sample_ps": 137.0}
+    loop, failures = mux_hold.verdict(mux, SUMMER, LEAD)
+    assert loop["h2_loop_decided_by"] == mux_hold.DIRECT
+    assert loop["h2_loop_ps"] == pytest.approx(137.0 + LEAD)
+    assert loop["h2_sum_ps"] == pytest.approx(95.5 + 36.7)
+    assert loop["h2_loop_slack_ps"] == pytest.approx(142.857 - 139.5)
+    assert failures == []
+    loop, failures = mux_hold.verdict(mux, SUMMER, -LEAD)
+    assert loop["h2_loop_ps"] == pytest.approx(137.0 - LEAD)
+
+
+def test_a_late_direct_figure_fails_the_loop_and_names_its_term():
+    loop, failures = mux_hold.verdict({**MUX, "odd_dac_settled_after_sample_ps": 141.0}, SUMMER, LEAD)
+    assert loop["h2_loop_ps"] == pytest.approx(143.5)
+    assert len(failures) == 1 and mux_hold.DECIDER[mux_hold.DIRECT] in failures[0]
+    loop, failures = mux_hold.verdict({**MUX, "stress_a_h_valid_ps": 104.0}, SUMMER, LEAD)
+    assert loop["h2_loop_ps"] == pytest.approx(104.0 + 36.7 + LEAD)
+    assert len(failures) == 1 and mux_hold.DECIDER[mux_hold.SUM] in failures[0]
+
+
+def test_verdict_takes_the_later_phase_of_the_direct_figure_in_either_order():
+    for late, early in (("dac_settled_after_sample_ps", "odd_dac_settled_after_sample_ps"),
+                        ("odd_dac_settled_after_sample_ps", "dac_settled_after_sample_ps")):
+        loop, _ = mux_hold.verdict({**MUX, late: 139.0, early: 136.0}, SUMMER, LEAD)
+        assert loop["dac_settled_worst_ps"] == 139.0
+        assert loop["h2_loop_ps"] == pytest.approx(139.0 + LEAD)
+
+
+def test_verdict_takes_the_later_of_direct_and_sum_in_either_order():
+    summed = 95.5 + 36.7
+    for direct, decided in ((summed + 1.0, mux_hold.DIRECT), (summed - 1.0, mux_hold.SUM)):
+        loop, _ = mux_hold.verdict({**MUX, "dac_settled_after_sample_ps": direct}, SUMMER, LEAD)
+        assert loop["h2_loop_decided_by"] == decided
+        assert loop["h2_loop_ps"] == pytest.approx(max(direct, summed) + LEAD)
+
+
+def test_the_select_change_settling_counts_in_either_order():
+    for late, early in (("h2_settle_select_down_code31_ps", "h2_settle_up_code31_ps"),
+                        ("h2_settle_up_code31_ps", "h2_settle_select_down_code31_ps")):
+        loop, _ = mux_hold.verdict(MUX, {**SUMMER, late: 44.0, early: 42.0}, LEAD)
+        assert loop["h2_settle_worst_ps"] == 44.0
+        assert loop["h2_sum_ps"] == pytest.approx(95.5 + 44.0)
+
+
+# ----------------------------------------------------------------------------
+# Bench logs
+# ----------------------------------------------------------------------------
+
+def concrete(pattern):
+    return pattern.replace(r"\w+", "x").replace("\\", "")
+
+
+def figure_lines(names, values):
+    """A log line for each name, at 1e-10 unless given."""
+    return "".join(f"{name} = {value}\n" for name, value in values.items()) + \
+        "".join(f"{name} = 1e-10\n" for name in names if name not in values)
+
+
+def edited(log, name, value=None):
+    """The log with the line of that figure dropped, or given a new value."""
+    lines = [line for line in log.split("\n") if line.split(" = ")[0] != name or value is not None]
+    return "\n".join(f"{name} = {value}" if line.split(" = ")[0] == name else line for line in lines)
+
+
+def deck_names(bench):
+    import crossed
+    return [concrete(pattern) for pattern in crossed.declared(bench.read_text())]
+
+
+def fake_mux_run(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(mux_hold, "solved", lambda folder, name, text: log)
+    monkeypatch.setattr(mux_hold, "cells", lambda folder: tmp_path / "cells.spice")
+    return mux_hold.run_mux_hold(mux_hold.Condition("tt", 1.0), tmp_path, (21, 31.6, 21, -31.4))
+
+
+def test_the_deck_prints_both_direct_figures():
+    names = deck_names(mux_hold.BENCH)
+    for name in mux_hold.DAC_SETTLED + mux_hold.DAC_VALID:
+        assert name in names
+
+
+def test_the_direct_figures_are_read_in_picoseconds(monkeypatch, tmp_path):
+    names = [name for name in deck_names(mux_hold.BENCH) if name not in mux_hold.ZERO]
+    log = figure_lines(names, {"dac_settled_after_sample_ps": "1.296e-10", "odd_dac_settled_after_sample_ps":
+                               "1.281e-10", **{name: 0 for name in mux_hold.ZERO}})
+    found = fake_mux_run(monkeypatch, tmp_path, log)
+    assert found["dac_settled_after_sample_ps"] == pytest.approx(129.6)
+    assert found["odd_dac_settled_after_sample_ps"] == pytest.approx(128.1)
+
+
+def test_a_missing_or_garbled_direct_figure_fails(monkeypatch, tmp_path):
+    names = [name for name in deck_names(mux_hold.BENCH) if name not in mux_hold.ZERO]
+    good = figure_lines(names, {name: 0 for name in mux_hold.ZERO})
+    assert fake_mux_run(monkeypatch, tmp_path, good)["odd_dac_settled_after_sample_ps"] == pytest.approx(100.0)
+    for bad in (edited(good, "odd_dac_settled_after_sample_ps"), edited(good, "dac_settled_after_sample_ps"),
+                edited(good, "odd_dac_settled_after_sample_ps", "nan"),
+                edited(good, "dac_settled_after_sample_ps", "1.2e-1o"),
+                good + "Error: measure  tn  when(WHEN) : out of interval\n"):
+        with pytest.raises(SimulationError):
+            fake_mux_run(monkeypatch, tmp_path, bad)
+
+
+def fake_summer_run(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(mux_hold, "solved", lambda folder, name, text: log)
+    monkeypatch.setattr(mux_hold, "cells", lambda folder: tmp_path / "cells.spice")
+    return mux_hold.run_summer(mux_hold.Condition("tt", 1.0), tmp_path)
+
+
+def test_the_select_settling_is_read_from_the_summer_log(monkeypatch, tmp_path):
+    log = figure_lines(deck_names(mux_hold.SUMMER_BENCH) + list(mux_hold.SETTLING),
+                       {"h2_settle_select_up_code31_ps": 41.5})
+    found = fake_summer_run(monkeypatch, tmp_path, log)
+    assert found["h2_settle_select_up_code31_ps"] == 41.5
+    assert mux_hold.h2_settling(found) == 41.5
+
+
+def test_a_missing_or_garbled_settling_fails(monkeypatch, tmp_path):
+    good = figure_lines(deck_names(mux_hold.SUMMER_BENCH) + list(mux_hold.SETTLING), {})
+    assert mux_hold.h2_settling(fake_summer_run(monkeypatch, tmp_path, good)) == 1e-10
+    for bad in (edited(good, "h2_settle_select_down_code10_ps"), edited(good, "h2_settle_select_up_code31_ps", "inf"),
+                edited(good, "h2_settle_up_code31_ps", "4l.5"),
+                good + "Error: measure  tnear  when(WHEN) : out of interval\n"):
+        with pytest.raises(SimulationError):
+            fake_summer_run(monkeypatch, tmp_path, bad)
+    assert fake_summer_run(monkeypatch, tmp_path, good + "Error: measure  ta  when(WHEN) : out of interval\n")
+
+
+# ----------------------------------------------------------------------------
+# Deck measures on known waveforms
+# ----------------------------------------------------------------------------
+
+def section(bench, first, last):
+    """The lines of a bench deck from the one starting with first up to the one starting with last."""
+    lines = bench.read_text().split("\n")
+    start = next(k for k, line in enumerate(lines) if line.startswith(first))
+    end = next(k for k in range(start, len(lines)) if lines[k].startswith(last))
+    return "\n".join(lines[start:end])
+
+
+def pwl(name, node, points):
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def probe(tmp_path, cards, control):
+    """The printed figures of a deck of sources alone and a control block."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the deck's measures can't be checked")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "probe.sp").write_text("\n".join(["* probe", *cards, ".control", control, ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return done.stdout + done.stderr
+
+
+def deck_parameter(bench, name):
+    return float(re.search(rf"(?m)^\.param\s+{name}\s*=\s*([\d.]+)p", bench.read_text())[1]) * 1e-12
+
+
+# Each h2 step starts 106 ps into its cycle, where the later of D and DB
+# crosses, and the earlier crosses 6 ps before; D leads in cycles 0 and 2.
+# The output steps by 100 mV each time: up with a 10% overshoot, down on a
+# 20 ps ramp, up on a 15 ps ramp and down with a 20% overshoot.
+STEPS = [[(10, 0.06), (30, 0.05)], [(20, -0.05)], [(15, 0.05)], [(10, -0.07), (30, -0.05)]]
+SETTLED = {"up": 20.0, "down": 19.0, "select_up": 14.25, "select_down": 25.0}
+OVERSHOOT = {"up": 10.0, "down": 0.0, "select_up": 0.0, "select_down": 20.0}
+
+
+def summer_cards():
+    bench = mux_hold.SUMMER_BENCH
+    tclock, cycle = deck_parameter(bench, "tclock"), deck_parameter(bench, "cycle")
+    output, d, db = [(0.0, -0.05)], [(0.0, 0.7)], [(0.0, 0.0)]
+    for k, ramp in enumerate(STEPS):
+        start = tclock + k * cycle + 106e-12
+        lead, lag = (d, db) if k % 2 == 0 else (db, d)
+        for wire, at in ((lead, start - 6e-12), (lag, start)):
+            level = wire[-1][1]
+            wire += [(at - 2e-12, level), (at + 2e-12, 0.7 - level)]
+        output += [(start, output[-1][1])] + [(start + t * 1e-12, v) for t, v in ramp]
+    dummies = [f"V{name} {name[1:]} 0 0" for name in ("vh4", "vh3", "vh2b", "vh1", "vh0")]
+    return [f".param tclock={tclock * 1e12:g}p", f".param cycle={cycle * 1e12:g}p", ".csparam tclock = {tclock}",
+            ".csparam cycle = {cycle}", *dummies, pwl("Vd", "d", d), pwl("Vdb", "db", db),
+            pwl("Vp", "outp", output), "Vn outn 0 0", "Rd d 0 1k"]
+
+
+def test_summer_deck_times_each_step_from_the_later_input_to_its_band(tmp_path):
+    control = 'set vh = "0.7"\n' + section(mux_hold.SUMMER_BENCH, "* h2 settling", ".endc")
+    log = probe(tmp_path, summer_cards(), control)
+    for code in (31, 10):
+        for way, settled in SETTLED.items():
+            assert lanelib.printed(log, f"h2_settle_{way}_code{code}_ps") == pytest.approx(settled, abs=0.1)
+            assert lanelib.printed(log, f"h2_overshoot_{way}_code{code}_pct") == pytest.approx(OVERSHOOT[way],
+                                                                                               abs=0.2)
+            assert lanelib.printed(log, f"h2_step_{way}_code{code}_mv") == pytest.approx(100.0, abs=0.01)
+
+
+# Each phase's DAC output changes 80 ps after a sample, by 100 mV on a 20 ps
+# ramp, except after even sample 5, on a 40 ps ramp, and after odd sample 8,
+# with a 10 mV overshoot that decays over 50 ps. Both phases hold still
+# after sample 6.
+def dac_points(first, slow, overshoot, period):
+    points, level = [(0.0, -0.05)], -0.05
+    for k in range(4, 14):
+        if k == 6:
+            continue
+        start = first + (k - 1) * period + 80e-12
+        target = -level
+        if k == slow:
+            ramp = [(40, target)]
+        elif k == overshoot:
+            ramp = [(10, 1.2 * target), (60, target)]
+        else:
+            ramp = [(20, target)]
+        points += [(start, level)] + [(start + t * 1e-12, v) for t, v in ramp]
+        level = target
+    return points
+
+
+def test_mux_hold_deck_times_the_dac_output_of_each_phase_to_its_band(tmp_path):
+    period, vdd = 142.857e-12, 0.7
+    cards = [".param period=142.857p", ".csparam period = {period}",
+             f"Vck0 ck0 0 pulse(0 {vdd} 100p 2p 2p 69.4p {period:.6e})",
+             f"Vck180 ck180 0 pulse(0 {vdd} 171.43p 2p 2p 69.4p {period:.6e})", "Rck ck0 0 1k",
+             ".tran 0.5p 2.2n"]
+    for phase, first, slow, overshoot in (("e", 101e-12, 5, None), ("o", 172.43e-12, None, 8)):
+        points = dac_points(first, slow, overshoot, period)
+        cards += [pwl(f"Vp{phase}", f"sp{phase}", [(t, 0.5 + v / 2) for t, v in points]),
+                  pwl(f"Vn{phase}", f"sn{phase}", [(t, 0.5 - v / 2) for t, v in points])]
+    control = "run\nlet half = 0.35\n" + section(mux_hold.BENCH, "* Second-tap DAC output", "let errors = 0")
+    log = probe(tmp_path, cards, control)
+    assert "Error: samples" not in log
+    assert lanelib.printed(log, "dac_settled_after_sample_ps") == pytest.approx(118e-12, abs=0.2e-12)
+    assert lanelib.printed(log, "odd_dac_settled_after_sample_ps") == pytest.approx(115e-12, abs=0.2e-12)
+    for name in ("dac_swing_mv", "odd_dac_swing_mv"):
+        assert lanelib.printed(log, name) == pytest.approx(100.0, abs=0.01)
 
 
 def test_conditions_from_the_command_line():

@@ -457,6 +457,7 @@ def run_mux_hold(condition, folder, codes):
     text = assemble(condition, netlist, f"mux_hold at {condition.name}", given, crossed.body(BENCH))
     log = solved(folder, "mux_hold", text)
     found = crossed.figures(log, crossed.declared(BENCH.read_text()), crossed.MAY_FAIL["mux_hold"])
+    present(found, DAC_VALID + DAC_SETTLED + ZERO, "mux_hold")
     return {name: value * 1e12 if crossed.IN_SECONDS["mux_hold"].fullmatch(name) else value
             for name, value in found.items()}
 
@@ -478,7 +479,8 @@ def run_summer(condition, folder):
     netlist = cells(folder)
     text = assemble(condition, netlist, f"summer_dac at {condition.name}", crossed.body(SUMMER_BENCH))
     log = solved(folder, "summer_dac", text)
-    return crossed.figures(log, crossed.declared(SUMMER_BENCH.read_text()), crossed.MAY_FAIL["summer_dac"])
+    found = crossed.figures(log, crossed.declared(SUMMER_BENCH.read_text()), crossed.MAY_FAIL["summer_dac"])
+    return present(found, SETTLING, "summer_dac")
 
 
 # ----------------------------------------------------------------------------
@@ -489,21 +491,45 @@ def run_summer(condition, folder):
 DAC_VALID = ("h_valid_after_sample_ps", "h_valid_rise_after_sample_ps", "stress_a_h_valid_ps", "stress_b_h_valid_ps",
              "hb_valid_rise_after_sample_ps", "hb_valid_fall_after_sample_ps", "stress_a_hb_valid_ps",
              "stress_b_hb_valid_ps")
+# the DAC output on each phase's summer node, even first
+DAC_SETTLED = ("dac_settled_after_sample_ps", "odd_dac_settled_after_sample_ps")
 ZERO = ("overdrive_misses", "stress_decision_errors", "even_decision_errors", "odd_decision_errors")
+
+# every h2 step of summer_dac.sp, the data steps and the select change
+SETTLING = tuple(f"h2_settle_{way}_code{code}_ps" for way in ("up", "down", "select_up", "select_down")
+                 for code in (31, 10))
+
+# terms that can decide the loop
+DIRECT = "direct"
+SUM    = "sum"
+DECIDER = {DIRECT: "DAC output settled on the summer node", SUM: "DAC inputs valid plus h2 settling"}
+
+
+def present(found, names, bench):
+    """The figures of a bench's log, raising where one of the names is missing."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{bench}: no value printed for {missing[0]}")
+    return found
 
 
 def h2_settling(summer):
-    return max(summer[f"h2_settle_{way}_code{code}_ps"] for way in ("up", "down") for code in (31, 10))
+    return max(summer[name] for name in SETTLING)
 
 
 def loop(mux, summer, lead):
-    """The second-tap loop (ps): the later DAC input of every case and overdrive, the worst h2 settling to
-    95%, and the lead of the next sample's window over its clock crossing."""
+    """The second-tap loop (ps): the later of the DAC output settled on the summer node and the later DAC
+    input plus the worst h2 settling to 95%, over every case, plus the lead of the next sample's window
+    over its clock crossing."""
     dac_valid = max(mux[name] for name in DAC_VALID)
     settle = h2_settling(summer)
-    total = dac_valid + settle + lead
-    return {"dac_valid_worst_ps": dac_valid, "h2_settle_worst_ps": settle, "aperture_lead_ps": lead,
-            "h2_loop_ps": total, "h2_loop_slack_ps": TWO_UI_PS - total}
+    direct = max(mux[name] for name in DAC_SETTLED)
+    summed = dac_valid + settle
+    decided = DIRECT if direct > summed else SUM
+    total = max(direct, summed) + lead
+    return {"dac_valid_worst_ps": dac_valid, "h2_settle_worst_ps": settle, "h2_sum_ps": summed,
+            "dac_settled_worst_ps": direct, "aperture_lead_ps": lead, "h2_loop_ps": total,
+            "h2_loop_slack_ps": TWO_UI_PS - total, "h2_loop_decided_by": decided}
 
 
 def verdict(mux, summer, lead):
@@ -511,10 +537,8 @@ def verdict(mux, summer, lead):
     terms = loop(mux, summer, lead)
     failures = [f"{name} = {mux[name]:g}" for name in ZERO if mux[name] != 0]
     if terms["h2_loop_ps"] > TWO_UI_PS:
-        failures.append(f"h2 loop {terms['h2_loop_ps']:.1f} ps past {TWO_UI_PS} ps")
-    if mux["dac_settled_after_sample_ps"] > TWO_UI_PS:
-        failures.append(f"DAC output settled {mux['dac_settled_after_sample_ps']:.1f} ps after its sample, "
-                        f"past {TWO_UI_PS} ps")
+        failures.append(f"h2 loop {terms['h2_loop_ps']:.1f} ps past {TWO_UI_PS} ps, decided by the "
+                        f"{DECIDER[terms['h2_loop_decided_by']]}")
     return terms, failures
 
 
@@ -583,8 +607,11 @@ def main():
             failed = True
             continue
         for name, value in result.figures.items():
-            if not isinstance(value, dict):
+            if isinstance(value, str):
+                print(f"{result.condition.name}.{name} = {value}")
+            elif not isinstance(value, dict):
                 print(f"{result.condition.name}.{name} = {value:.6g}")
+        print(f"# {result.condition.name}  loop decided by the {DECIDER[result.figures['h2_loop_decided_by']]}")
         for failure in result.failures:
             print(f"ERROR {result.condition.name}: {failure}")
             failed = True

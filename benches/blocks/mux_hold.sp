@@ -1,6 +1,14 @@
-* mux_hold.sp   both phases' unrolled first tap: hold of the mux output
+Bantra block bench mux_hold: first-tap mux hold and second-tap DAC in time
+* ============================================================================
+* mux_hold.sp   decision path and second-tap DAC on the summer node
+* ============================================================================
+.include "../../build/netlists/rx_bias.spice"
+.include "../../build/netlists/rx_term.spice"
+.include "../../build/netlists/ctle.spice"
+.include "../../build/netlists/summer.spice"
 .include "../../build/netlists/slicer.spice"
 .include "../../build/netlists/trim_dac.spice"
+.include "../../build/netlists/trim_dac_err.spice"
 .include "../../build/netlists/sr_latch.spice"
 .include "../../build/netlists/sel_mux.spice"
 .include "../../build/netlists/clk_div.spice"
@@ -141,28 +149,66 @@ Xrbo    qnbo    qpbo    qbo   qbbo  vdd 0 sr_latch
 Xmuxo   qao qbao qbo qbbo ye ck180 force force yo ho hbo vdd 0 sel_mux
 
 * ----------------------------------------------------------------------------
-* Loads: each phase's second-tap DAC on H and HB
+* Summer nodes: each phase's second-tap DAC on the lane's SP and SN
 * ----------------------------------------------------------------------------
-* Code +31, so that every segment switches with D. The outputs see the
-* summer's 214 ohm legs, returned to its output common mode, and the slicer
-* inputs. The DACs have their own bias diode, so that their switching does
-* not move the trim DACs' line.
-Inbt    vdd     nbt     {2*density_dac}
-Ntap    nbt     nbt     0       0       nmos_lvt nfin=2 l=20n
-Vsumcm  sumcm   0       {incm}
+* The pads and the CTLE sit at rest, so that SP and SN move with the DAC
+* alone. The summers, the DACs on SP and SN and the node slicers' trims take
+* their bias from rx_bias as in the lane. The decision slicers' trim DACs
+* keep the line nb of the trip search, so that their trips stay the searched
+* ones.
+Iref    vdd     iref    25u
+Ciref   iref    0       50f
+Xbias   iref    nb_ctle nb_sum  nb_dac  nb_err  vdd     0       rx_bias
+Xterm   rxp     rxn     vcm     vdd     0       rx_term
+Xctle   rxp     rxn     cp      cn      nb_ctle vdd     0       ctle
+
+* Code +31, so that every segment switches with H.
 Vh5     h5      0       0
 Vh4     h4      0       {vdd}
-Xtape   sope    sone    he    hbe h5 h4 h4 h4 h4 h4 nbt vdd 0 tap_dac
-Xtapo   sopo    sono    ho    hbo h5 h4 h4 h4 h4 h4 nbt vdd 0 tap_dac
-Rspe    sope    sumcm   {214*rfac}
-Rsne    sone    sumcm   {214*rfac}
-Rspo    sopo    sumcm   {214*rfac}
-Rsno    sono    sumcm   {214*rfac}
-* two slicer inputs on each leg
-Cspe    sope    0       {3.5f*cfac}
-Csne    sone    0       {3.5f*cfac}
-Cspo    sopo    0       {3.5f*cfac}
-Csno    sono    0       {3.5f*cfac}
+Vcode0  code0   0       0
+
+* The node slicers get clock copies of their own from the same sources,
+* sized as the CK0 and CK180 inverters, so that those keep the decision
+* path's load. Their trims sit at the searched codes and the error trim at
+* code 0.
+Nc05    ckb0n   cks0    vdd     vdd     pmos_lvt nfin=4 l=20n
+Nc06    ckb0n   cks0    0       0       nmos_lvt nfin=4 l=20n
+Nc07    ck0n    ckb0n   vdd     vdd     pmos_lvt nfin=12 l=20n
+Nc08    ck0n    ckb0n   0       0       nmos_lvt nfin=12 l=20n
+Nc15    ckb180n cks180  vdd     vdd     pmos_lvt nfin=4 l=20n
+Nc16    ckb180n cks180  0       0       nmos_lvt nfin=4 l=20n
+Nc17    ck180n  ckb180n vdd     vdd     pmos_lvt nfin=12 l=20n
+Nc18    ck180n  ckb180n 0       0       nmos_lvt nfin=12 l=20n
+
+* even phase node
+Xsume   cp      cn      spe     sne     nb_sum  vdd     0       summer
+Xtape   spe     sne     he      hbe     h5 h4 h4 h4 h4 h4 nb_dac vdd 0 tap_dac
+Xos1e   spe     sne     vdd     0       code0 code0 code0 code0 code0 code0 nb_dac vdd 0 tap_dac
+Xos2e   spe     sne     vdd     0       code0 code0 code0 code0 code0 code0 nb_dac vdd 0 tap_dac
+Xnae    spe     sne     tnpae   tnnae   ck0n    nqpae   nqnae   vdd 0 slicer
+Xtnae   tnpae   tnnae   plus  p5 p4 p3 p2 p1 p0 nb_dac vdd 0 trim_dac
+Xnbe    spe     sne     tnpbe   tnnbe   ck0n    nqpbe   nqnbe   vdd 0 slicer
+Xtnbe   tnpbe   tnnbe   minus m5 m4 m3 m2 m1 m0 nb_dac vdd 0 trim_dac
+Xnee    spe     sne     tnpee   tnnee   ck0n    nqpee   nqnee   vdd 0 slicer
+Xtnee   tnpee   tnnee   code0 code0 code0 code0 code0 code0 code0 nb_err vdd 0 trim_dac_err
+Xlnae   nqnae   nqpae   nae     nabe    vdd 0 sr_latch
+Xlnbe   nqnbe   nqpbe   nbe     nbbe    vdd 0 sr_latch
+Xlnee   nqnee   nqpee   nee     nebe    vdd 0 sr_latch
+
+* odd phase node
+Xsumo   cp      cn      spo     sno     nb_sum  vdd     0       summer
+Xtapo   spo     sno     ho      hbo     h5 h4 h4 h4 h4 h4 nb_dac vdd 0 tap_dac
+Xos1o   spo     sno     vdd     0       code0 code0 code0 code0 code0 code0 nb_dac vdd 0 tap_dac
+Xos2o   spo     sno     vdd     0       code0 code0 code0 code0 code0 code0 nb_dac vdd 0 tap_dac
+Xnao    spo     sno     tnpao   tnnao   ck180n  nqpao   nqnao   vdd 0 slicer
+Xtnao   tnpao   tnnao   plus  p5 p4 p3 p2 p1 p0 nb_dac vdd 0 trim_dac
+Xnbo    spo     sno     tnpbo   tnnbo   ck180n  nqpbo   nqnbo   vdd 0 slicer
+Xtnbo   tnpbo   tnnbo   minus m5 m4 m3 m2 m1 m0 nb_dac vdd 0 trim_dac
+Xneo    spo     sno     tnpeo   tnneo   ck180n  nqpeo   nqneo   vdd 0 slicer
+Xtneo   tnpeo   tnneo   code0 code0 code0 code0 code0 code0 code0 nb_err vdd 0 trim_dac_err
+Xlnao   nqnao   nqpao   nao     nabo    vdd 0 sr_latch
+Xlnbo   nqnbo   nqpbo   nbo     nbbo    vdd 0 sr_latch
+Xlneo   nqneo   nqpeo   neo     nebo    vdd 0 sr_latch
 
 * Start Y, H and the DACs' gate nodes in the state of D = 0. The operating point
 * with the DACs in failed at ff under KLU; mux_hold.py repeats such a run with
@@ -291,55 +337,68 @@ meas tran tb13 when v(hbe)=$&half cross=last from=$&ts13 to=$&te13
 let vtb13 = tb13 - ts13
 echo "stress_b_hb_valid_ps = $&vtb13"
 
-* Second-tap DAC output of the even phase on this bench's summer load. For
-* each even sample from the 4th to the 13th it is the last time before the
-* next even sample that the output lies more than 5% of its full swing from
-* its level there. A band edge that is never crossed leaves its preset time,
-* so the measures tu and tl may fail.
-let dac = v(sope) - v(sone)
-let dmax = -1
-let dmin = 1
-let k = 4
-while k le 14
-  meas tran tk when v(ck0)=$&half rise=$&k
-  meas tran dk find dac at=$&tk
-  if dk gt dmax
-    let dmax = dk
+* Second-tap DAC output of each phase on its summer node. For each sample of
+* the phase from the 4th to the 13th it is the last time before the next
+* sample of the phase that the output lies more than 5% of its full swing
+* from its level there. A band edge that is never crossed leaves its preset
+* time, so the measures tu and tl may fail.
+foreach odd 0 1
+  if $odd = 0
+    let dac = v(spe) - v(sne)
+    let clock = v(ck0)
+  else
+    let dac = v(spo) - v(sno)
+    let clock = v(ck180)
   end
-  if dk lt dmin
-    let dmin = dk
+  let dmax = -1
+  let dmin = 1
+  let k = 4
+  while k le 14
+    meas tran tk when clock=$&half rise=$&k
+    meas tran dk find dac at=$&tk
+    if dk gt dmax
+      let dmax = dk
+    end
+    if dk lt dmin
+      let dmin = dk
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let band = 0.05*(dmax - dmin)
+  let settled = 0
+  let k = 4
+  while k lt 14
+    let kn = k + 1
+    meas tran tk when clock=$&half rise=$&k
+    meas tran tn when clock=$&half rise=$&kn
+    if tn - tk lt 0.9*period
+      echo "Error: samples $&k and $&kn are not one period apart"
+    end
+    meas tran dn find dac at=$&tn
+    let up = dn + band
+    let down = dn - band
+    let tu = tk
+    let tl = tk
+    meas tran tu when dac=$&up cross=last from=$&tk to=$&tn
+    meas tran tl when dac=$&down cross=last from=$&tk to=$&tn
+    let late = tu - tk
+    if tl - tk gt late
+      let late = tl - tk
+    end
+    if late gt settled
+      let settled = late
+    end
+    let k = k + 1
+  end
+  let swing = (dmax - dmin)*1000
+  if $odd = 0
+    echo "dac_swing_mv = $&swing"
+    echo "dac_settled_after_sample_ps = $&settled"
+  else
+    echo "odd_dac_swing_mv = $&swing"
+    echo "odd_dac_settled_after_sample_ps = $&settled"
+  end
 end
-let band = 0.05*(dmax - dmin)
-let settled = 0
-let k = 4
-while k lt 14
-  let kn = k + 1
-  meas tran tk when v(ck0)=$&half rise=$&k
-  meas tran tn when v(ck0)=$&half rise=$&kn
-  if tn - tk lt 0.9*period
-    echo "Error: even samples $&k and $&kn are not one period apart"
-  end
-  meas tran dn find dac at=$&tn
-  let up = dn + band
-  let down = dn - band
-  let tu = tk
-  let tl = tk
-  meas tran tu when dac=$&up cross=last from=$&tk to=$&tn
-  meas tran tl when dac=$&down cross=last from=$&tk to=$&tn
-  let late = tu - tk
-  if tl - tk gt late
-    let late = tl - tk
-  end
-  if late gt settled
-    let settled = late
-  end
-  let k = k + 1
-end
-let swing = (dmax - dmin)*1000
-echo "dac_swing_mv = $&swing"
-echo "dac_settled_after_sample_ps = $&settled"
 
 let errors = 0
 let k = 4

@@ -7,6 +7,9 @@ Bantra block bench summer_dac: summer gain, DAC steps and h2 settling
 .include "../../build/netlists/ctle.spice"
 .include "../../build/netlists/summer.spice"
 .include "../../build/netlists/tap_dac.spice"
+.include "../../build/netlists/slicer.spice"
+.include "../../build/netlists/trim_dac.spice"
+.include "../../build/netlists/trim_dac_err.spice"
 .include "../../build/netlists/sr_latch.spice"
 .include "../../build/netlists/sel_mux.spice"
 .param vdd=0.70
@@ -26,11 +29,9 @@ Ip    0    rxp  dc 0 ac 0.5m
 In    0    rxn  dc 0 ac 0.5m 180
 Xctle rxp  rxn  inp  inn nb_ctle vdd 0 ctle
 Xsumo inp  inn  sop  son nb_sum vdd 0 summer
-Csop  sop  0 3.5f
-Cson  son  0 3.5f
 
 * ----------------------------------------------------------------------------
-* Summer, DACs and slicer load
+* Summer, DACs and slicers: one phase's SP and SN as in the lane
 * ----------------------------------------------------------------------------
 * Each block returns its current through its own 0 V source.
 Xsum  inp  inn  outp outn nb_sum vdd vss_sum summer
@@ -40,8 +41,20 @@ Vh2   vss_h2 0 0
 Xos1  outp outn vdd 0 o5 o4 o3 o2 o1 o0 nb_dac vdd vss_os tap_dac
 Xos2  outp outn vdd 0 o5 o4 o3 o2 o1 o0 nb_dac vdd vss_os tap_dac
 Vos   vss_os 0 0
-Cslp  outp 0 3.5f
-Csln  outn 0 3.5f
+
+* Two data slicers with their trims at +21 and -21, near +-h1 at tt, and the
+* error slicer at code 0, each holding an SR latch.
+Vc0   c0   0 0
+Vc1   c1   0 {vdd}
+Xsa   outp outn tap  tan  ck qpa qna vdd 0 slicer
+Xta   tap  tan  c0 c0 c1 c0 c1 c0 c1 nb_dac vdd 0 trim_dac
+Xsb   outp outn tbp  tbn  ck qpb qnb vdd 0 slicer
+Xtb   tbp  tbn  c1 c0 c1 c0 c1 c0 c1 nb_dac vdd 0 trim_dac
+Xse   outp outn tep  ten  ck qpe qne vdd 0 slicer
+Xte   tep  ten  c0 c0 c0 c0 c0 c0 c0 nb_err vdd 0 trim_dac_err
+Xla   qna  qpa  la   lab  vdd 0 sr_latch
+Xlb   qnb  qpb  lb   lbb  vdd 0 sr_latch
+Xle   qne  qpe  le   leb  vdd 0 sr_latch
 
 * h2 and offset codes, set from the control block
 Vh5   h5 0 0
@@ -58,15 +71,34 @@ Vo1   o1 0 0
 Vo0   o0 0 0
 
 * ----------------------------------------------------------------------------
+* Clock: CK from two inverters, with a long low phase
+* ----------------------------------------------------------------------------
+* CK is high for one UI as in the lane and low for 6 UI, so that no slicer
+* edge falls inside a step's settling. Each step comes after a CK fall, as
+* the worst DAC inputs of the lane do, and is read 5 ps before the next rise.
+.param ui     = 71.4285p
+.param tclock = 100p
+.param cycle  = 500p
+.csparam tclock = {tclock}
+.csparam cycle  = {cycle}
+Vck   cks  0 pulse(0 {vdd} {tclock} 20p 20p {ui-20p} {cycle})
+* sized as the clock inverters of mux_hold.sp
+Nck1  ckb  cks  vdd vdd pmos_lvt nfin=4 l=20n
+Nck2  ckb  cks  0   0   nmos_lvt nfin=4 l=20n
+Nck3  ck   ckb  vdd vdd pmos_lvt nfin=12 l=20n
+Nck4  ck   ckb  0   0   nmos_lvt nfin=12 l=20n
+* the error mux and the divider
+Cck   ck   0 2f
+
+* ----------------------------------------------------------------------------
 * Decision drive: SR latch and mux as in the lane
 * ----------------------------------------------------------------------------
-* Two slicer-like output stages pulse the latch's set and reset low, and the
-* mux passes candidate A with its clock held low. Its H and HB drive D and DB.
-* The latch raises one output a stage before the other falls, and that order
-* keeps one DAC switch on through each step: driven by two inverters at once,
-* the same DAC settled in 47 ps at ss with 13% overshoot.
-Vset  set1  0 pwl(0 {vdd} 40p {vdd} 55p 0 300p 0 315p {vdd} 345p {vdd} 360p 0)
-Vrst  rst1  0 pwl(0 0 100p 0 115p {vdd} 145p {vdd} 160p 0)
+* Two slicer-like output stages pulse the latch's set and reset low while the
+* mux selects candidate A, which gives the data steps of cycles 0 and 1. The
+* latch raises one output a stage before the other falls, and that order
+* keeps one DAC switch on through each step.
+Vset  set1  0 pwl(0 {vdd} 40p {vdd} 55p 0 690p 0 705p {vdd} 750p {vdd} 765p 0)
+Vrst  rst1  0 pwl(0 0 190p 0 205p {vdd} 250p {vdd} 265p 0)
 * Vdo and Vdob flip D and DB for the operating points and stay at zero in the
 * transient.
 Vdo   set   set1  0
@@ -76,7 +108,17 @@ Ns2   sb   set  vdd vdd pmos_lvt nfin=2 l=20n
 Nr1   rb   rst  0   0   nmos_lvt nfin=3 l=20n
 Nr2   rb   rst  vdd vdd pmos_lvt nfin=2 l=20n
 Xlat  sb   rb   qa  qab vdd 0 sr_latch
-Xmux  qa   qab  qa  qab vdd 0 vdd 0 ymux d db vdd 0 sel_mux
+
+* In cycles 2 and 3 A holds 1 and B holds 0, and the select turns while CK
+* is high, as the other phase's Y does. The mux's DAC select latch passes it
+* at the CK fall, so H and HB switch together.
+Vsel  sels  0 pwl(0 {vdd} 1125p {vdd} 1140p 0 1625p 0 1640p {vdd})
+* the other phase's Y output stage, 10/7 fins
+Nsl1  selb sels vdd vdd pmos_lvt nfin=5 l=20n
+Nsl2  selb sels 0   0   nmos_lvt nfin=5 l=20n
+Nsl3  sel  selb vdd vdd pmos_lvt nfin=10 l=20n
+Nsl4  sel  selb 0   0   nmos_lvt nfin=7 l=20n
+Xmux  qa   qab  0   vdd sel ck 0 0 ymux d db vdd 0 sel_mux
 * The operating points failed at ff under KLU without a start near D high.
 .nodeset v(qa)={vdd} v(qab)=0 v(d)={vdd} v(db)=0 v(ymux)={vdd}
 .nodeset v(xmux.select_b)={vdd} v(xmux.select)=0 v(xmux.pick2_a)={vdd} v(xmux.pick2_b)=0
@@ -217,8 +259,9 @@ let pole = f3db / 1e9
 echo "sum_gain = $&gain"
 echo "sum_pole_ghz = $&pole"
 
-* h2 settling: at ss D falls near 145 ps and rises near 370 ps, and the
-* falling one of D and DB leads the other by 7 to 20 ps
+* h2 settling, each step timed from the last crossing of the later of D
+* and DB in its cycle. Cycles 0 and 2 raise the output and cycles 1 and 3
+* lower it. The first two follow the data, the last two the select.
 let half = $vh / 2
 set half = "$&half"
 foreach code 31 10
@@ -231,54 +274,56 @@ foreach code 31 10
       alter $bit dc = 0
     end
   end
-  tran 0.25p 500p
+  tran 0.25p 2100p
   let vd = v(outp) - v(outn)
-  meas tran v_low  find vd at=95p
-  meas tran v_high find vd at=295p
-  * each step is timed from the later of D and DB
-  meas tran td_d_fall  when v(d)=$half fall=1
-  meas tran td_db_rise when v(db)=$half rise=1
-  meas tran td_d_rise  when v(d)=$half rise=1
-  meas tran td_db_fall when v(db)=$half fall=1
-  let td_fall = td_d_fall
-  if td_db_rise gt td_fall
-    let td_fall = td_db_rise
+  foreach k 0 1 2 3
+    if $k = 0
+      set way = up
+    end
+    if $k = 1
+      set way = down
+    end
+    if $k = 2
+      set way = select_up
+    end
+    if $k = 3
+      set way = select_down
+    end
+    let tstart = tclock + $k * cycle
+    let tread  = tstart + cycle - 5e-12
+    let tbefore = tstart - 5e-12
+    meas tran v_before find vd at=$&tbefore
+    meas tran v_after  find vd at=$&tread
+    meas tran td_d  when v(d)=$half cross=last from=$&tstart to=$&tread
+    meas tran td_db when v(db)=$half cross=last from=$&tstart to=$&tread
+    let td_in = td_d
+    if td_db gt td_in
+      let td_in = td_db
+    end
+    let step = v_after - v_before
+    let size = abs(step)
+    let toward = step / size
+    let band = 0.05 * size
+    * The output crosses the near edge of the band on its way in and the far
+    * edge only on overshoot, so the far measure may fail and keep its preset.
+    let lev_near = v_after - toward * band
+    let lev_far  = v_after + toward * band
+    let ta = td_in
+    meas tran tnear when vd=$&lev_near cross=last from=$&td_in to=$&tread
+    meas tran ta    when vd=$&lev_far  cross=last from=$&td_in to=$&tread
+    let settle = tnear
+    if ta gt settle
+      let settle = ta
+    end
+    let settle = (settle - td_in) * 1e12
+    let along = toward * vd
+    meas tran peak max along from=$&td_in to=$&tread
+    let over = (peak - toward * v_after) / size * 100
+    let step_mv = size * 1000
+    echo "h2_step_{$way}_code{$code}_mv = $&step_mv"
+    echo "h2_settle_{$way}_code{$code}_ps = $&settle"
+    echo "h2_overshoot_{$way}_code{$code}_pct = $&over"
   end
-  let td_rise = td_d_rise
-  if td_db_fall gt td_rise
-    let td_rise = td_db_fall
-  end
-  let band = 0.05 * (v_high - v_low)
-  let lev_a = v_high - band
-  let lev_b = v_high + band
-  let lev_c = v_low + band
-  let lev_d = v_low - band
-  set lev_a = "$&lev_a"
-  set lev_b = "$&lev_b"
-  set lev_c = "$&lev_c"
-  set lev_d = "$&lev_d"
-  * The band edges past the final level are crossed only on overshoot, so those
-  * measures may fail and leave the preset zero.
-  let ta = 0
-  let tb = 0
-  let tc = 0
-  let tdd = 0
-  meas tran ta  when vd=$lev_a cross=last from=100p to=295p
-  meas tran tb  when vd=$lev_b cross=last from=100p to=295p
-  meas tran tc  when vd=$lev_c cross=last from=300p to=495p
-  meas tran tdd when vd=$lev_d cross=last from=300p to=495p
-  meas tran vmax max vd from=110p to=295p
-  meas tran vmin min vd from=310p to=495p
-  let settle_up   = (max(ta, tb) - td_fall) * 1e12
-  let settle_down = (max(tc, tdd) - td_rise) * 1e12
-  let over_up   = (vmax - v_high) / (v_high - v_low) * 100
-  let over_down = (v_low - vmin) / (v_high - v_low) * 100
-  let step_mv = (v_high - v_low) * 1000
-  echo "h2_step_code{$code}_mv = $&step_mv"
-  echo "h2_settle_up_code{$code}_ps = $&settle_up"
-  echo "h2_settle_down_code{$code}_ps = $&settle_down"
-  echo "h2_overshoot_up_code{$code}_pct = $&over_up"
-  echo "h2_overshoot_down_code{$code}_pct = $&over_down"
 end
 .endc
 .end

@@ -187,3 +187,106 @@ Attempt 1 ran in `/work/runs/mh_new_ssw2`, attempt 2 in
 same folder (runs s2 to v6). The two-inverter drive of section 4 ran in
 `/work/runs/s21/sd2_ss_2`. Runs p1 to p8 and the final cells carry every
 source and drain junction and every wire capacitor.
+
+## 8. The loop on the lane's summer node
+
+The bench load of sections 3 to 6, 214 Ω to a fixed common mode and 3.5 fF
+a leg, is lighter than the summer node of the lane, and on it the DAC output
+settled later than the sum of section 6 (129.6 ps against 120.1 ps at tt with
+`wload = 1`). Both benches now place each phase's tap DAC on a summer node
+as `spice/rx_phase.spice` does. The node carries the summer, the h2 DAC, the
+two offset DACs at code 0 and three slicers with their trim DACs and SR
+latches, with the pads and the CTLE at rest and every bias from `rx_bias`.
+Every wire load comes from the cells themselves, so it follows `cfac` and
+the condition's `wload` as in the lane. In `mux_hold.sp` the node slicers
+run on copies of CK0 and CK180 from inverters of their own, so that the
+decision path keeps its load. `summer_dac.sp` adds two steps to each code,
+in which the select changes while CK is high and the DAC's select latch
+passes it at the CK fall, so H and HB switch together.
+
+`loop()` now takes the later of two figures and adds the window's lead.
+The first is the DAC output settled on the summer node, worst of both
+phases, at code 31. It is the last time before the next same-phase sample
+that the output lies more than 5% of its swing from its level at that
+sample. The second is the later of H and HB over every case plus the worst
+h2 settling to 95% of `summer_dac.sp`, over the data steps and the select
+changes at codes 31 and 10. The loop at each condition is given in the
+following table (mux_hold by hand on the schematic, 2026-12-23, conditions
+tt:1 tt:2 ss:1 ss:2 ff:1 ff:2, on the cells of commit b5bd219), with the
+figures of section 6 on the former load beside it. Every decision was right,
+and every overdrive was within 20% of its aim.
+
+| Figure | ss, 1 | ss, 2 | tt, 1 | tt, 2 | ff, 1 | ff, 2 |
+|---|---|---|---|---|---|---|
+| H or HB valid, worst case (ps) | 105.0 | 107.9 | 95.9 | 96.3 | 91.0 | 91.3 |
+| h2 settling to 95%, worst step on the summer node (ps) | 42.9 | 45.2 | 35.0 | 37.4 | 31.2 | 32.8 |
+| Worst step, code | select down, 10 | select down, 10 | select down, 31 | data up, 31 | select down, 31 | select down, 31 |
+| H or HB valid plus h2 settling (ps) | 147.9 | 153.1 | 130.9 | 133.7 | 122.2 | 124.1 |
+| DAC output settled on the summer node, even / odd (ps) | 129.9 / 130.0 | 132.8 / 133.7 | 135.1 / 133.9 | 133.1 / 132.4 | 125.1 / 125.1 | 128.7 / 128.6 |
+| Window lead over the clock crossing (ps) | −2.5 | −2.5 | −1.5 | −2.5 | −1.5 | −1.5 |
+| Loop, against 142.9 ps (ps) | 145.4 | 150.6 | 133.6 | 131.2 | 123.6 | 127.2 |
+| Slack (ps) | −2.6 | −7.7 | 9.2 | 11.7 | 19.3 | 15.7 |
+| Deciding term | sum | sum | DAC output | sum | DAC output | DAC output |
+| Loop on the former load (ps) | 128.0 | 131.4 | 120.1 | 122.9 | 114.9 | 116.7 |
+| DAC output settled on the former load (ps) | 125.6 | 128.3 | 129.6 | 128.4 | 120.4 | 122.0 |
+| h2 settling on the former load (ps) | 25.5 | 26.0 | 26.7 | 29.1 | 25.3 | 26.9 |
+
+The loop misses two UI at ss, by 2.6 ps with `wload = 1` and by 7.7 ps with
+`wload = 2`, and the sum decides both. H and HB come within 0.1 ps of their
+times on the former load, so the miss comes from the h2 settling, which
+grew from 25.5 and 26.0 ps to 42.9 and 45.2 ps. At tt and ff the loop
+closes with 9.2 to 19.3 ps to spare. ss with `wload = 3` was not run on the
+summer node.
+
+The slowest steps are those in which both switch gates of the DAC pass
+mid-rail at once. These are the select changes, where H and HB switch
+together, and the data step up, where H falls slowly and overlaps the rise
+of HB. In the code-10 select change down at ss with `wload = 1` the DAC's
+common source fell from 0.355 V to 0.213 V, and the output overshot its
+level by 4.8 mV and came within 5% of its 35.4 mV step only as the common
+source recovered (scratch copy of that run with its nodes written out). In
+the three slow steps at ss with `wload = 1`, data up, select up and select
+down, the overshoot is 2.9 to 5.5 mV at both codes, so it is 8 to 14% of
+the code-10 step and 3 to 5% of the code-31 step. The data steps alone
+settle in 40.5 and 43.8 ps at ss, which would still miss two UI, by 0.1 and
+6.4 ps.
+
+The DAC output on the summer node is measured at code 31 only, and it meets
+two UI at every condition. Where it decides, it lies 2.9 to 4.6 ps past the
+sum. In the run at tt with `wload = 1`, even samples 4 and 7 are select
+changes up, whose output settles 134.2 and 134.8 ps after the sample, about
+40 ps after H and HB. There HB passes VDD/2 about 2 ps before H, the two
+cross at 0.38 V and the output overshoots by 15% of its swing. In the select
+change up of `summer_dac.sp` H passes VDD/2 about 5 ps before HB, they cross
+at 0.24 V and the overshoot is 8.6% (scratch copies of both runs with their
+nodes written out). At sample 6 the data slicer that the old select still
+passes resolves first, so the DAC switches, and the select turns it back at
+the CK fall. That output settles 133.5 ps after the sample. The sum can
+therefore fall short of the DAC output on the node, which is why the loop
+takes the later of the two.
+
+No fix was made on this measurement. The miss at ss stands in
+`signoff/pending` as `h2_loop`, with the cause above: the common source of
+the DAC falls while both switch gates lie near mid-rail, so a drive that
+crosses H and HB nearer the rail, or a DAC whose common source holds its
+level through the crossing, is the place to work.
+
+`benches/crossed.py` takes its `h2_settling` and `h2_loop` budgets from the
+same functions. The worst h2 settling is past its 25 ps budget at every
+condition, by 17.9, 20.2, 10.0, 12.4, 6.2 and 7.8 ps in the order of the
+table. The data steps alone are past it at every condition too, at 30.4 to
+43.8 ps, and the select changes add at most 2.4 ps (ss, `wload = 1`). On
+the former load the budget was already missed by 0.3 to 4.1 ps. The
+crossed bench's `mux_hold` and `summer_dac` runs at tt (`python3
+benches/crossed.py --corners tt --benches mux_hold,summer_dac --jobs 1
+--folder /work/runs/mh_node/crossed`) gave `h2_settling` 35.0 ps, a miss by
+10.0 ps, and `h2_loop` 133.6 ps, as the driver.
+
+The runs lie in `/work/runs/mh_node`, tt with `wload = 1` in `tt1` and the
+other conditions in `six`, and the scratch copies with their nodes written
+out in `scratch`. The CPU time of each condition, for every ngspice run of
+the driver, is given in the following table.
+
+| Condition | ss, 1 | ss, 2 | tt, 1 | tt, 2 | ff, 1 | ff, 2 | crossed, tt |
+|---|---|---|---|---|---|---|---|
+| CPU time (s) | 849 | 841 | 951 | 804 | 795 | 811 | 798 |
