@@ -21,16 +21,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from lane import (DESER_SAVED, PHASES, PIPELINE_UI, QUIET_FIRST, SAVED, START, WINDOW_BITS, bias_levels,  # noqa: E402
-                  bias_start, lane_deck, sampling_distance, sent_pattern, window_eye)
+                  bias_start, lane_deck, phase_samples, sampling_distance, sent_pattern, window_eye)
 from lane import agreement as lane_agreement  # noqa: E402
 from lanelib import ROOT, UI, SimulationError, corner_from_environment, deck, run_ngspice  # noqa: E402
-from measure import wave  # noqa: E402
+from measure import eye, wave  # noqa: E402
 from model import slicer  # noqa: E402
 from model.bench import run_model  # noqa: E402
 from model.fit import cpu_seconds  # noqa: E402
 from model.lane import thresholds  # noqa: E402
 from model.path import Path as SignalPath  # noqa: E402
-from model.stateye import model_eye  # noqa: E402
+from model.stateye import model_eye, pattern, timed_samples  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Scan settings
@@ -48,6 +48,10 @@ CLOCK_MISS_UI  = 0.1
 RESULT         = "result.txt"
 RESULT_NAMES   = ("eye_height_mv", "eye_opening_mv", "eye_even_mv", "eye_odd_mv", "ck0_phase_ui", "ck180_phase_ui",
                   "cpu_s")
+PERIOD_BITS    = 127         # PRBS-7
+SIDES          = (("ones after a one", 1, 1), ("zeros after a one", 1, 0), ("ones after a zero", 0, 1),
+                  ("zeros after a zero", 0, 0))
+EYE_MATCH_MV   = 0.01        # sides against the recorded eyes
 FIGURE_LINE    = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
 
@@ -414,6 +418,154 @@ def forced_tap(top, workers):
 
 
 # ----------------------------------------------------------------------------
+# Sub-eye sides of the forced taps
+# ----------------------------------------------------------------------------
+# An inner eye is twice its least margin. A side is one sub-eye's ones or
+# zeros, and the side that holds the least margin sets the eye. The sides
+# are read again from a finished forced-tap run, without a simulation.
+
+def side_margins(samples, bits, previous, after_one, after_zero, late=0.0):
+    """Least margin (V) of each side, by name; each sample has its own pair of thresholds.
+
+    A margin is the sample's distance past the threshold that its previous
+    bit selects, on the side of its bit, less late (V, one value or one for
+    each sample); it is negative on the wrong side.
+    """
+    values = [np.asarray(value, dtype=float) for value in (samples, after_one, after_zero)]
+    late = np.asarray(late, dtype=float)
+    values.append(np.full(values[0].shape, float(late)) if late.ndim == 0 else late)
+    flags = [np.asarray(value) for value in (bits, previous)]
+    if values[0].ndim != 1 or values[0].size == 0 or any(value.shape != values[0].shape
+                                                         for value in values + flags):
+        raise ScanError("side margins need a bit, a previous bit and two thresholds for each sample")
+    if not all(np.all(np.isfinite(value)) for value in values):
+        raise ScanError("side margins need finite samples, thresholds and late overdrives")
+    if not all(np.all(np.isin(value, (0, 1))) for value in flags):
+        raise ScanError("side margins need bits of 0 and 1")
+    samples, after_one, after_zero, late = values
+    bits, previous = (value.astype(int) for value in flags)
+    threshold = np.where(previous == 1, after_one, after_zero)
+    margins = {}
+    for name, before, bit in SIDES:
+        mine = (previous == before) & (bits == bit)
+        if not mine.any():
+            raise ScanError(f"no sample among the {name}")
+        margins[name] = float(((samples[mine] - threshold[mine]) * (2 * bit - 1) - late[mine]).min())
+    return margins
+
+
+def pattern_index(index, phase, period=PERIOD_BITS):
+    """Index into the model's two-period pattern of each sent bit, on the phase that sampled it."""
+    index, phase = np.asarray(index), np.asarray(phase)
+    if index.shape != phase.shape or index.dtype.kind not in "iu" or not np.all(np.isin(phase, (0, 1))):
+        raise ScanError("a pattern index needs an integer bit index and a phase of 0 or 1 for each sample")
+    first = index % period
+    return np.where(first % 2 == phase, first, first + period)
+
+
+def read_record(path, mode):
+    """A scan's JSON record of the given mode; a missing or garbled file, or another mode, raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise ScanError(f"no record {path}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as failure:
+        raise ScanError(f"{path} is garbled: {failure}") from None
+    if not isinstance(record, dict) or record.get("mode") != mode:
+        raise ScanError(f"{path} is not a {mode} record")
+    return record
+
+
+def lane_phases(folder, sent, arrival, vdd):
+    """The quiet window's samples (V), bit indices and phase of a finished scan lane."""
+    data = wave.read_wrdata(Path(folder) / "lane.txt", SAVED + DESER_SAVED, layout="single")
+    clocks = [(wave.crossings(data["t"], data[f"v(xlane.{clock})"], vdd / 2, "rise"), f"v(xlane.x{name}.sp)",
+               f"v(xlane.x{name}.sn)") for clock, name in (("ck0", "even"), ("ck180", "odd"))]
+    found = phase_samples(data, sent, arrival, clocks, QUIET_FIRST)
+    return (np.concatenate([samples for samples, _ in found]), np.concatenate([index for _, index in found]),
+            np.concatenate([np.full(len(index), p) for p, (_, index) in enumerate(found)]))
+
+
+def case_sides(case, params, latency):
+    """Sides of the transistors' and the model's eye in one forced-tap case, and cursors fitted on both.
+
+    The transistors' sides come from the quiet window, the model's from its
+    whole timed pattern on both phases, less each decision's late
+    overdrive, as its eye is taken. Both are checked against the eyes of
+    the record. The cursors of both are fitted on the window's bits.
+    """
+    sent = sent_pattern(latency)
+    pairs = [[value * 1e-3 for value in pair] for pair in case["thresholds_mv"]]
+    values, index, phase = lane_phases(case["folder"], sent, START + latency, params["vdd"])
+    transistor = side_margins(values, sent[index], sent[index - 1], *(np.take([pair[k] for pair in pairs], phase)
+                                                                       for k in (0, 1)))
+
+    model = timed_samples(SignalPath(params), params, case["codes"], latency)
+    mine = pattern_index(index, phase)
+    if not np.array_equal(pattern()[mine], sent[index]):
+        raise ScanError("the lane's sent bits are not the model's PRBS-7")
+    own = side_margins(model.values, model.bits, model.previous,
+                       *(np.take([pair[k] for pair in pairs], model.phase) for k in (0, 1)), model.late)
+
+    for side, margins, key in (("transistors'", transistor, "transistor_eye_mv"), ("model's", own, "model_eye_mv")):
+        eye_mv = 2e3 * min(margins.values())
+        if abs(eye_mv - case[key]) > EYE_MATCH_MV:
+            raise ScanError(f"{case['case']}: the {side} sides give an eye of {eye_mv:.3f} mV, "
+                            f"the record {case[key]:.3f} mV")
+    fitted = {side: eye.fit_cursors(samples, sent, index)
+              for side, samples in (("transistor", values), ("model", model.values[mine]))}
+    return {"transistor_mv": {name: value * 1e3 for name, value in transistor.items()},
+            "model_mv": {name: value * 1e3 for name, value in own.items()},
+            "cursors_mv": {side: {"precursor": found.cursors[-1] * 1e3, "h1": found.h1 * 1e3, "h2": found.h2 * 1e3,
+                                  "tail": found.tail() * 1e3, "residual": found.residual_rms * 1e3}
+                           for side, found in fitted.items()}}
+
+
+def sides_table(rows):
+    lines = []
+    for row in rows:
+        if "reason" in row:
+            lines += [f"{row['case']}: failed, {row['reason']}", ""]
+            continue
+        transistor, model = row["transistor_mv"], row["model_mv"]
+        least = (min(transistor, key=transistor.get), min(model, key=model.get))
+        cells = [[name, f"{transistor[name]:.2f}", f"{model[name]:.2f}", f"{model[name] - transistor[name]:+.2f}",
+                  " and ".join(side for side, worst in zip(("transistors", "model"), least) if worst == name)]
+                 for name, *_ in SIDES]
+        lines += [f"{row['case']}:", table(["side", "transistors", "model", "model - transistors", "least of"], cells)]
+        for name in ("precursor", "h1", "h2", "tail", "residual"):
+            lines.append(f"{name}: transistors {row['cursors_mv']['transistor'][name]:.2f} mV, "
+                         f"model {row['cursors_mv']['model'][name]:.2f} mV")
+        lines.append("")
+    return lines
+
+
+def forced_sides(top):
+    record = read_record(top / "forced_tap.json", "forced-tap")
+    params = json.loads((top / "model" / "params.json").read_text())
+    latency = record["latency_s"]
+    if abs(params["sampling"]["latency"] - latency) > 1e-15:
+        raise ScanError("the model's parameters belong to another run than the record")
+    rows = []
+    for case in record["cases"]:
+        if case["status"] != "ok":
+            rows.append({"case": case["case"], "reason": case["reason"]})
+            continue
+        try:
+            rows.append({"case": case["case"], **case_sides(case, params, latency)})
+        except (ScanError, SimulationError, OSError, ValueError) as failure:  # kept as the case's reason
+            rows.append({"case": case["case"], "reason": f"{type(failure).__name__}: {failure}"})
+    lines = ["Sub-eye sides of the forced taps at ss: least margin (mV) of each side about the case's thresholds, "
+             "and cursors (mV) fitted on the quiet window's bits", "", *sides_table(rows)]
+    failed = [row for row in rows if "reason" in row]
+    lines.append(f"{len(failed)} of {len(rows)} cases failed")
+    write_record(top, "sides", {"mode": "sides", "corner": CORNER, "latency_s": latency, "cases": rows},
+                 "\n".join(lines))
+    return 1 if failed else 0
+
+
+# ----------------------------------------------------------------------------
 # Phase sweep
 # ----------------------------------------------------------------------------
 
@@ -489,8 +641,9 @@ def phase_sweep(top, workers, shifts):
 
 def main():
     parser = argparse.ArgumentParser(description="Transistor lane against the model at ss.")
-    parser.add_argument("mode", choices=("forced-tap", "phase-sweep"))
-    parser.add_argument("--out", type=Path, default=None, help="top run folder (default build/scan/<mode>)")
+    parser.add_argument("mode", choices=("forced-tap", "phase-sweep", "sides"))
+    parser.add_argument("--out", type=Path, default=None,
+                        help="top run folder (default build/scan/<mode>, build/scan/forced-tap for sides)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="transistor runs at a time")
     parser.add_argument("--shifts", default=",".join(f"{shift:g}" for shift in SHIFTS_UI),
                         help="sampling phase steps in UI, phase-sweep only")
@@ -505,9 +658,13 @@ def main():
     started = cpu_seconds()
     # each run folder gets its own .spiceinit with one ngspice thread
     os.environ.pop("SPICE_USERINIT_DIR", None)
-    top = (args.out or ROOT / "build" / "scan" / args.mode).resolve()
-    top.mkdir(parents=True, exist_ok=True)
-    status = forced_tap(top, args.workers) if args.mode == "forced-tap" else phase_sweep(top, args.workers, shifts)
+    top = (args.out or ROOT / "build" / "scan" / ("forced-tap" if args.mode == "sides" else args.mode)).resolve()
+    if args.mode == "sides":
+        status = forced_sides(top)
+    else:
+        top.mkdir(parents=True, exist_ok=True)
+        status = forced_tap(top, args.workers) if args.mode == "forced-tap" else phase_sweep(top, args.workers,
+                                                                                              shifts)
     print(f"scan_cpu_s = {cpu_seconds() - started:.1f}")
     return status
 

@@ -431,3 +431,71 @@ are listed in the following table.
        beside a good run is not read, and the CPU time is that of the
        driver's own runs while another thread spends CPU in a child.
 
+
+6. Review of the decision path in time
+--------------------------------------
+
+The second-tap DAC on an unheld mux, the replica trim pair, the error trim
+DAC, the lane's h1 measurement and the model's decision path were read
+again, with ``mux_hold`` rerun at ss with ``wload = 1`` and ``.ci/run``
+rerun on a clean clone of commit 09b4643. Its findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The lane's h1 of each phase was set by its test pattern. Over the
+       quiet window of 128 bits each phase sees 64 of the 127 positions of
+       the PRBS-7, and the mean after a 1 against after a 0 took in the
+       later cursors with opposite signs in the two phases. With both
+       phases alike and h1 = 7.44 mV it read 6.70 mV even and 7.89 mV odd,
+       the even-low split that ``h1_placement`` reported.
+     - Serious
+     - Each phase's cursors are fitted by least squares on the sent bits,
+       one precursor, the main cursor and twelve post-cursors, over every
+       settled sample, 191 a phase (``fit_cursors`` in
+       ``measure/eye.py``). The lane prints each phase's fitted h1, h2,
+       main cursor, precursor and tail beside the same fit on the model's
+       samples, and the h1 that the logic's data levels read
+       (``doc/notes/h1-placement.md``).
+     - ``tests/test_lane.py``: the case above on the lane's own window
+       reads both phases within 0.1 mV of 7.44 mV, unequal phases in both
+       orders, and a window too short for the fit fails;
+       ``tests/test_eye.py`` reads back known cursors and fails on garbled
+       input. The lane at tt, ss, ff and ss with ``wload = 2`` and
+       ``lane16``: the phases agree within 0.21 data steps, and the
+       placement lies within 1.57 steps at 14 Gb/s. At 16 Gb/s both phases
+       miss by 2.2 steps, traced to the medians that sign-sign LMS of the
+       data levels settles at and to the model's h1, and the miss stands in
+       ``signoff/pending`` as ``h1_placement``.
+   * - D2
+     - The loop's verdict was not an upper bound. On the bench's own load
+       of 214 Ω and 3.5 fF the DAC output settled later than the sum of H
+       valid and ``summer_dac`` settling (129.6 against 120.1 ps at tt with
+       ``wload = 1``), ``summer_dac.sp`` stepped the DAC through a static
+       select, and its load stood for two slicers without the wire-load
+       factor.
+     - Moderate
+     - Both benches place each phase's tap DAC on a summer node as the
+       lane does, with the summer, both offset DACs and three slicers with
+       their trim DACs, wire loads scaled. ``summer_dac.sp`` adds the
+       select change, and ``loop()`` takes the later of the DAC output
+       settled on the node and H or HB valid plus the worst settling, over
+       every case, plus the window lead. The model fits a separate DAC
+       step for turns through the select.
+     - ``tests/test_mux_hold.py``: a case where the direct figure decides,
+       either phase and either term in both orders, and each deck's
+       measurement run in ngspice on waveforms with known answers.
+       ``benches/blocks/mux_hold.py`` by hand at tt, ss and ff with
+       ``wload`` 1 and 2 on the cells of commit b5bd219 (datasheet section
+       4.5): the loop closes at tt and ff with 9.2 to 19.3 ps to spare and
+       misses two UI at ss, 145.4 and 150.6 ps, because h2 settling on the
+       heavier node grew to 42.9 and 45.2 ps. The miss stands in
+       ``signoff/pending`` as ``h2_loop``.

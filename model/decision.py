@@ -18,6 +18,7 @@ TRIP_ERROR    = 1.0e-3    # largest trip error of the delay law, kept under the 
 ERROR_STEPS   = 100
 STEP_LEVEL    = 60e-3     # overdrive of the slicer that drives the summer's DAC
 CYCLES        = 9
+TIMING_CYCLES = 10
 FIRST_READ    = 2         # cycles before the first one read
 CLOCK_START   = 50e-12
 CLOCK_EDGE    = 20e-12
@@ -37,6 +38,14 @@ DAC_LOAD_OHM  = 214       # summer legs behind the DAC outputs where no summer i
 SLICER_LOAD   = 3.5e-15
 INPUT_CM      = 0.50      # slicer input common mode where no summer output is given
 DIRECTIONS    = ("rise", "fall")
+CAUSES        = ("candidate", "select")
+
+# The step chain's slicer decision and DAC select in each cycle of the timing
+# deck. H (A when the select is high, B = 0 otherwise) turns twice through its
+# candidate and then twice through its select, each turn after two periods at
+# one level.
+STEP_SIGNS    = (1, 1, -1, -1, 1, 1, 1, 1, 1, 1)
+STEP_SELECTS  = (1, 1, 1, 1, 1, 1, 0, 0, 1, 1)
 
 
 # ----------------------------------------------------------------------------
@@ -44,8 +53,9 @@ DIRECTIONS    = ("rise", "fall")
 # ----------------------------------------------------------------------------
 # CK0 comes from clk_buf's last three stages, driven by an inverted 20 ps ramp, and
 # carries three slicers, their muxes and the divider as on a lane phase. The
-# self-biased input of clk_buf needs twenty cycles to settle, which these
-# stages don't, so a deck reads from its third cycle.
+# timing deck's step chain puts a fourth slicer on CK0 beside the summer
+# node's three. The self-biased input of clk_buf needs twenty cycles to
+# settle, which these stages don't, so a deck reads from its third cycle.
 
 def source_rise(cycle):
     """Mid-edge of the source clock edge that raises CK0 in a cycle (s)."""
@@ -93,7 +103,7 @@ def paired(cycles=CYCLES):
     return [1 if (k // 2) % 2 == 0 else -1 for k in range(cycles)]
 
 
-def slicer_chain(name, values, dac_out=None):
+def slicer_chain(name, values, dac_out=None, mux_inputs=None):
     """Slicer, SR latch, mux on a fixed select and the second-tap DAC on H and HB."""
     changes = [(source_rise(k) - CLOCK_EDGE / 2 - UI + INPUT_AFTER, v) for k, v in enumerate(values) if k > 0]
     outp, outn = dac_out or (f"SP_{name}", f"SN_{name}")
@@ -101,7 +111,8 @@ def slicer_chain(name, values, dac_out=None):
              f"Ep_{name} INP_{name} cm d_{name} VSSD 0.5", f"En_{name} INN_{name} cm d_{name} VSSD -0.5",
              f"Xs_{name} INP_{name} INN_{name} TP TN CK0 QP_{name} QN_{name} VDDD VSSD slicer",
              f"Xl_{name} QN_{name} QP_{name} A_{name} AB_{name} VDDD VSSD sr_latch",
-             *mux_and_dac(name, f"A_{name} AB_{name} A_{name} AB_{name} VDDD", outp, outn, dac_out is None)]
+             *mux_and_dac(name, mux_inputs or f"A_{name} AB_{name} A_{name} AB_{name} VDDD", outp, outn,
+                          dac_out is None)]
     return lines
 
 
@@ -116,21 +127,33 @@ def mux_and_dac(name, inputs, outp, outn, own_load):
     return lines
 
 
-def select_chain(name="s"):
-    """A mux with A high and B low whose select turns every cycle while CK is high."""
-    changes = [(source_rise(k) + SELECT_AFTER, "{vdd}" if k % 2 == 0 else 0) for k in range(1, CYCLES)]
-    return [pwl(f"Vsel_{name}", f"sels_{name}", 0, changes),
+def select_driver(name, selects):
+    """The select of a chain's mux from two inverters, moving while CK is high in each cycle it changes."""
+    changes = [(source_rise(k) + SELECT_AFTER, "{vdd}" if selects[k] else 0)
+               for k in range(1, len(selects)) if selects[k] != selects[k - 1]]
+    return [pwl(f"Vsel_{name}", f"sels_{name}", "{vdd}" if selects[0] else 0, changes),
             f"Nsp_{name} selb_{name} sels_{name} VDDD VDDD pmos_lvt nfin=5 l=20n",
             f"Nsn_{name} selb_{name} sels_{name} VSSD VSSD nmos_lvt nfin=5 l=20n",
             f"Nsp2_{name} SEL_{name} selb_{name} VDDD VDDD pmos_lvt nfin=10 l=20n",
-            f"Nsn2_{name} SEL_{name} selb_{name} VSSD VSSD nmos_lvt nfin=7 l=20n",
-            *mux_and_dac(name, f"VDDD VSSD VSSD VDDD SEL_{name}", f"SP_{name}", f"SN_{name}", True)]
+            f"Nsn2_{name} SEL_{name} selb_{name} VSSD VSSD nmos_lvt nfin=7 l=20n"]
 
 
-def late_chain(name="l"):
+def step_chain(zero, memory, name="t"):
+    """A slicer chain into the summer whose mux takes B low, so that H turns through A and then through the select."""
+    return [*select_driver(name, STEP_SELECTS),
+            *slicer_chain(name, input_levels(zero, memory, STEP_LEVEL, STEP_SIGNS), dac_out=("SOP", "SON"),
+                          mux_inputs=f"A_{name} AB_{name} VSSD VDDD SEL_{name}")]
+
+
+def step_levels(signs=STEP_SIGNS, selects=STEP_SELECTS):
+    """H of the step chain in each cycle once its turns have settled."""
+    return [int(sign > 0) if select else 0 for sign, select in zip(signs, selects)]
+
+
+def late_chain(name="l", cycles=CYCLES):
     """An SR latch set or reset after CK has fallen, so that Y is open when its candidate moves."""
     set_changes, reset_changes = [], []
-    for k in range(1, CYCLES):
+    for k in range(1, cycles):
         start = source_rise(k) + UI + LATE_AFTER
         pulses = set_changes if k % 2 == 0 else reset_changes
         pulses += [(start, "{vdd}"), (start + PULSE, 0)]
@@ -144,14 +167,26 @@ def late_chain(name="l"):
     return lines
 
 
+# The summer node is a lane phase's SP and SN: the summer, both offset DACs
+# and the three slicers on CK0, each with its trim DAC at code 0 and its SR
+# latch, beside the DAC that a chain drives. Every cell carries its own wire
+# loads.
+NODE_SLICERS  = (("a", "trim_dac", "NB_DAC"), ("b", "trim_dac", "NB_DAC"), ("e", "trim_dac_err", "NB_ERR"))
+
+
 def summer_lines():
-    """The summer on pads and CTLE at rest, its own offset DACs at code 0, and the slicers' input load."""
-    return ["Xterm RXP RXN VCM VDDD VSSD rx_term",
-            "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle",
-            "Xsum CP CN SOP SON NB_SUM VDDD VSSD summer",
-            "Xos1 SOP SON VDDD VSSD VSSD VSSD VSSD VSSD VSSD VSSD NB_DAC VDDD VSSD tap_dac",
-            "Xos2 SOP SON VDDD VSSD VSSD VSSD VSSD VSSD VSSD VSSD NB_DAC VDDD VSSD tap_dac",
-            f"Csop SOP VSSD {{{SLICER_LOAD:g}*cfac}}", f"Cson SON VSSD {{{SLICER_LOAD:g}*cfac}}"]
+    """The summer on pads and CTLE at rest, its offset DACs at code 0, and the phase's three slicers on its output."""
+    zero_code = " ".join(["VSSD"] * 7)
+    lines = ["Xterm RXP RXN VCM VDDD VSSD rx_term",
+             "Xctle RXP RXN CP CN NB_CTLE VDDD VSSD ctle",
+             "Xsum CP CN SOP SON NB_SUM VDDD VSSD summer",
+             "Xos1 SOP SON VDDD VSSD VSSD VSSD VSSD VSSD VSSD VSSD NB_DAC VDDD VSSD tap_dac",
+             "Xos2 SOP SON VDDD VSSD VSSD VSSD VSSD VSSD VSSD VSSD NB_DAC VDDD VSSD tap_dac"]
+    for slot, trim, bias in NODE_SLICERS:
+        lines += [f"Xns{slot} SOP SON TNP{slot} TNN{slot} CK0 NQP{slot} NQN{slot} VDDD VSSD slicer",
+                  f"Xnt{slot} TNP{slot} TNN{slot} {zero_code} {bias} VDDD VSSD {trim}",
+                  f"Xnl{slot} NQN{slot} NQP{slot} NA{slot} NAB{slot} VDDD VSSD sr_latch"]
+    return lines
 
 
 def saved_nodes(names, select=(), late=(), summer=False):
@@ -165,11 +200,15 @@ def saved_nodes(names, select=(), late=(), summer=False):
         saved += [f"v(a_{name})", f"v(ab_{name})", f"v(h_{name})", f"v(hb_{name})", f"v(y_{name})"]
     if summer:
         saved += ["v(sop)", "v(son)"]
-    return saved
+    return list(dict.fromkeys(saved))
 
 
-def finish(lines, saved, file):
-    end = source_rise(CYCLES) + PERIOD
+def timing_saved():
+    return saved_nodes(["t"], select=["t"], late=["l"], summer=True)
+
+
+def finish(lines, saved, file, cycles=CYCLES):
+    end = source_rise(cycles) + PERIOD
     lines += [f".tran {STEP} {end:.6e} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "save " + " ".join(saved), "run", f"wrdata {file}.txt " + " ".join(saved),
               "let sim_end = time[length(time)-1]", "print sim_end", "quit", ".endc"]
@@ -188,18 +227,15 @@ def overdrive_deck(overdrives, zero, memory, input_cm):
 
 
 def timing_deck(zero, memory, input_cm):
-    """The DAC step into a summer, a select turning while the candidates hold, and a late candidate.
+    """The DAC steps into the summer node through a candidate and through the select, and a late candidate.
 
-    Two idle slicers make up the lane's three on CK0.
+    The select turns of the step chain also give its select and Y release
+    timing, with the candidates long settled.
     """
     lines = [supplies(), bias_block(), f"Vcm cm VSSD {input_cm:.4f}", *clock_lines(),
              "Xt TP TN VSSD VSSD VSSD VSSD VSSD VSSD VSSD NB_DAC VDDD VSSD trim_dac",
-             *summer_lines(),
-             *slicer_chain("t", input_levels(zero, memory, STEP_LEVEL, paired()), dac_out=("SOP", "SON")),
-             *select_chain("s"), *late_chain("l")]
-    for k in range(2):
-        lines.append(f"Xidle{k} cm cm TP TN CK0 QPI{k} QNI{k} VDDD VSSD slicer")
-    text, end = finish(lines, saved_nodes(["t"], select=["s"], late=["l"], summer=True), "decision_timing")
+             *summer_lines(), *step_chain(zero, memory, "t"), *late_chain("l", TIMING_CYCLES)]
+    text, end = finish(lines, timing_saved(), "decision_timing", TIMING_CYCLES)
     return text, end
 
 
@@ -207,12 +243,12 @@ def timing_deck(zero, memory, input_cm):
 # Reading
 # ----------------------------------------------------------------------------
 
-def clock_rises(data, vdd):
+def clock_rises(data, vdd, cycles=CYCLES):
     """CK0 rise and fall crossings of every cycle, checked against the source clock."""
     rises = wave.crossings(data["t"], data["v(ck0)"], vdd / 2, "rise")
     falls = wave.crossings(data["t"], data["v(ck0)"], vdd / 2, "fall")
     found, fallen = [], []
-    for k in range(CYCLES):
+    for k in range(cycles):
         near = rises[np.abs(rises - source_rise(k)) < UI / 2]
         if len(near) != 1:
             raise FitError(f"decision path: {len(near)} CK0 rises near cycle {k}")
@@ -285,13 +321,18 @@ def read_overdrives(data, vdd, names, overdrives):
     return points, float(np.mean(falls - rises))
 
 
-def read_select(data, vdd, rises, name="s"):
-    """CK0 rise to H (later of H and HB) and to Y when only the select turns, by direction of Y."""
+def read_select(data, vdd, rises, name="t", selects=STEP_SELECTS):
+    """CK0 rise to H (later of H and HB) and to Y in each cycle where only the select turns, by direction of Y.
+
+    A is high and B low whenever the select moves, so Y and H follow it.
+    """
     t = data["t"]
     found = {way: {"select_to_dac": [], "release": []} for way in DIRECTIONS}
-    for k in range(FIRST_READ, CYCLES):
+    for k in range(FIRST_READ, len(selects)):
+        if selects[k] == selects[k - 1]:
+            continue
         end = rises[k] + PERIOD - 2e-12
-        want = 1 if k % 2 == 0 else 0
+        want = selects[k]
         h = later_crossing(t, data[f"v(h_{name})"], data[f"v(hb_{name})"], vdd / 2, rises[k], end)
         y = wave.crossings(t, data[f"v(y_{name})"], vdd / 2, "both")
         y = y[(y >= rises[k]) & (y < end)]
@@ -300,6 +341,9 @@ def read_select(data, vdd, rises, name="s"):
         way = DIRECTIONS[0] if want else DIRECTIONS[1]
         found[way]["select_to_dac"].append(h - rises[k])
         found[way]["release"].append(float(y[0]) - rises[k])
+    for way in DIRECTIONS:
+        if not found[way]["select_to_dac"]:
+            raise FitError(f"decision path: no select turn of direction {way}")
     return found
 
 
@@ -311,7 +355,7 @@ def read_late(data, vdd, rises, falls, name="l"):
     """
     t = data["t"]
     found = {way: {"latch_to_y": [], "latch_to_dac": []} for way in DIRECTIONS}
-    for k in range(FIRST_READ, CYCLES):
+    for k in range(FIRST_READ, len(rises)):
         start = falls[k]
         end = start + PERIOD - 2e-12
         want = 1 if k % 2 == 0 else 0
@@ -333,7 +377,7 @@ def read_capture(data, vdd, rises):
     """CK0 rise to the CK2 edge that the divider makes from it (s), the least of the cycles."""
     edges = wave.crossings(data["t"], data["v(ck2)"], vdd / 2, "both")
     delays = []
-    for k in range(FIRST_READ, CYCLES):
+    for k in range(FIRST_READ, len(rises)):
         after = edges[(edges > rises[k]) & (edges < rises[k] + PERIOD)]
         if len(after) != 1:
             raise FitError(f"decision path: {len(after)} CK2 edges after CK0 rise {k}")
@@ -341,17 +385,26 @@ def read_capture(data, vdd, rises):
     return min(delays)
 
 
-def read_step(data, vdd, rises, signs):
-    """The summer output's response to each turn of the DAC input, from the DAC input's crossing.
+def read_step(data, vdd, rises, levels, selects=None, cause="candidate"):
+    """The summer output's response to each turn of the DAC input of one cause, from the DAC input's crossing.
 
-    Each turn follows two periods at one level. The response is scaled from
-    its level at the crossing less 20 ps to its level two periods later.
+    levels gives H in each cycle, as a level or a sign, and selects the DAC
+    select in each cycle. A turn in a cycle where the select moves is caused
+    by the select, and without selects every turn is a candidate's. Each
+    turn follows two periods at one level. The response is scaled from its
+    level at the crossing less 20 ps to its level two periods later.
     """
+    if cause not in CAUSES:
+        raise ValueError(f"a DAC turn is caused by a candidate or by the select, not by {cause!r}")
     t = data["t"]
     output = data["v(sop)"] - data["v(son)"]
+    high = [value > 0 for value in levels]
     steps = {way: [] for way in DIRECTIONS}
-    for k in range(FIRST_READ, CYCLES - 1):
-        if signs[k] == signs[k - 1]:
+    for k in range(FIRST_READ, len(levels) - 1):
+        if high[k] == high[k - 1]:
+            continue
+        moved = selects is not None and selects[k] != selects[k - 1]
+        if moved != (cause == "select"):
             continue
         h = later_crossing(t, data["v(h_t)"], data["v(hb_t)"], vdd / 2, rises[k], rises[k] + PERIOD)
         if h is None:
@@ -361,11 +414,11 @@ def read_step(data, vdd, rises, signs):
         if abs(after - before) < 2e-3:
             raise FitError(f"decision path: a DAC step of {(after - before) * 1e3:.2f} mV at the summer output")
         shape = (wave.sample(t, output, h + STEP_TIMES) - before) / (after - before)
-        way = DIRECTIONS[0] if signs[k] > 0 else DIRECTIONS[1]
+        way = DIRECTIONS[0] if high[k] else DIRECTIONS[1]
         steps[way].append(shape)
     for way in DIRECTIONS:
         if not steps[way]:
-            raise FitError(f"decision path: no DAC step of direction {way}")
+            raise FitError(f"decision path: no {cause} DAC step of direction {way}")
     return {way: [float(x) for x in np.mean(steps[way], axis=0)] for way in DIRECTIONS}
 
 
@@ -409,7 +462,7 @@ def law_points(points, way, key):
     return overdrives, delays
 
 
-def fit(points, reset, select, late, capture, step):
+def fit(points, reset, select, late, capture, step, select_step):
     """The decision path in time at one corner, from the decks' readings."""
     laws = {key: {way: delay_law(*law_points(points, way, key)) for way in DIRECTIONS}
             for key in ("slicer", "dac_input")}
@@ -422,8 +475,9 @@ def fit(points, reset, select, late, capture, step):
             "select_to_dac": {way: mean[way]["select_to_dac"] for way in DIRECTIONS},
             "release": {way: mean[way]["release"] for way in DIRECTIONS},
             "latch_to_y": {way: open_y[way]["latch_to_y"] for way in DIRECTIONS},
-            "step_times": [float(x) for x in STEP_TIMES], "step": step,
+            "step_times": [float(x) for x in STEP_TIMES], "step": step, "select_step": select_step,
             "settle": {way: settle_time(step[way]) for way in DIRECTIONS},
+            "select_settle": {way: settle_time(select_step[way]) for way in DIRECTIONS},
             "points": points}
 
 
@@ -472,13 +526,14 @@ def measure(corner, params, runner=run):
         resets.append(reset)
 
     body, end = timing_deck(zero, memory, input_cm)
-    run_deck(corner, "decision path, DAC step, select and late candidate", body, "decision_timing", end, runner)
-    data = read_columns(corner.folder / "decision_timing.txt",
-                        saved_nodes(["t"], select=["s"], late=["l"], summer=True))
-    rises, falls = clock_rises(data, corner.vdd)
+    run_deck(corner, "decision path, DAC steps, select and late candidate", body, "decision_timing", end, runner)
+    data = read_columns(corner.folder / "decision_timing.txt", timing_saved())
+    rises, falls = clock_rises(data, corner.vdd, TIMING_CYCLES)
+    levels = step_levels()
     return fit(points, float(np.mean(resets)), read_select(data, corner.vdd, rises),
                read_late(data, corner.vdd, rises, falls), read_capture(data, corner.vdd, rises),
-               read_step(data, corner.vdd, rises, paired()))
+               read_step(data, corner.vdd, rises, levels, STEP_SELECTS),
+               read_step(data, corner.vdd, rises, levels, STEP_SELECTS, "select"))
 
 
 # ----------------------------------------------------------------------------
@@ -533,11 +588,15 @@ def late_overdrive(feedback, phase):
     return worst
 
 
-def step_value(feedback, way, elapsed):
-    """Share of a DAC turn (0 to 1) at the summer output, elapsed s after the DAC input's crossing."""
+def step_value(feedback, way, elapsed, table="step"):
+    """Share of a DAC turn (0 to 1) at the summer output, elapsed s after the DAC input's crossing.
+
+    table names the step: "step" for a turn through a candidate,
+    "select_step" for one through the select.
+    """
     times = feedback["step_times"]
     if elapsed <= times[0]:
         return 0.0
     if elapsed >= times[-1]:
         return 1.0
-    return float(np.interp(elapsed, times, feedback["step"][way]))
+    return float(np.interp(elapsed, times, feedback[table][way]))

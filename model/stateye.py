@@ -15,6 +15,7 @@ from model.spice import UI
 TARGET_BER   = 1e-12
 SCAN_STEPS   = 64          # sampling phases a UI in the bathtub
 MAX_SWING    = 2.0         # V, beyond any summer output
+SELECT       = 2           # index of the select in a mux's (A, B, select)
 
 
 class EyeError(ValueError):
@@ -148,12 +149,17 @@ def prbs_samples(path, params, codes, latency, h2_on=True):
 # reaches the DAC input (H) after its slicer's delay at its overdrive, and the
 # mux passes the other candidate first while its DAC select still holds the
 # decision of three bits before, until the clock falls. Each turn of H adds
-# the DAC's step response at the summer output, so a sample sees the earlier
-# turns still settling. A slicer that resolves past its deadline leaves its
-# latch at the last decision.
+# the DAC's step response at the summer output, the one fitted on turns
+# through a candidate or the one fitted on turns through the select, so a
+# sample sees the earlier turns still settling. A slicer that resolves past
+# its deadline leaves its latch at the last decision.
 
 class Feedback:
-    """The fitted decision path of one corner, in the form the sampler uses."""
+    """The fitted decision path of one corner, in the form the sampler uses.
+
+    A hand-built path without a select step takes its candidate step for
+    every turn; decision.fit always gives both.
+    """
 
     def __init__(self, params):
         if "feedback" not in params:
@@ -163,6 +169,7 @@ class Feedback:
         self.deadline = [decision.slicer_deadline(self.fit, p) for p in (0, 1)]
         self.late = [decision.late_overdrive(self.fit, p) for p in (0, 1)]
         self.horizon = self.fit["step_times"][-1]
+        self.tables = {False: "step", True: "select_step" if "select_step" in self.fit else "step"}
 
     def slicer(self, value, overdrive):
         return decision.delay(self.fit["slicer"][decision.direction(value)], self.fit["v0"], overdrive)
@@ -173,26 +180,32 @@ class Feedback:
     def select(self, value):
         return self.fit["select_to_dac"][decision.direction(value)]
 
-    def step(self, value, elapsed):
-        return decision.step_value(self.fit, decision.direction(value), elapsed)
+    def step(self, value, elapsed, select=False):
+        """Share of a turn of H to value, elapsed s after it; select for a turn that the select caused."""
+        return decision.step_value(self.fit, decision.direction(value), elapsed, self.tables[select])
 
 
-def dac_turns(start, changes):
-    """Turns of H as (time, new level) from its state at the clock edge and timed changes.
+def caused_turns(start, changes):
+    """Turns of H as (time, new level, index of the change that caused it) from its state at the clock edge.
 
     start holds (A, B, select) at the clock edge; each change is (time,
     index into that triple, new value). H is A when the select is one.
     """
     state = list(start)
-    level = state[0] if state[2] else state[1]
+    level = state[0] if state[SELECT] else state[1]
     turns = []
     for time, index, value in sorted(changes):
         state[index] = value
-        now = state[0] if state[2] else state[1]
+        now = state[0] if state[SELECT] else state[1]
         if now != level:
-            turns.append((time, now))
+            turns.append((time, now, index))
             level = now
     return turns
+
+
+def dac_turns(start, changes):
+    """Turns of H as (time, new level) from its state at the clock edge and timed changes."""
+    return [(time, level) for time, level, _ in caused_turns(start, changes)]
 
 
 def timed_samples(path, params, codes, latency, offsets=None, memory=False, passes=2):
@@ -218,7 +231,7 @@ def timed_samples(path, params, codes, latency, offsets=None, memory=False, pass
     held = [[0, 0], [0, 0]]        # latched candidates A and B of each phase
     dac = [0, 0]                   # H of each phase after its last turn
     base = [level[0][0], level[1][0]]
-    turns = [[], []]               # (time, step, new level) still settling
+    turns = [[], []]               # (time, step, new level, through the select) still settling
     decisions = [0, 0, 0]          # D(k-1), D(k-2), D(k-3)
     values, previous, lost_at = np.zeros(count), np.zeros(count, dtype=int), np.zeros(count, dtype=bool)
     trip_at = np.zeros(count)
@@ -231,7 +244,8 @@ def timed_samples(path, params, codes, latency, offsets=None, memory=False, pass
             if instant - turn[0] >= feedback.horizon:
                 base[p] += turn[1]
         turns[p] = settling
-        dac_now = base[p] + sum(step * feedback.step(new, instant - time) for time, step, new in settling)
+        dac_now = base[p] + sum(step * feedback.step(new, instant - time, select)
+                                for time, step, new, select in settling)
         sample = output(now[i] + dac_now + shift[p])
 
         # each candidate, held when its slicer misses the deadline
@@ -255,9 +269,9 @@ def timed_samples(path, params, codes, latency, offsets=None, memory=False, pass
         changes = [(resolved[slot], slot, candidates[slot]) for slot in (0, 1)
                    if candidates[slot] != held[p][slot]]
         if decisions[0] != decisions[2]:
-            changes.append((clock + feedback.select(decisions[0]), 2, decisions[0]))
-        for time, new in dac_turns((held[p][0], held[p][1], decisions[2]), changes):
-            turns[p].append((time, level[p][new] - level[p][dac[p]], new))
+            changes.append((clock + feedback.select(decisions[0]), SELECT, decisions[0]))
+        for time, new, index in caused_turns((held[p][0], held[p][1], decisions[2]), changes):
+            turns[p].append((time, level[p][new] - level[p][dac[p]], new, index == SELECT))
             dac[p] = new
         held[p] = candidates
 

@@ -252,3 +252,118 @@ def test_window_edges_keep_the_quiet_window():
     inside = lane_scan.window_edges(edges, instant)
     assert len(inside) == lane_scan.WINDOW_BITS
     assert inside[0] == pytest.approx(instant + (lane_scan.QUIET_FIRST + 0.2) * lane_scan.UI)
+
+
+# ----------------------------------------------------------------------------
+# Sub-eye sides
+# ----------------------------------------------------------------------------
+
+# Thresholds +20 mV after a one and -10 mV after a zero: ones after a one
+# at 100 and 90 mV, zeros after a one at -50, ones after a zero at 60,
+# zeros after a zero at -80 and -70 mV
+SIDE_SAMPLES  = np.array([0.100, 0.090, -0.050, 0.060, -0.080, -0.070])
+SIDE_BITS     = np.array([1, 1, 0, 1, 0, 0])
+SIDE_PREVIOUS = np.array([1, 1, 1, 0, 0, 0])
+SIDE_LEAST    = {"ones after a one": 0.070, "zeros after a one": 0.070, "ones after a zero": 0.070,
+                 "zeros after a zero": 0.060}
+
+
+def sides(samples=SIDE_SAMPLES, bits=SIDE_BITS, previous=SIDE_PREVIOUS, after_one=0.020, after_zero=-0.010,
+          late=0.0):
+    size = len(samples)
+    return lane_scan.side_margins(samples, bits, previous, np.full(size, after_one), np.full(size, after_zero), late)
+
+
+def test_side_margins_known_answer():
+    assert sides() == pytest.approx(SIDE_LEAST, abs=1e-12)
+    # a late overdrive of 1 mV narrows every side
+    assert sides(late=1e-3) == pytest.approx({name: value - 1e-3 for name, value in SIDE_LEAST.items()}, abs=1e-12)
+
+
+def test_side_margins_own_thresholds_per_sample():
+    # the last zero after a zero, at -70 mV, judged 5 mV higher and then 10 mV lower
+    after_zero = np.array([-0.010] * 5 + [-0.005])
+    found = lane_scan.side_margins(SIDE_SAMPLES, SIDE_BITS, SIDE_PREVIOUS, np.full(6, 0.020), after_zero)
+    assert found["zeros after a zero"] == pytest.approx(0.065)
+    after_zero[-1] = -0.020
+    found = lane_scan.side_margins(SIDE_SAMPLES, SIDE_BITS, SIDE_PREVIOUS, np.full(6, 0.020), after_zero)
+    assert found["zeros after a zero"] == pytest.approx(0.050)
+    assert found["ones after a zero"] == pytest.approx(0.070)
+
+
+def test_side_margins_least_in_both_orders():
+    swapped = SIDE_SAMPLES[[1, 0, 2, 3, 5, 4]]
+    for samples in (SIDE_SAMPLES, swapped):
+        assert sides(samples)["ones after a one"] == pytest.approx(0.070)
+    # a one on the wrong side gives a negative margin
+    wrong = SIDE_SAMPLES.copy()
+    wrong[3] = -0.030
+    assert sides(wrong)["ones after a zero"] == pytest.approx(-0.020)
+
+
+@pytest.mark.parametrize("change", [
+    lambda s: dict(s, bits=np.array([1, 1, 1, 1, 0, 0])),          # no zero after a one
+    lambda s: dict(s, previous=np.zeros(6, dtype=int)),            # no sample after a one
+    lambda s: dict(s, samples=np.append(SIDE_SAMPLES[:5], np.nan)),
+    lambda s: dict(s, bits=np.array([1, 1, 0, 2, 0, 0])),
+    lambda s: dict(s, samples=SIDE_SAMPLES[:5]),
+    lambda s: dict(s, samples=np.array([])),
+    lambda s: dict(s, late=np.full(5, 1e-3)),
+])
+def test_side_margins_bad_input(change):
+    with pytest.raises(ScanError):
+        sides(**change({"samples": SIDE_SAMPLES, "bits": SIDE_BITS, "previous": SIDE_PREVIOUS}))
+
+
+def test_pattern_index_keeps_the_phase():
+    index = np.array([32, 33, 127, 160, 254])
+    phase = np.array([0, 0, 1, 0, 1])
+    found = lane_scan.pattern_index(index, phase)
+    assert list(found) == [32, 160, 127, 160, 127]
+    assert np.array_equal(found % 2, phase)
+    assert np.array_equal(found % 127, index % 127)
+    with pytest.raises(ScanError):
+        lane_scan.pattern_index(index, np.array([0, 0, 1, 0, 2]))
+    with pytest.raises(ScanError):
+        lane_scan.pattern_index(index.astype(float), phase)
+
+
+def test_sent_bits_are_the_model_pattern():
+    sent = lane_scan.sent_pattern(6.4e-9)
+    index = np.arange(32, 160)
+    for phase in (index % 2, 1 - index % 2):
+        assert np.array_equal(lane_scan.pattern()[lane_scan.pattern_index(index, phase)], sent[index])
+
+
+def test_record_read(tmp_path):
+    path = tmp_path / "forced_tap.json"
+    path.write_text('{"mode": "forced-tap", "cases": []}')
+    assert lane_scan.read_record(path, "forced-tap")["cases"] == []
+    with pytest.raises(ScanError, match="not a phase-sweep record"):
+        lane_scan.read_record(path, "phase-sweep")
+    path.write_text('{"mode": "forced-tap", "cases": [')
+    with pytest.raises(ScanError, match="garbled"):
+        lane_scan.read_record(path, "forced-tap")
+    with pytest.raises(ScanError, match="no record"):
+        lane_scan.read_record(tmp_path / "missing.json", "forced-tap")
+
+
+def test_sides_of_another_run_fail(tmp_path):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "forced_tap.json").write_text('{"mode": "forced-tap", "latency_s": 6.4e-9, "cases": []}')
+    (tmp_path / "model" / "params.json").write_text('{"sampling": {"latency": 6.5e-9}}')
+    with pytest.raises(ScanError, match="another run"):
+        lane_scan.forced_sides(tmp_path)
+
+
+def test_sides_keep_a_failed_case_and_fail(tmp_path):
+    (tmp_path / "model").mkdir()
+    cases = ('[{"case": "h2_plus31", "status": "failed", "reason": "no result"}, '
+             '{"case": "h2_minus31", "status": "ok", "folder": "' + str(tmp_path / "gone") + '", '
+             '"codes": {}, "thresholds_mv": [[20, -10], [20, -10]], "transistor_eye_mv": 1, "model_eye_mv": 1}]')
+    (tmp_path / "forced_tap.json").write_text('{"mode": "forced-tap", "latency_s": 6.4e-9, "cases": ' + cases + '}')
+    (tmp_path / "model" / "params.json").write_text('{"sampling": {"latency": 6.4e-9}, "vdd": 0.665}')
+    assert lane_scan.forced_sides(tmp_path) == 1
+    text = (tmp_path / "sides.txt").read_text()
+    assert "h2_plus31: failed, no result" in text and "h2_minus31: failed" in text
+    assert "2 of 2 cases failed" in text

@@ -189,6 +189,97 @@ def test_read_step_scales_each_turn():
         decision.read_step(data, vdd, rises, signs)
 
 
+def step_run(candidate_tau, select_tau, vdd=0.7, selects=decision.STEP_SELECTS, flat_select=False):
+    """The timing deck's step chain: H turns 90 ps after its clock, the summer output follows each turn
+    with a time constant of its cause; flat_select leaves the output still at the select's turns."""
+    t = np.arange(0, decision.source_rise(decision.TIMING_CYCLES) + decision.PERIOD, 0.05e-12)
+    rises = np.array([decision.source_rise(k) + 15e-12 for k in range(decision.TIMING_CYCLES)])
+    levels = decision.step_levels()
+    turns = [(rises[k] + 90e-12, selects[k] != selects[k - 1])
+             for k in range(1, decision.TIMING_CYCLES) if levels[k] != levels[k - 1]]
+    data = {"t": t, "v(h_t)": ramp(t, [time for time, _ in turns], 1, vdd),
+            "v(hb_t)": ramp(t, [time for time, _ in turns], 0, vdd)}
+    # the DAC lowers the output for H high: -10 mV settled
+    output = np.full(t.shape, -0.010)
+    level = -0.010
+    for time, by_select in turns:
+        if by_select and flat_select:
+            continue
+        tau = select_tau if by_select else candidate_tau
+        new = -level
+        output = np.where(t >= time, new + (level - new) * np.exp(-(t - time) / tau), output)
+        level = new
+    data["v(sop)"], data["v(son)"] = output / 2, -output / 2
+    return data, rises, levels
+
+
+def test_timing_deck_holds_the_lane_phase_summer_node():
+    text, end = decision.timing_deck(0.035, 0.002, 0.45)
+    lines = text.splitlines()
+    on_node = [line.split()[-1] for line in lines if line.split()[1:3] == ["SOP", "SON"]]
+    assert sorted(on_node) == ["slicer"] * 3 + ["tap_dac"] * 3
+    trims = sorted(line.split()[-1] for line in lines if line.startswith("Xnt"))
+    assert trims == ["trim_dac", "trim_dac", "trim_dac_err"]
+    assert not any(line.startswith(("Csop", "Cson", "Xidle")) for line in lines)
+    # the step chain's mux takes B low and its select from the driver
+    mux = next(line for line in lines if line.startswith("Xm_t "))
+    assert mux.split()[1:6] == ["A_t", "AB_t", "VSSD", "VDDD", "SEL_t"]
+    assert end == pytest.approx(decision.source_rise(decision.TIMING_CYCLES) + decision.PERIOD)
+
+
+def test_step_levels_turn_through_candidate_then_select():
+    assert decision.step_levels() == [1, 1, 0, 0, 1, 1, 0, 0, 1, 1]
+
+
+def test_read_step_by_cause_both_orders():
+    # 5 ps leaves 5% after 15 ps on the grid, 10 ps after 30 ps
+    for candidate_tau, select_tau, candidate_settle, select_settle in ((5e-12, 10e-12, 15e-12, 30e-12),
+                                                                       (10e-12, 5e-12, 30e-12, 15e-12)):
+        data, rises, levels = step_run(candidate_tau, select_tau)
+        candidate = decision.read_step(data, 0.7, rises, levels, decision.STEP_SELECTS)
+        select = decision.read_step(data, 0.7, rises, levels, decision.STEP_SELECTS, "select")
+        for way in decision.DIRECTIONS:
+            assert decision.settle_time(candidate[way]) == pytest.approx(candidate_settle)
+            assert decision.settle_time(select[way]) == pytest.approx(select_settle)
+        # the known answer at 10 ps after the crossing
+        k = int(np.argmin(np.abs(decision.STEP_TIMES - 10e-12)))
+        assert select["rise"][k] == pytest.approx(1 - math.exp(-10e-12 / select_tau), abs=0.01)
+
+
+def test_select_step_missing_or_still_fails():
+    data, rises, levels = step_run(5e-12, 10e-12)
+    with pytest.raises(FitError):
+        decision.read_step(data, 0.7, rises, levels, [1] * decision.TIMING_CYCLES, "select")
+    with pytest.raises(FitError):
+        decision.read_step(data, 0.7, rises, levels, None, "select")
+    still, rises, levels = step_run(5e-12, 10e-12, flat_select=True)
+    with pytest.raises(FitError):
+        decision.read_step(still, 0.7, rises, levels, decision.STEP_SELECTS, "select")
+    # H that does not turn where the select moves
+    data["v(h_t)"], data["v(hb_t)"] = np.full(data["t"].shape, 0.7), np.zeros(data["t"].shape)
+    with pytest.raises(FitError):
+        decision.read_step(data, 0.7, rises, levels, decision.STEP_SELECTS, "select")
+    with pytest.raises(ValueError):
+        decision.read_step(data, 0.7, rises, levels, decision.STEP_SELECTS, "clock")
+
+
+def test_read_select_takes_only_the_select_turns():
+    vdd = 0.7
+    data, rises, levels = step_run(5e-12, 10e-12)
+    moved = [k for k in range(1, decision.TIMING_CYCLES) if decision.STEP_SELECTS[k] != decision.STEP_SELECTS[k - 1]]
+    # Y follows H, 80 ps after the clock through the candidates and 75 ps through the select
+    changes = [k for k in range(1, decision.TIMING_CYCLES) if levels[k] != levels[k - 1]]
+    y_times = [rises[k] + (75e-12 if k in moved else 80e-12) for k in changes]
+    data["v(y_t)"] = ramp(data["t"], y_times, 1, vdd)
+    found = decision.read_select(data, vdd, rises)
+    for way in decision.DIRECTIONS:
+        assert found[way]["select_to_dac"] == pytest.approx([90e-12], abs=0.1e-12)
+        assert found[way]["release"] == pytest.approx([75e-12], abs=0.1e-12)
+    data["v(y_t)"] = np.full(data["t"].shape, vdd)
+    with pytest.raises(FitError):
+        decision.read_select(data, vdd, rises)
+
+
 # ----------------------------------------------------------------------------
 # H from candidates and select
 # ----------------------------------------------------------------------------
@@ -201,6 +292,14 @@ def test_dac_turns_through_the_stale_select():
 
 def test_dac_turns_without_a_change():
     assert stateye.dac_turns((1, 1, 1), []) == []
+
+
+def test_caused_turns_name_their_cause():
+    changes = [(30e-12, 2, 1), (10e-12, 0, 1), (20e-12, 1, 0)]
+    assert stateye.caused_turns((0, 1, 0), changes) == [(20e-12, 0, 1), (30e-12, 1, 2)]
+    # the select first: B to A, then A falls
+    changes = [(10e-12, 2, 1), (20e-12, 0, 0)]
+    assert stateye.caused_turns((1, 0, 0), changes) == [(10e-12, 1, 2), (20e-12, 0, 0)]
 
 
 # ----------------------------------------------------------------------------
@@ -225,6 +324,42 @@ def test_half_settled_dac_leaves_half_the_second_tap():
     assert samples.values == pytest.approx(expected, abs=1e-12)
     eye, _ = stateye.model_eye(path, parameters(decisions=fit), codes(h2_e=10, h2_o=10, **TRIMS), 0.0)
     assert eye.height == pytest.approx(0.18)
+
+
+def split_turns(candidate, select):
+    """A path whose A and B disagree after a change of bit, so that H turns through both.
+
+    Main 100 mV and h1 80 mV about thresholds of +-80 mV: A takes d(k) and
+    d(k-1), B either. Candidates reach H 10 ps after the clock and the
+    select 20 ps after it, so the next sample sees them 2 UI less 10 and
+    20 ps later, where each step holds the given share.
+    """
+    fit = feedback(step_times=(-20e-12, 0.0, 140e-12), step=(0.0, candidate, candidate))
+    fit["select_step"] = {way: [0.0, select, select] for way in ("rise", "fall")}
+    params = parameters(data_step=2e-3, decisions=fit)
+    chosen = codes(h2_e=10, h2_o=10, trim_ea=40, trim_eb=-40, trim_oa=40, trim_ob=-40)
+    return stateye.timed_samples(CursorPath([0.10, 0.08]), params, chosen, 0.0)
+
+
+def split_expected(bits, candidate, select):
+    """Each sample from H two bits before: its old level, the level that the stale select passes, and its new one."""
+    d = bits.astype(int)
+    level = np.where(d == 1, -0.010, 0.010)
+    old, new = np.roll(level, 4), np.roll(level, 2)
+    before, stale = np.roll(d, 3), np.roll(d, 5)
+    both, either = np.roll(d, 2) & before, np.roll(d, 2) | before
+    middle = np.where(stale == 1, np.where(both == 1, -0.010, 0.010), np.where(either == 1, -0.010, 0.010))
+    return 0.10 * (2 * d - 1) + 0.08 * np.roll(2 * d - 1, 1) + old + candidate * (middle - old) + \
+        select * (new - middle)
+
+
+def test_select_turns_take_the_select_step_both_orders():
+    for candidate, select in ((1.0, 0.5), (0.5, 1.0)):
+        samples = split_turns(candidate, select)
+        assert samples.wrong == 0 and samples.lost == 0
+        assert samples.values == pytest.approx(split_expected(samples.bits, candidate, select), abs=1e-12)
+        # the swap is caught
+        assert samples.values != pytest.approx(split_expected(samples.bits, select, candidate), abs=1e-4)
 
 
 def test_slow_decisions_narrow_the_eye_by_their_late_overdrive():

@@ -17,7 +17,7 @@ ROOT   = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build" / "scan" / "phase-sweep" / "phase_sweep.json"
 OUTPUT = ROOT / "doc" / "phase_sweep.png"
 LIMIT  = 40.0                # mV, inner eye
-SIDES  = (("transistor", "transistors", "o", "tab:blue"), ("model", "model", "s", "tab:orange"))
+SIDES  = (("transistor", "transistors (schematic)", "o", "tab:blue"), ("model", "model", "s", "tab:orange"))
 
 
 def checked(record, source):

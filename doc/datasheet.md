@@ -446,34 +446,61 @@ resolve a 3 mV input (`mux_hold` on commit fc1db94), so through that latch
 the DAC would switch during their regeneration.
 
 One function judges the second-tap loop, `loop()` in
-`benches/blocks/mux_hold.py`, which `benches/crossed.py` calls as well. It
-adds the later of H and HB over every case of `mux_hold.sp` (both
-polarities at about 60 mV, and 3 mV right after an opposite decision), the
-worst h2 settling to 95% of `summer_dac.sp` at the same corner and wire
-load, and the lead of the slicer's window over its clock crossing. The
-window comes from `model/aperture.py`, the fit that the model makes at each
-corner (section 6.1). The feedback must have settled where the next
-sample's window begins, and that window starts after the clock crossing at
-every condition, so the lead is negative. The loop at each condition is
-given in the following table (schematic, `python3 benches/blocks/mux_hold.py
-ss:1 ss:2 ss:3 tt:1 tt:2 ff:1 ff:2`, run by hand on the cells of commit
-47b2b78, `doc/notes/decision-path-h2-loop.md`). Every decision was right.
+`benches/blocks/mux_hold.py`, which `benches/crossed.py` calls as well. Its
+two benches, `mux_hold.sp` and `summer_dac.sp`, place each phase's tap DAC
+on a summer node as in the lane, with the summer, the two offset DACs at
+code 0 and three slicers with their trim DACs, the pads and the CTLE at
+rest, and the cells' own wire loads at the condition's `wload`. The loop is
+the later of two figures plus the lead of the slicer's window over its
+clock crossing. The first figure is the DAC output at code 31 settled
+within 5% of its swing on the summer node of `mux_hold.sp`, worst of both
+phases. The second is the later of H and HB over every case of
+`mux_hold.sp` (both polarities at about 60 mV, and 3 mV right after an
+opposite decision) plus the worst h2 settling to 95% of `summer_dac.sp` at
+codes 31 and 10, over the data steps and the select changes, in which H and
+HB switch together at the CK fall. The window comes from
+`model/aperture.py`, the fit that the model makes at each corner (section
+6.1). The feedback must have settled where the next sample's window
+begins, and that window starts after the clock crossing at every
+condition, so the lead is negative.
 
-| Figure | ss, `wload` 1 | ss, 2 | ss, 3 | tt, 1 | tt, 2 | ff, 1 | ff, 2 |
-|---|---|---|---|---|---|---|---|
-| Slicer clock to output at 3 mV, worst (ps) | 53.1 | 62.6 | 73.7 | 37.7 | 43.0 | 29.0 | 32.5 |
-| H or HB valid after its sample, worst case (ps) | 105.0 | 107.9 | 119.6 | 95.9 | 96.3 | 91.1 | 91.3 |
-| h2 settling to 95%, worst step of `summer_dac.sp` (ps) | 25.5 | 26.0 | 27.2 | 26.7 | 29.1 | 25.3 | 26.9 |
-| Window lead over the clock crossing (ps) | −2.5 | −2.5 | −3.5 | −2.5 | −2.5 | −1.5 | −1.5 |
-| Window width, 5% to 95% of its weight (ps) | 11.0 | 13.0 | 15.0 | 8.0 | 9.0 | 6.0 | 7.0 |
-| Loop, against 142.9 ps (ps) | 128.0 | 131.4 | 143.3 | 120.1 | 122.9 | 114.9 | 116.7 |
-| Demux capture setup / hold at the pins (ps) | 54.8 / 4.3 | 50.8 / 8.2 | 43.0 / 16.0 | 39.7 / 23.6 | 39.8 / 23.6 | 30.5 / 35.3 | 30.5 / 35.3 |
+The loop at each condition is given in the following table (mux_hold by hand
+on the schematic, 2026-12-23, conditions tt:1 tt:2 ss:1 ss:2 ff:1 ff:2, on
+the cells of commit b5bd219, `doc/notes/decision-path-h2-loop.md`). The last
+three rows come from the former bench load of 214 Ω and 3.5 fF a leg
+(schematic, `mux_hold.py` by hand on the cells of commit 47b2b78). Every
+decision was right.
 
-The loop closes inside two UI at tt, ss and ff with `wload` 1 and 2, with
-11.4 ps to spare at ss with `wload = 2`, and misses by 0.5 ps at ss with
-`wload = 3`. The window's points lie on a 1 ps grid. The demux margins take
-the capture instants of the demux bench runs on commit fc1db94, whose
-divider and demux are unchanged, against the Y timing of these runs.
+| Figure | ss, `wload` 1 | ss, 2 | tt, 1 | tt, 2 | ff, 1 | ff, 2 |
+|---|---|---|---|---|---|---|
+| Slicer clock to output at 3 mV, worst (ps) | 53.1 | 62.6 | 37.7 | 43.0 | 29.0 | 32.5 |
+| H or HB valid after its sample, worst case (ps) | 105.0 | 107.9 | 95.9 | 96.3 | 91.0 | 91.3 |
+| h2 settling to 95% on the summer node, worst step (ps) | 42.9 | 45.2 | 35.0 | 37.4 | 31.2 | 32.8 |
+| Worst step, code | select down, 10 | select down, 10 | select down, 31 | data up, 31 | select down, 31 | select down, 31 |
+| H or HB valid plus h2 settling (ps) | 147.9 | 153.1 | 130.9 | 133.7 | 122.2 | 124.1 |
+| DAC output settled on the summer node, even / odd (ps) | 129.9 / 130.0 | 132.8 / 133.7 | 135.1 / 133.9 | 133.1 / 132.4 | 125.1 / 125.1 | 128.7 / 128.6 |
+| Window lead over the clock crossing (ps) | −2.5 | −2.5 | −1.5 | −2.5 | −1.5 | −1.5 |
+| Window width, 5% to 95% of its weight (ps) | 11.0 | 13.0 | 9.0 | 9.0 | 6.0 | 7.0 |
+| Loop, against 142.9 ps (ps) | 145.4 | 150.6 | 133.6 | 131.2 | 123.6 | 127.2 |
+| Slack to 142.9 ps (ps) | −2.6 | −7.7 | 9.2 | 11.7 | 19.3 | 15.7 |
+| Deciding term | sum | sum | DAC output | sum | DAC output | DAC output |
+| Demux capture setup / hold in `mux_hold.sp` (ps) | 54.6 / 4.4 | 50.6 / 8.3 | 39.6 / 23.7 | 39.7 / 23.6 | 30.4 / 35.4 | 30.4 / 35.3 |
+| Loop on the former load (ps) | 128.0 | 131.4 | 120.1 | 122.9 | 114.9 | 116.7 |
+| DAC output settled on the former load (ps) | 125.6 | 128.3 | 129.6 | 128.4 | 120.4 | 122.0 |
+| h2 settling on the former load (ps) | 25.5 | 26.0 | 26.7 | 29.1 | 25.3 | 26.9 |
+
+The loop closes inside two UI at tt and ff with `wload` 1 and 2, with 9.2 to
+19.3 ps to spare. It misses at ss, by 2.6 ps with `wload = 1` and by 7.7 ps
+with `wload = 2`, on the sum. H and HB come as on the former load, and the
+h2 settling on the summer node takes 42.9 and 45.2 ps there against 25.5 and
+26.0 ps. Its slowest steps are those in which both DAC switch gates pass
+mid-rail together, the select changes and the data step up. At ss with
+`wload = 1` their overshoot of 2.9 to 5.5 mV is 8 to 14% of the code-10
+step. The data steps alone would miss at ss as well, by 0.1 and 6.4 ps. The
+h2 settling is past the 25 ps budget of `benches/crossed.py` at every
+condition. ss with `wload = 3` was not run on the summer node. The window's
+points lie on a 1 ps grid. The capture margins are those that `mux_hold.sp`
+prints at its own divider's CK2 edges.
 
 ### 4.6 Clocks and demux
 
@@ -585,7 +612,7 @@ and slicer.
 The placed h1 agrees with the lane's own within two data steps at tt and ss
 and in the odd phase at ff. The even phase at ff misses by 2.19 steps, 2.8
 mV, and stands in `signoff/pending` as `h1_placement`
-(`doc/notes/h1-placement-even-phase.md`). The model places one
+(`doc/notes/h1-placement.md`). The model places one
 h1 in both phases, while on transistors the even phase's h1 lies 1.2 to 1.7
 mV below the odd phase's at every corner, and the model's h1 lies above
 both. The error slicer's trim now follows a table that the model fits, and
@@ -1014,11 +1041,15 @@ The three runs share one clock. CK0 comes from the last three stages of
 the divider, as on a lane phase. Two runs hold three slicers each at code 0,
 with their inputs 1, 4 and 16 mV and 2, 8 and 60 mV past the trip that the
 slicer fit found, turning every cycle, each through an SR latch and a
-`sel_mux` with its select held into a `tap_dac` at +31. The third run holds a
-slicer at 60 mV whose mux drives the `tap_dac` of a `summer` on pads and CTLE
-at rest, a mux with fixed candidates whose select turns while CK0 is high,
-and an SR latch set just after CK0 falls, so that Y is open when its
-candidate moves. The fitted quantities are listed in the following table.
+`sel_mux` with its select held into a `tap_dac` at +31. The third run holds
+the summer output of a lane phase, with a `summer` on pads and CTLE at rest,
+its two offset DACs at code 0 and the phase's three slicers, each with its
+trim DAC at code 0 and its SR latch. A fourth slicer on CK0, 60 mV past its
+trip, drives the node's `tap_dac` at +31 through a `sel_mux` whose B candidate is held low, so
+that H turns twice through the slicer's candidate and then twice through the
+select, which moves while CK0 is high. The same run holds an SR latch set just
+after CK0 falls, so that Y is open when its candidate moves. The fitted
+quantities are listed in the following table.
 
 | Quantity | Definition |
 |---|---|
@@ -1029,7 +1060,8 @@ candidate moves. The fitted quantities are listed in the following table.
 | Latch and latch to Y | slicer output to the later SR latch output, and latch output to Y while Y is open |
 | Slicer reset | CK0 rise to CK0 fall, after which an unresolved slicer resets |
 | Demux capture | CK0 crossing to the CK2 edge that the divider makes from it |
-| DAC step | the summer output's response to each turn of H at +31, scaled from 0 to 1, from 20 ps before to 140 ps after the crossing of H |
+| DAC step | the summer output's response to each turn of H at +31 through a candidate, scaled from 0 to 1, from 20 ps before to 140 ps after the crossing of H |
+| Select step | the same response to each turn of H through the select |
 
 In the sampler, a data slicer takes its decision when its slicer delay at its
 overdrive meets the deadline of its phase. The deadline is the earliest of
@@ -1041,8 +1073,9 @@ capture delay after its clock, so the odd phase has the earlier deadline. A
 slicer that misses it leaves its latch at the last decision, and that
 decision counts as lost. H follows the candidate that the DAC select latch
 holds, which keeps the decision of three bits before until CK0 falls, so H
-can pass the other candidate first. Each turn of H adds the DAC step, scaled
-by the turn's level difference, to the summer output, and the slicer sees it
+can pass the other candidate first. Each turn of H adds the DAC step, or the
+select step for a turn that the select makes, scaled by the turn's level
+difference, to the summer output, and the slicer sees it
 at its window's centre (section 6.1). The inner eye subtracts from each
 margin the overdrive below which a decision misses its deadline, and the
 bathtub counts as an error every noisy decision that lands within that
@@ -1050,7 +1083,9 @@ overdrive of its threshold.
 
 The fitted decision path at each corner is listed in the following table
 (model bench `model` of the sign-off run of `.ci/run` on a clean clone of
-commit 0cfa713). Delays run from the CK0 crossing, and the late overdrive is
+commit 0cfa713, schematic). That run's third deck held a 3.5 fF capacitor on
+each side of the summer output in place of the slicers and fitted the DAC
+step alone. Delays run from the CK0 crossing, and the late overdrive is
 the least overdrive with which a decision still meets its phase's deadline.
 
 | Figure | tt | ss | ff |
@@ -1101,70 +1136,124 @@ residue is small. Where the second tap is large, its residue costs more
 each corner in runs by hand, and the fit of the sign-off run took 65 to 92
 CPU s more than in the run of commit 2bc9b76.
 
+The present third deck, with the phase's slicers on the summer output and
+the select step, gave the figures at ss in the following table, beside the
+deck of commit b5bd219 (fit at ss through `model/fit.py` by hand, schematic,
+2026-12-23, both decks side by side).
+
+| Figure at ss | Deck of commit b5bd219 | Present deck |
+|---|---|---|
+| DAC step settled to 5%, rising / falling H (ps) | 24 / 22 | 23 / 35 |
+| Select step settled to 5%, rising / falling H (ps) | none | 22 / 19 |
+| Largest DAC step past its final level, rising / falling H | 2.0% / 1.0% | 1.3% / 5.4% |
+| Largest select step past its final level, rising / falling H | none | 3.6% / 3.5% |
+| Select to DAC input, rising / falling (ps) | 101.0 / 103.4 | 101.1 / 103.8 |
+| Y release, rising / falling (ps) | 81.3 / 87.2 | 81.6 / 87.5 |
+| CK0 rise to CK2 edge (ps) | 58.7 | 58.1 |
+| Late overdrive, odd phase (µV) | 812 | 1002 |
+| Decision runs, CPU (s) | 101.3 | 113.7 |
+| Whole fit, CPU (s) | 293.6 | 298.5 |
+
+On the slicer loads the DAC step for a falling H overshoots by 5.4% at 31 ps,
+which puts its 5% settling at 35 ps. The select step rises more slowly in
+its first 15 ps and overshoots by 3.6% at 35 ps. At the next sample of its
+phase, 48 to 50 ps after a select turn, it stands 0.5 to 1.0% past its
+final level. The select, release and capture
+times moved by less than 0.7 ps, and the earlier capture edge raised the odd
+phase's late overdrive to 1.0 mV. The fit costs 1.7% more CPU than on the
+previous deck, and its decision runs 12% more
+(`doc/notes/forced-tap-present-cells.md`).
+
 ### 6.8 Model against the transistor lane where the feedback is large
 
 Two make targets compare the model with the transistor lane at ss where
 the decision feedback matters most. Each takes one model run for the trained
 codes, the sampling instant and the thresholds, then runs short transistor
 lanes that hold the flight, the settling bits, the quiet eye window of
-128 bits and the pipeline (`benches/lane_scan.py`, four lanes at a time). Each
-eye is the worse phase's inner eye about the thresholds that the case's own
-codes give, and the model's eye comes from the feedback in time on exactly
-the codes that the lane ran. The model must agree within 20% of the
+128 bits and the pipeline (`benches/lane_scan.py`, `SCAN_WORKERS` lanes at a
+time). Each eye is the worse phase's inner eye about the thresholds that the
+case's own codes give, and the model's eye comes from the feedback in time on
+exactly the codes that the lane ran. The model must agree within 20% of the
 transistors' eye.
 
 `make forced-tap` forces the second tap to +31 and to −31 codes in both
 phases, and separately moves each phase's two data thresholds to twice the
 trained half-spacing about their centre (trim codes 20 and −16 for 11 and −7).
-The results are listed in the following table (schematic and model, ss, run
-by hand, see below).
+The results are listed in the following table (make forced-tap by hand,
+schematic and model, 2026-12-23).
 
 | Case | Transistor eye, worse (even / odd) (mV) | Model eye, worse (even / odd) (mV) | Agreement |
 |---|---|---|---|
-| h2 at +31 | 137.98 (137.98 / 139.84) | 132.14 (133.74 / 132.14) | 4.2% |
-| h2 at −31 | 137.02 (137.02 / 140.29) | 144.63 (146.23 / 144.63) | 5.6% |
-| Thresholds twice as far apart | 210.91 (210.91 / 214.50) | 219.84 (221.44 / 219.84) | 4.2% |
+| h2 at +31 | 137.98 (137.98 / 139.84) | 135.87 (137.85 / 135.87) | 1.5% |
+| h2 at −31 | 137.02 (137.02 / 140.29) | 144.25 (146.23 / 144.25) | 5.3% |
+| Thresholds twice as far apart | 210.91 (210.91 / 214.50) | 219.46 (221.44 / 219.46) | 4.1% |
 
-With the instant feedback the model gives 137.55 and 146.26 mV for h2 at +31
-and −31. The feedback in time costs 5.4 mV at +31, where the DAC's residue
-two UI after its turn adds to the bit's own second cursor, and 1.6 mV at −31,
-which is the odd phase's late overdrive on both sides of the eye. The
-transistors' two eyes differ by 1 mV, while the model's differ by 12.5 mV
-(8.7 mV with the instant feedback). The model's linear second cursor is
-0.2 mV at ss and its DAC steps for D high and D low agree within 0.02%, so
-neither explains the difference, and its cause was not traced.
+Every case agrees within the limit. With the instant feedback the model gives
+137.55 and 146.26 mV for h2 at +31 and −31. The feedback in time costs 1.7
+and 2.0 mV, about the odd phase's late overdrive of 1.0 mV on both sides of
+the eye. The transistors' two eyes differ by 1.0 mV and the model's by
+8.4 mV.
+
+`python3 benches/lane_scan.py sides` reads a finished forced-tap run again.
+It gives the least margin of each side of the two sub-eyes, the ones and the
+zeros after a one and after a zero, for the transistors' quiet window and
+the model's timed samples, and fits cursors on both at the window's bits.
+Twice the least side is each eye. The sides at ±31 are listed in the
+following table (make forced-tap by hand, schematic and model, 2026-12-23,
+read by `lane_scan.py sides`), with the least side of each eye in bold.
+
+| Side (mV) | +31 transistors | +31 model | −31 transistors | −31 model |
+|---|---|---|---|---|
+| Ones after a one | 71.63 | 76.79 | **68.51** | 73.85 |
+| Zeros after a one | 78.81 | 76.63 | 74.95 | 74.53 |
+| Ones after a zero | 69.92 | **67.94** | 71.53 | **72.13** |
+| Zeros after a zero | **68.99** | 73.93 | 70.14 | 75.85 |
+
+The model's h1 is 16.4 to 16.5 mV against the transistors' 13.1 to 13.8 mV
+in the three cases, and its first precursor 3.2 mV against 4.9 mV, while h2
+and the tail of cursors 3 to 12 agree within 0.8 mV. The thresholds sit at
+the model's h1, so the transistors' outer sides, the ones after a one and
+the zeros after a zero, are 4.3 to 5.7 mV narrower than the model's and set
+their eye at both codes. The model's eye is set by the ones after a zero,
+whose least margin follows the sign of h2 through the bit patterns that
+PRBS-7 offers with each sign, and which lies 4.2 mV lower at +31. With the
+transistors' h1 and precursor in the model's instant samples, its eyes at
++31 and −31 lie 0.9 mV apart, as the transistors' do. The select step does
+not change the model's eye at either code. The model's h1 lies above the
+transistors' at every corner, at ss by 2.7 to 2.8 mV on the full lane
+(section 5, `doc/notes/h1-placement.md`), and the trace is in
+`doc/notes/forced-tap-present-cells.md`.
 
 `make phase-sweep` moves the sampling clock by −0.3 to +0.3 UI in steps of
 0.1 UI on the trained codes, and plots the margin scan in
 `doc/phase_sweep.png`. The results are listed in the following table
-(schematic and model, ss, the same kind of run). The CK0 column gives the
-measured mean phase of the CK0 rises in the window against the model's
-instant.
+(make phase-sweep by hand, schematic and model, 2026-12-23). The CK0 column
+gives the measured mean phase of the CK0 rises in the window against the
+model's instant.
 
-| Shift (UI) | CK0 (UI) | Transistor eye (mV) | Model eye (mV) | Agreement |
+| Shift (UI) | CK0 (UI) | Transistor eye, worse (even / odd) (mV) | Model eye, worse (even / odd) (mV) | Agreement |
 |---|---|---|---|---|
-| −0.3 | −0.271 | 122.15 | 116.44 | 4.7% |
-| −0.2 | −0.171 | 181.31 | 174.59 | 3.7% |
-| −0.1 | −0.070 | 224.48 | 216.96 | 3.4% |
-| 0 | +0.029 | 242.89 | 241.44 | 0.6% |
-| +0.1 | +0.129 | 219.84 | 231.20 | 5.2% |
-| +0.2 | +0.229 | 181.22 | 192.96 | 6.5% |
-| +0.3 | +0.329 | 121.67 | 133.65 | 9.8% |
+| −0.3 | −0.271 | 122.15 (140.39 / 122.15) | 116.06 (118.04 / 116.06) | 5.0% |
+| −0.2 | −0.171 | 181.31 (198.34 / 181.31) | 174.21 (176.19 / 174.21) | 3.9% |
+| −0.1 | −0.070 | 224.48 (238.55 / 224.48) | 216.57 (218.55 / 216.57) | 3.5% |
+| 0 | +0.029 | 242.89 (242.89 / 243.56) | 241.06 (243.04 / 241.06) | 0.8% |
+| +0.1 | +0.129 | 219.84 (219.84 / 223.22) | 230.81 (232.79 / 230.81) | 5.0% |
+| +0.2 | +0.229 | 181.22 (181.22 / 183.93) | 192.58 (194.56 / 192.58) | 6.3% |
+| +0.3 | +0.329 | 121.67 (121.67 / 124.35) | 133.27 (135.25 / 133.27) | 9.5% |
 
 Both eyes peak at the chosen instant. A parabola through the three largest
 points puts the transistors' peak at −0.006 UI (242.95 mV) and the model's at
-+0.021 UI (242.17 mV), so the sampling phase that the model hands to the lane
++0.021 UI (241.79 mV), so the sampling phase that the model hands to the lane
 lies within 0.03 UI of the transistors' best. The model falls off more
-slowly on the late side, by up to 12 mV at +0.3 UI, and every step agrees
+slowly on the late side, by up to 11.6 mV at +0.3 UI, and every step agrees
 within 10%.
 
-Both targets ran by hand, side by side, on the cells of commit 26fba3c with
-the model of commit 7d03c19, except that the slicer window's deck still
-integrated with the trapezoidal rule (its window moved by 0.1 to 0.9 ps
-with Gear, `doc/notes/aperture-clock-timestep.md`) and the error table was
-read 0.14 ps later in its held cycle. The forced-tap target
-took 2831 CPU s and the sweep 5787 CPU s; each short lane took about 760
-CPU s. The results stand in `/work/runs/s23/scan` of the machine that ran
+Both targets ran by hand one after the other, two lanes at a time, on the
+cells of commit b5bd219 and the present model. The forced-tap target took
+2092 CPU s and the sweep 3989 CPU s. Each short lane took 503 to 610 CPU s and
+each model run's fit 248 to 278 CPU s. Every transistor eye is the same to
+0.01 mV as in the runs on the cells of commit 26fba3c. The results stand in
+`build/scan/forced-tap` and `build/scan/phase-sweep` of the machine that ran
 them, and the PNG is committed.
 
 ## 7. Published arrangement
