@@ -470,8 +470,9 @@ following table.
        orders, and a window too short for the fit fails;
        ``tests/test_eye.py`` reads back known cursors and fails on garbled
        input. The lane at tt, ss, ff and ss with ``wload = 2`` and
-       ``lane16``: the phases agree within 0.21 data steps, and the
-       placement lies within 1.57 steps at 14 Gb/s. At 16 Gb/s both phases
+       ``lane16`` in the sign-off run of commit c7a5f98: the phases agree
+       within 0.21 data steps, and the placement lies within 1.56 steps at
+       14 Gb/s. At 16 Gb/s both phases
        miss by 2.2 steps, traced to the medians that sign-sign LMS of the
        data levels settles at and to the model's h1, and the miss stands in
        ``signoff/pending`` as ``h1_placement``.

@@ -38,17 +38,14 @@ without a hold stage, so that the second tap settles within two UI.
 The figures below come from the schematic netlists of every leaf cell or
 from the model fitted to them; no layout exists. Every figure in this table
 comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit 0cfa713 (empty HOME, nothing beside the clone, 8 cores), which ended
+commit c7a5f98 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, both stretch rows met, 3 of 3 faults
-caught and the four flow rows open on `signoff/pending`, in 2551 s. The
-commits after it change only documents, the pending reasons, the bathtub
-plot, redrawn from that run, and the call through which
-`benches/lane_scan.py`, which CI does not run, takes its agreement figure.
-`.ci/run` on a clean clone of commit 0a5532a, the first of them, ended the
-same way after 2980 s with every figure the same. The cells are those of commit 47b2b78, and
-every transistor figure of the 14 Gb/s lanes is the same as in its sign-off
-run; the model's eye and margin now take the second tap in time. The last
-column names the bench. A short run proves no low error rate, so each error
+caught and the four flow rows open on `signoff/pending`, in 2301 s. The
+commits after it change only documents, the pending reasons, and
+`doc/eye_tt.png` and `doc/bathtub_tt.png`, redrawn from that run. The
+cells are those of commit 47b2b78, and every transistor eye, error count
+and energy of the lanes is the same as in its sign-off run. The last column
+names the bench. A short run proves no low error rate, so each error
 count is given with its number of compared bits. Rows not met stand in
 `signoff/pending`.
 
@@ -59,17 +56,18 @@ count is given with its number of compared bits. Rows not met stand in
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | schematic | lane |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | schematic | lane |
 | Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.294 | 0.350 | schematic | lane |
-| Model against transistors, inner eye (%) | ≤ 20 | 1.89 | 0.60 | 2.93 | model and schematic | lane |
+| Model against transistors, inner eye (%) | ≤ 20 | 1.92 | 0.76 | 2.95 | model and schematic | lane |
 | Adaptation time from reset (µs) | ≤ 50 | 3.36 | 4.83 | 3.44 | model | model |
-| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.816 | 0.823 | 0.819 | model | model |
+| Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.816 | 0.822 | 0.819 | model | model |
 | Timing margin with an instant h2 feedback (UI) |  | 0.816 | 0.825 | 0.819 | model | model |
-| Model inner eye, trained codes (mV) |  | 252.5 | 241.4 | 209.8 | model | model |
+| Model inner eye, trained codes (mV) |  | 252.6 | 241.1 | 209.8 | model | model |
 | Model inner eye with an instant h2 feedback (mV) |  | 252.5 | 243.1 | 209.8 | model | model |
-| Model inner eye, taps at zero (mV) |  | 240.7 | 209.5 | 191.3 | model | model |
+| Model inner eye, taps at zero (mV) |  | 240.7 | 209.1 | 191.3 | model | model |
 | Data trim step at the slicer input (mV) | 1.5 ± 10% at tt | 1.487 | 1.777 | 1.281 | model | model |
-| h1 on the lane's waveforms, even / odd phase (mV) |  | 5.75 / 6.97 | 12.84 / 14.48 | 6.16 / 7.56 | schematic | lane |
+| h1 fitted on the lane's waveforms, even / odd phase (mV) |  | 6.66 / 6.35 | 13.79 / 13.80 | 7.00 / 6.96 | schematic | lane |
+| h2 fitted on the lane's waveforms, even / odd phase (mV) |  | 0.90 / −0.56 | 0.49 / 0.62 | −0.35 / −0.25 | schematic | lane |
 | h1 placed, half-spacing of the trained thresholds (mV) |  | 7.44 | 15.99 | 8.97 | model codes | lane |
-| h1 miss, even / odd phase (data steps, ≤ 2) |  | 1.13 / 0.32 | 1.77 / 0.85 | 2.19 / 1.10 | model and schematic | lane |
+| h1 miss, even / odd phase (data steps, ≤ 2) |  | 0.52 / 0.73 | 1.24 / 1.23 | 1.53 / 1.56 | model and schematic | lane |
 | CTLE peaking at 7 GHz (dB) | ≥ 6 | 8.88 | 7.96 | 8.28 | schematic | ctle |
 | Differential return loss to 7 GHz (dB) | ≥ 10 | 12.89 | 11.31 | 13.80 | schematic | termination |
 | Inner eye, wire loads doubled (mV) | ≥ 40 |  | 242.5 |  | schematic | lane at ss, wload = 2 |
@@ -86,24 +84,30 @@ its input pair, so the trip follows the trim, and the error slicer's trim
 DAC is the data DAC with 2.5 times its load on the same bias density, so
 the error step keeps one ratio to the data step (datasheet section 4.4).
 The logic forms h1 from the error slicer's level codes with that ratio, and
-the lane bench measures h1 on its own summer output against the
-half-spacing of the thresholds that training placed. They agree within two
-data steps at tt and ss and in the odd phase at ff, and the even phase at
-ff misses by 2.19 steps, which stands in `signoff/pending` as
-`h1_placement`. The second-tap loop, judged by one function with the
-slicer's window that the model fits, closes inside two UI at tt, ss and ff
-with `wload` 1 and 2: 131.4 ps at ss with `wload = 2` against 142.9 ps
-(schematic, `benches/blocks/mux_hold.py` run by hand on the cells of commit
-47b2b78, datasheet section 4.5). The model's eye, bathtub and timing margin
+the lane bench fits each phase's cursors by least squares on the sent bits
+over every settled sample and compares the fitted h1 with the half-spacing
+of the thresholds that training placed. The two phases agree within 0.21
+data steps at every corner and rate, and the placement lies within 1.56
+steps at 14 Gb/s. At 16 Gb/s both phases miss by 2.2 steps, which stands in
+`signoff/pending` as `h1_placement`, traced to the medians at which the
+logic's data levels settle and to the model's h1 (`doc/notes/h1-placement.md`).
+The fit also gives a slow tail of 16 to 17 mV over cursors 3 to 12 and a
+precursor of 3.3 to 5.0 mV at every corner, which neither tap removes. The
+second-tap loop, measured with each DAC on the lane's own summer node,
+closes inside two UI at tt and ff with `wload` 1 and 2 and misses at ss,
+145.4 ps with `wload = 1` and 150.6 ps with `wload = 2` against 142.9 ps,
+because the h2 step settles in 42.9 and 45.2 ps there (schematic,
+`benches/blocks/mux_hold.py` run by hand on the cells of commit b5bd219,
+datasheet section 4.5, `h2_loop` in `signoff/pending`). The model's eye, bathtub and timing margin
 take the second tap from the model's own decisions at the time each reaches
 the DAC, from delays, select timing, demux capture and DAC step that the
 model fits on transistor runs at every corner (datasheet section 6.7). At
-ss it costs 1.6 mV of eye, because an odd decision needs 0.8 mV of overdrive
-to reach its demux capture in time. Run by hand at ss, the model agreed with
-short transistor lanes within 5.6% with the second tap forced to +31 and
-−31 and with the first-tap thresholds twice as far apart, and within 9.8%
-over sampling phases from −0.3 to +0.3 UI, where both eyes peak at the
-chosen instant (datasheet section 6.8, `doc/phase_sweep.png`). At 16 Gb/s
+ss it costs 2.0 mV of eye, because an odd decision needs 1.0 mV of overdrive
+to reach its demux capture in time. Run by hand at ss on the present cells
+and model, the model agreed with short transistor lanes within 5.3% with
+the second tap forced to +31 and −31 and within 4.1% with the first-tap
+thresholds twice as far apart, and within 9.5% over sampling phases from
+−0.3 to +0.3 UI, where both eyes peak within 0.03 UI of the chosen instant (datasheet section 6.8, `doc/phase_sweep.png`). At 16 Gb/s
 the lane at tt makes no error in 416 bits with a 232.7 mV eye (datasheet
 section 5.2). The energy leaves out the 1:2 stage, which
 the lane bench replays in Icarus after the transistor run from the demux
@@ -113,9 +117,9 @@ comparison with the published arrangement, the wire-load study and the
 crossed corners.
 
 In that run each bench held one core, and `.ci/run` printed their wall
-times at its end: a lane 1330 to 1510 s, the 16 Gb/s lane 1326 s, an offset
-setting 544 to 631 s, a model bench 292 to 319 s, the logic bench 290 s, the
-faults 1 to 622 s, and the CTLE and termination decks under a second each.
+times at its end: a lane 1154 to 1312 s, the 16 Gb/s lane 1154 s, an offset
+setting 513 to 584 s, a model bench 269 to 286 s, the logic bench 268 s, the
+faults 1 to 569 s, and the CTLE and termination decks under a second each.
 
 ## 3. Tools
 

@@ -179,7 +179,7 @@ Events in the first SETTLE words of every dwell are ignored.
 The step changes with the state. ADAPT steps by LEVEL_STEP_ADAPT and
 H2_STEP_ADAPT, 1 LSB at reset, so the lane reaches TRACK about 3 µs after
 PRBS-7 starts on the model at tt (3.36 µs from reset to settled taps in the
-model bench of the sign-off run of commit 0cfa713, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
+model bench of the sign-off run of commit c7a5f98, section 6.4). TRACK steps by LEVEL_STEP_TRACK and
 H2_STEP_TRACK, 1/16 LSB at reset. A sign-sign loop wanders about its
 converged value by an amount that grows with its step. At 1 LSB the levels
 wander by a few codes and the data trims, which carry the difference of the
@@ -569,15 +569,23 @@ thresholds that the trained codes give that phase, as twice the smaller
 margin of its two sub-eyes. The agreement compares it with the model's inner
 eye on the same codes, pattern and instant.
 
+Each phase's cursors are fitted by least squares on the sent bits over
+every settled sample of the run, 191 a phase from the start of the quiet
+window to the end of the neighbour's: one precursor, the main cursor,
+twelve post-cursors and an offset, as levels of ±1 of the sent bits
+(`fit_cursors` in `measure/eye.py`). The fit needs four samples for each
+unknown and a bit matrix whose condition is at most 3, and fails otherwise.
+The same fit runs on the model's summer output for the same bits and codes.
+h1 placed is half the spacing of the trip points that the trained codes give
+the two data slicers. The level h1 is half the difference of the median
+sample of a one after a one and after a zero, where sign-sign LMS of the
+data levels level_11 and level_10 settles, so it is the h1 that the logic
+reads from the lane's own samples.
+
 The figures are listed in the following table (schematic netlists, the lane
-bench of the sign-off run of `.ci/run` on a clean clone of commit 0cfa713,
-whose transistor figures are those of the run of commit 47b2b78 on the same
-cells).
-h1 on the lane's waveforms is half the difference of the mean summer output
-at the sampling instant after a 1 and after a 0, for the same current bit,
-over the quiet window, and h1 placed is half the spacing of the trip points
-that the trained codes give the two data slicers (`measure/eye.py`,
-`benches/lane.py`).
+bench of the sign-off run of `.ci/run` on a clean clone of commit c7a5f98,
+whose transistor eyes, errors and energy are those of the run of commit
+47b2b78 on the same cells).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
@@ -588,37 +596,51 @@ that the trained codes give the two data slicers (`measure/eye.py`,
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | 0.55 |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | 25.0 |
 | Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.294 | 0.350 | 0.296 |
-| Model inner eye on the same codes (mV) |  | 252.5 | 241.4 | 209.8 | 218.7 |
-| Model against transistors (%) | ≤ 20 | 1.89 | 0.60 | 2.93 | 9.82 |
-| h1 on the lane's waveforms, even / odd phase (mV) |  | 5.75 / 6.97 | 12.84 / 14.48 | 6.16 / 7.56 | 13.12 / 14.76 |
+| Model inner eye on the same codes (mV) |  | 252.6 | 241.1 | 209.8 | 213.9 |
+| Model against transistors (%) | ≤ 20 | 1.92 | 0.76 | 2.95 | 11.81 |
+| Main cursor, even / odd phase (mV) |  | 141.7 / 142.0 | 138.2 / 138.0 | 118.8 / 118.7 | 137.7 / 137.6 |
+| h1 fitted, even / odd phase (mV) |  | 6.66 / 6.35 | 13.79 / 13.80 | 7.00 / 6.96 | 14.07 / 14.09 |
+| h2 fitted, even / odd phase (mV) |  | 0.90 / −0.56 | 0.49 / 0.62 | −0.35 / −0.25 | 0.51 / 0.66 |
+| Precursor, even / odd phase (mV) |  | 4.46 / 4.42 | 4.97 / 4.89 | 3.36 / 3.34 | 4.97 / 4.89 |
+| Tail, cursors 3 to 12, even / odd phase (mV) |  | 16.4 / 16.7 | 16.6 / 17.4 | 17.1 / 17.5 | 16.6 / 17.4 |
+| Residual of the fit, rms, even / odd phase (mV) |  | 1.75 / 1.76 | 2.03 / 2.05 | 1.57 / 1.60 | 2.07 / 2.08 |
 | h1 placed by the trained thresholds (mV) |  | 7.44 | 15.99 | 8.97 | 15.99 |
-| h1 miss, even / odd phase (data steps) | ≤ 2 | 1.13 / 0.32 | 1.77 / 0.85 | 2.19 / 1.10 | 1.61 / 0.69 |
+| h1 miss, even / odd phase (data steps) | ≤ 2 | 0.52 / 0.73 | 1.24 / 1.23 | 1.53 / 1.56 | 1.08 / 1.07 |
+| h1 split between the phases (data steps) |  | 0.21 | 0.01 | 0.03 | 0.01 |
+| Level h1, even / odd phase (mV) |  | 8.02 / 6.75 | 15.53 / 15.28 | 7.45 / 7.23 | 15.62 / 15.50 |
+| Model h1 fitted, even / odd phase (mV) |  | 7.50 / 7.43 | 16.55 / 16.46 | 7.80 / 7.75 | 16.95 / 16.87 |
+| Model h2 fitted, even / odd phase (mV) |  | 0.37 / −1.02 | 0.01 / 0.10 | −0.43 / −0.32 | 0.04 / 0.13 |
 | CK0 to sampling instant (UI) | ≤ 0.05 | 0.034 | 0.042 | 0.029 | 0.042 |
 | CK180 after CK0 (UI) |  | 0.9994 | 0.9989 | 0.9998 | 0.9989 |
 | clk_buf insertion delay (ps) |  | 26.3 | 33.9 | 21.4 | 34.2 |
-| Bench CPU, model run and transistor lane (s) |  | 1437 | 1352 | 1509 | 1329 |
+| Bench CPU, model run and transistor lane (s) |  | 1269 | 1152 | 1311 | 1171 |
 
 The eye about the trained thresholds is within 2 to 6 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
-centres. The model agrees with the transistors within 3% at every corner,
+centres. The model agrees with the transistors within 3% at tt, ss and ff and within 12% at ss with doubled wire loads,
 and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0 errors (tt, ss,
 ff, ss with doubled wire loads). Every lane runs on trained codes. The eye
 loss with the neighbour's current stays under 0.6% at every corner, and the
 energy at tt, without the 1:2 stage and the control logic, is 0.321 pJ/bit
 against 0.85. `doc/eye_tt.png` shows both phases' slicer inputs in the
-quiet window of the tt run of commit 31bd7c6, before the present trim DAC
-and slicer.
+quiet window of the tt lane of the sign-off run of commit c7a5f98, on the
+present cells.
 
-The placed h1 agrees with the lane's own within two data steps at tt and ss
-and in the odd phase at ff. The even phase at ff misses by 2.19 steps, 2.8
-mV, and stands in `signoff/pending` as `h1_placement`
-(`doc/notes/h1-placement.md`). The model places one
-h1 in both phases, while on transistors the even phase's h1 lies 1.2 to 1.7
-mV below the odd phase's at every corner, and the model's h1 lies above
-both. The error slicer's trim now follows a table that the model fits, and
-GAIN_K matches the trims' ratio within 6% (section 4.4), so the placed h1
-follows the model's own h1 and the miss is the model's h1 against the
-transistors'.
+The fitted h1 of the two phases agrees within 0.21 data steps at every
+corner, and the placed h1 lies within 1.56 steps of it in both phases, so
+`h1_placement` is met at 14 Gb/s. The placement lies 0.5 to 2.2 mV above the
+fitted h1. The logic's level h1 lies 0.3 to 1.7 mV above the fit on the
+same samples, because the slow tail and the precursor spread a one's
+samples after a one and after a zero unevenly about their means. At ss the
+model's own h1 is 2.7 mV above the transistors' as well
+(`doc/notes/h1-placement.md`, `doc/notes/forced-tap-present-cells.md`).
+The split of 1.2 to 1.7 mV between the phases that the former measurement
+gave, the mean after a 1 against after a 0 over the quiet window alone,
+came from the 64 positions of the PRBS-7 that each phase sees there, which
+weigh the later cursors with opposite signs in the two phases. The fit
+shows a slow tail of 16 to 17 mV summed over cursors 3 to 12 and a
+precursor of 3.3 to 5.0 mV at every corner, which neither tap cancels, and
+h2 under 1 mV, as the trained h2 codes of 0 to 3 expect.
 
 Against the sign-off run of commit fc1db94, before the replica trim pair and
 the error trim DAC of its own, the inner eye moved from 248.1 / 237.3 /
@@ -707,7 +729,7 @@ bench's CPU against the former one, which ran a slicer run through three
 trim codes per seed and two verifying passes.
 
 The figures are listed in the following table (schematic netlists, the offset
-bench of the sign-off run of `.ci/run` on a clean clone of commit 0cfa713,
+bench of the sign-off run of `.ci/run` on a clean clone of commit c7a5f98,
 whose figures are those of the run of commit 47b2b78 on the same cells).
 Each error slicer sits behind its own `trim_dac_err` with its own loads.
 
@@ -719,7 +741,7 @@ Each error slicer sits behind its own `trim_dac_err` with its own loads.
 | Seed and slicer of the worst residual |  | 13, ee | 19, ee | 5, ee | 19, ee |
 | Calibrations |  | 4 | 4 | 4 | 4 |
 | Runs integrated again |  | 0 | 0 | 0 | 0 |
-| Bench CPU (s) |  | 554 | 538 | 620 | 526 |
+| Bench CPU (s) |  | 523 | 511 | 581 | 510 |
 
 Every seed calibrated at tt, ss and ff and at ss with doubled wire loads,
 and the worst residual trip of any slicer of any seed is 2.77, 2.76 and
@@ -755,7 +777,7 @@ rate, so the model is refitted with 125 ps clock periods, `rx_ctrl` is
 trained on it with its word clock at 8 UI, and the transistor lane runs with
 8 GHz bench clocks on the codes found. The cells are those of the 14 Gb/s
 lane. The figures are listed in the following table (schematic and model, the
-sign-off run of `.ci/run` on a clean clone of commit 0cfa713, beside the
+sign-off run of `.ci/run` on a clean clone of commit c7a5f98, beside the
 lane bench at tt of the same run).
 
 | Figure | 16 Gb/s | 14 Gb/s |
@@ -766,19 +788,27 @@ lane bench at tt of the same run).
 | Eye loss with the neighbour on (%) | −0.23 | 0.38 |
 | Die rail ripple with the neighbour on (mVpp) | 25.7 | 25.8 |
 | Lane energy (pJ/bit) | 0.286 | 0.321 |
-| Model inner eye (mV) | 238.5 | 252.5 |
-| Model against transistors (%) | 2.48 | 1.89 |
+| Model inner eye (mV) | 238.5 | 252.6 |
+| Model against transistors (%) | 2.47 | 1.92 |
 | Model adaptation time from reset (µs) | 3.39 | 3.36 |
 | Model timing margin at 1e-12 (UI) | 0.802 | 0.816 |
-| h1 miss, even / odd phase (data steps) | 2.80 / 1.73 | 1.13 / 0.32 |
+| h1 fitted, even / odd phase (mV) | 13.08 / 13.07 | 6.66 / 6.35 |
+| h1 placed (mV) | 16.34 | 7.44 |
+| h1 miss, even / odd phase (data steps) | 2.19 / 2.20 | 0.52 / 0.73 |
+| Level h1, even / odd phase (mV) | 15.05 / 14.97 | 8.02 / 6.75 |
+| Model h1 fitted, even / odd phase (mV) | 14.70 / 14.61 | 7.50 / 7.43 |
+| Precursor / tail, even phase (mV) | 5.53 / 16.2 | 4.46 / 16.4 |
 | CK0 to sampling instant (UI) | 0.040 | 0.034 |
-| Bench CPU (s) | 1325 | 1437 |
+| Bench CPU (s) | 1153 | 1269 |
 
 The lane keeps 233 mV of inner eye at 16 Gb/s, 15 mV less than at 14 Gb/s,
 and the stretch row `rate_stretch` is met on this run. The energy per bit is
-lower because the same bias currents carry more bits. The even phase's h1
-misses its placement by 2.8 data steps, as it does by 2.2 steps at ff at
-14 Gb/s (`h1_placement`, section 5).
+lower because the same bias currents carry more bits. Both phases' fitted
+h1 miss the placement by 2.2 data steps, 3.3 mV, and stand in
+`signoff/pending` as `h1_placement`. About 2.0 mV of it is the logic's
+level h1, which reads 15.0 mV on the lane's own samples against 13.1 mV
+fitted, and the model's fitted h1 lies 1.6 mV above the transistors'
+(`doc/notes/h1-placement.md`).
 
 ## 6. Model
 
@@ -814,7 +844,7 @@ rate against the sampling instant.
 
 The fitted parameters at each corner are listed in the following table
 (model bench `model` of the sign-off run of `.ci/run` on a clean clone of
-commit 0cfa713). The fit takes the summer's own output common mode as the
+commit c7a5f98). The fit takes the summer's own output common mode as the
 slicers' input common mode.
 
 | Figure | tt | ss | ff |
@@ -832,7 +862,7 @@ slicers' input common mode.
 | Slicer memory of the last decision (mV) | −0.55 | 0.05 | −0.12 |
 | Slicer window start, centre and end after CK0 (ps) | 1.6, 5.6, 9.6 | 2.6, 8.6, 14.6 | 1.5, 4.5, 6.5 |
 | clk_buf insertion delay (ps) | 26.3 | 33.9 | 21.4 |
-| CPU time of the fit (s) | 252.7 | 261.2 | 281.2 |
+| CPU time of the fit (s) | 233.5 | 233.3 | 250.7 |
 
 With the trim DACs as transistors in the ramp deck and the ramps over
 their whole span, the fit took 653 and 671 CPU s at tt and ff in the
@@ -926,17 +956,17 @@ same figures with an instant h2 feedback from the sent bits stand beside
 them.
 
 The figures at each corner are listed in the following table (model,
-the sign-off run of `.ci/run` on a clean clone of commit 0cfa713).
+the sign-off run of `.ci/run` on a clean clone of commit c7a5f98).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Adaptation time from reset (µs) | ≤ 50 | 3.36 | 4.83 | 3.44 |
-| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.816 | 0.823 | 0.819 |
+| Timing margin at 1e-12 (UI, estimate) | ≥ 0.25 | 0.816 | 0.822 | 0.819 |
 | Timing margin, instant h2 feedback (UI) |  | 0.816 | 0.825 | 0.819 |
-| Inner eye, trained codes (mV) |  | 252.5 | 241.4 | 209.8 |
+| Inner eye, trained codes (mV) |  | 252.6 | 241.1 | 209.8 |
 | Inner eye, instant h2 feedback (mV) |  | 252.5 | 243.1 | 209.8 |
-| Inner eye, taps at zero (mV) |  | 240.7 | 209.5 | 191.3 |
-| Inner eye with the slicer memory (mV) |  | 251.4 | 241.5 | 209.5 |
+| Inner eye, taps at zero (mV) |  | 240.7 | 209.1 | 191.3 |
+| Inner eye with the slicer memory (mV) |  | 251.5 | 241.2 | 209.6 |
 | Cursor sum (mV) |  | 217.7 | 222.6 | 191.6 |
 | Pulse amplitude times DC gain (mV) |  | 217.1 | 222.0 | 191.1 |
 | Bit launch to sampling instant (ns) |  | 6.4300 | 6.4327 | 6.4270 |
@@ -961,13 +991,13 @@ GAIN_K (section 4.4).
 
 The cursor sum matches the pulse amplitude times the path's DC gain, as it
 must. The DFE does little on this channel. With the taps at zero the model's
-inner eye is 240.7 mV against 252.5 mV adapted at tt, 209.5 against 241.4 mV
+inner eye is 240.7 mV against 252.6 mV adapted at tt, 209.1 against 241.1 mV
 at ss and 191.3 against 209.8 mV at ff, so the adapted taps add 12 to 32 mV.
 The adaptation took 3.4 to 4.8 µs against 2.6 to 3.9 µs in the run of commit
 fc1db94, with the larger GAIN_K and the error table in the model.
 `doc/bathtub_tt.png` shows the bit error rate against the sampling instant
 at tt with the feedback in time and with the instant feedback, which lie on
-one another there (model bench at tt of the sign-off run of commit 0cfa713).
+one another there (model bench at tt of the sign-off run of commit c7a5f98).
 `doc/training_tt.png` shows the codes against time at tt from the model bench
 at tt of the sign-off run of commit 8b0250c, on the former slicer and trim
 DAC.
@@ -983,7 +1013,7 @@ listed in the following table (model, ss, a run by hand on the cells as they
 stood at commit 64f0239, which added this section: the slicer's reset at
 1 fin and the binary trim DAC, both before the present ones; the scan has
 not been run again since, and the present setting's inner eye at ss is
-241.4 mV in the sign-off run of commit 0cfa713). Rs and Cs are drawn values before
+241.1 mV in the sign-off run of commit c7a5f98). Rs and Cs are drawn values before
 `rfac` and `cfac`.
 
 | Rs (Ω) | Cs (fF) | DC gain (dB) | Peaking (dB) | Inner eye (mV) | Eye, taps at zero (mV) | Timing margin (UI) |
@@ -1012,7 +1042,7 @@ range has been checked at ff. The choice stands in `signoff/pending`
 The logic bench `logic` (`benches/logic.py`) fits the model at tt, then runs
 `rx_ctrl` in Icarus through cocotb around it in thirteen cases, each
 self-checking. Its cases are listed in the following table, with the result
-of the sign-off run of `.ci/run` on a clean clone of commit 0cfa713 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
+of the sign-off run of `.ci/run` on a clean clone of commit c7a5f98 (`failures = 0`, `cases = 13`, `unknown_outputs = 0`).
 
 | Case | Expectation | Result |
 |---|---|---|
@@ -1083,9 +1113,8 @@ overdrive of its threshold.
 
 The fitted decision path at each corner is listed in the following table
 (model bench `model` of the sign-off run of `.ci/run` on a clean clone of
-commit 0cfa713, schematic). That run's third deck held a 3.5 fF capacitor on
-each side of the summer output in place of the slicers and fitted the DAC
-step alone. Delays run from the CK0 crossing, and the late overdrive is
+commit c7a5f98, schematic). The model bench does not print the select step,
+whose settling at ss is given further below. Delays run from the CK0 crossing, and the late overdrive is
 the least overdrive with which a decision still meets its phase's deadline.
 
 | Figure | tt | ss | ff |
@@ -1094,47 +1123,47 @@ the least overdrive with which a decision still meets its phase's deadline.
 | Slicer tau, rising / falling (ps) | 2.13 / 2.34 | 3.00 / 2.95 | 1.62 / 1.56 |
 | Largest residual of the slicer law, rising / falling (ps) | 0.28 / 0.57 | 0.39 / 0.32 | 0.24 / 0.17 |
 | DAC input delay at 60 mV, rising / falling (ps) | 72.6 / 61.4 | 99.5 / 84.6 | 57.3 / 48.1 |
-| Select to DAC input, rising / falling (ps) | 93.1 / 93.5 | 101.0 / 103.4 | 88.6 / 88.5 |
-| Y release, rising / falling (ps) | 78.0 / 82.2 | 81.3 / 87.2 | 76.2 / 79.5 |
+| Select to DAC input, rising / falling (ps) | 93.0 / 93.7 | 101.1 / 103.8 | 88.5 / 88.6 |
+| Y release, rising / falling (ps) | 77.9 / 82.4 | 81.6 / 87.5 | 76.1 / 79.6 |
 | Slicer output to latch output (ps) | 28.7 | 38.4 | 23.3 |
 | Latch output to Y while open, rising / falling (ps) | 13.2 / 26.7 | 19.1 / 36.2 | 9.9 / 20.9 |
 | Slicer reset after the CK0 rise (ps) | 68.8 | 68.2 | 69.1 |
-| CK0 rise to CK2 edge (ps) | 41.5 | 58.7 | 31.6 |
-| DAC step settled to 5%, rising / falling (ps) | 17 / 15 | 24 / 22 | 13 / 26 |
-| Late overdrive, even / odd phase (µV) | 0.00285 / 0.356 | 11.8 / 812 | 3.76e-08 / 2.14e-05 |
+| CK0 rise to CK2 edge (ps) | 41.0 | 58.1 | 31.2 |
+| DAC step settled to 5%, rising / falling (ps) | 14 / 37 | 23 / 35 | 11 / 37 |
+| Late overdrive, even / odd phase (µV) | 0.00285 / 0.438 | 11.8 / 1002 | 3.76e-08 / 2.71e-05 |
 | Decisions not taken in the fit's runs | 1 | 0 | 0 |
 
 The slicer takes 23 to 43 ps at 60 mV and adds 1.6 to 3.0 ps for every
 factor of e less overdrive, so 1 mV costs 6 to 12 ps more than 60 mV. The
-select reaches the DAC input 89 to 103 ps after the clock, and the DAC step
-settles within 26 ps of it, so at ss the second tap has settled by about
-127 ps against the next sample's window centre 151 ps after the clock. The
+select reaches the DAC input 89 to 104 ps after the clock, and the DAC step
+on the lane's summer node settles within 37 ps of it (its falling step
+overshoots by about 5%), so at ss the second tap has settled by about
+139 ps against the next sample's window centre 151 ps after the clock. The
 even phase's deadline is the slicer's reset, 68 to 69 ps after the rise. The
 odd phase's is its demux capture: the CK2 edge comes 32 to 59 ps after the
 next CK0 rise, while Y follows a late slicer by 44 to 75 ps in its slower
 direction, which leaves the
 slicer 55 to 59 ps. At ss this gives the odd phase a late overdrive of
-0.8 mV, while at tt and ff it is below 1 µV.
+1.0 mV, while at tt and ff it is below 1 µV.
 
 The model's eye and timing margin with the feedback in time and with the
 instant feedback are listed in the following table (the same run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Inner eye, feedback in time / instant (mV) | 252.5 / 252.5 | 241.4 / 243.1 | 209.8 / 209.8 |
-| Timing margin, feedback in time / instant (UI) | 0.816 / 0.816 | 0.823 / 0.825 | 0.819 / 0.819 |
+| Inner eye, feedback in time / instant (mV) | 252.6 / 252.5 | 241.1 / 243.1 | 209.8 / 209.8 |
+| Timing margin, feedback in time / instant (UI) | 0.816 / 0.816 | 0.822 / 0.825 | 0.819 / 0.819 |
 | Wrong / lost decisions without noise | 0 / 0 | 0 / 0 | 0 / 0 |
-| Fit CPU (s) | 252.7 | 261.2 | 281.2 |
-| Bench CPU (s) | 291.9 | 300.0 | 318.8 |
+| Fit CPU (s) | 233.5 | 233.3 | 250.7 |
+| Bench CPU (s) | 269.0 | 268.2 | 285.4 |
 
-The feedback in time changes the trained eye by at most 0.04 mV at tt and
-ff and by
-1.6 mV at ss, which is twice the odd phase's late overdrive, and the timing
-margin by at most 0.003 UI. The trained h2 codes are 0 to 3, so the DAC's
+The feedback in time changes the trained eye by at most 0.03 mV at tt and
+ff and by 2.0 mV at ss, which is twice the odd phase's late overdrive, and
+the timing margin by at most 0.003 UI. The trained h2 codes are 0 to 3, so the DAC's
 residue is small. Where the second tap is large, its residue costs more
 (section 6.8). The three decision runs add about 130 CPU s to the fit of
-each corner in runs by hand, and the fit of the sign-off run took 65 to 92
-CPU s more than in the run of commit 2bc9b76.
+each corner in runs by hand. The fit of the sign-off run of commit c7a5f98
+took 233 to 251 CPU s, against 253 to 281 s in that of commit 0cfa713.
 
 The present third deck, with the phase's slicers on the summer output and
 the select step, gave the figures at ss in the following table, beside the
@@ -1357,15 +1386,15 @@ output.
 ### 7.3 Comparison with Bantra
 
 The model bench prints both readings at every corner. Its figures in the
-sign-off run of `.ci/run` on a clean clone of commit 0cfa713, on the
+sign-off run of `.ci/run` on a clean clone of commit c7a5f98, on the
 present cells, are listed in the following table (model). Only Bantra's own
 eye and margin differ from the run of commit 47b2b78, because they take the
 second tap in time.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bantra inner eye, trained codes (mV) | 252.5 | 241.4 | 209.8 |
-| Bantra timing margin at 1e-12 (UI, estimate) | 0.816 | 0.823 | 0.819 |
+| Bantra inner eye, trained codes (mV) | 252.6 | 241.1 | 209.8 |
+| Bantra timing margin at 1e-12 (UI, estimate) | 0.816 | 0.822 | 0.819 |
 | Textbook reading, inner eye (mV) | 140.9 | 140.4 | 128.3 |
 | Textbook reading, timing margin (UI, estimate) | 0.769 | 0.766 | 0.766 |
 | Textbook reading, c_main / c_post | 0.508 / −0.254 | 0.556 / −0.295 | 0.484 / −0.249 |
@@ -1574,10 +1603,12 @@ the clock (`doc/notes/decision-path-wload3.md`), and the second-tap loop
 takes 144.1 ps against 142.9 ps (section 4.5). The rows at twice the wire
 load are judged at ss with `wload = 2` in the sign-off run named in the
 README, whose figures section 5 gives. In that run the model's eye at ss
-with `wload = 2` is 218.7 mV against 241.3 mV with the former instant
-feedback, 9.8% below the transistors' 242.5 mV. Its slicer needs 50 ps at
-60 mV against 43 ps with `wload = 1`, so an odd decision must now clear its
-threshold by 11.3 mV to reach the demux capture in time (section 6.7), which
+with `wload = 2` is 213.9 mV, 11.8% below the transistors' 242.5 mV,
+against 218.7 mV in the sign-off run of commit 0cfa713, whose model fitted
+the DAC step on a lighter load. In that run of commit 0cfa713 its slicer
+needed 50 ps at 60 mV against 43 ps with `wload = 1`, so an odd decision had
+to clear its threshold by 11.3 mV to reach the demux capture in time
+(section 6.7), which
 is the same shortage of time that made the errors at three times the wire
 load.
 
@@ -1638,8 +1669,9 @@ the second-tap and offset ranges fall short of their budgets at ff and at the
 crossings with rfac 0.85 by the same amount. The offset range's shortfall is
 carried by the rule that a summer code at its end stop passes the remainder
 to the data trims, which have room at those corners (section 9.2). The
-second-tap settling misses its 25 ps budget everywhere but ff_rc_slow; the
-h2 loop still settles before the next same-phase sample (section 9.3).
+second-tap settling misses its 25 ps budget everywhere but ff_rc_slow. On
+the lane's own summer node, measured since on the present cells at tt, ss
+and ff only, the h2 loop misses two UI at ss (section 4.5).
 
 ### 9.2 Slicers and trims
 
@@ -1755,24 +1787,31 @@ range needs brings 14 mV rms of its own and lets the latch n pair count
 about as much again. The data trip at code 63 falls short of 95 mV at tt
 and ff (`data_trim_range`, section 4.4).
 
-The second-tap loop, judged by one function with the slicer's window that
-the model fits, closes inside two UI at tt, ss and ff with `wload` 1 and 2,
-131.4 ps at worst at ss with `wload = 2` (section 4.5), and misses by 0.5 ps
-at ss with `wload = 3`. The model takes its decision feedback in time
-(section 6.7), and at ss with doubled wire loads it finds that an odd
-decision needs 11.3 mV of overdrive to reach the demux capture (section 8).
-The placed h1 agrees with the lane's own within two data steps except in the
-even phase at ff, 2.19 steps, and at 16 Gb/s, 2.80 steps (`h1_placement`,
-sections 5 and 5.2). The demux's hold margin at the pins is 4.3 ps at ss
-with `wload = 1`. At three times the wire load the transistor lane made 15
-errors in 416 bits at ss on commit fc1db94 (section 8). The stock flow of
+The second-tap loop, measured on the lane's own summer node and judged as
+the later of the DAC output settled there and the DAC inputs plus h2
+settling, plus the slicer window's lead, misses two UI at ss, 145.4 ps with
+`wload = 1` and 150.6 ps with `wload = 2` (`h2_loop`, section 4.5), and
+closes at tt and ff. The model takes its decision feedback in time
+(section 6.7), with a DAC step of its own for turns through the select,
+and at ss with doubled wire loads it found that an odd decision needs 11.3
+mV of overdrive to reach the demux capture (section 8). The h1 fitted on
+the lane's waveforms agrees with the placed h1 within two data steps in
+both phases at 14 Gb/s, and misses by 2.2 steps in both phases at 16 Gb/s
+(`h1_placement`, sections 5 and 5.2). The demux's hold margin at the pins
+is 4.3 ps at ss with `wload = 1`. At three times the wire load the
+transistor lane made 15 errors in 416 bits at ss on commit fc1db94 (section 8). The stock flow of
 the logic is not built. The CTLE setting that the model finds widest at ss
 is not adopted (section 6.5).
 
-`.ci/run` on a clean clone of commit 0cfa713 took 2551 s on 8 cores (32 s
-of packages, build and tests, and 2518 s of sign-off, of which 1895 s were
-the specification's rows and 623 s the faults), ending SIGNOFF OPEN with 18
-of 22 rows met, both stretch rows met and 3 of 3 faults caught. The run of
+`.ci/run` on a clean clone of commit c7a5f98 took 2301 s on 8 cores (33 s
+of packages, build and tests, and 2268 s of sign-off, of which 1698 s were
+the specification's rows and 569 s the faults), ending SIGNOFF OPEN with 18
+of 22 rows met, both stretch rows met and 3 of 3 faults caught. Its lanes
+took 1152 to 1311 CPU s and its model fits 233 to 251 CPU s. Every
+transistor eye, error count and energy equals that of the run of commit
+0cfa713, which took 2551 s (32 s of packages, build and tests, and 2518 s
+of sign-off, of which 1895 s were the specification's rows and 623 s the
+faults) and ended the same way. The run of
 commit 7d03c19, one commit earlier, gave every figure the same, took 3106 s
 with more benches waiting for cores, and missed the fault
 `tap_dac_sign_backwards`, because two of its model runs stopped on an

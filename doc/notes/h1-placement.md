@@ -30,14 +30,18 @@ phase. On the case above both phases read 7.44 mV within 0.1 mV
 cursor, precursor and tail, the same fit on the model's samples, and the
 h1 that the logic's data levels read (`level_h1`).
 
-The lanes of commit 9364b89, run by hand at tt, ss and ff at 14 Gb/s and
-in `lane16` at tt, gave the following figures (schematic netlists, mV).
+The lane benches of the sign-off run of `.ci/run` on a clean clone of
+commit c7a5f98, at tt, ss, ff and ss with `wload = 2` at 14 Gb/s and
+`lane16` at tt, gave the following figures (schematic netlists, mV). The
+lanes of commit 9364b89, run by hand on the same codes before the level h1
+was printed, gave the same fitted and placed h1.
 
 | Run | Fitted h1, even / odd | Placed h1 | Miss (steps), even / odd | Level h1, even / odd | Model fitted h1, even / odd |
 |---|---|---|---|---|---|
 | tt, 14 Gb/s | 6.66 / 6.35 | 7.44 | 0.52 / 0.73 | 8.02 / 6.75 | 7.50 / 7.43 |
 | ss, 14 Gb/s | 13.79 / 13.80 | 15.99 | 1.24 / 1.23 | 15.53 / 15.28 | 16.55 / 16.46 |
 | ff, 14 Gb/s | 7.00 / 6.96 | 8.97 | 1.53 / 1.56 | 7.45 / 7.23 | 7.80 / 7.75 |
+| ss, `wload = 2` | 14.07 / 14.09 | 15.99 | 1.08 / 1.07 | 15.62 / 15.50 | 16.95 / 16.87 |
 | tt, 16 Gb/s | 13.08 / 13.07 | 16.34 | 2.19 / 2.20 | 15.05 / 14.97 | 14.70 / 14.61 |
 
 The phases now agree within 0.21 data steps at every corner and rate, so
@@ -47,9 +51,9 @@ spacing, the select's timing or the layout of the phases) needs changing.
 ## 4. Remaining miss at 16 Gb/s
 
 At 16 Gb/s both phases miss by 2.2 steps, 3.26 mV. Two parts make it up.
-The logic forms h1 from the data levels level_11 and level_10, which sign-
-sign LMS settles at the medians of a one's samples after a one and after a
-zero. On the lane's own samples those medians give 15.05 / 14.97 mV, 2.0
+The logic forms h1 from the data levels level_11 and level_10, which
+sign-sign LMS settles at the medians of a one's samples after a one and
+after a zero. On the lane's own samples those medians give 15.05 / 14.97 mV, 2.0
 mV above the fitted h1, because the residual ISI of the slow tail (16 to 17
 mV summed over cursors 3 to 12) and the 5.5 mV precursor spreads each group
 unevenly about its mean. The model's fitted h1 on the same codes lies 1.6
