@@ -178,6 +178,18 @@ class Cursors:
         return float(sum(value for k, value in self.cursors.items() if k < 0))
 
 
+def _sent_samples(samples, sent, index):
+    """Samples, sent bits and each sample's index into them, checked."""
+    samples = _samples(samples)
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or sent.dtype.kind not in "biuf" or not np.all(np.isin(sent, (0, 1))):
+        raise EyeError("sent bits must be a 1-D sequence of 0 and 1")
+    index = np.asarray(index)
+    if index.shape != samples.shape or index.dtype.kind not in "iu":
+        raise EyeError(f"bit indices of shape {index.shape} and kind {index.dtype.kind!r} for {samples.size} samples")
+    return samples, sent, index
+
+
 def fit_cursors(samples, sent, index, pre=PRE_CURSORS, post=POST_CURSORS):
     """Cursors of samples (V) taken at the sent bits index, as levels of +1 and -1 of the sent bits.
 
@@ -186,13 +198,7 @@ def fit_cursors(samples, sent, index, pre=PRE_CURSORS, post=POST_CURSORS):
     than SAMPLES_PER_UNKNOWN samples for each unknown or a bit matrix whose
     condition exceeds MAX_CONDITION.
     """
-    samples = _samples(samples)
-    sent = np.asarray(sent)
-    if sent.ndim != 1 or sent.dtype.kind not in "biuf" or not np.all(np.isin(sent, (0, 1))):
-        raise EyeError("sent bits must be a 1-D sequence of 0 and 1")
-    index = np.asarray(index)
-    if index.shape != samples.shape or index.dtype.kind not in "iu":
-        raise EyeError(f"bit indices of shape {index.shape} and kind {index.dtype.kind!r} for {samples.size} samples")
+    samples, sent, index = _sent_samples(samples, sent, index)
     if pre < 0 or post < 2:
         raise EyeError(f"a fit of {pre} pre-cursors and {post} post-cursors holds no h2")
     if index.min() - post < 0 or index.max() + pre >= sent.size:
@@ -229,13 +235,7 @@ def level_h1(samples, sent, index):
     Sign-sign LMS of the data levels level_11 and level_10 settles at these
     medians, so this is the h1 that the logic reads from a phase's samples.
     """
-    samples = _samples(samples)
-    sent = np.asarray(sent)
-    if sent.ndim != 1 or sent.dtype.kind not in "biuf" or not np.all(np.isin(sent, (0, 1))):
-        raise EyeError("sent bits must be a 1-D sequence of 0 and 1")
-    index = np.asarray(index)
-    if index.shape != samples.shape or index.dtype.kind not in "iu":
-        raise EyeError(f"bit indices of shape {index.shape} and kind {index.dtype.kind!r} for {samples.size} samples")
+    samples, sent, index = _sent_samples(samples, sent, index)
     if index.min() < 1 or index.max() >= sent.size:
         raise EyeError(f"bits {index.min() - 1} to {index.max()} reach outside the {sent.size} sent bits")
     current, previous = sent[index] == 1, sent[index - 1] == 1

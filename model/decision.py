@@ -99,10 +99,6 @@ def alternating(cycles=CYCLES):
     return [1 if k % 2 == 0 else -1 for k in range(cycles)]
 
 
-def paired(cycles=CYCLES):
-    return [1 if (k // 2) % 2 == 0 else -1 for k in range(cycles)]
-
-
 def slicer_chain(name, values, dac_out=None, mux_inputs=None):
     """Slicer, SR latch, mux on a fixed select and the second-tap DAC on H and HB."""
     changes = [(source_rise(k) - CLOCK_EDGE / 2 - UI + INPUT_AFTER, v) for k, v in enumerate(values) if k > 0]

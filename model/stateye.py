@@ -203,11 +203,6 @@ def caused_turns(start, changes):
     return turns
 
 
-def dac_turns(start, changes):
-    """Turns of H as (time, new level) from its state at the clock edge and timed changes."""
-    return [(time, level) for time, level, _ in caused_turns(start, changes)]
-
-
 def timed_samples(path, params, codes, latency, offsets=None, memory=False, passes=2):
     """Summer output of each bit of a periodic PRBS-7, the second tap fed in time by the model's decisions.
 

@@ -170,7 +170,7 @@ def test_read_step_scales_each_turn():
     vdd = 0.7
     t = np.arange(0, decision.source_rise(decision.CYCLES) + decision.PERIOD, 0.05e-12)
     rises = np.array([decision.source_rise(k) + 15e-12 for k in range(decision.CYCLES)])
-    signs = decision.paired()
+    signs = [1 if (k // 2) % 2 == 0 else -1 for k in range(decision.CYCLES)]
     turns = [rises[k] + 90e-12 for k in range(1, decision.CYCLES) if signs[k] != signs[k - 1]]
     data = {"t": t, "v(h_t)": ramp(t, turns, 1, vdd), "v(hb_t)": ramp(t, turns, 0, vdd)}
     # the DAC lowers the output for D high: -10 mV settled, exponential of 5 ps
@@ -284,17 +284,12 @@ def test_read_select_takes_only_the_select_turns():
 # H from candidates and select
 # ----------------------------------------------------------------------------
 
-def test_dac_turns_through_the_stale_select():
-    # H starts on B (select 0); A turns first but is not selected, B falls, then the select moves to A
-    changes = [(30e-12, 2, 1), (10e-12, 0, 1), (20e-12, 1, 0)]
-    assert stateye.dac_turns((0, 1, 0), changes) == [(20e-12, 0), (30e-12, 1)]
-
-
-def test_dac_turns_without_a_change():
-    assert stateye.dac_turns((1, 1, 1), []) == []
+def test_caused_turns_without_a_change():
+    assert stateye.caused_turns((1, 1, 1), []) == []
 
 
 def test_caused_turns_name_their_cause():
+    # H starts on B (select 0); A turns first but is not selected, B falls, then the select moves to A
     changes = [(30e-12, 2, 1), (10e-12, 0, 1), (20e-12, 1, 0)]
     assert stateye.caused_turns((0, 1, 0), changes) == [(20e-12, 0, 1), (30e-12, 1, 2)]
     # the select first: B to A, then A falls
