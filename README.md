@@ -38,11 +38,15 @@ without a hold stage, so that the second tap settles within two UI.
 The figures below come from the schematic netlists of every leaf cell or
 from the model fitted to them; no layout exists. Every figure in this table
 comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit c7a5f98 (empty HOME, nothing beside the clone, 8 cores), which ended
+commit 8acb4a6 (empty HOME, nothing beside the clone, 8 cores), which ended
 SIGNOFF OPEN with 18 of 22 rows met, both stretch rows met, 3 of 3 faults
-caught and the four flow rows open on `signoff/pending`, in 2301 s. The
-commits after it change only documents, the pending reasons, and
-`doc/eye_tt.png` and `doc/bathtub_tt.png`, redrawn from that run. The
+caught and the four flow rows open on `signoff/pending`, in 2428 s. The
+commits after it change only documents and the pending list. Every figure
+of that run except its CPU times is the same as in the run of commit
+c7a5f98, one code commit earlier (2301 s), which the datasheet cites and
+from which `doc/eye_tt.png` and `doc/bathtub_tt.png` were drawn; commit
+8acb4a6 only merged two input checks of `measure/eye.py` and removed two
+model functions that only tests called. The
 cells are those of commit 47b2b78, and every transistor eye, error count
 and energy of the lanes is the same as in its sign-off run. The last column
 names the bench. A short run proves no low error rate, so each error
@@ -117,9 +121,9 @@ comparison with the published arrangement, the wire-load study and the
 crossed corners.
 
 In that run each bench held one core, and `.ci/run` printed their wall
-times at its end: a lane 1154 to 1312 s, the 16 Gb/s lane 1154 s, an offset
-setting 513 to 584 s, a model bench 269 to 286 s, the logic bench 268 s, the
-faults 1 to 569 s, and the CTLE and termination decks under a second each.
+times at its end: a lane 1206 to 1336 s, the 16 Gb/s lane 1185 s, an offset
+setting 513 to 587 s, a model bench 273 to 290 s, the logic bench 268 s, the
+faults 1 to 607 s, and the CTLE and termination decks under a second each.
 
 ## 3. Tools
 

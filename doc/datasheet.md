@@ -1807,7 +1807,11 @@ is not adopted (section 6.5).
 of packages, build and tests, and 2268 s of sign-off, of which 1698 s were
 the specification's rows and 569 s the faults), ending SIGNOFF OPEN with 18
 of 22 rows met, both stretch rows met and 3 of 3 faults caught. Its lanes
-took 1152 to 1311 CPU s and its model fits 233 to 251 CPU s. Every
+took 1152 to 1311 CPU s and its model fits 233 to 251 CPU s. `.ci/run` on a
+clean clone of commit 8acb4a6, the last commit that changes code, which
+only merged two input checks of `measure/eye.py` and removed two model
+functions that only tests called, took 2428 s, ended the same way and
+printed every figure of the run of commit c7a5f98 except the CPU times. Every
 transistor eye, error count and energy equals that of the run of commit
 0cfa713, which took 2551 s (32 s of packages, build and tests, and 2518 s
 of sign-off, of which 1895 s were the specification's rows and 623 s the
