@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
@@ -274,9 +275,10 @@ def lane_deck(corner, codes, latency, clock_delay, bits, start, end, neighbour_o
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(SAVED + DESER_SAVED),
+        "save " + " ".join(SAVED + DESER_SAVED + CLOCK_SAVED),
         "run",
         f"wrdata {name}.txt " + " ".join(SAVED + DESER_SAVED),
+        f"wrdata {name}_clocks.txt " + " ".join(CLOCK_SAVED),
         "let sim_end = time[length(time)-1]",
         "print sim_end",
         "rusage traniter tranpoints",
@@ -291,6 +293,9 @@ SAVED = ["v(xlane.xeven.sp)", "v(xlane.xeven.sn)", "v(xlane.xodd.sp)", "v(xlane.
 # The demux outputs and CK1G75, which the 1:2 stage takes after the run, in
 # the order of its input vector
 DESER_SAVED = ["v(ck1g75)"] + [f"v(dout{k})" for k in range(7, -1, -1)] + [f"v(eout{k})" for k in range(7, -1, -1)]
+
+# Each leg of the bench clock at its source, in a file of their own
+CLOCK_SAVED = ["v(ckp_s)", "i(bckp)", "v(ckn_s)", "i(bckn)"]
 
 
 # ----------------------------------------------------------------------------
@@ -593,10 +598,17 @@ def lane_figures(corner, data, record, sent, start, latency, thresholds, data_st
     figures.update(first_tap_figures(phase_samples(data, sent, arrival, clocks, FIT_FIRST, FIT_BITS), sent,
                                      thresholds, data_step, model))
 
-    # Energy over the quiet window (eight whole words), and the die rail in each window
+    # DOUT and EOUT after each rising edge of CK1G75, once words carry sent bits
+    outputs = [data[name] for name in DESER_SAVED[1:]]
+    shortest, longest = wave.launch_delays(data["t"], data["v(ck1g75)"], outputs, vdd / 2,
+                                           after=arrival + WORD_BITS * UI)
+    figures["demux_launch_min_ps"] = shortest * 1e12
+    figures["demux_launch_max_ps"] = longest * 1e12
+
+    # Board supply's energy over the quiet window (eight whole words), and the die rail in each window
     rail = data["v(vddd)"] - data["v(vssd)"]
     t0, t1 = window_times(start, latency, QUIET_FIRST)
-    figures["energy_pj"] = power.energy_per_bit(data["t"], data["i(vboard)"], vdd, t0, t1, WINDOW_BITS)
+    figures["energy_supply_pj"] = power.energy_per_bit(data["t"], data["i(vboard)"], vdd, t0, t1, WINDOW_BITS)
     figures["quiet_rail_ripple_mvpp"] = power.ripple_mvpp(data["t"], rail, t0, t1)
     figures["rail_ripple_mvpp"] = power.ripple_mvpp(data["t"], rail, *window_times(start, latency, NOISY_FIRST))
 
@@ -613,6 +625,40 @@ def lane_figures(corner, data, record, sent, start, latency, thresholds, data_st
 
 
 # ----------------------------------------------------------------------------
+# Energy of the whole lane
+# ----------------------------------------------------------------------------
+
+# The energy rows stand at the typical corner at 14 Gb/s, so only that run
+# adds the 1:2 stage on the cell SPICE and the routed control logic. The
+# flow that routes the logic runs beside the transistor lane on FLOW_CORES.
+WHOLE_ENERGY_RATE = 14e9
+FLOW_CORES        = 2
+ENERGY_PARTS      = {"supply": "energy_supply_pj", "deser2": "deser2_energy_pj", "ctrl": "ctrl_energy_pj",
+                     "clock_sources": "energy_clock_sources_pj"}
+
+
+def sums_every_block(corner, rate=None):
+    """True for the run whose energy counts every block: tt, nominal wire loads, 14 Gb/s."""
+    rate = BIT_RATE if rate is None else rate
+    return corner.name == "tt" and corner.params.get("wload", 1.0) == 1.0 and rate == WHOLE_ENERGY_RATE
+
+
+def whole_energy(figures):
+    """The lane's energy per bit (pJ) from pad to word, with each part's share in percent."""
+    missing = [name for name in ENERGY_PARTS.values() if name not in figures]
+    if missing:
+        raise SimulationError(f"the energy sum lacks {missing[0]}")
+    parts = {part: float(figures[name]) for part, name in ENERGY_PARTS.items()}
+    empty = [part for part, value in parts.items() if not value > 0]
+    if empty:
+        name = ENERGY_PARTS[empty[0]]
+        raise SimulationError(f"{name} = {parts[empty[0]]:.6g} is not a positive energy")
+    total = sum(parts.values())
+    shares = {f"energy_share_{part}_pct": 100.0 * value / total for part, value in parts.items()}
+    return {"energy_pj": total, **shares}
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -620,6 +666,10 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     started = cpu_seconds()
     corner = corner_from_environment()
+    whole = sums_every_block(corner)
+    if whole:
+        import flow
+        routing = ThreadPoolExecutor(max_workers=1).submit(flow.run_flow, corner.folder / "flow", FLOW_CORES)
 
     # the model run of this corner: block fits, sampling instant and the codes that rx_ctrl found
     print(f"bit_rate_gbps = {BIT_RATE * 1e-9:.6g}")
@@ -662,9 +712,36 @@ def main():
                            result.params["slicer"]["data_step"],
                            model_samples(result.params, codes, sent, result.latency))
     figures["agreement_pct"] = agreement(result.eye_height * 1e3, figures["eye_height_mv"])
+
+    # Bench clock sources over the window of the board supply's energy
+    t0, t1 = window_times(START, latency, QUIET_FIRST)
+    figures["energy_clock_sources_pj"] = clock_energy(corner.folder / "lane_clocks.txt", t0, t1, WINDOW_BITS)
+
+    # The 1:2 stage on the cell SPICE and the routed logic on the lane's words
+    if whole:
+        import ctrl_power
+        import deser2_spice
+        figures.update(deser2_spice.stage_figures(corner, data, START, latency))
+        routed = routing.result()
+        pairs = ctrl_power.lane_bytes(deser_events(data, corner.vdd))
+        figures.update(ctrl_power.ctrl_energy_figures(corner.folder / "ctrl_power", routed.results,
+                                                      result.params, pairs, codes))
+        figures.update(whole_energy(figures))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")
+
+
+def clock_energy(path, t0, t1, bits):
+    """Energy per bit (pJ) that both legs of the bench clock deliver over t0..t1, each as its source's v*i.
+
+    Each leg's source sits behind its own 50 ohm, so the figure holds that
+    resistor's loss as well as the power into clk_buf's input.
+    """
+    data = wave.read_wrdata(path, CLOCK_SAVED, layout="single")
+    legs = (("v(ckp_s)", "i(bckp)"), ("v(ckn_s)", "i(bckn)"))
+    return sum(power.energy_per_bit(data["t"], data[current], data[voltage], t0, t1, bits)
+               for voltage, current in legs)
 
 
 def agreement(model_mv, transistor_mv):

@@ -206,6 +206,29 @@ def delay(t, a, b, level_a, level_b=None, edge_a="rise", edge_b=None, after=None
     return crossing_after(t, b, level_b, edge_b, start) - start
 
 
+def launch_delays(t, clock, outputs, level, after):
+    """Shortest and longest time from a rising clock edge to an output edge that follows it.
+
+    Every edge of every output at or after the time after is timed from the
+    last rising clock crossing before it, each at level. An output edge with
+    no clock edge before it, or no output edge at all, raises.
+    """
+    edges = crossings(t, clock, level, "rise")
+    found = []
+    for output in outputs:
+        times = crossings(t, output, level, "both")
+        found.append(times[times >= after])
+    launched = np.concatenate(found) if found else np.array([])
+    if launched.size == 0:
+        raise WaveformError(f"no output edge at or after {after:.9g} s")
+    previous = np.searchsorted(edges, launched, side="right") - 1
+    if np.any(previous < 0):
+        first = launched[previous < 0].min()
+        raise WaveformError(f"an output edge at {first:.9g} s comes before any rising clock edge")
+    delays = launched - edges[previous]
+    return float(delays.min()), float(delays.max())
+
+
 def logic_levels(t, v, level):
     """v as a logic signal: its level at the first point, then each change.
 

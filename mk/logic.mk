@@ -108,3 +108,20 @@ $(LOGIC_DIR)/rx_deser2_rtl.vvp: rtl/rx_deser2.sv
 $(LOGIC_DIR)/rx_deser2_gates.vvp: $(LOGIC_DIR)/rx_deser2.synth.v
 	echo '`timescale 1ps / 1ps' > $(LOGIC_DIR)/timescale.v
 	$(IVERILOG) -g2012 -s rx_deser2 -o $@ $(LOGIC_DIR)/timescale.v $< $(ASAP7_CELLS_V)
+
+# ----------------------------------------------------------------------------
+# Stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+FLOW_RUN_DIR   := build/flow
+FLOW_GDS       := $(FLOW_RUN_DIR)/results/asap7/rx_ctrl/base/6_final.gds
+
+.PHONY: flow flow-plot
+flow:
+	BENCH_DIR=$(FLOW_RUN_DIR) python3 benches/flow.py
+
+# The layout is drawn from the last make flow, which must have finished
+flow-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	@test -f $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
+	$(PYTHON_EXE) tools/plot_layout.py $(FLOW_GDS) doc/flow_layout.png

@@ -551,3 +551,87 @@ def test_model_samples_feed_each_phase_its_own_dacs(monkeypatch):
     # odd bits: no offset, h2 +1 mV after a 1 and -2 mV after a 0
     expected = [-3e-3 + 4e-3, -2e-3, -3e-3 - 2e-3, -2e-3, -3e-3 + 4e-3, 1e-3, -3e-3 - 2e-3, 1e-3]
     assert shift == pytest.approx(expected)
+
+
+# ----------------------------------------------------------------------------
+# Bench clock sources
+# ----------------------------------------------------------------------------
+
+def write_clocks(path, t, legs, header=True):
+    names = lane.CLOCK_SAVED
+    with open(path, "w") as handle:
+        if header:
+            handle.write(" time " + " ".join(names) + "\n")
+        for k in range(t.size):
+            handle.write(" ".join(f"{value:.9e}" for value in [t[k], *(column[k] for column in legs)]) + "\n")
+
+
+def test_clock_energy_sums_both_legs(tmp_path):
+    # 0.35 V at each source; the P leg draws 100 uA and the N leg 300 uA over
+    # 10 ns of 100 bits: 0.35 * (100 + 300) uA * 10 ns / 100 = 0.14 fJ a bit
+    t = np.linspace(0, 20e-9, 2001)
+    ones = np.ones_like(t)
+    write_clocks(tmp_path / "clocks.txt", t, [0.35 * ones, -100e-6 * ones, 0.35 * ones, -300e-6 * ones])
+    energy = lane.clock_energy(tmp_path / "clocks.txt", 5e-9, 15e-9, 100)
+    assert energy == pytest.approx(0.35 * 400e-6 * 10e-9 / 100 * 1e12, rel=1e-9)
+
+
+def test_clock_energy_takes_v_times_i_of_each_leg(tmp_path):
+    # a sine current in phase with a sine swing about 0.35 V: the mean of v*i
+    # is the half product of the amplitudes, the offset times a zero-mean
+    # current adds nothing
+    t = np.linspace(0, 10e-9, 100001)
+    cycle = np.sin(2 * np.pi * 7e9 * t)
+    v = 0.35 + 0.1 * cycle
+    i = -1e-3 * cycle
+    write_clocks(tmp_path / "clocks.txt", t, [v, i, v, i])
+    energy = lane.clock_energy(tmp_path / "clocks.txt", 1e-9, 9e-9, 80)
+    assert energy == pytest.approx(2 * 0.5 * 0.1 * 1e-3 * 8e-9 / 80 * 1e12, rel=1e-3)
+
+    # the same current against the N leg's opposite swing: that leg absorbs
+    write_clocks(tmp_path / "clocks.txt", t, [v, i, 0.7 - v, i])
+    with pytest.raises(Exception, match="absorbs"):
+        lane.clock_energy(tmp_path / "clocks.txt", 1e-9, 9e-9, 80)
+
+
+def test_clock_energy_wrong_sign_or_missing_fails(tmp_path):
+    t = np.linspace(0, 20e-9, 2001)
+    ones = np.ones_like(t)
+    write_clocks(tmp_path / "clocks.txt", t, [0.35 * ones, 100e-6 * ones, 0.35 * ones, 100e-6 * ones])
+    with pytest.raises(Exception, match="absorbs"):
+        lane.clock_energy(tmp_path / "clocks.txt", 5e-9, 15e-9, 100)
+    with pytest.raises(FileNotFoundError):
+        lane.clock_energy(tmp_path / "none.txt", 5e-9, 15e-9, 100)
+    (tmp_path / "short.txt").write_text(" time v(ckp_s) i(bckp)\n0 0.35 -1e-4\n1e-8 0.35 -1e-4\n")
+    with pytest.raises(Exception):
+        lane.clock_energy(tmp_path / "short.txt", 1e-9, 5e-9, 100)
+
+
+# ----------------------------------------------------------------------------
+# Energy of the whole lane
+# ----------------------------------------------------------------------------
+
+PARTS = {"energy_supply_pj": 0.32, "deser2_energy_pj": 0.004, "ctrl_energy_pj": 0.24,
+         "energy_clock_sources_pj": 0.0002}
+
+
+def test_whole_energy_sums_every_part():
+    found = lane.whole_energy(dict(PARTS, eye_height_mv=250.0))
+    assert found["energy_pj"] == pytest.approx(0.5642, rel=1e-12)
+    assert found["energy_share_ctrl_pct"] == pytest.approx(100 * 0.24 / 0.5642, rel=1e-12)
+    assert sum(value for name, value in found.items() if name.startswith("energy_share")) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("part", sorted(PARTS))
+def test_whole_energy_missing_or_empty_part_fails(part):
+    with pytest.raises(SimulationError, match=part):
+        lane.whole_energy({name: value for name, value in PARTS.items() if name != part})
+    with pytest.raises(SimulationError, match=part):
+        lane.whole_energy(dict(PARTS, **{part: 0.0}))
+
+
+@pytest.mark.parametrize("name, wload, rate, expected", [
+    ("tt", 1.0, 14e9, True), ("ss", 1.0, 14e9, False), ("tt", 2.0, 14e9, False), ("tt", 1.0, 16e9, False)])
+def test_only_the_typical_run_at_14_gbps_sums_every_block(name, wload, rate, expected):
+    corner = lanelib.Corner(name, name, 0.7, 25, {"wload": wload})
+    assert lane.sums_every_block(corner, rate) is expected

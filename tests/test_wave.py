@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.wave import (WaveformError, crossing_after, crossings, delay, logic_levels,
+from measure.wave import (WaveformError, crossing_after, crossings, delay, launch_delays, logic_levels,
                           peak_to_peak, read_wrdata, sample)
 
 FREQUENCY = 1e9
@@ -223,6 +223,62 @@ def test_delay_between_signals():
 def test_crossings_garbled(t, v, edge):
     with pytest.raises(WaveformError):
         crossings(np.array(t, dtype=float), np.array(v, dtype=float), 0.5, edge)
+
+
+def edges_wave(t, edges, start=0.0, rise=4e-12):
+    """0 / 0.7 V wave that toggles at each edge time with a linear ramp of rise."""
+    v = np.full(t.shape, start)
+    level = start
+    for edge in edges:
+        target = 0.7 - level
+        ramp = np.clip((t - edge + rise / 2) / rise, 0, 1)
+        v = v + (target - level) * ramp
+        level = target
+    return v
+
+
+def test_launch_delays_known_answer_both_orders():
+    t = np.linspace(0, 2e-9, 20001)
+    clock = edges_wave(t, [100e-12, 400e-12, 700e-12, 1000e-12, 1300e-12, 1600e-12])
+    early = edges_wave(t, [130e-12, 730e-12, 1330e-12])
+    late = edges_wave(t, [150e-12, 755e-12, 1345e-12])
+    for outputs in ((early, late), (late, early)):
+        shortest, longest = launch_delays(t, clock, outputs, 0.35, after=0)
+        assert math.isclose(shortest, 30e-12, abs_tol=0.05e-12)
+        assert math.isclose(longest, 55e-12, abs_tol=0.05e-12)
+
+
+def test_launch_delays_time_from_the_rising_edge():
+    # an output that moves 30 ps after each falling clock edge is 330 ps
+    # after the rising one, which a swapped clock edge would hide
+    t = np.linspace(0, 2e-9, 20001)
+    clock = edges_wave(t, [100e-12, 400e-12, 700e-12, 1000e-12])
+    output = edges_wave(t, [430e-12, 1030e-12])
+    shortest, longest = launch_delays(t, clock, [output], 0.35, after=0)
+    assert math.isclose(shortest, 330e-12, abs_tol=0.05e-12)
+    assert math.isclose(longest, 330e-12, abs_tol=0.05e-12)
+
+
+def test_launch_delays_skip_edges_before_after():
+    t = np.linspace(0, 2e-9, 20001)
+    clock = edges_wave(t, [100e-12, 400e-12, 700e-12, 1000e-12])
+    output = edges_wave(t, [190e-12, 730e-12])
+    assert launch_delays(t, clock, [output], 0.35, after=0)[1] > 89e-12
+    shortest, longest = launch_delays(t, clock, [output], 0.35, after=500e-12)
+    assert math.isclose(shortest, 30e-12, abs_tol=0.05e-12) and math.isclose(longest, 30e-12, abs_tol=0.05e-12)
+
+
+def test_launch_delays_garbled():
+    t = np.linspace(0, 2e-9, 20001)
+    clock = edges_wave(t, [400e-12, 1000e-12])
+    with pytest.raises(WaveformError, match="before any rising clock edge"):
+        launch_delays(t, clock, [edges_wave(t, [200e-12])], 0.35, after=0)
+    with pytest.raises(WaveformError, match="no output edge"):
+        launch_delays(t, clock, [np.zeros_like(t)], 0.35, after=0)
+    with pytest.raises(WaveformError, match="no output edge"):
+        launch_delays(t, clock, [], 0.35, after=0)
+    with pytest.raises(WaveformError):
+        launch_delays(t, clock, [np.full(t.size + 1, 0.1)], 0.35, after=0)
 
 
 @pytest.mark.parametrize("start", [0.0, 0.7])

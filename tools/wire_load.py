@@ -17,11 +17,11 @@ WIRE_LOADS = (1.0, 1.5, 2.0, 3.0)
 CORNER     = "ss"
 BENCHES    = {"lane": "benches/lane.py", "offset": "benches/offset.py"}
 FIGURES    = {
-    "lane":   ("eye_height_mv", "model_eye_height_mv", "agreement_pct", "energy_pj", "bit_errors", "bits_compared"),
+    "lane":   ("eye_height_mv", "model_eye_height_mv", "agreement_pct", "energy_supply_pj", "bit_errors", "bits_compared"),
     "offset": ("residual_mv", "seeds_calibrated", "seeds"),
 }
 COLUMNS    = ("wload", "eye_height_mv", "model_eye_height_mv", "agreement_pct", "residual_mv", "seeds_calibrated",
-              "seeds", "energy_pj", "bit_errors", "bits_compared")
+              "seeds", "energy_supply_pj", "bit_errors", "bits_compared")
 
 
 class StudyError(RuntimeError):
