@@ -164,9 +164,12 @@ listed in the following table.
      - Serious
      - The transistor demux launches DOUT and EOUT on the rising edge of
        CK1G75, and ``rx_deser2`` captures them on the falling edge.
-     - The lane run at each corner compares words through ``rx_deser2``. The
-       flow's output delays from the lane's measured minimum and maximum are
-       pending (``flow_script``).
+     - The lane run at each corner compares words through ``rx_deser2`` and
+       prints the shortest and longest DOUT and EOUT edge after CK1G75
+       rises. The flow's SDC takes DOUT and EOUT between 24.9 and 66.6 ps
+       after CK1G75, the lane's figures at ff and at ss with ``wload = 2``
+       in the sign-off run of commit c7a5f98, and the routed block holds
+       them at the slow and fast corners (datasheet section 4.8).
 
 3. Review of the first lane
 ---------------------------
@@ -245,7 +248,7 @@ short runs at ss and ff. Its findings are listed in the following table.
 The trained lane, the fitted model, the offset bench, the wire-load study
 and the published arrangement were read again with ``mux_hold`` rerun at ss
 and ``.ci/run`` rerun on a clean clone. Its findings are listed in the
-following table. T5 is open in this version, and T4's loop closes inside
+following table. T4's loop closes inside
 two UI at tt, ss and ff with the slicer's window (S1 and S2 below).
 
 .. list-table::
@@ -327,10 +330,19 @@ two UI at tt, ss and ff with the slicer's window (S1 and S2 below).
    * - T5
      - The lane's energy leaves out the 1:2 stage, the logic and the clock
        sources.
-     - Minor for the row
-     - Open.
-     - Open, no test yet: the energy rows are to be judged on the sum of
-       the lane, the 1:2 stage, the logic and the clock sources.
+     - Minor for the row, serious for the stretch row
+     - The lane bench at tt runs ``rx_deser2`` as its synthesised netlist
+       on the kit's cell SPICE with the lane's own CK1G75, DOUT and EOUT,
+       routes ``rx_ctrl`` through the stock OpenROAD flow in its own folder
+       and takes its power from ``report_power`` with a VCD of the routed
+       netlist in TRACK on the lane's bytes, and integrates each bench
+       clock source's v·i. Each part is printed on its own line, and
+       ``energy_pj`` is their sum (datasheet section 5.3).
+     - The sign-off run of ``.ci/run`` on a clean clone of commit
+       eb43f69: 0.581 pJ/bit at tt, of which the board supply 0.321,
+       ``rx_deser2`` 0.0159, ``rx_ctrl`` 0.244 and the clock sources
+       0.00019. The energy row is met and the stretch row of 0.5 pJ/bit
+       is missed.
    * - T6
      - ``.ci/run`` on a clean clone of commit ea2e376 took 8425 s against
        CI's limit of 120 minutes.

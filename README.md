@@ -35,23 +35,15 @@ without a hold stage, so that the second tap settles within two UI.
 
 ## 2. Results
 
-The figures below come from the schematic netlists of every leaf cell or
-from the model fitted to them; no layout exists. Every figure in this table
-comes from one run: the `signoff run` of `.ci/run` on a clean clone of
-commit 8acb4a6 (empty HOME, nothing beside the clone, 8 cores), which ended
-SIGNOFF OPEN with 18 of 22 rows met, both stretch rows met, 3 of 3 faults
-caught and the four flow rows open on `signoff/pending`, in 2428 s. The
-commits after it change only documents and the pending list. Every figure
-of that run except its CPU times is the same as in the run of commit
-c7a5f98, one code commit earlier (2301 s), which the datasheet cites and
-from which `doc/eye_tt.png` and `doc/bathtub_tt.png` were drawn; commit
-8acb4a6 only merged two input checks of `measure/eye.py` and removed two
-model functions that only tests called. The
-cells are those of commit 47b2b78, and every transistor eye, error count
-and energy of the lanes is the same as in its sign-off run. The last column
-names the bench. A short run proves no low error rate, so each error
-count is given with its number of compared bits. Rows not met stand in
-`signoff/pending`.
+The figures below come from the schematic netlists of every leaf cell, from
+the model fitted to them, or from the routed control logic; no analog
+layout exists. Every figure in this table comes from one run: the `signoff
+run` of `.ci/run` on a clean clone of commit eb43f69 (empty HOME, nothing
+beside the clone, 8 cores), which ended SIGNOFF OPEN in 3517 s with 21 of 22 rows met, 4 of 4 faults caught, the stretch row of 16 Gb/s met and the stretch row of energy missed, and `flow_setup_slack` open on `signoff/pending`. The
+commits after it change only documents. The analog cells are those of
+commit 47b2b78. The last column names the bench. A short run proves no low
+error rate, so each error count is given with its number of compared bits.
+Rows not met stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -59,7 +51,8 @@ count is given with its number of compared bits. Rows not met stand in
 | Inner eye height, trained codes (mV) | ≥ 40 | 247.8 | 242.9 | 203.8 | schematic | lane |
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | schematic | lane |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | schematic | lane |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.294 | 0.350 | schematic | lane |
+| Lane energy, every block from pad to word (pJ/bit) | ≤ 0.85 at tt, stretch ≤ 0.5 | 0.581 |  |  | schematic, cell SPICE, routed logic | lane |
+| Board supply of the transistor lane (pJ/bit) |  | 0.321 | 0.294 | 0.350 | schematic | lane |
 | Model against transistors, inner eye (%) | ≤ 20 | 1.92 | 0.76 | 2.95 | model and schematic | lane |
 | Adaptation time from reset (µs) | ≤ 50 | 3.36 | 4.83 | 3.44 | model | model |
 | Timing margin at 1e-12, estimate (UI) | ≥ 0.25 | 0.816 | 0.822 | 0.819 | model | model |
@@ -80,6 +73,9 @@ count is given with its number of compared bits. Rows not met stand in
 | Published arrangement, textbook reading: model inner eye (mV) |  | 140.9 | 140.4 | 128.3 | model | model |
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 | 16 Gb/s stretch: bit errors / bits compared, inner eye (mV) | 0 errors, 250 bits | 0 / 416, 232.7 |  |  | schematic | lane16 |
+| Routed logic: violations after routing | 0 | 0 |  |  | routed logic | flow |
+| Routed logic: worst setup / hold slack, slow and fast corners (ps) | ≥ 0 / ≥ 0 | -19.56 / 15.46 |  |  | routed logic | flow |
+| Routed logic: timing derate (%) | ≥ 5 | 5.00 |  |  | routed logic | flow |
 
 Every one of the 30 mismatch seeds of the offset bench calibrates at each
 corner, and the worst residual slicer offset is 2.94 mV (3.51 mV with the
@@ -113,17 +109,37 @@ the second tap forced to +31 and −31 and within 4.1% with the first-tap
 thresholds twice as far apart, and within 9.5% over sampling phases from
 −0.3 to +0.3 UI, where both eyes peak within 0.03 UI of the chosen instant (datasheet section 6.8, `doc/phase_sweep.png`). At 16 Gb/s
 the lane at tt makes no error in 416 bits with a 232.7 mV eye (datasheet
-section 5.2). The energy leaves out the 1:2 stage, which
-the lane bench replays in Icarus after the transistor run from the demux
-outputs that it saved. The datasheet (`doc/datasheet.md`) gives every
+section 5.2).
+
+The energy rows are judged on the whole lane at tt: the transistor lane's
+board supply, `rx_deser2` on the kit's cell SPICE driven by the lane's own
+DOUT and EOUT, `rx_ctrl` from OpenROAD's power analysis on its routed design
+with a VCD of the routed netlist in TRACK on the lane's bytes, and the bench
+clock sources' v·i. The lane bench prints each part on its own line. Of
+0.581 pJ/bit, the board supply takes 55.2%, `rx_ctrl` 42.0%,
+`rx_deser2` 2.7% and the clock sources 0.03% (datasheet section 5.3),
+so the energy row is met and the stretch row of 0.5 pJ/bit is not. The
+control logic goes through the stock OpenROAD flow of the asap7 platform
+with the WC and BC libraries, a 5% derate on cells and nets and DOUT and
+EOUT delays taken from the lane's own demux timing at ss and ff. It routes
+with no violation and holds at the fast corner, and misses setup at the
+slow corner by 19.56 ps on the register read-back and the reset's
+recovery behind the word clock's tree (`flow_setup_slack` in
+`signoff/pending`, `doc/notes/flow-setup-slack.md`, `doc/flow_layout.png`).
+`signoff run --release` was tried on commit eb43f69. With `--only` it stops at once, because a release runs every check. The whole release run, started beside the final `.ci/run` at the lowest priority, ended SIGNOFF FAIL in 4773 s of rows: `flow_setup_slack` failed at −19.56 ps, since a release takes no pending row, and the model bench at tt ran past its 30 minutes while the other run held the cores, so `adaptation_time` and `timing_margin` gave no value there and the fault `tap_dac_sign_backwards` could catch nothing.
+
+The datasheet (`doc/datasheet.md`) gives every
 figure with its run, the model's fitted blocks, the register map, the
 comparison with the published arrangement, the wire-load study and the
 crossed corners.
 
-In that run each bench held one core, and `.ci/run` printed their wall
-times at its end: a lane 1206 to 1336 s, the 16 Gb/s lane 1185 s, an offset
-setting 513 to 587 s, a model bench 273 to 290 s, the logic bench 268 s, the
-faults 1 to 607 s, and the CTLE and termination decks under a second each.
+In that run each bench held one core, beside the two flows on four and two
+cores, and `.ci/run` printed their wall times at its end: the lane at tt
+2620 s (with its flow, the 1:2 stage on the cell SPICE and the logic's
+power), the other lanes 1349 to 1610 s, the 16 Gb/s lane 1472 s, the flow
+1072 s, an offset setting 624 to 707 s, a model bench 317 to 373 s, the
+logic bench 356 s, the faults 1 to 861 s, and the CTLE and termination
+decks under a second each.
 
 ## 3. Tools
 
@@ -132,7 +148,9 @@ The project needs the following tools on the PATH: ngspice 45 (its
 hand), xschem, Yosys with `read_slang`, Icarus Verilog,
 GNU make, Python 3.11 with the packages in `requirements.txt` (NumPy,
 Matplotlib, pytest and cocotb 2.1), the ASAP7 kit under `PDK_ROOT`, the
-OpenROAD flow under `FLOW_HOME` (for its ASAP7 Liberty and cell models), and
+OpenROAD flow scripts under `FLOW_HOME` with OpenROAD (for the ASAP7 Liberty,
+cell models and the flow of the control logic), KLayout's Python module in
+`PYTHON_EXE` (for `make flow-plot`), and
 `signoff`, the machine's sign-off command. The last line of `signoff run` is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which lists every open
@@ -149,6 +167,8 @@ make test                # tests of the measurement code, the model and the tool
 make lane                # model fit, training and the transistor lane at tt
 make lane16              # the same at 16 Gb/s with 8 GHz bench clocks, at tt
 make signoff             # every bench at every corner, with the faults
+make flow                # rx_ctrl through the stock OpenROAD flow on asap7, into build/flow
+make flow-plot           # doc/flow_layout.png from the last make flow
 make crossed             # block benches at the crossed corners, outside CI
 make ctle-choice         # CTLE degeneration scanned on the model at ss, outside CI
 make wire-load           # model, lane and offset bench at ss over four wire loads, outside CI
@@ -181,8 +201,9 @@ The project's folders are listed in the following table.
 | `cells/` | xschem leaf cells and the project's ASAP7 device symbols |
 | `spice/` | hand-written levels above the leaves (`rx_phase`, `rx_lane`), channel, driver and package |
 | `rtl/` | SystemVerilog control logic, top `rx_ctrl` |
+| `flow/` | configuration, SDC and scripts of the stock OpenROAD flow of `rx_ctrl`, and its power analysis |
 | `model/` | Python model of the lane, one file a block, with its fit, statistical eye and training |
-| `benches/` | ngspice decks and the command benches (`model`, `logic`, `offset`, `lane`, `lane16`, `lane_scan`, `crossed`), with the cocotb tests in `benches/cocotb/` |
+| `benches/` | ngspice decks and the command benches (`model`, `logic`, `offset`, `lane`, `lane16`, `flow`, `lane_scan`, `crossed`), the 1:2 stage on the cell SPICE and the logic's power, with the cocotb tests in `benches/cocotb/` |
 | `measure/` | measurement code of the benches (PRBS comparison, eye, delay, energy, ripple) |
 | `tests/` | tests of the measurement code, the model and the tools, with their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `tools/` | plots, the CTLE scan, the wire-load study, the slicer's one-device table and the check of the data trim step |

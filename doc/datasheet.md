@@ -539,7 +539,58 @@ manual (FIN.S.1, GATE.S.1 and GATE.W.1). A 10-fin drain then carries about
 slow-corner Liberty of the ASAP7 RVT cells, flattened and checked with
 `check -assert`. The netlist has 8133 cells, 1151 of them flip-flops, in
 1183 µm² (`make synth` in the sign-off run of `.ci/run` on a clean clone of
-commit e57e6ec). Its timing through the stock flow is not run yet (section 11).
+commit e57e6ec). The lane's own benches replay `rx_deser2` from this
+netlist.
+
+The same RTL goes through the stock OpenROAD flow of the asap7 platform
+(`flow/config.mk`, `make flow`, the bench `flow`). Synthesis runs at the WC
+corner, and placement, clock tree, repair and routing time the slow and fast
+corners with the WC and BC NLDM libraries. Repair may take LVT cells beside
+the RVT ones. With RVT cells alone the routed block missed the word clock by
+195 ps at the slow corner. The SDC (`flow/constraint.sdc`, in ps) is listed
+in the following table.
+
+| Constraint | Value | Source |
+|---|---|---|
+| CK1G75 | 571.43 ps | 8 UI at 14 Gb/s |
+| CK875 | CK1G75 divided by 2 from its falling edges | created on the gate after the phase register |
+| Timing derate | 0.95 early, 1.05 late, on cells and nets | 5% |
+| DOUT, EOUT input delay after CK1G75 rises | 24.9 ps min, 66.6 ps max | lane bench, demux records at ff and at ss with `wload = 2` |
+| REG_*, BIAS_OK, RSTN input delay, every output but CK875 | 25% of the CK875 period | register bus and static codes on the word clock |
+
+The demux delays are the shortest and longest time from a rising CK1G75 to
+a DOUT or EOUT edge that the lane bench measured over all its runs of the
+sign-off run of `.ci/run` on a clean clone of commit c7a5f98: 47.4 to
+66.4 ps at ss, 47.4 to 66.6 ps at ss with `wload = 2`, 24.9 to 34.4 ps at
+ff and 33.2 to 45.9 ps at tt. The lane bench now prints them in every run
+as `demux_launch_min_ps` and `demux_launch_max_ps`. The flow holds the
+CK875 root gate and widens it before the clock tree is built
+(`flow/keep_word_clock.tcl`), because the flow's clock-inverter repair
+removed it and the tree builder then stopped. Each corner is timed in an
+OpenROAD session of its own on the final database, SDC and SPEF
+(`flow/corner_slack.tcl`), because with both corners loaded CK875 took the
+other corner's delay up to its divider.
+
+The routed block's figures are listed in the following table (the bench
+`flow` of the sign-off run named in section 11).
+
+| Figure | Limit | Value |
+|---|---|---|
+| Violations after detailed routing (DRC and antenna) | 0 | 0 |
+| Worst setup slack, slow and fast corners (ps) | ≥ 0 | -19.56 |
+| Worst hold slack, slow and fast corners (ps) | ≥ 0 | 15.46 |
+| Timing derate in the final SDC (%) | ≥ 5 | 5.00 |
+| Standard cells, fill excluded |  | 11555 |
+| Core area (µm²) |  | 2393.6 |
+| Flow wall time on four cores (s) |  | 1071 |
+
+Setup misses at the slow corner on two groups of paths behind the CK875
+tree, the register read-back `REG_RDATA` against its output budget and the
+recovery of `RSTN` at the flops of `rx_deser2`. Four flow runs are recorded
+in `doc/notes/flow-setup-slack.md`, and the row `flow_setup_slack` stands in
+`signoff/pending`. `doc/flow_layout.png` shows the routed block's metal and
+vias, drawn by `tools/plot_layout.py` through KLayout from the flow's final
+GDS (`make flow-plot`, from a run of `make flow` on this flow).
 
 ## 5. Lane results
 
@@ -585,7 +636,9 @@ reads from the lane's own samples.
 The figures are listed in the following table (schematic netlists, the lane
 bench of the sign-off run of `.ci/run` on a clean clone of commit c7a5f98,
 whose transistor eyes, errors and energy are those of the run of commit
-47b2b78 on the same cells).
+47b2b78 on the same cells; the whole lane's energy, the clock sources and
+the launch times come from the run of commit eb43f69, whose other figures
+equal these).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
@@ -595,7 +648,10 @@ whose transistor eyes, errors and energy are those of the run of commit
 | Inner eye, even / odd phase (mV) |  | 249.8 / 247.8 | 242.9 / 243.6 | 203.8 / 206.0 | 242.8 / 242.5 |
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | 0.55 |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | 25.0 |
-| Lane energy (pJ/bit) | ≤ 0.85 at tt | 0.321 | 0.294 | 0.350 | 0.296 |
+| Board supply energy (pJ/bit) |  | 0.321 | 0.294 | 0.350 | 0.296 |
+| Lane energy, every block (pJ/bit, section 5.3) | ≤ 0.85 at tt | 0.581 |  |  |  |
+| Bench clock sources (pJ/bit) |  | 0.00019 | 0.00015 | 0.00024 | 0.00015 |
+| DOUT and EOUT after CK1G75 rises, shortest / longest (ps) |  | 33.3 / 45.9 | 47.4 / 66.4 | 25.1 / 34.4 | 47.4 / 66.6 |
 | Model inner eye on the same codes (mV) |  | 252.6 | 241.1 | 209.8 | 213.9 |
 | Model against transistors (%) | ≤ 20 | 1.92 | 0.76 | 2.95 | 11.81 |
 | Main cursor, even / odd phase (mV) |  | 141.7 / 142.0 | 138.2 / 138.0 | 118.8 / 118.7 | 137.7 / 137.6 |
@@ -620,9 +676,10 @@ because the thresholds that sign-sign LMS finds sit close to the sub-eye
 centres. The model agrees with the transistors within 3% at tt, ss and ff and within 12% at ss with doubled wire loads,
 and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0 errors (tt, ss,
 ff, ss with doubled wire loads). Every lane runs on trained codes. The eye
-loss with the neighbour's current stays under 0.6% at every corner, and the
-energy at tt, without the 1:2 stage and the control logic, is 0.321 pJ/bit
-against 0.85. `doc/eye_tt.png` shows both phases' slicer inputs in the
+loss with the neighbour's current stays under 0.6% at every corner. The
+board supply takes 0.321 pJ/bit at tt, and the whole lane, with the 1:2
+stage, the control logic and the clock sources, 0.581 pJ/bit against 0.85
+(section 5.3). `doc/eye_tt.png` shows both phases' slicer inputs in the
 quiet window of the tt lane of the sign-off run of commit c7a5f98, on the
 present cells.
 
@@ -809,6 +866,50 @@ h1 miss the placement by 2.2 data steps, 3.3 mV, and stand in
 level h1, which reads 15.0 mV on the lane's own samples against 13.1 mV
 fitted, and the model's fitted h1 lies 1.6 mV above the transistors'
 (`doc/notes/h1-placement.md`).
+
+### 5.3 Energy of the whole lane
+
+The energy rows are judged on the sum of every block from the pads to the
+16-bit words, at the typical corner at 14 Gb/s, over the quiet window of
+128 bits (eight whole words). The lane bench at tt takes each part as
+follows.
+
+- The board supply of the transistor lane, through the package, with
+  `clk_buf`, the demux and every DAC, as in every lane run.
+- The 1:2 stage `rx_deser2` as its synthesised netlist on the kit's
+  extracted cell SPICE in ngspice (`benches/deser2_spice.py`), on a supply
+  of its own, its inputs driven by the lane's own CK1G75, DOUT and EOUT
+  waveforms and its outputs loaded by one flop input and one wire each. The
+  run ends two words after the window, and its DATA and ERR words must equal
+  the Icarus replay's at every word read.
+- The control logic `rx_ctrl` from OpenROAD's `report_power` on the routed
+  design of the flow, run again by the lane bench in its own folder, at the
+  typical RVT and LVT Liberty with the flow's SPEF. The activity comes from
+  a VCD of the routed netlist in Icarus (`benches/cocotb/activity.py`):
+  the logic is brought up on the model as in training, and in TRACK it takes
+  508 words that replay two PRBS-7 periods of the lane's own DOUT and EOUT
+  bytes, with the VCD over those words alone (`benches/ctrl_power.py`).
+- The two legs of the bench clock, each as its source's v·i, which holds
+  the 50 Ω source resistor's loss beside the power into `clk_buf`.
+
+The parts are listed in the following table (the lane bench at tt of the
+sign-off run named in section 11).
+
+| Part | Energy (pJ/bit) | Share (%) |
+|---|---|---|
+| Transistor lane, board supply | 0.321 | 55.2 |
+| `rx_deser2` on the cell SPICE | 0.0159 | 2.7 |
+| `rx_ctrl`, routed, with the lane's activity | 0.244 | 42.0 |
+| Bench clock sources | 0.00019 | 0.03 |
+| Whole lane | 0.581 | 100 |
+
+The whole lane meets the 0.85 pJ/bit of the energy row and misses the
+0.5 pJ/bit of the stretch row. `rx_ctrl` draws 3.42 mW, of which the
+clock tree of its 1151 flops at 875 MHz and the flops' internal power are
+most. The 1:2 stage's figure leaves out the source and drain junctions,
+which the kit's cell netlists do not size. With the project's own junction
+rule added it read 20% higher in a run by hand. The charge into the 1:2
+stage's inputs comes from the PWL sources and is not in any part.
 
 ## 6. Model
 
@@ -1799,9 +1900,24 @@ the lane's waveforms agrees with the placed h1 within two data steps in
 both phases at 14 Gb/s, and misses by 2.2 steps in both phases at 16 Gb/s
 (`h1_placement`, sections 5 and 5.2). The demux's hold margin at the pins
 is 4.3 ps at ss with `wload = 1`. At three times the wire load the
-transistor lane made 15 errors in 416 bits at ss on commit fc1db94 (section 8). The stock flow of
-the logic is not built. The CTLE setting that the model finds widest at ss
-is not adopted (section 6.5).
+transistor lane made 15 errors in 416 bits at ss on commit fc1db94 (section 8). The routed
+control logic misses setup at the slow corner by 19.56 ps on the
+register read-back and the reset's recovery behind the word clock's tree
+(`flow_setup_slack`, section 4.8). The whole lane's energy meets its row
+and misses the stretch row of 0.5 pJ/bit (section 5.3). The CTLE setting
+that the model finds widest at ss is not adopted (section 6.5).
+
+`signoff run --release` was tried on commit eb43f69. With `--only` it stops at once, because a release runs every check. The whole release run, started beside the final `.ci/run` at the lowest priority, ended SIGNOFF FAIL in 4773 s of rows: `flow_setup_slack` failed at −19.56 ps, since a release takes no pending row, and the model bench at tt ran past its 30 minutes while the other run held the cores, so `adaptation_time` and `timing_margin` gave no value there and the fault `tap_dac_sign_backwards` could catch nothing.
+
+`.ci/run` on a clean clone of commit eb43f69 took 3517 s on 8 cores (34 s
+of packages, build and tests, and 3483 s of sign-off, of which 2620 s were
+the specification's rows and 862 s the faults), ending SIGNOFF OPEN with 21
+of 22 rows met, 4 of 4 faults caught, the stretch row of 16 Gb/s met and
+the stretch row of energy missed. Its lane at tt took 2620 s of wall time
+and 4551 CPU s, the flow 1071 s on four cores, and the flow's derate fault
+861 s. Every lane eye, error count, cursor and board supply energy equals
+that of the run of commit c7a5f98. Section 4.8, section 5.3 and the energy
+and launch rows of section 5 come from the run of commit eb43f69.
 
 `.ci/run` on a clean clone of commit c7a5f98 took 2301 s on 8 cores (33 s
 of packages, build and tests, and 2268 s of sign-off, of which 1698 s were
