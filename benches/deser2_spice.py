@@ -653,37 +653,6 @@ def run_stage(corner, data, saved, reset, power_up, netlist_path=STAGE_NETLIST, 
 # Words and energy
 # ----------------------------------------------------------------------------
 
-def replay_record(text, end):
-    """The Icarus replay's lines as (times, word clock, DATA, ERR), the last line of each instant kept.
-
-    An unknown level is -1. The replay must have reached end.
-    """
-    rows, finished = {}, None
-    for line in text.split("\n"):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "end" and len(fields) == 2:
-            finished = float(fields[1]) * 1e-12
-            continue
-        if len(fields) != 4:
-            raise SimulationError(f"the replay wrote a garbled line: {line!r}")
-        try:
-            time = float(fields[0]) * 1e-12
-        except ValueError:
-            raise SimulationError(f"the replay wrote a garbled line: {line!r}") from None
-        clock = int(fields[1]) if fields[1] in ("0", "1") else -1
-        words = [int(word, 16) if re.fullmatch(r"[0-9a-fA-F]+", word) else -1 for word in fields[2:]]
-        rows[time] = (clock, *words)
-    if finished is None or finished < end - 1e-15:
-        raise SimulationError(f"the replay stopped before the end of the record at {end * 1e9:.4f} ns")
-    if not rows:
-        raise SimulationError("the replay gave no output")
-    times = np.array(sorted(rows))
-    columns = np.array([rows[time] for time in times], dtype=np.int64)
-    return times, columns[:, 0], columns[:, 1], columns[:, 2]
-
-
 def stage_words(result, port, instants, vdd, width=WORD_BITS):
     """The word on a stage's output bus at each instant; a bit between the level bands raises."""
     words = np.zeros(len(instants), dtype=np.int64)
@@ -750,7 +719,7 @@ def stage_figures(corner, data, start, latency):
 
     # Replay of the synthesised netlist in Icarus
     lane.run_deser(lane.deser_model(folder), data, corner.vdd, folder)
-    times, clock, replay_data, replay_err = replay_record((folder / "deser2_words.txt").read_text(),
+    times, clock, replay_data, replay_err = lane.read_deser_record((folder / "deser2_words.txt").read_text(),
                                                           float(data["t"][-1]))
     instants, data_words = lane.received_words((times, clock, replay_data), end)
     _, err_words = lane.received_words((times, clock, replay_err), end)

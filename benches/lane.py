@@ -370,6 +370,16 @@ def read_deser_words(text, end):
 
     An unknown level is -1. The replay must have reached end.
     """
+    times, clock, data, _ = read_deser_record(text, end)
+    return times, clock, data
+
+
+def read_deser_record(text, end):
+    """The replay's output lines as (times, word clock, data words, error words), the last line of each
+    instant kept.
+
+    An unknown level is -1. The replay must have reached end.
+    """
     rows = {}
     finished = None
     for line in text.split("\n"):
@@ -386,16 +396,15 @@ def read_deser_words(text, end):
         except ValueError:
             raise SimulationError(f"the 1:2 stage wrote a garbled line: {line!r}") from None
         clock = int(fields[1]) if fields[1] in ("0", "1") else -1
-        word = int(fields[2], 16) if all(c in "0123456789abcdefABCDEF" for c in fields[2]) else -1
-        rows[time] = (clock, word)
+        words = [int(word, 16) if all(c in "0123456789abcdefABCDEF" for c in word) else -1 for word in fields[2:]]
+        rows[time] = (clock, *words)
     if finished is None or finished < end - 1e-15:
         raise SimulationError(f"the 1:2 stage stopped before the end of the record at {end * 1e9:.4f} ns")
     if not rows:
         raise SimulationError("the 1:2 stage gave no output")
     times = np.array(sorted(rows))
-    clock = np.array([rows[time][0] for time in times])
-    words = np.array([rows[time][1] for time in times], dtype=np.int64)
-    return times, clock, words
+    columns = np.array([rows[time] for time in times], dtype=np.int64)
+    return times, columns[:, 0], columns[:, 1], columns[:, 2]
 
 
 # ----------------------------------------------------------------------------

@@ -191,18 +191,44 @@ def test_trained_codes_from_a_lane_log():
 # Files
 # ----------------------------------------------------------------------------
 
-def test_vcd_span():
-    check_vcd_span(CASES / "power_window.vcd", 1000, 2000)
+# A window from 1000 to 2000 ps with one clock cycle in it
+WINDOW_VCD = ("$timescale\n"
+              "\t1ps\n"
+              "$end\n"
+              "$scope module rx_ctrl $end\n"
+              "$var wire 1 ! CK1G75 $end\n"
+              "$upscope $end\n"
+              "$enddefinitions $end\n"
+              "#1000\n"
+              "$dumpvars\n"
+              "0!\n"
+              "$end\n"
+              "#1286\n"
+              "1!\n"
+              "#1571\n"
+              "0!\n"
+              "#2000\n")
+
+
+def window_vcd(folder):
+    path = Path(folder) / "window.vcd"
+    path.write_text(WINDOW_VCD)
+    return path
+
+
+def test_vcd_span(tmp_path):
+    path = window_vcd(tmp_path)
+    check_vcd_span(path, 1000, 2000)
     with pytest.raises(PowerError, match="not over the window"):
-        check_vcd_span(CASES / "power_window.vcd", 1000, 2001)
+        check_vcd_span(path, 1000, 2001)
     with pytest.raises(PowerError, match="not over the window"):
-        check_vcd_span(CASES / "power_window.vcd", 999, 2000)
+        check_vcd_span(path, 999, 2000)
 
 
 def test_vcd_faults_raise(tmp_path):
     with pytest.raises(PowerError, match="no VCD"):
         check_vcd_span(tmp_path / "window.vcd", 1000, 2000)
-    text = (CASES / "power_window.vcd").read_text()
+    text = WINDOW_VCD
     in_ns = tmp_path / "ns.vcd"
     in_ns.write_text(text.replace("1ps", "1ns"))
     with pytest.raises(PowerError, match="not in ps"):

@@ -242,18 +242,6 @@ def test_compare_words():
         stage.compare_words("DATA", instants, [1, 2], [1, 2, 3])
 
 
-def test_replay_record():
-    text = "100.000 x xxxx xxxx\n200.000 0 0000 0000\n800.000 1 a5c3 0f0f\nend 1000.000\n"
-    times, clock, data, err = stage.replay_record(text, 1e-9)
-    assert list(times) == pytest.approx([1e-10, 2e-10, 8e-10])
-    assert list(clock) == [-1, 0, 1]
-    assert list(data) == [-1, 0, 0xA5C3] and list(err) == [-1, 0, 0x0F0F]
-    with pytest.raises(SimulationError, match="stopped before"):
-        stage.replay_record(text, 2e-9)
-    with pytest.raises(SimulationError, match="garbled"):
-        stage.replay_record(text.replace("0f0f", ""), 1e-9)
-
-
 # ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------

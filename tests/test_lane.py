@@ -135,6 +135,19 @@ def test_deser_replay_without_reset_gives_no_words(stage, monkeypatch):
         lane.received_words(record, t[-1])
 
 
+def test_deser_record_holds_data_and_error_words():
+    text = "100.000 x xxxx xxxx\n200.000 0 0000 0000\n800.000 1 a5c3 0f0f\nend 1000.000\n"
+    times, clock, data, error = lane.read_deser_record(text, 1e-9)
+    assert list(times) == pytest.approx([1e-10, 2e-10, 8e-10])
+    assert list(clock) == [-1, 0, 1]
+    assert list(data) == [-1, 0, 0xA5C3] and list(error) == [-1, 0, 0x0F0F]
+    assert list(lane.read_deser_words(text, 1e-9)[2]) == list(data)
+    with pytest.raises(SimulationError, match="stopped before"):
+        lane.read_deser_record(text, 2e-9)
+    with pytest.raises(SimulationError, match="garbled"):
+        lane.read_deser_record(text.replace("0f0f", ""), 1e-9)
+
+
 def test_deser_words_short_replay_fails():
     text = "2505.000 0 0000 0000\n3242.500 1 0000 0000\nend 3500.000\n"
     assert len(lane.read_deser_words(text, 3.5e-9)[0]) == 2

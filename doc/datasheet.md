@@ -571,8 +571,8 @@ OpenROAD session of its own on the final database, SDC and SPEF
 (`flow/corner_slack.tcl`), because with both corners loaded CK875 took the
 other corner's delay up to its divider.
 
-The routed block's figures are listed in the following table (the bench
-`flow` of the sign-off run named in section 11).
+The routed block's figures are listed in the following table (the routed
+layout, the bench `flow` of the sign-off run named in section 11).
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -893,7 +893,8 @@ follows.
   the 50 Ω source resistor's loss beside the power into `clk_buf`.
 
 The parts are listed in the following table (the lane bench at tt of the
-sign-off run named in section 11).
+sign-off run named in section 11: the lane's schematic netlists, the 1:2
+stage on the kit's extracted cell netlists, and the logic's routed layout).
 
 | Part | Energy (pJ/bit) | Share (%) |
 |---|---|---|
