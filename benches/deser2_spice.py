@@ -5,9 +5,12 @@
 
 import argparse
 import dataclasses
+import math
 import os
 import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -31,6 +34,15 @@ STAGE          = "rx_deser2"
 SUPPLIES       = ("VDD", "VSS")
 FOLDER         = "deser2_spice"
 STAGE_TAIL_WORDS = 2
+# The span from the energy window's start to the run's end is cut into
+# pieces of two words, which run side by side. Each piece's supply rises
+# over 1.2 ns and its RSTN pulse comes one word ahead of the lane's, so that
+# its release meets CK1G75 at the lane's phase. Its part begins two and a
+# half words after that, when the stage has formed a whole word.
+PIECE_WORDS       = 2
+PIECE_POWER_UP    = 1.2e-9
+PIECE_RESET_WORDS = 1
+PIECE_LEAD_WORDS  = 2.5
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -612,7 +624,7 @@ def stage_deck(corner, netlist, stage_path, sources, end, power_up):
         sources,
         "* loads in rx_ctrl",
         output_loads(netlist),
-        f".tran {STEP:g} {end:.6e} 0 {MAX_STEP:g}",
+        f".tran {STEP:g} {end:.12e} 0 {MAX_STEP:g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -621,7 +633,7 @@ def stage_deck(corner, netlist, stage_path, sources, end, power_up):
         "wrdata stage.txt " + " ".join(saved),
         "let sim_end = time[length(time)-1]",
         "print sim_end",
-        "rusage traniter tranpoints",
+        "rusage traniter tranpoints time",
         ".endc",
     ])
     return deck(corner, f"{netlist.name} on the kit's cell SPICE, inputs from the lane", body), saved
@@ -630,7 +642,7 @@ def stage_deck(corner, netlist, stage_path, sources, end, power_up):
 def run_stage(corner, data, saved, reset, power_up, netlist_path=STAGE_NETLIST, library_path=CELL_LIBRARY,
               end=None):
     """Run the stage on the lane's record in corner.folder up to end (default the record's end); its saved
-    waveforms, the CPU seconds of the ngspice run and the number of PWL points."""
+    waveforms and the number of PWL points."""
     netlist = read_netlist(Path(netlist_path).read_text())
     if netlist.name != STAGE:
         raise NetlistError(f"{netlist_path} holds {netlist.name}, not {STAGE}")
@@ -642,11 +654,55 @@ def run_stage(corner, data, saved, reset, power_up, netlist_path=STAGE_NETLIST, 
     if not power_up < end <= last:
         raise SimulationError(f"the stage's run must end within the lane's record, not at {end:.6g} s")
     text, names = stage_deck(corner, netlist, stage_path, sources, end, power_up)
-    before = os.times()
     run_ngspice(corner, text, "stage", expect_end=end)
-    after = os.times()
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    return wave.read_wrdata(corner.folder / "stage.txt", names, layout="single"), cpu, points
+    return wave.read_wrdata(corner.folder / "stage.txt", names, layout="single"), points
+
+
+# ----------------------------------------------------------------------------
+# Pieces
+# ----------------------------------------------------------------------------
+
+def shifted(data, names, shift):
+    """The lane's record from shift on, moved to start at time zero."""
+    t = np.asarray(data["t"], dtype=float)
+    if not 0.0 <= shift < t[-1]:
+        raise SimulationError(f"a shift of {shift:.6g} s lies outside the lane's record")
+    later = t > shift
+    moved = {"t": np.concatenate([[0.0], t[later] - shift])}
+    for name in names:
+        if name not in data:
+            raise SimulationError(f"the lane record has no {name}")
+        values = np.asarray(data[name], dtype=float)
+        moved[name] = np.concatenate([[np.interp(shift, t, values)], values[later]])
+    return moved
+
+
+@dataclass(frozen=True)
+class Piece:
+    shift: float     # record time at the piece's own time zero
+    start: float     # own time of the piece's first word and energy
+    end: float       # own time at which its run ends
+
+
+def pieces(start, end, length, lead, word):
+    """Pieces of the given length that cover start..end of the record.
+
+    Each is shifted by whole words so that its part begins between lead and
+    lead + word of its own time, and a reset at the same own times meets the
+    word clock at the record's phase in every piece.
+    """
+    if not length > 0 or not word > 0 or not end > start:
+        raise SimulationError(f"no piece of {length:.4g} s covers {start:.6g} s to {end:.6g} s")
+    if start < lead:
+        raise SimulationError(f"the span starts at {start * 1e9:.4f} ns, within the stage's lead of "
+                              f"{lead * 1e9:.4f} ns")
+    spans, begin = [], start
+    while begin < end * (1 - 1e-9):
+        shift = math.floor((begin - lead) / word + 1e-9) * word
+        own = begin - shift
+        spans.append(Piece(shift, own, min(own + length, end - shift)))
+        begin += length
+    return spans
 
 
 # ----------------------------------------------------------------------------
@@ -699,19 +755,18 @@ def stage_figures(corner, data, start, latency):
 
     data is the lane's record with the demux outputs and CK1G75 (DESER_SAVED).
     Every file goes in corner.folder/deser2_spice. Returns deser2_energy_pj,
-    deser2_cpu_s (the stage's ngspice run), deser2_words_compared (DATA and
-    ERR words together) and deser2_pwl_points.
+    deser2_wall_s (the pieces' ngspice runs side by side), deser2_words_compared
+    (DATA and ERR words together), deser2_pwl_points and deser2_pieces.
     """
     import lane
 
     folder = Path(corner.folder) / FOLDER
     folder.mkdir(parents=True, exist_ok=True)
-    own = dataclasses.replace(corner, folder=folder)
     missing = [name for name in lane.DESER_SAVED if name not in data]
     if missing:
         raise SimulationError(f"the lane record has no {missing[0]}")
 
-    # The stage on transistors costs about 50 CPU s a nanosecond, so its run
+    # The stage on transistors costs about 50 CPU s a nanosecond, so the run
     # ends two words after the energy window, which holds every word formed
     # from the window's bits.
     t0, t1 = lane.window_times(start, latency, lane.QUIET_FIRST)
@@ -724,13 +779,41 @@ def stage_figures(corner, data, start, latency):
     instants, data_words = lane.received_words((times, clock, replay_data), end)
     _, err_words = lane.received_words((times, clock, replay_err), end)
 
-    # The same netlist on the cell SPICE
-    result, cpu, points = run_stage(own, data, lane.DESER_SAVED, lane.RESET, lane.POWER_UP, end=end)
-    compared = compare_words("DATA", instants, stage_words(result, "DATA", instants, corner.vdd), data_words)
-    compared += compare_words("ERR", instants, stage_words(result, "ERR", instants, corner.vdd), err_words)
+    # Every piece's part of the span, with its own reset and lead
+    word = lane.WORD_BITS * lane.UI
+    reset = tuple(edge - PIECE_RESET_WORDS * word for edge in lane.RESET)
+    spans = pieces(t0, end, PIECE_WORDS * word, reset[1] + PIECE_LEAD_WORDS * word, word)
 
-    return {"deser2_energy_pj": stage_energy(result, corner.vdd, t0, t1, lane.WINDOW_BITS),
-            "deser2_cpu_s": cpu, "deser2_words_compared": compared, "deser2_pwl_points": points}
+    def piece(index):
+        own = dataclasses.replace(corner, folder=folder / f"piece{index}")
+        own.folder.mkdir(exist_ok=True)
+        record = shifted(data, lane.DESER_SAVED, spans[index].shift)
+        # one step past the part, so that rounding in the written times can't cut its end
+        end = min(spans[index].end + MAX_STEP, float(record["t"][-1]))
+        return run_stage(own, record, lane.DESER_SAVED, reset, PIECE_POWER_UP, end=end)
+
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=len(spans)) as pool:
+        results = list(pool.map(piece, range(len(spans))))
+    wall = time.monotonic() - started
+
+    energy, points, compared = 0.0, 0, 0
+    for span, (result, count) in zip(spans, results):
+        points += count
+        chosen = (instants >= span.shift + span.start) & (instants < span.shift + span.end)
+        for port, replay in (("DATA", data_words), ("ERR", err_words)):
+            spice = stage_words(result, port, instants[chosen] - span.shift, corner.vdd)
+            compared += compare_words(port, instants[chosen], spice, replay[chosen])
+        # a piece past the window's end adds no energy, whatever rounding leaves of it
+        stop = min(span.end, t1 - span.shift)
+        if stop - span.start > lane.UI / 2:
+            energy += stage_energy(result, corner.vdd, span.start, stop, lane.WINDOW_BITS)
+    expected = 2 * np.count_nonzero(instants >= t0)
+    if compared != expected:
+        raise SimulationError(f"the pieces compared {compared} words of {expected}")
+
+    return {"deser2_energy_pj": energy, "deser2_wall_s": wall, "deser2_words_compared": compared,
+            "deser2_pwl_points": points, "deser2_pieces": len(spans)}
 
 
 # ----------------------------------------------------------------------------

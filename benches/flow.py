@@ -22,6 +22,9 @@ CONFIG          = ROOT / "flow" / "config.mk"
 DESIGN_FOLDER   = Path("asap7") / "rx_ctrl" / "base"
 FLOW_FOLDERS    = ("results", "logs", "reports", "objects")
 DEFAULT_CORES   = 4
+# The bench alone routes on every core at a lower priority, so that it takes
+# what the lanes leave and the whole machine once they are done
+BENCH_NICENESS  = 10
 
 
 class FlowError(RuntimeError):
@@ -45,8 +48,8 @@ class FlowRun:
 # Flow run
 # ----------------------------------------------------------------------------
 
-def run_flow(folder, cores=DEFAULT_CORES):
-    """Run the flow from the RTL in folder and return its final results.
+def run_flow(folder, cores=DEFAULT_CORES, niceness=0):
+    """Run the flow from the RTL in folder, niceness steps below normal priority, and return its final results.
 
     The flow's own folders are emptied first, because make would otherwise
     take results left by an earlier run as up to date.
@@ -62,8 +65,8 @@ def run_flow(folder, cores=DEFAULT_CORES):
     env = dict(os.environ, NUM_CORES=str(cores), OMP_NUM_THREADS="1", WORK_HOME=str(folder))
     log = folder / "flow.log"
     with open(log, "w") as out:
-        done = subprocess.run(["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}"],
-                              cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(["nice", "-n", str(niceness), "make", "-f", str(Path(flow_home) / "Makefile"),
+                               f"DESIGN_CONFIG={CONFIG}"], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise FlowError(f"flow exited with {done.returncode}, see {log}")
 
@@ -82,10 +85,10 @@ def run_flow(folder, cores=DEFAULT_CORES):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("BENCH_DIR") or ROOT / "build" / "flow")
-    cores = int(os.environ.get("NUM_CORES", DEFAULT_CORES))
+    cores = int(os.environ.get("NUM_CORES", os.cpu_count()))
 
     started = time.monotonic()
-    run = run_flow(folder, cores)
+    run = run_flow(folder, cores, BENCH_NICENESS)
     wall = time.monotonic() - started
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 

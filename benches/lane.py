@@ -726,15 +726,17 @@ def main():
     t0, t1 = window_times(START, latency, QUIET_FIRST)
     figures["energy_clock_sources_pj"] = clock_energy(corner.folder / "lane_clocks.txt", t0, t1, WINDOW_BITS)
 
-    # The 1:2 stage on the cell SPICE and the routed logic on the lane's words
+    # The 1:2 stage on the cell SPICE beside the routed logic on the lane's words
     if whole:
         import ctrl_power
         import deser2_spice
-        figures.update(deser2_spice.stage_figures(corner, data, START, latency))
-        routed = routing.result()
-        pairs = ctrl_power.lane_bytes(deser_events(data, corner.vdd))
-        figures.update(ctrl_power.ctrl_energy_figures(corner.folder / "ctrl_power", routed.results,
-                                                      result.params, pairs, codes))
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            stage = pool.submit(deser2_spice.stage_figures, corner, data, START, latency)
+            routed = routing.result()
+            pairs = ctrl_power.lane_bytes(deser_events(data, corner.vdd))
+            figures.update(ctrl_power.ctrl_energy_figures(corner.folder / "ctrl_power", routed.results,
+                                                          result.params, pairs, codes))
+            figures.update(stage.result())
         figures.update(whole_energy(figures))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

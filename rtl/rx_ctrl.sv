@@ -51,6 +51,9 @@ module rx_ctrl (
     // 1:2 stage
     // ------------------------------------------------------------------------
 
+    // The word clock's flops take RSTN as it comes. Their release needs no
+    // retiming, because CK875 stays low until the 1:2 stage leaves reset two
+    // CK1G75 falls after RSTN rises.
     rx_deser2 deser (
         .CK1G75 (CK1G75),
         .RSTN   (RSTN),

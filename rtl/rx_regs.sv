@@ -254,6 +254,7 @@ module rx_regs (
     logic [15:0] pin_read;
     logic [15:0] cal_read;
     logic [15:0] level_read;
+    logic [15:0] read_mux;
 
     assign code_index    = addr[3:0];
     assign override_read = (code_index >= 4'd6) ? 16'($signed(override_code[code_index][5:0]))
@@ -263,37 +264,48 @@ module rx_regs (
     assign level_read    = level[code_index[1:0]];
 
     always_comb begin
-        rdata = '0;
+        read_mux = '0;
         case (addr)
-            CTRL:            rdata = {12'd0, track_enable, adapt_enable, line_idle, enable};
-            STATUS:          rdata = status;
-            ERROR_COUNT:     rdata = error_count;
-            BIAS_TIMEOUT:    rdata = bias_timeout;
-            CAL_TIMEOUT:     rdata = cal_timeout;
-            ADAPT_TIMEOUT:   rdata = adapt_timeout;
-            TRACK_TIMEOUT:   rdata = track_timeout;
-            SETTLE:          rdata = {12'd0, settle};
-            LMS_STEP:        rdata = {1'b0, h2_step_track, 1'b0, level_step_track,
-                                      1'b0, h2_step_adapt, 1'b0, level_step_adapt};
-            LMS_BLOCK:       rdata = {h2_block, level_block};
-            DWELL:           rdata = {8'd0, dwell};
-            GAIN_K:          rdata = {8'd0, gain_k};
-            SETTLED_UPDATES: rdata = {8'd0, settled_updates};
-            LOCK_BITS:       rdata = {6'd0, lock_bits};
-            LOSS:            rdata = {loss_errors, loss_window};
-            OVERRIDE:        rdata = {3'd0, fm_value, fp_value, mux_override, override_enable};
+            CTRL:            read_mux = {12'd0, track_enable, adapt_enable, line_idle, enable};
+            STATUS:          read_mux = status;
+            ERROR_COUNT:     read_mux = error_count;
+            BIAS_TIMEOUT:    read_mux = bias_timeout;
+            CAL_TIMEOUT:     read_mux = cal_timeout;
+            ADAPT_TIMEOUT:   read_mux = adapt_timeout;
+            TRACK_TIMEOUT:   read_mux = track_timeout;
+            SETTLE:          read_mux = {12'd0, settle};
+            LMS_STEP:        read_mux = {1'b0, h2_step_track, 1'b0, level_step_track,
+                                         1'b0, h2_step_adapt, 1'b0, level_step_adapt};
+            LMS_BLOCK:       read_mux = {h2_block, level_block};
+            DWELL:           read_mux = {8'd0, dwell};
+            GAIN_K:          read_mux = {8'd0, gain_k};
+            SETTLED_UPDATES: read_mux = {8'd0, settled_updates};
+            LOCK_BITS:       read_mux = {6'd0, lock_bits};
+            LOSS:            read_mux = {loss_errors, loss_window};
+            OVERRIDE:        read_mux = {3'd0, fm_value, fp_value, mux_override, override_enable};
             default: begin
                 if ((addr >= OVERRIDE_CODES) && (addr < OVERRIDE_CODES + 6'd10)) begin
-                    rdata = override_read;
+                    read_mux = override_read;
                 end else if ((addr >= PIN_CODES) && (addr < PIN_CODES + 6'd10)) begin
-                    rdata = pin_read;
+                    read_mux = pin_read;
                 end else if ((addr >= CAL_CODES) && (addr < CAL_CODES + 6'd8)) begin
-                    rdata = cal_read;
+                    read_mux = cal_read;
                 end else if ((addr >= LEVELS) && (addr < LEVELS + 6'd4)) begin
-                    rdata = level_read;
+                    read_mux = level_read;
                 end
             end
         endcase
+    end
+
+    // The read is registered on the rising edge of CK875, so rdata leaves a
+    // flop behind the word clock's tree and the address has a whole word
+    // period through the read mux. A read of REG_ADDR shows one edge later.
+    always_ff @(posedge clk or negedge rstn) begin
+        if (!rstn) begin
+            rdata <= '0;
+        end else begin
+            rdata <= read_mux;
+        end
     end
 
 endmodule

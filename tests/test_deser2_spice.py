@@ -259,3 +259,49 @@ def test_energy_of_pwl_current():
         stage.stage_energy(result, VDD, 0, 5e-9, 7)
     with pytest.raises(SimulationError, match="no supply current"):
         stage.stage_energy({"t": result["t"]}, VDD, 0, 4e-9, 7)
+
+
+# ----------------------------------------------------------------------------
+# Pieces
+# ----------------------------------------------------------------------------
+
+def test_pieces_cover_the_span():
+    # 9.0 ns to 20.4 ns in pieces of 2.2 ns, a lead of 4.4 ns and words of 1 ns
+    spans = stage.pieces(9.0e-9, 20.4e-9, 2.2e-9, 4.4e-9, 1e-9)
+    assert [round(span.shift * 1e12) for span in spans] == [4000, 6000, 9000, 11000, 13000, 15000]
+    assert [round(span.start * 1e12) for span in spans] == [5000, 5200, 4400, 4600, 4800, 5000]
+    assert [round((span.end - span.start) * 1e12) for span in spans] == [2200] * 5 + [400]
+    # every shift is whole words, and every part begins within a word after the lead
+    assert all(abs(span.shift / 1e-9 - round(span.shift / 1e-9)) < 1e-9 for span in spans)
+    assert all(4.4e-9 - 1e-18 <= span.start < 5.4e-9 for span in spans)
+    # the parts tile the span in record time
+    parts = [(span.shift + span.start, span.shift + span.end) for span in spans]
+    assert parts[0][0] == pytest.approx(9.0e-9) and parts[-1][1] == pytest.approx(20.4e-9)
+    assert all(b == pytest.approx(c) for (_, b), (c, _) in zip(parts, parts[1:]))
+
+    # a span shorter than a piece is one piece
+    [span] = stage.pieces(6e-9, 7e-9, 5e-9, 4.4e-9, 1e-9)
+    assert span.shift == pytest.approx(1e-9) and span.end - span.start == pytest.approx(1e-9)
+    with pytest.raises(SimulationError, match="within the stage's lead"):
+        stage.pieces(4e-9, 9e-9, 2e-9, 4.4e-9, 1e-9)
+    with pytest.raises(SimulationError, match="no piece"):
+        stage.pieces(9e-9, 8e-9, 1e-9, 4.4e-9, 1e-9)
+    with pytest.raises(SimulationError, match="no piece"):
+        stage.pieces(9e-9, 10e-9, 0.0, 4.4e-9, 1e-9)
+
+
+def test_shifted_record_starts_at_the_shift():
+    t = np.linspace(0, 4e-9, 401)
+    data = {"t": t, "v(a)": t * 1e9, "v(b)": 4.0 - t * 1e9}
+    moved = stage.shifted(data, ["v(a)", "v(b)"], 1.005e-9)
+    assert moved["t"][0] == 0.0 and moved["t"][-1] == pytest.approx(2.995e-9)
+    assert moved["v(a)"][0] == pytest.approx(1.005) and moved["v(b)"][0] == pytest.approx(2.995)
+    # a later time reads the record's value that much later, not earlier
+    assert np.interp(1e-9, moved["t"], moved["v(a)"]) == pytest.approx(2.005)
+
+    with pytest.raises(SimulationError, match="outside the lane's record"):
+        stage.shifted(data, ["v(a)"], 5e-9)
+    with pytest.raises(SimulationError, match="outside the lane's record"):
+        stage.shifted(data, ["v(a)"], -1e-12)
+    with pytest.raises(SimulationError, match=r"no v\(c\)"):
+        stage.shifted(data, ["v(c)"], 1e-9)

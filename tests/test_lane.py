@@ -117,11 +117,13 @@ def test_deser_replay_words_match_the_bits(stage):
     record = lane.run_deser(model, stage_input(t, bits, 60e-12), VDD, folder)
     instants, words = lane.received_words(record, t[-1])
     assert np.allclose(np.diff(instants), PERIOD, rtol=1e-3)
-    received = lane.prbs.words_to_bits(words[instants > lane.RESET[1] + PERIOD], lane.WORD_BITS)
+    # the stage leaves reset two CK1G75 falls, one word, after RSTN rises
+    received = lane.prbs.words_to_bits(words[instants > lane.RESET[1] + 2 * PERIOD], lane.WORD_BITS)
     result = lane.prbs.compare(bits, received, 0, min_bits=200)
     assert result.bit_errors == 0 and result.bits_compared >= 200
     # DOUT0 is the earliest bit of a byte, so a word is not read reversed
-    swapped = lane.prbs.words_to_bits(words[instants > lane.RESET[1] + PERIOD], lane.WORD_BITS, lsb_first=False)
+    swapped = lane.prbs.words_to_bits(words[instants > lane.RESET[1] + 2 * PERIOD], lane.WORD_BITS,
+                                      lsb_first=False)
     with pytest.raises(lane.prbs.NoLockError):
         lane.prbs.compare(bits, swapped, 0, min_bits=200)
 

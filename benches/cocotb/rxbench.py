@@ -219,10 +219,12 @@ class RxBench:
         dut.REG_WE.value = 0
 
     async def read(self, address):
+        """REG_RDATA of address: set as CK875 falls, registered on the next rise, read at the fall after."""
         dut = self.dut
         await FallingEdge(dut.CK875)
         dut.REG_ADDR.value = address
-        await Timer(1, unit="ps")
+        await RisingEdge(dut.CK875)
+        await FallingEdge(dut.CK875)
         return dut.REG_RDATA.value.to_unsigned()
 
     def status(self):

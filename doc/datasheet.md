@@ -57,11 +57,11 @@ connect to the code inputs of `rx_lane` of the same name.
 | Port | Direction | Function |
 |---|---|---|
 | CK1G75 | in | demux clock from the lane |
-| RSTN | in | asynchronous reset, active low |
+| RSTN | in | asynchronous reset, active low; the 1:2 stage leaves reset two CK1G75 falls after it rises |
 | DOUT[7:0], EOUT[7:0] | in | demux data and error decisions |
 | BIAS_OK | in | the bias lines have settled |
 | REG_WE, REG_ADDR[5:0], REG_WDATA[15:0] | in | register bus, written on the rising edge of CK875 |
-| REG_RDATA[15:0] | out | register read of REG_ADDR |
+| REG_RDATA[15:0] | out | register read of REG_ADDR, registered on the rising edge of CK875 |
 | TRIM_xx[6:0], H2_x[5:0], OS_x[5:0], FP, FM | out | codes and mux force for `rx_lane` |
 | CK875 | out | word clock |
 | DATA[15:0], ERR[15:0] | out | data and error words, bit 0 earliest |
@@ -192,9 +192,13 @@ of SETTLED_UPDATES.
 
 The control logic `rx_ctrl` holds 64 registers of 16 bits on a synchronous
 bus. A write takes effect on the rising edge of CK875 while REG_WE is high,
-and REG_RDATA is a combinational read of REG_ADDR. Unused bits and unused
-addresses read as zero, and writes to read-only registers are ignored. RSTN
-returns every register to its reset value.
+and REG_RDATA holds the register at REG_ADDR as it stood at the last rising
+edge of CK875, so a read shows one edge after its address. Unused bits and
+unused addresses read as zero, and writes to read-only registers are
+ignored. RSTN returns every register to its reset value at once. The 1:2
+stage retimes its release through two flops on the falling edge of CK1G75,
+and CK875 is held low until then, so the word-clock registers leave reset
+with no clock edge near.
 
 Time-outs count in units of 16 words (18.3 ns at 875 MHz), and a time-out of
 zero never expires. Each time-out starts when its state is entered, except
@@ -584,13 +588,15 @@ layout, the bench `flow` of the sign-off run named in section 11).
 | Core area (µm²) |  | 2393.6 |
 | Flow wall time on four cores (s) |  | 1071 |
 
-Setup misses at the slow corner on two groups of paths behind the CK875
-tree, the register read-back `REG_RDATA` against its output budget and the
-recovery of `RSTN` at the flops of `rx_deser2`. Four flow runs are recorded
-in `doc/notes/flow-setup-slack.md`, and the row `flow_setup_slack` stands in
-`signoff/pending`. `doc/flow_layout.png` shows the routed block's metal and
-vias, drawn by `tools/plot_layout.py` through KLayout from the flow's final
-GDS (`make flow-plot`, from a run of `make flow` on this flow).
+Two groups of paths behind the CK875 tree missed setup at the slow corner
+by up to 19.6 ps, the register read-back against its output budget and the
+recovery of `RSTN` at the flops of `rx_deser2`. The read-back is now
+registered in `rx_regs`, and `rx_deser2` releases its own reset through two
+flops on the CK1G75 falling edge (section 3.5). The five flow runs are
+recorded in `doc/notes/flow-setup-slack.md`. `doc/flow_layout.png` shows
+the routed block's metal and vias, drawn by `tools/plot_layout.py` through
+KLayout from the flow's final GDS (`make flow-plot`, here on the GDS of
+run 5 of that note).
 
 ## 5. Lane results
 
@@ -880,8 +886,10 @@ follows.
   extracted cell SPICE in ngspice (`benches/deser2_spice.py`), on a supply
   of its own, its inputs driven by the lane's own CK1G75, DOUT and EOUT
   waveforms and its outputs loaded by one flop input and one wire each. The
-  run ends two words after the window, and its DATA and ERR words must equal
-  the Icarus replay's at every word read.
+  window and the two words after it are cut into five pieces of two words,
+  which run side by side, each on the lane's record shifted by whole words
+  behind a power-up and reset of its own. The DATA and ERR words of every
+  piece must equal the Icarus replay's at every word read.
 - The control logic `rx_ctrl` from OpenROAD's `report_power` on the routed
   design of the flow, run again by the lane bench in its own folder, at the
   typical RVT and LVT Liberty with the flow's SPEF. The activity comes from

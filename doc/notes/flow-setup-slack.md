@@ -41,10 +41,32 @@ CK875 root gate is held and widened before the tree is built
 removed the gate that carries the generated clock and the tree builder then
 stopped, and the single phase register drove every word enable.
 
-## 4. Open
+## 4. Fix
 
-Neither port budget is changed to meet the row. A registered read-back, a
-reset synchroniser in each clock domain, or port budgets counted from the
-tree's mean arrival would each remove one group of paths. The row
-`flow_setup_slack` stands in `signoff/pending` with the figure of run 4
-until one of them is built and run.
+Both groups of paths were removed in the RTL, and the port budgets of the
+SDC stayed as they were.
+
+- `rx_regs` registers its read-back. The read mux settles into a flop on
+  the rising edge of CK875, so `REG_RDATA` leaves from a register clocked
+  through the tree and a read shows one CK875 edge after `REG_ADDR`
+  changes. The register bench reads at the next falling edge
+  (`benches/cocotb/rxbench.py`).
+- `rx_deser2` takes `RSTN` through two flops of its own on the CK1G75
+  falling edge, cleared at once by `RSTN`, and its stage flops clear on the
+  second flop's output. Its reset is then released by its own clock, and
+  the word pairing still counts from an even number of falls. CK875 stays
+  low until that release, so the flops of `rx_ctrl`, which take `RSTN`
+  directly, see no clock edge until it has long risen.
+
+The whole flow from the RTL, as in section 3, gave the following figures
+(run 5, `benches/flow.py` by hand on four cores, beside a lane and the
+logic bench, in 1220 s and 2650 CPU s).
+
+| Run | Change | Setup slack (ps) | Hold slack (ps) |
+|---|---|---|---|
+| 5 | run 4 with the registered read-back and the 1:2 stage's reset synchroniser | +42.03 | +30.91 |
+
+The routed block had no violation after detailed routing, 11442 cells and
+2396.2 µm² of core. The logic bench passed its 13 cases with no unknown
+output after reset, and the unit tests' replay of the 1:2 stage matched the
+lane's bits from one word after the stage's release.
