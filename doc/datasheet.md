@@ -416,8 +416,14 @@ Against a straight line through its step at code ±1, the error trip lies
 within 3.0% up to code 40 and within 5.1% at code 48 at every corner.
 GAIN_K resets to the mean of the three slopes, 175 (2.734), which places
 h1 within 6% at every corner. The data trip at code 63 is 94.1 mV at tt,
-short of the 95 mV of 63 steps of 1.5 mV, because the replica pair at the
-data DAC's higher common mode compresses the last codes. The summer code
+short of the 95 mV of 63 steps of 1.5 mV, and 83.2 mV at ff. The data DAC
+itself is linear to code 63, and its step is the cells' current times
+loads that follow `rfac` (0.85 at ff). Three recorded attempts on the data
+DAC are given in `doc/notes/data-trim-range-attempts.md`. The best, a cell
+current that rises with the supply on a lower common mode, reached 99.3,
+101.5 and 98.9 mV at tt, ss and ff with a 1.616 mV step at tt on the slicer
+bench, but it is not adopted, because the offset bench and GAIN_K would
+change with it. The summer code
 takes the mean trip of the two data slicers, so each data trim carries half
 the difference of two slicer offsets and h1. At the slicer's measured
 offset of 23.5 / 24.3 / 24.2 mV rms (the table above), half the difference
@@ -505,6 +511,15 @@ h2 settling is past the 25 ps budget of `benches/crossed.py` at every
 condition. ss with `wload = 3` was not run on the summer node. The window's
 points lie on a 1 ps grid. The capture margins are those that `mux_hold.sp`
 prints at its own divider's CK2 edges.
+
+Three recorded attempts at the miss on the summer node are given in
+`doc/notes/h2-loop-summer-node-attempts.md` (`mux_hold.py` by hand on the
+schematic). A make-before-break drive of the DAC's switch gates took the
+loop at ss to 140.6 and 145.0 ps with `wload` 1 and 2, a keeper on the
+DAC's common source to 144.1 and 150.1 ps, and that drive with stronger H
+and HB pull-downs in `sel_mux` to 137.3 and 144.0 ps, 1.1 ps past two UI
+with `wload = 2`. None is adopted, because none closes at ss with
+`wload = 2` and none has run at ff.
 
 ### 4.6 Clocks and demux
 
@@ -1142,10 +1157,17 @@ and 7.50 dB at ff on the CTLE bench. The widest eyes come with less
 degeneration, so the DC gain rises by up to 2.8 dB. The error slicer's level
 then moves from about 37 to 46 of its 63 codes at ss before h1 and the
 calibrated offset are added, h1 grows from 22 to 51 mV, and the offset at
-the summer output grows with the gain. The present setting is kept until the
-offset bench has measured that offset on transistors and the error slicer's
-range has been checked at ff. The choice stands in `signoff/pending`
-(`ctle_setting`). `doc/ctle_choice_ss.png` shows the grid.
+the summer output grows with the gain.
+
+Three settings of the scan were run in the transistor lane
+(`doc/notes/ctle-setting-attempts.md`, by hand on the schematic). 235 Ω with
+660 fF, 282 Ω with 440 fF and 470 Ω with 440 fF each pass every lane row at
+ss, with inner eyes of 307.7, 293.3 and 281.9 mV against 242.9 mV. The widest
+also passes every locked lane row at ff, but its odd phase misses the h1
+placement there by 2.07 data steps, and in the offset bench its summer
+offset DAC ends at full scale in one seed at tt and four at ff, though every
+residual stays below 4.1 mV. The present setting is kept, and the choice
+stands in `signoff/pending` (`ctle_setting`). `doc/ctle_choice_ss.png` shows the grid.
 
 ### 6.6 Logic bench
 
@@ -1909,10 +1931,7 @@ the lane's waveforms agrees with the placed h1 within two data steps in
 both phases at 14 Gb/s, and misses by 2.2 steps in both phases at 16 Gb/s
 (`h1_placement`, sections 5 and 5.2). The demux's hold margin at the pins
 is 4.3 ps at ss with `wload = 1`. At three times the wire load the
-transistor lane made 15 errors in 416 bits at ss on commit fc1db94 (section 8). The routed
-control logic misses setup at the slow corner by 19.56 ps on the
-register read-back and the reset's recovery behind the word clock's tree
-(`flow_setup_slack`, section 4.8). The whole lane's energy meets its row
+transistor lane made 15 errors in 416 bits at ss on commit fc1db94 (section 8). The whole lane's energy meets its row
 and misses the stretch row of 0.5 pJ/bit (section 5.3). The CTLE setting
 that the model finds widest at ss is not adopted (section 6.5).
 

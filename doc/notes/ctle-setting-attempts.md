@@ -148,9 +148,10 @@ present setting misses by 1.56. The trained error trims end at 45 and 46 of
 
 No attempt has been adopted, and `cells/ctle.sch` keeps 470 Ω and 220 fF.
 The lane at ss no longer stands in the way of any of them, but not every
-row that the larger DC gain can break has run on them. The offset bench
-(`residual_offset`) must measure the residual after calibration with the
-larger offset at the summer output, and the lane must run at tt. At ff the
+row that the larger DC gain can break had run on them when the lanes ended.
+The offset bench (`residual_offset`) had to measure the residual after
+calibration with the larger offset at the summer output, and the lane must
+run at tt. At ff the
 data trim reaches only 83.2 mV at code 63 (`data_trim_range` in
 `signoff/pending`), and the error trims of attempt 1 already end at 46.
 
@@ -164,12 +165,25 @@ the summer output as it is and raises h1 by only 1.7 mV, and it gives 39 mV
 more eye at ss than the present setting. It is the setting to take if the
 offset bench rejects the other two.
 
+The offset bench then ran on attempt 1 at tt, ss and ff (`python3
+benches/offset.py` with `LANE_CORNER` set, by hand on the schematic in the
+copy of attempt 1, 615 to 672 CPU s each). Every one of the 30 seeds
+calibrated, and the worst residual was 4.06, 3.50 and 3.07 mV at tt, ss and
+ff against the 10 mV limit (2.77, 2.76 and 2.94 mV for the present setting
+in the sign-off run of commit eb43f69). The larger DC gain shows in the
+summer offset codes. The final code of a summer offset DAC stood at its full
+scale of ±31 in one seed at tt and in four seeds at ff, and reached 25 at
+ss, so that DAC has no margin left for attempt 1 and the slicer trims carry
+the rest. The
+CTLE bench at tt gave 7.58 dB of peaking for attempt 1. The fault
+`ctle_cs_decade_low` applied to attempt 1 (Cs at 66 fF) gave 1.17, 1.33 and
+0.79 dB at tt, ss and ff, so it would still fail the peaking row.
+
 ## 7. Runs
 
-Every run was made by hand on the schematic, in copies of the working tree
-of commit c2d920f taken at 22:04 UTC on 23 December 2026, with the
-uncommitted changes that the tree then held, each with its own change to
-`cells/ctle.sch`. The copies were netlisted and synthesised with
+Every run was made by hand on the schematic, in copies of the cells of
+commit 2dd5f2c (the analog cells of commit c2d920f), each with its own
+change to `cells/ctle.sch`. The copies were netlisted and synthesised with
 `make netlists synth`. Each lane ran single-threaded as
 `LANE_CORNER=ss BENCH_DIR=/work/runs/ctle/laneN python3 benches/lane.py`.
 The runs are listed in the following table.
@@ -182,6 +196,9 @@ The runs are listed in the following table.
 
 The lane of attempt 1 at ff ran in the same copy as
 `LANE_CORNER=ff BENCH_DIR=/work/runs/ctle/lane1ff python3 benches/lane.py`,
-with its log in `lane1ff.out`. No run failed. The lane at tt and the offset
-bench were not run on any attempt, and the lane at ff was not run on
-attempts 2 and 3.
+with its log in `lane1ff.out`. The offset bench on attempt 1 ran in
+`/work/runs/ctle/off_tt`, `off_ss` and `off_ff`, and the CTLE bench at tt and
+the fault's copy in `/work/runs/ctle/ctle1tt` and `ctleF`. No run failed.
+The lane at tt and lane16 were not run on any attempt, the offset bench was
+not run on attempts 2 and 3, and the lane at ff was not run on attempts 2
+and 3.
