@@ -169,7 +169,9 @@ listed in the following table.
        rises. The flow's SDC takes DOUT and EOUT between 24.9 and 66.6 ps
        after CK1G75, the lane's figures at ff and at ss with ``wload = 2``
        in the sign-off run of commit c7a5f98, and the routed block holds
-       them at the slow and fast corners (datasheet section 4.8).
+       them at the slow and fast corners with 42.03 ps of setup and
+       30.91 ps of hold slack in the sign-off run of commit 86c070a
+       (datasheet section 4.8).
 
 3. Review of the first lane
 ---------------------------
@@ -230,10 +232,15 @@ short runs at ss and ff. Its findings are listed in the following table.
      - Moderate
      - The model gives the inner eye with the taps at zero beside the adapted
        one at every corner. The CTLE's Rs and Cs are scanned on the refitted
-       model at ss. The widest setting is not adopted yet, because it raises
-       the DC gain and with it the offset and the error slicer's level
+       model at ss. Three settings of the scan ran in the transistor lane
+       and pass every lane row at ss. The widest is not adopted, because
+       at ff it misses the h1 placement by 2.07 data steps, and the
+       studies outside CI have not run on it
        (``ctle_setting`` pending, datasheet section 6.5).
-     - ``eye_taps_zero_mv`` of the model bench; ``make ctle-choice``.
+     - ``eye_taps_zero_mv`` of the model bench (240.7, 209.1 and 191.3 mV
+       at tt, ss and ff against 252.6, 241.1 and 209.8 mV adapted, in the
+       sign-off run of commit 86c070a); ``make ctle-choice``;
+       ``doc/notes/ctle-setting-attempts.md``.
    * - L6
      - The clock-buffer bench loaded each phase with one ``sel_mux``, while
        each phase of the lane has two, so the delay that places the bench
@@ -339,8 +346,9 @@ two UI at tt, ss and ff with the slicer's window (S1 and S2 below).
        clock source's v·i. Each part is printed on its own line, and
        ``energy_pj`` is their sum (datasheet section 5.3).
      - The sign-off run of ``.ci/run`` on a clean clone of commit
-       eb43f69: 0.581 pJ/bit at tt, of which the board supply 0.321,
-       ``rx_deser2`` 0.0159, ``rx_ctrl`` 0.244 and the clock sources
+       86c070a: 0.582 pJ/bit at tt, of which the board supply 0.321,
+       ``rx_deser2`` 0.0163 (five pieces of two words side by side, 20
+       words equal to the replay), ``rx_ctrl`` 0.245 and the clock sources
        0.00019. The energy row is met and the stretch row of 0.5 pJ/bit
        is missed.
    * - T6
@@ -510,5 +518,7 @@ following table.
        ``wload`` 1 and 2 on the cells of commit b5bd219 (datasheet section
        4.5): the loop closes at tt and ff with 9.2 to 19.3 ps to spare and
        misses two UI at ss, 145.4 and 150.6 ps, because h2 settling on the
-       heavier node grew to 42.9 and 45.2 ps. The miss stands in
-       ``signoff/pending`` as ``h2_loop``.
+       heavier node grew to 42.9 and 45.2 ps. Three recorded attempts on
+       the DAC's switch drive and ``sel_mux`` reached 137.3 and 144.0 ps at
+       best (``doc/notes/h2-loop-summer-node-attempts.md``). The miss
+       stands in ``signoff/pending`` as ``h2_loop``.

@@ -38,12 +38,14 @@ without a hold stage, so that the second tap settles within two UI.
 The figures below come from the schematic netlists of every leaf cell, from
 the model fitted to them, or from the routed control logic; no analog
 layout exists. Every figure in this table comes from one run: the `signoff
-run` of `.ci/run` on a clean clone of commit eb43f69 (empty HOME, nothing
-beside the clone, 8 cores), which ended SIGNOFF OPEN in 3517 s with 21 of 22 rows met, 4 of 4 faults caught, the stretch row of 16 Gb/s met and the stretch row of energy missed, and `flow_setup_slack` open on `signoff/pending`. The
-commits after it change only documents. The analog cells are those of
-commit 47b2b78. The last column names the bench. A short run proves no low
+run` of `.ci/run` on a clean clone of commit 86c070a (empty HOME, nothing
+beside the clone, 8 cores), which ended SIGNOFF PASS in 3186 s with 22 of
+22 rows met, 4 of 4 faults caught, the stretch row of 16 Gb/s met and the
+stretch row of energy missed. The commits after it change only documents.
+The analog cells are those of commit 47b2b78. The last column names the bench. A short run proves no low
 error rate, so each error count is given with its number of compared bits.
-Rows not met stand in `signoff/pending`.
+Values that the specification states for a block and that are missed
+stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -51,7 +53,7 @@ Rows not met stand in `signoff/pending`.
 | Inner eye height, trained codes (mV) | ≥ 40 | 247.8 | 242.9 | 203.8 | schematic | lane |
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | schematic | lane |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | schematic | lane |
-| Lane energy, every block from pad to word (pJ/bit) | ≤ 0.85 at tt, stretch ≤ 0.5 | 0.581 |  |  | schematic, cell SPICE, routed logic | lane |
+| Lane energy, every block from pad to word (pJ/bit) | ≤ 0.85 at tt, stretch ≤ 0.5 | 0.582 |  |  | schematic, cell SPICE, routed logic | lane |
 | Board supply of the transistor lane (pJ/bit) |  | 0.321 | 0.294 | 0.350 | schematic | lane |
 | Model against transistors, inner eye (%) | ≤ 20 | 1.92 | 0.76 | 2.95 | model and schematic | lane |
 | Adaptation time from reset (µs) | ≤ 50 | 3.36 | 4.83 | 3.44 | model | model |
@@ -74,12 +76,21 @@ Rows not met stand in `signoff/pending`.
 | Logic bench failures / cases / unknown outputs | 0 / ≥ 4 / 0 | 0 / 13 / 0 |  |  | logic in Icarus, model at tt | logic |
 | 16 Gb/s stretch: bit errors / bits compared, inner eye (mV) | 0 errors, 250 bits | 0 / 416, 232.7 |  |  | schematic | lane16 |
 | Routed logic: violations after routing | 0 | 0 |  |  | routed logic | flow |
-| Routed logic: worst setup / hold slack, slow and fast corners (ps) | ≥ 0 / ≥ 0 | -19.56 / 15.46 |  |  | routed logic | flow |
+| Routed logic: worst setup / hold slack, slow and fast corners (ps) | ≥ 0 / ≥ 0 | 42.03 / 30.91 |  |  | routed logic | flow |
 | Routed logic: timing derate (%) | ≥ 5 | 5.00 |  |  | routed logic | flow |
 
 Every one of the 30 mismatch seeds of the offset bench calibrates at each
 corner, and the worst residual slicer offset is 2.94 mV (3.51 mV with the
-wire loads doubled) against 10 mV. The slicer's trim pair is a replica of
+wire loads doubled) against 10 mV. The data trim reaches 94.1, 107.0 and
+83.2 mV at code 63 at tt, ss and ff against 63 steps of 1.5 mV
+(`data_trim_range` in `signoff/pending`). Of three recorded attempts on the
+data DAC, the best reaches 98.9 mV at ff on the slicer bench and is not yet
+adopted (`doc/notes/data-trim-range-attempts.md`). The CTLE's degeneration
+that the model finds widest at ss, 235 Ω with 660 fF, passes every lane row
+at ss and ff in a run by hand and calibrates every seed of the offset
+bench, but misses the h1 placement at ff by 2.07 steps, so 470 Ω with
+220 fF is kept (`ctle_setting`,
+`doc/notes/ctle-setting-attempts.md`). The slicer's trim pair is a replica of
 its input pair, so the trip follows the trim, and the error slicer's trim
 DAC is the data DAC with 2.5 times its load on the same bias density, so
 the error step keeps one ratio to the data step (datasheet section 4.4).
@@ -98,7 +109,10 @@ closes inside two UI at tt and ff with `wload` 1 and 2 and misses at ss,
 145.4 ps with `wload = 1` and 150.6 ps with `wload = 2` against 142.9 ps,
 because the h2 step settles in 42.9 and 45.2 ps there (schematic,
 `benches/blocks/mux_hold.py` run by hand on the cells of commit b5bd219,
-datasheet section 4.5, `h2_loop` in `signoff/pending`). The model's eye, bathtub and timing margin
+datasheet section 4.5, `h2_loop` in `signoff/pending`). Of three recorded
+attempts on the DAC's switch drive and `sel_mux`, the best closes at ss with
+`wload = 1` at 137.3 ps and misses with `wload = 2` at 144.0 ps
+(`doc/notes/h2-loop-summer-node-attempts.md`). The model's eye, bathtub and timing margin
 take the second tap from the model's own decisions at the time each reaches
 the DAC, from delays, select timing, demux capture and DAC step that the
 model fits on transistor runs at every corner (datasheet section 6.7). At
@@ -116,29 +130,38 @@ board supply, `rx_deser2` on the kit's cell SPICE driven by the lane's own
 DOUT and EOUT, `rx_ctrl` from OpenROAD's power analysis on its routed design
 with a VCD of the routed netlist in TRACK on the lane's bytes, and the bench
 clock sources' v·i. The lane bench prints each part on its own line. Of
-0.581 pJ/bit, the board supply takes 55.2%, `rx_ctrl` 42.0%,
-`rx_deser2` 2.7% and the clock sources 0.03% (datasheet section 5.3),
+0.582 pJ/bit, the board supply takes 55.1%, `rx_ctrl` 42.1%,
+`rx_deser2` 2.8% and the clock sources 0.03% (datasheet section 5.3),
 so the energy row is met and the stretch row of 0.5 pJ/bit is not. The
 control logic goes through the stock OpenROAD flow of the asap7 platform
 with the WC and BC libraries, a 5% derate on cells and nets and DOUT and
 EOUT delays taken from the lane's own demux timing at ss and ff. It routes
-with no violation and holds at the fast corner, and misses setup at the
-slow corner by 19.56 ps on the register read-back and the reset's
-recovery behind the word clock's tree (`flow_setup_slack` in
-`signoff/pending`, `doc/notes/flow-setup-slack.md`, `doc/flow_layout.png`).
-`signoff run --release` was tried on commit eb43f69. With `--only` it stops at once, because a release runs every check. The whole release run, started beside the final `.ci/run` at the lowest priority, ended SIGNOFF FAIL in 4773 s of rows: `flow_setup_slack` failed at −19.56 ps, since a release takes no pending row, and the model bench at tt ran past its 30 minutes while the other run held the cores, so `adaptation_time` and `timing_margin` gave no value there and the fault `tap_dac_sign_backwards` could catch nothing.
+with no violation and holds setup by 42.03 ps and hold by 30.91 ps at the
+slow and fast corners. Its register read-back is registered, and the 1:2
+stage releases its reset through two flops of its own on CK1G75
+(`doc/notes/flow-setup-slack.md`, `doc/flow_layout.png`).
+
+`signoff run --release` ran whole on the same clean clone of commit 86c070a
+after its `.ci/run`, beside three to six runs by hand of the CTLE attempts,
+and ended SIGNOFF PASS in 3805 s, with 22 of 22 rows met in 2907 s and 4 of
+4 faults caught in 897 s, the stretch row of 16 Gb/s met and the stretch row
+of energy missed at 0.582 pJ/bit. The release takes no pending row of the
+specification, and `signoff/pending` holds none, only the block values
+`ctle_setting`, `data_trim_range`, `h1_placement` and `h2_loop`, each
+measured and missed with its recorded attempts.
 
 The datasheet (`doc/datasheet.md`) gives every
 figure with its run, the model's fitted blocks, the register map, the
 comparison with the published arrangement, the wire-load study and the
 crossed corners.
 
-In that run each bench held one core, beside the two flows on four and two
-cores, and `.ci/run` printed their wall times at its end: the lane at tt
-2620 s (with its flow, the 1:2 stage on the cell SPICE and the logic's
-power), the other lanes 1349 to 1610 s, the 16 Gb/s lane 1472 s, the flow
-1072 s, an offset setting 624 to 707 s, a model bench 317 to 373 s, the
-logic bench 356 s, the faults 1 to 861 s, and the CTLE and termination
+In that run each bench held one core, beside the lane's own flow on two
+cores and the flow bench on every core at a lower priority, and `.ci/run`
+printed their wall times at its end: the lane at tt 2111 s (with its flow,
+the 1:2 stage on the cell SPICE in five pieces side by side and the logic's
+power), the other lanes 1464 to 1803 s, the 16 Gb/s lane 1627 s, the flow
+1323 s, an offset setting 646 to 753 s, a model bench 365 to 439 s, the
+logic bench 399 s, the faults 1 to 729 s, and the CTLE and termination
 decks under a second each.
 
 ## 3. Tools

@@ -556,9 +556,9 @@ manual (FIN.S.1, GATE.S.1 and GATE.W.1). A 10-fin drain then carries about
 `rx_ctrl` and its modules (`prbs7_check`, `offset_cal`, `sslms`, `bringup`,
 `rx_regs` and `rx_deser2`) are synthesised by `make synth` with Yosys on the
 slow-corner Liberty of the ASAP7 RVT cells, flattened and checked with
-`check -assert`. The netlist has 8133 cells, 1151 of them flip-flops, in
-1183 µm² (`make synth` in the sign-off run of `.ci/run` on a clean clone of
-commit e57e6ec). The lane's own benches replay `rx_deser2` from this
+`check -assert`. The netlist has 8176 cells, 1169 of them flip-flops, in
+1189 µm², and `rx_deser2` alone has 152 cells (`make synth` in the sign-off
+run of `.ci/run` on a clean clone of commit 86c070a). The lane's own benches replay `rx_deser2` from this
 netlist.
 
 The same RTL goes through the stock OpenROAD flow of the asap7 platform
@@ -596,12 +596,12 @@ layout, the bench `flow` of the sign-off run named in section 11).
 | Figure | Limit | Value |
 |---|---|---|
 | Violations after detailed routing (DRC and antenna) | 0 | 0 |
-| Worst setup slack, slow and fast corners (ps) | ≥ 0 | -19.56 |
-| Worst hold slack, slow and fast corners (ps) | ≥ 0 | 15.46 |
+| Worst setup slack, slow and fast corners (ps) | ≥ 0 | 42.03 |
+| Worst hold slack, slow and fast corners (ps) | ≥ 0 | 30.91 |
 | Timing derate in the final SDC (%) | ≥ 5 | 5.00 |
-| Standard cells, fill excluded |  | 11555 |
-| Core area (µm²) |  | 2393.6 |
-| Flow wall time on four cores (s) |  | 1071 |
+| Standard cells, fill excluded |  | 11442 |
+| Core area (µm²) |  | 2396.2 |
+| Flow wall time on every core at a lower priority, beside the lanes (s) |  | 1323 |
 
 Two groups of paths behind the CK875 tree missed setup at the slow corner
 by up to 19.6 ps, the register read-back against its output budget and the
@@ -655,11 +655,9 @@ data levels level_11 and level_10 settles, so it is the h1 that the logic
 reads from the lane's own samples.
 
 The figures are listed in the following table (schematic netlists, the lane
-bench of the sign-off run of `.ci/run` on a clean clone of commit c7a5f98,
-whose transistor eyes, errors and energy are those of the run of commit
-47b2b78 on the same cells; the whole lane's energy, the clock sources and
-the launch times come from the run of commit eb43f69, whose other figures
-equal these).
+bench of the sign-off run of `.ci/run` on a clean clone of commit 86c070a,
+whose transistor eyes, errors, cursors and board supply energy equal those
+of the runs of commits c7a5f98 and eb43f69 on the same cells).
 
 | Figure | Limit | tt | ss | ff | ss, wload = 2 |
 |---|---|---|---|---|---|
@@ -670,7 +668,7 @@ equal these).
 | Eye loss with the neighbour on (%) | ≤ 25 | 0.38 | 0.31 | −0.19 | 0.55 |
 | Die rail ripple with the neighbour on (mVpp) | ≥ 20 | 25.8 | 25.1 | 26.5 | 25.0 |
 | Board supply energy (pJ/bit) |  | 0.321 | 0.294 | 0.350 | 0.296 |
-| Lane energy, every block (pJ/bit, section 5.3) | ≤ 0.85 at tt | 0.581 |  |  |  |
+| Lane energy, every block (pJ/bit, section 5.3) | ≤ 0.85 at tt | 0.582 |  |  |  |
 | Bench clock sources (pJ/bit) |  | 0.00019 | 0.00015 | 0.00024 | 0.00015 |
 | DOUT and EOUT after CK1G75 rises, shortest / longest (ps) |  | 33.3 / 45.9 | 47.4 / 66.4 | 25.1 / 34.4 | 47.4 / 66.6 |
 | Model inner eye on the same codes (mV) |  | 252.6 | 241.1 | 209.8 | 213.9 |
@@ -690,7 +688,7 @@ equal these).
 | CK0 to sampling instant (UI) | ≤ 0.05 | 0.034 | 0.042 | 0.029 | 0.042 |
 | CK180 after CK0 (UI) |  | 0.9994 | 0.9989 | 0.9998 | 0.9989 |
 | clk_buf insertion delay (ps) |  | 26.3 | 33.9 | 21.4 | 34.2 |
-| Bench CPU, model run and transistor lane (s) |  | 1269 | 1152 | 1311 | 1171 |
+| Bench CPU, model run and transistor lane (s) |  | 5897, with the flow and the energy parts | 1402 | 1598 | 1376 |
 
 The eye about the trained thresholds is within 2 to 6 mV of the opening,
 because the thresholds that sign-sign LMS finds sit close to the sub-eye
@@ -699,7 +697,7 @@ and the lanes compared 400 or 416 bits with 0 / 0 / 0 / 0 errors (tt, ss,
 ff, ss with doubled wire loads). Every lane runs on trained codes. The eye
 loss with the neighbour's current stays under 0.6% at every corner. The
 board supply takes 0.321 pJ/bit at tt, and the whole lane, with the 1:2
-stage, the control logic and the clock sources, 0.581 pJ/bit against 0.85
+stage, the control logic and the clock sources, 0.582 pJ/bit against 0.85
 (section 5.3). `doc/eye_tt.png` shows both phases' slicer inputs in the
 quiet window of the tt lane of the sign-off run of commit c7a5f98, on the
 present cells.
@@ -921,15 +919,15 @@ stage on the kit's extracted cell netlists, and the logic's routed layout).
 
 | Part | Energy (pJ/bit) | Share (%) |
 |---|---|---|
-| Transistor lane, board supply | 0.321 | 55.2 |
-| `rx_deser2` on the cell SPICE | 0.0159 | 2.7 |
-| `rx_ctrl`, routed, with the lane's activity | 0.244 | 42.0 |
+| Transistor lane, board supply | 0.321 | 55.1 |
+| `rx_deser2` on the cell SPICE | 0.0163 | 2.8 |
+| `rx_ctrl`, routed, with the lane's activity | 0.245 | 42.1 |
 | Bench clock sources | 0.00019 | 0.03 |
-| Whole lane | 0.581 | 100 |
+| Whole lane | 0.582 | 100 |
 
 The whole lane meets the 0.85 pJ/bit of the energy row and misses the
-0.5 pJ/bit of the stretch row. `rx_ctrl` draws 3.42 mW, of which the
-clock tree of its 1151 flops at 875 MHz and the flops' internal power are
+0.5 pJ/bit of the stretch row. `rx_ctrl` draws 3.43 mW, of which the
+clock tree of its 1169 flops at 875 MHz and the flops' internal power are
 most. The 1:2 stage's figure leaves out the source and drain junctions,
 which the kit's cell netlists do not size. With the project's own junction
 rule added it read 20% higher in a run by hand. The charge into the 1:2
@@ -1164,9 +1162,10 @@ Three settings of the scan were run in the transistor lane
 660 fF, 282 Ω with 440 fF and 470 Ω with 440 fF each pass every lane row at
 ss, with inner eyes of 307.7, 293.3 and 281.9 mV against 242.9 mV. The widest
 also passes every locked lane row at ff, but its odd phase misses the h1
-placement there by 2.07 data steps, and in the offset bench its summer
-offset DAC ends at full scale in one seed at tt and four at ff, though every
-residual stays below 4.1 mV. The present setting is kept, and the choice
+placement there by 2.07 data steps. In the offset bench it calibrates
+every seed with at most 4.06 mV left, and its summer offset DAC ends at
+full scale in one seed at tt and four at ff, as the present setting's does
+in one and five. The present setting is kept, and the choice
 stands in `signoff/pending` (`ctle_setting`). `doc/ctle_choice_ss.png` shows the grid.
 
 ### 6.6 Logic bench
@@ -1917,13 +1916,16 @@ above the 20 mV aimed at and the 15 mV that the architecture planned,
 because a trim pair with the gain and tail current that the error slicer's
 range needs brings 14 mV rms of its own and lets the latch n pair count
 about as much again. The data trip at code 63 falls short of 95 mV at tt
-and ff (`data_trim_range`, section 4.4).
+and ff (`data_trim_range`, section 4.4), and the best of three recorded
+attempts on the data DAC reaches 98.9 mV at ff on the slicer bench without
+being adopted.
 
 The second-tap loop, measured on the lane's own summer node and judged as
 the later of the DAC output settled there and the DAC inputs plus h2
 settling, plus the slicer window's lead, misses two UI at ss, 145.4 ps with
 `wload = 1` and 150.6 ps with `wload = 2` (`h2_loop`, section 4.5), and
-closes at tt and ff. The model takes its decision feedback in time
+closes at tt and ff. The best of three recorded attempts closes at ss with
+`wload = 1` and misses by 1.1 ps with `wload = 2`. The model takes its decision feedback in time
 (section 6.7), with a DAC step of its own for turns through the select,
 and at ss with doubled wire loads it found that an odd decision needs 11.3
 mV of overdrive to reach the demux capture (section 8). The h1 fitted on
@@ -1933,9 +1935,29 @@ both phases at 14 Gb/s, and misses by 2.2 steps in both phases at 16 Gb/s
 is 4.3 ps at ss with `wload = 1`. At three times the wire load the
 transistor lane made 15 errors in 416 bits at ss on commit fc1db94 (section 8). The whole lane's energy meets its row
 and misses the stretch row of 0.5 pJ/bit (section 5.3). The CTLE setting
-that the model finds widest at ss is not adopted (section 6.5).
+that the model finds widest at ss is not adopted, after three recorded
+settings in the transistor lane (section 6.5).
 
-`signoff run --release` was tried on commit eb43f69. With `--only` it stops at once, because a release runs every check. The whole release run, started beside the final `.ci/run` at the lowest priority, ended SIGNOFF FAIL in 4773 s of rows: `flow_setup_slack` failed at −19.56 ps, since a release takes no pending row, and the model bench at tt ran past its 30 minutes while the other run held the cores, so `adaptation_time` and `timing_margin` gave no value there and the fault `tap_dac_sign_backwards` could catch nothing.
+`signoff run --release` ran whole on the same clean clone of commit 86c070a
+after its `.ci/run`, beside three to six runs by hand of the CTLE attempts,
+and ended SIGNOFF PASS in 3805 s, with 22 of 22 rows met in 2907 s and 4 of
+4 faults caught in 897 s, the stretch row of 16 Gb/s met and the stretch row
+of energy missed at 0.582 pJ/bit. The release takes no pending row of the
+specification, and `signoff/pending` holds none, only the block values
+`ctle_setting`, `data_trim_range`, `h1_placement` and `h2_loop`, each
+measured and missed with its recorded attempts.
+
+`.ci/run` on a clean clone of commit 86c070a took 3186 s on 8 cores (39 s
+of packages, build and tests, and 3147 s of sign-off, of which 2416 s were
+the specification's rows and 730 s the faults), ending SIGNOFF PASS with 22
+of 22 rows met, 4 of 4 faults caught, the stretch row of 16 Gb/s met and
+the stretch row of energy missed. Its lane at tt took 2111 s of wall time
+and 5897 CPU s, of which the five pieces of the 1:2 stage on the cell SPICE
+took 398 s of wall time, the flow bench 1323 s on every core at a lower
+priority, and the flow's derate fault 729 s. Every lane eye, error count,
+cursor and board supply energy equals that of the run of commit eb43f69.
+Section 4.8, section 5.3 and the lane table of section 5 come from this
+run.
 
 `.ci/run` on a clean clone of commit eb43f69 took 3517 s on 8 cores (34 s
 of packages, build and tests, and 3483 s of sign-off, of which 2620 s were

@@ -171,10 +171,12 @@ copy of attempt 1, 615 to 672 CPU s each). Every one of the 30 seeds
 calibrated, and the worst residual was 4.06, 3.50 and 3.07 mV at tt, ss and
 ff against the 10 mV limit (2.77, 2.76 and 2.94 mV for the present setting
 in the sign-off run of commit eb43f69). The larger DC gain shows in the
-summer offset codes. The final code of a summer offset DAC stood at its full
-scale of ±31 in one seed at tt and in four seeds at ff, and reached 25 at
-ss, so that DAC has no margin left for attempt 1 and the slicer trims carry
-the rest. The
+summer offset codes no more than in the present setting. The final code of
+a summer offset DAC stood at its full scale of ±31 in one seed at tt and in
+four seeds at ff, and reached 25 at ss, where the present setting's run of
+commit 86c070a ends at full scale in one seed at tt and five at ff, and the
+slicer trims carry the rest in both. Attempt 2 in the same bench left 3.51
+and 4.52 mV at tt and ff, with full scale in one and four seeds. The
 CTLE bench at tt gave 7.58 dB of peaking for attempt 1. The fault
 `ctle_cs_decade_low` applied to attempt 1 (Cs at 66 fF) gave 1.17, 1.33 and
 0.79 dB at tt, ss and ff, so it would still fail the peaking row.

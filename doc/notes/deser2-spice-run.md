@@ -62,7 +62,10 @@ read-back) gave 0.01632 pJ/bit with 30 words equal to the replay. The
 present form on the same record gave 0.01632 pJ/bit with the 20 words of
 its span equal, each piece part within 0.03% of the first form's, and every
 piece ran 6.73 ns. Five pieces took 12 minutes of wall time on a machine
-loaded with about 11 runs on 8 cores.
+loaded with about 11 runs on 8 cores. In the sign-off run of `.ci/run` on a
+clean clone of commit 86c070a they took 398 s beside the logic's power run,
+with the same 0.01632 pJ/bit and 20 words equal, and the lane bench at tt
+took 2111 s against 2620 s in the run of commit eb43f69.
 
 That run also found two traps. ngspice prints its analysis time for
 `rusage time`, not `rusage totaltime`, and that time is the run's wall

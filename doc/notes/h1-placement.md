@@ -64,3 +64,28 @@ A fix would adapt h1 from the levels of a current zero as well and take
 the mean of both pairs, since sign-sign LMS on either pair alone carries
 the skew of that pair's groups. It was not built, and the miss stands in
 `signoff/pending` as `h1_placement`.
+
+## 5. Attempts through the CTLE's tail
+
+The slow tail that skews the medians comes from the CTLE's low zero, so
+the three degeneration settings of `doc/notes/ctle-setting-attempts.md`
+were run through `lane16` at tt as the recorded attempts at the miss
+(`python3 benches/lane16.py` by hand on the schematic, in the copies of
+that note, folders `/work/runs/ctle/l16_1` to `l16_3`). Each trained its
+own codes on the model refitted at 16 Gb/s. The figures are given in the
+following table, beside the present setting's from the sign-off run of
+commit 86c070a.
+
+| Setting | Errors / bits | Inner eye (mV) | h1 fitted, even / odd (mV) | h1 placed (mV) | Level h1, even / odd (mV) | Miss, even / odd (data steps) |
+|---|---|---|---|---|---|---|
+| 470 Ω, 220 fF (present) | 0 / 416 | 232.7 | 13.08 / 13.07 | 16.34 | 15.05 / 14.97 | 2.19 / 2.20 |
+| 1. 235 Ω, 660 fF | 0 / 416 | 303.9 | 24.18 / 24.12 | 26.74 | 24.64 / 24.02 | 1.72 / 1.76 |
+| 2. 282 Ω, 440 fF | 0 / 416 | 290.9 | 20.86 / 20.91 | 23.77 | 23.03 / 21.43 | 1.96 / 1.92 |
+| 3. 470 Ω, 440 fF | 0 / 416 | 277.3 | 13.30 / 13.35 | 16.34 | 14.62 / 14.44 | 2.05 / 2.02 |
+
+Settings 1 and 2 place h1 within two data steps at 16 Gb/s, and setting 3,
+which keeps the present DC gain, misses by 2.05 steps. The placement lies
+2.6, 2.9 and 3.0 mV above the fitted h1 against 3.3 mV for the present
+setting, so the miss falls as the slow tail shrinks. Setting 1 misses the placement at ff at 14 Gb/s
+by 2.07 steps (odd phase), so none of the three is adopted with the CTLE
+as it stands, and the row stays in `signoff/pending`.
