@@ -176,7 +176,17 @@ a summer offset DAC stood at its full scale of ±31 in one seed at tt and in
 four seeds at ff, and reached 25 at ss, where the present setting's run of
 commit 86c070a ends at full scale in one seed at tt and five at ff, and the
 slicer trims carry the rest in both. Attempt 2 in the same bench left 3.51
-and 4.52 mV at tt and ff, with full scale in one and four seeds. The
+and 4.52 mV at tt and ff, with full scale in one and four seeds.
+
+Attempt 2 then ran the lane at ff (`/work/runs/ctle/lane2ff`, by hand on
+the schematic). It made no error in 400 bits with a 270.3 mV eye, 0.12%
+eye loss with the neighbour on, 26.6 mVpp of rail ripple, 1.03% between
+model and transistors, 3.58 µs of adaptation and 0.822 UI of timing margin,
+and it placed h1 within 1.86 and 1.73 data steps. With its 16 Gb/s
+placement of 1.96 and 1.92 steps (`doc/notes/h1-placement.md`, section 5)
+it meets every figure that was run on it, but it is not the widest setting
+of the scan, and the lane at tt at 14 Gb/s, the offset bench at ss and the
+studies outside CI have not run on it. The
 CTLE bench at tt gave 7.58 dB of peaking for attempt 1. The fault
 `ctle_cs_decade_low` applied to attempt 1 (Cs at 66 fF) gave 1.17, 1.33 and
 0.79 dB at tt, ss and ff, so it would still fail the peaking row.
