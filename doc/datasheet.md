@@ -1165,7 +1165,10 @@ also passes every locked lane row at ff, but its odd phase misses the h1
 placement there by 2.07 data steps. In the offset bench it calibrates
 every seed with at most 4.06 mV left, and its summer offset DAC ends at
 full scale in one seed at tt and four at ff, as the present setting's does
-in one and five. The present setting is kept, and the choice
+in one and five. 282 Ω with 440 fF also passes every lane row at ff, places
+h1 within 1.86 steps there and within 1.96 steps at 16 Gb/s, and calibrates
+every seed at tt and ff, but it is not the widest setting and has not run
+the 14 Gb/s lane at tt. The present setting is kept, and the choice
 stands in `signoff/pending` (`ctle_setting`). `doc/ctle_choice_ss.png` shows the grid.
 
 ### 6.6 Logic bench
