@@ -789,8 +789,8 @@ def stage_figures(corner, data, start, latency):
         own.folder.mkdir(exist_ok=True)
         record = shifted(data, lane.DESER_SAVED, spans[index].shift)
         # one step past the part, so that rounding in the written times can't cut its end
-        end = min(spans[index].end + MAX_STEP, float(record["t"][-1]))
-        return run_stage(own, record, lane.DESER_SAVED, reset, PIECE_POWER_UP, end=end)
+        run_end = min(spans[index].end + MAX_STEP, float(record["t"][-1]))
+        return run_stage(own, record, lane.DESER_SAVED, reset, PIECE_POWER_UP, end=run_end)
 
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=len(spans)) as pool:

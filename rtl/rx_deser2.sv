@@ -22,7 +22,7 @@ module rx_deser2 (
 
     // RSTN comes from the host, with no timing to CK1G75. It clears the
     // stage at once, and its release is retimed by two flops on the falling
-    // edge, so the stage's flops leave reset a whole bit-clock period before
+    // edge, so the stage's flops leave reset a whole CK1G75 period before
     // the edge that first clocks them, and only these two flops see the port.
     // The second edge after release is the first to take a byte, so bytes
     // still pair from an even count of falling edges after RSTN rises.

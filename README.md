@@ -84,10 +84,10 @@ corner, and the worst residual slicer offset is 2.94 mV (3.51 mV with the
 wire loads doubled) against 10 mV. The data trim reaches 94.1, 107.0 and
 83.2 mV at code 63 at tt, ss and ff against 63 steps of 1.5 mV
 (`data_trim_range` in `signoff/pending`). Of three recorded attempts on the
-data DAC, the best reaches 98.9 mV at ff on the slicer bench and is not yet
-adopted (`doc/notes/data-trim-range-attempts.md`). The CTLE's degeneration
+data DAC, the best reaches 98.9 mV at ff on the slicer bench (schematic,
+by hand) and is not yet adopted (`doc/notes/data-trim-range-attempts.md`). The CTLE's degeneration
 that the model finds widest at ss, 235 Ω with 660 fF, passes every lane row
-at ss and ff in a run by hand and calibrates every seed of the offset
+at ss and ff in a run by hand on the schematic and calibrates every seed of the offset
 bench, but misses the h1 placement at ff by 2.07 steps, so 470 Ω with
 220 fF is kept (`ctle_setting`,
 `doc/notes/ctle-setting-attempts.md`). The slicer's trim pair is a replica of
@@ -111,8 +111,8 @@ because the h2 step settles in 42.9 and 45.2 ps there (schematic,
 `benches/blocks/mux_hold.py` run by hand on the cells of commit b5bd219,
 datasheet section 4.5, `h2_loop` in `signoff/pending`). Of three recorded
 attempts on the DAC's switch drive and `sel_mux`, the best closes at ss with
-`wload = 1` at 137.3 ps and misses with `wload = 2` at 144.0 ps
-(`doc/notes/h2-loop-summer-node-attempts.md`). The model's eye, bathtub and timing margin
+`wload = 1` at 137.3 ps and misses with `wload = 2` at 144.0 ps (schematic,
+`mux_hold.py` by hand, `doc/notes/h2-loop-summer-node-attempts.md`). The model's eye, bathtub and timing margin
 take the second tap from the model's own decisions at the time each reaches
 the DAC, from delays, select timing, demux capture and DAC step that the
 model fits on transistor runs at every corner (datasheet section 6.7). At

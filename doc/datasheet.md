@@ -422,7 +422,7 @@ loads that follow `rfac` (0.85 at ff). Three recorded attempts on the data
 DAC are given in `doc/notes/data-trim-range-attempts.md`. The best, a cell
 current that rises with the supply on a lower common mode, reached 99.3,
 101.5 and 98.9 mV at tt, ss and ff with a 1.616 mV step at tt on the slicer
-bench, but it is not adopted, because the offset bench and GAIN_K would
+bench (schematic, by hand), but it is not adopted, because the offset bench and GAIN_K would
 change with it. The summer code
 takes the mean trip of the two data slicers, so each data trim carries half
 the difference of two slicer offsets and h1. At the slicer's measured
@@ -1920,15 +1920,16 @@ because a trim pair with the gain and tail current that the error slicer's
 range needs brings 14 mV rms of its own and lets the latch n pair count
 about as much again. The data trip at code 63 falls short of 95 mV at tt
 and ff (`data_trim_range`, section 4.4), and the best of three recorded
-attempts on the data DAC reaches 98.9 mV at ff on the slicer bench without
-being adopted.
+attempts on the data DAC reaches 98.9 mV at ff on the slicer bench
+(schematic, by hand) without being adopted.
 
 The second-tap loop, measured on the lane's own summer node and judged as
 the later of the DAC output settled there and the DAC inputs plus h2
 settling, plus the slicer window's lead, misses two UI at ss, 145.4 ps with
 `wload = 1` and 150.6 ps with `wload = 2` (`h2_loop`, section 4.5), and
 closes at tt and ff. The best of three recorded attempts closes at ss with
-`wload = 1` and misses by 1.1 ps with `wload = 2`. The model takes its decision feedback in time
+`wload = 1` and misses by 1.1 ps with `wload = 2` (schematic, `mux_hold.py`
+by hand). The model takes its decision feedback in time
 (section 6.7), with a DAC step of its own for turns through the select,
 and at ss with doubled wire loads it found that an odd decision needs 11.3
 mV of overdrive to reach the demux capture (section 8). The h1 fitted on
