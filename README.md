@@ -41,7 +41,9 @@ layout exists. Every figure in this table comes from one run: the `signoff
 run` of `.ci/run` on a clean clone of commit 86c070a (empty HOME, nothing
 beside the clone, 8 cores), which ended SIGNOFF PASS in 3186 s with 22 of
 22 rows met, 4 of 4 faults caught, the stretch row of 16 Gb/s met and the
-stretch row of energy missed. The commits after it change only documents.
+stretch row of energy missed. The commits after it change documents, pending
+reasons, one comment in `rtl/rx_deser2.sv` and the name of one local
+variable in `benches/deser2_spice.py`, after which `make test` passed.
 The analog cells are those of commit 47b2b78. The last column names the bench. A short run proves no low
 error rate, so each error count is given with its number of compared bits.
 Values that the specification states for a block and that are missed
