@@ -522,3 +522,9 @@ following table.
        the DAC's switch drive and ``sel_mux`` reached 137.3 and 144.0 ps at
        best (``doc/notes/h2-loop-summer-node-attempts.md``). The miss
        stands in ``signoff/pending`` as ``h2_loop``.
+   * - D3
+     - Sections 4.4 and 9.2 gave slicer trips and GAIN_K's 6% as the
+       lane's, but took them at a 0.50 V input.
+     - Minor
+     - Both tables and the GAIN_K sentence name that common mode.
+     - ``incm`` read in ``benches/blocks/slicer_trim.sp``.
