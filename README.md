@@ -38,13 +38,14 @@ without a hold stage, so that the second tap settles within two UI.
 The figures below come from the schematic netlists of every leaf cell, from
 the model fitted to them, or from the routed control logic; no analog
 layout exists. Every figure in this table comes from one run: the `signoff
-run` of `.ci/run` on a clean clone of commit 86c070a (empty HOME, nothing
-beside the clone, 8 cores), which ended SIGNOFF PASS in 3186 s with 22 of
+run` of `.ci/run` on a clean clone of commit 3b0c3f3 (empty HOME, nothing
+beside the clone, 8 cores), which ended SIGNOFF PASS in 5077 s with 22 of
 22 rows met, 4 of 4 faults caught, the stretch row of 16 Gb/s met and the
-stretch row of energy missed. The commits after it change documents, pending
-reasons, one comment in `rtl/rx_deser2.sv` and the name of one local
-variable in `benches/deser2_spice.py`, after which `make test` passed.
-The analog cells are those of commit 47b2b78. The last column names the bench. A short run proves no low
+stretch row of energy missed. Each figure of this table is the same as in
+the sign-off run of commit 86c070a, the last commit before it that changes
+code, which took 3186 s on another machine of 8 cores. The commit after it
+changes only this README. The analog cells are those of commit 47b2b78. The last column names
+the bench. A short run proves no low
 error rate, so each error count is given with its number of compared bits.
 Values that the specification states for a block and that are missed
 stand in `signoff/pending`.
@@ -143,7 +144,7 @@ slow and fast corners. Its register read-back is registered, and the 1:2
 stage releases its reset through two flops of its own on CK1G75
 (`doc/notes/flow-setup-slack.md`, `doc/flow_layout.png`).
 
-`signoff run --release` ran whole on the same clean clone of commit 86c070a
+`signoff run --release` ran whole on a clean clone of commit 86c070a
 after its `.ci/run`, beside three to six runs by hand of the CTLE attempts,
 and ended SIGNOFF PASS in 3805 s, with 22 of 22 rows met in 2907 s and 4 of
 4 faults caught in 897 s, the stretch row of 16 Gb/s met and the stretch row
@@ -157,14 +158,19 @@ figure with its run, the model's fitted blocks, the register map, the
 comparison with the published arrangement, the wire-load study and the
 crossed corners.
 
-In that run each bench held one core, beside the lane's own flow on two
-cores and the flow bench on every core at a lower priority, and `.ci/run`
-printed their wall times at its end: the lane at tt 2111 s (with its flow,
-the 1:2 stage on the cell SPICE in five pieces side by side and the logic's
-power), the other lanes 1464 to 1803 s, the 16 Gb/s lane 1627 s, the flow
-1323 s, an offset setting 646 to 753 s, a model bench 365 to 439 s, the
-logic bench 399 s, the faults 1 to 729 s, and the CTLE and termination
-decks under a second each.
+In the run of commit 3b0c3f3 each bench held one core, beside the lane's
+own flow on two cores and the flow bench on every core at a lower priority,
+and `.ci/run` printed their wall times at its end: the lane at tt 3525 s
+(with its flow, the 1:2 stage on the cell SPICE in five pieces side by side
+and the logic's power), the other lanes 2481 to 3044 s, the 16 Gb/s lane
+2700 s, the flow 2069 s, an offset setting 1047 to 1227 s, a model bench
+600 to 701 s, the logic bench 639 s, the faults 1 to 1151 s, and the CTLE
+and termination decks under a second each. Its 5077 s are more than the
+75 minutes that `.ci/run` is sized for on 8 cores, though within CI's
+120 minutes. The machine of that run did the same work at about half the
+speed: the model's fit took 459, 522 and 505 CPU s at tt, ss and ff, where
+the same fit code took 234, 233 and 251 CPU s in the sign-off run of
+commit c7a5f98 (datasheet section 6.1).
 
 ## 3. Tools
 
