@@ -43,10 +43,10 @@ beside the clone, 8 cores), which ended SIGNOFF PASS in 5077 s with 22 of
 22 rows met, 4 of 4 faults caught, the stretch row of 16 Gb/s met and the
 stretch row of energy missed. Each figure of this table is the same as in
 the sign-off run of commit 86c070a, the last commit before it that changes
-code, which took 3186 s on another machine of 8 cores. The commit after it
-changes only this README. The analog cells are those of commit 47b2b78. The last column names
-the bench. A short run proves no low
-error rate, so each error count is given with its number of compared bits.
+code, which took 3186 s on another machine of 8 cores. The commits after
+it change this README and the line breaks of two documents. The analog cells are those of commit 47b2b78.
+The last column names the bench. A short run proves no low error rate, so
+each error count is given with its number of compared bits.
 Values that the specification states for a block and that are missed
 stand in `signoff/pending`.
 
@@ -167,7 +167,9 @@ and the logic's power), the other lanes 2481 to 3044 s, the 16 Gb/s lane
 600 to 701 s, the logic bench 639 s, the faults 1 to 1151 s, and the CTLE
 and termination decks under a second each. Its 5077 s are more than the
 75 minutes that `.ci/run` is sized for on 8 cores, though within CI's
-120 minutes. The machine of that run did the same work at about half the
+120 minutes, and the lanes at tt and ff and the flow took more than half
+of their benches' time-outs in `signoff/bantra.toml`, the flow 2069 of
+its 2400 s. The machine of that run did the same work at about half the
 speed: the model's fit took 459, 522 and 505 CPU s at tt, ss and ff, where
 the same fit code took 234, 233 and 251 CPU s in the sign-off run of
 commit c7a5f98 (datasheet section 6.1).

@@ -419,9 +419,9 @@ within 3.0% up to code 40 and within 5.1% at code 48 at every corner.
 GAIN_K resets to the mean of the three slopes, 175 (2.734), which places
 h1 within 6% at every corner at a 0.50 V input common mode. The data trip
 at code 63 is 94.1 mV at tt, short of the 95 mV of 63 steps of 1.5 mV, and
-83.2 mV at ff. The data DAC
-itself is linear to code 63, and its step is the cells' current times
-loads that follow `rfac` (0.85 at ff). Three recorded attempts on the data
+83.2 mV at ff. The data DAC itself is linear to code 63, and its step is
+the cells' current times loads that follow `rfac` (0.85 at ff). Three
+recorded attempts on the data
 DAC are given in `doc/notes/data-trim-range-attempts.md`. The best, a cell
 current that rises with the supply on a lower common mode, reached 99.3,
 101.5 and 98.9 mV at tt, ss and ff with a 1.616 mV step at tt on the slicer
@@ -1813,13 +1813,14 @@ and ff only, the h2 loop misses two UI at ss (section 4.5).
 ### 9.2 Slicers and trims
 
 The trim figures on the present cells are listed in the following table
-(`benches/blocks/slicer_trim.sp` on the lane's `rx_bias` with the inputs at
-0.50 V, through `python3 benches/crossed.py --corners tt,ss,ff --benches
-slicer_trim`, run by hand on the cells of commit 47b2b78). The bench runs on
-the sparse solver, because under KLU one of its operating points at ff
-failed in gmin and source stepping and the point that ngspice fell back on
-gave a data trip at code 48 of 120 mV against 63.5 mV, and a failed source
-stepping now fails the bench. The crossings were not run on these cells.
+(`benches/blocks/slicer_trim.sp` on the lane's `rx_bias` with the inputs
+at 0.50 V, through `python3
+benches/crossed.py --corners tt,ss,ff --benches slicer_trim`, run by hand on
+the cells of commit 47b2b78). The bench runs on the sparse solver, because
+under KLU one of its operating points at ff failed in gmin and source
+stepping and the point that ngspice fell back on gave a data trip at code
+48 of 120 mV against 63.5 mV, and a failed source stepping now fails the
+bench. The crossings were not run on these cells.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|

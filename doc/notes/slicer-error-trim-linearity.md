@@ -75,10 +75,10 @@ code 33 at tt, so GAIN_K is the error trip's slope there over the data step
 at the few codes that the data slicers use: 2.82, 2.56 and 2.81 at tt, ss
 and ff. GAIN_K resets to their mean, 175 (2.734), which leaves h1 within 6%
 at every corner at a 0.50 V input common mode. The error DAC draws what a
-data DAC draws (section 9.2 of the datasheet). The data trip at code
-63 fell from 108.7 to 94.1 mV at tt,
-because the replica pair at the data DAC's higher common mode compresses
-its last codes. That covers three sigma of slicer offset and h1 (64 mV).
+data DAC draws (section 9.2 of the datasheet). The data trip at code 63
+fell from 108.7 to 94.1 mV at tt, because the replica pair at the data
+DAC's higher common mode compresses its last codes. That covers three
+sigma of slicer offset and h1 (64 mV).
 
 ## 4. Runs
 
